@@ -1,0 +1,22 @@
+PYTHON ?= python3
+LEAVES := $(wildcard xschem/*/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/leaf/%.spice,$(LEAVES))
+XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
+
+.PHONY: all netlists test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/leaf/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	$(XSCHEM) -o $(abspath $(dir $@)) -N $(notdir $@) $< > $@.log 2>&1
+	@grep -q '^\.subckt' $@ || (cat $@.log; echo "no subcircuit in $@"; rm -f $@; exit 1)
+	@! grep -q 'IS MISSING' $@ || (grep 'IS MISSING' $@; rm -f $@; exit 1)
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
