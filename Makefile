@@ -3,7 +3,7 @@ LEAVES := $(wildcard xschem/*/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/leaf/%.spice,$(LEAVES))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all netlists test clean
+.PHONY: all netlists test clean behavioural
 
 all: netlists
 
@@ -20,3 +20,7 @@ test: netlists
 
 clean:
 	rm -rf build
+
+behavioural:
+	$(PYTHON) -m sagtic.spice bench/behavioural/loop.sp --out build/runs/behavioural
+	$(PYTHON) -m sagtic.measure build/runs/behavioural/loop.txt
