@@ -1,0 +1,179 @@
+"""The whole loop on transistors: presets from short ring runs at the corner, then a phase step until settled."""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+
+ROOT = spice.ROOT
+CELLS = ["bias", "pfd", "chargepump", "loopfilter", "regulator", "ring", "qbuffer", "divider"]
+REFERENCE_HZ = 250e6
+TARGET_HZ = 3.0e9
+DIVIDE = 12
+STEP_S = 200e-12
+SETTLE_S = 300e-9
+LOAD_F = 10e-15
+WINDOW_V = (0.28, 0.46)
+# pump current for the planned loop gain: 46 uA at 5 GHz/V
+GAIN_PRODUCT = 46e-6 * 5e9
+UNIT_A = 2.5e-6
+SELECT = {"mid": (0, 0), "high": (1, 0), "low": (0, 1)}
+
+
+class Setting:
+    """Where the runs go and what they include: signoff's header and netlist, or the project's own."""
+
+    def __init__(self, corner):
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.cells = f'.include "{os.environ["SIGNOFF_NETLIST"]}"'
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", corner)
+        else:
+            self.header = spice.header(corner)
+            self.cells = "\n".join(f'.include "{ROOT / "cells" / name}.spice"' for name in CELLS)
+            self.folder = ROOT / "build" / "runs" / f"loop_{corner}"
+            self.vdd = spice.corners()[corner]["vdd"]
+            self.corner = corner
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+
+def deck(setting, band, icode, select, stop, preset=None, reference_delay=None, pump=True, probes="v(i)"):
+    """One transient of sagtic_pll. Without a preset, the filter is held at vpre by the bias block's ladder."""
+    bits = {f"band{bit}": band >> bit & 1 for bit in range(3)} | {f"icode{bit}": icode >> bit & 1 for bit in range(5)}
+    bits |= {"nsel0": 1, "nsel1": 0, "vsel0": SELECT[select][0], "vsel1": SELECT[select][1], "en": 1, "pre": int(preset is None)}
+    vdd = setting.vdd
+    lines = [setting.cells, f'.include "{ROOT / "cells" / "sagtic_pll.spice"}"',
+             f'.include "{ROOT / "build" / "leaf" / "bench" / "bench_buffer.spice"}"', ".param wscale=1",
+             ".option method=trap", "Vdd vdd 0 {vdd}"]
+    lines += [f"V{name} {name} 0 {vdd * level}" for name, level in bits.items()]
+    lines.append(f"Vrstb rstb 0 pwl(0 0 0.5n 0 0.52n {vdd})")
+    if pump and reference_delay is not None:
+        enable = max(reference_delay - 1e-9, 0.6e-9)
+        lines.append(f"Vpfden pfden 0 pwl(0 0 {enable:.6e} 0 {enable + 20e-12:.6e} {vdd})")
+        period = 1 / REFERENCE_HZ
+        lines.append(f"Vsource refsource 0 pulse(0 {vdd} {reference_delay:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})")
+    else:
+        lines += ["Vpfden pfden 0 0", "Vsource refsource 0 0"]
+    lines += ["Rsource refsource refin 1k", "xdriver refin ref vdd 0 bench_buffer",
+              "xpll vdd 0 ref en pfden pre vsel0 vsel1 band0 band1 band2 icode0 icode1 icode2 icode3 icode4",
+              "+ nsel0 nsel1 rstb i ib q qb div wide sagtic_pll"]
+    lines += [f"Cload{name} {name} 0 {LOAD_F:g}" for name in ("i", "ib", "q", "qb")]
+    lines += ["Cdiv div 0 1f", "Cwide wide 0 1f", "Cref refin 0 1f"]
+    kick = [f"v(xpll.p1)=0", f"v(xpll.n1)={WINDOW_V[0]}"]
+    if preset is not None:
+        kick += [f"v(xpll.vctrl)={preset:.5f}", f"v(xpll.xfilter.zero)={preset:.5f}"]
+    lines.append(".ic " + " ".join(kick))
+    lines.append(f".tran 1p {stop:.6e} 0 1p")
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata waves.txt {probes}", "rusage time", ".endc"]
+    return "\n".join(lines)
+
+
+def ring_frequency(setting, band, select, name):
+    folder = setting.folder / name
+    spice.run(deck(setting, band, 0, select, 8e-9), folder, name, setting.header)
+    table = measure.read_table(folder / "waves.txt")
+    rising = measure.edges(table["time"], table["v(i)"], setting.vdd / 2)
+    rising = rising[rising > 4e-9]
+    return measure.frequency(rising)
+
+
+def presets(setting, log):
+    """Band by binary search at vpre, then the lock voltage and gain from the neighbours at vpre +/- 0.07 V."""
+    measured = {}
+
+    def at(band, select="mid"):
+        if (band, select) not in measured:
+            measured[band, select] = ring_frequency(setting, band, select, f"ring_b{band}_{select}")
+            log(f"band {band} at vsel {select}: {measured[band, select] / 1e9:.4f} GHz")
+        return measured[band, select]
+
+    band = 0
+    for bit in (4, 2, 1):
+        if at(band + bit) > TARGET_HZ:
+            band += bit
+    candidates = [band, min(band + 1, 7)] if at(band) > TARGET_HZ else [max(band - 1, 0), band]
+    band = min(candidates, key=lambda code: abs(at(code) - TARGET_HZ))
+    points = sorted((at(band, select), select) for select in ("low", "mid", "high"))
+    volts = {"low": 0.30, "mid": 0.37, "high": 0.44}
+    frequencies = np.array([frequency for frequency, _ in points])
+    levels = np.array([volts[select] for _, select in points])
+    if not frequencies[0] <= TARGET_HZ <= frequencies[-1]:
+        raise RuntimeError(f"band {band} spans {frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} GHz and misses 3.0 GHz")
+    lock = float(np.interp(TARGET_HZ, frequencies, levels))
+    side = 1 if lock > 0.37 else 0
+    gain = float((frequencies[side + 1] - frequencies[side]) / (levels[side + 1] - levels[side]))
+    return band, lock, gain
+
+
+def pump_code(gain):
+    current = GAIN_PRODUCT / gain
+    return int(np.clip(round(current / UNIT_A - 8), 0, 31))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="closed loop on transistors at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--plot", help="write the lock transient to this PNG")
+    args = parser.parse_args(argv)
+    setting = Setting(args.corner)
+    notes = open(setting.folder / "loop_notes.txt", "w")
+
+    def log(text):
+        print(text, file=notes, flush=True)
+        print("# " + text, file=sys.stderr, flush=True)
+
+    try:
+        band, lock, gain = presets(setting, log)
+        icode = pump_code(gain)
+        log(f"band {band}, vctrl preset {lock:.4f} V, ring gain {gain / 1e9:.3f} GHz/V, icode {icode}")
+
+        probe = deck(setting, band, icode, "mid", 10e-9, preset=lock, pump=False, probes="v(div)")
+        spice.run(probe, setting.folder / "probe", "probe", setting.header)
+        table = measure.read_table(setting.folder / "probe" / "waves.txt")
+        divided = measure.edges(table["time"], table["v(div)"], setting.vdd / 2)
+        divided = divided[divided > 5e-9]
+        if divided.size == 0:
+            raise RuntimeError("the divider gave no edge in the first 10 ns")
+        delay = divided[0] - STEP_S
+        stop = delay + SETTLE_S
+
+        whole = deck(setting, band, icode, "mid", stop, preset=lock, reference_delay=delay,
+                     probes="v(ref) v(div) v(xpll.vctrl) i(vdd)")
+        spice.run(whole, setting.folder / "whole", "whole", setting.header)
+        table = measure.read_table(setting.folder / "whole" / "waves.txt")
+    except (spice.SimulationError, measure.MeasureError, RuntimeError) as error:
+        log(f"failed: {error}")
+        return 1
+
+    time = table["time"]
+    reference = measure.edges(time, table["v(ref)"], setting.vdd / 2)
+    divided = measure.edges(time, table["v(div)"], setting.vdd / 2)
+    errors = measure.phase_errors(reference, divided)
+    log("phase error per reference cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in errors))
+    start, stop_window = reference[-17], reference[-1]
+    power = measure.average_power(time, -table["i(vdd)"], setting.vdd, start, stop_window)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"band = {band}")
+    print(f"icode = {icode}")
+    print(f"vctrl_preset_v = {lock:.5f}")
+    print(f"ring_gain_ghz_per_v = {gain / 1e9:.4f}")
+    print(f"start_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"wander_ps = {measure.wander(reference, divided, 16) * 1e12:.4f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    if args.plot:
+        from . import plots
+        plots.lock_transient(time, table["v(xpll.vctrl)"], reference, errors, args.plot)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+"""Tuning-range figures from the band sweep of the regulator-and-ring bench."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+BANDS = range(8)
+
+
+class TuningError(ValueError):
+    pass
+
+
+def band_ends(log):
+    """{band: (frequency at the low end of the window, at the high end)} in Hz."""
+    found = {}
+    for name, band, value in re.findall(r"(?m)^(flow|fhigh)(\d) = (\S+)\s*$", log):
+        found[name, int(band)] = float(value)
+    missing = [f"{name}{band}" for band in BANDS for name in ("flow", "fhigh") if (name, band) not in found]
+    if missing:
+        raise TuningError(f"no value for {', '.join(missing)}")
+    ends = {band: (found["flow", band], found["fhigh", band]) for band in BANDS}
+    for band, (low, high) in ends.items():
+        if not 0 < low < high:
+            raise TuningError(f"band {band} runs from {low:g} to {high:g} Hz, so it does not tune upwards")
+    return ends
+
+
+def figures(ends):
+    """Lowest frequency of the slowest band, highest of the fastest, least overlap of neighbours in percent of the wider."""
+    overlaps = []
+    for band in BANDS[:-1]:
+        (fast_low, fast_high), (slow_low, slow_high) = ends[band], ends[band + 1]
+        width = max(fast_high - fast_low, slow_high - slow_low)
+        overlaps.append(100 * (slow_high - fast_low) / width)
+    return {"f_low_ghz": min(low for low, _ in ends.values()) / 1e9,
+            "f_high_ghz": max(high for _, high in ends.values()) / 1e9,
+            "overlap_pct": min(overlaps)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="tuning figures from a band sweep log")
+    parser.add_argument("log", nargs="?", help="default: run.log in $SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+    path = Path(args.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log")
+    try:
+        values = figures(band_ends(path.read_text()))
+    except (OSError, TuningError) as error:
+        print(f"tuning: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
