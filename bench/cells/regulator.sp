@@ -1,0 +1,135 @@
+* regulator cell bench
+.include "../../cells/regulator.spice"
+.option method=trap
+
+* control input: source, 1 kohm, two inverters
+.subckt drive source pin vdd vss
+Rsource source entry {1k*rspread}
+Xfirst entry middle vdd vss regulator_inv
+Xsecond middle pin vdd vss regulator_inv
+Centry entry vss 0.15f
+Cmiddle middle vss 0.15f
+.ends
+
+* bias block stand-in: a unit diode fed by 2.5 uA
+.subckt unitbias ibn vdd vss
+Ibias vdd ibn 2.5u
+Nbias ibn ibn vss vss nmos_lvt l=40n nfin=2
+.ends
+
+* static ring stand-in: diode-connected slvt devices drawing 3 mA at 0.37 V
+.subckt ringload vreg vss
+Nload vreg vreg vss vss nmos_slvt l=20n nfin=224
+.ends
+
+* static test: dc tracking, bandwidth, noise, enable
+Vdd vdd 0 {vdd}
+Vsense vdd vddstatic 0
+Venable enable 0 {vdd}
+Xenable enable en vdd 0 drive
+Xbias ibn vdd 0 unitbias
+Vctrl vctrl 0 0.37 ac 1
+Xstatic vddstatic 0 en vctrl vreg ibn regulator
+Vload vreg load 0
+Xload load 0 ringload
+Cen en 0 0.15f
+Cvctrl vctrl 0 0.15f
+Cvreg vreg 0 0.15f
+Cibn ibn 0 0.15f
+
+* ripple test: 10 mV peak-to-peak at 10 MHz on every vdd pin
+Vripple vddripple 0 sin({vdd} 5m 10meg)
+Vsenseripple vddripple vddregulator 0
+Xenableripple enable enripple vddripple 0 drive
+Xbiasripple ibnripple vddripple 0 unitbias
+Vctrlripple vctrlripple 0 0.28
+Xripple vddregulator 0 enripple vctrlripple vregripple ibnripple regulator
+Vloadripple vregripple loadripple 0
+Xloadripple loadripple 0 ringload
+Cenripple enripple 0 0.15f
+Cvctrlripple vctrlripple 0 0.15f
+Cvregripple vregripple 0 0.15f
+Cibnripple ibnripple 0 0.15f
+
+.control
+set num_threads=1
+
+* dc tracking and static power
+foreach level 28 37 46
+  let target = $level/100
+  alter vctrl dc=$&target
+  op
+  let vregulated = v(vreg)
+  let power = (v(vdd)*i(vsense) - v(vreg)*i(vload))*1e3
+  let current = i(vload)*1e3
+  echo "vreg_v0$level = $&vregulated"
+  echo "power_static_mw_v0$level = $&power"
+  echo "ring_current_ma_v0$level = $&current"
+  set vreg$level = $&vregulated
+end
+let slope = ($vreg46 - $vreg28)/0.18
+let headroom = (v(vdd) - $vreg46)*1e3
+echo "tracking_gain = $&slope"
+echo "pass_headroom_mv = $&headroom"
+
+* vctrl to vreg bandwidth
+foreach level 28 46
+  let target = $level/100
+  alter vctrl dc=$&target
+  ac dec 20 100k 100g
+  let gain = vdb(vreg)
+  let flat = gain[0]
+  let corner = flat - 3
+  meas ac fcorner when gain=$&corner fall=1
+  let mhz = fcorner/1e6
+  echo "bandwidth_mhz_v0$level = $&mhz"
+end
+
+* output noise on the static load
+foreach level 28 46
+  let target = $level/100
+  alter vctrl dc=$&target
+  noise v(vreg) vctrl dec 1 1meg 10meg
+  setplot previous
+  let spot = onoise_spectrum*1e9
+  let at1 = spot[0]
+  let at10 = spot[1]
+  echo "noise_nv_1mhz_v0$level = $&at1"
+  echo "noise_nv_v0$level = $&at10"
+end
+
+* regulator off
+alter venable dc=0
+op
+let off = v(vreg)*1e3
+let leakage = i(vsense)*1e6
+echo "vreg_off_mv = $&off"
+echo "current_off_ua = $&leakage"
+alter venable dc=$&vdd
+
+* supply rejection at 10 MHz, settled for 20 ns then one whole ripple period
+foreach level 28 46
+  let target = $level/100
+  alter vctrlripple dc=$&target
+  tran 1p 120n 0 1p
+  let omega = 2*pi*10e6
+  meas tran regulated avg v(vregripple) from=20n to=120n
+  let ripple = v(vregripple) - regulated
+  meas tran supplied avg v(vddripple) from=20n to=120n
+  let supply = v(vddripple) - supplied
+  let rs = ripple*sin(omega*time)
+  let rc = ripple*cos(omega*time)
+  let ss = supply*sin(omega*time)
+  let sc = supply*cos(omega*time)
+  meas tran ris integ rs from=20n to=120n
+  meas tran ric integ rc from=20n to=120n
+  meas tran sis integ ss from=20n to=120n
+  meas tran sic integ sc from=20n to=120n
+  let rejection = 10*log10((ris^2 + ric^2)/(sis^2 + sic^2))
+  echo "rejection_db_v0$level = $&rejection"
+  let pin = v(vddripple)*i(vsenseripple) - v(vregripple)*i(vloadripple)
+  meas tran powerripple avg pin from=20n to=120n
+  let power = powerripple*1e3
+  echo "power_mw_v0$level = $&power"
+end
+.endc

@@ -1,0 +1,35 @@
+* sagtic replica-biased ring supply regulator
+.include "../build/leaf/regulator/regulator_inv.spice"
+.include "../build/leaf/regulator/regulator_bias.spice"
+.include "../build/leaf/regulator/regulator_amp.spice"
+.include "../build/leaf/regulator/regulator_driver.spice"
+.include "../build/leaf/regulator/regulator_pass.spice"
+.include "../build/leaf/regulator/regulator_replica.spice"
+
+.subckt regulator vdd vss en vctrl vreg ibn wscale=1
+
+* enable and bias gating
+xinvert en enb vdd vss regulator_inv
+xbias vdd vss en enb ibn nb regulator_bias
+
+* error amplifier, vctrl against the replica output
+xamp vdd vss en nb vctrl vrep amp regulator_amp
+* returned to vdd, so the amplifier output keeps tracking the supply at 10 MHz
+ccomp amp vdd {1p*cspread}
+
+* gate driver, a vdd-referenced diode that the pass and replica mirror
+xdriver vdd vss en nb amp gate regulator_driver
+
+* pass device to the ring and its 1/8 replica
+xpass vdd vss enb gate vreg regulator_pass
+xreplica vdd vss gate vrep regulator_replica
+* absorbs the ring's edge currents, its pole stays above 500 MHz at the bottom of the window
+cdecouple vreg vss {2p*cspread}
+
+* wire load
+cenb enb vss {0.15f*wscale}
+cnb nb vss {0.15f*wscale}
+camp amp vss {0.15f*wscale}
+cgate gate vss {0.15f*wscale}
+cvrep vrep vss {0.15f*wscale}
+.ends regulator
