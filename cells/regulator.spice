@@ -15,7 +15,7 @@ xbias vdd vss en enb ibn nb regulator_bias
 * error amplifier, vctrl against the replica output
 xamp vdd vss en nb vctrl vrep amp regulator_amp
 * returned to vdd, so the amplifier output keeps tracking the supply at 10 MHz
-ccomp amp vdd {1p*cspread}
+ccomp amp vdd {1.3p*cspread}
 
 * gate driver, a vdd-referenced diode that the pass and replica mirror
 xdriver vdd vss en nb amp gate regulator_driver

@@ -37,10 +37,11 @@ Cvctrl vctrl 0 0.15f
 Cvreg vreg 0 0.15f
 Cibn ibn 0 0.15f
 
-* ripple test: 10 mV peak-to-peak at 10 MHz on every vdd pin
+* ripple test: 10 mV peak-to-peak at 10 MHz on every vdd pin, enabled at 1 ns
 Vripple vddripple 0 sin({vdd} 5m 10meg)
 Vsenseripple vddripple vddregulator 0
-Xenableripple enable enripple vddripple 0 drive
+Venableripple enablestep 0 pwl(0 0 1n 0 1.02n {vdd})
+Xenableripple enablestep enripple vddripple 0 drive
 Xbiasripple ibnripple vddripple 0 unitbias
 Vctrlripple vctrlripple 0 0.28
 Xripple vddregulator 0 enripple vctrlripple vregripple ibnripple regulator
@@ -112,6 +113,10 @@ foreach level 28 46
   let target = $level/100
   alter vctrlripple dc=$&target
   tran 1p 120n 0 1p
+  let settled = 0.9*target
+  meas tran rise when v(vregripple)=$&settled rise=1
+  let startup = (rise - 1e-9)*1e9
+  echo "startup_ns_v0$level = $&startup"
   let omega = 2*pi*10e6
   meas tran regulated avg v(vregripple) from=20n to=120n
   let ripple = v(vregripple) - regulated

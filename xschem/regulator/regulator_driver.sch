@@ -9,7 +9,7 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=sink}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {asap7/nfet.sym} 300 0 0 0 {name=N2 model=nmos_lvt l=40n nfin=16}
+C {asap7/nfet.sym} 300 0 0 0 {name=N2 model=nmos_lvt l=40n nfin=48}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=sink}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=nb}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 lab=gate}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=sink}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
-C {asap7/pfet.sym} 1200 0 0 0 {name=N5 model=pmos_slvt l=20n nfin=32}
+C {asap7/pfet.sym} 1200 0 0 0 {name=N5 model=pmos_slvt l=20n nfin=64}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l17 lab=gate}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=gate}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l19 lab=vdd}

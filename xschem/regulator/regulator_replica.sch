@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {asap7/pfet.sym} 0 0 0 0 {name=N1 model=pmos_slvt l=20n nfin=80}
+C {asap7/pfet.sym} 0 0 0 0 {name=N1 model=pmos_slvt l=20n nfin=160}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=vrep}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=gate}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
