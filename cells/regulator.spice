@@ -16,14 +16,15 @@ xbias vdd vss en enb ibn nb regulator_bias
 * a 320 uA tail sets the noise, and 256-fin inputs keep the tail node low enough at vctrl 0.46 V
 xamp vdd vss en nb vctrl vrep amp regulator_amp
 * returned to vdd, so the amplifier output keeps tracking the supply at 10 MHz
-ccomp amp vdd {1.3p*cspread}
+ccomp amp vdd {3p*cspread}
 
 * gate driver, a vdd-referenced diode that the pass and replica mirror
 * its fixed 60 uA sink holds the amplifier output near the mirror node over the whole window
 xdriver vdd vss en nb amp gate regulator_driver
 
-* pass device to the ring and its 1/8 replica
-* 1280 fins keep the pass saturated with 0.2 V across it at 6 mA and 125 C
+* pass device to the ring and its 1/16 replica
+* 2560 fins keep the pass saturated with 0.2 V across it at the ring's 10 mA
+* the replica load is a pmos diode, which follows the ring's current over corners within 9%
 xpass vdd vss enb gate vreg regulator_pass
 xreplica vdd vss gate vrep regulator_replica
 * absorbs the ring's edge currents, its pole stays above 500 MHz at the bottom of the window

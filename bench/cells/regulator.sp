@@ -17,9 +17,9 @@ Ibias vdd ibn 2.5u
 Nbias ibn ibn vss vss nmos_lvt l=40n nfin=2
 .ends
 
-* static ring stand-in: diode-connected slvt devices drawing 3 mA at 0.37 V
+* static ring stand-in: a pmos diode fitted to the ring supply current (5.3 mA at 0.37 V, typical)
 .subckt ringload vreg vss
-Nload vreg vreg vss vss nmos_slvt l=20n nfin=224
+Nload vss vss vreg vreg pmos_slvt l=20n nfin=544
 .ends
 
 * static test: dc tracking, bandwidth, noise, enable

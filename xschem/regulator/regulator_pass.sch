@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {asap7/pfet.sym} 0 0 0 0 {name=N1 model=pmos_slvt l=20n nfin=1280}
+C {asap7/pfet.sym} 0 0 0 0 {name=N1 model=pmos_slvt l=20n nfin=2560}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=vreg}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=gate}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {asap7/nfet.sym} 300 0 0 0 {name=N2 model=nmos_slvt l=20n nfin=8}
+C {asap7/nfet.sym} 300 0 0 0 {name=N2 model=nmos_slvt l=20n nfin=16}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=vreg}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=enb}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
