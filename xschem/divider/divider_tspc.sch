@@ -1,0 +1,97 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {asap7/pfet.sym} 0 0 0 0 {name=N1 model=pmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=qb}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=pmid}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+C {asap7/pfet.sym} 200 0 0 0 {name=N2 model=pmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=clk}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l6 lab=pmid}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=x}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vdd}
+C {asap7/nfet.sym} 400 0 0 0 {name=N3 model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l9 lab=qb}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l10 lab=x}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
+C {asap7/pfet.sym} 600 0 0 0 {name=N4 model=pmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l13 lab=clk}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l14 lab=vdd}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=y}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l16 lab=vdd}
+C {asap7/nfet.sym} 800 0 0 0 {name=N5 model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l17 lab=x}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l18 lab=y}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l19 lab=nmid}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l20 lab=vss}
+C {asap7/nfet.sym} 1000 0 0 0 {name=N6 model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l21 lab=clk}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l22 lab=nmid}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l24 lab=vss}
+C {asap7/pfet.sym} 0 200 0 0 {name=N7 model=pmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l25 lab=y}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l26 lab=vdd}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l27 lab=qb}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l28 lab=vdd}
+C {asap7/pfet.sym} 200 200 0 0 {name=N8 model=pmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l29 lab=rstb}
+C {devices/lab_pin.sym} 220 170 0 1 {name=l30 lab=vdd}
+C {devices/lab_pin.sym} 220 230 0 1 {name=l31 lab=qb}
+C {devices/lab_pin.sym} 220 200 0 1 {name=l32 lab=vdd}
+C {asap7/nfet.sym} 400 200 0 0 {name=N9 model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l33 lab=clk}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l34 lab=qb}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l35 lab=nlow}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l36 lab=vss}
+C {asap7/nfet.sym} 600 200 0 0 {name=N10 model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l37 lab=y}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l38 lab=nlow}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l39 lab=nfoot}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l40 lab=vss}
+C {asap7/nfet.sym} 800 200 0 0 {name=N11 model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l41 lab=rstb}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l42 lab=nfoot}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l44 lab=vss}
+C {asap7/nfet.sym} 1000 200 0 0 {name=N12 model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l45 lab=qb}
+C {devices/lab_pin.sym} 1020 170 0 1 {name=l46 lab=q}
+C {devices/lab_pin.sym} 1020 230 0 1 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 1020 200 0 1 {name=l48 lab=vss}
+C {asap7/pfet.sym} 0 400 0 0 {name=N13 model=pmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l49 lab=qb}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l50 lab=vdd}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l51 lab=q}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l52 lab=vdd}
+C {devices/capa.sym} 0 800 0 0 {name=C1 m=1 value=\{0.15f*wscale\}}
+C {devices/lab_pin.sym} 0 770 0 1 {name=l53 lab=nfoot}
+C {devices/lab_pin.sym} 0 830 0 1 {name=l54 lab=vss}
+C {devices/capa.sym} 200 800 0 0 {name=C2 m=1 value=\{0.15f*wscale\}}
+C {devices/lab_pin.sym} 200 770 0 1 {name=l55 lab=nlow}
+C {devices/lab_pin.sym} 200 830 0 1 {name=l56 lab=vss}
+C {devices/capa.sym} 400 800 0 0 {name=C3 m=1 value=\{0.15f*wscale\}}
+C {devices/lab_pin.sym} 400 770 0 1 {name=l57 lab=nmid}
+C {devices/lab_pin.sym} 400 830 0 1 {name=l58 lab=vss}
+C {devices/capa.sym} 600 800 0 0 {name=C4 m=1 value=\{0.15f*wscale\}}
+C {devices/lab_pin.sym} 600 770 0 1 {name=l59 lab=pmid}
+C {devices/lab_pin.sym} 600 830 0 1 {name=l60 lab=vss}
+C {devices/capa.sym} 800 800 0 0 {name=C5 m=1 value=\{0.15f*wscale\}}
+C {devices/lab_pin.sym} 800 770 0 1 {name=l61 lab=qb}
+C {devices/lab_pin.sym} 800 830 0 1 {name=l62 lab=vss}
+C {devices/capa.sym} 1000 800 0 0 {name=C6 m=1 value=\{0.15f*wscale\}}
+C {devices/lab_pin.sym} 1000 770 0 1 {name=l63 lab=x}
+C {devices/lab_pin.sym} 1000 830 0 1 {name=l64 lab=vss}
+C {devices/capa.sym} 0 1000 0 0 {name=C7 m=1 value=\{0.15f*wscale\}}
+C {devices/lab_pin.sym} 0 970 0 1 {name=l65 lab=y}
+C {devices/lab_pin.sym} 0 1030 0 1 {name=l66 lab=vss}
+C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=clk}
+C {devices/ipin.sym} -300 -350 0 0 {name=p2 lab=rstb}
+C {devices/opin.sym} -300 -400 0 0 {name=p3 lab=q}
+C {devices/iopin.sym} -300 -450 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -300 -500 0 0 {name=p5 lab=vss}
