@@ -7,7 +7,7 @@
 .subckt divider vdd vss clk nsel0 nsel1 rstb div wscale=1
 
 * input buffers
-* one minimum inverter is the whole load on the ring's dummy tap
+* one minimum inverter is the whole load on clk
 Xclkin clk clkn vdd vss divider_inv
 Xclkbuf clkn clkd vdd vss divider_inv
 Xrstin rstb rstn vdd vss divider_inv
