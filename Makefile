@@ -3,7 +3,7 @@ LEAVES := $(wildcard xschem/*/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/leaf/%.spice,$(LEAVES))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all netlists test clean behavioural
+.PHONY: all netlists test unit loop clean behavioural
 
 all: netlists
 
@@ -17,6 +17,14 @@ build/leaf/%.spice: xschem/%.sch xschem/xschemrc
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/sagtic.toml
+
+unit: netlists
+	$(PYTHON) -m pytest -q tests
+
+loop: netlists
+	@mkdir -p doc/plots
+	$(PYTHON) -m sagtic.loop --corner tt --plot doc/plots/lock_transient.png
 
 clean:
 	rm -rf build

@@ -23,6 +23,9 @@ WINDOW_V = (0.28, 0.46)
 GAIN_PRODUCT = 46e-6 * 5e9
 UNIT_A = 2.5e-6
 SELECT = {"mid": (0, 0), "high": (1, 0), "low": (0, 1)}
+# 2 ps keeps the ring period within 0.1% of a 0.5 ps run at half the CPU time of 1 ps
+MAX_STEP_S = 2e-12
+RING_RUN_S = 8e-9
 
 
 class Setting:
@@ -44,17 +47,49 @@ class Setting:
         self.folder.mkdir(parents=True, exist_ok=True)
 
 
-def deck(setting, band, icode, select, stop, preset=None, reference_delay=None, pump=True, probes="v(i)"):
-    """One transient of sagtic_pll. Without a preset, the filter is held at vpre by the bias block's ladder."""
+def controls(setting, band, icode, select, preset):
     bits = {f"band{bit}": band >> bit & 1 for bit in range(3)} | {f"icode{bit}": icode >> bit & 1 for bit in range(5)}
     bits |= {"nsel0": 1, "nsel1": 0, "vsel0": SELECT[select][0], "vsel1": SELECT[select][1], "en": 1, "pre": int(preset is None)}
+    return [f"V{name} {name} 0 {setting.vdd * level}" for name, level in bits.items()]
+
+
+def kick(prefix, preset=None):
+    """A snapshot of a running ring on every tap, so the operating point is unique and the ring starts at once."""
+    high, taps = WINDOW_V[0], {"p1": 1, "p2": 0, "p3": 0, "p4": 0, "n1": 0, "n2": 1, "n3": 1, "n4": 1}
+    values = [f"v({prefix}{tap})={high * level}" for tap, level in taps.items()]
+    if preset is not None:
+        values += [f"v(xpll.vctrl)={preset:.5f}", f"v(xpll.xfilter.zero)={preset:.5f}"]
+    return ".ic " + " ".join(values)
+
+
+def ending(stop, probes):
+    return [f".tran 1p {stop:.6e} 0 {MAX_STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "run", f"wrdata waves.txt {probes}", "rusage time", ".endc"]
+
+
+def ring_deck(setting, band, select, stop):
+    """The ring path alone: bias, preset filter, regulator, ring and buffers, with vctrl held at vpre."""
+    lines = [setting.cells, ".param wscale=1", ".option method=trap", "Vdd vdd 0 {vdd}"]
+    lines += controls(setting, band, 0, select, None)
+    lines += ["xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias", "xfilter vctrl vpre pre 0 loopfilter",
+              "xregulator vdd 0 en vctrl vreg ibn regulator",
+              "xring vreg 0 band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring",
+              "xbuffer vdd 0 vreg p1 n1 p2 n2 p3 n3 p4 n4 i ib q qb divclk qbuffer"]
+    lines += [f"Cload{name} {name} 0 {LOAD_F:g}" for name in ("i", "ib", "q", "qb")]
+    lines += [f"Cwire{net} {net} 0 0.15f" for net in ("ibp", "ibn", "vpre", "vctrl", "vreg", "p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4")]
+    lines += ["Cdivclk divclk 0 1f", kick("")]
+    return "\n".join(lines + ending(stop, "v(i)"))
+
+
+def deck(setting, band, icode, stop, preset, reference_delay=None, probes="v(i)"):
+    """The whole loop, sagtic_pll, from a vctrl preset, with the reference starting at reference_delay."""
     vdd = setting.vdd
     lines = [setting.cells, f'.include "{ROOT / "cells" / "sagtic_pll.spice"}"',
              f'.include "{ROOT / "build" / "leaf" / "bench" / "bench_buffer.spice"}"', ".param wscale=1",
              ".option method=trap", "Vdd vdd 0 {vdd}"]
-    lines += [f"V{name} {name} 0 {vdd * level}" for name, level in bits.items()]
+    lines += controls(setting, band, icode, "mid", preset)
     lines.append(f"Vrstb rstb 0 pwl(0 0 0.5n 0 0.52n {vdd})")
-    if pump and reference_delay is not None:
+    if reference_delay is not None:
         enable = max(reference_delay - 1e-9, 0.6e-9)
         lines.append(f"Vpfden pfden 0 pwl(0 0 {enable:.6e} 0 {enable + 20e-12:.6e} {vdd})")
         period = 1 / REFERENCE_HZ
@@ -65,23 +100,16 @@ def deck(setting, band, icode, select, stop, preset=None, reference_delay=None, 
               "xpll vdd 0 ref en pfden pre vsel0 vsel1 band0 band1 band2 icode0 icode1 icode2 icode3 icode4",
               "+ nsel0 nsel1 rstb i ib q qb div wide sagtic_pll"]
     lines += [f"Cload{name} {name} 0 {LOAD_F:g}" for name in ("i", "ib", "q", "qb")]
-    lines += ["Cdiv div 0 1f", "Cwide wide 0 1f", "Cref refin 0 1f"]
-    kick = [f"v(xpll.p1)=0", f"v(xpll.n1)={WINDOW_V[0]}"]
-    if preset is not None:
-        kick += [f"v(xpll.vctrl)={preset:.5f}", f"v(xpll.xfilter.zero)={preset:.5f}"]
-    lines.append(".ic " + " ".join(kick))
-    lines.append(f".tran 1p {stop:.6e} 0 1p")
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata waves.txt {probes}", "rusage time", ".endc"]
-    return "\n".join(lines)
+    lines += ["Cdiv div 0 1f", "Cwide wide 0 1f", "Cref refin 0 1f", kick("xpll.", preset)]
+    return "\n".join(lines + ending(stop, probes))
 
 
 def ring_frequency(setting, band, select, name):
     folder = setting.folder / name
-    spice.run(deck(setting, band, 0, select, 8e-9), folder, name, setting.header)
+    spice.run(ring_deck(setting, band, select, RING_RUN_S), folder, name, setting.header)
     table = measure.read_table(folder / "waves.txt")
     rising = measure.edges(table["time"], table["v(i)"], setting.vdd / 2)
-    rising = rising[rising > 4e-9]
+    rising = rising[rising > RING_RUN_S / 2]
     return measure.frequency(rising)
 
 
@@ -135,7 +163,7 @@ def main(argv=None):
         icode = pump_code(gain)
         log(f"band {band}, vctrl preset {lock:.4f} V, ring gain {gain / 1e9:.3f} GHz/V, icode {icode}")
 
-        probe = deck(setting, band, icode, "mid", 10e-9, preset=lock, pump=False, probes="v(div)")
+        probe = deck(setting, band, icode, 10e-9, lock, probes="v(div)")
         spice.run(probe, setting.folder / "probe", "probe", setting.header)
         table = measure.read_table(setting.folder / "probe" / "waves.txt")
         divided = measure.edges(table["time"], table["v(div)"], setting.vdd / 2)
@@ -145,8 +173,7 @@ def main(argv=None):
         delay = divided[0] - STEP_S
         stop = delay + SETTLE_S
 
-        whole = deck(setting, band, icode, "mid", stop, preset=lock, reference_delay=delay,
-                     probes="v(ref) v(div) v(xpll.vctrl) i(vdd)")
+        whole = deck(setting, band, icode, stop, lock, delay, probes="v(ref) v(div) v(xpll.vctrl) i(vdd)")
         spice.run(whole, setting.folder / "whole", "whole", setting.header)
         table = measure.read_table(setting.folder / "whole" / "waves.txt")
     except (spice.SimulationError, measure.MeasureError, RuntimeError) as error:
