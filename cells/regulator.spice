@@ -24,7 +24,7 @@ xdriver vdd vss en nb amp gate regulator_driver
 
 * pass device to the ring and its 1/16 replica
 * 2560 fins keep the pass saturated with 0.2 V across it at the ring's 10 mA
-* the replica load is a pmos diode, which follows the ring's current over corners within 9%
+* the replica load is a pmos diode, which follows the ring's current over corners within 10%
 xpass vdd vss enb gate vreg regulator_pass
 xreplica vdd vss gate vrep regulator_replica
 * absorbs the ring's edge currents, its pole stays above 500 MHz at the bottom of the window

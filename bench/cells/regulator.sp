@@ -1,5 +1,6 @@
 * regulator cell bench
 .include "../../cells/regulator.spice"
+.include "../../cells/ring.spice"
 .option method=trap
 
 * control input: source, 1 kohm, two inverters
@@ -17,9 +18,9 @@ Ibias vdd ibn 2.5u
 Nbias ibn ibn vss vss nmos_lvt l=40n nfin=2
 .ends
 
-* static ring stand-in: a pmos diode fitted to the ring supply current (5.3 mA at 0.37 V, typical)
+* static ring stand-in: a pmos diode fitted to the ring supply current (5.6 mA at 0.37 V, typical)
 .subckt ringload vreg vss
-Nload vss vss vreg vreg pmos_slvt l=20n nfin=544
+Nload vss vss vreg vreg pmos_slvt l=20n nfin=576
 .ends
 
 * static test: dc tracking, bandwidth, noise, enable
@@ -37,7 +38,14 @@ Cvctrl vctrl 0 0.15f
 Cvreg vreg 0 0.15f
 Cibn ibn 0 0.15f
 
-* ripple test: 10 mV peak-to-peak at 10 MHz on every vdd pin, enabled at 1 ns
+* quadrature buffer input stand-in on a ring tap, powered from vdd
+.subckt tapload tap vdd vss
+Np out tap vdd vdd pmos_slvt l=20n nfin=4
+Nn out tap vss vss nmos_slvt l=20n nfin=4
+Cout out vss 0.15f
+.ends
+
+* ripple test with the ring in band 3: 10 mV peak-to-peak at 10 MHz on every vdd pin, enabled at 1 ns
 Vripple vddripple 0 sin({vdd} 5m 10meg)
 Vsenseripple vddripple vddregulator 0
 Venableripple enablestep 0 pwl(0 0 1n 0 1.02n {vdd})
@@ -46,7 +54,31 @@ Xbiasripple ibnripple vddripple 0 unitbias
 Vctrlripple vctrlripple 0 0.28
 Xripple vddregulator 0 enripple vctrlripple vregripple ibnripple regulator
 Vloadripple vregripple loadripple 0
-Xloadripple loadripple 0 ringload
+Vbandhigh bandhigh 0 {vdd}
+Vbandlow bandlow 0 0
+Xband0 bandhigh band0 vddripple 0 drive
+Xband1 bandhigh band1 vddripple 0 drive
+Xband2 bandlow band2 vddripple 0 drive
+Xring loadripple 0 band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring
+Xtap1 p1 vddripple 0 tapload
+Xtap2 n1 vddripple 0 tapload
+Xtap3 p2 vddripple 0 tapload
+Xtap4 n2 vddripple 0 tapload
+Xtap5 p3 vddripple 0 tapload
+Xtap6 n3 vddripple 0 tapload
+Xtap7 p4 vddripple 0 tapload
+Xtap8 n4 vddripple 0 tapload
+Cband0 band0 0 0.15f
+Cband1 band1 0 0.15f
+Cband2 band2 0 0.15f
+Cp1 p1 0 0.15f
+Cn1 n1 0 0.15f
+Cp2 p2 0 0.15f
+Cn2 n2 0 0.15f
+Cp3 p3 0 0.15f
+Cn3 n3 0 0.15f
+Cp4 p4 0 0.15f
+Cn4 n4 0 0.15f
 Cenripple enripple 0 0.15f
 Cvctrlripple vctrlripple 0 0.15f
 Cvregripple vregripple 0 0.15f
@@ -81,6 +113,7 @@ foreach level 28 46
   let gain = vdb(vreg)
   let flat = gain[0]
   let corner = flat - 3
+  let fcorner = 0
   meas ac fcorner when gain=$&corner fall=1
   let mhz = fcorner/1e6
   echo "bandwidth_mhz_v0$level = $&mhz"
@@ -114,11 +147,13 @@ foreach level 28 46
   alter vctrlripple dc=$&target
   tran 1p 120n 0 1p
   let settled = 0.9*target
+  let rise = 0
   meas tran rise when v(vregripple)=$&settled rise=1
   let startup = (rise - 1e-9)*1e9
   echo "startup_ns_v0$level = $&startup"
   let omega = 2*pi*10e6
   meas tran regulated avg v(vregripple) from=20n to=120n
+  echo "vreg_ring_v0$level = $&regulated"
   let ripple = v(vregripple) - regulated
   meas tran supplied avg v(vddripple) from=20n to=120n
   let supply = v(vddripple) - supplied
@@ -132,6 +167,13 @@ foreach level 28 46
   meas tran sic integ sc from=20n to=120n
   let rejection = 10*log10((ris^2 + ric^2)/(sis^2 + sic^2))
   echo "rejection_db_v0$level = $&rejection"
+  let midtap = regulated/2
+  let edgefirst = 0
+  let edgelast = 0
+  meas tran edgefirst when v(p1)=$&midtap rise=1 td=20n
+  meas tran edgelast when v(p1)=$&midtap rise=101 td=20n
+  let frequency = 100/(edgelast - edgefirst)/1e9
+  echo "ring_ghz_v0$level = $&frequency"
   let pin = v(vddripple)*i(vsenseripple) - v(vregripple)*i(vloadripple)
   meas tran powerripple avg pin from=20n to=120n
   let power = powerripple*1e3
