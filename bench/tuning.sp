@@ -39,8 +39,8 @@ Cn3 n3 0 0.15f
 Cp4 p4 0 0.15f
 Cn4 n4 0 0.15f
 
-.ic v(p1)=0 v(n1)=0.28
-.tran 1p 8n 0 1p
+.ic v(p1)=0.28 v(p2)=0 v(p3)=0 v(p4)=0 v(n1)=0 v(n2)=0.28 v(n3)=0.28 v(n4)=0.28
+.tran 1p 12n 0 2p
 
 .control
 set num_threads=1
@@ -50,16 +50,16 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam vtune = 0.28
   reset
   run
-  meas tran first when v(i)=$&half rise=6
-  meas tran last when v(i)=$&half rise=14
-  let frequency = 8/(last-first)
+  meas tran first when v(i)=$&half rise=4
+  meas tran last when v(i)=$&half rise=10
+  let frequency = 6/(last-first)
   echo "flow$code = $&frequency"
   alterparam vtune = 0.46
   reset
   run
-  meas tran first when v(i)=$&half rise=6
-  meas tran last when v(i)=$&half rise=14
-  let frequency = 8/(last-first)
+  meas tran first when v(i)=$&half rise=4
+  meas tran last when v(i)=$&half rise=10
+  let frequency = 6/(last-first)
   echo "fhigh$code = $&frequency"
 end
 .endc

@@ -58,7 +58,8 @@ def kick(prefix, preset=None):
     high, taps = WINDOW_V[0], {"p1": 1, "p2": 0, "p3": 0, "p4": 0, "n1": 0, "n2": 1, "n3": 1, "n4": 1}
     values = [f"v({prefix}{tap})={high * level}" for tap, level in taps.items()]
     if preset is not None:
-        values += [f"v(xpll.vctrl)={preset:.5f}", f"v(xpll.xfilter.zero)={preset:.5f}"]
+        # the self-biased buffers rest at mid-rail, which leaves the divider's dynamic nodes undefined
+        values += [f"v(xpll.vctrl)={preset:.5f}", f"v(xpll.xfilter.zero)={preset:.5f}", "v(xpll.divclk)=0"]
     return ".ic " + " ".join(values)
 
 
