@@ -26,6 +26,11 @@ SELECT = {"mid": (0, 0), "high": (1, 0), "low": (0, 1)}
 # 2 ps keeps the ring period within 0.1% of a 0.5 ps run at half the CPU time of 1 ps
 MAX_STEP_S = 2e-12
 RING_RUN_S = 8e-9
+# the interpolated preset misses the lock point by about 2 mV, a 0.5% frequency error that the
+# loop then removes with the 125 ns time constant of R1 and C1, so the preset is refined on the
+# whole loop with the pump held off
+PROBES = 2
+PROBE_S = 12e-9
 
 
 class Setting:
@@ -164,13 +169,18 @@ def main(argv=None):
         icode = pump_code(gain)
         log(f"band {band}, vctrl preset {lock:.4f} V, ring gain {gain / 1e9:.3f} GHz/V, icode {icode}")
 
-        probe = deck(setting, band, icode, 10e-9, lock, probes="v(div)")
-        spice.run(probe, setting.folder / "probe", "probe", setting.header)
-        table = measure.read_table(setting.folder / "probe" / "waves.txt")
+        for attempt in range(PROBES):
+            name = f"probe{attempt}"
+            spice.run(deck(setting, band, icode, PROBE_S, lock, probes="v(i) v(div)"), setting.folder / name, name, setting.header)
+            table = measure.read_table(setting.folder / name / "waves.txt")
+            rising = measure.edges(table["time"], table["v(i)"], setting.vdd / 2)
+            error = measure.frequency(rising[rising > PROBE_S / 2]) - TARGET_HZ
+            log(f"probe {attempt}: vctrl {lock:.5f} V gives {error / 1e6:+.2f} MHz")
+            lock -= error / gain
         divided = measure.edges(table["time"], table["v(div)"], setting.vdd / 2)
-        divided = divided[divided > 5e-9]
+        divided = divided[divided > PROBE_S / 2]
         if divided.size == 0:
-            raise RuntimeError("the divider gave no edge in the first 10 ns")
+            raise RuntimeError(f"the divider gave no edge in the second half of the probe")
         delay = divided[0] - STEP_S
         stop = delay + SETTLE_S
 
@@ -195,11 +205,12 @@ def main(argv=None):
     print(f"ring_gain_ghz_per_v = {gain / 1e9:.4f}")
     print(f"start_error_ps = {errors[0] * 1e12:.3f}")
     print(f"wander_ps = {measure.wander(reference, divided, 16) * 1e12:.4f}")
+    print(f"final_error_ps = {np.mean(errors[-16:]) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
-    if args.plot:
-        from . import plots
-        plots.lock_transient(time, table["v(xpll.vctrl)"], reference, errors, args.plot)
+    from . import plots
+    title = f"sagtic_pll at {setting.corner}, N = {DIVIDE}, schematic"
+    plots.lock_transient(time, table["v(xpll.vctrl)"], reference, errors, args.plot or setting.folder / "lock_transient.png", title)
     return 0
 
 
