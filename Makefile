@@ -3,7 +3,7 @@ LEAVES := $(wildcard xschem/*/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/leaf/%.spice,$(LEAVES))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all netlists test unit loop clean behavioural
+.PHONY: all netlists test unit loop tuning-plot clean behavioural
 
 all: netlists
 
@@ -25,6 +25,11 @@ unit: netlists
 loop: netlists
 	@mkdir -p doc/plots
 	$(PYTHON) -m sagtic.loop --corner tt --plot doc/plots/lock_transient.png
+
+tuning-plot: netlists
+	@mkdir -p doc/plots
+	$(PYTHON) -m sagtic.spice bench/tuning_curve.sp --corner tt --out build/runs/tuning_curve
+	$(PYTHON) -m sagtic.tuning build/runs/tuning_curve/tuning_curve.log --plot doc/plots/tuning.png
 
 clean:
 	rm -rf build

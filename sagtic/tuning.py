@@ -40,11 +40,30 @@ def figures(ends):
             "overlap_pct": min(overlaps)}
 
 
+def curves(log):
+    """{band: (vctrl levels, frequencies)} from the 'curve BAND LEVEL FREQUENCY' lines of a sweep."""
+    found = {}
+    for band, level, value in re.findall(r"(?m)^curve (\d) (\S+) (\S+)\s*$", log):
+        found.setdefault(int(band), []).append((float(level), float(value)))
+    if sorted(found) != list(BANDS):
+        raise TuningError(f"the sweep holds bands {sorted(found)}, not all eight")
+    return {band: tuple(map(list, zip(*sorted(points)))) for band, points in found.items()}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="tuning figures from a band sweep log")
     parser.add_argument("log", nargs="?", help="default: run.log in $SIGNOFF_DIR")
+    parser.add_argument("--plot", help="draw the 'curve' lines of the log into this PNG")
     args = parser.parse_args(argv)
     path = Path(args.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log")
+    if args.plot:
+        from . import plots
+        try:
+            plots.tuning_curves(curves(path.read_text()), args.plot)
+        except (OSError, TuningError) as error:
+            print(f"tuning: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         values = figures(band_ends(path.read_text()))
     except (OSError, TuningError) as error:

@@ -54,3 +54,12 @@ def test_command_fails_on_missing_log(tmp_path):
     path = tmp_path / "run.log"
     path.write_text(sweep(LOWS, HIGHS))
     assert tuning.main([str(path)]) == 0
+
+
+def test_curves_sorted_by_level_and_complete():
+    lines = [f"curve {band} {level} {3e9 - band * 1e8 + level * 1e9:e}" for band in range(8) for level in (0.46, 0.28, 0.37)]
+    found = tuning.curves("\n".join(lines) + "\n")
+    assert found[2][0] == [0.28, 0.37, 0.46]
+    assert found[2][1][0] == pytest.approx(3e9 - 2e8 + 0.28e9)
+    with pytest.raises(tuning.TuningError):
+        tuning.curves("\n".join(line for line in lines if not line.startswith("curve 5")))

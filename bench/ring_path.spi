@@ -1,0 +1,42 @@
+.include ../cells/bias.spice
+.include ../cells/regulator.spice
+.include ../cells/ring.spice
+.include ../cells/qbuffer.spice
+.param wscale=1 band=0 vtune=0.28
+.option method=trap
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vsel0 vsel0 0 0
+Vsel1 vsel1 0 0
+Vtune vctrl 0 {vtune}
+Vband0 band0 0 {vdd*(band-2*floor(band/2))}
+Vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+Vband2 band2 0 {vdd*floor(band/4)}
+
+xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
+xregulator vdd 0 en vctrl vreg ibn regulator
+xring vreg 0 band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring
+xbuffer vdd 0 vreg p1 n1 p2 n2 p3 n3 p4 n4 i ib q qb divclk qbuffer
+
+* stated load on the phases, and the divider input stand-in on divclk
+Ci i 0 10f
+Cib ib 0 10f
+Cq q 0 10f
+Cqb qb 0 10f
+Cdivclk divclk 0 1f
+Cvpre vpre 0 62p
+Cibp ibp 0 0.15f
+Cibn ibn 0 0.15f
+Cvreg vreg 0 0.15f
+Cp1 p1 0 0.15f
+Cn1 n1 0 0.15f
+Cp2 p2 0 0.15f
+Cn2 n2 0 0.15f
+Cp3 p3 0 0.15f
+Cn3 n3 0 0.15f
+Cp4 p4 0 0.15f
+Cn4 n4 0 0.15f
+
+.ic v(p1)=0.28 v(p2)=0 v(p3)=0 v(p4)=0 v(n1)=0 v(n2)=0.28 v(n3)=0.28 v(n4)=0.28
+.tran 1p 12n 0 2p

@@ -1,0 +1,19 @@
+* sagtic ring frequency per band over the vctrl window, for the tuning plot
+.include ring_path.spi
+
+.control
+set num_threads=1
+let half = @vdd[dc]/2
+foreach code 0 1 2 3 4 5 6 7
+  foreach level 0.28 0.325 0.37 0.415 0.46
+    alterparam band = $code
+    alterparam vtune = $level
+    reset
+    run
+    meas tran first when v(i)=$&half rise=4
+    meas tran last when v(i)=$&half rise=10
+    let frequency = 6/(last-first)
+    echo "curve $code $level $&frequency"
+  end
+end
+.endc
