@@ -142,6 +142,8 @@ echo "current_off_ua = $&leakage"
 alter venable dc=$&vdd
 
 * supply rejection at 10 MHz, settled for 20 ns then one whole ripple period
+* a straight-line term is fitted with the sine, because the ring's band plates
+* drift vreg by tens of microvolts in that period
 foreach level 28 46
   let target = $level/100
   alter vctrlripple dc=$&target
@@ -151,21 +153,33 @@ foreach level 28 46
   meas tran rise when v(vregripple)=$&settled rise=1
   let startup = (rise - 1e-9)*1e9
   echo "startup_ns_v0$level = $&startup"
-  let omega = 2*pi*10e6
   meas tran regulated avg v(vregripple) from=20n to=120n
   echo "vreg_ring_v0$level = $&regulated"
-  let ripple = v(vregripple) - regulated
+  let period = 100e-9
+  let omega = 2*pi/period
+  let tau = time - 70e-9
   meas tran supplied avg v(vddripple) from=20n to=120n
+  let ripple = v(vregripple) - regulated
   let supply = v(vddripple) - supplied
-  let rs = ripple*sin(omega*time)
-  let rc = ripple*cos(omega*time)
-  let ss = supply*sin(omega*time)
-  let sc = supply*cos(omega*time)
+  let rs = ripple*sin(omega*tau)
+  let rc = ripple*cos(omega*tau)
+  let rt = ripple*tau
+  let ss = supply*sin(omega*tau)
+  let sc = supply*cos(omega*tau)
+  let st = supply*tau
   meas tran ris integ rs from=20n to=120n
   meas tran ric integ rc from=20n to=120n
+  meas tran rit integ rt from=20n to=120n
   meas tran sis integ ss from=20n to=120n
   meas tran sic integ sc from=20n to=120n
-  let rejection = 10*log10((ris^2 + ric^2)/(sis^2 + sic^2))
+  meas tran sit integ st from=20n to=120n
+  let mixed = period^2/(2*pi)
+  let determinant = period^4/24 - mixed^2
+  let rsine = (ris*period^3/12 - rit*mixed)/determinant
+  let rcosine = 2*ric/period
+  let ssine = (sis*period^3/12 - sit*mixed)/determinant
+  let scosine = 2*sic/period
+  let rejection = 10*log10((rsine^2 + rcosine^2)/(ssine^2 + scosine^2))
   echo "rejection_db_v0$level = $&rejection"
   let midtap = regulated/2
   let edgefirst = 0
