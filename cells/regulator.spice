@@ -25,6 +25,8 @@ xdriver vdd vss en nb amp gate regulator_driver
 * pass device to the ring and its 1/16 replica
 * 2560 fins keep the pass saturated with 0.2 V across it at the ring's 10 mA
 * the replica load is a pmos diode, which follows the ring's current over corners within 10%
+* at 0.46 V and 0.665 V the pass is close to triode, so rejection holds only while the ring
+* draws within 4% of 16 times the replica current
 xpass vdd vss enb gate vreg regulator_pass
 xreplica vdd vss gate vrep regulator_replica
 * absorbs the ring's edge currents, its pole stays above 500 MHz at the bottom of the window
