@@ -23,7 +23,7 @@ ccomp amp vdd {3p*cspread}
 xdriver vdd vss en nb amp gate regulator_driver
 
 * pass device to the ring and its 1/16 replica
-* 2560 fins keep the pass saturated with 0.2 V across it at the ring's 10 mA
+* 2560 fins carry the ring's 10 mA with 0.2 V across the pass
 * the replica load is a pmos diode, which follows the ring's current over corners within 10%
 * at 0.46 V and 0.665 V the pass is close to triode, so rejection holds only while the ring
 * draws within 4% of 16 times the replica current
