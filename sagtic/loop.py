@@ -169,6 +169,7 @@ def main(argv=None):
         icode = pump_code(gain)
         log(f"band {band}, vctrl preset {lock:.4f} V, ring gain {gain / 1e9:.3f} GHz/V, icode {icode}")
 
+        history = []
         for attempt in range(PROBES):
             name = f"probe{attempt}"
             spice.run(deck(setting, band, icode, PROBE_S, lock, probes="v(i) v(div)"), setting.folder / name, name, setting.header)
@@ -176,7 +177,11 @@ def main(argv=None):
             rising = measure.edges(table["time"], table["v(i)"], setting.vdd / 2)
             error = measure.frequency(rising[rising > PROBE_S / 2]) - TARGET_HZ
             log(f"probe {attempt}: vctrl {lock:.5f} V gives {error / 1e6:+.2f} MHz")
-            lock -= error / gain
+            history.append((lock, error))
+            slope = gain
+            if len(history) > 1 and history[-1][0] != history[-2][0]:
+                slope = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
+            lock -= error / slope
         divided = measure.edges(table["time"], table["v(div)"], setting.vdd / 2)
         divided = divided[divided > PROBE_S / 2]
         if divided.size == 0:
