@@ -5,7 +5,7 @@
 .subckt ring vreg vss band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 wscale=1
 
 * stages, 2 repeats each so threshold offsets average
-* a repeat has 150 main fins, which sets about 2 mW at 3 GHz.
+* a repeat has 150 main fins, which sets about 2.4 mW at 3 GHz.
 * its keepers carry 2.5 times the main width at l=40n, which flattens the tuning slope
 * near 0.46 V. at 3.5 times the ring stalls there, so keep the ratio below 3.
 * stage 1 takes stage 4 crossed to close the loop with one inversion.
@@ -24,8 +24,8 @@ xshift0 band0 on0 onb0 vreg vss ring_shift
 xshift1 band1 on1 onb1 vreg vss ring_shift
 xshift2 band2 on2 onb2 vreg vss ring_shift
 
-* band capacitors, 50 fF per weight on every tap
-* the switches get one fin per fF. at 0.28 V they then hide part of each capacitor,
+* band capacitors, 72 fF per weight on every tap
+* the switches get one fin per 2 fF, so at low vreg they hide part of each capacitor,
 * which lowers the tuning slope of the banded codes.
 xband1 p1 on0 onb0 on1 onb1 on2 onb2 vreg vss ring_band
 xband2 n1 on0 onb0 on1 onb1 on2 onb2 vreg vss ring_band

@@ -66,6 +66,9 @@ cwire20 bandb2 0 0.15f
 set num_threads=1
 set best = 0
 set bestdiff = 1e12
+setplot const
+let low = vector(8)
+let high = vector(8)
 
 * band curves
 foreach code 0 1 2 3 4 5 6 7
@@ -73,12 +76,22 @@ foreach code 0 1 2 3 4 5 6 7
     alterparam code = $code
     alterparam vreg_level = 0.{$tag}
     reset
-    tran 1p 6n 0 1p
+    set stop = 5n
+    if $tag = 28
+      set stop = 8n
+    end
+    tran 1p $stop 0 1p
     let half = v(vreg)[0]/2
     meas tran tfirst when v(p1)=$&half rise=1 td=1n
     meas tran tlast when v(p1)=$&half rise=4 td=1n
     let freq = 3/(tlast - tfirst)
     echo "f_band{$code}_v0{$tag} = $&freq"
+    if $tag = 28
+      let const.low[$code] = freq
+    end
+    if $tag = 46
+      let const.high[$code] = freq
+    end
     if $tag = 37
       let diff = abs(freq - 3e9)
       if diff < $bestdiff
@@ -91,12 +104,37 @@ foreach code 0 1 2 3 4 5 6 7
 end
 echo "band_3ghz = $best"
 
+* overlap of each band with the next slower one, as a share of its width
+let index = 0
+let worst = 1e3
+while index < 7
+  let share = (const.high[index+1] - const.low[index])/(const.high[index] - const.low[index])
+  if share < worst
+    let worst = share
+  end
+  let index = index + 1
+end
+let overlap = 100*worst
+echo "overlap_min_pct = $&overlap"
+
+* fastest band at the top of the range used by the loop
+alterparam code = 0
+alterparam vreg_level = 0.45
+reset
+tran 1p 5n 0 1p
+let half = v(vreg)[0]/2
+meas tran tfirst when v(p1)=$&half rise=1 td=1n
+meas tran tlast when v(p1)=$&half rise=4 td=1n
+let freq = 3/(tlast - tfirst)
+echo "f_band0_v045 = $&freq"
+destroy all
+
 * gain at the band nearest 3 GHz
 alterparam code = $best
 foreach tag 35 39
   alterparam vreg_level = 0.{$tag}
   reset
-  tran 1p 6n 0 1p
+  tran 1p 5n 0 1p
   let half = v(vreg)[0]/2
   meas tran tfirst when v(p1)=$&half rise=1 td=1n
   meas tran tlast when v(p1)=$&half rise=4 td=1n
