@@ -20,9 +20,11 @@ Rreftop top vref {980k*rspread}
 Rref vref vss {420k*rspread}
 
 * unit current 0.3*vdd/rb
-* the follower is 8 slvt fins so its gate sits near 0.37 V, inside the amplifier's output range,
-* and the mirror into the ibn diode has its drain held at ibp by a sensing loop, so its ratio
-* does not move with the unit current
+* the follower is 8 slvt fins so its gate sits near 0.37 V, inside the amplifier's output range.
+* It feeds a 16-fin reference diode rather than the ibp diode, because the lower gate voltage
+* leaves the ibn cascode about 95 mV at ss and -40 C (20 mV with a 2-fin diode, where the
+* operating point no longer converged). A sensing loop holds the mirror drain at the reference
+* diode voltage, so the mirror ratio does not move with the unit current. ibp is fed by an ibn mirror.
 xcore vdd vss en enb vref vrb ibp ibn bias_core
 * 86k rather than 84k because rtilt lifts vref by about 5 mV
 Rb vrb vss {86k*rspread}
