@@ -3,7 +3,7 @@
 .include ../cells/ring.spice
 .include ../cells/qbuffer.spice
 .param wscale=1 band=0 vtune=0.28
-.option method=trap
+.option method=trap klu
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -39,4 +39,4 @@ Cp4 p4 0 0.15f
 Cn4 n4 0 0.15f
 
 .ic v(p1)=0.28 v(p2)=0 v(p3)=0 v(p4)=0 v(n1)=0 v(n2)=0.28 v(n3)=0.28 v(n4)=0.28
-.tran 1p 12n 0 2p
+.tran 1p 14n 0 2.5p

@@ -10,15 +10,15 @@ foreach code 0 1 2 3 4 5 6 7
   reset
   run
   meas tran first when v(i)=$&half rise=4
-  meas tran last when v(i)=$&half rise=10
-  let frequency = 6/(last-first)
+  meas tran last when v(i)=$&half rise=8
+  let frequency = 4/(last-first)
   echo "flow$code = $&frequency"
   alterparam vtune = 0.46
   reset
   run
   meas tran first when v(i)=$&half rise=4
-  meas tran last when v(i)=$&half rise=10
-  let frequency = 6/(last-first)
+  meas tran last when v(i)=$&half rise=8
+  let frequency = 4/(last-first)
   echo "fhigh$code = $&frequency"
 end
 .endc

@@ -11,8 +11,8 @@ foreach code 0 1 2 3 4 5 6 7
     reset
     run
     meas tran first when v(i)=$&half rise=4
-    meas tran last when v(i)=$&half rise=10
-    let frequency = 6/(last-first)
+    meas tran last when v(i)=$&half rise=8
+    let frequency = 4/(last-first)
     echo "curve $code $level $&frequency"
   end
 end

@@ -23,8 +23,8 @@ WINDOW_V = (0.28, 0.46)
 GAIN_PRODUCT = 46e-6 * 5e9
 UNIT_A = 2.5e-6
 SELECT = {"mid": (0, 0), "high": (1, 0), "low": (0, 1)}
-# 2 ps keeps the ring period within 0.1% of a 0.5 ps run at half the CPU time of 1 ps
-MAX_STEP_S = 2e-12
+# 2.5 ps keeps the ring period within 0.15% of a 0.5 ps run at 40% of the CPU time of 1 ps
+MAX_STEP_S = 2.5e-12
 RING_RUN_S = 8e-9
 # the interpolated preset misses the lock point by about 2 mV, a 0.5% frequency error that the
 # loop then removes with the 125 ns time constant of R1 and C1, so the preset is refined on the
@@ -75,7 +75,7 @@ def ending(stop, probes):
 
 def ring_deck(setting, band, select, stop):
     """The ring path alone: bias, preset filter, regulator, ring and buffers, with vctrl held at vpre."""
-    lines = [setting.cells, ".param wscale=1", ".option method=trap", "Vdd vdd 0 {vdd}"]
+    lines = [setting.cells, ".param wscale=1", ".option method=trap klu", "Vdd vdd 0 {vdd}"]
     lines += controls(setting, band, 0, select, None)
     lines += ["xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias", "xfilter vctrl vpre pre 0 loopfilter",
               "xregulator vdd 0 en vctrl vreg ibn regulator",
@@ -92,7 +92,7 @@ def deck(setting, band, icode, stop, preset, reference_delay=None, probes="v(i)"
     vdd = setting.vdd
     lines = [setting.cells, f'.include "{ROOT / "cells" / "sagtic_pll.spice"}"',
              f'.include "{ROOT / "build" / "leaf" / "bench" / "bench_buffer.spice"}"', ".param wscale=1",
-             ".option method=trap", "Vdd vdd 0 {vdd}"]
+             ".option method=trap klu", "Vdd vdd 0 {vdd}"]
     lines += controls(setting, band, icode, "mid", preset)
     lines.append(f"Vrstb rstb 0 pwl(0 0 0.5n 0 0.52n {vdd})")
     if reference_delay is not None:
