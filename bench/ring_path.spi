@@ -3,7 +3,7 @@
 .include ../cells/ring.spice
 .include ../cells/qbuffer.spice
 .param wscale=1 band=0 vtune=0.28
-.option method=trap klu
+.option method=trap
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}

@@ -75,7 +75,7 @@ def ending(stop, probes):
 
 def ring_deck(setting, band, select, stop):
     """The ring path alone: bias, preset filter, regulator, ring and buffers, with vctrl held at vpre."""
-    lines = [setting.cells, ".param wscale=1", ".option method=trap klu", "Vdd vdd 0 {vdd}"]
+    lines = [setting.cells, ".param wscale=1", ".option method=trap", "Vdd vdd 0 {vdd}"]
     lines += controls(setting, band, 0, select, None)
     lines += ["xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias", "xfilter vctrl vpre pre 0 loopfilter",
               "xregulator vdd 0 en vctrl vreg ibn regulator",
@@ -84,7 +84,7 @@ def ring_deck(setting, band, select, stop):
     lines += [f"Cload{name} {name} 0 {LOAD_F:g}" for name in ("i", "ib", "q", "qb")]
     lines += [f"Cwire{net} {net} 0 0.15f" for net in ("ibp", "ibn", "vpre", "vctrl", "vreg", "p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4")]
     lines += ["Cdivclk divclk 0 1f", kick("")]
-    return "\n".join(lines + ending(stop, "v(i)"))
+    return "\n".join(lines + ending(stop, "v(i) v(vctrl)"))
 
 
 def deck(setting, band, icode, stop, preset, reference_delay=None, probes="v(i)"):
@@ -92,7 +92,7 @@ def deck(setting, band, icode, stop, preset, reference_delay=None, probes="v(i)"
     vdd = setting.vdd
     lines = [setting.cells, f'.include "{ROOT / "cells" / "sagtic_pll.spice"}"',
              f'.include "{ROOT / "build" / "leaf" / "bench" / "bench_buffer.spice"}"', ".param wscale=1",
-             ".option method=trap klu", "Vdd vdd 0 {vdd}"]
+             ".option method=trap", "Vdd vdd 0 {vdd}"]
     lines += controls(setting, band, icode, "mid", preset)
     lines.append(f"Vrstb rstb 0 pwl(0 0 0.5n 0 0.52n {vdd})")
     if reference_delay is not None:
@@ -116,7 +116,8 @@ def ring_frequency(setting, band, select, name):
     table = measure.read_table(folder / "waves.txt")
     rising = measure.edges(table["time"], table["v(i)"], setting.vdd / 2)
     rising = rising[rising > RING_RUN_S / 2]
-    return measure.frequency(rising)
+    late = table["time"] > RING_RUN_S / 2
+    return measure.frequency(rising), float(np.mean(table["v(vctrl)"][late]))
 
 
 def presets(setting, log):
@@ -126,8 +127,9 @@ def presets(setting, log):
     def at(band, select="mid"):
         if (band, select) not in measured:
             measured[band, select] = ring_frequency(setting, band, select, f"ring_b{band}_{select}")
-            log(f"band {band} at vsel {select}: {measured[band, select] / 1e9:.4f} GHz")
-        return measured[band, select]
+            frequency, level = measured[band, select]
+            log(f"band {band} at vsel {select}: {frequency / 1e9:.4f} GHz, vctrl {level:.4f} V")
+        return measured[band, select][0]
 
     band = 0
     for bit in (4, 2, 1):
@@ -135,14 +137,13 @@ def presets(setting, log):
             band += bit
     candidates = [band, min(band + 1, 7)] if at(band) > TARGET_HZ else [max(band - 1, 0), band]
     band = min(candidates, key=lambda code: abs(at(code) - TARGET_HZ))
-    points = sorted((at(band, select), select) for select in ("low", "mid", "high"))
-    volts = {"low": 0.30, "mid": 0.37, "high": 0.44}
-    frequencies = np.array([frequency for frequency, _ in points])
-    levels = np.array([volts[select] for _, select in points])
+    for select in ("low", "high"):
+        at(band, select)
+    frequencies, levels = map(np.array, zip(*sorted(measured[band, select] for select in ("low", "mid", "high"))))
     if not frequencies[0] <= TARGET_HZ <= frequencies[-1]:
         raise RuntimeError(f"band {band} spans {frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} GHz and misses 3.0 GHz")
     lock = float(np.interp(TARGET_HZ, frequencies, levels))
-    side = 1 if lock > 0.37 else 0
+    side = 1 if TARGET_HZ > frequencies[1] else 0
     gain = float((frequencies[side + 1] - frequencies[side]) / (levels[side + 1] - levels[side]))
     return band, lock, gain
 
