@@ -110,9 +110,18 @@ def deck(setting, band, icode, stop, preset, reference_delay=None, probes="v(i)"
     return "\n".join(lines + ending(stop, probes))
 
 
+def simulate(setting, text, name):
+    """KLU runs the transient about 16% faster, but its operating point failed on the ring path at ff, so a failed
+    KLU run is repeated once with the default solver."""
+    try:
+        return spice.run(text.replace(".option method=trap", ".option method=trap klu"), setting.folder / name, name, setting.header)
+    except spice.SimulationError:
+        return spice.run(text, setting.folder / name, name, setting.header)
+
+
 def ring_frequency(setting, band, select, name):
     folder = setting.folder / name
-    spice.run(ring_deck(setting, band, select, RING_RUN_S), folder, name, setting.header)
+    simulate(setting, ring_deck(setting, band, select, RING_RUN_S), name)
     table = measure.read_table(folder / "waves.txt")
     rising = measure.edges(table["time"], table["v(i)"], setting.vdd / 2)
     rising = rising[rising > RING_RUN_S / 2]
@@ -173,7 +182,7 @@ def main(argv=None):
         history = []
         for attempt in range(PROBES):
             name = f"probe{attempt}"
-            spice.run(deck(setting, band, icode, PROBE_S, lock, probes="v(i) v(div)"), setting.folder / name, name, setting.header)
+            simulate(setting, deck(setting, band, icode, PROBE_S, lock, probes="v(i) v(div)"), name)
             table = measure.read_table(setting.folder / name / "waves.txt")
             rising = measure.edges(table["time"], table["v(i)"], setting.vdd / 2)
             error = measure.frequency(rising[rising > PROBE_S / 2]) - TARGET_HZ
@@ -191,7 +200,7 @@ def main(argv=None):
         stop = delay + SETTLE_S
 
         whole = deck(setting, band, icode, stop, lock, delay, probes="v(ref) v(div) v(xpll.vctrl) i(vdd)")
-        spice.run(whole, setting.folder / "whole", "whole", setting.header)
+        simulate(setting, whole, "whole")
         table = measure.read_table(setting.folder / "whole" / "waves.txt")
     except (spice.SimulationError, measure.MeasureError, RuntimeError) as error:
         log(f"failed: {error}")
