@@ -111,12 +111,16 @@ def deck(setting, band, icode, stop, preset, reference_delay=None, probes="v(i)"
 
 
 def simulate(setting, text, name):
-    """KLU runs the transient about 16% faster, but its operating point failed on the ring path at ff, so a failed
-    KLU run is repeated once with the default solver."""
-    try:
-        return spice.run(text.replace(".option method=trap", ".option method=trap klu"), setting.folder / name, name, setting.header)
-    except spice.SimulationError:
-        return spice.run(text, setting.folder / name, name, setting.header)
+    """KLU runs the transient about 16% faster, but its operating point failed on the ring path at ff, and the default
+    solver's failed on the whole loop at ff until gmin stepping took smaller steps. So a failed run is repeated with each
+    of those settings in turn."""
+    for options in ("klu", "", "gminsteps=50"):
+        try:
+            return spice.run(text.replace(".option method=trap", f".option method=trap {options}"), setting.folder / name, name,
+                             setting.header)
+        except spice.SimulationError as error:
+            failure = error
+    raise failure
 
 
 def ring_frequency(setting, band, select, name):
