@@ -60,12 +60,82 @@ The logic (not built yet) holds the filter at vpre, searches the band by countin
 Loop figures
 ------------
 
-LOOP_TABLE
+From the loop bench (``signoff run``, schematic), N = 12, 10 fF on each phase, starting 200 ps from lock at the reference source (167 ps at tt and 183 ps at ss at the PFD input, after the reference driver).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band, pump code
+     - 4, icode 4
+     - 2, icode 1
+     - 6, icode 0
+   * - vctrl at lock (V)
+     - 0.386
+     - 0.337
+     - 0.385
+   * - ring gain, vpre to the neighbouring vpre setting (GHz/V)
+     - 7.86
+     - 10.22
+     - 14.64
+   * - peak-to-peak phase error over the last 16 reference cycles (ps)
+     - 1.09
+     - 2.88
+     - no figure, the whole loop's operating point fails
+   * - mean phase error over the last 16 cycles (ps)
+     - 0.68
+     - -1.79
+     -
+   * - power from vdd (mW)
+     - 5.67
+     - 3.33
+     -
+   * - CPU time of the bench (s)
+     - 2486
+     - 2475
+     -
+
+.. image:: plots/lock_transient.png
 
 Tuning
 ------
 
-TUNING_TABLE
+From the tuning bench (``signoff run``, schematic), with vctrl held at each end of the window and the bias, regulator, ring and buffers loaded as in the loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - slowest band at 0.28 V (GHz)
+     - fastest band at 0.46 V (GHz)
+     - least band overlap
+   * - tt, -40 C
+     - 0.85
+     - 7.03
+     - 75.3%
+   * - tt, 125 C
+     - 1.22
+     - 5.97
+     - 60.4%
+   * - ss, -40 C
+     - 0.61
+     - 6.37
+     - 69.0%
+   * - ss, 125 C
+     - 0.88
+     - 5.38
+     - 54.1%
+   * - ff, -40 C
+     - 1.19
+     - 7.56
+     - 78.7%
+   * - ff, 125 C
+     - 1.67
+     - 6.45
+     - 63.6%
 
 .. image:: plots/tuning.png
 
@@ -153,7 +223,7 @@ The cell benches are plain decks under ``bench/cells``, run with ``python3 -m sa
      - 149
      -
 
-The bias block makes its 2.5 uA unit as 0.3 VDD across a resistor of the loop-filter kind, so the pump current scales as 1/rspread while R1 scales as rspread. BIAS_LINE
+The bias block makes its 2.5 uA unit as 0.3 VDD across a resistor of the loop-filter kind, so the pump current scales as 1/rspread while R1 scales as rspread. The bias cell bench at tt gives a unit current of 2.49 uA and an Icp·R1 product of 114.05 mV that moves by 0.015% for rspread from 0.8 to 1.2 (0.0025% at ff). vpre is 0.370 V and 0.440 V for vsel 00 and 01 at tt, and the buffer settles 62 pF from 0 V to 1 mV in 0.39 us, against the 0.2 us planned for the preset. The block draws 0.059 mW.
 
 Known limits
 ------------
