@@ -34,14 +34,14 @@ Xreference vbias vdd vss pfd_reference
 Cdecouple vbias vss {20f*cspread}
 
 * wide flag
-* leadb is low only while one output is high alone, so the flag measures the lead of either input
+* leadb is low only while one output is high alone, so the flag times how far either input is ahead
 Xlead up dnb dn upb leadb vdd vss pfd_aoi22
 Xlate leadb lateb vdd vss pfd_delay
 Xset leadb lateb set vdd vss pfd_nor2
 Xenable en enb vdd vss pfd_inv
 Xlatch clear enb held flag vdd vss pfd_nor3
 Xlatchfb set flag held vdd vss pfd_nor2
-* sampled on the falling ref edge, clear of the lead window that a leading div edge opens just before the rising one
+* sampled on the falling ref edge, clear of the window that an early div edge opens just before the rising one
 Xsample flag sample enb en wide vdd vss pfd_dff
 
 * clear pulse after each sample
