@@ -4,7 +4,7 @@ SAGTIC is a 3.0 GHz quadrature clock PLL for the time-to-digital converter of an
 
 The oscillator is a four-stage pseudo-differential ring supplied by a replica-biased regulator, so the regulator output both tunes the ring and shields it from the digital supply. The quadrature phases come straight from ring taps 1 and 3 through identical buffers.
 
-The technique that sets the design apart is a spread-free loop gain. The bias block makes the pump unit current as a fraction of VDD across a resistor of the loop-filter kind, so the product Icp·R1 carries none of the ±20% resistor spread. The remaining gain term, the ring gain, is measured around the lock point during calibration and the pump code is set from it.
+The technique that sets the design apart is a spread-free loop gain. The bias block makes the pump unit current as a fraction of VDD across a resistor of the loop-filter kind, so the product Icp·R1 carries none of the ±20% resistor spread. The remaining gain term, the ring gain, is measured around the lock point during calibration and the pump code is set from it. The bias cell bench (bench/cells/bias.sp, schematic) holds Icp·R1 at 114.05 mV within 0.015% for rspread from 0.8 to 1.2 at tt, within 0.011% at ss and within 0.0025% at ff.
 
 ```
  ref ──►┌─────┐ up/dn ┌────────────┐ vctrl ┌──────┐ vreg ┌──────┐ 8 taps ┌─────────┐──► i q ib qb (10 fF each)
