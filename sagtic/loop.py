@@ -111,9 +111,9 @@ def deck(setting, band, icode, stop, preset, reference_delay=None, probes="v(i)"
 
 
 def simulate(setting, text, name):
-    """KLU runs the transient about 16% faster, but its operating point failed on the ring path at ff, and the default
-    solver's failed on the whole loop at ff until gmin stepping took smaller steps. So a failed run is repeated with each
-    of those settings in turn."""
+    """KLU runs the transient about 16% faster, but its operating point failed on the ring path at ff, and finer gmin
+    stepping rescued one whole-loop probe at ff. So a failed run is repeated with each of those settings in turn. The
+    whole loop at ff still fails with all three."""
     for options in ("klu", "", "gminsteps=50"):
         try:
             return spice.run(text.replace(".option method=trap", f".option method=trap {options}"), setting.folder / name, name,
