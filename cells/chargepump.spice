@@ -1,3 +1,4 @@
+.include "../build/leaf/chargepump/chargepump_half.spice"
 .include "../build/leaf/chargepump/chargepump_slice1.spice"
 .include "../build/leaf/chargepump/chargepump_slice2.spice"
 .include "../build/leaf/chargepump/chargepump_slice4.spice"
@@ -15,16 +16,18 @@ Xinv2 icode2 icodeb2 vdd vss chargepump_inv
 Xinv3 icode3 icodeb3 vdd vss chargepump_inv
 Xinv4 icode4 icodeb4 vdd vss chargepump_inv
 
-* base of 8 units, always enabled, so code 0 gives 20 uA
-Xbase vdd vss ibn vbp vdd vss up upb dn dnb vctrl dump chargepump_slice8
+* base of 5 units, always enabled, so code 0 gives 12.5 uA
+Xbase4 vdd vss ibn vbp vdd vss up upb dn dnb vctrl dump chargepump_slice4
+Xbase1 vdd vss ibn vbp vdd vss up upb dn dnb vctrl dump chargepump_slice1
 
-* binary-weighted slices, the 16-unit bit as two 8-unit slices
-Xcode0 vdd vss ibn vbp icode0 icodeb0 up upb dn dnb vctrl dump chargepump_slice1
-Xcode1 vdd vss ibn vbp icode1 icodeb1 up upb dn dnb vctrl dump chargepump_slice2
-Xcode2 vdd vss ibn vbp icode2 icodeb2 up upb dn dnb vctrl dump chargepump_slice4
-Xcode3 vdd vss ibn vbp icode3 icodeb3 up upb dn dnb vctrl dump chargepump_slice8
-Xcode4a vdd vss ibn vbp icode4 icodeb4 up upb dn dnb vctrl dump chargepump_slice8
-Xcode4b vdd vss ibn vbp icode4 icodeb4 up upb dn dnb vctrl dump chargepump_slice8
+* binary weights of 1.25 uA
+* the lsb is a one-fin slice rather than a local 2:1 mirror, because a second mirror
+* stage would add its own offset and output conductance to every code
+Xcode0 vdd vss ibn vbp icode0 icodeb0 up upb dn dnb vctrl dump chargepump_half
+Xcode1 vdd vss ibn vbp icode1 icodeb1 up upb dn dnb vctrl dump chargepump_slice1
+Xcode2 vdd vss ibn vbp icode2 icodeb2 up upb dn dnb vctrl dump chargepump_slice2
+Xcode3 vdd vss ibn vbp icode3 icodeb3 up upb dn dnb vctrl dump chargepump_slice4
+Xcode4 vdd vss ibn vbp icode4 icodeb4 up upb dn dnb vctrl dump chargepump_slice8
 
 * replica slice held on, its pmos gate trimmed until its node sits at vctrl
 * four units keep the replica node fast for 10 uA

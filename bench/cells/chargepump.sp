@@ -58,10 +58,10 @@ Xupb upbsource upb vdd 0 drive
 Xdn dnsource dn vdd 0 drive
 Xdnb dnbsource dnb vdd 0 drive
 
-* pump code, 10 for the transient
+* pump code, 14 for the transient
 Vcode0 code0 0 0
 Vcode1 code1 0 {vdd}
-Vcode2 code2 0 0
+Vcode2 code2 0 {vdd}
 Vcode3 code3 0 {vdd}
 Vcode4 code4 0 0
 Xcode0 code0 icode0 vdd 0 drive
@@ -106,8 +106,8 @@ Cregulator filter 0 2f
 * effective width of a lone 40 ps pulse and switch turn-on
 .meas tran width_up40_ps param='charge_up40/2/(icp_tran_up_ua*1e-6)*1e12'
 .meas tran width_dn40_ps param='-charge_dn40/2/(icp_tran_dn_ua*1e-6)*1e12'
-.meas tran turnon_up trig v(up) val='vdd/2' rise=1 td=37.9n targ i(vsense) val=22u rise=1 td=37.9n
-.meas tran turnon_dn trig v(dn) val='vdd/2' rise=1 td=45.9n targ i(vsense) val=-22u fall=1 td=45.9n
+.meas tran turnon_up trig v(up) val='vdd/2' rise=1 td=37.9n targ i(vsense) val=15u rise=1 td=37.9n
+.meas tran turnon_dn trig v(dn) val='vdd/2' rise=1 td=45.9n targ i(vsense) val=-15u fall=1 td=45.9n
 .meas tran turnon_up_ps param='turnon_up*1e12'
 .meas tran turnon_dn_ps param='turnon_dn*1e12'
 
@@ -127,17 +127,12 @@ let vnom = v(vdd)
 set supply = "$&vnom"
 
 * idle power at the corner supply
-foreach code 10 31
-  let b0 = $code - 2*floor($code/2)
-  let b1 = floor($code/2) - 2*floor($code/4)
-  let b2 = floor($code/4) - 2*floor($code/8)
-  let b3 = floor($code/8) - 2*floor($code/16)
-  let b4 = floor($code/16)
-  let l0 = b0*$supply
-  let l1 = b1*$supply
-  let l2 = b2*$supply
-  let l3 = b3*$supply
-  let l4 = b4*$supply
+foreach code 0 15 31
+  let l0 = ($code - 2*floor($code/2))*$supply
+  let l1 = (floor($code/2) - 2*floor($code/4))*$supply
+  let l2 = (floor($code/4) - 2*floor($code/8))*$supply
+  let l3 = (floor($code/8) - 2*floor($code/16))*$supply
+  let l4 = floor($code/16)*$supply
   alter vcode0 dc=$&l0
   alter vcode1 dc=$&l1
   alter vcode2 dc=$&l2
@@ -148,22 +143,71 @@ foreach code 10 31
   echo "power_uw_code{$code} = $&power"
 end
 
-* dc currents and mismatch at minimum supply
-set high = 0.665
-alter vdd dc=$high
-alter vpump dc=$high
+* every code at the corner supply and vctrl 0.37 V
+set step_max = 0
+set step_min = 100
+set up_last = 0
+set dn_last = 0
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let l0 = ($code - 2*floor($code/2))*$supply
+  let l1 = (floor($code/2) - 2*floor($code/4))*$supply
+  let l2 = (floor($code/4) - 2*floor($code/8))*$supply
+  let l3 = (floor($code/8) - 2*floor($code/16))*$supply
+  let l4 = floor($code/16)*$supply
+  alter vcode0 dc=$&l0
+  alter vcode1 dc=$&l1
+  alter vcode2 dc=$&l2
+  alter vcode3 dc=$&l3
+  alter vcode4 dc=$&l4
+  alter vup dc=$supply
+  alter vupb dc=0
+  alter vdn dc=0
+  alter vdnb dc=$supply
+  op
+  let current = i(vhold)*1e6
+  set up_ua = "$&current"
+  alter vup dc=0
+  alter vupb dc=$supply
+  alter vdn dc=$supply
+  alter vdnb dc=0
+  op
+  let current = -i(vhold)*1e6
+  set dn_ua = "$&current"
+  echo "icp_up_ua_code{$code} = $up_ua"
+  echo "icp_dn_ua_code{$code} = $dn_ua"
+  if $code > 0
+    let step_up = 100*($up_ua - $up_last)/$up_last
+    let step_dn = 100*($dn_ua - $dn_last)/$dn_last
+    if step_up > $step_max
+      set step_max = "$&step_up"
+    end
+    if step_dn > $step_max
+      set step_max = "$&step_dn"
+    end
+    if step_up < $step_min
+      set step_min = "$&step_up"
+    end
+    if step_dn < $step_min
+      set step_min = "$&step_dn"
+    end
+  end
+  set up_last = $up_ua
+  set dn_last = $dn_ua
+end
+echo "code_step_pct_max = $step_max"
+echo "code_step_pct_min = $step_min"
+
+* mismatch over the vctrl window at minimum supply
+set low = 0.665
+alter vdd dc=$low
+alter vpump dc=$low
 set worst = 0
-foreach code 0 7 15 31
-  let b0 = $code - 2*floor($code/2)
-  let b1 = floor($code/2) - 2*floor($code/4)
-  let b2 = floor($code/4) - 2*floor($code/8)
-  let b3 = floor($code/8) - 2*floor($code/16)
-  let b4 = floor($code/16)
-  let l0 = b0*$high
-  let l1 = b1*$high
-  let l2 = b2*$high
-  let l3 = b3*$high
-  let l4 = b4*$high
+foreach code 0 15 31
+  let l0 = ($code - 2*floor($code/2))*$low
+  let l1 = (floor($code/2) - 2*floor($code/4))*$low
+  let l2 = (floor($code/4) - 2*floor($code/8))*$low
+  let l3 = (floor($code/8) - 2*floor($code/16))*$low
+  let l4 = floor($code/16)*$low
   alter vcode0 dc=$&l0
   alter vcode1 dc=$&l1
   alter vcode2 dc=$&l2
@@ -172,16 +216,16 @@ foreach code 0 7 15 31
   foreach tag 028 037 046
     let hold = $tag/100
     alter vhold dc=$&hold
-    alter vup dc=$high
+    alter vup dc=$low
     alter vupb dc=0
     alter vdn dc=0
-    alter vdnb dc=$high
+    alter vdnb dc=$low
     op
     let current_up = i(vhold)*1e6
     set up_ua = "$&current_up"
     alter vup dc=0
-    alter vupb dc=$high
-    alter vdn dc=$high
+    alter vupb dc=$low
+    alter vdn dc=$low
     alter vdnb dc=0
     op
     let current_dn = -i(vhold)*1e6
@@ -196,12 +240,12 @@ foreach code 0 7 15 31
 end
 echo "mismatch_pct_worst = $worst"
 
-* transient at the corner supply, code 10, filter free
+* transient at the corner supply, code 14, filter free
 alter vdd dc=$supply
 alter vpump dc=$supply
 alter vcode0 dc=0
 alter vcode1 dc=$supply
-alter vcode2 dc=0
+alter vcode2 dc=$supply
 alter vcode3 dc=$supply
 alter vcode4 dc=0
 alter vup dc=0
