@@ -1,0 +1,293 @@
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sagtic import model
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def fit():
+    return json.loads((CASES / "model_fit.json").read_text())
+
+
+def ideal(fit):
+    """The made-up fit reduced to a textbook type-2 loop: C2 negligible, no regulator pole and no delay."""
+    fit = copy.deepcopy(fit)
+    fit["filter"]["c2"] = fit["filter"]["c1"] * 1e-7
+    fit["regulator"]["pole_hz"] = 1e13
+    fit["pfd"]["delay_s"] = 0.0
+    fit["divider"]["delay_s"] = 0.0
+    return fit
+
+
+def natural(fit, divide=12, icode=11):
+    """Natural frequency (rad/s) and damping of the ideal loop, from Icp Kv / (N C1) and R1 C1 wn / 2."""
+    icp = (fit["pump"]["up"][icode] + fit["pump"]["down"][icode]) / 2
+    kv = model.ring_gain(fit, 4, model.lock_vctrl(fit, 4, divide))
+    wn = math.sqrt(icp * kv / (divide * fit["filter"]["c1"]))
+    return wn, fit["filter"]["r1"] * fit["filter"]["c1"] * wn / 2
+
+
+def synthetic(top_hz, step=1.17, slope=8e9):
+    """Linear bands, band 0 fastest and each band slower by step, top_hz at vpre for band 0."""
+    return {"fref": 250e6, "vpre": {"low": 0.30, "mid": 0.37, "high": 0.44},
+            "ring": {str(band): [top_hz / step ** band, slope, 0.0] for band in range(8)}}
+
+
+def white_noise(**levels):
+    frequency = np.logspace(4, np.log10(125e6), 83)
+    noise = {"freq_hz": frequency}
+    for name in ("pump_a2_hz", "r1_v2_hz", "regulator_v2_hz", "bias_a2_hz", "divider_pfd_s2_hz", "qbuffer_s2_hz"):
+        noise[name] = np.full(frequency.size, levels.get(name, 0.0))
+    noise["ring_dbc_hz"] = np.full(frequency.size, levels.get("ring_dbc_hz", -400.0))
+    return noise
+
+
+# calibration arithmetic
+
+def test_pump_code_hand_values():
+    # s = 28 / 128 / 0.14 = 1.5625 /V, x = 0, Icp = 76.667 uA / 1.5625 = 49.067 uA, 39.25 - 10 rounds to 29
+    assert model.pump_current(118, 64, 146) == pytest.approx(49.0667e-6, rel=1e-4)
+    assert model.pump_code(118, 64, 146) == 29
+    # s = 2.79018 /V, k = 15.9439 /V^2, x = 22.4 mV, sL = 3.14732 /V, Icp = 24.359 uA, code 9
+    # (12 without the curvature term, 15 with its sign swapped)
+    assert model.pump_current(100, 60, 150) == pytest.approx(24.3594e-6, rel=1e-4)
+    assert model.pump_code(100, 60, 150) == 9
+
+
+def test_pump_code_clamps_at_both_ends():
+    assert model.pump_code(10, 64, 500) == 0
+    assert model.pump_code(127, 64, 129) == 31
+
+
+@pytest.mark.parametrize("counts", [(120, 64, 120), (146, 64, 118), (0, 64, 146), (118, 0, 146), (-5, 64, 146),
+                                    (118, 64.5, 146), (118, None, 146)])
+def test_pump_code_rejects_garbled_counts(counts):
+    with pytest.raises(model.CalibrationError):
+        model.pump_code(*counts)
+
+
+def test_counts_use_64_and_128_cycles():
+    fit = synthetic(3.0e9 * 1.17 ** 3)
+    # band 3 runs at exactly 3.0 GHz at vpre, and 2.44 / 3.56 GHz at vpre -/+ 0.07 V
+    assert model.counts(fit, 3, 12, "mid") == 64
+    assert model.counts(fit, 3, 12, "low") == 104
+    assert model.counts(fit, 3, 12, "high") == 151
+    assert model.counts(fit, 3, 10, "mid") == 76
+
+
+def test_band_choice_at_a_band_edge():
+    # band 3 counts exactly 64, so the search stops at band 2 (74) and its slower neighbour wins
+    assert model.band_choice(synthetic(3.0e9 * 1.17 ** 3), 12) == 3
+
+
+def test_band_choice_keeps_the_nearer_count_in_both_orders():
+    # band 3 counts 65 and band 4 counts 55: the final code is nearer
+    assert model.band_choice(synthetic(3.06e9 * 1.17 ** 3), 12) == 3
+    # band 3 counts 73 and band 4 counts 62: the slower neighbour is nearer
+    assert model.band_choice(synthetic(3.45e9 * 1.17 ** 3), 12) == 4
+
+
+def test_band_choice_beyond_the_bands():
+    # every band too slow returns band 0, every band too fast returns band 7
+    assert model.band_choice(synthetic(2.9e9), 12) == 0
+    assert model.band_choice(synthetic(3.2e9 * 1.17 ** 7), 12) == 7
+
+
+def test_lock_vctrl_and_gain(fit):
+    assert model.lock_vctrl(fit, 4, 12) == pytest.approx(0.386, abs=1e-9)
+    assert model.ring_gain(fit, 4, 0.386) == pytest.approx(9.0e9)
+    with pytest.raises(model.ModelError):
+        model.lock_vctrl(fit, 0, 10)
+
+
+def test_calibration_codes_of_the_made_up_fit(fit):
+    assert model.band_choice(fit, 12) == 4
+    counts = [model.counts(fit, 4, 12, vsel) for vsel in ("low", "mid", "high")]
+    assert counts == [85, 60, 144]
+    assert model.pump_code(*counts) == 11
+    assert model.calibration_codes(fit, 12) == [9, 10, 11, 12]
+
+
+# loop dynamics
+
+@pytest.mark.parametrize("zeta", [0.3, 0.5])
+def test_textbook_second_order(zeta):
+    wn = 2 * np.pi * 10e6
+    system = model.control.tf([wn ** 2], [1, 2 * zeta * wn, wn ** 2])
+    bandwidth, peaking = model.closed_loop_figures(system)
+    expected = wn * math.sqrt(1 - 2 * zeta ** 2 + math.sqrt((1 - 2 * zeta ** 2) ** 2 + 1)) / (2 * np.pi)
+    assert bandwidth == pytest.approx(expected, rel=0.01)
+    assert peaking == pytest.approx(-20 * math.log10(2 * zeta * math.sqrt(1 - zeta ** 2)), rel=0.01)
+
+
+def test_loop_reduces_to_the_type_two_closed_form(fit):
+    fit = ideal(fit)
+    wn, zeta = natural(fit)
+    loop = model.Loop(fit, 12, 4, 11, model.lock_vctrl(fit, 4, 12))
+    bandwidth, peaking = model.closed_loop_figures(loop.tracking)
+    spread = 1 + 2 * zeta ** 2
+    assert bandwidth == pytest.approx(wn * math.sqrt(spread + math.sqrt(spread ** 2 + 1)) / (2 * np.pi), rel=0.01)
+    peak = wn * math.sqrt((math.sqrt(1 + 8 * zeta ** 2) - 1) / (4 * zeta ** 2))
+    gain = abs((2j * zeta * wn * peak + wn ** 2) / (wn ** 2 - peak ** 2 + 2j * zeta * wn * peak))
+    assert peaking == pytest.approx(20 * math.log10(gain), rel=0.01)
+
+
+def test_dynamics_of_the_made_up_fit(fit):
+    result = model.dynamics(fit)
+    cases = result["cases"]
+    assert {case["divide"] for case in cases} == {10, 12, 14}
+    assert [case["icode"] for case in cases if case["divide"] == 12] == [9, 10, 11, 12]
+    assert result["bw_min_mhz"] == min(case["bw_mhz"] for case in cases)
+    assert result["peaking_db"] == max(case["peaking_db"] for case in cases)
+    assert 8 < result["bw_min_mhz"] < result["bw_max_mhz"] < 15
+    assert 0.5 < result["peaking_db"] < 2
+
+
+def test_summary_picks_the_worst_in_both_orders():
+    wide = {"bw_mhz": 14.0, "peaking_db": 0.8}
+    narrow = {"bw_mhz": 9.0, "peaking_db": 1.6}
+    for cases in ([wide, narrow], [narrow, wide]):
+        assert model.summary(cases) == {"bw_min_mhz": 9.0, "bw_max_mhz": 14.0, "peaking_db": 1.6}
+    with pytest.raises(model.ModelError):
+        model.summary([])
+
+
+# time-domain loop
+
+def test_step_response_matches_the_linear_loop(fit):
+    fit = copy.deepcopy(fit)
+    fit["pump"]["down"] = list(fit["pump"]["up"])
+    for band in fit["ring"]:
+        fit["ring"][band][2] = 0.0
+    vctrl = model.lock_vctrl(fit, 4, 12)
+    events = model.step_response(fit, 12, 4, 11, vctrl, 1e-12, 100)
+    linear = model.linear_step_response(fit, 12, 4, 11, vctrl, 1e-12, 100)
+    assert events[0] == pytest.approx(-1e-12, rel=1e-6)
+    assert linear[0] == pytest.approx(-1e-12)
+    assert np.max(np.abs(events - linear)) < 0.02e-12
+    # the response must have moved well away from the step, so the comparison means something
+    assert np.max(events) > 0.05e-12 and events[5] > -0.5e-12
+
+
+def test_step_response_settles_to_the_mismatch_offset(fit):
+    # with up stronger, dn must run longer than up by reset x (up / down - 1), so div leads ref
+    up, down = fit["pump"]["up"][11], fit["pump"]["down"][11]
+    offset = fit["pfd"]["reset_s"] * (up / down - 1)
+    vctrl = model.lock_vctrl(fit, 4, 12)
+    assert model.step_response(fit, 12, 4, 11, vctrl, 0.0, 400)[-1] == pytest.approx(offset, rel=2e-3)
+    swapped = copy.deepcopy(fit)
+    swapped["pump"]["up"], swapped["pump"]["down"] = fit["pump"]["down"], fit["pump"]["up"]
+    assert model.step_response(swapped, 12, 4, 11, vctrl, 0.0, 400)[-1] == pytest.approx(-offset * down / up, rel=2e-3)
+
+
+def test_step_response_refuses_a_cycle_slip(fit):
+    with pytest.raises(model.ModelError):
+        model.step_response(fit, 12, 4, 11, 0.386, 1.5e-9, 10)
+
+
+# noise and supply
+
+def test_integrate_is_exact_for_power_laws():
+    frequency = np.logspace(4, 8, 41)
+    assert model.integrate(frequency, 3e-6 / frequency ** 2) == pytest.approx(3e-6 * (1e-4 - 1e-8), rel=1e-9)
+    assert model.integrate(frequency, 2.0 / frequency) == pytest.approx(2.0 * math.log(1e4), rel=1e-9)
+    assert model.integrate(frequency, np.full(41, 5.0)) == pytest.approx(5.0 * (1e8 - 1e4), rel=1e-12)
+
+
+def test_random_jitter_of_white_qbuffer_noise(fit):
+    result = model.random_jitter(fit, white_noise(qbuffer_s2_hz=1e-32), 12, 4, 11)
+    expected = math.sqrt(1e-32 * (125e6 - 10e3)) * 1e12
+    assert result["rj_ps"] == pytest.approx(expected, rel=1e-9)
+    assert result["sources"]["qbuffer"] == pytest.approx(expected, rel=1e-9)
+    assert result["sources"]["ring"] < 1e-6
+    assert result["label"] == "estimate"
+
+
+def test_random_jitter_of_white_ring_noise_with_the_loop_open(fit):
+    # a negligible pump leaves 1 - H/N at one, so L(f) of -130 dBc/Hz integrates directly
+    fit = copy.deepcopy(fit)
+    fit["pump"]["up"] = fit["pump"]["down"] = [1e-15] * 32
+    result = model.random_jitter(fit, white_noise(ring_dbc_hz=-130.0), 12, 4, 11)
+    expected = math.sqrt(2 * 1e-13 * (125e6 - 10e3)) / (2 * np.pi * 3e9) * 1e12
+    assert result["rj_ps"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_random_jitter_adds_sources_in_power(fit):
+    result = model.random_jitter(fit, white_noise(qbuffer_s2_hz=1e-32, divider_pfd_s2_hz=1e-31, pump_a2_hz=1e-24), 12, 4, 11)
+    parts = result["sources"]
+    assert result["rj_ps"] == pytest.approx(math.sqrt(sum(value ** 2 for value in parts.values())), rel=1e-6)
+    assert parts["divider_pfd"] > 0 and parts["pump"] > 0
+
+
+def test_random_jitter_rejects_a_short_or_missing_spectrum(fit):
+    noise = white_noise()
+    del noise["pump_a2_hz"]
+    with pytest.raises(model.FitError, match="pump_a2_hz"):
+        model.random_jitter(fit, noise, 12, 4, 11)
+    noise = white_noise()
+    noise = {name: values[:-5] for name, values in noise.items()}
+    with pytest.raises(model.FitError, match="125 MHz"):
+        model.random_jitter(fit, noise, 12, 4, 11)
+
+
+def test_supply_jitter_against_hand_answers(fit):
+    fit = ideal(fit)
+    wn, zeta = natural(fit)
+    s = 2j * np.pi * 10e6
+    denominator = s ** 2 + 2 * zeta * wn * s + wn ** 2
+    tracking = abs((2 * zeta * wn * s + wn ** 2) / denominator)
+    error = abs(s ** 2 / denominator)
+    kv = model.ring_gain(fit, 4, 0.386)
+    # rad per amp: (1 + s R1 C1) / (s C1) x 2 pi Kv / s x (1 - H/N)
+    current = abs((1 + s * 2500 * 50e-12) / (50e-12) * 2 * np.pi * kv / denominator)
+    supply = {"ripple_vpp": 0.010, "freq_hz": 10e6, "ring_hz_per_v": 19.2e6, "qbuffer_s_per_v": -1e-10,
+              "divider_s_per_v": 2e-10, "pfd_s_per_v": -3e-10, "pump_a_per_v": 1e-7, "bias_a_per_v": -2e-7}
+    result = model.supply_jitter(fit, supply, 12, 4, 11)
+    # 19.2 MHz/V x 5 mV = 96 kHz, 96 kHz / (2 pi 10 MHz) / 3 GHz = 0.509 ps amplitude
+    expected = {"ring": 2 * 96e3 / (2 * np.pi * 10e6) / 3e9 * error, "qbuffer": 1e-12, "divider": 2e-12 * tracking,
+                "pfd": 3e-12 * tracking, "pump": 2 * 0.5e-9 * current / (2 * np.pi * 3e9),
+                "bias": 2 * 1e-9 * current / (2 * np.pi * 3e9)}
+    for name, value in expected.items():
+        assert result["paths"][name] == pytest.approx(value * 1e12, rel=0.01), name
+    assert result["dj_pp_ps"] == pytest.approx(sum(result["paths"].values()))
+    assert result["paths"]["ring"] == pytest.approx(1.0186 * error, rel=1e-3)
+
+
+def test_supply_jitter_needs_every_path(fit):
+    supply = {"ripple_vpp": 0.010, "freq_hz": 10e6, "ring_hz_per_v": 19.2e6, "qbuffer_s_per_v": 1e-10,
+              "divider_s_per_v": 2e-10, "pfd_s_per_v": 3e-10, "pump_a_per_v": 1e-7}
+    with pytest.raises(model.FitError, match="bias_a_per_v"):
+        model.supply_jitter(fit, supply, 12, 4, 11)
+
+
+# fit checks and plot
+
+@pytest.mark.parametrize("path, name", [(("filter", "c2"), "filter.c2"), (("ring", "4"), "ring.4"),
+                                        (("regulator", "pole_hz"), "regulator.pole_hz"), (("fref",), "fref")])
+def test_missing_key_is_named(fit, path, name):
+    table = fit
+    for key in path[:-1]:
+        table = table[key]
+    del table[path[-1]]
+    with pytest.raises(model.FitError, match=name.replace(".", r"\.")):
+        model.dynamics(fit)
+
+
+def test_short_pump_table_is_refused(fit):
+    fit["pump"]["up"] = fit["pump"]["up"][:31]
+    with pytest.raises(model.FitError, match="pump.up"):
+        model.dynamics(fit)
+
+
+def test_plot_says_estimate(fit, tmp_path):
+    result = model.random_jitter(fit, white_noise(qbuffer_s2_hz=1e-32, ring_dbc_hz=-120.0), 12, 4, 11)
+    target = tmp_path / "phase_noise.png"
+    model.plot_phase_noise(result["curves"], target, "sagtic at tt, N = 12")
+    assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
