@@ -1,0 +1,840 @@
+"""Noise sources and supply sensitivities of the loop's blocks at one corner, for the jitter estimates.
+
+Every figure here is an estimate built from simulated sensitivities and .noise of the schematic. ngspice devices are
+silent in transient, so no transient run here gives random jitter by itself.
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+
+ROOT = spice.ROOT
+CELLS = ["bias", "pfd", "chargepump", "loopfilter", "regulator", "ring", "qbuffer", "divider"]
+BOLTZMANN = 1.380649e-23
+LOAD_F = 10e-15
+CENTRE_V = 0.37
+OFFSETS_HZ = np.logspace(4, math.log10(125e6), 43)
+TAPS = ("p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4")
+
+# ring path transient
+# 2.5 ps keeps the edge-time scatter between kicks near 10 fs, against steps of 30 fs to 2 ps from 4 fC kicks
+STEP_S = 2.5e-12
+SETTLE_S = 3e-9
+KICKS = 32
+KICK_SPACING = 2
+KICK_C = 4e-15
+KICK_RISE_S = 1e-12
+KICK_FLAT_S = 2e-12
+DOUBLED = 4
+PHASE_POINTS = 24
+
+# supply ripple
+RIPPLE_VPP = 0.010
+RIPPLE_HZ = 10e6
+SUPPLY_STEP_V = 0.005
+RIPPLE_STEP_S = 6e-12
+
+
+class NoiseError(ValueError):
+    pass
+
+
+class Setting:
+    """signoff's header and netlist when run under signoff, the project's own otherwise, with runs under build/noise."""
+
+    def __init__(self, corner):
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.cells = f'.include "{os.environ["SIGNOFF_NETLIST"]}"'
+            self.folder = Path(os.environ["SIGNOFF_DIR"]) / "noise"
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", corner)
+        else:
+            self.header = spice.header(corner)
+            self.cells = "\n".join(f'.include "{ROOT / "cells" / name}.spice"' for name in CELLS)
+            self.folder = ROOT / "build" / "noise" / corner
+            self.vdd = spice.corners()[corner]["vdd"]
+            self.corner = corner
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+
+def simulate(setting, text, name):
+    return spice.run(text, setting.folder / name, name, setting.header)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# fitted curves
+
+def ring_frequency(fit, band, vctrl):
+    c0, c1, c2 = fit["ring"][str(band)]
+    return c0 + c1 * (vctrl - CENTRE_V) + c2 * (vctrl - CENTRE_V) ** 2
+
+
+def ring_gain(fit, band, vctrl):
+    """d f / d vctrl of the fitted band curve, Hz/V."""
+    _, c1, c2 = fit["ring"][str(band)]
+    return c1 + 2 * c2 * (vctrl - CENTRE_V)
+
+
+def ring_current(fit, vctrl):
+    a0, a1 = fit["ring_current"]
+    return a0 + a1 * (vctrl - CENTRE_V)
+
+
+def reset_duty(fit):
+    return fit["pfd"]["reset_s"] * fit["fref"]
+
+
+# ngspice ascii rawfiles
+
+def read_raw(path):
+    """{name: values} of every vector in an ascii rawfile of one plot; complex vectors come back complex."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise NoiseError(f"{path}: {error}") from None
+    fields, row = {}, 0
+    while row < len(lines) and not lines[row].startswith("Variables:"):
+        if ":" in lines[row]:
+            key, value = lines[row].split(":", 1)
+            fields[key.strip().lower()] = value.strip()
+        row += 1
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise NoiseError(f"{path}: no variable or point count in the header") from None
+    complex_values = "complex" in fields.get("flags", "").lower()
+    names = []
+    for line in lines[row + 1:row + 1 + count]:
+        parts = line.split()
+        if len(parts) < 2 or parts[0] != str(len(names)):
+            raise NoiseError(f"{path}: variable line '{line.strip()}' out of order")
+        names.append(parts[1].lower())
+    row += 1 + count
+    if row >= len(lines) or not lines[row].startswith("Values:"):
+        raise NoiseError(f"{path}: no values section after {count} variables")
+    numbers = " ".join(lines[row + 1:]).split()
+    if len(numbers) != points * (count + 1):
+        raise NoiseError(f"{path}: {len(numbers)} numbers where {points} points of {count} variables need {points * (count + 1)}")
+    table = np.array(numbers, dtype=object).reshape(points, count + 1)
+    if list(table[:, 0]) != [str(index) for index in range(points)]:
+        raise NoiseError(f"{path}: point indices out of order")
+
+    def number(text):
+        if complex_values:
+            real, _, imaginary = text.partition(",")
+            return complex(float(real), float(imaginary or 0))
+        return float(text)
+
+    try:
+        data = np.array([[number(text) for text in line] for line in table[:, 1:]])
+    except ValueError as error:
+        raise NoiseError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path}: values that are not finite")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def device_noise(vectors):
+    """{device: output noise PSD} from the per-device densities of a noise spectrum plot, squared to units^2/Hz."""
+    found = {}
+    for name, values in vectors.items():
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        device = name[len("onoise_"):]
+        if "_" in device.rsplit(".", 1)[-1]:
+            continue
+        found[device] = np.abs(values) ** 2
+    if not found:
+        raise NoiseError("no per-device noise in the spectrum")
+    return found
+
+
+def spectrum(vectors):
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise NoiseError("a noise spectrum needs frequency and onoise_spectrum")
+    return np.real(vectors["frequency"]), np.abs(vectors["onoise_spectrum"]) ** 2
+
+
+def at_offsets(frequency, psd, offsets=OFFSETS_HZ):
+    """A PSD on the offset grid by log-log interpolation; the grid must lie inside the simulated span."""
+    frequency, psd = np.asarray(frequency, float), np.asarray(psd, float)
+    if frequency[0] > offsets[0] * 1.0001 or frequency[-1] < offsets[-1] * 0.9999:
+        raise NoiseError(f"spectrum spans {frequency[0]:g} to {frequency[-1]:g} Hz, short of the offsets")
+    return np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(np.maximum(psd, 1e-300))))
+
+
+# impulse sensitivity
+
+def kick_times(period, count=KICKS, spacing=KICK_SPACING, start=SETTLE_S):
+    """Kick centres that step through one whole cycle over count kicks, spacing cycles apart."""
+    return start + np.arange(count) * (spacing + 1 / count) * period
+
+
+def phase_steps(edges, kicks, settle):
+    """Time step of the edges at each kick, from one least-squares line with a common period and an own intercept
+    between kicks. Edges within settle after a kick are left out while the ring's amplitude recovers. A later edge
+    is positive."""
+    edges, kicks = np.asarray(edges, float), np.sort(np.asarray(kicks, float))
+    if edges.size < 4 or kicks.size < 1:
+        raise NoiseError("phase steps need edges and kicks")
+    segment = np.searchsorted(kicks, edges)
+    keep = np.ones(edges.size, bool)
+    for kick in kicks:
+        keep &= ~((edges > kick - 0.02 * settle) & (edges < kick + settle))
+    counts = np.bincount(segment[keep], minlength=kicks.size + 1)
+    if np.any(counts < 1):
+        raise NoiseError(f"every stretch between kicks needs a clean edge, counts {counts.tolist()}")
+    period = np.median(np.diff(edges[:counts[0]]))
+    index = np.round((edges - edges[0]) / period)
+    columns = np.zeros((keep.sum(), kicks.size + 2))
+    columns[:, 0] = index[keep]
+    columns[np.arange(keep.sum()), 1 + segment[keep]] = 1
+    solution, residual, *_ = np.linalg.lstsq(columns, edges[keep], rcond=None)
+    scatter = float(np.std(edges[keep] - columns @ solution))
+    return np.diff(solution[1:]), float(solution[0]), scatter
+
+
+def kick_phases(edges, kicks, period):
+    """Phase of each kick centre after the last rising edge of the kicked node before it, radians."""
+    edges = np.asarray(edges, float)
+    before = np.searchsorted(edges, kicks) - 1
+    if np.any(before < 0):
+        raise NoiseError("a kick comes before the first edge")
+    return 2 * np.pi * np.mod((kicks - edges[before]) / period, 1.0)
+
+
+def isf(phases, steps, charge, period):
+    """Impulse sensitivity per coulomb (Gamma / q_max) from edge steps: a kick that delays the edges retards the phase."""
+    return -2 * np.pi * np.asarray(steps, float) / period / charge
+
+
+def periodic(phases, values, grid):
+    """Values on grid by linear interpolation around the cycle."""
+    order = np.argsort(phases)
+    phases, values = np.asarray(phases, float)[order], np.asarray(values, float)[order]
+    if np.unique(phases).size < 3:
+        raise NoiseError("an impulse sensitivity needs three distinct phases or more")
+    return np.interp(grid, phases, values, period=2 * np.pi)
+
+
+def phase_noise(gamma, white, flicker, offsets):
+    """L(f) in dBc/Hz of one node's noise on one oscillator, after Hajimiri and Lee.
+
+    gamma: impulse sensitivity per coulomb at evenly spaced phases (rad/C). white: {source: A^2/Hz at each phase}.
+    flicker: {source: array (phases, offsets) of the excess low-frequency A^2/Hz}. White noise is weighted by the
+    cycle mean of gamma squared, flicker by the square of the cycle mean of gamma times its noise amplitude.
+    """
+    gamma = np.asarray(gamma, float)
+    offsets = np.asarray(offsets, float)
+    white_term = sum(np.mean(gamma ** 2 * np.asarray(level, float)) for level in white.values())
+    flicker_term = np.zeros(offsets.size)
+    for level in flicker.values():
+        level = np.asarray(level, float)
+        if level.shape != (gamma.size, offsets.size):
+            raise NoiseError(f"flicker table of shape {level.shape}, {(gamma.size, offsets.size)} needed")
+        flicker_term += np.mean(gamma[:, None] * np.sqrt(np.maximum(level, 0)), axis=0) ** 2
+    return 10 * np.log10((white_term + flicker_term) / (2 * (2 * np.pi * offsets) ** 2))
+
+
+def add_dbc(*levels):
+    return 10 * np.log10(sum(10 ** (np.asarray(level, float) / 10) for level in levels))
+
+
+# ring path decks
+
+def levels(setting, band, extra=None):
+    bits = {f"band{bit}": band >> bit & 1 for bit in range(3)} | {"en": 1, "pre": 1, "vsel0": 0, "vsel1": 0}
+    bits |= extra or {}
+    return [f"V{name} {name} 0 {setting.vdd * level}" for name, level in bits.items()]
+
+
+def ring_path(setting, band, vctrl, supply=None):
+    """Bias, filter preset to vctrl, regulator, ring and buffers with their loads. The preset switches hold vctrl, as
+    they do before the loop is released."""
+    lines = [setting.cells, ".param wscale=1", ".option method=trap", supply or "Vdd vdd 0 {vdd}"]
+    lines += levels(setting, band)
+    lines += [f"Vhold hold 0 {vctrl:.6f}",
+              "xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias", "xfilter vctrl hold pre 0 loopfilter",
+              "xregulator vdd 0 en vctrl vreg ibn regulator", "Vring vreg ring 0",
+              "xring ring 0 band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring",
+              "xbuffer vdd 0 vreg p1 n1 p2 n2 p3 n3 p4 n4 i ib q qb divclk qbuffer", "Cvpre vpre 0 1p"]
+    lines += [f"Cload{name} {name} 0 {LOAD_F:g}" for name in ("i", "ib", "q", "qb")]
+    lines += [f"Cwire{net} {net} 0 0.15f" for net in ("ibp", "ibn", "vctrl", "vreg") + TAPS]
+    lines += ["Cdivclk divclk 0 1f"]
+    # a running snapshot on the taps makes the operating point unique and starts the ring at once
+    high = {"p1": 1, "n2": 1, "n3": 1, "n4": 1}
+    lines.append(".ic " + " ".join(f"v({tap})={0.3 * high.get(tap, 0)}" for tap in TAPS) + " v(divclk)=0")
+    return lines
+
+
+def kick_source(kicks, charges):
+    amplitude = np.asarray(charges) / (KICK_RISE_S + KICK_FLAT_S)
+    points = ["0 0"]
+    for centre, level in zip(kicks, amplitude):
+        start = centre - KICK_FLAT_S / 2 - KICK_RISE_S
+        points += [f"{start:.6e} 0", f"{start + KICK_RISE_S:.6e} {level:.6e}",
+                   f"{start + KICK_RISE_S + KICK_FLAT_S:.6e} {level:.6e}", f"{start + 2 * KICK_RISE_S + KICK_FLAT_S:.6e} 0"]
+    return "Ikick 0 p1 pwl(" + " ".join(points) + ")"
+
+
+def isf_schedule(period):
+    """Single kicks through one cycle, then doubled kicks at DOUBLED of the same phases to show that the ring is linear."""
+    single = kick_times(period)
+    cycles = math.ceil((single[-1] - single[0]) / period) + KICK_SPACING
+    steps = np.arange(DOUBLED)
+    doubled = single[0] + (cycles + steps * KICK_SPACING + steps / DOUBLED) * period
+    return single, doubled
+
+
+def isf_run(setting, fit, band, vctrl):
+    period = 1 / ring_frequency(fit, band, vctrl)
+    single, doubled = isf_schedule(period)
+    kicks = np.concatenate([single, doubled])
+    charges = np.concatenate([np.full(single.size, KICK_C), np.full(doubled.size, 2 * KICK_C)])
+    stop = kicks[-1] + KICK_SPACING * period
+    lines = ring_path(setting, band, vctrl) + [kick_source(kicks, charges)]
+    probes = "v(p1) v(n1) v(p4) v(n4) v(vreg) v(vctrl) i(vring)"
+    lines += [f".tran 1p {stop:.6e} 0 {STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", "run", f"wrdata waves.txt {probes}", "rusage time", ".endc"]
+    simulate(setting, "\n".join(lines), "isf")
+    return measure.read_table(setting.folder / "isf" / "waves.txt"), kicks, charges
+
+
+def noise_control(output, source, runs, start=1e3, stop=10e9, per_decade=10):
+    """Control lines that run .noise once for each list of alter lines in runs and write each spectrum to noiseN.raw.
+    KLU breaks .noise, so the default solver is kept."""
+    lines = [".control", "set num_threads=1", "set filetype=ascii"]
+    for index, alters in enumerate(runs):
+        lines += list(alters)
+        lines += [f"noise {output} {source} dec {per_decade} {start:g} {stop:g} 1", "setplot previous",
+                  f"write noise{index}.raw", "setplot previous"]
+    return lines + ["rusage time", ".endc"]
+
+
+def cycle_samples(table, first_kick, points=PHASE_POINTS):
+    """Node voltages at evenly spaced phases of the last whole cycle before the first kick, phase 0 at the rising
+    crossing of p1 through half of vreg."""
+    time = table["time"]
+    vreg = float(np.mean(table["v(vreg)"][time < first_kick]))
+    rising = measure.edges(time, table["v(p1)"], vreg / 2)
+    rising = rising[rising < first_kick - 0.02e-9]
+    if rising.size < 3:
+        raise NoiseError("fewer than three p1 edges before the first kick")
+    start, stop = rising[-2], rising[-1]
+    moments = start + (stop - start) * np.arange(points) / points
+    samples = [{node: float(np.interp(moment, time, table[f"v({node})"])) for node in ("p1", "n1", "p4", "n4", "vreg")}
+               for moment in moments]
+    return samples, stop - start
+
+
+def ring_noise_deck(setting, band, samples):
+    """One tap, p1, with every device that drives it, its terminals held at the ring's voltages at each phase.
+    Hsense turns the tap current into the output voltage, so onoise is in A/sqrt(Hz)."""
+    on = {bit: band >> bit & 1 for bit in range(3)}
+    ports = " ".join(f"on{bit} onb{bit}" for bit in range(3))
+    lines = [setting.cells, ".param wscale=1", "Vreg vreg 0 0.4", "Via ia 0 0", "Vib ib 0 0", "Vob ob 0 0",
+             "Vtap tap 0 0 ac 1", "Vsense oa tap 0", "Hsense sense 0 Vsense 1",
+             "xstagea ia ib oa ob vreg 0 ring_stage", "xstageb ia ib oa ob vreg 0 ring_stage",
+             f"xband oa {ports} vreg 0 ring_band"]
+    for bit in range(3):
+        lines += [f"Bon{bit} on{bit} 0 v={on[bit]}*v(vreg)", f"Bonb{bit} onb{bit} 0 v={1 - on[bit]}*v(vreg)"]
+    runs = []
+    for sample in samples:
+        runs.append([f"alter vreg dc={sample['vreg']:.6f}", f"alter via dc={sample['n4']:.6f}",
+                     f"alter vib dc={sample['p4']:.6f}", f"alter vob dc={sample['n1']:.6f}",
+                     f"alter vtap dc={sample['p1']:.6f}"])
+    return "\n".join(lines + noise_control("v(sense)", "vtap", runs))
+
+
+def split_phase(table, offsets, points=PHASE_POINTS):
+    """{device: (white level at each phase, excess low-frequency PSD at each phase and offset)} from the per-phase
+    spectra of ring_noise_deck. The white level is read at 3 GHz, where the first harmonic takes it up."""
+    white, flicker = {}, {}
+    for phase, (frequency, devices) in enumerate(table):
+        for device, psd in devices.items():
+            level = float(np.exp(np.interp(np.log(3e9), np.log(frequency), np.log(np.maximum(psd, 1e-300)))))
+            white.setdefault(device, np.zeros(points))[phase] = level
+            low = at_offsets(frequency, psd, offsets)
+            flicker.setdefault(device, np.zeros((points, offsets.size)))[phase] = np.maximum(low - level, 0)
+    return white, flicker
+
+
+def ring_noise(setting, band, samples, gamma):
+    simulate(setting, ring_noise_deck(setting, band, samples), "ring_noise")
+    table = []
+    for index in range(len(samples)):
+        vectors = read_raw(setting.folder / "ring_noise" / f"noise{index}.raw")
+        frequency, _ = spectrum(vectors)
+        table.append((frequency, device_noise(vectors)))
+    white, flicker = split_phase(table, OFFSETS_HZ, len(samples))
+    node = phase_noise(gamma, white, flicker, OFFSETS_HZ)
+    # every tap carries the same sensitivity and its own devices, so the eight add in power
+    return node + 10 * math.log10(len(TAPS)), white, flicker
+
+
+def control_bits(setting, band, icode, extra=None):
+    bits = {f"band{bit}": band >> bit & 1 for bit in range(3)} | {f"icode{bit}": icode >> bit & 1 for bit in range(5)}
+    bits |= {"en": 1, "vsel0": 0, "vsel1": 0} | (extra or {})
+    # logic levels follow vdd, as their drivers do, also in .ac
+    return [f"B{name} {name} 0 v={level}*v(vdd)" for name, level in bits.items()]
+
+
+def pump_deck(setting, icode, vctrl):
+    """Bias and pump at the lock code with vctrl held. Copy net has up and dn both on, as during the reset pulse,
+    copy up has up alone. Each output current is turned into a voltage by a noiseless H source."""
+    lines = [setting.cells, ".param wscale=1", "Vdd vdd 0 {vdd} ac 1"]
+    lines += control_bits(setting, 0, icode)
+    lines += ["Bhigh high 0 v=v(vdd)", "Vlow low 0 0"]
+    for copy, down in (("net", 1), ("up", 0)):
+        dn, dnb = ("high", "low") if down else ("low", "high")
+        lines += [f"xbias{copy} vdd 0 en vsel0 vsel1 ibp{copy} ibn{copy} vpre{copy} bias", f"Cvpre{copy} vpre{copy} 0 1p",
+                  f"xpump{copy} vdd 0 high low {dn} {dnb} out{copy} icode0 icode1 icode2 icode3 icode4 ibn{copy} chargepump",
+                  f"Vsense{copy} out{copy} hold 0", f"Hsense{copy} sense{copy} 0 Vsense{copy} 1",
+                  f"Cibn{copy} ibn{copy} 0 0.15f", f"Cibp{copy} ibp{copy} 0 0.15f"]
+    lines += [f"Vhold hold 0 {vctrl:.6f}"]
+    lines += noise_control("v(sensenet)", "vdd", [[]], start=1e3, stop=10e9)[:-2]
+    lines += [f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}", "let net = mag(i(vsensenet))", "let up = mag(i(vsenseup))",
+              'echo "pump_a_per_v = $&net"', 'echo "bias_a_per_v = $&up"',
+              "op", "let dcnet = i(vsensenet)", "let dcup = i(vsenseup)",
+              'echo "pump_net_a = $&dcnet"', 'echo "pump_up_a = $&dcup"', "rusage time", ".endc"]
+    return "\n".join(lines)
+
+
+def gated(frequency, psd, duty, reference_hz, offsets=OFFSETS_HZ):
+    """Cycle-mean PSD of a noise current that reaches the filter only for a duty fraction of each reference cycle.
+    The window's mean passes the noise at the offset with weight duty^2, and its harmonics fold the noise near
+    multiples of the reference down with total weight duty - duty^2, taken at the level found at the reference."""
+    low = at_offsets(frequency, psd, offsets)
+    folded = float(np.exp(np.interp(np.log(reference_hz), np.log(frequency), np.log(np.maximum(psd, 1e-300)))))
+    return duty ** 2 * low + (duty - duty ** 2) * folded
+
+
+def pump_noise(setting, fit, icode, vctrl):
+    log = simulate(setting, pump_deck(setting, icode, vctrl), "pump")
+    vectors = read_raw(setting.folder / "pump" / "noise0.raw")
+    frequency, _ = spectrum(vectors)
+    devices = device_noise(vectors)
+    bias = sum(psd for device, psd in devices.items() if ".xbias" in device)
+    pump = sum(psd for device, psd in devices.items() if ".xbias" not in device)
+    duty = reset_duty(fit)
+    found = spice.values(log)
+    for name in ("pump_a_per_v", "bias_a_per_v", "pump_up_a"):
+        if name not in found:
+            raise NoiseError(f"the pump run gave no {name}")
+    return (gated(frequency, pump, duty, fit["fref"]), gated(frequency, bias, duty, fit["fref"]),
+            {name: found[name] for name in ("pump_a_per_v", "bias_a_per_v", "pump_up_a", "pump_net_a")})
+
+
+def regulator_deck(setting, fit, vctrl):
+    """Bias and regulator with vctrl held and the ring as a noiseless load that follows the fitted supply current."""
+    conductance = fit["ring_current"][1] / fit["regulator"]["gain"]
+    lines = [setting.cells, ".param wscale=1", "Vdd vdd 0 {vdd} ac 1"]
+    lines += control_bits(setting, 0, 0)
+    lines += ["xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias", "Cvpre vpre 0 1p", f"Vctrl vctrl 0 {vctrl:.6f}",
+              "xregulator vdd 0 en vctrl vreg ibn regulator",
+              f"Bring vreg 0 i={ring_current(fit, vctrl):.6e}+{conductance:.6e}*(v(vreg)-{vctrl:.6f})",
+              "Cibn ibn 0 0.15f", "Cibp ibp 0 0.15f", "Cvreg vreg 0 0.15f"]
+    lines += noise_control("v(vreg)", "vdd", [[]], start=1e3, stop=10e9)[:-2]
+    lines += [f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}", "let transfer = mag(v(vreg))", 'echo "vdd_to_vreg = $&transfer"',
+              "op", "let level = v(vreg)", 'echo "vreg_v = $&level"', "rusage time", ".endc"]
+    return "\n".join(lines)
+
+
+def regulator_noise(setting, fit, vctrl):
+    log = simulate(setting, regulator_deck(setting, fit, vctrl), "regulator")
+    frequency, psd = spectrum(read_raw(setting.folder / "regulator" / "noise0.raw"))
+    found = spice.values(log)
+    for name in ("vdd_to_vreg", "vreg_v"):
+        if name not in found:
+            raise NoiseError(f"the regulator run gave no {name}")
+    return at_offsets(frequency, psd), found
+
+
+# supply sensitivity of the delays
+
+def supply_runs(setting, stop, probes, step="1p"):
+    """Control lines that run the transient at vdd - 5 mV and vdd + 5 mV on the supply under test, vdut."""
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for name, sign in (("low", -1), ("high", 1)):
+        lines += [f"alter vdut dc={setting.vdd + sign * SUPPLY_STEP_V:.6f}", f"tran 1p {stop:.6e} 0 {step}",
+                  f"wrdata {name}.txt {probes}"]
+    return lines + ["rusage time", ".endc"]
+
+
+def tap_waveform(time, signal, period, start, cycles, points=48):
+    """A PWL of one measured cycle of a tap, repeated, from start; shift moves it later by a fraction of a cycle."""
+    moments = start + period * np.arange(points + 1) / points
+    level = np.interp(moments, time, signal)
+    level[-1] = level[0]
+
+    def pwl(shift):
+        pairs = ["0 {:.6f}".format(level[0])]
+        base = shift * period
+        for cycle in range(cycles):
+            for index in range(points):
+                moment = base + (cycle + index / points) * period
+                pairs.append(f"{moment + 1e-15:.6e} {level[index]:.6f}" if moment > 0 else None)
+        return "pwl(" + " ".join(pair for pair in pairs if pair) + ")"
+
+    return pwl
+
+
+def qbuffer_deck(setting, waveform, vreg, cycles):
+    """The buffers fed with the ring's own tap waveform; only their supply moves."""
+    lines = [setting.cells, ".param wscale=1", f"Vdut vdd 0 {setting.vdd}", f"Vreg vreg 0 {vreg:.6f}"]
+    for pair in range(4):
+        lines += [f"Vp{pair + 1} p{pair + 1} 0 {waveform(pair / 4)}", f"Vn{pair + 1} n{pair + 1} 0 {waveform(pair / 4 + 0.5)}"]
+    lines += ["xbuffer vdd 0 vreg p1 n1 p2 n2 p3 n3 p4 n4 i ib q qb divclk qbuffer", "Cdivclk divclk 0 1f"]
+    lines += [f"Cload{name} {name} 0 {LOAD_F:g}" for name in ("i", "ib", "q", "qb")]
+    return lines
+
+
+def edge_delays(time, start_signal, start_level, end_signal, end_level, after):
+    """Mean delay from each rising start crossing to the next end crossing of either sense, past after."""
+    starts = measure.edges(time, start_signal, start_level)
+    ends = np.sort(np.concatenate([measure.edges(time, end_signal, end_level),
+                                   measure.edges(time, end_signal, end_level, rising=False)]))
+    starts = starts[(starts > after) & (starts < ends[-1])] if ends.size else starts[:0]
+    if starts.size < 2:
+        raise NoiseError("fewer than two start edges with an end edge after them")
+    following = ends[np.searchsorted(ends, starts)]
+    return float(np.mean(following - starts))
+
+
+def sensitivity(low, high):
+    return (high - low) / (2 * SUPPLY_STEP_V)
+
+
+def qbuffer_supply(setting, table, period, vreg):
+    time = table["time"]
+    rising = measure.edges(time, table["v(p1)"], vreg / 2)
+    start = rising[rising < time[-1] - period][-1]
+    cycles = 30
+    waveform = tap_waveform(time, table["v(p1)"], period, start, cycles)
+    stop = cycles * period
+    lines = qbuffer_deck(setting, waveform, vreg, cycles) + supply_runs(setting, stop, "v(p1) v(i)")
+    simulate(setting, "\n".join(lines), "qbuffer_supply")
+    delays = {}
+    for name in ("low", "high"):
+        run = measure.read_table(setting.folder / "qbuffer_supply" / f"{name}.txt")
+        level = setting.vdd + (SUPPLY_STEP_V if name == "high" else -SUPPLY_STEP_V)
+        delays[name] = edge_delays(run["time"], run["v(p1)"], vreg / 2, run["v(i)"], level / 2, stop / 2)
+    return sensitivity(delays["low"], delays["high"]), delays
+
+
+def divider_supply(setting):
+    """The divider at N = 12 on its own supply, clocked at 3 GHz through a source resistance and two inverters."""
+    period = 1 / 3e9
+    stop = 40 * period
+    lines = [setting.cells, ".param wscale=1", f"Vdut vdd 0 {setting.vdd}", f"Vfixed fixed 0 {setting.vdd}",
+             f"Vclock source 0 pulse(0 {setting.vdd} 0 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
+             "Rclock source entry 1k", "xclock1 entry middle fixed 0 divider_inv", "xclock2 middle clk fixed 0 divider_inv",
+             f"Vreset reset 0 pwl(0 0 1n 0 1.02n {setting.vdd})", "Rreset reset rstb 1k",
+             "Vnsel0 nsel0 0 {vdd}", "Vnsel1 nsel1 0 0", "xdivider vdd 0 clk nsel0 nsel1 rstb div divider",
+             "Cdiv div 0 1f", "Centry entry 0 0.15f", "Cmiddle middle 0 0.15f", "Cclk clk 0 0.15f"]
+    lines += supply_runs(setting, stop, "v(clk) v(div)")
+    simulate(setting, "\n".join(lines), "divider_supply")
+    delays = {}
+    for name in ("low", "high"):
+        run = measure.read_table(setting.folder / "divider_supply" / f"{name}.txt")
+        level = setting.vdd + (SUPPLY_STEP_V if name == "high" else -SUPPLY_STEP_V)
+        clock = measure.edges(run["time"], run["v(clk)"], setting.vdd / 2)
+        divided = measure.edges(run["time"], run["v(div)"], level / 2)
+        divided = divided[divided > 2e-9]
+        if divided.size < 2:
+            raise NoiseError("the divider gave fewer than two edges")
+        before = clock[np.searchsorted(clock, divided) - 1]
+        delays[name] = float(np.mean(divided - before))
+    return sensitivity(delays["low"], delays["high"]), delays
+
+
+def pfd_supply(setting, fit):
+    """The PFD on its own supply with ref and div edges together, as at lock: ref to up minus div to dn."""
+    period = 1 / fit["fref"]
+    stop = 3 * period
+    driver = f'.include "{ROOT / "build" / "leaf" / "bench" / "bench_buffer.spice"}"'
+    lines = [setting.cells, driver, ".param wscale=1", f"Vdut vdd 0 {setting.vdd}", f"Vfixed fixed 0 {setting.vdd}",
+             "Ven en 0 {vdd}"]
+    for name in ("ref", "div"):
+        lines += [f"V{name}source {name}source 0 pulse(0 {setting.vdd} 1n 20p 20p {period / 2:.6e} {period:.6e})",
+                  f"R{name} {name}source {name}in 1k", f"x{name}driver {name}in {name} fixed 0 bench_buffer",
+                  f"C{name}in {name}in 0 1f"]
+    lines += ["xpfd vdd 0 ref div en up upb dn dnb wide pfd", "Cup up 0 2f", "Cdn dn 0 2f", "Cupb upb 0 2f",
+              "Cdnb dnb 0 2f", "Cwide wide 0 1f"]
+    lines += supply_runs(setting, stop, "v(ref) v(div) v(up) v(dn)")
+    simulate(setting, "\n".join(lines), "pfd_supply")
+    offsets = {}
+    for name in ("low", "high"):
+        run = measure.read_table(setting.folder / "pfd_supply" / f"{name}.txt")
+        level = setting.vdd + (SUPPLY_STEP_V if name == "high" else -SUPPLY_STEP_V)
+        time = run["time"]
+        reference = measure.edges(time, run["v(ref)"], setting.vdd / 2)
+        divided = measure.edges(time, run["v(div)"], setting.vdd / 2)
+        up = measure.edges(time, run["v(up)"], level / 2)
+        down = measure.edges(time, run["v(dn)"], level / 2)
+        if min(reference.size, divided.size, up.size, down.size) < 2:
+            raise NoiseError("the PFD run gave fewer than two edges on ref, div, up or dn")
+        lead = up[np.searchsorted(up, reference[1])] - reference[1]
+        lag = down[np.searchsorted(down, divided[1])] - divided[1]
+        offsets[name] = float(lead - lag)
+    return sensitivity(offsets["low"], offsets["high"]), offsets
+
+
+# timing noise of logic stages
+
+STAGES = {
+    # divider from divclk to div (two clock inverters, the retiming flop taken as two, two output inverters) and the
+    # PFD from ref to up (flop taken as two, driver as two), all of two-fin gates into two-fin gates
+    "divider_pfd": [(2, 2, 0.15e-15)] * 10,
+    # restore, shape and drive of one quadrature buffer, two copies a stage, the last into the 10 fF load
+    "qbuffer": [(2, 6, 0.3e-15), (6, 16, 0.3e-15), (16, 0, LOAD_F)],
+}
+
+
+def stage_deck(setting, fins, load_fins, load_f, trip=None):
+    """A slvt inverter of fins into an inverter of load_fins and load_f. With trip None the run sweeps its transfer
+    and times an edge through it from a driver of the same size, otherwise it runs .noise with the input at trip."""
+    vdd = setting.vdd
+    lines = [".param wscale=1", f"Vdd vdd 0 {vdd} ac 1",
+             f"Nn out in 0 0 nmos_slvt l=20n nfin={fins}", f"Np out in vdd vdd pmos_slvt l=20n nfin={fins}",
+             f"Cout out 0 {load_f:g}", "Cin in 0 0.15f"]
+    if load_fins:
+        lines += [f"Nloadn next out 0 0 nmos_slvt l=20n nfin={load_fins}",
+                  f"Nloadp next out vdd vdd pmos_slvt l=20n nfin={load_fins}", "Cnext next 0 0.15f"]
+    if trip is None:
+        lines += ["Vsource source 0 0", f"Vclock clock 0 pulse(0 {vdd} 20p 20p 20p 180p 400p)", "Rclock clock gate 1k",
+                  f"Ngaten driven gate 0 0 nmos_slvt l=20n nfin={fins}", f"Ngatep driven gate vdd vdd pmos_slvt l=20n nfin={fins}",
+                  "Bin in 0 v=v(driven)+v(source)", "Cgate gate 0 0.15f", "Cdriven driven 0 0.15f",
+                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  f"dc vsource -{vdd} 0 0.5m", "let vin = v(in)", "wrdata transfer.txt vin v(out)",
+                  "alter vsource dc=0", "tran 0.1p 450p", "wrdata edge.txt v(out)", ".endc"]
+    else:
+        lines += [f"Vin in 0 {trip:.6f}"]
+        lines += noise_control("v(out)", "vdd", [[]], start=1e3, stop=100e9, per_decade=10)
+    return "\n".join(lines)
+
+
+def crossing(first, second):
+    """Where two sampled curves on the same axis cross, by linear interpolation."""
+    difference = np.asarray(second, float) - np.asarray(first, float)
+    change = np.flatnonzero(np.sign(difference[:-1]) != np.sign(difference[1:]))
+    if change.size != 1:
+        raise NoiseError(f"{change.size} crossings where exactly one is needed")
+    return int(change[0]), float(difference[change[0]] / (difference[change[0]] - difference[change[0] + 1]))
+
+
+def stage_jitter(setting, name, fins, load_fins, load_f):
+    """rms edge-time noise of one stage: rms output noise at its switching point over its slew rate there. The gate
+    passes that point in a few ps, so this overstates the white part and serves as a bound."""
+    folder = setting.folder / name
+    simulate(setting, stage_deck(setting, fins, load_fins, load_f), name)
+    transfer = measure.read_table(folder / "transfer.txt")
+    index, fraction = crossing(transfer["vin"], transfer["v(out)"])
+    trip = transfer["vin"][index] + fraction * (transfer["vin"][index + 1] - transfer["vin"][index])
+    edge = measure.read_table(folder / "edge.txt")
+    slopes = []
+    for rising in (True, False):
+        time = edge["time"]
+        moments = measure.edges(time, edge["v(out)"], setting.vdd / 2, rising)
+        if moments.size == 0:
+            raise NoiseError(f"{name}: the stage output never crosses half of vdd")
+        slopes.append(abs(np.interp(moments[0], time[1:], np.diff(edge["v(out)"]) / np.diff(time))))
+    simulate(setting, stage_deck(setting, fins, load_fins, load_f, trip), name + "_noise")
+    frequency, psd = spectrum(read_raw(folder.parent / (name + "_noise") / "noise0.raw"))
+    variance = float(np.trapezoid(psd, frequency))
+    return math.sqrt(variance) / float(np.mean(slopes))
+
+
+def timing_noise(setting, kind, sample_hz):
+    """White timing-noise PSD (s^2/Hz, one-sided) of a chain of stages sampled once a cycle of sample_hz."""
+    variance = 0.0
+    for index, (fins, load_fins, load_f) in enumerate(STAGES[kind]):
+        if index and STAGES[kind][index] == STAGES[kind][index - 1]:
+            variance += last ** 2
+            continue
+        last = stage_jitter(setting, f"{kind}_stage{index}", fins, load_fins, load_f)
+        variance += last ** 2
+    return 2 * variance / sample_hz, math.sqrt(variance)
+
+
+# supply ripple through regulator and ring
+
+def ripple_run(setting, band, vctrl, cycles):
+    """The ring path with 10 mVpp at 10 MHz on vdd, which every vdd pin shares."""
+    supply = f"Vdd vdd 0 sin({setting.vdd} {RIPPLE_VPP / 2:g} {RIPPLE_HZ:g})"
+    stop = SETTLE_S + cycles / RIPPLE_HZ
+    lines = ring_path(setting, band, vctrl, supply)
+    lines += [f".tran 1p {stop:.6e} 0 {RIPPLE_STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", "run", "wrdata waves.txt v(p1) v(vreg)", "rusage time", ".endc"]
+    simulate(setting, "\n".join(lines), "ripple")
+    return measure.read_table(setting.folder / "ripple" / "waves.txt")
+
+
+def modulation(edges, frequency_hz, start):
+    """Peak frequency deviation at frequency_hz from the edge times: the edges are fitted with a line, a slow drift
+    and the sine and cosine of the ripple, and the time deviation's amplitude is turned into frequency."""
+    edges = np.asarray(edges, float)
+    edges = edges[edges > start]
+    if edges.size < 20:
+        raise NoiseError("too few edges to fit a modulation")
+    count = np.arange(edges.size)
+    omega = 2 * np.pi * frequency_hz
+    span = edges[-1] - edges[0]
+    columns = np.column_stack([np.ones(edges.size), count, ((edges - edges[0]) / span) ** 2,
+                               np.sin(omega * edges), np.cos(omega * edges)])
+    solution, *_ = np.linalg.lstsq(columns, edges, rcond=None)
+    period = solution[1]
+    amplitude = math.hypot(solution[3], solution[4])
+    return amplitude * omega / period, 1 / period
+
+
+def ripple_check(setting, band, vctrl, cycles=1):
+    table = ripple_run(setting, band, vctrl, cycles)
+    vreg = float(np.mean(table["v(vreg)"]))
+    edges = measure.edges(table["time"], table["v(p1)"], vreg / 2)
+    deviation, frequency = modulation(edges, RIPPLE_HZ, SETTLE_S)
+    return deviation / (RIPPLE_VPP / 2), frequency
+
+
+# the two entry points
+
+def measure_noise(setting, fit, band, vctrl, icode):
+    """Noise figures of one corner at a lock point, in the form the loop model reads (SI units)."""
+    start = cpu_seconds()
+    table, kicks, charges = isf_run(setting, fit, band, vctrl)
+    time = table["time"]
+    vreg = float(np.mean(table["v(vreg)"][time > SETTLE_S / 2]))
+    edges = measure.edges(time, table["v(p1)"], vreg / 2)
+    first = np.searchsorted(edges, SETTLE_S / 2)
+    period_guess = float(np.median(np.diff(edges[first:np.searchsorted(edges, kicks[0])])))
+    steps, period, scatter = phase_steps(edges[first:], kicks, period_guess)
+    phases = kick_phases(edges, kicks, period)
+    gamma = isf(phases, steps, charges, period)
+    single = charges == KICK_C
+    grid = 2 * np.pi * np.arange(PHASE_POINTS) / PHASE_POINTS
+    samples, _ = cycle_samples(table, kicks[0])
+    gamma_grid = periodic(phases[single], gamma[single], grid)
+    expected = periodic(phases[single], gamma[single], phases[~single])
+    strongest = np.argmax(np.abs(expected))
+    linearity = float(gamma[~single][strongest] / expected[strongest])
+
+    ring, white, flicker = ring_noise(setting, band, samples, gamma_grid)
+    pump, bias, _ = pump_noise(setting, fit, icode, vctrl)
+    regulator, _ = regulator_noise(setting, fit, vctrl)
+    r1 = fit["filter"]["r1"]
+    thermal = 4 * BOLTZMANN * (fit["temp"] + 273.15) * r1
+    divider_pfd, divider_pfd_rms = timing_noise(setting, "divider_pfd", fit["fref"])
+    qbuffer, qbuffer_rms = timing_noise(setting, "qbuffer", 1 / period)
+    return {
+        "freq_hz": OFFSETS_HZ.tolist(),
+        "ring_dbc_hz": ring.tolist(),
+        "pump_a2_hz": pump.tolist(),
+        "r1_v2_hz": [thermal] * OFFSETS_HZ.size,
+        "regulator_v2_hz": regulator.tolist(),
+        "bias_a2_hz": bias.tolist(),
+        "divider_pfd_s2_hz": [divider_pfd] * OFFSETS_HZ.size,
+        "qbuffer_s2_hz": [qbuffer] * OFFSETS_HZ.size,
+        "estimate": "ring by impulse sensitivity and .noise at 24 phases, the rest by .noise; not a periodic noise analysis",
+        "details": {
+            "band": band, "vctrl_v": vctrl, "icode": icode, "ring_hz": 1 / period, "vreg_v": vreg,
+            "ring_current_a": float(np.mean(table["i(vring)"][time > SETTLE_S / 2])),
+            "isf_phase_rad": phases.tolist(), "isf_rad_per_c": gamma.tolist(), "kick_c": charges.tolist(),
+            "isf_rms_rad_per_c": float(np.sqrt(np.mean(gamma_grid ** 2))), "isf_dc_rad_per_c": float(np.mean(gamma_grid)),
+            "edge_scatter_s": scatter, "linearity": linearity, "reset_duty": reset_duty(fit),
+            "divider_pfd_rms_s": divider_pfd_rms, "qbuffer_rms_s": qbuffer_rms,
+            "cpu_s": cpu_seconds() - start},
+    }
+
+
+def measure_supply(setting, fit, band, vctrl, check=False):
+    """Supply sensitivities for 10 mVpp at 10 MHz on every vdd pin, at a lock point. With check the regulator-and-ring
+    figure is also read from a transient of the ring path with the ripple, one ripple period long."""
+    start = cpu_seconds()
+    _, found = regulator_noise(setting, fit, vctrl)
+    gain_at_vreg = ring_gain(fit, band, vctrl) / fit["regulator"]["gain"]
+    ring = found["vdd_to_vreg"] * abs(gain_at_vreg)
+
+    period = 1 / ring_frequency(fit, band, vctrl)
+    table = ring_snapshot(setting, band, vctrl, period)
+    vreg = float(np.mean(table["v(vreg)"][table["time"] > SETTLE_S / 2]))
+    measured = 1 / float(np.median(np.diff(measure.edges(table["time"], table["v(p1)"], vreg / 2)[-4:])))
+    qbuffer, _ = qbuffer_supply(setting, table, 1 / measured, vreg)
+    divider, _ = divider_supply(setting)
+    pfd, _ = pfd_supply(setting, fit)
+    icode = fit.get("icode", 0)
+    _, _, pump = pump_noise(setting, fit, icode, vctrl)
+    result = {"ripple_vpp": RIPPLE_VPP, "freq_hz": RIPPLE_HZ, "ring_hz_per_v": ring,
+              "qbuffer_s_per_v": qbuffer, "divider_s_per_v": divider, "pfd_s_per_v": pfd,
+              "pump_a_per_v": pump["pump_a_per_v"], "bias_a_per_v": pump["bias_a_per_v"],
+              "details": {"vdd_to_vreg": found["vdd_to_vreg"], "ring_gain_hz_per_v_at_vreg": gain_at_vreg,
+                          "vreg_v": found["vreg_v"], "icode": icode}}
+    if check:
+        transient, frequency = ripple_check(setting, band, vctrl)
+        result["details"] |= {"ring_hz_per_v_transient": transient, "ring_hz_transient": frequency}
+    result["details"]["cpu_s"] = cpu_seconds() - start
+    return result
+
+
+def ring_snapshot(setting, band, vctrl, period, cycles=12):
+    """A short kick-free run of the ring path, for the tap waveform that the buffer runs replay."""
+    stop = SETTLE_S + cycles * period
+    lines = ring_path(setting, band, vctrl)
+    lines += [f".tran 1p {stop:.6e} 0 {STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", "run", "wrdata waves.txt v(p1) v(vreg)", "rusage time", ".endc"]
+    simulate(setting, "\n".join(lines), "snapshot")
+    return measure.read_table(setting.folder / "snapshot" / "waves.txt")
+
+
+def integrated_ring_jitter(offsets, dbc, frequency):
+    """rms jitter of a phase-noise curve integrated over its offsets, free running (no loop)."""
+    phase = 2 * np.trapezoid(10 ** (np.asarray(dbc) / 10), offsets)
+    return math.sqrt(phase) / (2 * np.pi * frequency)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="noise and supply figures of one corner at a lock point")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--fit", required=True, help="fitted parameters of the corner, JSON")
+    parser.add_argument("--band", type=int, required=True)
+    parser.add_argument("--vctrl", type=float, required=True)
+    parser.add_argument("--icode", type=int, required=True)
+    parser.add_argument("--check", action="store_true", help="also run the ripple transient of the ring path")
+    args = parser.parse_args(argv)
+    setting = Setting(args.corner)
+    fit = json.loads(Path(args.fit).read_text()) | {"icode": args.icode}
+    try:
+        noise = measure_noise(setting, fit, args.band, args.vctrl, args.icode)
+        supply = measure_supply(setting, fit, args.band, args.vctrl, args.check)
+    except (spice.SimulationError, measure.MeasureError, NoiseError, KeyError) as error:
+        print(f"failed: {error}", file=sys.stderr)
+        return 1
+    (setting.folder / "noise.json").write_text(json.dumps(noise, indent=1))
+    (setting.folder / "supply.json").write_text(json.dumps(supply, indent=1))
+    megahertz = int(np.argmin(np.abs(OFFSETS_HZ - 1e6)))
+    print(f"ring_dbc_hz_1mhz = {noise['ring_dbc_hz'][megahertz]:.2f}")
+    print(f"ring_free_jitter_ps = {integrated_ring_jitter(OFFSETS_HZ, noise['ring_dbc_hz'], noise['details']['ring_hz']) * 1e12:.3f}")
+    for name in ("isf_rms_rad_per_c", "isf_dc_rad_per_c", "linearity", "edge_scatter_s", "divider_pfd_rms_s", "qbuffer_rms_s", "cpu_s"):
+        print(f"{name} = {noise['details'][name]:.6g}")
+    for name in ("ring_hz_per_v", "qbuffer_s_per_v", "divider_s_per_v", "pfd_s_per_v", "pump_a_per_v", "bias_a_per_v"):
+        print(f"{name} = {supply[name]:.6g}")
+    for name, value in supply["details"].items():
+        print(f"supply_{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
