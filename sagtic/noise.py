@@ -231,6 +231,17 @@ def periodic(phases, values, grid):
     return np.interp(grid, phases, values, period=2 * np.pi)
 
 
+def linearity(phases, gamma, single):
+    """Sensitivity found by the larger kicks over that of the single kicks at the same phase, taken where the single
+    kicks give the largest magnitude, so that 1 means linear."""
+    phases, gamma, single = np.asarray(phases, float), np.asarray(gamma, float), np.asarray(single, bool)
+    if single.all() or not single.any():
+        raise NoiseError("linearity needs single and larger kicks")
+    expected = periodic(phases[single], gamma[single], phases[~single])
+    strongest = int(np.argmax(np.abs(expected)))
+    return float(gamma[~single][strongest] / expected[strongest])
+
+
 def phase_noise(gamma, white, flicker, offsets):
     """L(f) in dBc/Hz of one node's noise on one oscillator, after Hajimiri and Lee.
 
@@ -728,9 +739,7 @@ def measure_noise(setting, fit, band, vctrl, icode):
     grid = 2 * np.pi * np.arange(PHASE_POINTS) / PHASE_POINTS
     samples, _ = cycle_samples(table, kicks[0])
     gamma_grid = periodic(phases[single], gamma[single], grid)
-    expected = periodic(phases[single], gamma[single], phases[~single])
-    strongest = np.argmax(np.abs(expected))
-    linearity = float(gamma[~single][strongest] / expected[strongest])
+    ratio = linearity(phases, gamma, single)
 
     ring, white, flicker = ring_noise(setting, band, samples, gamma_grid)
     pump, bias, _ = pump_noise(setting, fit, icode, vctrl)
@@ -754,7 +763,7 @@ def measure_noise(setting, fit, band, vctrl, icode):
             "ring_current_a": float(np.mean(table["i(vring)"][time > SETTLE_S / 2])),
             "isf_phase_rad": phases.tolist(), "isf_rad_per_c": gamma.tolist(), "kick_c": charges.tolist(),
             "isf_rms_rad_per_c": float(np.sqrt(np.mean(gamma_grid ** 2))), "isf_dc_rad_per_c": float(np.mean(gamma_grid)),
-            "edge_scatter_s": scatter, "linearity": linearity, "reset_duty": reset_duty(fit),
+            "edge_scatter_s": scatter, "linearity": ratio, "reset_duty": reset_duty(fit),
             "divider_pfd_rms_s": divider_pfd_rms, "qbuffer_rms_s": qbuffer_rms,
             "cpu_s": cpu_seconds() - start},
     }

@@ -1,0 +1,243 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sagtic import noise
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 1 / 3e9
+
+
+# rawfiles
+
+def test_raw_spectrum_reads_every_vector():
+    vectors = noise.read_raw(CASES / "noise_spectrum.raw")
+    frequency, psd = noise.spectrum(vectors)
+    assert frequency == pytest.approx([1e3, 1e6, 1e9])
+    assert psd == pytest.approx([25e-24, 100e-24, 0.25e-24])
+
+
+def test_device_noise_keeps_device_totals_and_squares_them():
+    devices = noise.device_noise(noise.read_raw(CASES / "noise_spectrum.raw"))
+    assert sorted(devices) == ["n.xa.n1", "r.xb.r1"]
+    assert devices["n.xa.n1"] == pytest.approx([9e-24, 36e-24, 0.09e-24])
+    assert sum(devices.values()) == pytest.approx(noise.spectrum(noise.read_raw(CASES / "noise_spectrum.raw"))[1])
+
+
+def test_garbled_or_missing_rawfile_fails():
+    with pytest.raises(noise.NoiseError, match="numbers"):
+        noise.read_raw(CASES / "noise_garbled.raw")
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(CASES / "noise_absent.raw")
+
+
+def test_spectrum_without_output_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.spectrum({"frequency": np.array([1.0])})
+    with pytest.raises(noise.NoiseError):
+        noise.device_noise({"frequency": np.array([1.0]), "onoise_spectrum": np.array([1.0])})
+
+
+def test_offsets_outside_the_spectrum_fail():
+    frequency = np.array([1e5, 1e9])
+    with pytest.raises(noise.NoiseError):
+        noise.at_offsets(frequency, np.array([1.0, 1.0]))
+
+
+def test_offsets_interpolate_a_power_law_exactly():
+    frequency = np.logspace(3, 10, 8)
+    psd = 1e-20 * 1e6 / frequency
+    assert noise.at_offsets(frequency, psd) == pytest.approx(1e-20 * 1e6 / noise.OFFSETS_HZ, rel=1e-9)
+    assert noise.OFFSETS_HZ[0] == pytest.approx(1e4) and noise.OFFSETS_HZ[-1] == pytest.approx(125e6)
+    assert np.all(np.diff(np.log10(noise.OFFSETS_HZ)) <= 0.1 + 1e-12)
+
+
+# impulse sensitivity
+
+def kicked_edges(kicks, steps, count=80, start=0.0):
+    edges = start + np.arange(count) * PERIOD
+    for kick, step in zip(kicks, steps):
+        edges[edges > kick] += step
+    return edges
+
+
+def test_phase_steps_recover_known_steps_with_sign():
+    kicks = np.array([10.3, 20.6, 31.1, 45.8]) * PERIOD
+    steps = np.array([1.5e-12, -0.4e-12, 0.02e-12, -2e-12])
+    found, period, scatter = noise.phase_steps(kicked_edges(kicks, steps), kicks, PERIOD)
+    assert found == pytest.approx(steps, abs=1e-16)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert scatter < 1e-16
+
+
+def test_phase_steps_leave_out_the_recovery():
+    kicks = np.array([10.3, 20.6]) * PERIOD
+    edges = kicked_edges(kicks, [1e-12, 1e-12])
+    # the first edge after each kick is half a picosecond late while the amplitude recovers
+    for kick in kicks:
+        edges[np.searchsorted(edges, kick)] += 0.5e-12
+    found, _, _ = noise.phase_steps(edges, kicks, PERIOD)
+    assert found == pytest.approx([1e-12, 1e-12], abs=1e-16)
+
+
+def test_phase_steps_need_an_edge_between_kicks():
+    kicks = np.array([10.3, 10.6, 20.0]) * PERIOD
+    with pytest.raises(noise.NoiseError):
+        noise.phase_steps(kicked_edges(kicks, [1e-12] * 3), kicks, PERIOD)
+    with pytest.raises(noise.NoiseError):
+        noise.phase_steps(np.arange(3) * PERIOD, kicks, PERIOD)
+
+
+def test_kick_phases_from_the_edge_before():
+    edges = np.arange(10) * PERIOD
+    kicks = np.array([2.25, 5.75]) * PERIOD
+    assert noise.kick_phases(edges, kicks, PERIOD) == pytest.approx([np.pi / 2, 3 * np.pi / 2])
+    with pytest.raises(noise.NoiseError):
+        noise.kick_phases(edges + PERIOD, np.array([0.5 * PERIOD]), PERIOD)
+
+
+def test_a_delaying_kick_retards_the_phase():
+    gamma = noise.isf([0.0], [1e-12], 4e-15, PERIOD)
+    assert gamma[0] == pytest.approx(-2 * np.pi * 1e-12 / PERIOD / 4e-15)
+    assert noise.isf([0.0], [-1e-12], 4e-15, PERIOD)[0] > 0
+
+
+def test_kick_schedule_walks_one_cycle():
+    single, doubled = noise.isf_schedule(PERIOD)
+    phases = np.mod((np.concatenate([single, doubled]) - single[0]) / PERIOD, 1)
+    assert np.sort(phases[:single.size]) == pytest.approx(np.arange(noise.KICKS) / noise.KICKS, abs=1e-9)
+    assert phases[single.size:] == pytest.approx(np.arange(noise.DOUBLED) / noise.DOUBLED, abs=1e-9)
+    assert doubled[0] > single[-1] + PERIOD
+
+
+def test_periodic_interpolation_wraps_round_the_cycle():
+    phases = np.array([0.5, 2.0, 5.5])
+    values = np.array([1.0, 3.0, -1.0])
+    grid = np.array([0.0, 1.25, 2 * np.pi - 0.1])
+    span = 2 * np.pi - 5.5 + 0.5
+    expected_zero = -1.0 + (2 * np.pi - 5.5) / span * 2.0
+    assert noise.periodic(phases, values, grid)[:2] == pytest.approx([expected_zero, 2.0])
+    with pytest.raises(noise.NoiseError):
+        noise.periodic([1.0, 1.0], [1.0, 2.0], grid)
+
+
+def test_linearity_takes_the_strongest_phase_in_either_order():
+    phases = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 1.0, 4.0])
+    gamma = np.array([1.0, 4.0, 1.0, 1.0, -8.0, 1.0, 4.4, -8.8])
+    single = np.array([True] * 6 + [False] * 2)
+    assert noise.linearity(phases, gamma, single) == pytest.approx(1.1)
+    order = [0, 1, 2, 3, 4, 5, 7, 6]
+    assert noise.linearity(phases[order], gamma[order], single[order]) == pytest.approx(1.1)
+    gamma[4], gamma[7] = -2.0, -2.0
+    assert noise.linearity(phases, gamma, single) == pytest.approx(1.1)
+    with pytest.raises(noise.NoiseError):
+        noise.linearity(phases, gamma, np.ones(8, bool))
+
+
+# phase noise
+
+def test_white_noise_gives_the_hajimiri_lee_level():
+    gamma = np.full(8, 2e12)
+    white = {"a": np.full(8, 1e-22)}
+    offsets = np.array([1e6, 2e6])
+    level = noise.phase_noise(gamma, white, {}, offsets)
+    expected = 10 * np.log10(4e24 * 1e-22 / (2 * (2 * np.pi * 1e6) ** 2))
+    assert level[0] == pytest.approx(expected, abs=1e-9)
+    assert level[1] - level[0] == pytest.approx(-20 * np.log10(2), abs=1e-9)
+
+
+def test_white_noise_follows_the_rms_of_the_sensitivity():
+    phases = 2 * np.pi * np.arange(24) / 24
+    gamma = 3e12 * np.sin(phases)
+    white = {"a": np.full(24, 1e-22)}
+    level = noise.phase_noise(gamma, white, {}, np.array([1e6]))[0]
+    assert level == pytest.approx(10 * np.log10(4.5e24 * 1e-22 / (2 * (2 * np.pi * 1e6) ** 2)), abs=1e-9)
+
+
+def test_flicker_goes_with_the_mean_of_the_sensitivity():
+    phases = 2 * np.pi * np.arange(24) / 24
+    offsets = np.array([1e4, 1e6])
+    flicker = {"a": np.tile(1e-20 * 1e4 / offsets, (24, 1))}
+    white = {"a": np.zeros(24)}
+    balanced = noise.phase_noise(3e12 * np.sin(phases), white, flicker, offsets)
+    assert np.all(balanced < -300)
+    offset = noise.phase_noise(1e12 + 3e12 * np.sin(phases), white, flicker, offsets)
+    assert offset == pytest.approx(10 * np.log10(1e24 * 1e-20 * 1e4 / offsets / (2 * (2 * np.pi * offsets) ** 2)))
+    with pytest.raises(noise.NoiseError):
+        noise.phase_noise(np.ones(24), white, {"a": np.ones((23, 2))}, offsets)
+
+
+def test_split_phase_separates_white_and_flicker():
+    frequency = np.logspace(3, 10, 71)
+    table = [(frequency, {"a": 1e-22 * (1 + 1e7 / frequency) * scale}) for scale in (1.0, 2.0)]
+    white, flicker = noise.split_phase(table, noise.OFFSETS_HZ, 2)
+    assert white["a"] == pytest.approx([1e-22, 2e-22], rel=1e-2)
+    assert flicker["a"][1, 0] == pytest.approx(2e-22 * 1e7 / 1e4, rel=1e-2)
+
+
+def test_integrated_jitter_of_a_flat_curve():
+    offsets = np.array([1e4, 1e8])
+    jitter = noise.integrated_ring_jitter(offsets, [-100.0, -100.0], 3e9)
+    assert jitter == pytest.approx(math.sqrt(2 * 1e-10 * (1e8 - 1e4)) / (2 * np.pi * 3e9))
+
+
+def test_db_sum():
+    assert noise.add_dbc(-100.0, -100.0) == pytest.approx(-100 + 10 * np.log10(2))
+
+
+# gated pump noise
+
+def test_gated_white_noise_scales_with_the_duty():
+    frequency = np.logspace(3, 10, 71)
+    level = noise.gated(frequency, np.full(71, 1e-23), 0.01, 250e6)
+    assert level == pytest.approx(np.full(noise.OFFSETS_HZ.size, 1e-25))
+
+
+def test_gated_flicker_scales_with_the_duty_squared():
+    frequency = np.logspace(3, 10, 71)
+    level = noise.gated(frequency, 1e-23 * 1e9 / frequency, 0.01, 250e6)
+    assert level[0] == pytest.approx(1e-4 * 1e-23 * 1e5 + 0.0099 * 1e-23 * 4, rel=1e-6)
+
+
+# supply
+
+def test_modulation_recovers_a_known_deviation():
+    carrier, deviation, ripple = 3e9, 0.4e6, 10e6
+    time = np.linspace(0, 110e-9, 2_000_001)
+    phase = carrier * time + deviation / (2 * np.pi * ripple) * np.sin(2 * np.pi * ripple * time + 0.3)
+    edges = np.interp(np.arange(1, math.floor(phase[-1])), phase, time)
+    found, frequency = noise.modulation(edges, ripple, 3e-9)
+    assert found == pytest.approx(deviation, rel=0.01)
+    assert frequency == pytest.approx(carrier, rel=1e-4)
+    with pytest.raises(noise.NoiseError):
+        noise.modulation(edges[:10], ripple, 0)
+
+
+def test_edge_delays_and_sensitivity_sign():
+    time = np.linspace(0, 10e-9, 100_001)
+    start = np.sin(2 * np.pi * 1e9 * time)
+    end = np.sin(2 * np.pi * 1e9 * (time - 30e-12))
+    delay = noise.edge_delays(time, start, 0.0, end, 0.0, 1e-9)
+    assert delay == pytest.approx(30e-12, abs=0.2e-12)
+    assert noise.sensitivity(30e-12, 31e-12) == pytest.approx(1e-12 / 0.01)
+    assert noise.sensitivity(31e-12, 30e-12) < 0
+    with pytest.raises(noise.NoiseError):
+        noise.edge_delays(time, start, 2.0, end, 0.0, 1e-9)
+
+
+def test_crossing_needs_exactly_one():
+    assert noise.crossing([0, 1, 2, 3], [3, 2, 1, 0]) == (1, pytest.approx(0.5))
+    with pytest.raises(noise.NoiseError):
+        noise.crossing([0, 1, 2], [5, 6, 7])
+
+
+def test_fit_curves():
+    fit = {"ring": {"4": [2.8e9, 10e9, -30e9]}, "ring_current": [6e-3, 37e-3], "pfd": {"reset_s": 48e-12}, "fref": 250e6}
+    assert noise.ring_frequency(fit, 4, 0.47) == pytest.approx(2.8e9 + 1e9 - 0.3e9)
+    assert noise.ring_gain(fit, 4, 0.47) == pytest.approx(10e9 - 6e9)
+    assert noise.ring_current(fit, 0.27) == pytest.approx(6e-3 - 3.7e-3)
+    assert noise.reset_duty(fit) == pytest.approx(0.012)
+    with pytest.raises(KeyError):
+        noise.ring_gain(fit, 3, 0.4)
