@@ -256,7 +256,7 @@ def closed_loop_figures(tracking, low_hz=1e3, high_hz=1e11, points=4001):
     index = below[0]
     bandwidth = optimize.brentq(lambda f: gain(f) / reference - 1 / np.sqrt(2), frequency[index - 1], frequency[index],
                                 xtol=1e-6, rtol=1e-12)
-    return bandwidth, 20 * np.log10(peaking)
+    return float(bandwidth), float(20 * np.log10(peaking))
 
 
 def summary(cases):
@@ -274,11 +274,13 @@ def dynamics(fit, divides=DIVIDES):
     for divide in divides:
         band = band_choice(fit, divide)
         vctrl = lock_vctrl(fit, band, divide)
+        regulated = vctrl <= number(fit, "regulator", "vctrl_max_v")
         for icode in calibration_codes(fit, divide):
             loop = Loop(fit, divide, band, icode, vctrl)
             bandwidth, peaking = closed_loop_figures(loop.tracking)
             cases.append({"divide": divide, "band": band, "icode": icode, "vctrl_v": vctrl, "kv_hz_per_v": loop.kv,
-                          "icp_a": loop.icp, "bw_mhz": bandwidth / 1e6, "peaking_db": peaking})
+                          "icp_a": loop.icp, "regulated": regulated, "bw_mhz": bandwidth / 1e6,
+                          "peaking_db": peaking})
     return summary(cases) | {"cases": cases}
 
 
@@ -399,6 +401,8 @@ def step_response(fit, divide, band, icode, vctrl0, step_s, cycles):
     crossings = 0
 
     while len(edges["div"]) < cycles or len(edges["ref"]) < cycles:
+        if now > (cycles + 1) * period:
+            raise ModelError("the ring gave too few div edges, so the loop has stalled")
         current = up_current * up - down_current * dn
         target = events[0][0] if events else now + period / 4
         span = target - now
@@ -425,12 +429,8 @@ def step_response(fit, divide, band, icode, vctrl0, step_s, cycles):
         elif kind == "div":
             heapq.heappush(events, (now + pfd_delay, "dn", index))
         elif kind in ("up", "dn"):
-            if kind == "up":
-                up = True
-            else:
-                dn = True
-            other = "dn" if kind == "up" else "up"
-            if index in edges[other]:
+            up, dn = up or kind == "up", dn or kind == "dn"
+            if index in edges["dn" if kind == "up" else "up"]:
                 heapq.heappush(events, (now + reset, "reset", index))
         else:
             up = dn = False
@@ -517,7 +517,7 @@ def random_jitter(fit, noise, divide, band, icode):
         return np.interp(grid, frequency, values)
 
     total = sum(phase.values())
-    sources = {name: np.sqrt(integrate(grid, on_grid(values))) / omega0 * 1e12 for name, values in phase.items()}
+    sources = {name: float(np.sqrt(integrate(grid, on_grid(values))) / omega0 * 1e12) for name, values in phase.items()}
     curves = {"freq_hz": frequency, "total": 10 * np.log10(np.maximum(total / 2, 1e-300))}
     curves |= {name: 10 * np.log10(np.maximum(values / 2, 1e-300)) for name, values in phase.items()}
     return {"rj_ps": float(np.sqrt(sum(value ** 2 for value in sources.values()))), "sources": sources,
@@ -544,7 +544,7 @@ def supply_jitter(fit, supply, divide, band, icode):
         "pump": abs(number(supply, "pump_a_per_v")) * amplitude * current_to_phase / (2 * np.pi * loop.f0),
         "bias": abs(number(supply, "bias_a_per_v")) * amplitude * current_to_phase / (2 * np.pi * loop.f0),
     }
-    paths = {name: 2 * value * 1e12 for name, value in paths.items()}
+    paths = {name: float(2 * value * 1e12) for name, value in paths.items()}
     return {"dj_pp_ps": sum(paths.values()), "paths": paths, "vctrl_v": vctrl, "icode": icode, "band": band,
             "divide": divide}
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import integrate
 
 from sagtic import model
 
@@ -161,6 +162,24 @@ def test_summary_picks_the_worst_in_both_orders():
 
 # time-domain loop
 
+def test_filter_follows_its_differential_equations(fit):
+    state = model.Filter(fit, 0.37)
+    state.vctrl, state.zero, state.vreg = 0.38, 0.37, 0.36
+    current, span = 20e-6, 5e-9
+    r1, c1, c2 = 2500, 50e-12, 1.5e-12
+    pole = 2 * np.pi * 300e6
+
+    def slope(t, y):
+        vctrl, zero, vreg = y
+        return [(current - (vctrl - zero) / r1) / c2, (vctrl - zero) / (r1 * c1), pole * (vctrl - vreg)]
+
+    solved = integrate.solve_ivp(slope, (0, span), [0.38, 0.37, 0.36], method="LSODA", rtol=1e-11, atol=1e-14,
+                                 dense_output=True)
+    assert state.vreg_at(current, 2e-9) == pytest.approx(solved.sol(2e-9)[2], abs=1e-9)
+    state.advance(current, span)
+    assert [state.vctrl, state.zero, state.vreg] == pytest.approx(solved.y[:, -1], abs=1e-9)
+
+
 def test_step_response_matches_the_linear_loop(fit):
     fit = copy.deepcopy(fit)
     fit["pump"]["down"] = list(fit["pump"]["up"])
@@ -224,6 +243,13 @@ def test_random_jitter_adds_sources_in_power(fit):
     parts = result["sources"]
     assert result["rj_ps"] == pytest.approx(math.sqrt(sum(value ** 2 for value in parts.values())), rel=1e-6)
     assert parts["divider_pfd"] > 0 and parts["pump"] > 0
+
+
+def test_r1_and_regulator_noise_meet_at_vctrl(fit):
+    # with C2 negligible all of the R1 noise reaches vctrl, and vctrl reaches vreg with the regulator gain
+    fit = ideal(fit)
+    result = model.random_jitter(fit, white_noise(r1_v2_hz=1e-17, regulator_v2_hz=1e-17), 12, 4, 11)
+    assert result["sources"]["r1"] == pytest.approx(0.97 * result["sources"]["regulator"], rel=1e-4)
 
 
 def test_random_jitter_rejects_a_short_or_missing_spectrum(fit):
