@@ -8,7 +8,6 @@ import argparse
 import json
 import math
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -67,8 +66,13 @@ class Setting:
         self.folder.mkdir(parents=True, exist_ok=True)
 
 
+def runs(setting):
+    """Run folder: the setting's own for a Setting of this module, a noise folder inside it for another bench's."""
+    return setting.folder if isinstance(setting, Setting) else setting.folder / "noise"
+
+
 def simulate(setting, text, name):
-    return spice.run(text, setting.folder / name, name, setting.header)
+    return spice.run(text, runs(setting) / name, name, setting.header)
 
 
 def cpu_seconds():
@@ -92,6 +96,13 @@ def ring_gain(fit, band, vctrl):
 def ring_current(fit, vctrl):
     a0, a1 = fit["ring_current"]
     return a0 + a1 * (vctrl - CENTRE_V)
+
+
+def lock_code(fit, band, vctrl):
+    """Pump code that calibration gives for the fitted ring slope at vctrl, for 12 x 250 MHz."""
+    slope = ring_gain(fit, band, vctrl) / (12 * fit["fref"])
+    current = 7.6667e-5 / slope
+    return int(np.clip(round(current / 1.25e-6 - 10), 0, 31))
 
 
 def reset_duty(fit):
@@ -322,7 +333,7 @@ def isf_run(setting, fit, band, vctrl):
     lines += [f".tran 1p {stop:.6e} 0 {STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata waves.txt {probes}", "rusage time", ".endc"]
     simulate(setting, "\n".join(lines), "isf")
-    return measure.read_table(setting.folder / "isf" / "waves.txt"), kicks, charges
+    return measure.read_table(runs(setting) / "isf" / "waves.txt"), kicks, charges
 
 
 def noise_control(output, source, runs, start=1e3, stop=10e9, per_decade=10):
@@ -388,7 +399,7 @@ def ring_noise(setting, band, samples, gamma):
     simulate(setting, ring_noise_deck(setting, band, samples), "ring_noise")
     table = []
     for index in range(len(samples)):
-        vectors = read_raw(setting.folder / "ring_noise" / f"noise{index}.raw")
+        vectors = read_raw(runs(setting) / "ring_noise" / f"noise{index}.raw")
         frequency, _ = spectrum(vectors)
         table.append((frequency, device_noise(vectors)))
     white, flicker = split_phase(table, OFFSETS_HZ, len(samples))
@@ -436,7 +447,7 @@ def gated(frequency, psd, duty, reference_hz, offsets=OFFSETS_HZ):
 
 def pump_noise(setting, fit, icode, vctrl):
     log = simulate(setting, pump_deck(setting, icode, vctrl), "pump")
-    vectors = read_raw(setting.folder / "pump" / "noise0.raw")
+    vectors = read_raw(runs(setting) / "pump" / "noise0.raw")
     frequency, _ = spectrum(vectors)
     devices = device_noise(vectors)
     bias = sum(psd for device, psd in devices.items() if ".xbias" in device)
@@ -467,7 +478,7 @@ def regulator_deck(setting, fit, vctrl):
 
 def regulator_noise(setting, fit, vctrl):
     log = simulate(setting, regulator_deck(setting, fit, vctrl), "regulator")
-    frequency, psd = spectrum(read_raw(setting.folder / "regulator" / "noise0.raw"))
+    frequency, psd = spectrum(read_raw(runs(setting) / "regulator" / "noise0.raw"))
     found = spice.values(log)
     for name in ("vdd_to_vreg", "vreg_v"):
         if name not in found:
@@ -541,7 +552,7 @@ def qbuffer_supply(setting, table, period, vreg):
     simulate(setting, "\n".join(lines), "qbuffer_supply")
     delays = {}
     for name in ("low", "high"):
-        run = measure.read_table(setting.folder / "qbuffer_supply" / f"{name}.txt")
+        run = measure.read_table(runs(setting) / "qbuffer_supply" / f"{name}.txt")
         level = setting.vdd + (SUPPLY_STEP_V if name == "high" else -SUPPLY_STEP_V)
         delays[name] = edge_delays(run["time"], run["v(p1)"], vreg / 2, run["v(i)"], level / 2, stop / 2)
     return sensitivity(delays["low"], delays["high"]), delays
@@ -561,7 +572,7 @@ def divider_supply(setting):
     simulate(setting, "\n".join(lines), "divider_supply")
     delays = {}
     for name in ("low", "high"):
-        run = measure.read_table(setting.folder / "divider_supply" / f"{name}.txt")
+        run = measure.read_table(runs(setting) / "divider_supply" / f"{name}.txt")
         level = setting.vdd + (SUPPLY_STEP_V if name == "high" else -SUPPLY_STEP_V)
         clock = measure.edges(run["time"], run["v(clk)"], setting.vdd / 2)
         divided = measure.edges(run["time"], run["v(div)"], level / 2)
@@ -590,7 +601,7 @@ def pfd_supply(setting, fit):
     simulate(setting, "\n".join(lines), "pfd_supply")
     offsets = {}
     for name in ("low", "high"):
-        run = measure.read_table(setting.folder / "pfd_supply" / f"{name}.txt")
+        run = measure.read_table(runs(setting) / "pfd_supply" / f"{name}.txt")
         level = setting.vdd + (SUPPLY_STEP_V if name == "high" else -SUPPLY_STEP_V)
         time = run["time"]
         reference = measure.edges(time, run["v(ref)"], setting.vdd / 2)
@@ -651,7 +662,7 @@ def crossing(first, second):
 def stage_jitter(setting, name, fins, load_fins, load_f):
     """rms edge-time noise of one stage: rms output noise at its switching point over its slew rate there. The gate
     passes that point in a few ps, so this overstates the white part and serves as a bound."""
-    folder = setting.folder / name
+    folder = runs(setting) / name
     simulate(setting, stage_deck(setting, fins, load_fins, load_f), name)
     transfer = measure.read_table(folder / "transfer.txt")
     index, fraction = crossing(transfer["vin"], transfer["v(out)"])
@@ -692,7 +703,7 @@ def ripple_run(setting, band, vctrl, cycles):
     lines += [f".tran 1p {stop:.6e} 0 {RIPPLE_STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "run", "wrdata waves.txt v(p1) v(vreg)", "rusage time", ".endc"]
     simulate(setting, "\n".join(lines), "ripple")
-    return measure.read_table(setting.folder / "ripple" / "waves.txt")
+    return measure.read_table(runs(setting) / "ripple" / "waves.txt")
 
 
 def modulation(edges, frequency_hz, start):
@@ -769,9 +780,10 @@ def measure_noise(setting, fit, band, vctrl, icode):
     }
 
 
-def measure_supply(setting, fit, band, vctrl, check=False):
-    """Supply sensitivities for 10 mVpp at 10 MHz on every vdd pin, at a lock point. With check the regulator-and-ring
-    figure is also read from a transient of the ring path with the ripple, one ripple period long."""
+def measure_supply(setting, fit, band, vctrl, icode=None, check=False):
+    """Supply sensitivities for 10 mVpp at 10 MHz on every vdd pin, at a lock point. The pump runs at icode, or at the
+    code that calibration gives for the fitted slope. With check the regulator-and-ring figure is also read from a
+    transient of the ring path with the ripple, one ripple period long."""
     start = cpu_seconds()
     _, found = regulator_noise(setting, fit, vctrl)
     gain_at_vreg = ring_gain(fit, band, vctrl) / fit["regulator"]["gain"]
@@ -784,7 +796,7 @@ def measure_supply(setting, fit, band, vctrl, check=False):
     qbuffer, _ = qbuffer_supply(setting, table, 1 / measured, vreg)
     divider, _ = divider_supply(setting)
     pfd, _ = pfd_supply(setting, fit)
-    icode = fit.get("icode", 0)
+    icode = lock_code(fit, band, vctrl) if icode is None else icode
     _, _, pump = pump_noise(setting, fit, icode, vctrl)
     result = {"ripple_vpp": RIPPLE_VPP, "freq_hz": RIPPLE_HZ, "ring_hz_per_v": ring,
               "qbuffer_s_per_v": qbuffer, "divider_s_per_v": divider, "pfd_s_per_v": pfd,
@@ -805,7 +817,7 @@ def ring_snapshot(setting, band, vctrl, period, cycles=12):
     lines += [f".tran 1p {stop:.6e} 0 {STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "run", "wrdata waves.txt v(p1) v(vreg)", "rusage time", ".endc"]
     simulate(setting, "\n".join(lines), "snapshot")
-    return measure.read_table(setting.folder / "snapshot" / "waves.txt")
+    return measure.read_table(runs(setting) / "snapshot" / "waves.txt")
 
 
 def integrated_ring_jitter(offsets, dbc, frequency):
@@ -820,19 +832,20 @@ def main(argv=None):
     parser.add_argument("--fit", required=True, help="fitted parameters of the corner, JSON")
     parser.add_argument("--band", type=int, required=True)
     parser.add_argument("--vctrl", type=float, required=True)
-    parser.add_argument("--icode", type=int, required=True)
+    parser.add_argument("--icode", type=int, help="pump code, by default the one calibration gives for the fit")
     parser.add_argument("--check", action="store_true", help="also run the ripple transient of the ring path")
     args = parser.parse_args(argv)
     setting = Setting(args.corner)
-    fit = json.loads(Path(args.fit).read_text()) | {"icode": args.icode}
+    fit = json.loads(Path(args.fit).read_text())
     try:
-        noise = measure_noise(setting, fit, args.band, args.vctrl, args.icode)
-        supply = measure_supply(setting, fit, args.band, args.vctrl, args.check)
+        icode = lock_code(fit, args.band, args.vctrl) if args.icode is None else args.icode
+        noise = measure_noise(setting, fit, args.band, args.vctrl, icode)
+        supply = measure_supply(setting, fit, args.band, args.vctrl, icode, args.check)
     except (spice.SimulationError, measure.MeasureError, NoiseError, KeyError) as error:
         print(f"failed: {error}", file=sys.stderr)
         return 1
-    (setting.folder / "noise.json").write_text(json.dumps(noise, indent=1))
-    (setting.folder / "supply.json").write_text(json.dumps(supply, indent=1))
+    (runs(setting) / "noise.json").write_text(json.dumps(noise, indent=1))
+    (runs(setting) / "supply.json").write_text(json.dumps(supply, indent=1))
     megahertz = int(np.argmin(np.abs(OFFSETS_HZ - 1e6)))
     print(f"ring_dbc_hz_1mhz = {noise['ring_dbc_hz'][megahertz]:.2f}")
     print(f"ring_free_jitter_ps = {integrated_ring_jitter(OFFSETS_HZ, noise['ring_dbc_hz'], noise['details']['ring_hz']) * 1e12:.3f}")

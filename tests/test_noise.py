@@ -241,3 +241,13 @@ def test_fit_curves():
     assert noise.reset_duty(fit) == pytest.approx(0.012)
     with pytest.raises(KeyError):
         noise.ring_gain(fit, 3, 0.4)
+
+
+def test_lock_code_follows_the_slope():
+    # 9 GHz/V at 3 GHz asks for 7.6667e-5 / 3 V^-1 = 25.6 uA, code 10; twice the slope halves the current
+    fit = {"ring": {"4": [3e9, 9e9, 0.0]}, "fref": 250e6}
+    assert noise.lock_code(fit, 4, 0.37) == 10
+    fit["ring"]["4"] = [3e9, 18e9, 0.0]
+    assert noise.lock_code(fit, 4, 0.37) == 0
+    fit["ring"]["4"] = [3e9, 4e9, 0.0]
+    assert noise.lock_code(fit, 4, 0.37) == 31
