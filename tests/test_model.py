@@ -116,6 +116,12 @@ def test_calibration_codes_of_the_made_up_fit(fit):
     assert model.calibration_codes(fit, 12) == [9, 10, 11, 12]
 
 
+def test_calibration_codes_refuse_a_flat_band():
+    # 127 and 128 counts at the two sides, so one count of error leaves no slope and the table would serve
+    with pytest.raises(model.CalibrationError):
+        model.calibration_codes(synthetic(3.0e9 * 1.17 ** 3, slope=1e6), 12)
+
+
 # loop dynamics
 
 @pytest.mark.parametrize("zeta", [0.3, 0.5])
