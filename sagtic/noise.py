@@ -28,7 +28,7 @@ TAPS = ("p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4")
 # 2.5 ps keeps the edge-time scatter between kicks near 10 fs, against steps of 30 fs to 2 ps from 4 fC kicks
 STEP_S = 2.5e-12
 SETTLE_S = 3e-9
-KICKS = 32
+KICKS = 40
 KICK_SPACING = 2
 KICK_C = 4e-15
 KICK_RISE_S = 1e-12
@@ -190,11 +190,6 @@ def at_offsets(frequency, psd, offsets=OFFSETS_HZ):
 
 # impulse sensitivity
 
-def kick_times(period, count=KICKS, spacing=KICK_SPACING, start=SETTLE_S):
-    """Kick centres that step through one whole cycle over count kicks, spacing cycles apart."""
-    return start + np.arange(count) * (spacing + 1 / count) * period
-
-
 def phase_steps(edges, kicks, settle):
     """Time step of the edges at each kick, from one least-squares line with a common period and an own intercept
     between kicks. Edges within settle after a kick are left out while the ring's amplitude recovers. A later edge
@@ -242,15 +237,14 @@ def periodic(phases, values, grid):
     return np.interp(grid, phases, values, period=2 * np.pi)
 
 
-def linearity(phases, gamma, single):
-    """Sensitivity found by the larger kicks over that of the single kicks at the same phase, taken where the single
-    kicks give the largest magnitude, so that 1 means linear."""
-    phases, gamma, single = np.asarray(phases, float), np.asarray(gamma, float), np.asarray(single, bool)
-    if single.all() or not single.any():
-        raise NoiseError("linearity needs single and larger kicks")
-    expected = periodic(phases[single], gamma[single], phases[~single])
-    strongest = int(np.argmax(np.abs(expected)))
-    return float(gamma[~single][strongest] / expected[strongest])
+def linearity(gamma, pairs):
+    """Sensitivity from a doubled kick over that from the single kick just before it at the same phase, for the pair
+    whose single kick is the strongest, so that 1 means linear."""
+    gamma = np.asarray(gamma, float)
+    if not pairs:
+        raise NoiseError("linearity needs a pair of single and doubled kicks")
+    single, doubled = max(pairs, key=lambda pair: abs(gamma[pair[0]]))
+    return float(gamma[doubled] / gamma[single])
 
 
 def phase_noise(gamma, white, flicker, offsets):
@@ -314,26 +308,33 @@ def kick_source(kicks, charges):
 
 
 def isf_schedule(period):
-    """Single kicks through one cycle, then doubled kicks at DOUBLED of the same phases to show that the ring is linear."""
-    single = kick_times(period)
-    cycles = math.ceil((single[-1] - single[0]) / period) + KICK_SPACING
-    steps = np.arange(DOUBLED)
-    doubled = single[0] + (cycles + steps * KICK_SPACING + steps / DOUBLED) * period
-    return single, doubled
+    """Kick centres, charges and (single, doubled) index pairs. Single kicks step through one cycle, and at DOUBLED of
+    them a kick of twice the charge follows two cycles later at the same phase, to show that the ring stays linear."""
+    times, charges, pairs = [], [], []
+    moment = SETTLE_S
+    stride = KICKS // DOUBLED
+    for index in range(KICKS):
+        times.append(moment)
+        charges.append(KICK_C)
+        if index % stride == 0:
+            moment += KICK_SPACING * period
+            pairs.append((len(times) - 1, len(times)))
+            times.append(moment)
+            charges.append(2 * KICK_C)
+        moment += (KICK_SPACING + 1 / KICKS) * period
+    return np.array(times), np.array(charges), pairs
 
 
 def isf_run(setting, fit, band, vctrl):
     period = 1 / ring_frequency(fit, band, vctrl)
-    single, doubled = isf_schedule(period)
-    kicks = np.concatenate([single, doubled])
-    charges = np.concatenate([np.full(single.size, KICK_C), np.full(doubled.size, 2 * KICK_C)])
+    kicks, charges, pairs = isf_schedule(period)
     stop = kicks[-1] + KICK_SPACING * period
     lines = ring_path(setting, band, vctrl) + [kick_source(kicks, charges)]
     probes = "v(p1) v(n1) v(p4) v(n4) v(vreg) v(vctrl) i(vring)"
     lines += [f".tran 1p {stop:.6e} 0 {STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata waves.txt {probes}", "rusage time", ".endc"]
     simulate(setting, "\n".join(lines), "isf")
-    return measure.read_table(runs(setting) / "isf" / "waves.txt"), kicks, charges
+    return measure.read_table(runs(setting) / "isf" / "waves.txt"), kicks, charges, pairs
 
 
 def noise_control(output, source, runs, start=1e3, stop=10e9, per_decade=10):
@@ -498,19 +499,13 @@ def supply_runs(setting, stop, probes, step="1p"):
 
 
 def tap_waveform(time, signal, period, start, cycles, points=48):
-    """A PWL of one measured cycle of a tap, repeated, from start; shift moves it later by a fraction of a cycle."""
-    moments = start + period * np.arange(points + 1) / points
-    level = np.interp(moments, time, signal)
-    level[-1] = level[0]
+    """PWL text of one measured cycle of a tap, repeated, for a shift later by a fraction of a cycle."""
+    level = np.interp(start + period * np.arange(points) / points, time, signal)
 
     def pwl(shift):
-        pairs = ["0 {:.6f}".format(level[0])]
-        base = shift * period
-        for cycle in range(cycles):
-            for index in range(points):
-                moment = base + (cycle + index / points) * period
-                pairs.append(f"{moment + 1e-15:.6e} {level[index]:.6f}" if moment > 0 else None)
-        return "pwl(" + " ".join(pair for pair in pairs if pair) + ")"
+        pairs = [f"{(cycle + shift + index / points) * period:.6e} {level[index]:.6f}"
+                 for cycle in range(cycles) for index in range(points)]
+        return "pwl(" + " ".join(pairs) + ")"
 
     return pwl
 
@@ -737,7 +732,7 @@ def ripple_check(setting, band, vctrl, cycles=1):
 def measure_noise(setting, fit, band, vctrl, icode):
     """Noise figures of one corner at a lock point, in the form the loop model reads (SI units)."""
     start = cpu_seconds()
-    table, kicks, charges = isf_run(setting, fit, band, vctrl)
+    table, kicks, charges, pairs = isf_run(setting, fit, band, vctrl)
     time = table["time"]
     vreg = float(np.mean(table["v(vreg)"][time > SETTLE_S / 2]))
     edges = measure.edges(time, table["v(p1)"], vreg / 2)
@@ -750,7 +745,7 @@ def measure_noise(setting, fit, band, vctrl, icode):
     grid = 2 * np.pi * np.arange(PHASE_POINTS) / PHASE_POINTS
     samples, _ = cycle_samples(table, kicks[0])
     gamma_grid = periodic(phases[single], gamma[single], grid)
-    ratio = linearity(phases, gamma, single)
+    ratio = linearity(gamma, pairs)
 
     ring, white, flicker = ring_noise(setting, band, samples, gamma_grid)
     pump, bias, _ = pump_noise(setting, fit, icode, vctrl)

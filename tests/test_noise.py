@@ -104,12 +104,16 @@ def test_a_delaying_kick_retards_the_phase():
     assert noise.isf([0.0], [-1e-12], 4e-15, PERIOD)[0] > 0
 
 
-def test_kick_schedule_walks_one_cycle():
-    single, doubled = noise.isf_schedule(PERIOD)
-    phases = np.mod((np.concatenate([single, doubled]) - single[0]) / PERIOD, 1)
-    assert np.sort(phases[:single.size]) == pytest.approx(np.arange(noise.KICKS) / noise.KICKS, abs=1e-9)
-    assert phases[single.size:] == pytest.approx(np.arange(noise.DOUBLED) / noise.DOUBLED, abs=1e-9)
-    assert doubled[0] > single[-1] + PERIOD
+def test_kick_schedule_walks_one_cycle_with_doubled_pairs():
+    times, charges, pairs = noise.isf_schedule(PERIOD)
+    single = charges == noise.KICK_C
+    assert single.sum() == noise.KICKS and len(pairs) == noise.DOUBLED
+    phases = np.mod((times - times[0]) / PERIOD + 1e-9, 1)
+    assert np.sort(phases[single]) == pytest.approx(np.arange(noise.KICKS) / noise.KICKS, abs=1e-6)
+    for first, second in pairs:
+        assert charges[second] == pytest.approx(2 * charges[first])
+        assert times[second] - times[first] == pytest.approx(noise.KICK_SPACING * PERIOD)
+    assert np.all(np.diff(times) >= noise.KICK_SPACING * PERIOD * 0.999)
 
 
 def test_periodic_interpolation_wraps_round_the_cycle():
@@ -123,17 +127,14 @@ def test_periodic_interpolation_wraps_round_the_cycle():
         noise.periodic([1.0, 1.0], [1.0, 2.0], grid)
 
 
-def test_linearity_takes_the_strongest_phase_in_either_order():
-    phases = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 1.0, 4.0])
-    gamma = np.array([1.0, 4.0, 1.0, 1.0, -8.0, 1.0, 4.4, -8.8])
-    single = np.array([True] * 6 + [False] * 2)
-    assert noise.linearity(phases, gamma, single) == pytest.approx(1.1)
-    order = [0, 1, 2, 3, 4, 5, 7, 6]
-    assert noise.linearity(phases[order], gamma[order], single[order]) == pytest.approx(1.1)
-    gamma[4], gamma[7] = -2.0, -2.0
-    assert noise.linearity(phases, gamma, single) == pytest.approx(1.1)
+def test_linearity_takes_the_strongest_pair_in_either_order():
+    gamma = np.array([1.0, 1.1, -8.0, -8.8, 0.5, 2.0])
+    assert noise.linearity(gamma, [(0, 1), (2, 3), (4, 5)]) == pytest.approx(1.1)
+    assert noise.linearity(gamma, [(4, 5), (2, 3), (0, 1)]) == pytest.approx(1.1)
+    gamma[2] = -0.1
+    assert noise.linearity(gamma, [(0, 1), (2, 3), (4, 5)]) == pytest.approx(1.1)
     with pytest.raises(noise.NoiseError):
-        noise.linearity(phases, gamma, np.ones(8, bool))
+        noise.linearity(gamma, [])
 
 
 # phase noise
@@ -251,3 +252,12 @@ def test_lock_code_follows_the_slope():
     assert noise.lock_code(fit, 4, 0.37) == 0
     fit["ring"]["4"] = [3e9, 4e9, 0.0]
     assert noise.lock_code(fit, 4, 0.37) == 31
+
+
+def test_tap_waveform_repeats_the_cycle_with_its_shift():
+    time = np.linspace(0, 3 * PERIOD, 3001)
+    signal = np.sin(2 * np.pi * time / PERIOD)
+    text = noise.tap_waveform(time, signal, PERIOD, PERIOD, 2, points=4)(0.25)
+    pairs = np.array(text[4:-1].split(), float).reshape(-1, 2)
+    assert pairs[:, 0] == pytest.approx((np.arange(8) / 4 + 0.25) * PERIOD)
+    assert pairs[:, 1] == pytest.approx([0, 1, 0, -1] * 2, abs=1e-3)
