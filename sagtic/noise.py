@@ -40,7 +40,6 @@ PHASE_POINTS = 24
 RIPPLE_VPP = 0.010
 RIPPLE_HZ = 10e6
 SUPPLY_STEP_V = 0.005
-RIPPLE_STEP_S = 6e-12
 
 
 class NoiseError(ValueError):
@@ -695,7 +694,7 @@ def ripple_run(setting, band, vctrl, cycles):
     supply = f"Vdd vdd 0 sin({setting.vdd} {RIPPLE_VPP / 2:g} {RIPPLE_HZ:g})"
     stop = SETTLE_S + cycles / RIPPLE_HZ
     lines = ring_path(setting, band, vctrl, supply)
-    lines += [f".tran 1p {stop:.6e} 0 {RIPPLE_STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
+    lines += [f".tran 1p {stop:.6e} 0 {STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "run", "wrdata waves.txt v(p1) v(vreg)", "rusage time", ".endc"]
     simulate(setting, "\n".join(lines), "ripple")
     return measure.read_table(runs(setting) / "ripple" / "waves.txt")
@@ -835,12 +834,12 @@ def main(argv=None):
     try:
         icode = lock_code(fit, args.band, args.vctrl) if args.icode is None else args.icode
         noise = measure_noise(setting, fit, args.band, args.vctrl, icode)
+        (runs(setting) / "noise.json").write_text(json.dumps(noise, indent=1))
         supply = measure_supply(setting, fit, args.band, args.vctrl, icode, args.check)
+        (runs(setting) / "supply.json").write_text(json.dumps(supply, indent=1))
     except (spice.SimulationError, measure.MeasureError, NoiseError, KeyError) as error:
         print(f"failed: {error}", file=sys.stderr)
         return 1
-    (runs(setting) / "noise.json").write_text(json.dumps(noise, indent=1))
-    (runs(setting) / "supply.json").write_text(json.dumps(supply, indent=1))
     megahertz = int(np.argmin(np.abs(OFFSETS_HZ - 1e6)))
     print(f"ring_dbc_hz_1mhz = {noise['ring_dbc_hz'][megahertz]:.2f}")
     print(f"ring_free_jitter_ps = {integrated_ring_jitter(OFFSETS_HZ, noise['ring_dbc_hz'], noise['details']['ring_hz']) * 1e12:.3f}")
