@@ -46,12 +46,18 @@ Cout out vss 0.15f
 .ends
 
 * ripple test with the ring in band 3: 10 mV peak-to-peak at 10 MHz on every vdd pin, enabled at 1 ns
-Vripple vddripple 0 sin({vdd} 5m 10meg)
+.param ripple=1 stairs=0
+Vripple vddripple 0 sin({vdd} {5m*ripple} 10meg)
 Vsenseripple vddripple vddregulator 0
 Venableripple enablestep 0 pwl(0 0 1n 0 1.02n {vdd})
 Xenableripple enablestep enripple vddripple 0 drive
 Xbiasripple ibnripple vddripple 0 unitbias
-Vctrlripple vctrlripple 0 0.28
+Vctrlripple vctrlripple vstair 0.28
+Vstair vstair 0 pwl(0 0 15n 0 15.05n {0.02*stairs} 20n {0.02*stairs} 20.05n {0.04*stairs} 25n {0.04*stairs}
++ 25.05n {0.06*stairs} 30n {0.06*stairs} 30.05n {0.08*stairs} 35n {0.08*stairs} 35.05n {0.1*stairs} 40n {0.1*stairs}
++ 40.05n {0.12*stairs} 45n {0.12*stairs} 45.05n {0.14*stairs} 50n {0.14*stairs} 50.05n {0.16*stairs} 55n {0.16*stairs}
++ 55.05n {0.18*stairs} 60n {0.18*stairs} 60.05n {0.2*stairs} 65n {0.2*stairs} 65.05n {0.22*stairs} 70n {0.22*stairs}
++ 70.05n {0.24*stairs} 75n {0.24*stairs} 75.05n {0.26*stairs} 80n {0.26*stairs} 80.05n {0.28*stairs} 85n {0.28*stairs})
 Xripple vddregulator 0 enripple vctrlripple vregripple ibnripple regulator
 Vloadripple vregripple loadripple 0
 Vbandhigh bandhigh 0 {vdd}
@@ -86,6 +92,7 @@ Cibnripple ibnripple 0 0.15f
 
 .control
 set num_threads=1
+save v(vdd) v(vreg) i(vsense) i(vload) v(vddripple) v(vregripple) v(p1) i(vsenseripple) i(vloadripple)
 
 * dc tracking and static power
 foreach level 28 37 46
@@ -144,7 +151,7 @@ alter venable dc=$&vdd
 * supply rejection at 10 MHz, settled for 20 ns then one whole ripple period
 * a straight-line term is fitted with the sine, because the ring's band plates
 * drift vreg by tens of microvolts in that period
-foreach level 28 46
+foreach level 28 40 46
   let target = $level/100
   alter vctrlripple dc=$&target
   tran 1p 120n 0 1p
@@ -192,5 +199,40 @@ foreach level 28 46
   meas tran powerripple avg pin from=20n to=120n
   let power = powerripple*1e3
   echo "power_mw_v0$level = $&power"
+end
+
+* highest vctrl that vreg follows within 5 mV, ring load, quiet supply
+* vctrl holds 0.28 V for 15 ns, then climbs in 20 mV steps of 5 ns up to 0.56 V,
+* and each level is read as the mean vreg over its last 2 ns
+alterparam ripple = 0
+alterparam stairs = 1
+reset
+alter vctrlripple dc=0.28
+tran 2p 85n 0 2p
+let index = 0
+let previous = 0
+let reached = 0
+while index < 15
+  let level = 0.28 + 0.02*index
+  let stop = 15e-9 + 5e-9*index
+  let start = stop - 2e-9
+  meas tran held avg v(vregripple) from=$&start to=$&stop
+  let offset = abs(level - held)
+  if reached eq 0
+    if offset gt 0.005
+      let reached = 1
+      if index eq 0
+        echo "vctrl_max_v: vreg is more than 5 mV off vctrl already at 0.28 V"
+      else
+        let highest = level - 0.02 + 0.02*(0.005 - previous)/(offset - previous)
+        echo "vctrl_max_v = $&highest"
+      end
+    end
+  end
+  let previous = offset
+  let index = index + 1
+end
+if reached eq 0
+  echo "vctrl_max_v: vreg follows vctrl within 5 mV up to 0.56 V, the top of the staircase"
 end
 .endc
