@@ -622,25 +622,31 @@ STAGES = {
 
 
 def stage_deck(setting, fins, load_fins, load_f, trip=None):
-    """A slvt inverter of fins into an inverter of load_fins and load_f. With trip None the run sweeps its transfer
-    and times an edge through it from a driver of the same size, otherwise it runs .noise with the input at trip."""
+    """A slvt inverter of fins into an inverter of load_fins and load_f. With trip None the deck holds two copies, one
+    for the transfer sweep and one timed on an edge from a driver of its own size, otherwise one copy runs .noise with
+    its input at trip."""
     vdd = setting.vdd
-    lines = [".param wscale=1", f"Vdd vdd 0 {vdd} ac 1",
-             f"Nn out in 0 0 nmos_slvt l=20n nfin={fins}", f"Np out in vdd vdd pmos_slvt l=20n nfin={fins}",
-             f"Cout out 0 {load_f:g}", "Cin in 0 0.15f"]
-    if load_fins:
-        lines += [f"Nloadn next out 0 0 nmos_slvt l=20n nfin={load_fins}",
-                  f"Nloadp next out vdd vdd pmos_slvt l=20n nfin={load_fins}", "Cnext next 0 0.15f"]
-    if trip is None:
-        lines += ["Vsource source 0 0", f"Vclock clock 0 pulse(0 {vdd} 20p 20p 20p 180p 400p)", "Rclock clock gate 1k",
-                  f"Ngaten driven gate 0 0 nmos_slvt l=20n nfin={fins}", f"Ngatep driven gate vdd vdd pmos_slvt l=20n nfin={fins}",
-                  "Bin in 0 v=v(driven)+v(source)", "Cgate gate 0 0.15f", "Cdriven driven 0 0.15f",
-                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  f"dc vsource -{vdd} 0 0.5m", "let vin = v(in)", "wrdata transfer.txt vin v(out)",
-                  "alter vsource dc=0", "tran 0.1p 450p", "wrdata edge.txt v(out)", ".endc"]
-    else:
-        lines += [f"Vin in 0 {trip:.6f}"]
-        lines += noise_control("v(out)", "vdd", [[]], start=1e3, stop=100e9, per_decade=10)
+
+    def stage(suffix, source):
+        lines = [f"Nn{suffix} out{suffix} {source} 0 0 nmos_slvt l=20n nfin={fins}",
+                 f"Np{suffix} out{suffix} {source} vdd vdd pmos_slvt l=20n nfin={fins}",
+                 f"Cout{suffix} out{suffix} 0 {load_f:g}", f"Cin{suffix} {source} 0 0.15f"]
+        if load_fins:
+            lines += [f"Nloadn{suffix} next{suffix} out{suffix} 0 0 nmos_slvt l=20n nfin={load_fins}",
+                      f"Nloadp{suffix} next{suffix} out{suffix} vdd vdd pmos_slvt l=20n nfin={load_fins}",
+                      f"Cnext{suffix} next{suffix} 0 0.15f"]
+        return lines
+
+    lines = [".param wscale=1", f"Vdd vdd 0 {vdd} ac 1", "Vin in 0 0"] + stage("", "in")
+    if trip is not None:
+        lines[2] = f"Vin in 0 {trip:.6f}"
+        return "\n".join(lines + noise_control("v(out)", "vdd", [[]], start=1e3, stop=100e9))
+    lines += stage("edge", "driven")
+    lines += [f"Vclock clock 0 pulse(0 {vdd} 20p 20p 20p 180p 400p)", "Rclock clock gate 1k",
+              f"Ngaten driven gate 0 0 nmos_slvt l=20n nfin={fins}", f"Ngatep driven gate vdd vdd pmos_slvt l=20n nfin={fins}",
+              "Cgate gate 0 0.15f",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"dc vin 0 {vdd} 0.5m", "wrdata transfer.txt v(in) v(out)", "tran 0.1p 450p", "wrdata edge.txt v(outedge)", ".endc"]
     return "\n".join(lines)
 
 
@@ -659,16 +665,16 @@ def stage_jitter(setting, name, fins, load_fins, load_f):
     folder = runs(setting) / name
     simulate(setting, stage_deck(setting, fins, load_fins, load_f), name)
     transfer = measure.read_table(folder / "transfer.txt")
-    index, fraction = crossing(transfer["vin"], transfer["v(out)"])
-    trip = transfer["vin"][index] + fraction * (transfer["vin"][index + 1] - transfer["vin"][index])
+    index, fraction = crossing(transfer["v(in)"], transfer["v(out)"])
+    trip = transfer["v(in)"][index] + fraction * (transfer["v(in)"][index + 1] - transfer["v(in)"][index])
     edge = measure.read_table(folder / "edge.txt")
     slopes = []
     for rising in (True, False):
         time = edge["time"]
-        moments = measure.edges(time, edge["v(out)"], setting.vdd / 2, rising)
+        moments = measure.edges(time, edge["v(outedge)"], setting.vdd / 2, rising)
         if moments.size == 0:
             raise NoiseError(f"{name}: the stage output never crosses half of vdd")
-        slopes.append(abs(np.interp(moments[0], time[1:], np.diff(edge["v(out)"]) / np.diff(time))))
+        slopes.append(abs(np.interp(moments[0], time[1:], np.diff(edge["v(outedge)"]) / np.diff(time))))
     simulate(setting, stage_deck(setting, fins, load_fins, load_f, trip), name + "_noise")
     frequency, psd = spectrum(read_raw(folder.parent / (name + "_noise") / "noise0.raw"))
     variance = float(np.trapezoid(psd, frequency))
