@@ -208,7 +208,7 @@ def phase_steps(edges, kicks, settle):
     columns = np.zeros((keep.sum(), kicks.size + 2))
     columns[:, 0] = index[keep]
     columns[np.arange(keep.sum()), 1 + segment[keep]] = 1
-    solution, residual, *_ = np.linalg.lstsq(columns, edges[keep], rcond=None)
+    solution, *_ = np.linalg.lstsq(columns, edges[keep], rcond=None)
     scatter = float(np.std(edges[keep] - columns @ solution))
     return np.diff(solution[1:]), float(solution[0]), scatter
 
@@ -271,9 +271,8 @@ def add_dbc(*levels):
 
 # ring path decks
 
-def levels(setting, band, extra=None):
+def levels(setting, band):
     bits = {f"band{bit}": band >> bit & 1 for bit in range(3)} | {"en": 1, "pre": 1, "vsel0": 0, "vsel1": 0}
-    bits |= extra or {}
     return [f"V{name} {name} 0 {setting.vdd * level}" for name, level in bits.items()]
 
 
@@ -336,11 +335,11 @@ def isf_run(setting, fit, band, vctrl):
     return measure.read_table(runs(setting) / "isf" / "waves.txt"), kicks, charges, pairs
 
 
-def noise_control(output, source, runs, start=1e3, stop=10e9, per_decade=10):
-    """Control lines that run .noise once for each list of alter lines in runs and write each spectrum to noiseN.raw.
+def noise_control(output, source, alterations, start=1e3, stop=10e9, per_decade=10):
+    """Control lines that run .noise once for each list of alter lines and write each spectrum to noiseN.raw.
     KLU breaks .noise, so the default solver is kept."""
     lines = [".control", "set num_threads=1", "set filetype=ascii"]
-    for index, alters in enumerate(runs):
+    for index, alters in enumerate(alterations):
         lines += list(alters)
         lines += [f"noise {output} {source} dec {per_decade} {start:g} {stop:g} 1", "setplot previous",
                   f"write noise{index}.raw", "setplot previous"]
@@ -374,12 +373,10 @@ def ring_noise_deck(setting, band, samples):
              f"xband oa {ports} vreg 0 ring_band"]
     for bit in range(3):
         lines += [f"Bon{bit} on{bit} 0 v={on[bit]}*v(vreg)", f"Bonb{bit} onb{bit} 0 v={1 - on[bit]}*v(vreg)"]
-    runs = []
-    for sample in samples:
-        runs.append([f"alter vreg dc={sample['vreg']:.6f}", f"alter via dc={sample['n4']:.6f}",
-                     f"alter vib dc={sample['p4']:.6f}", f"alter vob dc={sample['n1']:.6f}",
-                     f"alter vtap dc={sample['p1']:.6f}"])
-    return "\n".join(lines + noise_control("v(sense)", "vtap", runs))
+    alterations = [[f"alter vreg dc={sample['vreg']:.6f}", f"alter via dc={sample['n4']:.6f}",
+                    f"alter vib dc={sample['p4']:.6f}", f"alter vob dc={sample['n1']:.6f}",
+                    f"alter vtap dc={sample['p1']:.6f}"] for sample in samples]
+    return "\n".join(lines + noise_control("v(sense)", "vtap", alterations))
 
 
 def split_phase(table, offsets, points=PHASE_POINTS):
@@ -408,9 +405,8 @@ def ring_noise(setting, band, samples, gamma):
     return node + 10 * math.log10(len(TAPS)), white, flicker
 
 
-def control_bits(setting, band, icode, extra=None):
-    bits = {f"band{bit}": band >> bit & 1 for bit in range(3)} | {f"icode{bit}": icode >> bit & 1 for bit in range(5)}
-    bits |= {"en": 1, "vsel0": 0, "vsel1": 0} | (extra or {})
+def control_bits(icode):
+    bits = {f"icode{bit}": icode >> bit & 1 for bit in range(5)} | {"en": 1, "vsel0": 0, "vsel1": 0}
     # logic levels follow vdd, as their drivers do, also in .ac
     return [f"B{name} {name} 0 v={level}*v(vdd)" for name, level in bits.items()]
 
@@ -419,7 +415,7 @@ def pump_deck(setting, icode, vctrl):
     """Bias and pump at the lock code with vctrl held. Copy net has up and dn both on, as during the reset pulse,
     copy up has up alone. Each output current is turned into a voltage by a noiseless H source."""
     lines = [setting.cells, ".param wscale=1", "Vdd vdd 0 {vdd} ac 1"]
-    lines += control_bits(setting, 0, icode)
+    lines += control_bits(icode)
     lines += ["Bhigh high 0 v=v(vdd)", "Vlow low 0 0"]
     for copy, down in (("net", 1), ("up", 0)):
         dn, dnb = ("high", "low") if down else ("low", "high")
@@ -465,7 +461,7 @@ def regulator_deck(setting, fit, vctrl):
     """Bias and regulator with vctrl held and the ring as a noiseless load that follows the fitted supply current."""
     conductance = fit["ring_current"][1] / fit["regulator"]["gain"]
     lines = [setting.cells, ".param wscale=1", "Vdd vdd 0 {vdd} ac 1"]
-    lines += control_bits(setting, 0, 0)
+    lines += control_bits(0)
     lines += ["xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias", "Cvpre vpre 0 1p", f"Vctrl vctrl 0 {vctrl:.6f}",
               "xregulator vdd 0 en vctrl vreg ibn regulator",
               f"Bring vreg 0 i={ring_current(fit, vctrl):.6e}+{conductance:.6e}*(v(vreg)-{vctrl:.6f})",
@@ -683,13 +679,11 @@ def stage_jitter(setting, name, fins, load_fins, load_f):
 
 def timing_noise(setting, kind, sample_hz):
     """White timing-noise PSD (s^2/Hz, one-sided) of a chain of stages sampled once a cycle of sample_hz."""
-    variance = 0.0
-    for index, (fins, load_fins, load_f) in enumerate(STAGES[kind]):
-        if index and STAGES[kind][index] == STAGES[kind][index - 1]:
-            variance += last ** 2
-            continue
-        last = stage_jitter(setting, f"{kind}_stage{index}", fins, load_fins, load_f)
-        variance += last ** 2
+    variance, found = 0.0, {}
+    for index, stage in enumerate(STAGES[kind]):
+        if stage not in found:
+            found[stage] = stage_jitter(setting, f"{kind}_stage{index}", *stage)
+        variance += found[stage] ** 2
     return 2 * variance / sample_hz, math.sqrt(variance)
 
 
