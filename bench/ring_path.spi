@@ -2,21 +2,29 @@
 .include ../cells/regulator.spice
 .include ../cells/ring.spice
 .include ../cells/qbuffer.spice
+.include ../cells/loopfilter.spice
 .param wscale=1 band=0 vtune=0.28
+* preset=1 takes vctrl from vpre through the loop filter's preset switches in place of vtune
+.param preset=0 select0=0 select1=0
 .option method=trap
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Vsel0 vsel0 0 0
-Vsel1 vsel1 0 0
-Vtune vctrl 0 {vtune}
+Vsel0 vsel0 0 {vdd*select0}
+Vsel1 vsel1 0 {vdd*select1}
+Vtune tune 0 {vtune}
+Rtune tune vctrl {preset > 0.5 ? 1e12 : 1e-3}
+Vpre pre 0 {vdd*preset}
 Vband0 band0 0 {vdd*(band-2*floor(band/2))}
 Vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vband2 band2 0 {vdd*floor(band/4)}
 
 xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
 xregulator vdd 0 en vctrl vreg ibn regulator
-xring vreg 0 band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring
+xfilter vctrl vpre pre 0 loopfilter
+xring ringsupply 0 band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring
+* ring supply current sense
+Vring vreg ringsupply 0
 xbuffer vdd 0 vreg p1 n1 p2 n2 p3 n3 p4 n4 i ib q qb divclk qbuffer
 
 * stated load on the phases, and the divider input stand-in on divclk
@@ -25,7 +33,8 @@ Cib ib 0 10f
 Cq q 0 10f
 Cqb qb 0 10f
 Cdivclk divclk 0 1f
-Cvpre vpre 0 62p
+* the filter stands in for this load when preset=1
+Cvpre vpre 0 {preset > 0.5 ? 0.15f : 62p}
 Cibp ibp 0 0.15f
 Cibn ibn 0 0.15f
 Cvreg vreg 0 0.15f

@@ -1,0 +1,266 @@
+"""Block characterisation at one corner for the loop model: the model decks run through ngspice and read into a fit."""
+
+import argparse
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import fit as fitting
+from . import spice
+
+ROOT = spice.ROOT
+DECKS = ROOT / "bench" / "model"
+CELLS = ["bias", "pfd", "chargepump", "loopfilter", "regulator", "ring", "qbuffer", "divider"]
+REFERENCE_HZ = 250e6
+LOCK_HZ = 12 * REFERENCE_HZ
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+# two ngspice runs at a time, one thread each
+WORKERS = 2
+
+
+class Setting:
+    """signoff's header and netlist under signoff, the project's own cells and build/characterise/CORNER by hand."""
+
+    def __init__(self, corner):
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlists = [Path(os.environ["SIGNOFF_NETLIST"])]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", corner)
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.params = {name: header_param(self.header, name) for name in ("rspread", "cspread")}
+        else:
+            table = spice.corners()[corner]
+            self.header = spice.header(corner)
+            self.netlists = [ROOT / "cells" / f"{name}.spice" for name in CELLS]
+            self.folder = ROOT / "build" / "characterise" / corner
+            self.corner = corner
+            self.vdd = float(table["vdd"])
+            self.temp = float(table["temp"])
+            self.params = {name: float(table["params"][name]) for name in ("rspread", "cspread")}
+        self.cells = "\n".join(f'.include "{path}"' for path in self.netlists)
+
+
+def header_param(header, name):
+    """A corner parameter from signoff's environment, or from a .param line of its header."""
+    for key in (f"SIGNOFF_{name.upper()}", f"SIGNOFF_{name}"):
+        if key in os.environ:
+            return float(os.environ[key])
+    found = re.findall(rf"(?mi)^\s*\.param\b.*?\b{name}\s*=\s*([-+.\w]+)", header)
+    if not found:
+        raise fitting.FitError(f"the corner sets no {name}")
+    return spice_number(found[-1])
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise fitting.FitError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
+
+
+def evaluate(expression, params):
+    """A SPICE value such as {2.5k*rspread}: numbers with suffixes and corner parameters, * and / only."""
+    body = expression.strip().strip("{}").strip("'")
+    terms = re.split(r"([*/])", body.replace(" ", ""))
+    value, operator = None, "*"
+    for term in terms:
+        if term in "*/":
+            operator = term
+            continue
+        number = params[term] if term in params else spice_number(term)
+        value = number if value is None else value * number if operator == "*" else value / number
+    if value is None:
+        raise fitting.FitError(f"'{expression}' holds no value")
+    return value
+
+
+def subcircuit(paths, name):
+    """Element lines of one .subckt, searched through the netlists and what they include."""
+    seen = set()
+
+    def search(path):
+        path = Path(path).resolve()
+        if path in seen:
+            return None
+        seen.add(path)
+        lines = path.read_text().splitlines()
+        for index, line in enumerate(lines):
+            if re.match(rf"\s*\.subckt\s+{name}\b", line, re.I):
+                body = []
+                for inner in lines[index + 1:]:
+                    if re.match(r"\s*\.ends\b", inner, re.I):
+                        return body
+                    body.append(inner)
+                raise fitting.FitError(f"{path}: .subckt {name} has no .ends")
+        for line in lines:
+            match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, re.I)
+            if match:
+                found = search(path.parent / match.group(1))
+                if found is not None:
+                    return found
+        return None
+
+    for path in paths:
+        found = search(path)
+        if found is not None:
+            return found
+    raise fitting.FitError(f"no .subckt {name} in {', '.join(str(path) for path in paths)}")
+
+
+def filter_values(setting):
+    lines = subcircuit(setting.netlists, "loopfilter")
+    values = {}
+    for element in ("r1", "c1", "c2"):
+        found = [line.split() for line in lines if line.split() and line.split()[0].lower() == element]
+        if len(found) != 1 or len(found[0]) < 4:
+            raise fitting.FitError(f"loopfilter: no single {element.upper()} line")
+        values[element] = evaluate(found[0][3], setting.params)
+    return values
+
+
+# decks
+
+def expand(path):
+    """Deck text with the shared ring path inlined, the project's cell includes dropped (the setting supplies the
+    cells) and every other include made absolute."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, re.I)
+        if not match:
+            lines.append(line)
+            continue
+        target = (Path(path).parent / match.group(1)).resolve()
+        if target.parent == ROOT / "cells":
+            continue
+        if target.suffix == ".spi":
+            lines += expand(target).splitlines()
+        else:
+            lines.append(f'.include "{target}"')
+    return "\n".join(lines)
+
+
+def set_params(text, values):
+    """Replace the values of .param and .csparam definitions; a name that the deck does not define raises."""
+    for name, value in values.items():
+        pattern = re.compile(rf"(?mi)^(\s*\.(?:cs)?param\b.*?\b{re.escape(name)}\s*=\s*)\S+")
+        text, count = pattern.subn(lambda match: f"{match.group(1)}{value:.8g}", text)
+        if count == 0:
+            raise fitting.FitError(f"the deck defines no parameter {name}")
+    return text
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_deck(setting, name, params=None):
+    """(log, CPU seconds) of one model deck. Each call runs in its own worker process, so the CPU is its own."""
+    text = setting.cells + "\n" + set_params(expand(DECKS / f"{name}.sp"), params or {})
+    start = cpu_seconds()
+    log = spice.run(text, setting.folder / name, name, setting.header)
+    return log, cpu_seconds() - start
+
+
+# readers, one for each deck
+
+def read_ring(log):
+    names = [f"{quantity}_b{band}_{level}" for band in range(fitting.BANDS) for level in fitting.LEVELS
+             for quantity in ("ring_hz", "vctrl_v", "ring_a", "vreg_v")]
+    values = fitting.parse_values(log, names)
+    return {(band, level): {quantity: values[f"{quantity}_b{band}_{level}"] for quantity in ("ring_hz", "vctrl_v", "ring_a", "vreg_v")}
+            for band in range(fitting.BANDS) for level in fitting.LEVELS}
+
+
+def read_pump(log):
+    names = [f"pump_{side}_a_{code}" for side in ("up", "down") for code in range(fitting.CODES)]
+    values = fitting.parse_values(log, names)
+    return {side: [values[f"pump_{side}_a_{code}"] for code in range(fitting.CODES)] for side in ("up", "down")}
+
+
+def read_regulator(log):
+    values = fitting.parse_values(log, ["regulator_pole_hz", "regulator_gain", "vctrl_max_v"])
+    return {"pole_hz": values["regulator_pole_hz"], "gain": values["regulator_gain"], "vctrl_max_v": values["vctrl_max_v"]}
+
+
+def read_timing(log):
+    values = fitting.parse_values(log, ["pfd_delay_s", "pfd_reset_s", "pfd_wide_s", "divider_delay_s"])
+    return ({"delay_s": values["pfd_delay_s"], "reset_s": values["pfd_reset_s"], "wide_s": values["pfd_wide_s"]},
+            {"delay_s": values["divider_delay_s"]})
+
+
+def read_settle(log):
+    values = fitting.parse_values(log, ["bias_settle_s", "preset_settle_s"])
+    return {"bias_s": values["bias_settle_s"], "preset_s": values["preset_settle_s"]}
+
+
+def ring_fit(points):
+    """vpre levels, band curves and the lock band's current line from the ring runs."""
+    vpre = {level: sum(points[band, level]["vctrl_v"] for band in range(fitting.BANDS)) / fitting.BANDS
+            for level in fitting.LEVELS}
+    ring = {}
+    for band in range(fitting.BANDS):
+        runs = [points[band, level] for level in fitting.LEVELS]
+        ring[str(band)] = fitting.quadratic([run["vctrl_v"] for run in runs], [run["ring_hz"] for run in runs])
+    return vpre, ring
+
+
+def characterise(setting, log=print):
+    """The fit dict of the setting's corner and the CPU seconds of each deck."""
+    setting.folder.mkdir(parents=True, exist_ok=True)
+    cpu = {}
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        ring_job = pool.submit(run_deck, setting, "ring")
+        pump_log, cpu["pump"] = pool.submit(run_deck, setting, "pump").result()
+        pump = read_pump(pump_log)
+        timing_log, cpu["timing"] = pool.submit(run_deck, setting, "timing").result()
+        pfd, divider = read_timing(timing_log)
+        ring_log, cpu["ring"] = ring_job.result()
+        points = read_ring(ring_log)
+
+        vpre, ring = ring_fit(points)
+        partial = {"vpre": vpre, "ring": ring}
+        band = fitting.lock_band(partial, LOCK_HZ)
+        runs = [points[band, level] for level in fitting.LEVELS]
+        current = fitting.line([run["vctrl_v"] for run in runs], [run["ring_a"] for run in runs])
+        scale, exponent = fitting.power_law([run["vreg_v"] for run in runs], [run["ring_a"] for run in runs])
+        load = {"ring0": scale, "ringexp": exponent}
+        log(f"lock band {band} at {LOCK_HZ / 1e9:g} GHz, ring load {scale * 1e3:.3f} mA at vreg 0.37 V, exponent {exponent:.3f}")
+
+        regulator_job = pool.submit(run_deck, setting, "regulator", load)
+        settle_log, cpu["settle"] = pool.submit(run_deck, setting, "settle", load).result()
+        regulator_log, cpu["regulator"] = regulator_job.result()
+
+    fit = {"corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp,
+           "rspread": setting.params["rspread"], "cspread": setting.params["cspread"], "fref": REFERENCE_HZ,
+           "vpre": vpre, "ring": ring, "ring_current": current, "pump": pump, "filter": filter_values(setting),
+           "regulator": read_regulator(regulator_log), "pfd": pfd, "divider": divider,
+           "settle": read_settle(settle_log)}
+    return fitting.validate(fit), cpu
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="characterise the blocks at one corner and write the fit")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", help="fit JSON, by default fit.json in the run folder")
+    args = parser.parse_args(argv)
+    setting = Setting(args.corner)
+    try:
+        fit, cpu = characterise(setting, lambda text: print("# " + text, file=sys.stderr))
+    except (spice.SimulationError, fitting.FitError) as error:
+        print(f"characterisation failed: {error}", file=sys.stderr)
+        return 1
+    fitting.write(fit, args.out or setting.folder / "fit.json")
+    for name, seconds in cpu.items():
+        print(f"cpu_s_{name} = {seconds:.1f}")
+    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
