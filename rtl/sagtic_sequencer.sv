@@ -1,0 +1,297 @@
+`timescale 1ps/1fs
+
+module sagtic_sequencer #(
+  parameter int BIAS_WAIT   = 72,
+  parameter int PRESET_WAIT = 100,
+  parameter int SEARCH_LEAD = 4,
+  parameter int SEARCH_GATE = 64,
+  parameter int LOW_LEAD    = 64,
+  parameter int HIGH_LEAD   = 80,
+  parameter int GAIN_GATE   = 128,
+  parameter int MID_WAIT    = 64,
+  parameter int TIMEOUT     = 2000
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+
+  input  logic       enable,
+  input  logic       restart,
+  input  logic       gain_enable,
+  input  logic       band_override,
+  input  logic [2:0] band_forced,
+  input  logic       icode_override,
+  input  logic [4:0] icode_forced,
+  input  logic [4:0] table_code,
+
+  input  logic [9:0] position,
+  input  logic       lock_found,
+  input  logic       lock_lost,
+  output logic       detect,
+
+  output logic       code_start,
+  input  logic       code_done,
+  input  logic       code_valid,
+  input  logic [4:0] code_value,
+
+  output logic       en,
+  output logic       pfden,
+  output logic       pre,
+  output logic [1:0] vsel,
+  output logic [2:0] band,
+  output logic [4:0] icode,
+  output logic       rstb,
+
+  output logic [3:0] state,
+  output logic [9:0] count_mid,
+  output logic [9:0] count_low,
+  output logic [9:0] count_high
+);
+
+  typedef enum logic [3:0] {
+    OFF       = 4'd0,
+    BIAS      = 4'd1,
+    PRESET    = 4'd2,
+    SEARCH    = 4'd3,
+    CHOOSE    = 4'd4,
+    GAIN_LOW  = 4'd5,
+    GAIN_HIGH = 4'd6,
+    CODE      = 4'd7,
+    SETTLE    = 4'd8,
+    ACQUIRE   = 4'd9,
+    LOCKED    = 4'd10,
+    FAILED    = 4'd11
+  } state_t;
+
+  localparam logic [1:0] VSEL_MID  = 2'b00;
+  localparam logic [1:0] VSEL_HIGH = 2'b01;
+  localparam logic [1:0] VSEL_LOW  = 2'b10;
+
+  state_t      current;
+  logic [11:0] tick;
+  logic [11:0] timer;
+  logic [1:0]  step;
+  logic [2:0]  base;
+  logic [9:0]  start_position;
+  logic [9:0]  lower_count, upper_count;
+  logic        lower_valid, upper_valid;
+  logic        code_pending;
+
+  assign state  = current;
+  assign detect = current == ACQUIRE || current == LOCKED;
+
+  // gate timing of the counting states
+  logic [11:0] lead, gate;
+
+  always_comb begin
+    lead = 12'(SEARCH_LEAD);
+    gate = 12'(SEARCH_GATE);
+    if (current == GAIN_LOW) begin
+      lead = 12'(LOW_LEAD);
+      gate = 12'(GAIN_GATE);
+    end else if (current == GAIN_HIGH) begin
+      lead = 12'(HIGH_LEAD);
+      gate = 12'(GAIN_GATE);
+    end
+  end
+
+  wire counting     = current == SEARCH || current == GAIN_LOW || current == GAIN_HIGH;
+  wire gate_start   = counting && tick == lead;
+  wire gate_stop    = counting && tick == lead + gate;
+  wire count_ready  = counting && tick == lead + gate + 12'd2;
+  wire [9:0] count  = position - start_position;
+
+  // search bookkeeping
+  wire [2:0] trial_bit  = 3'b100 >> step;
+  wire [9:0] lower_away = lower_count > 10'd64 ? lower_count - 10'd64 : 10'd64 - lower_count;
+  wire [9:0] upper_away = upper_count > 10'd64 ? upper_count - 10'd64 : 10'd64 - upper_count;
+  wire       take_upper = upper_valid && upper_away < lower_away;
+
+  wire reentry  = (restart || (current == LOCKED && lock_lost)) && current != OFF && current != BIAS;
+  wire timed_out = timer == 12'(TIMEOUT - 1) && current != LOCKED && current != FAILED && current != OFF;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      current        <= OFF;
+      tick           <= '0;
+      timer          <= '0;
+      step           <= '0;
+      base           <= '0;
+      start_position <= '0;
+      lower_count    <= '0;
+      upper_count    <= '0;
+      lower_valid    <= 1'b0;
+      upper_valid    <= 1'b0;
+      code_pending   <= 1'b0;
+      code_start     <= 1'b0;
+      count_mid      <= '0;
+      count_low      <= '0;
+      count_high     <= '0;
+      en             <= 1'b0;
+      pfden          <= 1'b0;
+      pre            <= 1'b0;
+      vsel           <= VSEL_MID;
+      band           <= '0;
+      icode          <= '0;
+      rstb           <= 1'b0;
+    end else begin
+      tick       <= tick + 1'b1;
+      code_start <= 1'b0;
+      if (current != LOCKED && current != FAILED && current != OFF)
+        timer <= timer + 1'b1;
+
+      // gate edges
+      if (gate_start) rstb <= 1'b1;
+      if (gate_stop) rstb <= 1'b0;
+      if (counting && tick == lead + 12'd2) start_position <= position;
+
+      if (!enable) begin
+        current <= OFF;
+        en      <= 1'b0;
+        pfden   <= 1'b0;
+        pre     <= 1'b0;
+        vsel    <= VSEL_MID;
+        rstb    <= 1'b0;
+        timer   <= '0;
+        code_pending <= 1'b0;
+      end else if (reentry) begin
+        current      <= PRESET;
+        code_pending <= 1'b0;
+        tick    <= '0;
+        timer   <= '0;
+        pfden   <= 1'b0;
+        pre     <= 1'b1;
+        vsel    <= VSEL_MID;
+        rstb    <= 1'b0;
+      end else if (timed_out) begin
+        current      <= FAILED;
+        code_pending <= 1'b0;
+        pfden   <= 1'b0;
+        pre     <= 1'b1;
+        vsel    <= VSEL_MID;
+        rstb    <= 1'b0;
+      end else
+        case (current)
+          OFF: begin
+            current <= BIAS;
+            tick    <= '0;
+            timer   <= '0;
+            en      <= 1'b1;
+          end
+
+          BIAS:
+            if (tick == 12'(BIAS_WAIT - 1)) begin
+              current <= PRESET;
+              tick    <= '0;
+              pre     <= 1'b1;
+              vsel    <= VSEL_MID;
+            end
+
+          PRESET:
+            if (tick == 12'(PRESET_WAIT - 1)) begin
+              current     <= SEARCH;
+              tick        <= '0;
+              lower_valid <= 1'b0;
+              upper_valid <= 1'b0;
+              if (band_override) begin
+                base <= band_forced;
+                band <= band_forced;
+                step <= 2'd3;
+              end else begin
+                base <= 3'd0;
+                band <= 3'd4;
+                step <= 2'd0;
+              end
+            end
+
+          // binary steps MSB first, then the fastest band if it was never counted
+          SEARCH:
+            if (count_ready) begin
+              tick <= '0;
+              if (step != 2'd3) begin
+                if (count > 10'd64) begin
+                  base        <= band;
+                  lower_count <= count;
+                  lower_valid <= 1'b1;
+                end else begin
+                  upper_count <= count;
+                  upper_valid <= 1'b1;
+                end
+              end else begin
+                lower_count <= count;
+                lower_valid <= 1'b1;
+              end
+
+              if (step == 2'd0 || step == 2'd1) begin
+                step <= step + 1'b1;
+                band <= (count > 10'd64 ? band : base) | (trial_bit >> 1);
+              end else if (step == 2'd2 && !(count > 10'd64) && base == 3'd0) begin
+                step <= 2'd3;
+                band <= 3'd0;
+              end else
+                current <= CHOOSE;
+            end
+
+          // the slower neighbour wins only when its count is strictly nearer 64
+          CHOOSE: begin
+            band      <= take_upper ? base + 1'b1 : base;
+            count_mid <= take_upper ? upper_count : lower_count;
+            tick      <= '0;
+            if (gain_enable && !icode_override) begin
+              current <= GAIN_LOW;
+              vsel    <= VSEL_LOW;
+            end else
+              current <= CODE;
+          end
+
+          GAIN_LOW:
+            if (count_ready) begin
+              count_low <= count;
+              current   <= GAIN_HIGH;
+              tick      <= '0;
+              vsel      <= VSEL_HIGH;
+            end
+
+          GAIN_HIGH:
+            if (count_ready) begin
+              count_high <= count;
+              current    <= CODE;
+              tick       <= '0;
+              vsel       <= VSEL_MID;
+            end
+
+          CODE:
+            if (icode_override) begin
+              icode   <= icode_forced;
+              current <= SETTLE;
+              tick    <= '0;
+            end else if (!gain_enable) begin
+              icode   <= table_code;
+              current <= SETTLE;
+              tick    <= '0;
+            end else if (!code_pending) begin
+              code_start   <= 1'b1;
+              code_pending <= 1'b1;
+            end else if (code_done) begin
+              icode        <= code_valid ? code_value : table_code;
+              code_pending <= 1'b0;
+              current      <= SETTLE;
+              tick         <= '0;
+            end
+
+          SETTLE:
+            if (tick == 12'(MID_WAIT - 1)) begin
+              current <= ACQUIRE;
+              tick    <= '0;
+              pre     <= 1'b0;
+              pfden   <= 1'b1;
+              rstb    <= 1'b1;
+            end
+
+          ACQUIRE:
+            if (lock_found) current <= LOCKED;
+
+          default: ;
+        endcase
+    end
+
+endmodule
