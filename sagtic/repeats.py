@@ -2,9 +2,10 @@
 
 import argparse
 import json
+import os
 import re
 import sys
-import time as clock
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -51,9 +52,13 @@ def variant(cell, count, folder=FOLDER / "cells"):
                 out += [f"{match.group(1)}_{index}{match.group(3)}" for index in range(1, count + 1)]
         else:
             out.append(line)
+    # sweeps run in threads that share these files, so a file is replaced whole and only when it changes
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{cell}_r{count}.spice"
-    path.write_text("\n".join(out) + "\n")
+    path, text = folder / f"{cell}_r{count}.spice", "\n".join(out) + "\n"
+    if not path.exists() or path.read_text() != text:
+        spare = path.with_suffix(f".{threading.get_ident()}.tmp")
+        spare.write_text(text)
+        os.replace(spare, path)
     return path
 
 
@@ -87,7 +92,8 @@ def circuit(count, band, level, vdd, regulated=True):
 def ending(stop, regulated):
     probes = "v(i) v(q) v(ib) v(qb)" + (" v(vpre) v(vreg)" if regulated else "")
     return "\n".join([f".tran 1p {stop:.6e} 0 {MAX_STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
-                      "set wr_vecnames", "run", f"wrdata waves.txt {probes}", "rusage all",
+                      "set wr_vecnames", "shell sh cpu.sh cpu_before", "run", "shell sh cpu.sh cpu_after",
+                      f"wrdata waves.txt {probes}",
                       ".endc"])
 
 
@@ -111,15 +117,19 @@ def spacings(time, waves, level, cycles=CYCLES):
     return gaps.mean(axis=1), period
 
 
+# ngspice reports wall time as its analysis time, so the process's own CPU time is read from /proc
+CPU_SCRIPT = """pid=$$
+while [ "$pid" -gt 1 ] && [ "$(cat /proc/$pid/comm)" != ngspice ]; do pid=$(awk '{print $4}' /proc/$pid/stat); done
+awk -v tick="$(getconf CLK_TCK)" -v name="$1" '{print name " = " ($14 + $15) / tick}' /proc/$pid/stat
+"""
+
+
 def cpu_seconds(log):
-    """Analysis and transient CPU seconds from the resource report."""
-    found = {}
-    for key, label in (("analysis", "Total analysis time"), ("transient", "Transient analysis time")):
-        match = re.search(rf"(?m)^\s*{label} \(seconds\)\s*=\s*([\d.eE+-]+)", log) or re.search(rf"(?m)^\s*{label}\s*=\s*([\d.eE+-]+)", log)
-        if not match:
-            raise spice.SimulationError(f"no '{label}' in the log")
-        found[key] = float(match.group(1))
-    return found
+    """CPU seconds of the analysis, from the process times printed before and after it."""
+    found = spice.values(log)
+    if "cpu_before" not in found or "cpu_after" not in found:
+        raise spice.SimulationError("no CPU time in the log")
+    return found["cpu_after"] - found["cpu_before"]
 
 
 class Sweep:
@@ -138,6 +148,8 @@ class Sweep:
             text, offsets = mismatch.apply(lines, seed, SELECTIONS[select])
         name = name or f"{'vctrl' if self.regulated else 'vreg'}_r{count}_b{band}_s{seed}_{select}_{level:.5f}"
         folder = self.folder / self.corner / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cpu.sh").write_text(CPU_SCRIPT)
         log = spice.run(text + ending(stop, self.regulated), folder, name, self.header)
         table = measure.read_table(folder / "waves.txt")
         values, period = spacings(table["time"], {phase: table[f"v({phase})"] for phase in PHASES}, self.vdd / 2)
@@ -146,16 +158,16 @@ class Sweep:
                 "frequency": 1 / period, "period": period, "spacings": values.tolist(),
                 "vpre": float(table["v(vpre)"][late].mean()) if self.regulated else None,
                 "vreg": float(table["v(vreg)"][late].mean()) if self.regulated else level,
-                "cpu": cpu_seconds(log)["analysis"], "transient": cpu_seconds(log)["transient"], "simulated": stop, "devices": len(offsets),
-                "offsets": np.array(list(offsets.values())) if offsets else None}
+                "cpu": cpu_seconds(log), "simulated": stop, "devices": len(offsets),
+                "draw": mismatch.check(mismatch.draw(len(offsets), seed)) if offsets else None}
 
     def retune(self, count, band, start, gain, seed=None, select="all", tries=6):
-        """Secant search on vctrl until the ring runs within TOLERANCE of 3.0 GHz. Returns the first and last runs."""
+        """Secant search on the held level until the ring runs within TOLERANCE of 3.0 GHz. Returns every run."""
         runs = [self.run(count, band, start, seed, select)]
         level = start + (TARGET_HZ - runs[0]["frequency"]) / gain
         for _ in range(tries):
             if abs(runs[-1]["frequency"] / TARGET_HZ - 1) <= TOLERANCE:
-                return runs[0], runs[-1], len(runs)
+                return runs
             runs.append(self.run(count, band, level, seed, select))
             before, after = runs[-2], runs[-1]
             slope = (after["frequency"] - before["frequency"]) / (after["level"] - before["level"])
@@ -163,7 +175,7 @@ class Sweep:
                 slope = gain
             level = after["level"] + (TARGET_HZ - after["frequency"]) / slope
         if abs(runs[-1]["frequency"] / TARGET_HZ - 1) <= TOLERANCE:
-            return runs[0], runs[-1], len(runs)
+            return runs
         raise RuntimeError(f"seed {seed} at {count} repeats ends at {runs[-1]['frequency'] / 1e9:.4f} GHz")
 
 
@@ -174,50 +186,77 @@ def summary(finals, ideal=1 / (4 * TARGET_HZ)):
             "worst": float(errors.flat[np.argmax(np.abs(errors))]), "seeds": len(finals)}
 
 
+def slope(runs, fallback):
+    if len(runs) < 2:
+        return fallback
+    before, after = runs[-2], runs[-1]
+    return (after["frequency"] - before["frequency"]) / (after["level"] - before["level"])
+
+
+def picoseconds(values):
+    return " ".join(f"{value * 1e12:.2f}" for value in values)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="spacing spread against stage repeats on seeded offsets")
     parser.add_argument("--corner", default="ss")
     parser.add_argument("--repeats", type=int, nargs="+", default=[2, 4, 8, 16])
     parser.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3, 4, 5, 6])
     parser.add_argument("--band", type=int, nargs="+", required=True, help="band per repeat count")
-    parser.add_argument("--start", type=float, nargs="+", required=True, help="vctrl that gives 3.0 GHz with no offsets")
-    parser.add_argument("--gain", type=float, nargs="+", required=True, help="ring gain near that vctrl, Hz/V")
+    parser.add_argument("--start", type=float, nargs="+", required=True, help="first level per repeat count, V")
+    parser.add_argument("--gain", type=float, default=8e9, help="first guess of the ring gain, Hz/V")
     parser.add_argument("--select", choices=SELECTIONS, default="all", help="devices that carry offsets")
     parser.add_argument("--held", action="store_true", help="hold vreg instead of vctrl, without bias and regulator")
+    parser.add_argument("--scale", action="store_true",
+                        help="one run a seed at the level of the ring without offsets, spacings scaled by the measured period")
+    parser.add_argument("--once", action="store_true", help="with --scale, run the ring without offsets once at its start level too")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="sweep")
     args = parser.parse_args(argv)
     sweep = Sweep(args.corner, regulated=not args.held)
     results = []
 
-    def one(task):
-        count, band, start, gain, seed = task
-        first, last, tries = sweep.retune(count, band, start, gain, seed, args.select)
-        check = mismatch.check(last["offsets"])
-        return count, seed, first, last, tries, check
-
-    tasks = [(count, band, start, gain, seed) for count, band, start, gain in zip(args.repeats, args.band, args.start, args.gain)
-             for seed in args.seeds]
+    # the ring without offsets first, for its own spacings and the start of every seed
     with ThreadPoolExecutor(args.jobs) as pool:
-        for count, seed, first, last, tries, (sigma, mean) in pool.map(one, tasks):
-            scaled = np.array(first["spacings"]) * first["frequency"] / TARGET_HZ
-            line = (f"repeats {count} seed {seed}: {tries} runs, vctrl {last['level']:.4f} V, {last['frequency'] / 1e9:.4f} GHz, "
-                    f"spacings {' '.join(f'{value * 1e12:.2f}' for value in last['spacings'])} ps, scaled from the first run "
-                    f"{' '.join(f'{value * 1e12:.2f}' for value in scaled)} ps, offsets {sigma * 1e3:.2f} mV rms, "
-                    f"{last['transient'] / (last['simulated'] * 1e9):.2f} CPU s/ns")
-            print(line, flush=True)
-            for run in (first, last):
-                run.pop("offsets")
-            results.append({"first": first, "last": last, "tries": tries, "sigma": sigma, "mean": mean, "scaled": scaled.tolist()})
-    (sweep.folder / sweep.corner).mkdir(parents=True, exist_ok=True)
-    (sweep.folder / sweep.corner / f"{args.out}.json").write_text(json.dumps(results, indent=1))
-    for count in args.repeats:
-        finals = [entry["last"] for entry in results if entry["last"]["count"] == count]
+        if args.scale and args.once:
+            nominal = list(pool.map(lambda task: [sweep.run(*task)], zip(args.repeats, args.band, args.start)))
+            for runs in nominal:
+                runs[0]["spacings"] = (np.array(runs[0]["spacings"]) * runs[0]["frequency"] / TARGET_HZ).tolist()
+        else:
+            nominal = list(pool.map(lambda task: sweep.retune(*task, args.gain), zip(args.repeats, args.band, args.start)))
+    for count, runs in zip(args.repeats, nominal):
+        last = runs[-1]
+        print(f"repeats {count} without offsets: level {last['level']:.4f} V, {last['frequency'] / 1e9:.4f} GHz, "
+              f"spacings {picoseconds(last['spacings'])} ps, {last['cpu'] / (last['simulated'] * 1e9):.2f} CPU s/ns",
+              flush=True)
+
+    def one(task):
+        count, band, runs, seed = task
+        if args.scale:
+            seeded = [sweep.run(count, band, runs[-1]["level"], seed, args.select)]
+            seeded[0]["spacings"] = (np.array(seeded[0]["spacings"]) * seeded[0]["frequency"] / TARGET_HZ).tolist()
+        else:
+            seeded = sweep.retune(count, band, runs[-1]["level"], slope(runs, args.gain), seed, args.select)
+        return count, seed, seeded, seeded[-1]["draw"]
+
+    tasks = [(count, band, runs, seed) for count, band, runs in zip(args.repeats, args.band, nominal) for seed in args.seeds]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        for count, seed, runs, (sigma, mean) in pool.map(one, tasks):
+            first, last = runs[0], runs[-1]
+            scaled = np.array(first["spacings"]) * (1 if args.scale else first["frequency"] / TARGET_HZ)
+            print(f"repeats {count} seed {seed}: {len(runs)} runs, level {last['level']:.4f} V, {last['frequency'] / 1e9:.4f} GHz, "
+                  f"spacings {picoseconds(last['spacings'])} ps, first run scaled to 3 GHz {picoseconds(scaled)} ps, "
+                  f"offsets {sigma * 1e3:.2f} mV rms over {last['devices']} devices", flush=True)
+            results.append({"count": count, "seed": seed, "runs": runs, "sigma": sigma, "mean": mean, "scaled": scaled.tolist()})
+    folder = sweep.folder / sweep.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{args.out}.json").write_text(json.dumps({"nominal": nominal, "seeded": results}, indent=1))
+    for count, runs in zip(args.repeats, nominal):
+        finals = [entry["runs"][-1] for entry in results if entry["count"] == count]
         table = summary(finals)
-        rate = np.mean([run["transient"] / (run["simulated"] * 1e9) for run in finals])
-        print(f"repeats {count}: rms {' '.join(f'{value * 1e12:.3f}' for value in table['rms'])} ps, "
-              f"mean error {' '.join(f'{value * 1e12:+.3f}' for value in table['mean'])} ps, "
-              f"worst {table['worst'] * 1e12:+.3f} ps over {table['seeds']} seeds, {rate:.2f} CPU s/ns")
+        rate = np.mean([run["cpu"] / (run["simulated"] * 1e9) for run in finals])
+        print(f"repeats {count} ({args.select}): rms {picoseconds(table['rms'])} ps, mean error {picoseconds(table['mean'])} ps, "
+              f"worst {table['worst'] * 1e12:+.2f} ps over {table['seeds']} seeds, {rate:.2f} CPU s/ns")
     return 0
 
 
