@@ -25,12 +25,12 @@ OFFSETS_HZ = np.logspace(4, math.log10(125e6), 43)
 TAPS = ("p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4")
 
 # ring path transient
-# 2.5 ps keeps the edge-time scatter between kicks near 10 fs, against steps of 30 fs to 2 ps from 4 fC kicks
+# 2.5 ps keeps the edge-time scatter between kicks near 10 fs, against steps of 15 fs to 1 ps from 2 fC kicks
 STEP_S = 2.5e-12
 SETTLE_S = 3e-9
 KICKS = 40
 KICK_SPACING = 2
-KICK_C = 4e-15
+KICK_C = 2e-15
 KICK_RISE_S = 1e-12
 KICK_FLAT_S = 2e-12
 DOUBLED = 4
@@ -535,7 +535,7 @@ def qbuffer_supply(setting, table, period, vreg):
     time = table["time"]
     rising = measure.edges(time, table["v(p1)"], vreg / 2)
     start = rising[rising < time[-1] - period][-1]
-    cycles = 30
+    cycles = 20
     waveform = tap_waveform(time, table["v(p1)"], period, start, cycles)
     stop = cycles * period
     lines = qbuffer_deck(setting, waveform, vreg, cycles) + supply_runs(setting, stop, "v(p1) v(i)")
@@ -551,7 +551,7 @@ def qbuffer_supply(setting, table, period, vreg):
 def divider_supply(setting):
     """The divider at N = 12 on its own supply, clocked at 3 GHz through a source resistance and two inverters."""
     period = 1 / 3e9
-    stop = 40 * period
+    stop = 30 * period
     lines = [setting.cells, ".param wscale=1", f"Vdut vdd 0 {setting.vdd}", f"Vfixed fixed 0 {setting.vdd}",
              f"Vclock source 0 pulse(0 {setting.vdd} 0 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
              "Rclock source entry 1k", "xclock1 entry middle fixed 0 divider_inv", "xclock2 middle clk fixed 0 divider_inv",
@@ -577,7 +577,8 @@ def divider_supply(setting):
 def pfd_supply(setting, fit):
     """The PFD on its own supply with ref and div edges together, as at lock: ref to up minus div to dn."""
     period = 1 / fit["fref"]
-    stop = 3 * period
+    # the second pair of edges, after the reset that the first leaves, is the one measured
+    stop = period + 2e-9
     driver = f'.include "{ROOT / "build" / "leaf" / "bench" / "bench_buffer.spice"}"'
     lines = [setting.cells, driver, ".param wscale=1", f"Vdut vdd 0 {setting.vdd}", f"Vfixed fixed 0 {setting.vdd}",
              "Ven en 0 {vdd}"]
@@ -776,8 +777,8 @@ def measure_noise(setting, fit, band, vctrl, icode):
 
 def measure_supply(setting, fit, band, vctrl, icode=None, check=False):
     """Supply sensitivities for 10 mVpp at 10 MHz on every vdd pin, at a lock point. The pump runs at icode, or at the
-    code that calibration gives for the fitted slope. With check the regulator-and-ring figure is also read from a
-    transient of the ring path with the ripple, one ripple period long."""
+    code that calibration gives for the fitted slope. With check the regulator-and-ring figure comes from a transient
+    of the ring path with the ripple, one ripple period long, and the .ac figure is kept beside it."""
     start = cpu_seconds()
     _, found = regulator_noise(setting, fit, vctrl)
     gain_at_vreg = ring_gain(fit, band, vctrl) / fit["regulator"]["gain"]
@@ -797,9 +798,12 @@ def measure_supply(setting, fit, band, vctrl, icode=None, check=False):
               "pump_a_per_v": pump["pump_a_per_v"], "bias_a_per_v": pump["bias_a_per_v"],
               "details": {"vdd_to_vreg": found["vdd_to_vreg"], "ring_gain_hz_per_v_at_vreg": gain_at_vreg,
                           "vreg_v": found["vreg_v"], "icode": icode}}
+    result["details"]["ring_method"] = "ac"
     if check:
+        # the transient holds the oscillating ring, which the static load of the .ac leaves out, so its figure is kept
         transient, frequency = ripple_check(setting, band, vctrl)
-        result["details"] |= {"ring_hz_per_v_transient": transient, "ring_hz_transient": frequency}
+        result["ring_hz_per_v"] = transient
+        result["details"] |= {"ring_hz_per_v_ac": ring, "ring_hz_transient": frequency, "ring_method": "transient"}
     result["details"]["cpu_s"] = cpu_seconds() - start
     return result
 
@@ -840,8 +844,7 @@ def main(argv=None):
     except (spice.SimulationError, measure.MeasureError, NoiseError, KeyError) as error:
         print(f"failed: {error}", file=sys.stderr)
         return 1
-    megahertz = int(np.argmin(np.abs(OFFSETS_HZ - 1e6)))
-    print(f"ring_dbc_hz_1mhz = {noise['ring_dbc_hz'][megahertz]:.2f}")
+    print(f"ring_dbc_hz_1mhz = {np.interp(6.0, np.log10(OFFSETS_HZ), noise['ring_dbc_hz']):.2f}")
     print(f"ring_free_jitter_ps = {integrated_ring_jitter(OFFSETS_HZ, noise['ring_dbc_hz'], noise['details']['ring_hz']) * 1e12:.3f}")
     for name in ("isf_rms_rad_per_c", "isf_dc_rad_per_c", "linearity", "edge_scatter_s", "divider_pfd_rms_s", "qbuffer_rms_s", "cpu_s"):
         print(f"{name} = {noise['details'][name]:.6g}")
