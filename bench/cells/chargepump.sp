@@ -1,5 +1,8 @@
 * chargepump cell bench
 .option method=trap
+* a 1 TOhm shunt on every node lets the operating point converge at ss and -40 C, where
+* gmin and source stepping both failed at code 14 with dn on. It adds under 1 pA a node.
+.option rshunt=1e12
 
 .include "../../cells/chargepump.spice"
 .include "../../cells/loopfilter.spice"
