@@ -46,11 +46,12 @@ let pole = -1
 meas ac pole when response=$&corner fall=1
 echo "regulator_gain = $&flat"
 echo "regulator_pole_hz = $&pole"
-set gain = "$&flat"
 
-* tracking from the mid preset upward, against the line of the small-signal gain
+* tracking from the mid preset upward, against the line through its first 10 mV
 dc vctrl $middle 0.62 0.002
-let error = v(vreg) - ($held + $gain*(v(vctrl) - $middle))
+let slope = (v(vreg)[5] - v(vreg)[0])/(v(vctrl)[5] - v(vctrl)[0])
+let error = v(vreg) - (v(vreg)[0] + slope*(v(vctrl) - v(vctrl)[0]))
+echo "tracking_slope = $&slope"
 let top = -1
 meas dc top when error=-5m fall=1
 echo "vctrl_max_v = $&top"

@@ -19,12 +19,11 @@ Np vdd in vdd vdd pmos_slvt l=20n nfin=4
 
 Vdd vdd 0 {vdd}
 
-* pfd: ref at 1 ns + 4k ns, enable at 6 ns while ref is high
-* div lags by 300 ps at 9 and 13 ns, then aligned at 17 and 21 ns
-Vref refsource 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
-Ven ensource 0 pwl(0 0 6n 0 6.02n {vdd})
-Vdiv divsource 0 pwl(0 0 9.30n 0 9.32n {vdd} 11.30n {vdd} 11.32n 0 13.30n 0 13.32n {vdd} 15.30n {vdd}
-+ 15.32n 0 17.00n 0 17.02n {vdd} 19.00n {vdd} 19.02n 0 21.00n 0 21.02n {vdd} 23.00n {vdd} 23.02n 0)
+* pfd: ref every 2 ns from 1 ns, enable at 1.5 ns while ref is high
+* div lags by 300 ps at 3 ns, then is aligned at 5 ns
+Vref refsource 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)
+Ven ensource 0 pwl(0 0 1.5n 0 1.52n {vdd})
+Vdiv divsource 0 pwl(0 0 3.30n 0 3.32n {vdd} 4.30n {vdd} 4.32n 0 5.00n 0 5.02n {vdd} 6.00n {vdd} 6.02n 0)
 Xref refsource ref vdd 0 drive
 Xdiv divsource div vdd 0 drive
 Xen ensource en vdd 0 drive
@@ -64,25 +63,25 @@ Cdivload divload 0 0.15f
 
 .control
 set num_threads=1
-tran 1p 24n 0 1p
+tran 1p 6.6n 0 2p
 let half = v(vdd)[0]/2
 
 * ref to up with ref leading, up pulse width on aligned edges
-meas tran ref_edge when v(ref)=$&half rise=1 td=8.5n
-meas tran up_edge when v(up)=$&half rise=1 td=8.5n
-meas tran reset_width trig v(up) val=$&half rise=1 td=16.5n targ v(up) val=$&half fall=1 td=16.5n
+meas tran ref_edge when v(ref)=$&half rise=1 td=2.5n
+meas tran up_edge when v(up)=$&half rise=1 td=2.5n
+meas tran reset_width trig v(up) val=$&half rise=1 td=4.5n targ v(up) val=$&half fall=1 td=4.5n
 let delay = up_edge - ref_edge
 
 * wide window: the lone-output time that the delay line needs to set the flag
-meas tran line_start when v(xpfd.leadb)=$&half fall=1 td=8.5n
-meas tran line_end when v(xpfd.lateb)=$&half fall=1 td=8.5n
+meas tran line_start when v(xpfd.leadb)=$&half fall=1 td=2.5n
+meas tran line_end when v(xpfd.lateb)=$&half fall=1 td=2.5n
 let window = line_end - line_start
 
-* divclk to div, taken within one clock period after the counter has settled
-meas tran clock_first when v(divclk)=$&half rise=10
-meas tran clock_last when v(divclk)=$&half rise=60
-let period = (clock_last - clock_first)/50
-meas tran div_edge when v(divout)=$&half rise=3
+* divclk to div, taken within one clock period, on the second div edge after reset
+meas tran clock_first when v(divclk)=$&half rise=6
+meas tran clock_last when v(divclk)=$&half rise=18
+let period = (clock_last - clock_first)/12
+meas tran div_edge when v(divout)=$&half rise=2
 let lag = div_edge - clock_first
 let divider_delay = lag - period*floor(lag/period)
 
