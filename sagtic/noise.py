@@ -690,40 +690,44 @@ def timing_noise(setting, kind, sample_hz):
 
 # supply ripple through regulator and ring
 
-def ripple_run(setting, band, vctrl, cycles):
-    """The ring path with 10 mVpp at 10 MHz on vdd, which every vdd pin shares."""
-    supply = f"Vdd vdd 0 sin({setting.vdd} {RIPPLE_VPP / 2:g} {RIPPLE_HZ:g})"
+def ripple_run(setting, band, vctrl, sign, cycles=1):
+    """The ring path with 10 mVpp at 10 MHz on vdd, which every vdd pin shares, of either sign."""
+    supply = f"Vdd vdd 0 sin({setting.vdd} {sign * RIPPLE_VPP / 2:g} {RIPPLE_HZ:g})"
     stop = SETTLE_S + cycles / RIPPLE_HZ
+    name = "ripple_plus" if sign > 0 else "ripple_minus"
     lines = ring_path(setting, band, vctrl, supply)
     lines += [f".tran 1p {stop:.6e} 0 {STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "run", "wrdata waves.txt v(p1) v(vreg)", "rusage time", ".endc"]
-    simulate(setting, "\n".join(lines), "ripple")
-    return measure.read_table(runs(setting) / "ripple" / "waves.txt")
+    simulate(setting, "\n".join(lines), name)
+    return measure.read_table(runs(setting) / name / "waves.txt")
 
 
-def modulation(edges, frequency_hz, start):
-    """Peak frequency deviation at frequency_hz from the edge times: the edges are fitted with a line, a slow drift
-    and the sine and cosine of the ripple, and the time deviation's amplitude is turned into frequency."""
-    edges = np.asarray(edges, float)
-    edges = edges[edges > start]
-    if edges.size < 20:
+def modulation(plus, minus, frequency_hz, start):
+    """Peak frequency deviation at frequency_hz from the edge times of two runs with ripple of opposite sign. Half
+    their difference holds the phase modulation alone, because the slow settling of bias and regulator is the same
+    in both and cancels. A line and the sine and cosine of the ripple are fitted to it."""
+    plus, minus = np.asarray(plus, float), np.asarray(minus, float)
+    count = min(plus.size, minus.size)
+    plus, minus = plus[:count], minus[:count]
+    if count < 20 or np.any(np.abs(plus - minus) > 0.25 * np.median(np.diff(plus))):
+        raise NoiseError("the two ripple runs do not give matching edges")
+    keep = plus > start
+    if keep.sum() < 20:
         raise NoiseError("too few edges to fit a modulation")
-    count = np.arange(edges.size)
+    moments, deviation = plus[keep], (plus[keep] - minus[keep]) / 2
     omega = 2 * np.pi * frequency_hz
-    span = edges[-1] - edges[0]
-    columns = np.column_stack([np.ones(edges.size), count, ((edges - edges[0]) / span) ** 2,
-                               np.sin(omega * edges), np.cos(omega * edges)])
-    solution, *_ = np.linalg.lstsq(columns, edges, rcond=None)
-    period = solution[1]
-    amplitude = math.hypot(solution[3], solution[4])
-    return amplitude * omega / period, 1 / period
+    columns = np.column_stack([np.ones(moments.size), moments - moments[0], np.sin(omega * moments), np.cos(omega * moments)])
+    solution, *_ = np.linalg.lstsq(columns, deviation, rcond=None)
+    period = float(np.median(np.diff(plus[keep])))
+    return math.hypot(solution[2], solution[3]) * omega / period, 1 / period
 
 
-def ripple_check(setting, band, vctrl, cycles=1):
-    table = ripple_run(setting, band, vctrl, cycles)
-    vreg = float(np.mean(table["v(vreg)"]))
-    edges = measure.edges(table["time"], table["v(p1)"], vreg / 2)
-    deviation, frequency = modulation(edges, RIPPLE_HZ, SETTLE_S)
+def ripple_check(setting, band, vctrl):
+    plus = ripple_run(setting, band, vctrl, 1)
+    minus = ripple_run(setting, band, vctrl, -1)
+    level = float(np.mean(plus["v(vreg)"])) / 2
+    edges = [measure.edges(table["time"], table["v(p1)"], level) for table in (plus, minus)]
+    deviation, frequency = modulation(*edges, RIPPLE_HZ, SETTLE_S)
     return deviation / (RIPPLE_VPP / 2), frequency
 
 
@@ -748,7 +752,7 @@ def measure_noise(setting, fit, band, vctrl, icode):
     ratio = linearity(gamma, pairs)
 
     ring, white, flicker = ring_noise(setting, band, samples, gamma_grid)
-    pump, bias, _ = pump_noise(setting, fit, icode, vctrl)
+    pump, bias, currents = pump_noise(setting, fit, icode, vctrl)
     regulator, _ = regulator_noise(setting, fit, vctrl)
     r1 = fit["filter"]["r1"]
     thermal = 4 * BOLTZMANN * (fit["temp"] + 273.15) * r1
@@ -770,6 +774,7 @@ def measure_noise(setting, fit, band, vctrl, icode):
             "isf_phase_rad": phases.tolist(), "isf_rad_per_c": gamma.tolist(), "kick_c": charges.tolist(),
             "isf_rms_rad_per_c": float(np.sqrt(np.mean(gamma_grid ** 2))), "isf_dc_rad_per_c": float(np.mean(gamma_grid)),
             "edge_scatter_s": scatter, "linearity": ratio, "reset_duty": reset_duty(fit),
+            "pump_current_a": currents["pump_up_a"],
             "divider_pfd_rms_s": divider_pfd_rms, "qbuffer_rms_s": qbuffer_rms,
             "cpu_s": cpu_seconds() - start},
     }

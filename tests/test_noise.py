@@ -204,16 +204,30 @@ def test_gated_flicker_scales_with_the_duty_squared():
 
 # supply
 
+def ripple_edges(carrier, deviation, ripple, sign):
+    time = np.linspace(0, 110e-9, 2_000_001)
+    # a slow settling common to both runs, which the difference must remove
+    drift = 2e-4 * np.exp(-time / 40e-9)
+    phase = carrier * (time + drift * time) + sign * deviation / (2 * np.pi * ripple) * np.sin(2 * np.pi * ripple * time + 0.3)
+    return np.interp(np.arange(1, math.floor(phase[-1])), phase, time)
+
+
 def test_modulation_recovers_a_known_deviation():
     carrier, deviation, ripple = 3e9, 0.4e6, 10e6
-    time = np.linspace(0, 110e-9, 2_000_001)
-    phase = carrier * time + deviation / (2 * np.pi * ripple) * np.sin(2 * np.pi * ripple * time + 0.3)
-    edges = np.interp(np.arange(1, math.floor(phase[-1])), phase, time)
-    found, frequency = noise.modulation(edges, ripple, 3e-9)
+    plus, minus = (ripple_edges(carrier, deviation, ripple, sign) for sign in (1, -1))
+    found, frequency = noise.modulation(plus, minus, ripple, 3e-9)
     assert found == pytest.approx(deviation, rel=0.01)
-    assert frequency == pytest.approx(carrier, rel=1e-4)
+    assert frequency == pytest.approx(carrier, rel=1e-3)
+    found, _ = noise.modulation(minus, plus, ripple, 3e-9)
+    assert found == pytest.approx(deviation, rel=0.01)
+
+
+def test_modulation_needs_matching_runs():
+    plus, minus = (ripple_edges(3e9, 0.4e6, 10e6, sign) for sign in (1, -1))
     with pytest.raises(noise.NoiseError):
-        noise.modulation(edges[:10], ripple, 0)
+        noise.modulation(plus[1:], minus, 10e6, 3e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.modulation(plus[:10], minus[:10], 10e6, 0)
 
 
 def test_edge_delays_and_sensitivity_sign():
