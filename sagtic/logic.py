@@ -300,3 +300,228 @@ def read_trace(path):
         except ValueError:
             raise LogicError(f"{path}:{number}: unreadable line {line!r}") from None
     return times, errors
+
+
+# cases of the closed-loop bench
+
+class Case:
+    def __init__(self, name, divide=12, cycles=1800, fit=None, options=(), reference=True, expect_divide=None):
+        self.name, self.divide, self.cycles, self.fit = name, divide, cycles, fit
+        self.options, self.reference = list(options), reference
+        self.expect_divide = expect_divide or divide
+        self.label = f"{name}_n{divide}"
+
+
+def scaled_ring(fit, factor):
+    changed = json.loads(json.dumps(fit))
+    changed["ring"] = {band: [term * factor for term in terms] for band, terms in fit["ring"].items()}
+    return changed
+
+
+def curved_ring(fit, factor=2.5):
+    changed = json.loads(json.dumps(fit))
+    changed["ring"] = {band: [c0, c1, c2 * factor] for band, (c0, c1, c2) in fit["ring"].items()}
+    return changed
+
+
+def cases(fit):
+    # the failing cases run past the 2000-cycle acquisition time-out
+    return [Case("cold", 10), Case("cold", 12), Case("cold", 14),
+            Case("change", 12, cycles=1300, expect_divide=10),
+            Case("hold", 12, cycles=2100, reference=False),
+            Case("dead", 12, cycles=2100, options=["+dead"], reference=False),
+            Case("slow", 12, cycles=2100, fit=scaled_ring(fit, 0.4), reference=False),
+            Case("fast", 12, cycles=2100, fit=scaled_ring(fit, 3.0), reference=False),
+            Case("curved", 12, fit=curved_ring(fit)),
+            Case("lead", 12, options=["+kick=2.0"]),
+            Case("lag", 12, options=["+kick=-1.0"]),
+            Case("table", 12, options=["+table"])]
+
+
+def reference_checks(case, fit, found, trace):
+    """Failures of one run against the Python references, as messages."""
+    messages = []
+    if case.reference:
+        outcomes = expected(fit, case.expect_divide)
+        band, icode = int(found["band"]), int(found["icode"])
+        counts = {key: int(found[f"count_{key}"]) for key in ("mid", "low", "high")}
+        if band not in outcomes:
+            messages.append(f"band {band}, reference {sorted(outcomes)}")
+        elif case.name == "table":
+            code = table_codes(fit)[case.expect_divide, band]
+            if icode != code:
+                messages.append(f"icode {icode} with the gain measurement off, table {code}")
+        else:
+            mid, low, high, codes = outcomes[band]
+            for key, window in (("mid", mid), ("low", low), ("high", high)):
+                if not window[0] <= counts[key] <= window[1]:
+                    messages.append(f"count_{key} {counts[key]} outside {window[0]} to {window[1]}")
+            if icode not in codes:
+                messages.append(f"icode {icode}, reference {sorted(code for code in codes if code is not None)}")
+            if icode != pump_code(counts["low"], counts["mid"], counts["high"]):
+                messages.append(f"icode {icode} differs from pump_code of the counts {counts}")
+        if case.name == "curved":
+            error = loop_gain_error(fit, band, icode, case.expect_divide)
+            found["curved_gain_error_pct"] = 100 * error
+            if abs(error) > 0.10:
+                messages.append(f"Icp x slope at the lock point is {100 * error:+.1f}% off target")
+    if case.name in ("lead", "lag"):
+        if not trace[1]:
+            messages.append("no phase samples")
+        elif (trace[1][0] < 0) != (case.name == "lead"):
+            messages.append(f"first phase error {trace[1][0] * 1e12:+.1f} ps has the wrong sign for {case.name}")
+    if case.name in ("cold", "lead", "lag", "curved"):
+        try:
+            found["lock_time_us"] = lock_time(*trace) * 1e6
+        except LogicError as error:
+            messages.append(f"lock time: {error}")
+    return messages
+
+
+# build and run
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise LogicError(f"{name} is not on the path")
+    return path
+
+
+def sources(bench):
+    return [str(RTL / name) for name in LOGIC_FILES] + [str(RTL / "model" / name) for name in MODEL_FILES] + [str(bench)]
+
+
+def run_tool(command, folder, log):
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (Path(folder) / log).write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        tail = "\n".join((done.stdout + done.stderr).strip().split("\n")[-5:])
+        raise LogicError(f"{' '.join(command[:2])} failed ({log}):\n{tail}")
+    return done.stdout
+
+
+def build_icarus(folder):
+    tool("vvp")
+    run_tool([tool("iverilog"), "-g2012", "-o", "bench.vvp", "-s", "sagtic_bench"] + sources(BENCH), folder, "icarus_build.log")
+    logic_sources = [str(RTL / name) for name in LOGIC_FILES]
+    run_tool([tool("iverilog"), "-g2012", "-o", "reset.vvp", "-s", "sagtic_reset_bench"] + logic_sources + [str(RESET_BENCH)],
+             folder, "icarus_reset_build.log")
+
+
+def build_verilator(folder):
+    # the runtime library dominates the build, and -O0 on it halves the build time at a small cost in speed
+    run_tool([tool("verilator"), "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+              "--top-module", "sagtic_bench", "-Mdir", "verilator", "-o", "bench",
+              "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O0"] + sources(BENCH), folder, "verilator_build.log")
+
+
+def simulate(simulator, case, fit, folder):
+    """Run one case; returns (bench failures, reference messages, figures)."""
+    stem = f"{simulator}_{case.label}"
+    params = Path(folder) / f"{stem}.params"
+    write_params(case.fit or fit, params)
+    trace = Path(folder) / f"{stem}.trace"
+    arguments = [f"+params={params}", f"+case={case.name}", f"+divide={case.divide}", f"+cycles={case.cycles}",
+                 f"+trace={trace}"] + case.options
+    command = ([tool("vvp"), "-n", "bench.vvp"] if simulator == "icarus" else [str(Path(folder) / "verilator" / "bench")]) + arguments
+    output = run_tool(command, folder, f"{stem}.log")
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", output)}
+    needed = ["failures", "band", "icode", "count_mid", "count_low", "count_high"]
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise LogicError(f"{stem}.log has no {', '.join(missing)} line")
+    messages = reference_checks(case, case.fit or fit, found, read_trace(trace))
+    return int(found["failures"]), messages, found
+
+
+def reset_test(folder):
+    output = run_tool([tool("vvp"), "-n", "reset.vvp"], folder, "reset.log")
+    found = re.search(r"(?m)^unknown_outputs = (\d+)$", output)
+    samples = re.search(r"(?m)^reset_samples = (\d+)$", output)
+    if not found or not samples or int(samples.group(1)) == 0:
+        raise LogicError("reset.log has no unknown_outputs or reset_samples line")
+    return int(found.group(1))
+
+
+def run_folder():
+    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic" / "run"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def full_bench(fit_path=FIT):
+    fit = read_fit(fit_path)
+    folder = run_folder()
+    build_icarus(folder)
+    unknown = reset_test(folder)
+    totals = {simulator: 0 for simulator in SIMULATORS}
+    figures = {}
+
+    def one(simulator, case):
+        failures, messages, found = simulate(simulator, case, fit, folder)
+        return simulator, case, failures, messages, found
+
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        verilator = pool.submit(build_verilator, folder)
+        jobs = [pool.submit(one, "icarus", case) for case in cases(fit)]
+        verilator.result()
+        jobs += [pool.submit(one, "verilator", case) for case in cases(fit)]
+        for job in jobs:
+            simulator, case, failures, messages, found = job.result()
+            for message in messages:
+                print(f"# {simulator} {case.label}: {message}", file=sys.stderr)
+            totals[simulator] += failures + len(messages)
+            figures[simulator, case.label] = found
+            summary = " ".join(f"{key} {found[key]:g}" for key in ("band", "icode", "lock_time_us") if key in found)
+            print(f"# {simulator} {case.label}: {failures} bench and {len(messages)} reference failures, {summary}",
+                  file=sys.stderr)
+
+    for divide in DIVIDES:
+        found = figures["icarus", f"cold_n{divide}"]
+        if "lock_time_us" in found:
+            print(f"lock_time_n{divide}_us = {found['lock_time_us']:.4f}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for simulator in SIMULATORS:
+        print(f"{simulator}_failures = {totals[simulator]}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"failures = {sum(totals.values())}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+def cold_start(fit, divide, folder):
+    """Seconds from reset until the phase error stays within 5 ps of its settled value, Icarus, cold start at N."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    flatten(fit)
+    if divide not in DIVIDES:
+        raise LogicError(f"N = {divide} is not one of {DIVIDES}")
+    if not (folder / "bench.vvp").exists():
+        build_icarus(folder)
+    case = Case("cold", divide)
+    failures, _, found = simulate("icarus", case, fit, folder)
+    if failures:
+        raise LogicError(f"the cold start at N = {divide} failed {failures} bench checks, see {folder}")
+    return lock_time(*read_trace(folder / f"icarus_{case.label}.trace"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="closed-loop logic bench in Icarus and Verilator")
+    commands = parser.add_subparsers(dest="command")
+    single = commands.add_parser("coldstart", help="cold start alone, in Icarus")
+    single.add_argument("--fit", required=True)
+    single.add_argument("--divide", type=int, required=True)
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "coldstart":
+            seconds = cold_start(read_fit(args.fit), args.divide, run_folder() / f"coldstart_n{args.divide}")
+            print(f"lock_time_us = {seconds * 1e6:.4f}")
+            return 0
+        return full_bench()
+    except LogicError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -21,14 +21,16 @@ module sagtic_bench;
   // model nets
   logic up, dn, ready;
   real  current, vpre_t0, vpre_target, vpre_start, vpre_tau;
-  bit   current_strobe, vpre_strobe;
+  int   current_strobe, vpre_strobe;
   real  vctrl_t0, vctrl_a, vctrl_b, vctrl_c0, vctrl_tau0, vctrl_c1, vctrl_tau1;
-  bit   vctrl_strobe;
+  int   vctrl_strobe;
   real  vreg_t0, vreg_a, vreg_b, vreg_c0, vreg_tau0, vreg_c1, vreg_tau1, vreg_c2, vreg_tau2, vreg_max;
-  bit   vreg_strobe, from_now, request, reached;
+  bit   from_now;
+  int   vreg_strobe, request, reached;
   int   edges;
   real  hold_hz = 0.0, kick = 0.0;
-  bit   control_strobe = 1'b0, dead = 1'b0;
+  int   control_strobe = 0;
+  bit   dead = 1'b0;
 
   always #(PERIOD_PS / 2.0) refclk = !refclk;
 
@@ -111,10 +113,11 @@ module sagtic_bench;
 
   always @(posedge div)
     if (pfden && trace != 0) begin
-      real error_ps;
-      error_ps = $realtime - first_ref_ps;
+      real now_ps, error_ps;
+      now_ps   = $realtime;
+      error_ps = now_ps - first_ref_ps;
       error_ps = error_ps - PERIOD_PS * $floor(error_ps / PERIOD_PS + 0.5);
-      $fwrite(trace, "%.6e %.6e\n", $realtime * 1.0e-12, error_ps * 1.0e-12);
+      $fwrite(trace, "%.6e %.6e\n", now_ps * 1.0e-12, error_ps * 1.0e-12);
     end
 
   // history of the status
@@ -161,10 +164,12 @@ module sagtic_bench;
     if ($test$plusargs("table"))
       bus_write(4'h0, 16'h1);
 
+    // the kick lands after the divider has taken its first target, so it moves the first div edge
     if (kick_cycles != 0.0) begin
       @(posedge pfden);
+      #1000;
       kick = kick_cycles;
-      control_strobe = !control_strobe;
+      control_strobe++;
       #1;
       kick = 0.0;
     end
@@ -190,7 +195,7 @@ module sagtic_bench;
       wait_cycles(100);
       wide_before = wide_count;
       hold_hz = 1.03 * divide * fref;
-      control_strobe = !control_strobe;
+      control_strobe++;
       wait_cycles(400);
       check(wide_count > wide_before, "wide flags with the ring held 3% fast");
       check(locked === 1'b0, "lock lost with the ring held 3% fast");

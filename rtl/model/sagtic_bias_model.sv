@@ -11,12 +11,16 @@ module sagtic_bias_model
   output real        vpre_target,
   output real        vpre_start,
   output real        vpre_tau,
-  output bit         vpre_strobe
+  output int         vpre_strobe
 );
 
-  // $realtime stays in the module, since a package has no time unit in Icarus
+  // $realtime stays in the module because a package has no time unit in
+  // Icarus, and it is copied first because Verilator rounds it to the time
+  // unit inside an expression
   function automatic real now_s();
-    return $realtime * 1.0e-12;
+    real time_ps;
+    time_ps = $realtime;
+    return time_ps * 1.0e-12;
   endfunction
 
   real start_delay, level_low, level_mid, level_high;
@@ -40,7 +44,7 @@ module sagtic_bias_model
     vpre_t0     = 0.0;
     vpre_target = 0.0;
     vpre_start  = 0.0;
-    vpre_strobe = 1'b0;
+    vpre_strobe = 0;
   end
 
   always @(posedge en) begin
@@ -50,7 +54,7 @@ module sagtic_bias_model
       vpre_start  = 0.0;
       vpre_target = level(vsel);
       vpre_t0     = now_s();
-      vpre_strobe = !vpre_strobe;
+      vpre_strobe++;
     end
   end
 
@@ -59,7 +63,7 @@ module sagtic_bias_model
     vpre_target = 0.0;
     vpre_t0     = now_s();
     ready       = 1'b0;
-    vpre_strobe = !vpre_strobe;
+    vpre_strobe++;
   end
 
   always @(vsel)
@@ -67,7 +71,7 @@ module sagtic_bias_model
       vpre_start  = value_now();
       vpre_target = level(vsel);
       vpre_t0     = now_s();
-      vpre_strobe = !vpre_strobe;
+      vpre_strobe++;
     end
 
 endmodule

@@ -8,10 +8,10 @@ module sagtic_divider_model
 (
   input  logic [1:0] nsel,
   input  logic       rstb,
-  input  bit         reached,
+  input  int         reached,
   output int         edges,
   output bit         from_now,
-  output bit         request,
+  output int         request,
   output logic       div
 );
 
@@ -22,7 +22,7 @@ module sagtic_divider_model
     delay    = parameter_value("divider_delay_s") * 1.0e12;
     edges    = 0;
     from_now = 1'b1;
-    request  = 1'b0;
+    request  = 0;
     high     = 1'b0;
     div      = 1'b0;
   end
@@ -34,7 +34,7 @@ module sagtic_divider_model
   task automatic ask(input int count, input bit fresh);
     edges    = count;
     from_now = fresh;
-    request  = !request;
+    request++;
   endtask
 
   always @(posedge rstb) begin

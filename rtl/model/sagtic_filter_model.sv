@@ -8,12 +8,12 @@ module sagtic_filter_model
 (
   input  logic pre,
   input  real  current,
-  input  bit   current_strobe,
+  input  int   current_strobe,
   input  real  vpre_t0,
   input  real  vpre_target,
   input  real  vpre_start,
   input  real  vpre_tau,
-  input  bit   vpre_strobe,
+  input  int   vpre_strobe,
   output real  vctrl_t0,
   output real  vctrl_a,
   output real  vctrl_b,
@@ -21,12 +21,16 @@ module sagtic_filter_model
   output real  vctrl_tau0,
   output real  vctrl_c1,
   output real  vctrl_tau1,
-  output bit   vctrl_strobe
+  output int   vctrl_strobe
 );
 
-  // $realtime stays in the module, since a package has no time unit in Icarus
+  // $realtime stays in the module because a package has no time unit in
+  // Icarus, and it is copied first because Verilator rounds it to the time
+  // unit inside an expression
   function automatic real now_s();
-    return $realtime * 1.0e-12;
+    real time_ps;
+    time_ps = $realtime;
+    return time_ps * 1.0e-12;
   endfunction
 
   real r1, c1, c2, total, tau, vdd;
@@ -55,7 +59,7 @@ module sagtic_filter_model
     vctrl_tau0   = 1.0;
     vctrl_c1     = 0.0;
     vctrl_tau1   = tau;
-    vctrl_strobe = 1'b0;
+    vctrl_strobe = 0;
   end
 
   function automatic real vpre_now(input real t);
@@ -95,7 +99,7 @@ module sagtic_filter_model
       vctrl_c1   = c1 / total * (vctrl - vzero - settled);
     end
     vctrl_tau1   = tau;
-    vctrl_strobe = !vctrl_strobe;
+    vctrl_strobe++;
   endtask
 
   task automatic update();

@@ -7,7 +7,7 @@ module sagtic_pump_model
   input  logic       dn,
   input  logic [4:0] icode,
   output real        current,
-  output bit         current_strobe
+  output int         current_strobe
 );
 
   real up_current [32];
@@ -19,12 +19,12 @@ module sagtic_pump_model
       down_current[code] = parameter_value($sformatf("pump_down_%0d", code));
     end
     current        = 0.0;
-    current_strobe = 1'b0;
+    current_strobe = 0;
   end
 
   always @(up or dn or icode) begin
     current        = (up === 1'b1 ? up_current[icode] : 0.0) - (dn === 1'b1 ? down_current[icode] : 0.0);
-    current_strobe = !current_strobe;
+    current_strobe++;
   end
 
 endmodule

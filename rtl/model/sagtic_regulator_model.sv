@@ -12,7 +12,7 @@ module sagtic_regulator_model
   input  real vctrl_tau0,
   input  real vctrl_c1,
   input  real vctrl_tau1,
-  input  bit  vctrl_strobe,
+  input  int  vctrl_strobe,
   output real vreg_t0,
   output real vreg_a,
   output real vreg_b,
@@ -23,12 +23,16 @@ module sagtic_regulator_model
   output real vreg_c2,
   output real vreg_tau2,
   output real vreg_max,
-  output bit  vreg_strobe
+  output int  vreg_strobe
 );
 
-  // $realtime stays in the module, since a package has no time unit in Icarus
+  // $realtime stays in the module because a package has no time unit in
+  // Icarus, and it is copied first because Verilator rounds it to the time
+  // unit inside an expression
   function automatic real now_s();
-    return $realtime * 1.0e-12;
+    real time_ps;
+    time_ps = $realtime;
+    return time_ps * 1.0e-12;
   endfunction
 
   real gain, tau;
@@ -46,7 +50,7 @@ module sagtic_regulator_model
     vreg_tau1   = 1.0;
     vreg_c2     = 0.0;
     vreg_tau2   = tau;
-    vreg_strobe = 1'b0;
+    vreg_strobe = 0;
   end
 
   // a term whose time constant equals the pole is moved off it by a part in 1e6
@@ -69,7 +73,7 @@ module sagtic_regulator_model
     vreg_tau1 = tau1;
     vreg_c2   = start - vreg_a - vreg_c0 - vreg_c1;
     vreg_tau2 = tau;
-    vreg_strobe = !vreg_strobe;
+    vreg_strobe++;
   end
 
 endmodule

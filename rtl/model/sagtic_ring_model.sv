@@ -3,8 +3,10 @@
 // The phase is integrated over the regulator's trajectory with three-point
 // Gauss-Legendre and each edge is found by Newton steps in time. Only the
 // edges that the divider asks for are scheduled, not every ring cycle. Every
-// input change advances the phase first and then schedules a fresh wake-up,
-// so a stale wake-up is recognised by its number.
+// input change advances the phase first and then cuts short the wait of the
+// one process that looks for the next edge, which then starts a fresh guess.
+// A long delay can end up to about half a picosecond early in Verilator, and
+// the Newton step absorbs that.
 module sagtic_ring_model
   import sagtic_model_pkg::*;
 (
@@ -18,21 +20,25 @@ module sagtic_ring_model
   input  real        vreg_c2,
   input  real        vreg_tau2,
   input  real        vreg_max,
-  input  bit         vreg_strobe,
+  input  int         vreg_strobe,
   input  logic [2:0] band,
   input  real        hold_hz,
   input  real        kick,
-  input  bit         control_strobe,
+  input  int         control_strobe,
   input  bit         dead,
   input  int         edges,
   input  bit         from_now,
-  input  bit         request,
-  output bit         reached
+  input  int         request,
+  output int         reached
 );
 
-  // $realtime stays in the module, since a package has no time unit in Icarus
+  // $realtime stays in the module because a package has no time unit in
+  // Icarus, and it is copied first because Verilator rounds it to the time
+  // unit inside an expression
   function automatic real now_s();
-    return $realtime * 1.0e-12;
+    real time_ps;
+    time_ps = $realtime;
+    return time_ps * 1.0e-12;
   endfunction
 
   localparam real STEP      = 1.0e-9;
@@ -48,7 +54,7 @@ module sagtic_ring_model
   real phase, last, target;
   bit  armed;
   logic [2:0] active;
-  int  generation, wake;
+  int  changed;
 
   initial begin
     for (int index = 0; index < 8; index++)
@@ -71,9 +77,8 @@ module sagtic_ring_model
     target     = 0.0;
     armed      = 1'b0;
     active     = 3'd0;
-    generation = 0;
-    wake       = 0;
-    reached    = 1'b0;
+    changed    = 0;
+    reached    = 0;
   end
 
   function real curve(input real v);
@@ -82,21 +87,17 @@ module sagtic_ring_model
     return coefficient[active][0] + coefficient[active][1] * offset + coefficient[active][2] * offset * offset;
   endfunction
 
-  function real slope(input real v);
-    return coefficient[active][1] + 2.0 * coefficient[active][2] * (v - CENTRE_V);
-  endfunction
-
-  // the fit holds over the window only, so it is extended by its end tangents
+  // the fit holds over the window only, so the frequency is held at its ends,
+  // and a railed loop cannot pull the ring past what the fit covers
   function real frequency(input real t);
-    real v, f;
+    real v;
     if (held > 0.0) return held;
     v = trajectory(t, t0, a, b, c0, tau0, c1, tau1, c2, tau2);
     if (v > ceiling) v = ceiling;
     v = v / gain;
-    if (v < LOW_V) f = curve(LOW_V) + slope(LOW_V) * (v - LOW_V);
-    else if (v > HIGH_V) f = curve(HIGH_V) + slope(HIGH_V) * (v - HIGH_V);
-    else f = curve(v);
-    return f > 1.0e6 ? f : 1.0e6;
+    if (v < LOW_V) v = LOW_V;
+    if (v > HIGH_V) v = HIGH_V;
+    return curve(v) > 1.0e6 ? curve(v) : 1.0e6;
   endfunction
 
   task advance(input real t);
@@ -114,26 +115,27 @@ module sagtic_ring_model
     last = t;
   endtask
 
-  task schedule();
+  // edge search
+  always begin
     real wait_s;
-    generation++;
-    if (dead || !armed) return;
-    // the frequency half way to the edge makes the first guess land close
+    wait (armed && !dead);
     wait_s = (target - phase) / frequency(last);
+    // the frequency half way to the edge makes the first guess land close
     if (wait_s > 0.0) wait_s = (target - phase) / frequency(last + 0.5 * wait_s);
     if (wait_s < 0.0) wait_s = 0.0;
-    wake <= #(wait_s * 1.0e12) generation;
-  endtask
-
-  always @(wake)
-    if (wake == generation && armed && !dead) begin
+    fork
+      #(wait_s * 1.0e12);
+      @(changed);
+    join_any
+    disable fork;
+    if (armed && !dead) begin
       advance(now_s());
       if ((target - phase) / frequency(last) < TOLERANCE) begin
         armed   = 1'b0;
-        reached = !reached;
+        reached++;
       end
-      schedule();
     end
+  end
 
   // edges counted from the last rising edge at or before now, or from the last target
   always @(request) begin
@@ -144,7 +146,7 @@ module sagtic_ring_model
       target = (from_now ? $floor(phase) : target) + edges;
       armed  = 1'b1;
     end
-    schedule();
+    changed++;
   end
 
   always @(vreg_strobe) begin
@@ -159,25 +161,25 @@ module sagtic_ring_model
     c2      = vreg_c2;
     tau2    = vreg_tau2;
     ceiling = vreg_max;
-    schedule();
+    changed++;
   end
 
   always @(band) begin
     advance(now_s());
     active = band;
-    schedule();
+    changed++;
   end
 
   always @(control_strobe) begin
     advance(now_s());
     held  = hold_hz;
     phase += kick;
-    schedule();
+    changed++;
   end
 
   always @(dead) begin
     advance(now_s());
-    schedule();
+    changed++;
   end
 
 endmodule
