@@ -4,7 +4,6 @@ import argparse
 import importlib
 import json
 import resource
-import subprocess
 import sys
 import traceback
 from pathlib import Path
@@ -90,16 +89,12 @@ def dynamics_figures(model, fit):
     return result
 
 
-def cold_start(fit_path, folder):
-    """Worst lock time over N from the SystemVerilog cold start, one run per N."""
+def cold_start(fit, folder):
+    """Worst lock time over N from the SystemVerilog cold start in Icarus, one run per N."""
+    logic = importlib.import_module("sagtic.logic")
     times = {}
     for divide in DIVIDES:
-        done = subprocess.run([sys.executable, "-m", "sagtic.logic", "coldstart", "--fit", str(fit_path), "--divide", str(divide)],
-                              cwd=ROOT, capture_output=True, text=True)
-        (folder / f"coldstart_n{divide}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise RuntimeError(f"cold start at N = {divide} exited with {done.returncode}: {(done.stderr or done.stdout).strip()[-300:]}")
-        times[divide] = fitting.parse_values(done.stdout, ["lock_time_us"])["lock_time_us"]
+        times[divide] = logic.cold_start(fit, divide, (folder / f"coldstart_n{divide}").resolve()) * 1e6
         report(f"lock_time_us_n{divide}", times[divide], 3)
     report("lock_time_us", max(times.values()), 3)
     return times
@@ -147,7 +142,7 @@ def model_bench(args):
         print("# " + text, file=sys.stderr, flush=True)
 
     try:
-        fit, cpu = characterise.characterise(setting, log)
+        fit, cpu = characterise.characterise(setting, log, args.jobs)
     except (characterise.spice.SimulationError, fitting.FitError, OSError) as error:
         print(f"characterisation failed: {error}", file=sys.stderr)
         return 1
@@ -178,7 +173,7 @@ def model_bench(args):
         figures.failed += ["bw_min_mhz", "bw_max_mhz", "peaking_db"]
     else:
         figures.attempt("bw_min_mhz bw_max_mhz peaking_db", lambda: dynamics_figures(model, fit))
-    figures.attempt("lock_time_us", lambda: cold_start(fit_path, setting.folder))
+    figures.attempt("lock_time_us", lambda: cold_start(fit, setting.folder))
     if model is None or noise is None or not points:
         figures.failed += ["rj_ps", "dj_pp_ps"]
         print("rj_ps, dj_pp_ps: no figure, the loop model, the noise module or the lock points are missing", file=sys.stderr)
@@ -199,7 +194,7 @@ def model_bench(args):
 def fit_only(args):
     setting = characterise.Setting(args.corner)
     try:
-        fit, cpu = characterise.characterise(setting, lambda text: print("# " + text, file=sys.stderr))
+        fit, cpu = characterise.characterise(setting, lambda text: print("# " + text, file=sys.stderr), args.jobs)
     except (characterise.spice.SimulationError, fitting.FitError, OSError) as error:
         print(f"characterisation failed: {error}", file=sys.stderr)
         return 1
@@ -225,6 +220,7 @@ def main(argv=None):
     for name, (_, summary) in COMMANDS.items():
         command = commands.add_parser(name, help=summary)
         command.add_argument("--corner", default="tt")
+        command.add_argument("--jobs", type=int, default=characterise.WORKERS, help="ngspice runs at a time")
         if name == "fit":
             command.add_argument("--out", help="fit JSON, by default fit.json in the run folder")
     args = parser.parse_args(argv)

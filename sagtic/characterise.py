@@ -210,11 +210,11 @@ def ring_fit(points):
     return vpre, ring
 
 
-def characterise(setting, log=print):
+def characterise(setting, log=print, workers=WORKERS):
     """The fit dict of the setting's corner and the CPU seconds of each deck."""
     setting.folder.mkdir(parents=True, exist_ok=True)
     cpu = {}
-    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+    with ProcessPoolExecutor(max_workers=workers) as pool:
         ring_job = pool.submit(run_deck, setting, "ring")
         pump_log, cpu["pump"] = pool.submit(run_deck, setting, "pump").result()
         pump = read_pump(pump_log)

@@ -60,7 +60,7 @@ foreach band 7 6 5 4 3 2 1 0
     end
 
     * stop after the cycle count, rerun longer if the guess was fast
-    let stop = (cycles + 0.5)/guess
+    let stop = (cycles + 1)/guess
     let rises = 0
     while rises < cycles
       reset
