@@ -101,6 +101,7 @@ module sagtic_sequencer #(
   wire [9:0] count  = position - start_position;
 
   // search bookkeeping
+  wire       too_fast   = count > 10'd64;
   wire [2:0] trial_bit  = 3'b100 >> step;
   wire [9:0] lower_away = lower_count > 10'd64 ? lower_count - 10'd64 : 10'd64 - lower_count;
   wire [9:0] upper_away = upper_count > 10'd64 ? upper_count - 10'd64 : 10'd64 - upper_count;
@@ -208,7 +209,7 @@ module sagtic_sequencer #(
             if (count_ready) begin
               tick <= '0;
               if (step != 2'd3) begin
-                if (count > 10'd64) begin
+                if (too_fast) begin
                   base        <= band;
                   lower_count <= count;
                   lower_valid <= 1'b1;
@@ -223,8 +224,8 @@ module sagtic_sequencer #(
 
               if (step == 2'd0 || step == 2'd1) begin
                 step <= step + 1'b1;
-                band <= (count > 10'd64 ? band : base) | (trial_bit >> 1);
-              end else if (step == 2'd2 && !(count > 10'd64) && base == 3'd0) begin
+                band <= (too_fast ? band : base) | (trial_bit >> 1);
+              end else if (step == 2'd2 && !too_fast && base == 3'd0) begin
                 step <= 2'd3;
                 band <= 3'd0;
               end else

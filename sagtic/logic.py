@@ -361,10 +361,13 @@ def reference_checks(case, fit, found, trace):
             if icode != pump_code(counts["low"], counts["mid"], counts["high"]):
                 messages.append(f"icode {icode} differs from pump_code of the counts {counts}")
         if case.name == "curved":
-            error = loop_gain_error(fit, band, icode, case.expect_divide)
-            found["curved_gain_error_pct"] = 100 * error
-            if abs(error) > 0.10:
-                messages.append(f"Icp x slope at the lock point is {100 * error:+.1f}% off target")
+            try:
+                error = loop_gain_error(fit, band, icode, case.expect_divide)
+                found["gain_error_pct"] = 100 * error
+                if abs(error) > 0.10:
+                    messages.append(f"Icp x slope at the lock point is {100 * error:+.1f}% off target")
+            except LogicError as failure:
+                messages.append(str(failure))
     if case.name in ("lead", "lag"):
         if not trace[1]:
             messages.append("no phase samples")
@@ -472,7 +475,8 @@ def full_bench(fit_path=FIT):
                 print(f"# {simulator} {case.label}: {message}", file=sys.stderr)
             totals[simulator] += failures + len(messages)
             figures[simulator, case.label] = found
-            summary = " ".join(f"{key} {found[key]:g}" for key in ("band", "icode", "lock_time_us") if key in found)
+            summary = " ".join(f"{key} {found[key]:g}" for key in ("band", "icode", "lock_time_us", "gain_error_pct")
+                               if key in found)
             print(f"# {simulator} {case.label}: {failures} bench and {len(messages)} reference failures, {summary}",
                   file=sys.stderr)
 

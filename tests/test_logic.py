@@ -1,0 +1,167 @@
+import json
+import math
+
+import pytest
+
+from sagtic import logic
+
+import importlib.util
+
+spec = importlib.util.spec_from_file_location("make_table", logic.RTL / "make_table.py")
+make_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(make_table)
+
+
+@pytest.fixture
+def fit():
+    return json.loads(logic.FIT.read_text())
+
+
+def stepped_fit(fit, rates):
+    """A ring whose band b runs at rates[b] x N x fref at vpre mid, flat in vctrl."""
+    changed = json.loads(json.dumps(fit))
+    changed["vpre"]["mid"] = logic.CENTRE_V
+    changed["ring"] = {str(band): [rate * 12 * fit["fref"], 1e9, 0.0] for band, rate in enumerate(rates)}
+    return changed
+
+
+# parameter file
+
+def test_params_hold_every_block(fit, tmp_path):
+    path = tmp_path / "params.txt"
+    logic.write_params(fit, path)
+    lines = dict(line.split() for line in path.read_text().strip().split("\n"))
+    assert float(lines["ring_b3_c1"]) == pytest.approx(fit["ring"]["3"][1])
+    assert float(lines["pump_down_31"]) == pytest.approx(fit["pump"]["down"][31])
+    assert float(lines["regulator_pole_hz"]) == pytest.approx(fit["regulator"]["pole_hz"])
+    assert len(lines) == 5 + 3 + 24 + 2 + 64 + 3 + 3 + 3 + 1 + 2
+
+
+@pytest.mark.parametrize("damage", [
+    lambda fit: fit["filter"].pop("c1"),
+    lambda fit: fit.pop("settle"),
+    lambda fit: fit["ring"].pop("7"),
+    lambda fit: fit["ring"]["2"].pop(),
+    lambda fit: fit["pump"]["up"].pop(),
+    lambda fit: fit["pfd"].update(wide_s="150p"),
+    lambda fit: fit["regulator"].update(gain=float("nan")),
+    lambda fit: fit["filter"].update(r1=-2500.0),
+    lambda fit: fit["vpre"].update(low=0.45),
+])
+def test_params_refuse_a_damaged_fit(fit, tmp_path, damage):
+    damage(fit)
+    with pytest.raises(logic.LogicError):
+        logic.write_params(fit, tmp_path / "params.txt")
+    assert not (tmp_path / "params.txt").exists()
+
+
+def test_unreadable_fit_file(tmp_path):
+    path = tmp_path / "fit.json"
+    path.write_text("{\"vdd\": 0.7,")
+    with pytest.raises(logic.LogicError):
+        logic.read_fit(path)
+    with pytest.raises(logic.LogicError):
+        logic.read_fit(tmp_path / "missing.json")
+
+
+# pump code
+
+def test_pump_code_of_a_straight_ring():
+    # slope 2.5 /V asks for 30.67 uA, code 15; twice the slope asks for 15.33 uA, code 2
+    assert logic.pump_code(128 * (1 - 2.5 * 0.07), 64, 128 * (1 + 2.5 * 0.07)) == 15
+    assert logic.pump_code(128 * (1 - 5.0 * 0.07), 64, 128 * (1 + 5.0 * 0.07)) == 2
+
+
+def test_pump_code_follows_the_slope_at_the_lock_point():
+    # r(x) = a + b x + c x^2 locks at x = (1 - a) / b to first order, where the slope is b + 2 c x
+    a, b, c = 0.95, 2.5, -8.0
+    rate = lambda x: a + b * x + c * x * x
+    slope = b + 2 * c * (1 - a) / b
+    expected = round(logic.GAIN_PRODUCT / slope / logic.UNIT_A - 10)
+    assert logic.pump_code(128 * rate(-0.07), 64 * rate(0), 128 * rate(0.07)) == expected
+    assert expected != round(logic.GAIN_PRODUCT / b / logic.UNIT_A - 10)
+
+
+def test_pump_code_refuses_bad_counts():
+    assert logic.pump_code(150, 64, 105) is None
+    assert logic.pump_code(0, 64, 150) is None
+    assert logic.pump_code(105, 0, 150) is None
+    assert logic.pump_code(100, 64, 100) is None
+
+
+def test_pump_code_clamps():
+    assert logic.pump_code(127, 64, 129) == 31
+    assert logic.pump_code(20, 64, 236) == 0
+
+
+# band search
+
+def test_band_search_of_the_typical_fit(fit):
+    assert {band for band, _ in logic.band_search(fit, 12)} == {4}
+    assert {band for band, _ in logic.band_search(fit, 10)} == {5}
+    assert {band for band, _ in logic.band_search(fit, 14)} == {3}
+
+
+@pytest.mark.parametrize("rates, band", [
+    ([1.4, 1.3, 1.2, 66.5 / 64, 61.5 / 64, 0.9, 0.8, 0.7], 3),
+    ([1.4, 1.3, 1.2, 67.5 / 64, 62.5 / 64, 0.9, 0.8, 0.7], 4),
+])
+def test_band_search_keeps_the_count_nearer_64(fit, rates, band):
+    assert {found for found, _ in logic.band_search(stepped_fit(fit, rates), 12)} == {band}
+
+
+def test_band_search_at_both_ends(fit):
+    assert {band for band, _ in logic.band_search(stepped_fit(fit, [0.6 - 0.05 * band for band in range(8)]), 12)} == {0}
+    assert {band for band, _ in logic.band_search(stepped_fit(fit, [1.5] * 8), 12)} == {7}
+
+
+def test_count_range_of_a_known_rate(fit):
+    flat = stepped_fit(fit, [1.25] * 8)
+    low, high = logic.count_range(flat, 2, "mid", 128, 12)
+    assert low <= 160 <= high + 1 and high - low <= 1
+
+
+def test_sequencer_timing_is_read_from_the_source():
+    timing = logic.sequencer_timing()
+    assert timing["SEARCH_GATE"] == 64 and timing["GAIN_GATE"] == 128
+
+
+def test_committed_table_matches_its_generator(fit):
+    assert make_table.package(fit, "tests/cases/fit_tt.json") == logic.PACKAGE.read_text()
+
+
+# lock time
+
+def decaying(start_ps, count=1000, offset_ps=-1.0):
+    times = [index * 4e-9 for index in range(count)]
+    errors = [(offset_ps + start_ps * math.exp(-time / 200e-9)) * 1e-12 for time in times]
+    return times, errors
+
+
+@pytest.mark.parametrize("start_ps", [200.0, -200.0])
+def test_lock_time_of_a_decay(start_ps):
+    # 200 ps decaying with 200 ns leaves 5 ps at 737.8 ns, so the first sample inside is at 740 ns
+    assert logic.lock_time(*decaying(start_ps)) == pytest.approx(740e-9)
+    assert logic.lock_time(*decaying(start_ps), tolerance=2.5e-12) == pytest.approx(880e-9)
+
+
+def test_lock_time_needs_a_settled_end():
+    times, errors = decaying(200.0)
+    ringing = errors[:-100] + [error + 20e-12 * (-1) ** index for index, error in enumerate(errors[-100:])]
+    with pytest.raises(logic.LogicError):
+        logic.lock_time(times, ringing)
+    with pytest.raises(logic.LogicError):
+        logic.lock_time(times[:100], errors[:100])
+    with pytest.raises(logic.LogicError):
+        logic.lock_time(times, errors[:-1])
+
+
+def test_trace_reader(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("1.0e-9 2.0e-12\n2.0e-9 -1.5e-12\n")
+    assert logic.read_trace(path) == ([1e-9, 2e-9], [2e-12, -1.5e-12])
+    path.write_text("1.0e-9 2.0e-12\n2.0e-9\n")
+    with pytest.raises(logic.LogicError):
+        logic.read_trace(path)
+    with pytest.raises(logic.LogicError):
+        logic.read_trace(tmp_path / "missing.txt")
