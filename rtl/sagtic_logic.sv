@@ -30,7 +30,7 @@ module sagtic_logic (
   logic [4:0] icode_forced, table_code;
   logic [9:0] position, count_mid, count_low, count_high, last_count;
   logic       wide_sync, detect, lock_found, lock_lost;
-  logic       code_start, code_busy, code_done, code_valid;
+  logic       code_start, code_done, code_valid;
   logic [4:0] code_value;
   logic [3:0] state;
 
@@ -59,7 +59,8 @@ module sagtic_logic (
     .icode         (icode),
     .count_mid     (count_mid),
     .count_low     (count_low),
-    .count_high    (count_high)
+    .count_high    (count_high),
+    .last_count    (last_count)
   );
 
   sagtic_counter counter (
@@ -94,7 +95,6 @@ module sagtic_logic (
     .count_low (count_low),
     .count_mid (count_mid),
     .count_high(count_high),
-    .busy      (code_busy),
     .done      (code_done),
     .valid     (code_valid),
     .code      (code_value)

@@ -13,7 +13,6 @@ module sagtic_pump_code
   input  logic [9:0] count_low,
   input  logic [9:0] count_mid,
   input  logic [9:0] count_high,
-  output logic       busy,
   output logic       done,
   output logic       valid,
   output logic [4:0] code
@@ -39,6 +38,7 @@ module sagtic_pump_code
   logic [WIDE-1:0] remainder, divisor;
   logic [6:0]      quotient;
   logic [2:0]      step;
+  logic            busy;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -35,7 +35,8 @@ module sagtic_registers
   input  logic [4:0]  icode,
   input  logic [9:0]  count_mid,
   input  logic [9:0]  count_low,
-  input  logic [9:0]  count_high
+  input  logic [9:0]  count_high,
+  input  logic [9:0]  last_count
 );
 
   localparam logic [3:0] CONTROL        = 4'h0;
@@ -49,6 +50,7 @@ module sagtic_registers
   localparam logic [3:0] COUNT_MID      = 4'h8;
   localparam logic [3:0] COUNT_LOW      = 4'h9;
   localparam logic [3:0] COUNT_HIGH     = 4'ha;
+  localparam logic [3:0] LAST_COUNT     = 4'hb;
 
   logic [4:0] table_index;
   logic [4:0] codes [TABLE_ENTRIES];
@@ -114,6 +116,7 @@ module sagtic_registers
         COUNT_MID:      rdata <= {6'd0, count_mid};
         COUNT_LOW:      rdata <= {6'd0, count_low};
         COUNT_HIGH:     rdata <= {6'd0, count_high};
+        LAST_COUNT:     rdata <= {6'd0, last_count};
         default:        rdata <= '0;
       endcase
 

@@ -73,7 +73,7 @@ module sagtic_sequencer #(
   logic [2:0]  base;
   logic [9:0]  start_position;
   logic [9:0]  lower_count, upper_count;
-  logic        lower_valid, upper_valid;
+  logic        upper_valid;
   logic        code_pending;
 
   assign state  = current;
@@ -107,7 +107,7 @@ module sagtic_sequencer #(
   wire [9:0] upper_away = upper_count > 10'd64 ? upper_count - 10'd64 : 10'd64 - upper_count;
   wire       take_upper = upper_valid && upper_away < lower_away;
 
-  wire reentry  = (restart || (current == LOCKED && lock_lost)) && current != OFF && current != BIAS;
+  wire reentry   = (restart || (current == LOCKED && lock_lost)) && current != OFF && current != BIAS;
   wire timed_out = timer == 12'(TIMEOUT - 1) && current != LOCKED && current != FAILED && current != OFF;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -120,7 +120,6 @@ module sagtic_sequencer #(
       start_position <= '0;
       lower_count    <= '0;
       upper_count    <= '0;
-      lower_valid    <= 1'b0;
       upper_valid    <= 1'b0;
       code_pending   <= 1'b0;
       code_start     <= 1'b0;
@@ -191,7 +190,6 @@ module sagtic_sequencer #(
             if (tick == 12'(PRESET_WAIT - 1)) begin
               current     <= SEARCH;
               tick        <= '0;
-              lower_valid <= 1'b0;
               upper_valid <= 1'b0;
               if (band_override) begin
                 base <= band_forced;
@@ -212,15 +210,12 @@ module sagtic_sequencer #(
                 if (too_fast) begin
                   base        <= band;
                   lower_count <= count;
-                  lower_valid <= 1'b1;
                 end else begin
                   upper_count <= count;
                   upper_valid <= 1'b1;
                 end
-              end else begin
+              end else
                 lower_count <= count;
-                lower_valid <= 1'b1;
-              end
 
               if (step == 2'd0 || step == 2'd1) begin
                 step <= step + 1'b1;
