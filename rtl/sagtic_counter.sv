@@ -1,9 +1,5 @@
 `timescale 1ps/1fs
 
-// Free-running count of div edges, read in the reference domain. The divider
-// side counts in Gray code so that a sample taken at any reference edge is
-// either the old or the new value. A divider that never toggles leaves the
-// position still, so a gate over it reads zero and nothing waits on div.
 module sagtic_counter #(
   parameter int WIDTH = 10
 ) (
@@ -30,6 +26,8 @@ module sagtic_counter #(
     end
 
   // into the reference domain
+  // a divider that never toggles leaves the position still, so a gate over it
+  // reads zero and no state waits on div
   logic [WIDTH-1:0] gray_sync;
 
   sagtic_sync #(.WIDTH(WIDTH)) sync (

@@ -1,9 +1,5 @@
 `timescale 1ps/1fs
 
-// icode = round(PUMP_GAIN * D / Q) - 10, clamped to 0..31, where D = c_hi - c_lo,
-// C = c_hi + c_lo - 4 c_mid, M = 64 - c_mid and Q = D^2 + 8 C M. This is the
-// curvature-corrected slope at the lock point with the constants gathered
-// into PUMP_GAIN, which the table package holds with PUMP_GAIN_BITS fraction bits.
 module sagtic_pump_code
   import sagtic_table_pkg::*;
 (
@@ -21,6 +17,8 @@ module sagtic_pump_code
   localparam int WIDE = 56;
 
   // operands
+  // the curvature-corrected slope formula reduces to icode = round(PUMP_GAIN * D / Q) - 10
+  // with D = c_hi - c_lo, C = c_hi + c_lo - 4 c_mid, M = 64 - c_mid and Q = D^2 + 8 C M
   logic signed [11:0] difference, offset;
   logic signed [13:0] curvature;
   logic signed [27:0] quotient_base;

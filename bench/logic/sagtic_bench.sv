@@ -146,7 +146,6 @@ module sagtic_bench;
   logic [15:0] value;
 
   initial begin
-
     if (!$value$plusargs("case=%s", name)) $fatal(1, "no +case=");
     if (!$value$plusargs("divide=%d", divide)) divide = 12;
     if (!$value$plusargs("cycles=%d", cycles)) cycles = 2000;

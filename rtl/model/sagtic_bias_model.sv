@@ -1,6 +1,5 @@
 `timescale 1ps/1fs
 
-// vpre(t) = target + (start - target) * exp(-(t - t0) / tau), one segment per change
 module sagtic_bias_model
   import sagtic_model_pkg::*;
 (
@@ -33,7 +32,8 @@ module sagtic_bias_model
     return vpre_target + (vpre_start - vpre_target) * $exp(-(now_s() - vpre_t0) / vpre_tau);
   endfunction
 
-  // preset_s is read as the time to settle within 1%
+  // preset_s is read as the time to settle within 1%, and each change of en or
+  // vsel starts a new exponential segment from the present level
   initial begin
     start_delay = parameter_value("settle_bias_s");
     vpre_tau    = parameter_value("settle_preset_s") / $ln(100.0);

@@ -1,8 +1,5 @@
 `timescale 1ps/1fs
 
-// div rises on the N-th ring edge after rstb is released and every N edges
-// after that, and falls N/2 edges after each rise. The edges are asked of the
-// ring model one transition at a time.
 module sagtic_divider_model
   import sagtic_model_pkg::*;
 (
@@ -37,6 +34,8 @@ module sagtic_divider_model
     request++;
   endtask
 
+  // the ring model is asked for one transition at a time, the N-th ring edge
+  // after release first, then N/2 and N - N/2 edges in turn
   always @(posedge rstb) begin
     high = 1'b0;
     ask(ratio(nsel), 1'b1);

@@ -1,8 +1,5 @@
 `timescale 1ps/1fs
 
-// R1 in series with C1, both across C2, driven by the pump current. Under a
-// constant current the state has a closed form, so it is advanced exactly from
-// one event to the next and published as a trajectory for the regulator.
 module sagtic_filter_model
   import sagtic_model_pkg::*;
 (
@@ -66,6 +63,8 @@ module sagtic_filter_model
     return vpre_target + (vpre_start - vpre_target) * $exp(-(t - vpre_t0) / vpre_tau);
   endfunction
 
+  // exact advance under a constant current, split into the charge on C1 + C2
+  // and the difference across R1
   task automatic advance(input real t);
     real mean, split, settled;
     if (preset) begin

@@ -1,7 +1,5 @@
 `timescale 1ps/1fs
 
-// Single pole from vctrl to vreg. The response to the filter's trajectory is
-// again a sum of a ramp and exponentials, so it is passed on in the same form.
 module sagtic_regulator_model
   import sagtic_model_pkg::*;
 (
@@ -58,6 +56,7 @@ module sagtic_regulator_model
     return (other - tau < 1.0e-6 * tau && tau - other < 1.0e-6 * tau) ? other * (1.0 + 1.0e-6) : other;
   endfunction
 
+  // the pole's response to a ramp and exponentials is again a ramp and exponentials
   always @(vctrl_strobe) begin
     real t, start, tau0, tau1;
     t         = now_s();

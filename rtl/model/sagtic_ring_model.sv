@@ -1,12 +1,5 @@
 `timescale 1ps/1fs
 
-// The phase is integrated over the regulator's trajectory with three-point
-// Gauss-Legendre and each edge is found by Newton steps in time. Only the
-// edges that the divider asks for are scheduled, not every ring cycle. Every
-// input change advances the phase first and then cuts short the wait of the
-// one process that looks for the next edge, which then starts a fresh guess.
-// A long delay can end up to about half a picosecond early in Verilator, and
-// the Newton step absorbs that.
 module sagtic_ring_model
   import sagtic_model_pkg::*;
 (
@@ -100,6 +93,7 @@ module sagtic_ring_model
     return curve(v) > 1.0e6 ? curve(v) : 1.0e6;
   endfunction
 
+  // three-point gauss-legendre over steps of at most STEP
   task advance(input real t);
     int  steps;
     real width, start;
@@ -116,6 +110,10 @@ module sagtic_ring_model
   endtask
 
   // edge search
+  // every input change advances the phase and then cuts this wait short, so
+  // the next guess starts from the new trajectory. A long delay can end up to
+  // about half a picosecond early in Verilator, and the next Newton step
+  // absorbs that.
   always begin
     real wait_s;
     wait (armed && !dead);
