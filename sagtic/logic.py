@@ -22,6 +22,7 @@ MODEL_FILES = ["sagtic_model_pkg.sv", "sagtic_bias_model.sv", "sagtic_pfd_model.
                "sagtic_filter_model.sv", "sagtic_regulator_model.sv", "sagtic_ring_model.sv", "sagtic_divider_model.sv"]
 BENCH = ROOT / "bench" / "logic" / "sagtic_bench.sv"
 RESET_BENCH = ROOT / "bench" / "logic" / "sagtic_reset_bench.sv"
+CODE_BENCH = ROOT / "bench" / "logic" / "sagtic_pump_code_bench.sv"
 
 DIVIDES = (10, 12, 14)
 BANDS = 8
@@ -409,6 +410,8 @@ def build_icarus(folder):
     logic_sources = [str(RTL / name) for name in LOGIC_FILES]
     run_tool([tool("iverilog"), "-g2012", "-o", "reset.vvp", "-s", "sagtic_reset_bench"] + logic_sources + [str(RESET_BENCH)],
              folder, "icarus_reset_build.log")
+    run_tool([tool("iverilog"), "-g2012", "-o", "pump_code.vvp", "-s", "sagtic_pump_code_bench", str(RTL / LOGIC_FILES[0]),
+              str(RTL / "sagtic_pump_code.sv"), str(CODE_BENCH)], folder, "icarus_pump_code_build.log")
 
 
 def build_verilator(folder):
@@ -446,6 +449,39 @@ def reset_test(folder):
     return int(found.group(1))
 
 
+def code_vectors(count=3000, seed=7):
+    """Count triples around the lock point and at the edges, with the code that pump_code gives for each."""
+    import random
+    generator = random.Random(seed)
+    triples = [(0, 64, 150), (105, 0, 150), (105, 64, 0), (150, 64, 105), (100, 64, 100), (127, 64, 129), (20, 64, 236),
+               (1023, 1023, 1023), (1, 1, 2)]
+    while len(triples) < count:
+        mid = generator.randint(40, 90)
+        slope = generator.uniform(0.5, 6.0) * 0.07 * 128
+        bend = generator.uniform(-0.3, 0.3) * slope
+        low = round(2 * mid - slope + bend)
+        high = round(2 * mid + slope + bend)
+        if 0 <= low <= 1023 and 0 <= high <= 1023:
+            triples.append((low, mid, high))
+    lines = []
+    for low, mid, high in triples:
+        code = pump_code(low, mid, high)
+        lines.append(f"{low} {mid} {high} {0 if code is None else 1} {0 if code is None else code}")
+    return "\n".join(lines) + "\n"
+
+
+def pump_code_test(folder):
+    """Mismatches between the fixed-point pump code in Icarus and pump_code."""
+    path = Path(folder) / "pump_code_vectors.txt"
+    path.write_text(code_vectors())
+    output = run_tool([tool("vvp"), "-n", "pump_code.vvp", f"+vectors={path}"], folder, "pump_code.log")
+    found = re.search(r"(?m)^failures = (\d+)$", output)
+    vectors = re.search(r"(?m)^vectors = (\d+)$", output)
+    if not found or not vectors or int(vectors.group(1)) != len(path.read_text().strip().split("\n")):
+        raise LogicError("pump_code.log has no failures line or read fewer vectors than were written")
+    return int(found.group(1))
+
+
 def run_folder():
     folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic" / "run"
     folder.mkdir(parents=True, exist_ok=True)
@@ -458,6 +494,7 @@ def full_bench(fit_path=FIT):
     build_icarus(folder)
     unknown = reset_test(folder)
     totals = {simulator: 0 for simulator in SIMULATORS}
+    totals["icarus"] += pump_code_test(folder)
     figures = {}
 
     def one(simulator, case):
