@@ -67,3 +67,70 @@ The plan was reviewed twice before circuit work, by reading and hand calculation
      - serious
      - Measure the VDD sensitivity of qbuffer, divider, PFD, pump and bias at each corner and add them through the loop's transfer.
      - Supply-jitter row of the model (model not built, pending).
+
+The first transistor loop was then read as a designer reads it at a design review, and the revised plan was read once more by hand calculation. That review found D1 to D11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The whole loop has no operating point at ff, -40 C in any solver setting, although every block converges alone and with the ring path.
+     - blocking
+     - A 100 GOhm shunt from every node to ground (rshunt, 7 pA at the rail) in the loop decks. The failing solve turns the PFD's nodes to NaN first.
+     - The loop bench's ten transistor cycles at ff (lock_corners at ff).
+   * - D2
+     - At ff the ring gain asks for 13 to 16 uA of pump current and the pump's lowest code gives 20 uA.
+     - serious
+     - Pump current 1.25 uA x (10 + icode), 12.5 to 51.25 uA, code step at most 10%, unit still from the bias block's 0.3 VDD/Rb.
+     - Charge-pump cell bench at tt, ss and ff; bandwidth and peaking rows over every icode that calibration can return.
+   * - D3
+     - At ss, vctrl 0.46 V, rejection falls to -31 dB, about 18 ps peak-to-peak at 12 GHz/V from that path alone.
+     - serious
+     - Supply jitter is judged at the lock point that calibration reaches at every N, and at the highest vctrl that the band choice can leave.
+     - supply_jitter row of the model bench, at every corner.
+   * - D4
+     - The preset settles in 0.39 us against the 0.2 us of the start-up budget.
+     - moderate
+     - Cold start is judged with the settling measured at the corner.
+     - cold_start row (the model bench measures preset settling and the SystemVerilog cold start uses it).
+   * - D5
+     - The 200 ps step at the reference source is 167 to 183 ps at the PFD input.
+     - moderate
+     - The model comparison takes the step measured at the PFD input.
+     - model_agreement row (loop bench).
+   * - D6
+     - On a second machine the loop bench ran past its 60 minutes at tt and ss, so lock_typical and power gave no value.
+     - blocking
+     - The specification's two runs serve for lock at every corner: a settling run with a behavioural ring and divider fitted at the corner, and ten reference cycles of the whole transistor loop started in lock. The whole transistor loop at tt is ``make loop``. Tuning runs stop after seven periods of the slowest frequency each band reaches.
+     - CI wall time and CPU total in the README; each bench's CPU in its log.
+   * - D7
+     - A spacing bench with vctrl held reads each seed's frequency error (about 4.5% from regulator offset) as spacing error.
+     - serious
+     - Each seed is retuned to 3.0 GHz before its spacings are read.
+     - The repeat sweep in the design notes; the spacing rows (spacing bench not built yet, pending).
+   * - D8
+     - A one-sided secant misreads the slope at lock by -17% to +27% on a curved band.
+     - serious
+     - Counts at vpre - 0.07 V and vpre + 0.07 V give a central difference, corrected to the lock point with the curvature from the count at vpre. The loop bench takes its code from the same formula.
+     - The logic bench's curved-ring case; the bandwidth rows; the loop bench.
+   * - D9
+     - Spacing repeats multiply the CPU of every bench that holds the ring.
+     - serious
+     - Spread against repeats measured at the worst corner first, and the repeat count fixed from it with its CPU.
+     - The repeat sweep in the design notes and each bench's minutes.
+   * - D10
+     - A divider clock that never toggles hangs calibration with no failure flag.
+     - serious
+     - Each count times out in the reference domain and reads as zero. The 8 us acquisition time-out runs from reset over the whole calibration.
+     - The logic bench's cases of a ring that never starts and a ring that cannot reach the target.
+   * - D11
+     - At ss the regulator stops regulating above vctrl 0.431 V with the ring as its load, and the datasheet's block figures were not those of the current design.
+     - serious
+     - The model bench prints the highest lock vctrl that calibration can reach at every corner against the regulator's measured limit, and ``make blocks`` writes the block table from the cell benches.
+     - Regulator cell bench (vctrl_max_v), the model bench's highest lock vctrl, doc/blocks.rst.

@@ -1,174 +1,167 @@
-"""The whole loop on transistors: presets from short ring runs at the corner, then a phase step until settled."""
+"""Lock on transistors at one corner, in the specification's two runs: a settling run around a behavioural ring and
+divider fitted at the corner, and ten reference cycles of the whole transistor loop started in lock. The fitted model
+runs the same step, and the whole transistor loop can still be run to settling (--whole)."""
 
 import argparse
-import os
 import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import characterise, measure, model, spice
+from . import fit as fitting
 
 ROOT = spice.ROOT
-CELLS = ["bias", "pfd", "chargepump", "loopfilter", "regulator", "ring", "qbuffer", "divider"]
-REFERENCE_HZ = 250e6
-TARGET_HZ = 3.0e9
+DECKS = ROOT / "bench" / "loop"
 DIVIDE = 12
+NSEL = {10: (0, 0), 12: (1, 0), 14: (0, 1)}
 STEP_S = 200e-12
+PERIOD_S = 4e-9
 SETTLE_S = 300e-9
-LOAD_F = 10e-15
-WINDOW_V = (0.28, 0.46)
-# pump current for the planned loop gain: 46 uA at 5 GHz/V
-GAIN_PRODUCT = 46e-6 * 5e9
-UNIT_A = 2.5e-6
-SELECT = {"mid": (0, 0), "high": (1, 0), "low": (0, 1)}
-# 2.5 ps keeps the ring period within 0.15% of a 0.5 ps run at 40% of the CPU time of 1 ps
-MAX_STEP_S = 2.5e-12
-RING_RUN_S = 8e-9
-# the interpolated preset misses the lock point by about 2 mV, a 0.5% frequency error that the
-# loop then removes with the 125 ns time constant of R1 and C1, so the preset is refined on the
-# whole loop with the pump held off
-PROBES = 2
+CYCLES = 10
 PROBE_S = 12e-9
+# the settling run's div edges rise at 3 ns + k/fref (bench/loop/settle.sp)
+SETTLE_START_S = 3e-9
 
 
-class Setting:
-    """Where the runs go and what they include: signoff's header and netlist, or the project's own."""
+class LoopError(RuntimeError):
+    pass
 
+
+class Setting(characterise.Setting):
     def __init__(self, corner):
-        if os.environ.get("SIGNOFF_HEADER"):
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.cells = f'.include "{os.environ["SIGNOFF_NETLIST"]}"'
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.corner = os.environ.get("SIGNOFF_CORNER", corner)
-        else:
-            self.header = spice.header(corner)
-            self.cells = "\n".join(f'.include "{ROOT / "cells" / name}.spice"' for name in CELLS)
-            self.folder = ROOT / "build" / "runs" / f"loop_{corner}"
-            self.vdd = spice.corners()[corner]["vdd"]
-            self.corner = corner
+        super().__init__(corner)
+        if not spice.os.environ.get("SIGNOFF_DIR"):
+            self.folder = ROOT / "build" / "runs" / f"loop_{self.corner}"
         self.folder.mkdir(parents=True, exist_ok=True)
 
 
-def controls(setting, band, icode, select, preset):
-    bits = {f"band{bit}": band >> bit & 1 for bit in range(3)} | {f"icode{bit}": icode >> bit & 1 for bit in range(5)}
-    bits |= {"nsel0": 1, "nsel1": 0, "vsel0": SELECT[select][0], "vsel1": SELECT[select][1], "en": 1, "pre": int(preset is None)}
-    return [f"V{name} {name} 0 {setting.vdd * level}" for name, level in bits.items()]
+def bits(value, count):
+    return [value >> bit & 1 for bit in range(count)]
 
 
-def kick(prefix, preset=None):
-    """A snapshot of a running ring on every tap, so the operating point is unique and the ring starts at once."""
-    high, taps = WINDOW_V[0], {"p1": 1, "p2": 0, "p3": 0, "p4": 0, "n1": 0, "n2": 1, "n3": 1, "n4": 1}
-    values = [f"v({prefix}{tap})={high * level}" for tap, level in taps.items()]
-    if preset is not None:
-        # the self-biased buffers rest at mid-rail, which leaves the divider's dynamic nodes undefined
-        values += [f"v(xpll.vctrl)={preset:.5f}", f"v(xpll.xfilter.zero)={preset:.5f}", "v(xpll.divclk)=0"]
-    return ".ic " + " ".join(values)
+def simulate(setting, name, params, folder_name=None):
+    """One loop deck with its parameters set, on the setting's cells. KLU is tried first and the default solver
+    after it, because KLU's operating point has failed on the ring path at ff."""
+    text = characterise.set_params(characterise.expand(DECKS / f"{name}.sp"), params)
+    text = "\n".join([setting.cells, f'.include "{ROOT / "cells" / "sagtic_pll.spice"}"', text])
+    folder = setting.folder / (folder_name or name)
+    try:
+        return spice.run(text, folder, name, setting.header)
+    except spice.SimulationError:
+        return spice.run(text.replace("method=trap klu", "method=trap"), folder, name, setting.header)
 
 
-def ending(stop, probes):
-    return [f".tran 1p {stop:.6e} 0 {MAX_STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "run", f"wrdata waves.txt {probes}", "rusage time", ".endc"]
+def ring_stand_in(points, band):
+    """Frequency against vreg and the ring's supply current from the characterisation runs of one band."""
+    runs = [points[band, level] for level in fitting.LEVELS]
+    frequency = fitting.quadratic([run["vreg_v"] for run in runs], [run["ring_hz"] for run in runs])
+    scale, exponent = fitting.power_law([run["vreg_v"] for run in runs], [run["ring_a"] for run in runs])
+    return {"fc0": frequency[0], "fc1": frequency[1], "fc2": frequency[2], "ring0": scale, "ringexp": exponent}
 
 
-def ring_deck(setting, band, select, stop):
-    """The ring path alone: bias, preset filter, regulator, ring and buffers, with vctrl held at vpre."""
-    lines = [setting.cells, ".param wscale=1", ".option method=trap", "Vdd vdd 0 {vdd}"]
-    lines += controls(setting, band, 0, select, None)
-    lines += ["xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias", "xfilter vctrl vpre pre 0 loopfilter",
-              "xregulator vdd 0 en vctrl vreg ibn regulator",
-              "xring vreg 0 band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring",
-              "xbuffer vdd 0 vreg p1 n1 p2 n2 p3 n3 p4 n4 i ib q qb divclk qbuffer"]
-    lines += [f"Cload{name} {name} 0 {LOAD_F:g}" for name in ("i", "ib", "q", "qb")]
-    lines += [f"Cwire{net} {net} 0 0.15f" for net in ("ibp", "ibn", "vpre", "vctrl", "vreg", "p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4")]
-    lines += ["Cdivclk divclk 0 1f", kick("")]
-    return "\n".join(lines + ending(stop, "v(i) v(vctrl)"))
+def presets(fit, divide):
+    """Band, lock vctrl and pump code as calibration finds them: the logic's band search and its counts of the
+    chosen band at the three preset levels."""
+    band = model.band_choice(fit, divide)
+    vctrl = model.lock_vctrl(fit, band, divide)
+    counts = [model.counts(fit, band, divide, level) for level in fitting.LEVELS]
+    return band, vctrl, model.pump_code(*counts), counts
 
 
-def deck(setting, band, icode, stop, preset, reference_delay=None, probes="v(i)"):
-    """The whole loop, sagtic_pll, from a vctrl preset, with the reference starting at reference_delay."""
-    vdd = setting.vdd
-    lines = [setting.cells, f'.include "{ROOT / "cells" / "sagtic_pll.spice"}"',
-             f'.include "{ROOT / "build" / "leaf" / "bench" / "bench_buffer.spice"}"', ".param wscale=1",
-             ".option method=trap", "Vdd vdd 0 {vdd}"]
-    lines += controls(setting, band, icode, "mid", preset)
-    lines.append(f"Vrstb rstb 0 pwl(0 0 0.5n 0 0.52n {vdd})")
-    if reference_delay is not None:
-        enable = max(reference_delay - 1e-9, 0.6e-9)
-        lines.append(f"Vpfden pfden 0 pwl(0 0 {enable:.6e} 0 {enable + 20e-12:.6e} {vdd})")
-        period = 1 / REFERENCE_HZ
-        lines.append(f"Vsource refsource 0 pulse(0 {vdd} {reference_delay:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})")
+def phase_steps(table, vdd):
+    time = table["time"]
+    reference = measure.edges(time, table["v(ref)"], vdd / 2)
+    divided = measure.edges(time, table["v(div)"], vdd / 2)
+    return reference, divided, measure.phase_errors(reference, divided)
+
+
+def model_error(fit, divide, band, icode, vctrl, errors):
+    """Largest difference of the model's phase error from the transistors' after the same step at the PFD
+    input, in percent of that step. The model's error is ref minus div, the bench's div minus ref."""
+    step = errors[0]
+    predicted = -model.step_response(fit, divide, band, icode, vctrl, step, errors.size)
+    return float(np.max(np.abs(predicted - errors)) / abs(step) * 100), predicted
+
+
+def settling_run(setting, fit, points, band, vctrl, icode, log):
+    params = ring_stand_in(points, band) | {"divide": DIVIDE, "step": STEP_S, "stop": SETTLE_START_S + SETTLE_S,
+                                            "vctrl0": vctrl}
+    params |= {f"code{bit}": value for bit, value in enumerate(bits(icode, 5))}
+    simulate(setting, "settle", params)
+    table = measure.read_table(setting.folder / "settle" / "settle.txt")
+    reference, divided, errors = phase_steps(table, setting.vdd)
+    log("settling run, phase error per reference cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in errors))
+    return table, reference, divided, errors
+
+
+def whole_run(setting, band, icode, vctrl, length, name, log, delay=None):
+    """The transistor loop from vctrl. With no delay the PFD stays off, which makes it a probe of the free ring."""
+    params = {"vctrl0": vctrl, "divide0": NSEL[DIVIDE][0], "divide1": NSEL[DIVIDE][1]}
+    params |= {f"band{bit}": value for bit, value in enumerate(bits(band, 3))}
+    params |= {f"code{bit}": value for bit, value in enumerate(bits(icode, 5))}
+    if delay is None:
+        params |= {"enable": 2 * length, "delay": 2 * length, "stop": length}
     else:
-        lines += ["Vpfden pfden 0 0", "Vsource refsource 0 0"]
-    lines += ["Rsource refsource refin 1k", "xdriver refin ref vdd 0 bench_buffer",
-              "xpll vdd 0 ref en pfden pre vsel0 vsel1 band0 band1 band2 icode0 icode1 icode2 icode3 icode4",
-              "+ nsel0 nsel1 rstb i ib q qb div wide sagtic_pll"]
-    lines += [f"Cload{name} {name} 0 {LOAD_F:g}" for name in ("i", "ib", "q", "qb")]
-    lines += ["Cdiv div 0 1f", "Cwide wide 0 1f", "Cref refin 0 1f", kick("xpll.", preset)]
-    return "\n".join(lines + ending(stop, probes))
+        params |= {"enable": max(delay - 1e-9, 0.6e-9), "delay": delay, "stop": delay + length}
+    simulate(setting, "whole", params, name)
+    table = measure.read_table(setting.folder / name / "whole.txt")
+    return table
 
 
-def simulate(setting, text, name):
-    """KLU runs the transient about 16% faster, but its operating point failed on the ring path at ff, and finer gmin
-    stepping rescued one whole-loop probe at ff. So a failed run is repeated with each of those settings in turn. The
-    whole loop at ff still fails with all three."""
-    for options in ("klu", "", "gminsteps=50"):
-        try:
-            return spice.run(text.replace(".option method=trap", f".option method=trap {options}"), setting.folder / name, name,
-                             setting.header)
-        except spice.SimulationError as error:
-            failure = error
-    raise failure
+def probe(setting, fit, band, icode, vctrl, log):
+    """Frequency of the free-running transistor loop at vctrl, a Newton step on the fitted slope, and the time of the
+    divider edge that the phase step is placed against."""
+    table = whole_run(setting, band, icode, vctrl, PROBE_S, "probe", log)
+    time = table["time"]
+    ring = measure.edges(time, table["v(xpll.divclk)"], setting.vdd / 2)
+    divided = measure.edges(time, table["v(div)"], setting.vdd / 2)
+    ring, divided = ring[ring > PROBE_S / 2], divided[divided > PROBE_S / 2]
+    if divided.size == 0:
+        raise LoopError("the divider gave no edge in the second half of the probe")
+    frequency = measure.frequency(ring)
+    error = frequency - DIVIDE * fit["fref"]
+    corrected = vctrl - error / model.ring_gain(fit, band, vctrl)
+    log(f"probe at vctrl {vctrl:.5f} V: {frequency / 1e9:.5f} GHz, {error / 1e6:+.2f} MHz, next vctrl {corrected:.5f} V")
+    return frequency, corrected, divided[0]
 
 
-def ring_frequency(setting, band, select, name):
-    folder = setting.folder / name
-    simulate(setting, ring_deck(setting, band, select, RING_RUN_S), name)
-    table = measure.read_table(folder / "waves.txt")
-    rising = measure.edges(table["time"], table["v(i)"], setting.vdd / 2)
-    rising = rising[rising > RING_RUN_S / 2]
-    late = table["time"] > RING_RUN_S / 2
-    return measure.frequency(rising), float(np.mean(table["v(vctrl)"][late]))
+def ten_cycles(setting, fit, band, icode, vctrl, log):
+    """Ten reference cycles of the whole transistor loop, started in lock with the reference leading."""
+    frequency, start, edge = probe(setting, fit, band, icode, vctrl, log)
+    delay = edge - STEP_S
+    table = whole_run(setting, band, icode, start, CYCLES * PERIOD_S + 0.2e-9, "ten", log, delay)
+    time = table["time"]
+    reference, divided, errors = phase_steps(table, setting.vdd)
+    log("ten cycles, phase error per reference cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in errors))
 
+    ring = measure.edges(time, table["v(xpll.divclk)"], setting.vdd / 2)
+    late = divided[divided > delay]
+    counts = [int(np.count_nonzero((ring > low) & (ring <= high))) for low, high in zip(late[:-1], late[1:])]
+    if not counts or any(count != DIVIDE for count in counts):
+        raise LoopError(f"ring edges between divider edges: {counts}, not {DIVIDE} each")
+    vctrl_start = float(np.interp(reference[0], time, table["v(xpll.vctrl)"]))
+    vctrl_end = float(np.interp(reference[-1], time, table["v(xpll.vctrl)"]))
+    if not (errors[0] > 0 and vctrl_end > vctrl_start and abs(errors[-1]) < abs(errors[0])):
+        raise LoopError(f"no correction of the right sign: error {errors[0] * 1e12:.1f} to {errors[-1] * 1e12:.1f} ps, "
+                        f"vctrl {vctrl_start:.5f} to {vctrl_end:.5f} V")
+    power = measure.average_power(time, -table["i(vdd)"], setting.vdd, reference[0], reference[-1])
 
-def presets(setting, log):
-    """Band by binary search at vpre, then the lock voltage and gain from the neighbours at vpre +/- 0.07 V."""
-    measured = {}
-
-    def at(band, select="mid"):
-        if (band, select) not in measured:
-            measured[band, select] = ring_frequency(setting, band, select, f"ring_b{band}_{select}")
-            frequency, level = measured[band, select]
-            log(f"band {band} at vsel {select}: {frequency / 1e9:.4f} GHz, vctrl {level:.4f} V")
-        return measured[band, select][0]
-
-    band = 0
-    for bit in (4, 2, 1):
-        if at(band + bit) > TARGET_HZ:
-            band += bit
-    candidates = [band, min(band + 1, 7)] if at(band) > TARGET_HZ else [max(band - 1, 0), band]
-    band = min(candidates, key=lambda code: abs(at(code) - TARGET_HZ))
-    for select in ("low", "high"):
-        at(band, select)
-    frequencies, levels = map(np.array, zip(*sorted(measured[band, select] for select in ("low", "mid", "high"))))
-    if not frequencies[0] <= TARGET_HZ <= frequencies[-1]:
-        raise RuntimeError(f"band {band} spans {frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} GHz and misses 3.0 GHz")
-    lock = float(np.interp(TARGET_HZ, frequencies, levels))
-    side = 1 if TARGET_HZ > frequencies[1] else 0
-    gain = float((frequencies[side + 1] - frequencies[side]) / (levels[side + 1] - levels[side]))
-    return band, lock, gain
-
-
-def pump_code(gain):
-    current = GAIN_PRODUCT / gain
-    return int(np.clip(round(current / UNIT_A - 8), 0, 31))
+    # the model's ring runs at the probe's frequency at the start, as the transistors do
+    shifted = dict(fit, ring=dict(fit["ring"]))
+    coefficients = list(fit["ring"][str(band)])
+    offset = frequency + model.ring_gain(fit, band, vctrl) * (start - vctrl) - model.ring_frequency(fit, band, start)
+    shifted["ring"][str(band)] = [coefficients[0] + float(offset)] + coefficients[1:]
+    difference, _ = model_error(shifted, DIVIDE, band, icode, start, errors)
+    return {"errors": errors, "counts": counts, "vctrl_rise_mv": (vctrl_end - vctrl_start) * 1e3, "power": power,
+            "model_error": difference, "start": start}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="closed loop on transistors at one corner")
+    parser = argparse.ArgumentParser(description="lock on transistors at one corner")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--whole", action="store_true", help="run the whole transistor loop to settling instead")
     parser.add_argument("--plot", help="write the lock transient to this PNG")
     args = parser.parse_args(argv)
     setting = Setting(args.corner)
@@ -179,49 +172,54 @@ def main(argv=None):
         print("# " + text, file=sys.stderr, flush=True)
 
     try:
-        band, lock, gain = presets(setting, log)
-        icode = pump_code(gain)
-        log(f"band {band}, vctrl preset {lock:.4f} V, ring gain {gain / 1e9:.3f} GHz/V, icode {icode}")
+        fit, _ = characterise.characterise(setting, log)
+        fitting.write(fit, setting.folder / "fit.json")
+        points = characterise.read_ring((setting.folder / "ring" / "ring.log").read_text())
+        band, vctrl, icode, counts = presets(fit, DIVIDE)
+        log(f"band {band}, counts {counts}, lock vctrl {vctrl:.4f} V, ring gain {model.ring_gain(fit, band, vctrl) / 1e9:.3f} "
+            f"GHz/V, icode {icode}")
+        if args.whole:
+            return whole_loop(setting, fit, band, vctrl, icode, log, args.plot)
 
-        history = []
-        for attempt in range(PROBES):
-            name = f"probe{attempt}"
-            simulate(setting, deck(setting, band, icode, PROBE_S, lock, probes="v(i) v(div)"), name)
-            table = measure.read_table(setting.folder / name / "waves.txt")
-            rising = measure.edges(table["time"], table["v(i)"], setting.vdd / 2)
-            error = measure.frequency(rising[rising > PROBE_S / 2]) - TARGET_HZ
-            log(f"probe {attempt}: vctrl {lock:.5f} V gives {error / 1e6:+.2f} MHz")
-            history.append((lock, error))
-            slope = gain
-            if len(history) > 1 and history[-1][0] != history[-2][0]:
-                slope = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
-            lock -= error / slope
-        divided = measure.edges(table["time"], table["v(div)"], setting.vdd / 2)
-        divided = divided[divided > PROBE_S / 2]
-        if divided.size == 0:
-            raise RuntimeError(f"the divider gave no edge in the second half of the probe")
-        delay = divided[0] - STEP_S
-        stop = delay + SETTLE_S
-
-        whole = deck(setting, band, icode, stop, lock, delay, probes="v(ref) v(div) v(xpll.vctrl) i(vdd)")
-        simulate(setting, whole, "whole")
-        table = measure.read_table(setting.folder / "whole" / "waves.txt")
-    except (spice.SimulationError, measure.MeasureError, RuntimeError) as error:
-        log(f"failed: {error}")
+        table, reference, divided, errors = settling_run(setting, fit, points, band, vctrl, icode, log)
+        settle_error, _ = model_error(fit, DIVIDE, band, icode, vctrl, errors[:CYCLES * 4])
+        transistors = ten_cycles(setting, fit, band, icode, vctrl, log)
+    except (spice.SimulationError, measure.MeasureError, fitting.FitError, model.ModelError, LoopError, OSError) as error:
+        log(f"failed: {type(error).__name__}: {error}")
         return 1
 
-    time = table["time"]
-    reference = measure.edges(time, table["v(ref)"], setting.vdd / 2)
-    divided = measure.edges(time, table["v(div)"], setting.vdd / 2)
-    errors = measure.phase_errors(reference, divided)
-    log("phase error per reference cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in errors))
-    start, stop_window = reference[-17], reference[-1]
-    power = measure.average_power(time, -table["i(vdd)"], setting.vdd, start, stop_window)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"band = {band}")
     print(f"icode = {icode}")
-    print(f"vctrl_preset_v = {lock:.5f}")
-    print(f"ring_gain_ghz_per_v = {gain / 1e9:.4f}")
+    print(f"vctrl_lock_v = {vctrl:.5f}")
+    print(f"ring_gain_ghz_per_v = {model.ring_gain(fit, band, vctrl) / 1e9:.4f}")
+    # settling run: behavioural ring and divider fitted at this corner, transistor pfd, pump, filter and regulator
+    print(f"settle_start_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"wander_ps = {measure.wander(reference, divided, 16) * 1e12:.4f}")
+    print(f"settle_final_error_ps = {np.mean(errors[-16:]) * 1e12:.3f}")
+    print(f"settle_model_error_pct = {settle_error:.3f}")
+    # ten reference cycles of the whole transistor loop, started in lock
+    print(f"transistor_start_error_ps = {transistors['errors'][0] * 1e12:.3f}")
+    print(f"transistor_end_error_ps = {transistors['errors'][-1] * 1e12:.3f}")
+    print(f"transistor_vctrl_rise_mv = {transistors['vctrl_rise_mv']:.4f}")
+    print(f"model_error_pct = {transistors['model_error']:.3f}")
+    print(f"power_mw = {transistors['power'] * 1e3:.4f}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    return 0
+
+
+def whole_loop(setting, fit, band, vctrl, icode, log, plot):
+    """The whole transistor loop from a phase step until settled, outside CI (make loop)."""
+    frequency, start, edge = probe(setting, fit, band, icode, vctrl, log)
+    delay = edge - STEP_S
+    table = whole_run(setting, band, icode, start, SETTLE_S, "whole", log, delay)
+    reference, divided, errors = phase_steps(table, setting.vdd)
+    log("whole loop, phase error per reference cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in errors))
+    time = table["time"]
+    power = measure.average_power(time, -table["i(vdd)"], setting.vdd, reference[-17], reference[-1])
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"band = {band}")
+    print(f"icode = {icode}")
     print(f"start_error_ps = {errors[0] * 1e12:.3f}")
     print(f"wander_ps = {measure.wander(reference, divided, 16) * 1e12:.4f}")
     print(f"final_error_ps = {np.mean(errors[-16:]) * 1e12:.3f}")
@@ -229,7 +227,7 @@ def main(argv=None):
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     from . import plots
     title = f"sagtic_pll at {setting.corner}, N = {DIVIDE}, schematic"
-    plots.lock_transient(time, table["v(xpll.vctrl)"], reference, errors, args.plot or setting.folder / "lock_transient.png", title)
+    plots.lock_transient(time, table["v(xpll.vctrl)"], reference, errors, plot or setting.folder / "lock_transient.png", title)
     return 0
 
 

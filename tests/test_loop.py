@@ -1,43 +1,61 @@
+import json
+from pathlib import Path
+
+import numpy as np
 import pytest
 
-from sagtic import loop
+from sagtic import fit as fitting
+from sagtic import loop, model
 
-LEVELS = {"low": 0.30, "mid": 0.37, "high": 0.44}
-
-
-def fake_ring(top, gain):
-    """Band 0 fastest, each band 12% slower, frequency linear in vctrl around vpre."""
-    def ring_frequency(setting, band, select, name):
-        level = LEVELS[select]
-        return top * 0.88 ** band + gain * (level - 0.37), level
-    return ring_frequency
+FIT = json.loads((Path(__file__).parent / "cases" / "model_fit.json").read_text())
 
 
-def test_presets_pick_nearest_band_and_interpolate(monkeypatch):
-    monkeypatch.setattr(loop, "ring_frequency", fake_ring(4.2e9, 8e9))
-    band, lock, gain = loop.presets(None, lambda text: None)
-    # bands at vpre: 4.20, 3.70, 3.25, 2.86 GHz, so band 3 lies nearest 3.0 GHz
-    assert band == 3
-    assert gain == pytest.approx(8e9)
-    assert lock == pytest.approx(0.37 + (3.0e9 - 4.2e9 * 0.88 ** 3) / 8e9)
+def points(frequency, current):
+    table = {}
+    for band in range(8):
+        for level, vreg in zip(fitting.LEVELS, (0.29, 0.36, 0.43)):
+            table[band, level] = {"vreg_v": vreg, "ring_hz": frequency(vreg) * 0.85 ** band, "ring_a": current(vreg),
+                                  "vctrl_v": vreg + 0.01}
+    return table
 
 
-def test_presets_reach_band_zero_and_seven(monkeypatch):
-    monkeypatch.setattr(loop, "ring_frequency", fake_ring(3.1e9, 8e9))
-    assert loop.presets(None, lambda text: None)[0] == 0
-    monkeypatch.setattr(loop, "ring_frequency", fake_ring(7.2e9, 8e9))
-    assert loop.presets(None, lambda text: None)[0] == 7
+def test_ring_stand_in_recovers_curve_and_current():
+    found = loop.ring_stand_in(points(lambda v: 3e9 + 9e9 * (v - 0.37) - 2e10 * (v - 0.37) ** 2,
+                                      lambda v: 5e-3 * (v / 0.37) ** 2.5), 2)
+    assert found["fc0"] == pytest.approx(3e9 * 0.85 ** 2, rel=1e-9)
+    assert found["fc1"] == pytest.approx(9e9 * 0.85 ** 2, rel=1e-9)
+    assert found["fc2"] == pytest.approx(-2e10 * 0.85 ** 2, rel=1e-9)
+    assert found["ring0"] == pytest.approx(5e-3, rel=1e-9)
+    assert found["ringexp"] == pytest.approx(2.5, rel=1e-9)
 
 
-def test_presets_fail_when_no_band_reaches(monkeypatch):
-    monkeypatch.setattr(loop, "ring_frequency", fake_ring(2.0e9, 8e9))
-    with pytest.raises(RuntimeError):
-        loop.presets(None, lambda text: None)
+def test_presets_follow_calibration():
+    band, vctrl, icode, counts = loop.presets(FIT, 12)
+    assert band == model.band_choice(FIT, 12) == 4
+    assert model.ring_frequency(FIT, band, vctrl) == pytest.approx(3.0e9, rel=1e-9)
+    assert counts == [model.counts(FIT, band, 12, level) for level in fitting.LEVELS]
+    assert icode == model.pump_code(*counts)
 
 
-def test_pump_code_follows_gain():
-    assert loop.pump_code(5e9) == 10
-    assert loop.pump_code(10e9) == 1
-    assert loop.pump_code(8e9) == 4
-    assert loop.pump_code(50e9) == 0
-    assert loop.pump_code(1e9) == 31
+def test_model_error_is_zero_on_the_model_itself():
+    band, vctrl, icode, _ = loop.presets(FIT, 12)
+    errors = -model.step_response(FIT, 12, band, icode, vctrl, 150e-12, 10)
+    difference, predicted = loop.model_error(FIT, 12, band, icode, vctrl, errors)
+    assert difference < 0.01
+    assert predicted[0] == pytest.approx(150e-12, rel=1e-3)
+
+
+def test_model_error_catches_a_doubled_or_flipped_response():
+    band, vctrl, icode, _ = loop.presets(FIT, 12)
+    errors = -model.step_response(FIT, 12, band, icode, vctrl, 150e-12, 10)
+    slower = errors.copy()
+    slower[1:] = errors[0] - 0.5 * (errors[0] - errors[1:])
+    assert loop.model_error(FIT, 12, band, icode, vctrl, slower)[0] > 10
+    flipped = errors.copy()
+    flipped[1:] = errors[0] + (errors[0] - errors[1:])
+    assert loop.model_error(FIT, 12, band, icode, vctrl, flipped)[0] > 2 * loop.model_error(FIT, 12, band, icode, vctrl, slower)[0]
+
+
+def test_bits():
+    assert loop.bits(11, 5) == [1, 1, 0, 1, 0]
+    assert loop.bits(4, 3) == [0, 0, 1]
