@@ -457,14 +457,16 @@ def pump_noise(setting, fit, icode, vctrl):
             {name: found[name] for name in ("pump_a_per_v", "bias_a_per_v", "pump_up_a", "pump_net_a")})
 
 
-def regulator_deck(setting, fit, vctrl):
-    """Bias and regulator with vctrl held and the ring as a noiseless load that follows the fitted supply current."""
+def regulator_deck(setting, fit, vctrl, extra=0.0):
+    """Bias and regulator with vctrl held and the ring as a noiseless load that follows the fitted supply current,
+    plus extra."""
     conductance = fit["ring_current"][1] / fit["regulator"]["gain"]
+    current = ring_current(fit, vctrl) + extra
     lines = [setting.cells, ".param wscale=1", "Vdd vdd 0 {vdd} ac 1"]
     lines += control_bits(0)
     lines += ["xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias", "Cvpre vpre 0 1p", f"Vctrl vctrl 0 {vctrl:.6f}",
               "xregulator vdd 0 en vctrl vreg ibn regulator",
-              f"Bring vreg 0 i={ring_current(fit, vctrl):.6e}+{conductance:.6e}*(v(vreg)-{vctrl:.6f})",
+              f"Bring vreg 0 i={current:.6e}+{conductance:.6e}*(v(vreg)-{vctrl:.6f})",
               "Cibn ibn 0 0.15f", "Cibp ibp 0 0.15f", "Cvreg vreg 0 0.15f"]
     lines += noise_control("v(vreg)", "vdd", [[]], start=1e3, stop=10e9)[:-2]
     lines += [f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}", "let transfer = mag(v(vreg))", 'echo "vdd_to_vreg = $&transfer"',
@@ -472,19 +474,36 @@ def regulator_deck(setting, fit, vctrl):
     return "\n".join(lines)
 
 
-def regulator_noise(setting, fit, vctrl):
-    log = simulate(setting, regulator_deck(setting, fit, vctrl), "regulator")
-    frequency, psd = spectrum(read_raw(runs(setting) / "regulator" / "noise0.raw"))
+def regulator_run(setting, fit, vctrl, extra):
+    log = simulate(setting, regulator_deck(setting, fit, vctrl, extra), "regulator")
     found = spice.values(log)
     for name in ("vdd_to_vreg", "vreg_v"):
         if name not in found:
             raise NoiseError(f"the regulator run gave no {name}")
-    return at_offsets(frequency, psd), found
+    return found
+
+
+def regulator_noise(setting, fit, vctrl, vreg):
+    """vreg noise and the vdd-to-vreg transfer at 10 MHz, with the load set so that vreg sits where the oscillating
+    ring holds it. The ring's edge currents pull the mean vreg below the level that its mean current alone would
+    give, and the rejection depends steeply on that level, so the static load is given extra current to match."""
+    trial = 1e-3
+    first = regulator_run(setting, fit, vctrl, 0.0)
+    second = regulator_run(setting, fit, vctrl, trial)
+    slope = (second["vreg_v"] - first["vreg_v"]) / trial
+    if slope >= 0:
+        raise NoiseError("vreg does not fall as the regulator load rises")
+    extra = (vreg - first["vreg_v"]) / slope
+    found = regulator_run(setting, fit, vctrl, extra)
+    if abs(found["vreg_v"] - vreg) > 2e-3:
+        raise NoiseError(f"the regulator load reaches vreg {found['vreg_v']:.4f} V, not {vreg:.4f} V")
+    frequency, psd = spectrum(read_raw(runs(setting) / "regulator" / "noise0.raw"))
+    return at_offsets(frequency, psd), found | {"extra_load_a": extra}
 
 
 # supply sensitivity of the delays
 
-def supply_runs(setting, stop, probes, step="1p"):
+def supply_runs(setting, stop, probes, step=f"{STEP_S:g}"):
     """Control lines that run the transient at vdd - 5 mV and vdd + 5 mV on the supply under test, vdut."""
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for name, sign in (("low", -1), ("high", 1)):
@@ -588,7 +607,8 @@ def pfd_supply(setting, fit):
                   f"C{name}in {name}in 0 1f"]
     lines += ["xpfd vdd 0 ref div en up upb dn dnb wide pfd", "Cup up 0 2f", "Cdn dn 0 2f", "Cupb upb 0 2f",
               "Cdnb dnb 0 2f", "Cwide wide 0 1f"]
-    lines += supply_runs(setting, stop, "v(ref) v(div) v(up) v(dn)")
+    # the net offset moves by tens of fs, so this run keeps a 1 ps step
+    lines += supply_runs(setting, stop, "v(ref) v(div) v(up) v(dn)", "1p")
     simulate(setting, "\n".join(lines), "pfd_supply")
     offsets = {}
     for name in ("low", "high"):
@@ -753,7 +773,7 @@ def measure_noise(setting, fit, band, vctrl, icode):
 
     ring, white, flicker = ring_noise(setting, band, samples, gamma_grid)
     pump, bias, currents = pump_noise(setting, fit, icode, vctrl)
-    regulator, _ = regulator_noise(setting, fit, vctrl)
+    regulator, _ = regulator_noise(setting, fit, vctrl, vreg)
     r1 = fit["filter"]["r1"]
     thermal = 4 * BOLTZMANN * (fit["temp"] + 273.15) * r1
     divider_pfd, divider_pfd_rms = timing_noise(setting, "divider_pfd", fit["fref"])
@@ -785,13 +805,13 @@ def measure_supply(setting, fit, band, vctrl, icode=None, check=False):
     code that calibration gives for the fitted slope. With check the regulator-and-ring figure comes from a transient
     of the ring path with the ripple, one ripple period long, and the .ac figure is kept beside it."""
     start = cpu_seconds()
-    _, found = regulator_noise(setting, fit, vctrl)
-    gain_at_vreg = ring_gain(fit, band, vctrl) / fit["regulator"]["gain"]
-    ring = found["vdd_to_vreg"] * abs(gain_at_vreg)
-
     period = 1 / ring_frequency(fit, band, vctrl)
     table = ring_snapshot(setting, band, vctrl, period)
     vreg = float(np.mean(table["v(vreg)"][table["time"] > SETTLE_S / 2]))
+
+    _, found = regulator_noise(setting, fit, vctrl, vreg)
+    gain_at_vreg = ring_gain(fit, band, vctrl) / fit["regulator"]["gain"]
+    ring = found["vdd_to_vreg"] * abs(gain_at_vreg)
     measured = 1 / float(np.median(np.diff(measure.edges(table["time"], table["v(p1)"], vreg / 2)[-4:])))
     qbuffer, _ = qbuffer_supply(setting, table, 1 / measured, vreg)
     divider, _ = divider_supply(setting)
@@ -802,7 +822,7 @@ def measure_supply(setting, fit, band, vctrl, icode=None, check=False):
               "qbuffer_s_per_v": qbuffer, "divider_s_per_v": divider, "pfd_s_per_v": pfd,
               "pump_a_per_v": pump["pump_a_per_v"], "bias_a_per_v": pump["bias_a_per_v"],
               "details": {"vdd_to_vreg": found["vdd_to_vreg"], "ring_gain_hz_per_v_at_vreg": gain_at_vreg,
-                          "vreg_v": found["vreg_v"], "icode": icode}}
+                          "vreg_v": found["vreg_v"], "extra_load_a": found["extra_load_a"], "icode": icode}}
     result["details"]["ring_method"] = "ac"
     if check:
         # the transient holds the oscillating ring, which the static load of the .ac leaves out, so its figure is kept
