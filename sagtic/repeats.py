@@ -22,7 +22,7 @@ LOAD_F = 10e-15
 MAX_STEP_S = 2.5e-12
 SETTLE_S = 7e-9
 CYCLES = 10
-SELECTIONS = {"all": None, "ring": r"^xring\.xstage", "buffer": r"^xbuffer\.",
+SELECTIONS = {"all": None, "ring": r"^xring\.xstage", "bands": r"^xring\.x(band|shift)", "buffer": r"^xbuffer\.",
               "keepers": r"^(xring\.xstage\w*|xbuffer\.xshape\w*)\.n[5-8]$"}
 
 
