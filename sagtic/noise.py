@@ -787,7 +787,8 @@ def measure_noise(setting, fit, band, vctrl, icode):
         "bias_a2_hz": bias.tolist(),
         "divider_pfd_s2_hz": [divider_pfd] * OFFSETS_HZ.size,
         "qbuffer_s2_hz": [qbuffer] * OFFSETS_HZ.size,
-        "estimate": "ring by impulse sensitivity and .noise at 24 phases, the rest by .noise; not a periodic noise analysis",
+        "estimate": ("ring by impulse sensitivity and .noise at 24 phases of its cycle, pump, bias and regulator by .noise, "
+                     "logic timing as a white bound; ngspice has no periodic noise analysis"),
         "details": {
             "band": band, "vctrl_v": vctrl, "icode": icode, "ring_hz": 1 / period, "vreg_v": vreg,
             "ring_current_a": float(np.mean(table["i(vring)"][time > SETTLE_S / 2])),
@@ -825,7 +826,7 @@ def measure_supply(setting, fit, band, vctrl, icode=None, check=False):
                           "vreg_v": found["vreg_v"], "extra_load_a": found["extra_load_a"], "icode": icode}}
     result["details"]["ring_method"] = "ac"
     if check:
-        # the transient holds the oscillating ring, which the static load of the .ac leaves out, so its figure is kept
+        # the transient also carries the buffers' coupling into the taps, which the .ac leaves out, so its figure is kept
         transient, frequency = ripple_check(setting, band, vctrl)
         result["ring_hz_per_v"] = transient
         result["details"] |= {"ring_hz_per_v_ac": ring, "ring_hz_transient": frequency, "ring_method": "transient"}
@@ -876,7 +877,8 @@ def main(argv=None):
     for name in ("ring_hz_per_v", "qbuffer_s_per_v", "divider_s_per_v", "pfd_s_per_v", "pump_a_per_v", "bias_a_per_v"):
         print(f"{name} = {supply[name]:.6g}")
     for name, value in supply["details"].items():
-        print(f"supply_{name} = {value:.6g}")
+        if isinstance(value, (int, float)):
+            print(f"supply_{name} = {value:.6g}")
     return 0
 
 
