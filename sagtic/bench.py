@@ -207,9 +207,14 @@ def fit_only(args):
     return 0
 
 
-# the loop bench joins here as a third entry
+def loop_bench(args):
+    from . import loop
+    return loop.main(["--corner", args.corner])
+
+
 COMMANDS = {
     "model": (model_bench, "characterise, fit and run the loop model at one corner"),
+    "loop": (loop_bench, "settling run and ten transistor cycles at one corner, against the model"),
     "fit": (fit_only, "characterise and write the fit only"),
 }
 

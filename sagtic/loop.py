@@ -15,12 +15,13 @@ from . import fit as fitting
 ROOT = spice.ROOT
 DECKS = ROOT / "bench" / "loop"
 DIVIDE = 12
+REFERENCE_HZ = 250e6
 NSEL = {10: (0, 0), 12: (1, 0), 14: (0, 1)}
 STEP_S = 200e-12
 PERIOD_S = 4e-9
 SETTLE_S = 300e-9
 CYCLES = 10
-PROBE_S = 12e-9
+PROBE_S = 8e-9
 # the settling run's div edges rise at 3 ns + k/fref (bench/loop/settle.sp)
 SETTLE_START_S = 3e-9
 
@@ -53,6 +54,53 @@ def simulate(setting, name, params, folder_name=None):
         return spice.run(text.replace("method=trap klu", "method=trap"), folder, name, setting.header)
 
 
+class MeasuredRing(dict):
+    """Band curves measured on demand. A band that the search asks about gets one ring-path run at vpre mid and a
+    flat curve through it, so the model's own band search runs on measured counts."""
+
+    def __init__(self, measure):
+        super().__init__()
+        self.measure = measure
+
+    def __contains__(self, key):
+        name = str(key)
+        if not super().__contains__(name) and name.isdigit() and int(name) < fitting.BANDS:
+            self[name] = [self.measure(int(name), "mid")["ring_hz"], 0.0, 0.0]
+        return super().__contains__(key)
+
+
+def loop_fit(setting, log):
+    """What the loop needs of the fit at this corner: the band search on the ring path, the chosen band at the three
+    preset levels, pump currents, regulator pole and PFD and divider timing. Returns the fit and the ring runs of the
+    chosen band."""
+    points = {}
+
+    def measure(band, level):
+        if (band, level) not in points:
+            select0, select1 = {"low": (0, 1), "mid": (0, 0), "high": (1, 0)}[level]
+            name = f"ring_b{band}_{level}"
+            text = characterise.set_params(characterise.expand(DECKS / "ring_point.sp"),
+                                           {"band": band, "preset": 1, "select0": select0, "select1": select1})
+            found = fitting.parse_values(spice.run(setting.cells + "\n" + text, setting.folder / name, name, setting.header),
+                                         ["ring_hz", "vctrl_v", "ring_a", "vreg_v"])
+            points[band, level] = found
+            log(f"band {band} at vpre {level}: {found['ring_hz'] / 1e9:.4f} GHz, vctrl {found['vctrl_v']:.4f} V")
+        return points[band, level]
+
+    fit = {"fref": REFERENCE_HZ, "vpre": {"mid": fitting.CENTRE_V}, "ring": MeasuredRing(measure)}
+    band = model.band_choice(fit, DIVIDE)
+    runs = [measure(band, level) for level in fitting.LEVELS]
+    fit["vpre"] = {level: run["vctrl_v"] for level, run in zip(fitting.LEVELS, runs)}
+    fit["ring"] = {str(band): fitting.quadratic([run["vctrl_v"] for run in runs], [run["ring_hz"] for run in runs])}
+
+    load = dict(zip(("ring0", "ringexp"), fitting.power_law([run["vreg_v"] for run in runs], [run["ring_a"] for run in runs])))
+    fit["pump"] = characterise.read_pump(characterise.run_deck(setting, "pump")[0])
+    fit["regulator"] = characterise.read_regulator(characterise.run_deck(setting, "regulator", load)[0])
+    fit["pfd"], fit["divider"] = characterise.read_timing(characterise.run_deck(setting, "timing")[0])
+    fit["filter"] = characterise.filter_values(setting)
+    return fit, band, {(band, level): run for level, run in zip(fitting.LEVELS, runs)}
+
+
 def ring_stand_in(points, band):
     """Frequency against vreg and the ring's supply current from the characterisation runs of one band."""
     runs = [points[band, level] for level in fitting.LEVELS]
@@ -61,10 +109,10 @@ def ring_stand_in(points, band):
     return {"fc0": frequency[0], "fc1": frequency[1], "fc2": frequency[2], "ring0": scale, "ringexp": exponent}
 
 
-def presets(fit, divide):
+def presets(fit, divide, band=None):
     """Band, lock vctrl and pump code as calibration finds them: the logic's band search and its counts of the
     chosen band at the three preset levels."""
-    band = model.band_choice(fit, divide)
+    band = model.band_choice(fit, divide) if band is None else band
     vctrl = model.lock_vctrl(fit, band, divide)
     counts = [model.counts(fit, band, divide, level) for level in fitting.LEVELS]
     return band, vctrl, model.pump_code(*counts), counts
@@ -89,6 +137,15 @@ def settling_run(setting, fit, points, band, vctrl, icode, log):
     params = ring_stand_in(points, band) | {"divide": DIVIDE, "step": STEP_S, "stop": SETTLE_START_S + SETTLE_S,
                                             "vctrl0": vctrl}
     params |= {f"code{bit}": value for bit, value in enumerate(bits(icode, 5))}
+
+    # the regulator holds vreg a few mV off the ring-path runs with the stand-in's steady load, so the stand-in's
+    # curve is shifted to run at the ring path's frequency for vctrl0
+    simulate(setting, "settle", params | {"stop": 20e-12}, "settle_start")
+    vreg = measure.read_table(setting.folder / "settle_start" / "settle.txt")["v(vreg)"][0]
+    running = params["fc0"] + params["fc1"] * (vreg - fitting.CENTRE_V) + params["fc2"] * (vreg - fitting.CENTRE_V) ** 2
+    shift = float(model.ring_frequency(fit, band, vctrl)) - running
+    params["fc0"] += shift
+    log(f"settling run: vreg {vreg:.5f} V at vctrl {vctrl:.5f} V, stand-in shifted by {shift / 1e6:+.2f} MHz")
     simulate(setting, "settle", params)
     table = measure.read_table(setting.folder / "settle" / "settle.txt")
     reference, divided, errors = phase_steps(table, setting.vdd)
@@ -172,10 +229,8 @@ def main(argv=None):
         print("# " + text, file=sys.stderr, flush=True)
 
     try:
-        fit, _ = characterise.characterise(setting, log)
-        fitting.write(fit, setting.folder / "fit.json")
-        points = characterise.read_ring((setting.folder / "ring" / "ring.log").read_text())
-        band, vctrl, icode, counts = presets(fit, DIVIDE)
+        fit, band, points = loop_fit(setting, log)
+        band, vctrl, icode, counts = presets(fit, DIVIDE, band)
         log(f"band {band}, counts {counts}, lock vctrl {vctrl:.4f} V, ring gain {model.ring_gain(fit, band, vctrl) / 1e9:.3f} "
             f"GHz/V, icode {icode}")
         if args.whole:

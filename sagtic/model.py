@@ -535,14 +535,20 @@ def supply_jitter(fit, supply, divide, band, icode):
     error = abs(loop.at(loop.error, modulation))
     current_to_phase = abs(loop.at(loop.current_to_phase, modulation))
 
+    # pump and bias currents reach the filter only while up and dn overlap in the reset pulse, and the bias moves
+    # up and dn together, so only the mismatch of that change is left
+    duty = positive(fit, "pfd", "reset_s") * positive(fit, "fref")
+    up_current, down_current = pump_currents(fit, icode)
+    mismatch = abs(up_current - down_current) / ((up_current + down_current) / 2)
+
     # amplitudes in seconds
     paths = {
         "ring": abs(number(supply, "ring_hz_per_v")) * amplitude / (2 * np.pi * modulation) / loop.f0 * error,
         "qbuffer": abs(number(supply, "qbuffer_s_per_v")) * amplitude,
         "divider": abs(number(supply, "divider_s_per_v")) * amplitude * tracking,
         "pfd": abs(number(supply, "pfd_s_per_v")) * amplitude * tracking,
-        "pump": abs(number(supply, "pump_a_per_v")) * amplitude * current_to_phase / (2 * np.pi * loop.f0),
-        "bias": abs(number(supply, "bias_a_per_v")) * amplitude * current_to_phase / (2 * np.pi * loop.f0),
+        "pump": abs(number(supply, "pump_a_per_v")) * amplitude * duty * current_to_phase / (2 * np.pi * loop.f0),
+        "bias": abs(number(supply, "bias_a_per_v")) * amplitude * mismatch * duty * current_to_phase / (2 * np.pi * loop.f0),
     }
     paths = {name: float(2 * value * 1e12) for name, value in paths.items()}
     return {"dj_pp_ps": sum(paths.values()), "paths": paths, "vctrl_v": vctrl, "icode": icode, "band": band,

@@ -283,9 +283,13 @@ def test_supply_jitter_against_hand_answers(fit):
               "divider_s_per_v": 2e-10, "pfd_s_per_v": -3e-10, "pump_a_per_v": 1e-7, "bias_a_per_v": -2e-7}
     result = model.supply_jitter(fit, supply, 12, 4, 11)
     # 19.2 MHz/V x 5 mV = 96 kHz, 96 kHz / (2 pi 10 MHz) / 3 GHz = 0.509 ps amplitude
+    # pump and bias act only through the reset overlap, the bias only through the up and down mismatch
+    duty = fit["pfd"]["reset_s"] * fit["fref"]
+    up, down = fit["pump"]["up"][11], fit["pump"]["down"][11]
+    mismatch = abs(up - down) / ((up + down) / 2)
     expected = {"ring": 2 * 96e3 / (2 * np.pi * 10e6) / 3e9 * error, "qbuffer": 1e-12, "divider": 2e-12 * tracking,
-                "pfd": 3e-12 * tracking, "pump": 2 * 0.5e-9 * current / (2 * np.pi * 3e9),
-                "bias": 2 * 1e-9 * current / (2 * np.pi * 3e9)}
+                "pfd": 3e-12 * tracking, "pump": 2 * 0.5e-9 * duty * current / (2 * np.pi * 3e9),
+                "bias": 2 * 1e-9 * mismatch * duty * current / (2 * np.pi * 3e9)}
     for name, value in expected.items():
         assert result["paths"][name] == pytest.approx(value * 1e12, rel=0.01), name
     assert result["dj_pp_ps"] == pytest.approx(sum(result["paths"].values()))

@@ -60,7 +60,8 @@ Crefin refin 0 1f
 Cdivin divin 0 1f
 
 .ic v(vctrl)={vctrl0} v(xfilter.zero)={vctrl0} v(phase)=0
-.tran 1p {stop} 0 2.5p
+* a 5 ps step costs half the CPU of 2.5 ps, while 7.5 and 10 ps stop at the first behavioural div edge
+.tran 1p {stop} 0 5p
 
 .control
 set num_threads=1

@@ -1,0 +1,37 @@
+* sagtic ring path at one band and preset level, for the loop bench's band search
+.include ../ring_path.spi
+
+* the run doubles its length until the ring has given eight rising edges, the frequency is read over edges 4 to 8
+.csparam stop=6n
+
+.control
+set num_threads=1
+let half = @vdd[dc]/2
+* set variables hold the length and the flag across runs, because vectors made by let are left behind in each
+* analysis's own plot
+let length = stop
+set length = $&length
+set found = 0
+while $found = 0
+  reset
+  tran 1p $length 0 2.5p
+  let first = -1
+  let last = -1
+  meas tran first when v(i)=$&half rise=4
+  meas tran last when v(i)=$&half rise=8
+  if last > 0
+    set found = 1
+  end
+  let longer = 2*$length
+  set length = $&longer
+end
+let frequency = 4/(last - first)
+meas tran held avg v(vctrl) from=$&first to=$&last
+meas tran drawn avg i(vring) from=$&first to=$&last
+meas tran supply avg v(vreg) from=$&first to=$&last
+echo "ring_hz = $&frequency"
+echo "vctrl_v = $&held"
+echo "ring_a = $&drawn"
+echo "vreg_v = $&supply"
+rusage time
+.endc
