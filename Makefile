@@ -3,7 +3,7 @@ LEAVES := $(wildcard xschem/*/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/leaf/%.spice,$(LEAVES))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all netlists test unit loop tuning-plot clean behavioural
+.PHONY: all netlists test unit loop tuning-plot clean behavioural logic model fit-tt repeats
 
 all: netlists
 
@@ -24,7 +24,23 @@ unit: netlists
 
 loop: netlists
 	@mkdir -p doc/plots
-	$(PYTHON) -m sagtic.loop --corner tt --plot doc/plots/lock_transient.png
+	$(PYTHON) -m sagtic.loop --whole --corner tt --plot doc/plots/lock_transient.png
+
+logic:
+	$(PYTHON) -m sagtic.logic
+
+model: netlists
+	$(PYTHON) -m sagtic.bench model --corner tt
+
+# the typical fit that the logic bench and its generated table package start from
+fit-tt: netlists
+	$(PYTHON) -m sagtic.bench fit --corner tt --out tests/cases/fit_tt.json
+	$(PYTHON) rtl/make_table.py
+
+repeats: netlists
+	$(PYTHON) -m sagtic.repeats --corner ss --held --repeats 2 --band 2 --start 0.3221 --gain 10.7e9 --out sweep_r2
+	$(PYTHON) -m sagtic.repeats --corner ss --held --repeats 4 8 --band 4 7 --start 0.32 0.30 --gain 10e9 --scale --out sweep_r4_r8
+	$(PYTHON) -m sagtic.repeats --corner ss --held --repeats 16 --band 7 --start 0.28 --scale --once --out sweep_r16
 
 tuning-plot: netlists
 	@mkdir -p doc/plots
