@@ -92,7 +92,6 @@ Cibnripple ibnripple 0 0.15f
 
 .control
 set num_threads=1
-save v(vdd) v(vreg) i(vsense) i(vload) v(vddripple) v(vregripple) v(p1) i(vsenseripple) i(vloadripple)
 
 * dc tracking and static power
 foreach level 28 37 46
