@@ -70,3 +70,63 @@ Divider. A plain three-flop Johnson count for N = 12 has a 010/101 loop that it 
 Quadrature buffer. The first input stage loaded each tap about twice as much as the inverter that the ring was sized against. One-fin inverters sharing a gate node between the two repeats brought it to 0.86 of that load. A 2 MOhm self-bias resistor left 1.8 ps of skew after ten cycles, and 1 MOhm settles it to 0.02 ps by cycle 20.
 
 Benches. A deck kept inside its own run folder was overwritten by the runner's wrapper of the same name, which then included itself and crashed ngspice. Decks now live outside their run folders. Vectors made with ``let`` in a control block vanish after the next analysis, so the cell benches keep values in ``set`` variables.
+
+Lock in two runs
+----------------
+
+The whole transistor loop took 41 CPU-minutes at tt on one machine and more than its 60-minute bench time on another, so lock at every corner is judged by the specification's two runs. The settling run (bench/loop/settle.sp) keeps the bias, PFD, pump, filter and regulator as transistors and stands in for the ring and divider with a phase integrator whose frequency is the fitted quadratic of vreg for the chosen band, and whose supply current is the fitted power law of vreg. The second run (bench/loop/whole.sp) is ten reference cycles of sagtic_pll on transistors, started at the lock vctrl with the reference 200 ps ahead at its source. ``make loop`` still runs the whole transistor loop to settling at tt.
+
+The first settling run at tt swung from +160 ps to -194 ps and still moved 17.5 ps over its last 16 cycles. With the stand-in's steady load the regulator holds vreg a few mV off the level that the running ring gives, so the stand-in started about 0.8% fast. The bench now reads vreg from the run's own operating point and shifts the stand-in's curve so that it runs at the ring path's frequency for the preset vctrl.
+
+The settling run spends 99% of its time points at the largest step. A 5 ps step costs 1.9 CPU-s per simulated ns against 3.3 at 2.5 ps, while 7.5 and 10 ps stop with a time step too small at the first behavioural divider edge, so the deck uses 5 ps.
+
+Operating point at ff
+---------------------
+
+At ff and -40 C the whole loop's operating point failed with KLU, the default solver and gminsteps=50, although every block converged alone and beside the ring path, and the PFD's nodes turned to NaN first in the failing solve. Adding blocks one at a time to the ring path showed that the PFD with the divider, or the PFD with the pump, already failed, while each alone converged. A shunt of 100 GOhm from every node to ground (rshunt, 7 pA at the rail) makes the operating point converge at every corner, and a 10 GOhm shunt did as well. The loop decks carry the 100 GOhm shunt, whose leakage on the filter is far below the pump's mismatch.
+
+Supply jitter through the pump
+------------------------------
+
+The first model bench at tt gave 44 ps peak-to-peak of supply-induced jitter, nearly all of it from the bias path, because the model fed the bias current's supply sensitivity into the filter as a continuous current. Up and down move together with the bias, and in lock both sources conduct only during the reset pulse, so the model now scales the pump path by the reset duty and the bias path by the duty and the up/down mismatch. The same tt figures give 0.65 to 0.73 ps.
+
+Spacing against repeats
+-----------------------
+
+The quadrature spacing spread was measured against the repeat count of every ring stage and buffer cell at ss (0.665 V, 125 C) on the schematic, with vreg held by a source and each seed retuned to 3.0 GHz or scaled by its measured period (``make repeats``, sagtic/repeats.py). On six seeds at 2 repeats, retuning and scaling agreed within 0.17 ps, so the larger counts are scaled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Repeats
+     - Devices
+     - Pooled rms per spacing
+     - Worst of the seeds
+     - CPU per simulated ns
+   * - 2
+     - 252
+     - 2.53 ps (6 seeds)
+     - +4.89 ps
+     - 3.0 to 4.0 s
+   * - 4
+     - 444
+     - 2.22 ps (6 seeds)
+     - +5.82 ps
+     - 6.6 s
+   * - 8
+     - 828
+     - 1.51 ps (6 seeds)
+     - -3.30 ps
+     - 12.3 s
+   * - 16
+     - 1596
+     - 1.07 ps (2 seeds)
+     - +1.52 ps
+     - 24.3 s
+
+The spread falls about as R^-0.41. With offsets on one group at a time at 2 repeats, the ring stages carry about 82% of the variance, the buffer 15% and the band cells 3%. On one seed, ff read about 12% worse than ss. Only 16 repeats of the ring stages come near the 1.0 ps target, at 6 to 8 times the CPU of every ring run, and the regulator cannot supply that ring at ss (with vctrl at 0.352 V, vreg fell from 0.334 V at 2 repeats to 0.269 V at 4). The cells therefore keep 2 repeats, the benches are timed at 2, and the spacing rows stay open until the regulator and band cells are sized for a 16-repeat ring.
+
+Tuning windows
+--------------
+
+The tuning deck ran every band for 14 ns. Each run now stops after seven periods of the slowest frequency that its band reaches at that end of the window at any corner and temperature, and reads the frequency over periods 3 to 6, which cuts the simulated time from 224 to 92 ns. At ss the figures agree with the longer runs within 0.5%.

@@ -24,6 +24,7 @@ CYCLES = 10
 PROBE_S = 8e-9
 # the settling run's div edges rise at 3 ns + k/fref (bench/loop/settle.sp)
 SETTLE_START_S = 3e-9
+SETTLE_STEPS_S = (5e-12, 2.5e-12)
 
 
 class LoopError(RuntimeError):
@@ -146,7 +147,15 @@ def settling_run(setting, fit, points, band, vctrl, icode, log):
     shift = float(model.ring_frequency(fit, band, vctrl)) - running
     params["fc0"] += shift
     log(f"settling run: vreg {vreg:.5f} V at vctrl {vctrl:.5f} V, stand-in shifted by {shift / 1e6:+.2f} MHz")
-    simulate(setting, "settle", params)
+    for step in SETTLE_STEPS_S:
+        try:
+            simulate(setting, "settle", params | {"maxstep": step})
+            break
+        except spice.SimulationError as error:
+            log(f"settling run at a {step * 1e12:g} ps step: {error}")
+            failure = error
+    else:
+        raise failure
     table = measure.read_table(setting.folder / "settle" / "settle.txt")
     reference, divided, errors = phase_steps(table, setting.vdd)
     log("settling run, phase error per reference cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in errors))

@@ -8,7 +8,7 @@
 .param wscale=1 fref=250meg
 * ring frequency against vreg about 0.37 V, and the ring's supply current
 .param fc0=3.0g fc1=9g fc2=0 ring0=5.8m ringexp=2.5
-.param divide=12 step=200p stop=300n vctrl0=0.37
+.param divide=12 step=200p stop=300n vctrl0=0.37 maxstep=5p
 .param code0=0 code1=0 code2=1 code3=1 code4=0
 .option method=trap klu rshunt=1e11
 
@@ -60,8 +60,8 @@ Crefin refin 0 1f
 Cdivin divin 0 1f
 
 .ic v(vctrl)={vctrl0} v(xfilter.zero)={vctrl0} v(phase)=0
-* a 5 ps step costs half the CPU of 2.5 ps, while 7.5 and 10 ps stop at the first behavioural div edge
-.tran 1p {stop} 0 5p
+* a 5 ps step costs half the CPU of 2.5 ps, but stops at some divider edges, so the bench falls back to 2.5 ps
+.tran 1p {stop} 0 {maxstep}
 
 .control
 set num_threads=1
