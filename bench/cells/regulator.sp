@@ -203,35 +203,36 @@ end
 * highest vctrl that vreg follows within 5 mV, ring load, quiet supply
 * vctrl holds 0.28 V for 15 ns, then climbs in 20 mV steps of 5 ns up to 0.56 V,
 * and each level is read as the mean vreg over its last 2 ns
+* the error holds the replica's mismatch to the running ring as well as pass dropout
 alterparam ripple = 0
 alterparam stairs = 1
 reset
 alter vctrlripple dc=0.28
 tran 2p 85n 0 2p
 let index = 0
-let previous = 0
-let reached = 0
+let previous = 1
+let highest = -1
 while index < 15
   let level = 0.28 + 0.02*index
   let stop = 15e-9 + 5e-9*index
   let start = stop - 2e-9
   meas tran held avg v(vregripple) from=$&start to=$&stop
   let offset = abs(level - held)
-  if reached eq 0
-    if offset gt 0.005
-      let reached = 1
-      if index eq 0
-        echo "vctrl_max_v: vreg is more than 5 mV off vctrl already at 0.28 V"
-      else
-        let highest = level - 0.02 + 0.02*(0.005 - previous)/(offset - previous)
-        echo "vctrl_max_v = $&highest"
-      end
+  if offset gt 0.005
+    if previous le 0.005
+      let highest = level - 0.02 + 0.02*(0.005 - previous)/(offset - previous)
     end
   end
   let previous = offset
   let index = index + 1
 end
-if reached eq 0
+if previous le 0.005
   echo "vctrl_max_v: vreg follows vctrl within 5 mV up to 0.56 V, the top of the staircase"
+else
+  if highest lt 0
+    echo "vctrl_max_v: vreg is never within 5 mV of vctrl from 0.28 to 0.56 V"
+  else
+    echo "vctrl_max_v = $&highest"
+  end
 end
 .endc
