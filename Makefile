@@ -3,7 +3,7 @@ LEAVES := $(wildcard xschem/*/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/leaf/%.spice,$(LEAVES))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all netlists test unit loop tuning-plot clean behavioural logic model fit-tt repeats
+.PHONY: all netlists test unit loop tuning-plot clean behavioural logic model fit-tt repeats blocks
 
 all: netlists
 
@@ -36,6 +36,10 @@ model: netlists
 fit-tt: netlists
 	$(PYTHON) -m sagtic.bench fit --corner tt --out tests/cases/fit_tt.json
 	$(PYTHON) rtl/make_table.py
+
+# every cell bench at tt, ss and ff into the datasheet's block table
+blocks: netlists
+	$(PYTHON) -m sagtic.blocks --out doc/blocks.rst
 
 repeats: netlists
 	$(PYTHON) -m sagtic.repeats --corner ss --held --repeats 2 --band 2 --start 0.3221 --gain 10.7e9 --out sweep_r2

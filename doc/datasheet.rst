@@ -1,7 +1,7 @@
 SAGTIC datasheet
 ================
 
-SAGTIC is an integer-N charge-pump PLL on ASAP7 that multiplies a 250 MHz reference by 10, 12 or 14 and drives four phases (i, q, ib, qb) of a four-stage ring to the TDC of a LiDAR receiver. Every figure below comes from ngspice on the schematic (pre-layout, with 0.15 fF of estimated wire load on every local net), and names the bench and corner that made it. No figure here is from an extracted layout or from the model, which is not built yet.
+SAGTIC is an integer-N charge-pump PLL on ASAP7 that multiplies a 250 MHz reference by 10, 12 or 14 and drives four phases (i, q, ib, qb) of a four-stage ring to the TDC of a LiDAR receiver. Every figure below names the bench and corner that made it and says whether it comes from ngspice on the schematic (pre-layout, with 0.15 fF of estimated wire load on every local net) or from the loop model fitted to schematic block runs at that corner. No figure here is from an extracted layout.
 
 Ports of sagtic_pll
 -------------------
@@ -35,7 +35,7 @@ Ports of sagtic_pll
      - ring band, 0 fastest, 7 slowest
    * - icode4 to icode0
      - input
-     - pump current 2.5 uA x (8 + icode)
+     - pump current 1.25 uA x (10 + icode)
    * - nsel1, nsel0
      - input
      - N = 10 (00), 12 (01), 14 (10 or 11)
@@ -100,6 +100,109 @@ From the loop bench (``signoff run``, schematic), N = 12, 10 fF on each phase, s
 
 .. image:: plots/lock_transient.png
 
+Control logic
+-------------
+
+The logic (rtl/, top module sagtic_logic) runs on the reference clock. After reset it enables the bias and regulator, holds the filter at vpre, and searches the band with a reference-gated counter on div: three binary steps over 64 reference cycles each, MSB first, where a count above 64 selects a slower band, then a count of the final code and of its slower neighbour, keeping whichever is nearer 64. Two 128-cycle counts of the chosen band at vpre - 0.07 V and vpre + 0.07 V give the ring gain as a central difference, corrected to the lock point by the curvature that the 64-cycle count at vpre gives, and the pump code follows as
+
+``icode = round(7.6667e-5 / (1.25e-6 * sL) - 10)``, clamped to 0 to 31,
+
+where sL is the slope at the lock point in div edges per reference cycle per volt. The ladder and the pump unit both scale with VDD, so the nominal 0.14 V step serves at every supply. The divider's rstb is released at a fixed reference edge as each count gate opens. The counter on div is Gray-coded and synchronised into the reference domain, and a count that never comes reads as zero. Lock is declared after 256 reference cycles with no wide flag and the 64-cycle count within 1 of 64, and lost on 4 wide flags in 64 cycles or a count off by 3 or more, which restarts calibration. Calibration fails only when the loop has not locked 8 us after reset, and the sequencer then holds the PFD off and sets the failure flag.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - refclk
+     - input
+     - 1
+     - 250 MHz reference, the only clock of the logic
+   * - rst_n
+     - input
+     - 1
+     - asynchronous reset, active low
+   * - div
+     - input
+     - 1
+     - divider output, asynchronous to refclk
+   * - wide
+     - input
+     - 1
+     - PFD wide flag, synchronised inside
+   * - addr, wdata, write, read
+     - input
+     - 4, 16, 1, 1
+     - register bus
+   * - rdata
+     - output
+     - 16
+     - read data, one cycle after read
+   * - en, pfden, pre
+     - output
+     - 1 each
+     - bias and regulator enable, PFD enable, filter preset
+   * - vsel
+     - output
+     - 2
+     - 00 vpre, 01 vpre + 0.07 V, 10 vpre - 0.07 V
+   * - band, icode, nsel
+     - output
+     - 3, 5, 2
+     - ring band, pump code, divide ratio (00 N = 10, 01 N = 12, 10 N = 14)
+   * - rstb
+     - output
+     - 1
+     - divider reset, released at a fixed reference edge
+   * - locked, failed
+     - output
+     - 1 each
+     - status
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+   * - 0x0
+     - CONTROL
+     - [0] enable, [1] restart (clears itself), [2] gain measurement enable
+     - 0x5
+   * - 0x1
+     - DIVIDE
+     - [1:0] nsel; a new value restarts at the preset
+     - 01
+   * - 0x2
+     - BAND_OVERRIDE
+     - [2:0] band, [8] override enable
+     - 0
+   * - 0x3
+     - ICODE_OVERRIDE
+     - [4:0] icode, [8] override enable
+     - 0
+   * - 0x4
+     - STATUS (read only)
+     - [0] locked, [1] failed, [7:4] sequencer state
+     - 0
+   * - 0x5
+     - RESULT (read only)
+     - [2:0] band, [12:8] icode
+     - 0
+   * - 0x6, 0x7
+     - TABLE_INDEX, TABLE_DATA
+     - index nsel x 8 + band, and the icode that serves when gain measurement is off
+     - generated from the typical fit
+   * - 0x8 to 0xB
+     - COUNT_MID, COUNT_LOW, COUNT_HIGH, LAST_COUNT (read only)
+     - [9:0] the last calibration's counts and the last lock-detection count
+     - 0
+
+The table package rtl/sagtic_table_pkg.sv is generated by rtl/make_table.py from tests/cases/fit_tt.json, which ``make fit-tt`` writes from the model decks at tt. Yosys (read_slang, generic synthesis) maps the logic to 5590 cells, most of them in the pump-code multipliers.
+
 Tuning
 ------
 
@@ -142,7 +245,7 @@ From the tuning bench (``signoff run``, schematic), with vctrl held at each end 
 Blocks
 ------
 
-The cell benches are plain decks under ``bench/cells``, run with ``python3 -m sagtic.spice bench/cells/CELL.sp --corner C``. Each feeds its clocks through a source resistance and inverters and loads its block with its next stage or a stated stand-in of it.
+The cell benches are plain decks under ``bench/cells``, run with ``python3 -m sagtic.spice bench/cells/CELL.sp --corner C``. Each feeds its clocks through a source resistance and inverters and loads its block with its next stage or a stated stand-in of it. ``make blocks`` runs every cell bench at tt, ss and ff and writes the block table to doc/blocks.rst. That target takes about two CPU-hours, most of it in the regulator bench's three 120 ns ripple runs at a 1 ps step, and it has not yet been run on the current design, so only the blocks rerun on the current design are given here.
 
 .. list-table::
    :header-rows: 1
@@ -152,76 +255,53 @@ The cell benches are plain decks under ``bench/cells``, run with ``python3 -m sa
      - tt
      - ss
      - ff
-   * - ring
-     - Kv near 3.0 GHz (GHz/V)
-     - 9.47
-     - 6.88 (125 C)
-     - 7.18 (125 C)
-   * - ring
-     - current at vreg 0.37 V
-     - 6.36 mA
-     -
-     -
    * - regulator
-     - vdd-to-vreg rejection at 10 MHz, vctrl 0.28 / 0.46 V (dB)
-     - -63.3 / -45.9
-     - -49.5 / -31.1
-     - -65.4 / -44.9
+     - vdd-to-vreg rejection at 10 MHz with the ring as load, vctrl 0.28 / 0.40 / 0.46 V (dB)
+     - -62.5 / -53.7 / -43.7
+     - -57.0 / -36.8 / -25.4
+     - not run / not run / -52.3
+   * - regulator
+     - vreg with the ring as load, vctrl 0.28 / 0.40 / 0.46 V (V)
+     - 0.2728 / 0.3901 / 0.4500
+     - 0.2663 / 0.3744 / 0.4308
+     - 0.2728 / 0.3979 / 0.4617
+   * - regulator
+     - power with the ring as load, vctrl 0.28 / 0.40 / 0.46 V (mW)
+     - 1.29 / 3.00 / 3.68
+     - 1.33 / 2.35 / 2.73
+     - 5.20 at 0.46 V
    * - regulator
      - vctrl-to-vreg bandwidth, vctrl 0.28 / 0.46 V (MHz)
      - 1472 / 1210
      - 880 / 631
-     -
+     - 2353 / 2099
    * - regulator
      - output noise at 10 MHz, vctrl 0.28 / 0.46 V (nV/rtHz)
      - 4.63 / 4.15
      - 6.32 / 5.49
-     -
+     - 3.64 / 3.25
    * - chargepump
-     - up/down mismatch over 0.28 to 0.46 V at vdd 0.665 V, worst code
+     - current at code 0 / 15 / 31, up (uA)
+     - 12.69 / 31.73 / 52.04
+     - 12.71 / 31.72 / 52.01
+     - 12.73 / 31.83 / 52.21
+   * - chargepump
+     - largest code step
+     - 10.0%
+     - 9.97%
+     - 10.0%
+   * - chargepump
+     - up/down mismatch over 0.28 to 0.46 V at vdd 0.665 V, codes 0, 15 and 31
      - 0.49%
-     - 1.75%
+     - 1.69%
      - 0.23%
    * - chargepump
-     - pump current at code 0 / 31 (uA)
-     - 20.3 / 98.8
-     - 20.4 / 98.9
-     - 20.3 / 99.0
-   * - pfd
-     - reset pulse, up / dn (ps)
-     - 46.6 / 48.2
-     - 47.5 / 49.7
-     - 45.0 / 46.3
-   * - pfd
-     - wide window (ps)
-     - 158
-     - 211
-     - 125
-   * - divider
-     - ratio at 5 GHz, N = 10 / 12 / 14
-     - 10 / 12 / 14
-     - 10 / 12 / 14
-     - 10 / 12 / 14
-   * - divider
-     - power at 3 GHz, N = 12 (uW)
-     - 13.2
-     - 12.9
-     - 16.0
-   * - qbuffer
-     - delay tap to output (ps)
-     - 22.4
-     - 30.9
-     - 16.2
-   * - qbuffer
-     - duty cycle of i and q
-     - 49.9%
-     - 49.8%
-     - 50.0%
-   * - loopfilter
-     - preset settling from 0 V to 1 mV of 0.44 V (ns)
-     - 100
-     - 149
-     -
+     - idle power at code 0 / 31 (uW)
+     - 84 / 112
+     - 80 / 107
+     - 89 / 118
+
+The regulator and pump figures are from their cell benches on the schematic, with an ideal 2.5 uA unit feeding the pump bench, so its currents stand for Icp·R1 rather than for the absolute current at ss and ff. The mismatch is also met at ss, -40 C (0.39%) and ff, 125 C (1.14%).
 
 The bias block makes its 2.5 uA unit as 0.3 VDD across a resistor of the loop-filter kind, so the pump current scales as 1/rspread while R1 scales as rspread. The bias cell bench at tt gives a unit current of 2.49 uA and an Icp·R1 product of 114.05 mV that moves by 0.015% for rspread from 0.8 to 1.2 (0.0025% at ff). vpre is 0.370 V and 0.440 V for vsel 00 and 01 at tt, and the buffer settles 62 pF from 0 V to 1 mV in 0.39 us, against the 0.2 us planned for the preset. The block draws 0.059 mW.
 

@@ -130,3 +130,25 @@ Tuning windows
 --------------
 
 The tuning deck ran every band for 14 ns. Each run now stops after seven periods of the slowest frequency that its band reaches at that end of the window at any corner and temperature, and reads the frequency over periods 3 to 6, which cuts the simulated time from 224 to 92 ns. At ss the figures agree with the longer runs within 0.5%.
+
+Pump range
+----------
+
+At ff the ring gain asked for less current than the pump's lowest code gave (20 uA), so the pump moved to 1.25 uA x (10 + icode). The least significant bit is a slice with one fin in every device, at the same current per fin as the other slices and the replica, so its switch drops and mirror drain voltages match theirs. A 2:1 mirror inside the pump would have added a second stage's offset and output conductance to every code. The base is a four-unit and a one-unit slice (12.5 uA), bits 1 to 3 are the one-, two- and four-unit slices and bit 4 a single eight-unit slice. The cell bench's operating point failed at ss and -40 C with code 14 and dn on, and a 1 TOhm shunt on every node of the bench fixed it without changing any current in its first five digits. Over the corners and both temperature ends the largest code step is 10.0% and the worst up/down mismatch 1.69% (ss, 125 C, code 0 at vctrl 0.46 V, from leakage of the disabled slices).
+
+Model fit
+---------
+
+The model is fitted at each corner from five decks in bench/model. The ring runs through bias, preset filter, regulator and buffers at the three preset levels, so each band curve holds the regulator's offset and DC gain, and these are exactly the levels that calibration counts at. A ring run stops after 12 rising edges and reads the frequency from edge 5, which agrees with a 16 ns run within 0.085%. The regulator's pole is taken with a static load fitted to the ring current and no ring capacitance. At ss and ff the preset levels do not span the whole window, so the ends of the band curves there are extrapolated. The ring deck is most of the characterisation's CPU (486 to 644 s of 650 to 782 s a corner, with the machine shared).
+
+Noise estimate
+--------------
+
+Ring phase noise is estimated by the impulse-sensitivity method. Forty 2 fC kicks on p1 through one cycle give the impulse sensitivity function, and four doubled kicks show that the ring stays linear within 7%. ``.noise`` of the tap's devices at 24 phases of the cycle gives their white and flicker current noise, combined by the Hajimiri-Lee formula over the eight taps. Regulator noise is a separate source (vreg noise times the ring gain). The regulator's rejection is taken from an ``.ac`` whose static ring load is set to the vreg that the running ring gives, because with a plain static load the ``.ac`` read 4.6 times lower rejection than a transient with 10 mVpp of ripple at tt. With the corrected load it agrees with that transient within 14% and reads low.
+
+Logic and its models
+--------------------
+
+The counter on div is Gray-coded and synchronised into the reference domain, and its gates are timed by the reference clock alone, so a missing div counts zero. A version with a div-clocked reset synchroniser swallowed the first two edges of the first gate, and the div-side counter now leaves reset while rstb still holds div. The real-number models advance the filter and regulator in closed form between events and integrate the ring phase exactly over that trajectory.
+
+Several simulator differences were met on the way. In Verilator, ``$realtime * k`` inside an expression is rounded to the time unit, so it is copied into a real first. A comment starting with the simulator's own name is read as a pragma. Several delayed non-blocking writes to one variable in one time step keep only the last, so edges are scheduled from one process with fork, join_any and disable fork, which both simulators run. In Icarus, ``$realtime`` inside a package function has no time unit, and string locals of automatic functions fail.

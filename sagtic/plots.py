@@ -38,3 +38,17 @@ def tuning_curves(curves, path, title="ring frequency per band at tt, schematic"
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def cold_start(times, errors, path, title="cold start at tt, N = 12, SystemVerilog model with the logic"):
+    """Phase error at the PFD per reference cycle from reset, as the logic bench's trace gives it."""
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    axes.plot(np.asarray(times) * 1e6, np.asarray(errors) * 1e12, linewidth=0.8)
+    axes.axhline(0, color="grey", linewidth=0.5)
+    axes.set_xlabel("time from reset (us)")
+    axes.set_ylabel("phase error (ps)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)

@@ -19,33 +19,21 @@ The technique that sets the design apart is a spread-free loop gain. The bias bl
 
 ## Results
 
-Every figure below is from the schematic (transistors with 0.15 fF of estimated wire load on each local net, no layout), made by `signoff run signoff/sagtic.toml` in a clean clone unless the row names `make tuning-plot`, with the bench and corner named.
+Figures come from `signoff run signoff/sagtic.toml` in a clean clone unless the row names another run. "Schematic" means ngspice on the transistors with 0.15 fF of estimated wire load on each local net and no layout. "Model" means the loop model fitted at that corner to schematic block runs made by the same bench. Random jitter is an estimate.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Phase wander, last 16 reference cycles, N = 12 | 1.09 ps | 5 ps | loop bench, tt |
-| Phase wander, last 16 reference cycles, N = 12 | 2.88 ps | 5 ps | loop bench, ss (not a binding result: ff gives no figure) |
-| Power at 3.0 GHz, 10 fF on each phase | 5.67 mW | 20 mW | loop bench, tt |
-| Ring gain at lock (vpre to vpre + 0.07 V) | 7.86 GHz/V | planned 5, at most 6 | loop bench, tt |
-| Band, vctrl and pump code at lock | band 4, 0.386 V, icode 4 (30 uA) | | loop bench, tt |
-| Lowest frequency, slowest band at vctrl 0.28 V, worst corner | 1.67 GHz | at most 2.5 GHz | tuning bench, ff 125 C |
-| Highest frequency, fastest band at vctrl 0.46 V, worst corner | 5.38 GHz | at least 3.5 GHz | tuning bench, ss 125 C |
-| Least overlap of adjacent bands, worst corner | 54.1% | at least 20% | tuning bench, ss 125 C |
-| CPU time of the loop bench | 41 min | 60 min bench limit | loop bench, tt, one ngspice thread |
+RESULTS_TABLE
 
-Tuning range per band at tt (frequency at vctrl 0.28 and 0.46 V, GHz):
-
-| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
-|---|---|---|---|---|---|---|---|---|
-| 25 C, `make tuning-plot` | 3.48 to 6.52 | 2.94 to 5.65 | 2.48 to 4.84 | 2.06 to 4.11 | 1.71 to 3.50 | 1.42 to 3.00 | 1.20 to 2.61 | 1.04 to 2.31 |
+Lock at every corner is judged by the specification's two runs, because the whole transistor loop takes over 30 minutes a corner. The settling run keeps the bias, PFD, pump, filter and regulator as transistors around a ring and divider stand-in fitted at that corner, and starts with the reference 200 ps ahead at its source. The second run is ten reference cycles of the whole transistor loop started at the lock vctrl with the same step, in which every divider interval holds exactly N ring cycles and vctrl rises to pull the divider in. `make loop` runs the whole transistor loop to settling at tt (last recorded at 1.09 ps of wander and 5.67 mW, before the pump range moved).
 
 ![lock transient](doc/plots/lock_transient.png)
 
 ![tuning curves](doc/plots/tuning.png)
 
-The lock transient is drawn by `sagtic/plots.py` from the loop bench at tt, and the tuning curves by the same module from `make tuning-plot`. The loop starts with the reference leading by 200 ps at its source, which is 167 ps at the PFD input after the reference driver. The loop bench at ff stops in its operating point, so the row for lock at every corner stays open.
+![phase noise by source](doc/plots/phase_noise.png)
 
-Random jitter, supply-induced jitter, bandwidth, peaking, cold start, quadrature spacing and the reference spur are not measured yet. Their parts stand in `signoff/pending`.
+![cold start](doc/plots/cold_start.png)
+
+Quadrature spacing and the reference spur are not measured yet, and the logic has not been through the OpenROAD flow. Their rows and parts stand in `signoff/pending`, which CI prints.
 
 ## Use
 
