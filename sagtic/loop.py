@@ -25,6 +25,7 @@ PROBE_S = 8e-9
 # the settling run's div edges rise at 3 ns + k/fref (bench/loop/settle.sp)
 SETTLE_START_S = 3e-9
 SETTLE_STEPS_S = (5e-12, 2.5e-12)
+WHOLE_STEPS_S = (2e-12, 2.5e-12)
 
 
 class LoopError(RuntimeError):
@@ -43,16 +44,25 @@ def bits(value, count):
     return [value >> bit & 1 for bit in range(count)]
 
 
-def simulate(setting, name, params, folder_name=None):
+def simulate(setting, name, params, folder_name=None, steps=(), log=None):
     """One loop deck with its parameters set, on the setting's cells. KLU is tried first and the default solver
-    after it, because KLU's operating point has failed on the ring path at ff."""
-    text = characterise.set_params(characterise.expand(DECKS / f"{name}.sp"), params)
-    text = "\n".join([setting.cells, f'.include "{ROOT / "cells" / "sagtic_pll.spice"}"', text])
+    after it, because KLU's operating point has failed on the ring path at ff. Where steps are given, each largest
+    time step is tried in turn, because a step that suits one corner can stop at another."""
     folder = setting.folder / (folder_name or name)
-    try:
-        return spice.run(text, folder, name, setting.header)
-    except spice.SimulationError:
-        return spice.run(text.replace("method=trap klu", "method=trap"), folder, name, setting.header)
+    failure = None
+    for step in steps or (None,):
+        values = params if step is None else params | {"maxstep": step}
+        text = characterise.set_params(characterise.expand(DECKS / f"{name}.sp"), values)
+        text = "\n".join([setting.cells, f'.include "{ROOT / "cells" / "sagtic_pll.spice"}"', text])
+        for solver in ("method=trap klu", "method=trap"):
+            try:
+                return spice.run(text.replace("method=trap klu", solver), folder, name, setting.header)
+            except spice.SimulationError as error:
+                failure = error
+        if log and step is not None:
+            # the solver's own words would read as a failed run to whoever scans this output
+            log(f"{folder_name or name}: no solution with a {step * 1e12:g} ps step")
+    raise failure
 
 
 class MeasuredRing(dict):
@@ -147,15 +157,7 @@ def settling_run(setting, fit, points, band, vctrl, icode, log):
     shift = float(model.ring_frequency(fit, band, vctrl)) - running
     params["fc0"] += shift
     log(f"settling run: vreg {vreg:.5f} V at vctrl {vctrl:.5f} V, stand-in shifted by {shift / 1e6:+.2f} MHz")
-    for step in SETTLE_STEPS_S:
-        try:
-            simulate(setting, "settle", params | {"maxstep": step})
-            break
-        except spice.SimulationError as error:
-            log(f"settling run at a {step * 1e12:g} ps step: {error}")
-            failure = error
-    else:
-        raise failure
+    simulate(setting, "settle", params, steps=SETTLE_STEPS_S, log=log)
     table = measure.read_table(setting.folder / "settle" / "settle.txt")
     reference, divided, errors = phase_steps(table, setting.vdd)
     log("settling run, phase error per reference cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in errors))
@@ -171,7 +173,7 @@ def whole_run(setting, band, icode, vctrl, length, name, log, delay=None):
         params |= {"enable": 2 * length, "delay": 2 * length, "stop": length}
     else:
         params |= {"enable": max(delay - 1e-9, 0.6e-9), "delay": delay, "stop": delay + length}
-    simulate(setting, "whole", params, name)
+    simulate(setting, "whole", params, name, WHOLE_STEPS_S, log)
     table = measure.read_table(setting.folder / name / "whole.txt")
     return table
 

@@ -12,7 +12,7 @@
 .param wscale=1 fref=250meg
 .param band0=0 band1=0 band2=1 code0=0 code1=0 code2=1 code3=1 code4=0 divide0=1 divide1=0
 * pfd enable time, first reference edge at its source
-.param vctrl0=0.386 enable=3n delay=4n stop=12n
+.param vctrl0=0.386 enable=3n delay=4n stop=12n maxstep=2p
 * rshunt ties every node to ground through 100 Gohm, 7 pA at the rail. Without it the operating point
 * at ff and -40 C fails in every solver setting
 .option method=trap klu rshunt=1e11
@@ -55,7 +55,7 @@ Crefin refin 0 1f
 * is held low
 .ic v(xpll.p1)=0.28 v(xpll.p2)=0 v(xpll.p3)=0 v(xpll.p4)=0 v(xpll.n1)=0 v(xpll.n2)=0.28 v(xpll.n3)=0.28
 + v(xpll.n4)=0.28 v(xpll.vctrl)={vctrl0} v(xpll.xfilter.zero)={vctrl0} v(xpll.divclk)=0
-.tran 1p {stop} 0 2.5p
+.tran 1p {stop} 0 {maxstep}
 
 .control
 set num_threads=1

@@ -21,7 +21,22 @@ The technique that sets the design apart is a spread-free loop gain. The bias bl
 
 Figures come from `signoff run signoff/sagtic.toml` in a clean clone unless the row names another run. "Schematic" means ngspice on the transistors with 0.15 fF of estimated wire load on each local net and no layout. "Model" means the loop model fitted at that corner to schematic block runs made by the same bench. Random jitter is an estimate.
 
-RESULTS_TABLE
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Lowest frequency of the slowest band, -40 / 125 C (GHz) | 0.85 / 1.22 | 0.62 / 0.88 | 1.19 / 1.67 | at most 2.5 | tuning bench, schematic |
+| Highest frequency of the fastest band, -40 / 125 C (GHz) | 7.06 / 6.00 | 6.40 / 5.40 | 7.57 / 6.46 | at least 3.5 | tuning bench, schematic |
+| Least overlap of adjacent bands, -40 / 125 C | 75.3% / 60.3% | 68.9% / 54.1% | 78.7% / 63.6% | at least 20% | tuning bench, schematic |
+| Closed-loop bandwidth over N = 10, 12, 14 and every icode calibration returns (MHz) | 9.69 to 10.90 | 9.18 to 11.83 | 10.15 to 11.70 | 8 to 15 | model bench, model |
+| Jitter-transfer peaking (dB) | 1.10 | 0.89 | 1.48 | at most 2 | model bench, model |
+| Cold start to within 5 ps, worst N (us) | 4.07 | 4.42 | 3.85 | at most 5 | model bench, SystemVerilog model with the logic |
+| Random jitter, 10 kHz to 125 MHz (ps rms) | 2.23 | 3.52 | 2.30 | at most 4 (stretch 3) | model bench, model estimate |
+| Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | 1.06 | 2.73 | 0.61 | at most 12 (stretch 8) | model bench, model fed by schematic runs |
+| Phase wander over the last 16 of 75 reference cycles after a 200 ps step (ps) | 2.62 | 1.37 | FF_WANDER | at most 5 | loop bench settling run, schematic with a fitted ring stand-in |
+| Model against transistors over ten cycles after the step | 1.09% | 4.13% | FF_MODEL | at most 20% | loop bench, schematic and model |
+| Power at 3.0 GHz, 10 fF on each phase (mW) | 5.72 | 3.37 | FF_POWER | at most 20 at tt | loop bench ten transistor cycles, schematic |
+| Band, icode and lock vctrl at N = 12 | 4, 10, 0.386 V | 2, 10, 0.336 V | 6, 6, 0.385 V | | loop bench, schematic |
+| Ring gain at lock, N = 12 (GHz/V) | 9.11 | 9.69 | 11.54 | | loop bench, schematic |
+| Logic bench failures, Icarus and Verilator; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench |
 
 Lock at every corner is judged by the specification's two runs, because the whole transistor loop takes over 30 minutes a corner. The settling run keeps the bias, PFD, pump, filter and regulator as transistors around a ring and divider stand-in fitted at that corner, and starts with the reference 200 ps ahead at its source. The second run is ten reference cycles of the whole transistor loop started at the lock vctrl with the same step, in which every divider interval holds exactly N ring cycles and vctrl rises to pull the divider in. `make loop` runs the whole transistor loop to settling at tt (last recorded at 1.09 ps of wander and 5.67 mW, before the pump range moved).
 
@@ -37,14 +52,23 @@ Quadrature spacing and the reference spur are not measured yet, and the logic ha
 
 ## Use
 
-The project needs these tools on the path: ngspice 45 with OSDI, xschem, GNU make, Python 3.11 with numpy, scipy, control, matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every figure against the specification's limits. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs these tools on the path: ngspice 45 with OSDI, xschem, Icarus Verilog, Verilator, GNU make, Python 3.11 with numpy, scipy, control, matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every figure against the specification's limits. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make loop` | Netlists the leaf cells, runs the whole loop on transistors at tt, and writes `doc/plots/lock_transient.png` |
-| `make test` | Netlists the leaf cells, runs the unit tests, then `signoff run signoff/sagtic.toml` |
+| `make test` | Netlists the leaf cells, runs the unit tests, then `signoff run signoff/sagtic.toml` (the CI job) |
+| `make loop` | Runs the whole loop on transistors to settling at tt and writes `doc/plots/lock_transient.png` |
+| `make model` | Runs the model bench at tt by hand |
+| `make logic` | Runs the logic bench in Icarus and Verilator and the reset test |
+| `make fit-tt` | Writes the typical fit `tests/cases/fit_tt.json` from the model decks and regenerates the logic's table package |
+| `make blocks` | Runs every cell bench at tt, ss and ff into `doc/blocks.rst` (about two CPU-hours) |
+| `make repeats` | Sweeps the quadrature spacing spread against device repeats at ss |
 
 `make tuning-plot` writes `doc/plots/tuning.png` from a band sweep at tt, and `make behavioural` closes the loop on behavioural blocks. Each cell bench runs alone with `python3 -m sagtic.spice bench/cells/CELL.sp --corner tt`.
+
+### CI time
+
+CI_TIME
 
 ## Files
 
@@ -52,7 +76,9 @@ The project needs these tools on the path: ngspice 45 with OSDI, xschem, GNU mak
 |---|---|
 | `xschem/` | Leaf cells as xschem schematics, with the ASAP7 device symbols in `xschem/asap7` |
 | `cells/` | The eight blocks as hand SPICE over the leaf cells, and the loop top `sagtic_pll` |
-| `bench/` | The tuning deck, cell benches and the behavioural loop |
-| `sagtic/` | Corner runner, waveform measurement, the loop and tuning benches, plots |
+| `rtl/` | The control logic in SystemVerilog, its real-number block models (`rtl/model`) and the generator of its table package |
+| `bench/` | The tuning deck, the loop decks (`bench/loop`), the model's characterisation decks (`bench/model`), cell benches, the logic testbenches (`bench/logic`) and the behavioural loop |
+| `sagtic/` | Corner runner, measurement, characterisation and fit, the loop model, the noise estimate, the loop, model and logic benches, mismatch and repeat sweep, plots |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
+| `tests/` | Unit tests, their inputs (`tests/cases`) and the planted faults (`tests/faults`) |
 | `doc/` | Datasheet, design review table and design notes |
