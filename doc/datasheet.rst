@@ -55,12 +55,12 @@ Ports of sagtic_pll
 Operation
 ---------
 
-The logic (not built yet) holds the filter at vpre, searches the band by counting divider edges, measures the ring gain with the filter at vpre and vpre +/- 0.07 V, sets icode in proportion to N over the measured gain, and releases pre. The loop bench does the same on transistors at its own corner: it picks the band whose frequency at vpre lies nearest 3.0 GHz, interpolates the vctrl for 3.0 GHz from the three vpre settings, refines it on the whole loop with the PFD held off, and then starts the loop with the reference leading the divider by 200 ps.
+After reset the logic enables the bias and regulator, holds the filter at vpre, searches the band by counting divider edges, measures the ring gain at vpre - 0.07 V and vpre + 0.07 V, sets icode from that gain, and releases pre and the PFD. Its sequence, ports and registers are given under Control logic below.
 
 Loop figures
 ------------
 
-From the loop bench (``signoff run``, schematic), N = 12, 10 fF on each phase, starting 200 ps from lock at the reference source (167 ps at tt and 183 ps at ss at the PFD input, after the reference driver).
+Lock on transistors is judged at every corner by two runs of the loop bench (``signoff run``, N = 12, 10 fF on each phase). The bench first finds its band with the logic's own search on short ring-path runs and takes icode from calibration's formula on the counts that those runs give. The settling run keeps the bias, PFD, pump, filter and regulator as transistors around a ring and divider stand-in fitted at the corner (its frequency a quadratic of vreg, its supply current a power law of vreg), starts with the reference 200 ps ahead of the divider and runs 75 reference cycles. The second run is ten reference cycles of sagtic_pll on transistors, started at the lock vctrl with the same step after a probe of the free-running loop. The bench fails unless every divider interval of that run holds exactly 12 ring cycles and vctrl rises while the phase error shrinks. The model runs the same step from the same vctrl and is compared cycle by cycle.
 
 .. list-table::
    :header-rows: 1
@@ -69,36 +69,85 @@ From the loop bench (``signoff run``, schematic), N = 12, 10 fF on each phase, s
      - tt
      - ss
      - ff
-   * - band, pump code
-     - 4, icode 4
-     - 2, icode 1
-     - 6, icode 0
-   * - vctrl at lock (V)
-     - 0.386
-     - 0.337
-     - 0.385
-   * - ring gain, vpre to the neighbouring vpre setting (GHz/V)
-     - 7.86
-     - 10.22
-     - 14.64
-   * - peak-to-peak phase error over the last 16 reference cycles (ps)
-     - 1.09
-     - 2.88
-     - no figure, the whole loop's operating point fails
-   * - mean phase error over the last 16 cycles (ps)
-     - 0.68
-     - -1.79
-     -
-   * - power from vdd (mW)
-     - 5.67
-     - 3.33
-     -
+   * - band, icode, lock vctrl (V)
+     - 4, 10, 0.3857
+     - 2, 10, 0.3356
+     - 6, 6, 0.3845
+   * - ring gain at the lock point (GHz/V)
+     - 9.11
+     - 9.69
+     - 11.54
+   * - settling run, peak-to-peak phase error over the last 16 cycles (ps)
+     - 2.62
+     - 1.37
+     - FF_WANDER
+   * - settling run, model against the run over its first 40 cycles
+     - 3.73%
+     - 1.68%
+     - FF_SETTLE_MODEL
+   * - ten transistor cycles, phase error at the first and last cycle (ps)
+     - 174.5, -0.8
+     - 160.3, -4.0
+     - FF_TEN
+   * - ten transistor cycles, model against transistors, in percent of the step
+     - 1.09%
+     - 4.13%
+     - FF_MODEL
+   * - ten transistor cycles, power from vdd (mW)
+     - 5.72
+     - 3.37
+     - FF_POWER
    * - CPU time of the bench (s)
-     - 2486
-     - 2475
-     -
+     - 1876
+     - 1347
+     - FF_CPU
+
+The step at the PFD input is smaller than the 200 ps at the reference source, because the transistor run's reference passes a driver that its divider output does not. ``make loop`` runs the whole transistor loop to settling at tt, which before the pump range moved gave 1.09 ps of wander and 5.67 mW.
 
 .. image:: plots/lock_transient.png
+
+Model figures
+-------------
+
+The model bench characterises the blocks at its corner (bench/model), fits the model, and judges every N and every icode that calibration can return (each count off by -1, 0 or +1). Random jitter is an estimate from the ring's impulse sensitivity and ``.noise`` of its devices, pump, regulator and bias, and the reference is taken as noiseless.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench, model)
+     - tt
+     - ss
+     - ff
+   * - band at N = 10 / 12 / 14
+     - 5 / 4 / 3
+     - 3 / 2 / 1
+     - 7 / 6 / 5
+   * - closed-loop bandwidth (MHz)
+     - 9.69 to 10.90
+     - 9.18 to 11.83
+     - 10.15 to 11.70
+   * - peaking (dB)
+     - 1.10
+     - 0.89
+     - 1.48
+   * - cold start to within 5 ps, worst N (us)
+     - 4.07
+     - 4.42
+     - 3.85
+   * - random jitter, 10 kHz to 125 MHz (ps rms, estimate)
+     - 2.23
+     - 3.52
+     - 2.30
+   * - supply-induced jitter, 10 mVpp at 10 MHz (ps pp)
+     - 1.06
+     - 2.73
+     - 0.61
+
+At ss the random jitter comes mostly from the regulator (2.33 ps), R1 (2.08 ps) and the ring (1.58 ps), with the pump at 0.44 ps, at N = 14, band 1, icode 7. The stretch goal of 3 ps is missed there.
+
+.. image:: plots/phase_noise.png
+
+.. image:: plots/cold_start.png
 
 Control logic
 -------------
@@ -308,4 +357,4 @@ The bias block makes its 2.5 uA unit as 0.3 VDD across a resistor of the loop-fi
 Known limits
 ------------
 
-Regulator rejection at the top of the window at ss is -31.1 dB against the -38 dB target, because the pass device runs near triode with 0.2 V across it and the replica tracks the ring's current to only about 8% over corners. The ring gain is 6.8 to 12.2 GHz/V against the planned 5 GHz/V, and the loop sets its pump code from the measured gain. With two repeats of each ring device the ring alone spreads the quadrature spacing by about 3.9 ps rms under 10 mV threshold mismatch (four seeds at tt), so the spacing rows will need more repeats. The PFD reset pulse leaves its 40 to 60 ps window at the crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V). Random jitter is not given anywhere, because no noise estimate has been made yet, and the jitter of a noiseless transient is never random jitter.
+With the running ring as its load, the regulator holds vreg 7 to 10 mV below vctrl at tt and 14 to 30 mV below at ss, because its replica load draws less than a sixteenth of the ring's current. Its rejection at 10 MHz falls to -36.8 dB at vctrl 0.40 V at ss, the highest lock point that calibration can reach there, against the -38 dB target, and to -25.4 dB at 0.46 V. At tt and 0.46 V the regulator draws 3.68 mW against its 3 mW budget. Quadrature spacing is not yet measured. With two repeats of each ring and buffer device the spacing spreads by 2.53 ps rms at ss, and about 16 repeats of the ring stages are needed for 1 ps. The PFD reset pulse leaves its 40 to 60 ps window at the crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V). Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.
