@@ -13,22 +13,22 @@ PERIOD = 1 / 3e9
 # rawfiles
 
 def test_raw_spectrum_reads_every_vector():
-    vectors = noise.read_raw(CASES / "noise_spectrum.raw")
+    vectors = noise.read_raw(CASES / "noise_spectrum.txt")
     frequency, psd = noise.spectrum(vectors)
     assert frequency == pytest.approx([1e3, 1e6, 1e9])
     assert psd == pytest.approx([25e-24, 100e-24, 0.25e-24])
 
 
 def test_device_noise_keeps_device_totals_and_squares_them():
-    devices = noise.device_noise(noise.read_raw(CASES / "noise_spectrum.raw"))
+    devices = noise.device_noise(noise.read_raw(CASES / "noise_spectrum.txt"))
     assert sorted(devices) == ["n.xa.n1", "r.xb.r1"]
     assert devices["n.xa.n1"] == pytest.approx([9e-24, 36e-24, 0.09e-24])
-    assert sum(devices.values()) == pytest.approx(noise.spectrum(noise.read_raw(CASES / "noise_spectrum.raw"))[1])
+    assert sum(devices.values()) == pytest.approx(noise.spectrum(noise.read_raw(CASES / "noise_spectrum.txt"))[1])
 
 
 def test_garbled_or_missing_rawfile_fails():
     with pytest.raises(noise.NoiseError, match="numbers"):
-        noise.read_raw(CASES / "noise_garbled.raw")
+        noise.read_raw(CASES / "noise_garbled.txt")
     with pytest.raises(noise.NoiseError):
         noise.read_raw(CASES / "noise_absent.raw")
 

@@ -1,4 +1,4 @@
-"""Writes noise_spectrum.raw and noise_garbled.raw, ngspice ascii noise spectra with known per-device densities."""
+"""Writes noise_spectrum.txt and noise_garbled.txt, ngspice ascii noise spectra with known per-device densities."""
 
 from pathlib import Path
 
@@ -17,9 +17,9 @@ def main():
         values = [frequency, 1e-9, first, first, second, (first ** 2 + second ** 2) ** 0.5]
         body.append(f" {index}\t{values[0]:.15e}")
         body += [f"\t{value:.15e}" for value in values[1:]]
-    (HERE / "noise_spectrum.raw").write_text("\n".join(head + body) + "\n")
+    (HERE / "noise_spectrum.txt").write_text("\n".join(head + body) + "\n")
     # the last value is missing
-    (HERE / "noise_garbled.raw").write_text("\n".join(head + body[:-1]) + "\n")
+    (HERE / "noise_garbled.txt").write_text("\n".join(head + body[:-1]) + "\n")
 
 
 if __name__ == "__main__":
