@@ -80,27 +80,27 @@ Lock on transistors is judged at every corner by two runs of the loop bench (``s
    * - settling run, peak-to-peak phase error over the last 16 cycles (ps)
      - 2.62
      - 1.37
-     - FF_WANDER
+     - 1.97
    * - settling run, model against the run over its first 40 cycles
      - 3.73%
      - 1.68%
-     - FF_SETTLE_MODEL
+     - 2.93%
    * - ten transistor cycles, phase error at the first and last cycle (ps)
-     - 174.5, -0.8
-     - 160.3, -4.0
-     - FF_TEN
+     - 173.1, -2.0
+     - 160.1, -4.1
+     - 175.4, -9.2
    * - ten transistor cycles, model against transistors, in percent of the step
-     - 1.09%
-     - 4.13%
-     - FF_MODEL
+     - 1.84%
+     - 4.20%
+     - 0.32%
    * - ten transistor cycles, power from vdd (mW)
-     - 5.72
+     - 5.73
      - 3.37
-     - FF_POWER
+     - 7.37
    * - CPU time of the bench (s)
-     - 1876
-     - 1347
-     - FF_CPU
+     - 2593
+     - 1818
+     - 2745
 
 The step at the PFD input is smaller than the 200 ps at the reference source, because the transistor run's reference passes a driver that its divider output does not. ``make loop`` runs the whole transistor loop to settling at tt, which before the pump range moved gave 1.09 ps of wander and 5.67 mW.
 

@@ -31,9 +31,9 @@ Figures come from `signoff run signoff/sagtic.toml` in a clean clone unless the 
 | Cold start to within 5 ps, worst N (us) | 4.07 | 4.42 | 3.85 | at most 5 | model bench, SystemVerilog model with the logic |
 | Random jitter, 10 kHz to 125 MHz (ps rms) | 2.23 | 3.52 | 2.30 | at most 4 (stretch 3) | model bench, model estimate |
 | Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | 1.06 | 2.73 | 0.61 | at most 12 (stretch 8) | model bench, model fed by schematic runs |
-| Phase wander over the last 16 of 75 reference cycles after a 200 ps step (ps) | 2.62 | 1.37 | FF_WANDER | at most 5 | loop bench settling run, schematic with a fitted ring stand-in |
-| Model against transistors over ten cycles after the step | 1.09% | 4.13% | FF_MODEL | at most 20% | loop bench, schematic and model |
-| Power at 3.0 GHz, 10 fF on each phase (mW) | 5.72 | 3.37 | FF_POWER | at most 20 at tt | loop bench ten transistor cycles, schematic |
+| Phase wander over the last 16 of 75 reference cycles after a 200 ps step (ps) | 2.62 | 1.37 | 1.97 | at most 5 | loop bench settling run, schematic with a fitted ring stand-in |
+| Model against transistors over ten cycles after the step | 1.84% | 4.20% | 0.32% | at most 20% | loop bench, schematic and model |
+| Power at 3.0 GHz, 10 fF on each phase (mW) | 5.73 | 3.37 | 7.37 | at most 20 at tt | loop bench ten transistor cycles, schematic |
 | Band, icode and lock vctrl at N = 12 | 4, 10, 0.386 V | 2, 10, 0.336 V | 6, 6, 0.385 V | | loop bench, schematic |
 | Ring gain at lock, N = 12 (GHz/V) | 9.11 | 9.69 | 11.54 | | loop bench, schematic |
 | Logic bench failures, Icarus and Verilator; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench |
@@ -68,7 +68,9 @@ The project needs these tools on the path: ngspice 45 with OSDI, xschem, Icarus 
 
 ### CI time
 
-CI_TIME
+The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared/ beside the clone) took 70.0 minutes of wall time and 304 CPU-minutes (18,161 s user, 68 s system), and ended SIGNOFF OPEN. The spec check took 55 minutes and the two planted faults 14.5 more. The loop bench is the longest run: 2,593, 1,818 and 2,745 CPU-s at tt, ss and ff, about 50 minutes of wall time each with the other benches beside it, against its 90-minute limit. The model bench took about 25 CPU-minutes a corner and each tuning run about 8.
+
+On a two-core machine the same CPU total would take about 150 minutes, past the 120-minute cut of CI. The loop and model benches' ring characterisation and the settling run's 2.5 ps fallback are the places to save.
 
 ## Files
 
