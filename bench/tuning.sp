@@ -1,36 +1,88 @@
 * sagtic regulator-and-ring tuning per band at both ends of the vctrl window
 .include ring_path.spi
 
-* each run stops after seven periods of the slowest frequency that its band reaches at that end of
-* the window at any corner and temperature (0.55 of the typical figure), and the frequency is read
-* over periods 3 to 6
+* each run stops after eight periods of 0.8 of the frequency that the band before it reached, since
+* each band runs 11 to 26% slower than the one before. The list gives the longest
+* stop of each band, seven periods of the slowest frequency that it reaches at that end of the window
+* at any corner and temperature (0.55 of the typical figure); it serves the first band, caps the
+* others, and reruns a band whose run gave fewer than seven rising edges. The frequency is read over
+* periods 3 to 6
 .control
 set num_threads=1
 let half = @vdd[dc]/2
 set half = $&half
+let halfway = @vdd[dc]/2
 set code = 0
-foreach stop 3.94n 4.64n 5.41n 6.46n 7.72n 9.26n 10.94n 12.55n
+set previous = 0
+foreach longest 3.94e-9 4.64e-9 5.41e-9 6.46e-9 7.72e-9 9.26e-9 10.94e-9 12.55e-9
   alterparam band = $code
   alterparam vtune = 0.28
-  reset
-  tran 1p $stop 0 2.5p
+  let stop = $longest
+  if $previous > 0
+    let stop = 8/(0.8*$previous)
+  end
+  if stop > $longest
+    let stop = $longest
+  end
+  set stop = $&stop
+  set tries = 0
+  set rises = 0
+  while $rises < 7
+    if $tries > 1
+      break
+    end
+    reset
+    tran 1p $stop 0 2.5p
+    let points = length(time)
+    let above = v(i) gt halfway
+    let rising = mean(above[1,points-1] gt above[0,points-2])*(points-1)
+    set rises = $&rising
+    set stop = $longest
+    let next = $tries + 1
+    set tries = $&next
+  end
   meas tran first when v(i)=$half rise=3
   meas tran last when v(i)=$half rise=6
   let frequency = 3/(last-first)
   echo "flow$code = $&frequency"
+  set previous = $&frequency
   let next = $code + 1
   set code = $&next
 end
 set code = 0
-foreach stop 2.26n 2.54n 2.96n 3.38n 3.94n 4.57n 5.20n 5.83n
+set previous = 0
+foreach longest 2.26e-9 2.54e-9 2.96e-9 3.38e-9 3.94e-9 4.57e-9 5.20e-9 5.83e-9
   alterparam band = $code
   alterparam vtune = 0.46
-  reset
-  tran 1p $stop 0 2.5p
+  let stop = $longest
+  if $previous > 0
+    let stop = 8/(0.8*$previous)
+  end
+  if stop > $longest
+    let stop = $longest
+  end
+  set stop = $&stop
+  set tries = 0
+  set rises = 0
+  while $rises < 7
+    if $tries > 1
+      break
+    end
+    reset
+    tran 1p $stop 0 2.5p
+    let points = length(time)
+    let above = v(i) gt halfway
+    let rising = mean(above[1,points-1] gt above[0,points-2])*(points-1)
+    set rises = $&rising
+    set stop = $longest
+    let next = $tries + 1
+    set tries = $&next
+  end
   meas tran first when v(i)=$half rise=3
   meas tran last when v(i)=$half rise=6
   let frequency = 3/(last-first)
   echo "fhigh$code = $&frequency"
+  set previous = $&frequency
   let next = $code + 1
   set code = $&next
 end

@@ -80,6 +80,8 @@ The first settling run at tt swung from +160 ps to -194 ps and still moved 17.5 
 
 The settling run spends 99% of its time points at the largest step. A 5 ps step costs 1.9 CPU-s per simulated ns against 3.3 at 2.5 ps, while 7.5 and 10 ps stop with a time step too small at the first behavioural divider edge, so the deck uses 5 ps.
 
+Later runs showed that 5 ps stops at tt and ff as well, and that the cause is the PFD, not the stand-in. The PFD alone between two pulse sources, each through the bench buffer, stops with a time step too small 44 ps after the first reference edge at 5 to 50 ps, with KLU or the default solver, with trap or gear, and with or without the 100 GOhm shunt, and runs through at 2.5 ps. Adding its gates one at a time, it first stops when the reset NAND closes the reset loop. The node that the solver names (xbias.enb, refin, divin) changes from run to run and is not the cause. A phase integrator with an XSPICE square source in place of the behavioural divider stopped as well. At tt a 4 ps step runs through (721 CPU-s against about 1,200 at 2.5 ps, wander 2.51 ps against 2.62), at ff it stops 16.9 ns in, and at ss 5 ps runs through. The settling run therefore tries 5 ps, then 4 ps, then 2.5 ps; a failed try stops within its first 17 ns.
+
 Operating point at ff
 ---------------------
 
@@ -131,6 +133,8 @@ Tuning windows
 
 The tuning deck ran every band for 14 ns. Each run now stops after seven periods of the slowest frequency that its band reaches at that end of the window at any corner and temperature, and reads the frequency over periods 3 to 6, which cuts the simulated time from 224 to 92 ns. At ss the figures agree with the longer runs within 0.5%.
 
+Those fixed stops run the ring for 12 to 14 periods at tt and ff. Each band after the first now stops after eight periods of 0.8 of the frequency that the band before it reached (each band runs 11 to 26% slower than the one before, the widest step being band 6 to 7 at ss and -40 C), capped at the fixed stop, and a run that gave fewer than seven rising edges reruns at the fixed stop. The frequencies are read over the same periods, so they equal the fixed-stop figures to the last printed digit. A larger step was tried first: 5 ps ran at tt and 125 C (0.4% off the 2.5 ps figures at 6 GHz), but stopped with a time step too small in most runs at ff, so the deck keeps 2.5 ps.
+
 Pump range
 ----------
 
@@ -145,6 +149,8 @@ Noise estimate
 --------------
 
 Ring phase noise is estimated by the impulse-sensitivity method. Forty 2 fC kicks on p1 through one cycle give the impulse sensitivity function, and four doubled kicks show that the ring stays linear within 7%. ``.noise`` of the tap's devices at 24 phases of the cycle gives their white and flicker current noise, combined by the Hajimiri-Lee formula over the eight taps. Regulator noise is a separate source (vreg noise times the ring gain). The regulator's rejection is taken from an ``.ac`` whose static ring load is set to the vreg that the running ring gives, because with a plain static load the ``.ac`` read 4.6 times lower rejection than a transient with 10 mVpp of ripple at tt. With the corrected load it agrees with that transient within 14% and reads low.
+
+Supply jitter is taken at the lock point of each N and at the highest lock vctrl, four cases a corner, and each case reran the divider's and the PFD's supply runs (about 118 CPU-s together at tt), although neither depends on band or vctrl. They now run once a corner and serve all four cases.
 
 Logic and its models
 --------------------
@@ -161,4 +167,4 @@ At ff the ten-cycle run of the whole transistor loop stopped 24 ns in with a tim
 Band-weight fault
 -----------------
 
-The planted fault that swaps the bit 1 and bit 2 band capacitors (288 fF and 144 fF) makes band 4 faster than band 3, but the ring tunes over about twice its band step, so every adjacent pair still overlaps by 51% or more and the tuning rows pass. The fault is kept and listed as a miss. Calibration would still pick a working band, because its search counts the neighbour of its final code.
+The planted fault that swaps the bit 1 and bit 2 band capacitors (288 fF and 144 fF) makes band 4 faster than band 3, but the ring tunes over about twice its band step, so every adjacent pair still overlapped by 51% or more and the tuning rows passed. The overlap figure took the two bands of a pair as they came, whichever ran faster. The band search halves the code range on each count, so it relies on each band running slower than the one before at both ends of the window, and a target between two bands out of order can send it to the wrong half. The tuning figure now counts a pair out of that order as minus the share of the wider band by which the slower code runs above; on the fault run's own logs of the earlier clean-clone run this gives -31.6% at ff and 125 C, -15.9% at ff and -40 C and -10.3% at tt and 125 C, and the unpatched figures are unchanged, so the fault is caught.

@@ -119,9 +119,9 @@ def supply_jitter(model, noise, setting, fit, points, highest):
     cases = [(divide, point["band"], point["vctrl"]) for divide, point in points.items()]
     if highest not in cases:
         cases.append(highest)
-    results, tables = [], {}
+    results, tables, shared = [], {}, {}
     for divide, band, vctrl in cases:
-        supply = noise.measure_supply(setting, fit, band, vctrl)
+        supply = noise.measure_supply(setting, fit, band, vctrl, shared=shared)
         tables[f"n{divide}_b{band}_{vctrl:.4f}"] = supply
         for icode in model.calibration_codes(fit, divide):
             results.append(model.supply_jitter(fit, supply, divide, band, icode))

@@ -24,7 +24,7 @@ CYCLES = 10
 PROBE_S = 8e-9
 # the settling run's div edges rise at 3 ns + k/fref (bench/loop/settle.sp)
 SETTLE_START_S = 3e-9
-SETTLE_STEPS_S = (5e-12, 2.5e-12)
+SETTLE_STEPS_S = (5e-12, 4e-12, 2.5e-12)
 WHOLE_STEPS_S = (2e-12, 2.5e-12)
 
 

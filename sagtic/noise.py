@@ -801,11 +801,13 @@ def measure_noise(setting, fit, band, vctrl, icode):
     }
 
 
-def measure_supply(setting, fit, band, vctrl, icode=None, check=False):
+def measure_supply(setting, fit, band, vctrl, icode=None, check=False, shared=None):
     """Supply sensitivities for 10 mVpp at 10 MHz on every vdd pin, at a lock point. The pump runs at icode, or at the
     code that calibration gives for the fitted slope. With check the regulator-and-ring figure comes from a transient
-    of the ring path with the ripple, one ripple period long, and the .ac figure is kept beside it."""
+    of the ring path with the ripple, one ripple period long, and the .ac figure is kept beside it. The divider's and
+    the PFD's runs depend on neither band nor vctrl, so a dict given as shared keeps them for the next lock point."""
     start = cpu_seconds()
+    shared = {} if shared is None else shared
     period = 1 / ring_frequency(fit, band, vctrl)
     table = ring_snapshot(setting, band, vctrl, period)
     vreg = float(np.mean(table["v(vreg)"][table["time"] > SETTLE_S / 2]))
@@ -815,8 +817,10 @@ def measure_supply(setting, fit, band, vctrl, icode=None, check=False):
     ring = found["vdd_to_vreg"] * abs(gain_at_vreg)
     measured = 1 / float(np.median(np.diff(measure.edges(table["time"], table["v(p1)"], vreg / 2)[-4:])))
     qbuffer, _ = qbuffer_supply(setting, table, 1 / measured, vreg)
-    divider, _ = divider_supply(setting)
-    pfd, _ = pfd_supply(setting, fit)
+    if "divider" not in shared:
+        shared["divider"], _ = divider_supply(setting)
+        shared["pfd"], _ = pfd_supply(setting, fit)
+    divider, pfd = shared["divider"], shared["pfd"]
     icode = lock_code(fit, band, vctrl) if icode is None else icode
     _, _, pump = pump_noise(setting, fit, icode, vctrl)
     result = {"ripple_vpp": RIPPLE_VPP, "freq_hz": RIPPLE_HZ, "ring_hz_per_v": ring,

@@ -28,13 +28,21 @@ def band_ends(log):
     return ends
 
 
+def overlap(fast, slow):
+    """Overlap of band k (fast) and band k + 1 (slow) in percent of the wider band. The band search halves the code
+    range on each count, so it needs band k + 1 to run slower than band k at both ends of the window; a pair out of
+    that order has no overlap that calibration can use, and counts as minus the share of the wider band by which
+    band k + 1 runs above band k."""
+    (fast_low, fast_high), (slow_low, slow_high) = fast, slow
+    width = max(fast_high - fast_low, slow_high - slow_low)
+    if slow_low >= fast_low or slow_high >= fast_high:
+        return -100 * max(slow_low - fast_low, slow_high - fast_high) / width
+    return 100 * (slow_high - fast_low) / width
+
+
 def figures(ends):
     """Lowest frequency of the slowest band, highest of the fastest, least overlap of neighbours in percent of the wider."""
-    overlaps = []
-    for band in BANDS[:-1]:
-        (fast_low, fast_high), (slow_low, slow_high) = ends[band], ends[band + 1]
-        width = max(fast_high - fast_low, slow_high - slow_low)
-        overlaps.append(100 * (slow_high - fast_low) / width)
+    overlaps = [overlap(ends[band], ends[band + 1]) for band in BANDS[:-1]]
     return {"f_low_ghz": min(low for low, _ in ends.values()) / 1e9,
             "f_high_ghz": max(high for _, high in ends.values()) / 1e9,
             "overlap_pct": min(overlaps)}

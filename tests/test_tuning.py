@@ -23,10 +23,18 @@ def test_figures_of_known_sweep():
 
 def test_overlap_worst_pair_found_anywhere():
     highs = list(HIGHS)
+    highs[6], highs[7] = 2.25e9, 2.2e9
+    values = tuning.figures(tuning.band_ends(sweep(LOWS, highs)))
+    # bands 5 and 6: (2.25 - 2.1) / 0.9 = 16.7 %; bands 6 and 7: (2.2 - 2.0) / 0.3 = 66.7 %
+    assert values["overlap_pct"] == pytest.approx(100 * 0.15 / 0.9)
+
+
+def test_slower_code_reaching_higher_is_out_of_order():
+    # band 7 reaches 2.8 GHz, above band 6's 2.25 GHz: -(2.8 - 2.25) / 0.9
+    highs = list(HIGHS)
     highs[6] = 2.25e9
     values = tuning.figures(tuning.band_ends(sweep(LOWS, highs)))
-    # bands 5 and 6: (2.25 - 2.1) / 0.9 = 16.7 %
-    assert values["overlap_pct"] == pytest.approx(100 * 0.15 / 0.9)
+    assert values["overlap_pct"] == pytest.approx(-100 * 0.55 / 0.9)
 
 
 def test_gap_between_bands_is_negative():
@@ -37,6 +45,25 @@ def test_gap_between_bands_is_negative():
     highs[4] = 2.9e9
     values = tuning.figures(tuning.band_ends(sweep(lows, highs)))
     assert values["overlap_pct"] < 0
+
+
+def test_band_out_of_order_is_negative_though_overlapping():
+    # band 4 runs above band 3 at both ends (2.45 > 2.4 and 3.5 > 3.4), as with two band weights swapped: the
+    # pair overlaps, but the band search cannot use it. The wider band is 4, 1.05 GHz, and the larger excess
+    # is 0.1 GHz at the high end
+    lows = list(LOWS)
+    highs = list(HIGHS)
+    lows[4], highs[4] = 2.45e9, 3.5e9
+    values = tuning.figures(tuning.band_ends(sweep(lows, highs)))
+    assert values["overlap_pct"] == pytest.approx(-100 * 0.1 / 1.05)
+
+
+def test_band_out_of_order_at_one_end_is_negative():
+    # band 2 ends below band 1 at the high end but starts above it at the low end
+    lows = list(LOWS)
+    lows[2] = 2.85e9
+    values = tuning.figures(tuning.band_ends(sweep(lows, HIGHS)))
+    assert values["overlap_pct"] == pytest.approx(-100 * 0.05 / 1.1)
 
 
 def test_missing_or_wrong_values_fail():
