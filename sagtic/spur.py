@@ -105,18 +105,21 @@ def static_offset(time, reference, divided, level, cycles=CYCLES):
 def simulate(setting, params, name, steps=(None,), log=None):
     """The spur deck with its parameters set. Each largest time step is tried in turn, and KLU before the default
     solver at each, as the loop bench does."""
+    folder = setting.folder / name
     for step in steps:
         values = params if step is None else params | {"maxstep": step}
         text = setting.cells + "\n" + characterise.set_params(characterise.expand(DECK), values)
-        for solver in ("method=trap klu", "method=trap"):
+        start = cpu_seconds()
+        for solver in ("klu", "sparse"):
             try:
-                spice.run(text.replace("method=trap klu", solver), setting.folder / name, "spur", setting.header)
-                return measure.read_table(setting.folder / name / "spur.txt")
+                spice.run(text.replace("method=trap klu", "method=trap " + solver), folder, "spur", setting.header)
+                return measure.read_table(folder / "spur.txt")
             except spice.SimulationError:
-                pass
+                if step is not None:
+                    (folder / "spur.log").replace(folder / f"spur_{step * 1e12:g}ps_{solver}.log")
         if log and step is not None:
             # the solver's own words would read as a failed run to whoever scans this output
-            log(f"{name}: no solution with a {step * 1e12:g} ps step")
+            log(f"{name}: no solution with a {step * 1e12:g} ps step, {cpu_seconds() - start:.1f} CPU-s spent")
     raise SpurError(f"{name}: no solution at any step, the ngspice logs in {setting.folder / name} hold the cause")
 
 
@@ -153,8 +156,8 @@ def figures(table, params, vdd, log):
     window = time >= time[-1] - CYCLES / loop.REFERENCE_HZ
     vreg = float(np.mean(table["v(vreg)"][window]))
     gain = params["fc1"] + 2 * params["fc2"] * (vreg - fitting.CENTRE_V)
-    log(f"last {CYCLES} cycles: vreg {vreg:.5f} V drifting {drift_vreg * 1e-3:+.3f} uV/us, "
-        f"vctrl drifting {drift_vctrl * 1e-3:+.3f} uV/us, div minus ref {np.ptp(errors) * 1e12:.3f} ps peak to peak")
+    log(f"last {CYCLES} cycles: vreg {vreg:.5f} V drifting {drift_vreg:+.3f} uV/us, "
+        f"vctrl drifting {drift_vctrl:+.3f} uV/us, div minus ref {np.ptp(errors) * 1e12:.3f} ps peak to peak")
 
     # the window before shows whether the loop had settled
     earlier = time <= time[-1] - CYCLES / loop.REFERENCE_HZ

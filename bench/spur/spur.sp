@@ -39,7 +39,8 @@ Cphase phase 0 1u
 Bdivider divsource 0 v = vdd/2*(1 + tanh(60*sin(2*pi*(fref*time + v(phase) + 0.25))))
 
 * both clocks through matched source resistance and buffers, edges in phase at 3 ns + k/fref
-Vsource refsource 0 pulse(0 {vdd} 3n 20p 20p {0.5/fref - 20p} {1/fref})
+* ref starts half its 20 ps ramp early, so both sources cross vdd/2 together
+Vsource refsource 0 pulse(0 {vdd} {3n - 10p} 20p 20p {0.5/fref - 20p} {1/fref})
 Rsource refsource refin 1k
 Rdivider divsource divin 1k
 xrefdrive refin ref vdd 0 bench_buffer
