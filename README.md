@@ -66,6 +66,16 @@ The project needs these tools on the path: ngspice 45 with OSDI, xschem, Icarus 
 
 `make tuning-plot` writes `doc/plots/tuning.png` from a band sweep at tt, and `make behavioural` closes the loop on behavioural blocks. Each cell bench runs alone with `python3 -m sagtic.spice bench/cells/CELL.sp --corner tt`.
 
+### Planted faults
+
+Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of the project. It must turn a row that passes into one that fails.
+
+| Fault | Slip | Row it must fail | Last result |
+|---|---|---|---|
+| `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -31.6% at ff and 125 C, and below zero at ff and -40 C and at tt and 125 C (`signoff run --only faults` on the working tree) |
+| `band_search_inverted` | The band search's comparison is inverted | logic_bench | caught: 60 failures (previous clean-clone run) |
+| `pump_ratio_halved` | The pump's nmos mirror is drawn with half its fins, so every code gives half the current | bandwidth_low | caught at tt: 5.15 MHz against at least 8 (model bench on a patched copy, model) |
+
 ### CI time
 
 The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared/ beside the clone) took 70.0 minutes of wall time and 304 CPU-minutes (18,161 s user, 68 s system), and ended SIGNOFF OPEN. The spec check took 55 minutes and the two planted faults 14.5 more. The loop bench is the longest run: 2,593, 1,818 and 2,745 CPU-s at tt, ss and ff, about 50 minutes of wall time each with the other benches beside it, against its 90-minute limit. The model bench took about 25 CPU-minutes a corner and each tuning run about 8.
