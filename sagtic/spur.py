@@ -13,7 +13,10 @@ ROOT = spice.ROOT
 DECK = ROOT / "bench" / "spur" / "spur.sp"
 # the deck's reference edges rise at 3 ns + k/fref
 FIRST_EDGE_S = 3e-9
-LENGTH_CYCLES = 26
+# the start transient is over by cycle 14 at every corner, and the 100 ns tail after it moves the offset by less
+# than 0.1 ps, so the last 8 of 22 cycles are measured. at ff the tail's charge still outweighs the leakage and the
+# figure reads high.
+LENGTH_CYCLES = 22
 CYCLES = 8
 HARMONICS = 16
 POINTS_PER_CYCLE = 4000
