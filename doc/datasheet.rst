@@ -106,6 +106,37 @@ The step at the PFD input is smaller than the 200 ps at the reference source, be
 
 .. image:: plots/lock_transient.png
 
+Reference spur
+--------------
+
+The spur bench (``python3 -m sagtic.spur``) finds the lock point as the loop bench does, then runs the bias, PFD, pump, filter and regulator on transistors around the fitted ring and divider stand-in, started at the lock vctrl with the reference and divider edges together, for 22 reference cycles. It takes the 250 MHz component of vreg over the last 8 cycles, fitted together with a straight line and the harmonics, and turns it into the sideband of a narrowband FM with the stand-in's slope of ring frequency against vreg at the lock point. The ss corner runs at 125 C, so it carries the leakage of the preset switches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (spur bench, schematic with a fitted ring stand-in)
+     - tt
+     - ss
+     - ff
+   * - reference spur at 250 MHz offset, N = 12 (dBc)
+     - -84.9
+     - -80.8
+     - -91.5
+   * - 250 MHz ripple on vreg, on vctrl (uV)
+     - 3.15, 2.16
+     - 4.30, 0.82
+     - 1.25, 1.32
+   * - slope of ring frequency against vreg at lock (GHz/V)
+     - 9.03
+     - 10.67
+     - 10.56
+   * - static phase offset, div after ref (ps)
+     - 0.52
+     - 1.79
+     - 1.05
+
+These figures come from runs of the bench by hand at each corner. At ff and -40 C the leakage is so small that the loop's slow tail still sets most of the ripple after 22 cycles, and a 50-cycle run gives -100.4 dBc there.
+
 Model figures
 -------------
 

@@ -168,3 +168,8 @@ Band-weight fault
 -----------------
 
 The planted fault that swaps the bit 1 and bit 2 band capacitors (288 fF and 144 fF) makes band 4 faster than band 3, but the ring tunes over about twice its band step, so every adjacent pair still overlapped by 51% or more and the tuning rows passed. The overlap figure took the two bands of a pair as they came, whichever ran faster. The band search halves the code range on each count, so it relies on each band running slower than the one before at both ends of the window, and a target between two bands out of order can send it to the wrong half. The tuning figure now counts a pair out of that order as minus the share of the wider band by which the slower code runs above; on the fault run's own logs of the earlier clean-clone run this gives -31.6% at ff and 125 C, -15.9% at ff and -40 C and -10.3% at tt and 125 C, and the unpatched figures are unchanged, so the fault is caught.
+
+Reference spur
+--------------
+
+The spur bench first started its reference source at 3 ns, so the 20 ps ramp crossed vdd/2 10 ps after the divider stand-in, and the loop began with a 10 ps phase step. That step excited the 125 ns tail of R1 and C1, and at tt the 250 MHz ripple on vreg still fell by 1.7 dB between the last two 8-cycle windows of a 50-cycle run. The source now starts 10 ps early. The phase error then comes within 0.1 ps of its final value by cycle 14 at every corner, and the bench runs 22 cycles. At -40 C the leakage is small enough that the tail's own charge still sets most of the ripple, so the ff figure reads about 9 dB above that of a 50-cycle run (-100.4 dBc). At ff the kit's devices stop converging at the first PFD edge with 5 ps and 4 ps steps, and KLU's operating point fails, so the ff run uses 2.5 ps on the default solver and takes 14 CPU-minutes against 8 to 9 at tt and ss. The ripple on vreg is larger than that on vctrl at tt and ss (4.3 against 0.8 uV at ss), so part of it reaches the ring supply by a path other than the regulator's input.

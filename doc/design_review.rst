@@ -107,7 +107,7 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - D6
      - On a second machine the loop bench ran past its 60 minutes at tt and ss, so lock_typical and power gave no value.
      - blocking
-     - The specification's two runs serve for lock at every corner: a settling run with a behavioural ring and divider fitted at the corner, and ten reference cycles of the whole transistor loop started in lock. The whole transistor loop at tt is ``make loop``. Tuning runs stop after seven periods of the slowest frequency each band reaches.
+     - The specification's two runs serve for lock at every corner: a settling run with a behavioural ring and divider fitted at the corner, and ten reference cycles of the whole transistor loop started in lock. The whole transistor loop at tt is ``make loop``. Tuning runs stop after eight periods of 0.8 of the frequency that the band before reached, capped at seven periods of the slowest that the band reaches at any corner. The settling run tries 5, 4 and 2.5 ps steps in turn, and the divider's and PFD's supply runs serve all four supply-jitter cases of a corner.
      - CI wall time and CPU total in the README; each bench's CPU in its log.
    * - D7
      - A spacing bench with vctrl held reads each seed's frequency error (about 4.5% from regulator offset) as spacing error.

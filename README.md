@@ -34,6 +34,7 @@ Figures come from `signoff run signoff/sagtic.toml` in a clean clone unless the 
 | Phase wander over the last 16 of 75 reference cycles after a 200 ps step (ps) | 2.62 | 1.37 | 1.97 | at most 5 | loop bench settling run, schematic with a fitted ring stand-in |
 | Model against transistors over ten cycles after the step | 1.84% | 4.20% | 0.32% | at most 20% | loop bench, schematic and model |
 | Power at 3.0 GHz, 10 fF on each phase (mW) | 5.73 | 3.37 | 7.37 | at most 20 at tt | loop bench ten transistor cycles, schematic |
+| Reference spur at 250 MHz offset, N = 12 (dBc) | -84.9 | -80.8 | -91.5 | at most -35 | spur bench, schematic pump, filter and regulator with a fitted ring stand-in |
 | Band, icode and lock vctrl at N = 12 | 4, 10, 0.386 V | 2, 10, 0.336 V | 6, 6, 0.385 V | | loop bench, schematic |
 | Ring gain at lock, N = 12 (GHz/V) | 9.11 | 9.69 | 11.54 | | loop bench, schematic |
 | Logic bench failures, Icarus and Verilator; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench |
@@ -48,7 +49,7 @@ Lock at every corner is judged by the specification's two runs, because the whol
 
 ![cold start](doc/plots/cold_start.png)
 
-Quadrature spacing and the reference spur are not measured yet, and the logic has not been through the OpenROAD flow. Their rows and parts stand in `signoff/pending`, which CI prints.
+Quadrature spacing is not measured yet, and the logic has not been through the OpenROAD flow. Their rows and parts stand in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -89,8 +90,8 @@ On a two-core machine the same CPU total would take about 150 minutes, past the 
 | `xschem/` | Leaf cells as xschem schematics, with the ASAP7 device symbols in `xschem/asap7` |
 | `cells/` | The eight blocks as hand SPICE over the leaf cells, and the loop top `sagtic_pll` |
 | `rtl/` | The control logic in SystemVerilog, its real-number block models (`rtl/model`) and the generator of its table package |
-| `bench/` | The tuning deck, the loop decks (`bench/loop`), the model's characterisation decks (`bench/model`), cell benches, the logic testbenches (`bench/logic`) and the behavioural loop |
-| `sagtic/` | Corner runner, measurement, characterisation and fit, the loop model, the noise estimate, the loop, model and logic benches, mismatch and repeat sweep, plots |
+| `bench/` | The tuning deck, the loop decks (`bench/loop`), the spur deck (`bench/spur`), the model's characterisation decks (`bench/model`), cell benches, the logic testbenches (`bench/logic`) and the behavioural loop |
+| `sagtic/` | Corner runner, measurement, characterisation and fit, the loop model, the noise estimate, the loop, spur, model and logic benches, mismatch and repeat sweep, plots |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
 | `tests/` | Unit tests, their inputs (`tests/cases`) and the planted faults (`tests/faults`) |
 | `doc/` | Datasheet, design review table and design notes |
