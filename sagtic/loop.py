@@ -33,10 +33,10 @@ class LoopError(RuntimeError):
 
 
 class Setting(characterise.Setting):
-    def __init__(self, corner):
+    def __init__(self, corner, bench="loop"):
         super().__init__(corner)
         if not spice.os.environ.get("SIGNOFF_DIR"):
-            self.folder = ROOT / "build" / "runs" / f"loop_{self.corner}"
+            self.folder = ROOT / "build" / "runs" / f"{bench}_{self.corner}"
         self.folder.mkdir(parents=True, exist_ok=True)
 
 

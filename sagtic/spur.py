@@ -1,12 +1,12 @@
 """Reference spur at one corner, from the ripple that the locked pump, filter and regulator leave on the ring's supply."""
 
 import argparse
-import resource
 import sys
 
 import numpy as np
 
 from . import characterise, loop, measure, model, spice
+from .bench import cpu_seconds
 from . import fit as fitting
 
 ROOT = spice.ROOT
@@ -26,20 +26,6 @@ COLUMNS = ("time", "v(ref)", "v(div)", "v(vctrl)", "v(vreg)")
 
 class SpurError(RuntimeError):
     pass
-
-
-class Setting(characterise.Setting):
-    def __init__(self, corner):
-        super().__init__(corner)
-        if not spice.os.environ.get("SIGNOFF_DIR"):
-            self.folder = ROOT / "build" / "runs" / f"spur_{self.corner}"
-        self.folder.mkdir(parents=True, exist_ok=True)
-
-
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
 
 
 # measurement
@@ -179,7 +165,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cycles", type=int, default=LENGTH_CYCLES, help="reference cycles of the locked run")
     args = parser.parse_args(argv)
-    setting = Setting(args.corner)
+    setting = loop.Setting(args.corner, "spur")
     notes = open(setting.folder / "spur_notes.txt", "w")
 
     def log(text):
