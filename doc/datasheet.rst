@@ -102,7 +102,7 @@ Lock on transistors is judged at every corner by two runs of the loop bench (``s
      - 1818
      - 2745
 
-The step at the PFD input is smaller than the 200 ps at the reference source, because the transistor run's reference passes a driver that its divider output does not. ``make loop`` runs the whole transistor loop to settling at tt, which before the pump range moved gave 1.09 ps of wander and 5.67 mW.
+The step at the PFD input is smaller than the 200 ps at the reference source, because the transistor run's reference passes a driver that its divider output does not. ``make loop`` runs the whole transistor loop to settling at tt. On the current design it gives 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW (band 4, icode 10, schematic, 5,692 CPU-s), in line with the settling run's 2.62 ps.
 
 .. image:: plots/lock_transient.png
 
