@@ -78,11 +78,11 @@ Lock on transistors is judged at every corner by two runs of the loop bench (``s
      - 9.69
      - 11.54
    * - settling run, peak-to-peak phase error over the last 16 cycles (ps)
-     - 2.62
+     - 2.51
      - 1.37
      - 1.97
    * - settling run, model against the run over its first 40 cycles
-     - 3.73%
+     - 3.86%
      - 1.68%
      - 2.93%
    * - ten transistor cycles, phase error at the first and last cycle (ps)
@@ -98,11 +98,11 @@ Lock on transistors is judged at every corner by two runs of the loop bench (``s
      - 3.37
      - 7.37
    * - CPU time of the bench (s)
-     - 2593
-     - 1818
-     - 2745
+     - 2074
+     - 1805
+     - 2528
 
-The step at the PFD input is smaller than the 200 ps at the reference source, because the transistor run's reference passes a driver that its divider output does not. ``make loop`` runs the whole transistor loop to settling at tt. On the current design it gives 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW (band 4, icode 10, schematic, 5,692 CPU-s), in line with the settling run's 2.62 ps.
+The step at the PFD input is smaller than the 200 ps at the reference source, because the transistor run's reference passes a driver that its divider output does not. ``make loop`` runs the whole transistor loop to settling at tt. On the current design it gives 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW (band 4, icode 10, schematic, 5,692 CPU-s), in line with the settling run's 2.51 ps.
 
 .. image:: plots/lock_transient.png
 
@@ -135,7 +135,7 @@ The spur bench (``python3 -m sagtic.spur``) finds the lock point as the loop ben
      - 1.79
      - 1.05
 
-These figures come from runs of the bench by hand at each corner. At ff and -40 C the leakage is so small that the loop's slow tail still sets most of the ripple after 22 cycles, and a 50-cycle run gives -100.4 dBc there.
+These figures come from the clean-clone sign-off run, and runs of the bench by hand gave the same to the last printed digit. At ff and -40 C the leakage is so small that the loop's slow tail still sets most of the ripple after 22 cycles, and a 50-cycle run gives -100.4 dBc there.
 
 Model figures
 -------------
@@ -325,7 +325,7 @@ From the tuning bench (``signoff run``, schematic), with vctrl held at each end 
 Blocks
 ------
 
-The cell benches are plain decks under ``bench/cells``, run with ``python3 -m sagtic.spice bench/cells/CELL.sp --corner C``. Each feeds its clocks through a source resistance and inverters and loads its block with its next stage or a stated stand-in of it. ``make blocks`` runs every cell bench at tt, ss and ff and writes the block table to doc/blocks.rst. That target takes about two CPU-hours, most of it in the regulator bench's three 120 ns ripple runs at a 1 ps step, and it has not yet been run on the current design, so only the blocks rerun on the current design are given here.
+The cell benches are plain decks under ``bench/cells``, run with ``python3 -m sagtic.spice bench/cells/CELL.sp --corner C``. Each feeds its clocks through a source resistance and inverters and loads its block with its next stage or a stated stand-in of it. ``make blocks`` runs every cell bench at tt, ss and ff and writes the whole block table to doc/blocks.rst, included at the end of this section. Its last run, on the current design, made all 24 runs with every figure present in 8,433 s of wall time and 22,952 CPU-s, three runs at a time, most of it in the regulator bench's 120 ns ripple runs at a 1 ps step. The table below picks the regulator and pump figures from that run.
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +339,7 @@ The cell benches are plain decks under ``bench/cells``, run with ``python3 -m sa
      - vdd-to-vreg rejection at 10 MHz with the ring as load, vctrl 0.28 / 0.40 / 0.46 V (dB)
      - -62.5 / -53.7 / -43.7
      - -57.0 / -36.8 / -25.4
-     - not run / not run / -52.3
+     - -65.1 / -60.0 / -51.6
    * - regulator
      - vreg with the ring as load, vctrl 0.28 / 0.40 / 0.46 V (V)
      - 0.2728 / 0.3901 / 0.4500
@@ -349,7 +349,7 @@ The cell benches are plain decks under ``bench/cells``, run with ``python3 -m sa
      - power with the ring as load, vctrl 0.28 / 0.40 / 0.46 V (mW)
      - 1.29 / 3.00 / 3.68
      - 1.33 / 2.35 / 2.73
-     - 5.20 at 0.46 V
+     - 1.27 / 4.01 / 5.20
    * - regulator
      - vctrl-to-vreg bandwidth, vctrl 0.28 / 0.46 V (MHz)
      - 1472 / 1210
@@ -384,6 +384,8 @@ The cell benches are plain decks under ``bench/cells``, run with ``python3 -m sa
 The regulator and pump figures are from their cell benches on the schematic, with an ideal 2.5 uA unit feeding the pump bench, so its currents stand for Icp·R1 rather than for the absolute current at ss and ff. The mismatch is also met at ss, -40 C (0.39%) and ff, 125 C (1.14%).
 
 The bias block makes its 2.5 uA unit as 0.3 VDD across a resistor of the loop-filter kind, so the pump current scales as 1/rspread while R1 scales as rspread. The bias cell bench at tt gives a unit current of 2.49 uA and an Icp·R1 product of 114.05 mV that moves by 0.015% for rspread from 0.8 to 1.2 (0.0025% at ff). vpre is 0.370 V and 0.440 V for vsel 00 and 01 at tt, and the buffer settles 62 pF from 0 V to 1 mV in 0.39 us, against the 0.2 us planned for the preset. The block draws 0.059 mW.
+
+.. include:: blocks.rst
 
 Known limits
 ------------

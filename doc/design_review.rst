@@ -132,5 +132,5 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - D11
      - At ss the regulator stops regulating above vctrl 0.431 V with the ring as its load, and the datasheet's block figures were not those of the current design.
      - serious
-     - Partly fixed. Calibration's lock points at ss lie at 0.331 to 0.340 V for N = 10, 12 and 14, and at most 0.40 V within half a band step, where rejection is -36.8 dB. The regulator still holds vreg 14 to 30 mV below vctrl at ss with the running ring, because its replica load draws less than a sixteenth of the ring's current, so the replica load must be refitted to the running ring. ``make blocks`` writes the block table from the cell benches, and has not yet been run on the current design.
+     - Partly fixed. Calibration's lock points at ss lie at 0.331 to 0.340 V for N = 10, 12 and 14, and at most 0.40 V within half a band step, where rejection is -36.8 dB. The regulator still holds vreg 14 to 30 mV below vctrl at ss with the running ring, because its replica load draws less than a sixteenth of the ring's current, so the replica load must be refitted to the running ring. ``make blocks`` writes the block table from the cell benches, and its last run is on the current design.
      - Regulator cell bench (vctrl_max_v and rejection at 0.28, 0.40 and 0.46 V); the model bench's highest lock vctrl and supply_jitter at every corner.

@@ -31,7 +31,7 @@ Figures come from `signoff run signoff/sagtic.toml` in a clean clone unless the 
 | Cold start to within 5 ps, worst N (us) | 4.07 | 4.42 | 3.85 | at most 5 | model bench, SystemVerilog model with the logic |
 | Random jitter, 10 kHz to 125 MHz (ps rms) | 2.23 | 3.52 | 2.30 | at most 4 (stretch 3) | model bench, model estimate |
 | Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | 1.06 | 2.73 | 0.61 | at most 12 (stretch 8) | model bench, model fed by schematic runs |
-| Phase wander over the last 16 of 75 reference cycles after a 200 ps step (ps) | 2.62 | 1.37 | 1.97 | at most 5 | loop bench settling run, schematic with a fitted ring stand-in |
+| Phase wander over the last 16 of 75 reference cycles after a 200 ps step (ps) | 2.51 | 1.37 | 1.97 | at most 5 | loop bench settling run, schematic with a fitted ring stand-in |
 | Model against transistors over ten cycles after the step | 1.84% | 4.20% | 0.32% | at most 20% | loop bench, schematic and model |
 | Power at 3.0 GHz, 10 fF on each phase (mW) | 5.73 | 3.37 | 7.37 | at most 20 at tt | loop bench ten transistor cycles, schematic |
 | Reference spur at 250 MHz offset, N = 12 (dBc) | -84.9 | -80.8 | -91.5 | at most -35 | spur bench, schematic pump, filter and regulator with a fitted ring stand-in |
@@ -62,7 +62,7 @@ The project needs these tools on the path: ngspice 45 with OSDI, xschem, Icarus 
 | `make model` | Runs the model bench at tt by hand |
 | `make logic` | Runs the logic bench in Icarus and Verilator and the reset test |
 | `make fit-tt` | Writes the typical fit `tests/cases/fit_tt.json` from the model decks and regenerates the logic's table package |
-| `make blocks` | Runs every cell bench at tt, ss and ff into `doc/blocks.rst` (about two CPU-hours) |
+| `make blocks` | Runs every cell bench at tt, ss and ff into `doc/blocks.rst` (last run 22,952 CPU-s, 2.3 hours of wall time three runs at a time) |
 | `make repeats` | Sweeps the quadrature spacing spread against device repeats at ss |
 
 `make tuning-plot` writes `doc/plots/tuning.png` from a band sweep at tt, and `make behavioural` closes the loop on behavioural blocks. Each cell bench runs alone with `python3 -m sagtic.spice bench/cells/CELL.sp --corner tt`.
