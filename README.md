@@ -73,15 +73,15 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 | Fault | Slip | Row it must fail | Last result |
 |---|---|---|---|
-| `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -31.6% at ff and 125 C, and below zero at ff and -40 C and at tt and 125 C (`signoff run --only faults` on the working tree) |
-| `band_search_inverted` | The band search's comparison is inverted | logic_bench | caught: 60 failures (previous clean-clone run) |
-| `pump_ratio_halved` | The pump's nmos mirror is drawn with half its fins, so every code gives half the current | bandwidth_low | caught at tt: 5.15 MHz against at least 8 (model bench on a patched copy, model) |
+| `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -31.6% at ff and 125 C, and below zero at ff and -40 C and at tt and 125 C (clean-clone run, schematic) |
+| `band_search_inverted` | The band search's comparison is inverted | logic_bench | caught: 60 failures (clean-clone run) |
+| `pump_ratio_halved` | The pump's nmos mirror is drawn with half its fins, so every code gives half the current | bandwidth_low | caught: 4.70 to 5.75 MHz against at least 8 at every corner (clean-clone run, model); runs in the release run only |
 
 ### CI time
 
-The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared/ beside the clone) took 70.0 minutes of wall time and 304 CPU-minutes (18,161 s user, 68 s system), and ended SIGNOFF OPEN. The spec check took 55 minutes and the two planted faults 14.5 more. The loop bench is the longest run: 2,593, 1,818 and 2,745 CPU-s at tt, ss and ff, about 50 minutes of wall time each with the other benches beside it, against its 90-minute limit. The model bench took about 25 CPU-minutes a corner and each tuning run about 8.
+The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared/ beside the clone) took 114 minutes of wall time and 379 CPU-minutes (22,635 s user, 99 s system), exit 0, and ended SIGNOFF OPEN with spec 16 of 21 items met and faults 3 of 3 caught. It ran with the pump-ratio fault in every run, and with `make blocks` and `make loop` (three to four cores) beside it for its first 90 minutes. The spec check took 67 minutes. The faults took 46 minutes, most of them in the pump-ratio fault's three model benches, which signoff plants two corners at a time, so that fault now runs in the release run only (`release = true`); that takes about 80 CPU-minutes and 30 to 35 minutes of wall time off a CI run. The loop bench is the longest run (2,074, 1,805 and 2,528 CPU-s at tt, ss and ff), the model bench takes 1,565 to 1,727 CPU-s a corner, the spur bench 490 to 857, and each tuning run 6 to 7 CPU-minutes.
 
-On a two-core machine the same CPU total would take about 150 minutes, past the 120-minute cut of CI. The loop and model benches' ring characterisation and the settling run's 2.5 ps fallback are the places to save.
+Without the release-only fault a CI run needs about 300 CPU-minutes, which would take about 150 minutes on a two-core machine, past the 120-minute cut of CI. Time steps above 2.5 ps stop in the kit's devices at ff, so the loop bench's settling run and ten transistor cycles (about 35 CPU-minutes a corner) cannot be cut by the step. This stands in `signoff/pending` as `ci_two_cores`.
 
 ## Files
 
