@@ -3,7 +3,7 @@ LEAVES := $(wildcard xschem/*/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/leaf/%.spice,$(LEAVES))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all netlists test unit loop tuning-plot clean behavioural logic model fit-tt repeats blocks
+.PHONY: all netlists test unit loop tuning-plot clean behavioural logic model fit-tt repeats blocks crossings
 
 all: netlists
 
@@ -40,6 +40,10 @@ fit-tt: netlists
 # every cell bench at tt, ss and ff into the datasheet's block table
 blocks: netlists
 	$(PYTHON) -m sagtic.blocks --out doc/blocks.rst
+
+# each block's shortest bench once at the four crossings of the supply, temperature and passive ranges
+crossings: netlists
+	$(PYTHON) -m sagtic.crossings --out doc/crossings.rst
 
 repeats: netlists
 	$(PYTHON) -m sagtic.repeats --corner ss --held --repeats 2 --band 2 --start 0.3221 --gain 10.7e9 --out sweep_r2

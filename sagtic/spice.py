@@ -25,11 +25,11 @@ def corners():
         return {entry["name"]: entry for entry in tomllib.load(stream)["corner"]}
 
 
-def header(corner, temp=None, params=None):
+def header(corner, temp=None, params=None, vdd=None):
     table = corners()[corner]
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     lines = [f".include {pdk}/asap7/models/ngspice/7nm_{table['process'].upper()}.pm",
-             f".temp {table['temp'] if temp is None else temp}", f".param vdd={table['vdd']}"]
+             f".temp {table['temp'] if temp is None else temp}", f".param vdd={table['vdd'] if vdd is None else vdd}"]
     lines += [f".param {name}={value}" for name, value in (table["params"] | (params or {})).items()]
     return "\n".join(lines) + "\n"
 
@@ -75,6 +75,7 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float)
     parser.add_argument("--out")
     parser.add_argument("-p", "--param", action="append", default=[], metavar="NAME=VALUE")
     args = parser.parse_args(argv)
@@ -82,7 +83,7 @@ def main(argv=None):
     folder = Path(args.out or ROOT / "build" / "runs" / f"{deck.stem}_{args.corner}")
     params = dict(pair.split("=", 1) for pair in args.param)
     try:
-        log = run(f'.include "{deck}"', folder, deck.stem, header(args.corner, args.temp, params))
+        log = run(f'.include "{deck}"', folder, deck.stem, header(args.corner, args.temp, params, args.vdd))
     except SimulationError as error:
         print(error, file=sys.stderr)
         return 1

@@ -1,0 +1,259 @@
+"""Each block's shortest bench at the crossings of the specification's supply, temperature and passive ranges."""
+
+import argparse
+import json
+import resource
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from . import spice
+
+TABLE = spice.ROOT / "bench" / "crossings.toml"
+FAILED = "failed"
+NOT_RUN = "not run"
+
+
+class TableError(ValueError):
+    pass
+
+
+def load(path=TABLE):
+    """(crossings, decks, targets) from the crossing table, checked against the corners of the limits."""
+    try:
+        with open(path, "rb") as stream:
+            table = tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from error
+    processes = {entry["process"]: name for name, entry in spice.corners().items()}
+
+    crossings = []
+    for entry in table.get("crossing", []):
+        missing = [key for key in ("name", "title", "process", "temp", "vdd", "spread") if key not in entry]
+        if missing:
+            raise TableError(f"{path}: crossing {entry.get('name', '?')} has no {', '.join(missing)}")
+        if entry["process"] not in processes:
+            raise TableError(f"{path}: crossing {entry['name']} names process {entry['process']}, which no corner has")
+        crossings.append(entry | {"corner": processes[entry["process"]]})
+    names = [entry["name"] for entry in crossings]
+    if not crossings or len(set(names)) != len(names):
+        raise TableError(f"{path}: the crossings are missing or repeat a name")
+
+    decks = dict(table.get("deck", {}))
+    if not decks:
+        raise TableError(f"{path}: no deck is named for any block")
+
+    targets = {}
+    for entry in table.get("target", []):
+        if entry.get("cell") not in decks or "figure" not in entry:
+            raise TableError(f"{path}: target {entry} names no figure of a listed block")
+        if "min" not in entry and "max" not in entry:
+            raise TableError(f"{path}: target {entry['cell']}.{entry['figure']} has neither min nor max")
+        targets[entry["cell"], entry["figure"]] = (entry.get("min"), entry.get("max"))
+    return crossings, decks, targets
+
+
+def header(crossing):
+    spread = crossing["spread"]
+    return spice.header(crossing["corner"], temp=crossing["temp"], vdd=crossing["vdd"],
+                        params={"rspread": spread, "cspread": spread})
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_job(cell, deck, crossing, folder):
+    """{status, figures, cpu_s, note} of one bench at one crossing. Each call runs in its own worker process."""
+    deck = Path(deck)
+    if not deck.is_absolute():
+        deck = spice.ROOT / deck
+    folder = Path(folder) / f"{cell}_{crossing['name']}"
+    log = folder / f"{deck.stem}.log"
+    start = cpu_seconds()
+    try:
+        text = spice.run(f'.include "{deck}"', folder, deck.stem, header(crossing))
+    except (spice.SimulationError, OSError, subprocess.SubprocessError):
+        return {"status": FAILED, "figures": {}, "cpu_s": cpu_seconds() - start, "note": f"no solution, see {log}"}
+    figures = spice.values(text)
+    if not figures:
+        return {"status": FAILED, "figures": {}, "cpu_s": cpu_seconds() - start, "note": f"no figure in {log}"}
+    return {"status": "ran", "figures": figures, "cpu_s": cpu_seconds() - start, "note": ""}
+
+
+def judge(value, bounds):
+    """True when value lies within (min, max), either of which may be None."""
+    low, high = bounds
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def bound_text(bounds):
+    low, high = bounds
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at most {high:g}" if low is None else f"at least {low:g}"
+
+
+def entry(result, name, bounds):
+    """Table entry of one figure at one crossing: the value, marked where it misses its target."""
+    if result is None or result["status"] == NOT_RUN:
+        return NOT_RUN
+    if name not in result["figures"]:
+        return FAILED
+    value = result["figures"][name]
+    text = f"{value:.4g}"
+    return text if bounds is None or judge(value, bounds) else f"{text} (miss)"
+
+
+def rows(results, crossings, targets):
+    """(target rows, other rows), each [cell, figure, target, one entry per crossing], in bench order."""
+    with_target, others = [], []
+    for cell, by_crossing in results.items():
+        names = []
+        for crossing in crossings:
+            names += [name for name in (by_crossing.get(crossing["name"]) or {}).get("figures", {}) if name not in names]
+        names += [figure for (owner, figure) in targets if owner == cell and figure not in names]
+        if not any((by_crossing.get(crossing["name"]) or {}).get("figures") for crossing in crossings):
+            others.append([cell, "no figure", ""] + [entry(by_crossing.get(crossing["name"]), "", None) for crossing in crossings])
+        for name in names:
+            bounds = targets.get((cell, name))
+            line = [cell, name, bound_text(bounds) if bounds else ""]
+            line += [entry(by_crossing.get(crossing["name"]), name, bounds) for crossing in crossings]
+            (with_target if bounds else others).append(line)
+    return with_target, others
+
+
+def findings(results, crossings, targets):
+    """(misses, failures) as sentences, one for each figure that misses its target and each run that gave no figure."""
+    titles = {crossing["name"]: crossing["title"] for crossing in crossings}
+    misses, failures = [], []
+    for cell, by_crossing in results.items():
+        for crossing in crossings:
+            result = by_crossing.get(crossing["name"])
+            where = f"{cell} at {titles[crossing['name']]}"
+            if result is None or result["status"] == NOT_RUN:
+                failures.append(f"{where}: not run{', ' + result['note'] if result and result.get('note') else ''}")
+                continue
+            if result["status"] == FAILED:
+                failures.append(f"{where}: failed, {result['note']}")
+                continue
+            for (owner, figure), bounds in targets.items():
+                if owner != cell:
+                    continue
+                if figure not in result["figures"]:
+                    failures.append(f"{where}: ``{figure}`` missing from the log")
+                elif not judge(result["figures"][figure], bounds):
+                    misses.append(f"{where}: ``{figure}`` = {result['figures'][figure]:.4g} against {bound_text(bounds)}")
+    return misses, failures
+
+
+def list_table(title, header_cells, table):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    lines += [f"   * - {header_cells[0]}"] + [f"     - {cell}" for cell in header_cells[1:]]
+    for first, *rest in table:
+        lines += [f"   * - {first}"] + [f"     - {cell}" if cell != "" else "     -" for cell in rest]
+    return lines + [""]
+
+
+def document(results, crossings, decks, targets, summary=""):
+    names = [crossing["name"] for crossing in crossings]
+    lines = [".. Generated by ``make crossings`` from each block's shortest bench (schematic). Rerun it rather than editing.", "",
+             "Each block's shortest bench is run once on the schematic at every crossing below, outside the three "
+             "sign-off corners. The process sets the transistor models, and both rspread and cspread take the spread "
+             "given. A figure outside its target carries \"(miss)\", a run that stops or prints no value leaves "
+             f"\"{FAILED}\", and a run left out leaves \"{NOT_RUN}\".", ""]
+    if summary:
+        lines += [summary, ""]
+    lines += list_table("Crossings", ["Crossing", "Process", "Temperature (C)", "vdd (V)", "rspread, cspread"],
+                        [[crossing["title"], crossing["process"], f"{crossing['temp']:g}", f"{crossing['vdd']:g}",
+                          f"{crossing['spread']:g}"] for crossing in crossings])
+
+    cpu = []
+    for cell, deck in decks.items():
+        seconds = [results.get(cell, {}).get(name) for name in names]
+        cpu.append([cell, f"``{deck}``"] + [f"{result['cpu_s']:.0f}" if result and result["status"] != NOT_RUN else NOT_RUN
+                                             for result in seconds])
+    lines += list_table("Bench of each block and its CPU seconds", ["Cell", "Bench"] + [crossing["title"] for crossing in crossings], cpu)
+
+    with_target, others = rows(results, crossings, targets)
+    heading = ["Cell", "Figure", "Target"] + [crossing["title"] for crossing in crossings]
+    lines += list_table("Figures with a block target (schematic)", heading,
+                        [[cell, f"``{figure}``", target] + entries for cell, figure, target, *entries in with_target])
+
+    misses, failures = findings(results, crossings, targets)
+    lines += ["Figures that miss their target:", ""] + ([f"- {line}" for line in misses] or ["- none"]) + [""]
+    lines += ["Runs that failed or were not run:", ""] + ([f"- {line}" for line in failures] or ["- none"]) + [""]
+
+    lines += list_table("Other figures of the benches (schematic)", ["Cell", "Figure"] + [crossing["title"] for crossing in crossings],
+                        [[cell, f"``{figure}``"] + entries for cell, figure, _, *entries in others])
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run each block's shortest bench at the crossings and write the table")
+    parser.add_argument("--table", default=str(TABLE))
+    parser.add_argument("--out", default=str(spice.ROOT / "doc" / "crossings.rst"))
+    parser.add_argument("--runs", default=str(spice.ROOT / "build" / "crossings"))
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--leave-out", nargs="*", default=[], metavar="CELL:CROSSING",
+                        help="runs to record as not run, for example regulator:slow_cold")
+    parser.add_argument("--reason", default="", help="why the runs given to --leave-out were not run")
+    parser.add_argument("--write-only", action="store_true", help="write the document from the results of the last run")
+    args = parser.parse_args(argv)
+
+    try:
+        crossings, decks, targets = load(args.table)
+    except TableError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    saved = Path(args.runs) / "results.json"
+
+    if args.write_only:
+        try:
+            stored = json.loads(saved.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            print(f"crossings: no results to write from ({error})", file=sys.stderr)
+            return 1
+        results, summary = stored["results"], stored["summary"]
+    else:
+        left_out = set(args.leave_out)
+        known = {f"{cell}:{crossing['name']}" for cell in decks for crossing in crossings}
+        if left_out - known:
+            print(f"crossings: no such run {', '.join(sorted(left_out - known))}", file=sys.stderr)
+            return 1
+        results = {cell: {} for cell in decks}
+        jobs = [(cell, crossing) for cell in decks for crossing in crossings]
+        started = time.monotonic()
+        Path(args.runs).mkdir(parents=True, exist_ok=True)
+        with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+            pending = {}
+            for cell, crossing in jobs:
+                if f"{cell}:{crossing['name']}" in left_out:
+                    results[cell][crossing["name"]] = {"status": NOT_RUN, "figures": {}, "cpu_s": 0, "note": args.reason}
+                    continue
+                pending[pool.submit(run_job, cell, decks[cell], crossing, args.runs)] = (cell, crossing["name"])
+            for future in as_completed(pending):
+                cell, name = pending[future]
+                results[cell][name] = future.result()
+                print(f"crossings: {cell} at {name}: {results[cell][name]['status']}, "
+                      f"{results[cell][name]['cpu_s']:.0f} CPU-s {results[cell][name]['note']}".rstrip(), flush=True)
+        wall = time.monotonic() - started
+        cpu = sum(result["cpu_s"] for by_crossing in results.values() for result in by_crossing.values())
+        ran = sum(1 for by_crossing in results.values() for result in by_crossing.values() if result["status"] != NOT_RUN)
+        summary = (f"The last run made {ran} of {len(jobs)} runs, {args.jobs} at a time, "
+                   f"in {wall:,.0f} s of wall time and {cpu:,.0f} CPU-s.")
+        saved.write_text(json.dumps({"results": results, "summary": summary}, indent=1))
+
+    Path(args.out).write_text(document(results, crossings, decks, targets, summary))
+    misses, failures = findings(results, crossings, targets)
+    print(f"crossings: {summary} {len(misses)} figures miss their target, {len(failures)} runs or figures failed or were not run; "
+          f"table in {args.out}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
