@@ -7,7 +7,7 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from . import spice
@@ -54,6 +54,18 @@ def load(path=TABLE):
             raise TableError(f"{path}: target {entry['cell']}.{entry['figure']} has neither min nor max")
         targets[entry["cell"], entry["figure"]] = (entry.get("min"), entry.get("max"))
     return crossings, decks, targets
+
+
+def left_out(path):
+    """{CELL:CROSSING: reason} from a file of such lines, or nothing when there is no file."""
+    if not path or not Path(path).exists():
+        return {}
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            run, _, reason = line.strip().partition(" ")
+            found[run] = reason.strip() or "left out"
+    return found
 
 
 def header(crossing):
@@ -199,9 +211,9 @@ def main(argv=None):
     parser.add_argument("--out", default=str(spice.ROOT / "doc" / "crossings.rst"))
     parser.add_argument("--runs", default=str(spice.ROOT / "build" / "crossings"))
     parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--leave-out", nargs="*", default=[], metavar="CELL:CROSSING",
-                        help="runs to record as not run, for example regulator:slow_cold")
-    parser.add_argument("--reason", default="", help="why the runs given to --leave-out were not run")
+    parser.add_argument("--last", nargs="*", default=[], metavar="CELL:CROSSING", help="runs to start after every other run")
+    parser.add_argument("--leave-out", metavar="FILE",
+                        help="lines of CELL:CROSSING and a reason, read as each run is about to start; a run listed there is not run")
     parser.add_argument("--write-only", action="store_true", help="write the document from the results of the last run")
     args = parser.parse_args(argv)
 
@@ -220,27 +232,41 @@ def main(argv=None):
             return 1
         results, summary = stored["results"], stored["summary"]
     else:
-        left_out = set(args.leave_out)
         known = {f"{cell}:{crossing['name']}" for cell in decks for crossing in crossings}
-        if left_out - known:
-            print(f"crossings: no such run {', '.join(sorted(left_out - known))}", file=sys.stderr)
+        if set(args.last) - known:
+            print(f"crossings: no such run {', '.join(sorted(set(args.last) - known))}", file=sys.stderr)
             return 1
         results = {cell: {} for cell in decks}
         jobs = [(cell, crossing) for cell in decks for crossing in crossings]
+        jobs.sort(key=lambda job: f"{job[0]}:{job[1]['name']}" in args.last)
         started = time.monotonic()
         Path(args.runs).mkdir(parents=True, exist_ok=True)
+
+        # runs are started one at a time as slots free, so that a run can still be left out late
         with ProcessPoolExecutor(max_workers=args.jobs) as pool:
             pending = {}
-            for cell, crossing in jobs:
-                if f"{cell}:{crossing['name']}" in left_out:
-                    results[cell][crossing["name"]] = {"status": NOT_RUN, "figures": {}, "cpu_s": 0, "note": args.reason}
+            queue = list(jobs)
+            while queue or pending:
+                while queue and len(pending) < args.jobs:
+                    cell, crossing = queue.pop(0)
+                    reason = left_out(args.leave_out).get(f"{cell}:{crossing['name']}")
+                    if reason is not None:
+                        results[cell][crossing["name"]] = {"status": NOT_RUN, "figures": {}, "cpu_s": 0, "note": reason}
+                        print(f"crossings: {cell} at {crossing['name']}: not run, {reason}", flush=True)
+                        continue
+                    pending[pool.submit(run_job, cell, decks[cell], crossing, args.runs)] = (cell, crossing["name"])
+                if not pending:
                     continue
-                pending[pool.submit(run_job, cell, decks[cell], crossing, args.runs)] = (cell, crossing["name"])
-            for future in as_completed(pending):
-                cell, name = pending[future]
-                results[cell][name] = future.result()
-                print(f"crossings: {cell} at {name}: {results[cell][name]['status']}, "
-                      f"{results[cell][name]['cpu_s']:.0f} CPU-s {results[cell][name]['note']}".rstrip(), flush=True)
+                done, _ = wait(pending, return_when=FIRST_COMPLETED)
+                for future in done:
+                    cell, name = pending.pop(future)
+                    try:
+                        results[cell][name] = future.result()
+                    except Exception as error:
+                        results[cell][name] = {"status": FAILED, "figures": {}, "cpu_s": 0, "note": f"the run broke off ({error})"}
+                    saved.write_text(json.dumps({"results": results, "summary": "The run is still going."}, indent=1))
+                    print(f"crossings: {cell} at {name}: {results[cell][name]['status']}, "
+                          f"{results[cell][name]['cpu_s']:.0f} CPU-s {results[cell][name]['note']}".rstrip(), flush=True)
         wall = time.monotonic() - started
         cpu = sum(result["cpu_s"] for by_crossing in results.values() for result in by_crossing.values())
         ran = sum(1 for by_crossing in results.values() for result in by_crossing.values() if result["status"] != NOT_RUN)

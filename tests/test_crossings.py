@@ -130,3 +130,11 @@ def test_bench_without_figures_fails(tmp_path, name):
     result = crossings.run_job("case", CASES / f"{name}.sp", crossing, tmp_path)
     assert result["status"] == "failed" and result["figures"] == {}
     assert "Error" not in result["note"] and str(tmp_path) in result["note"]
+
+
+def test_left_out_runs_carry_their_reason(tmp_path):
+    path = tmp_path / "leave_out"
+    path.write_text("# runs left out\nregulator:fast_slow_passives would end past the time given\n\npfd:slow_cold\n")
+    assert crossings.left_out(path) == {"regulator:fast_slow_passives": "would end past the time given", "pfd:slow_cold": "left out"}
+    assert crossings.left_out(tmp_path / "absent") == {}
+    assert crossings.left_out(None) == {}
