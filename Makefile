@@ -3,7 +3,7 @@ LEAVES := $(wildcard xschem/*/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/leaf/%.spice,$(LEAVES))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all netlists test unit loop tuning-plot clean behavioural logic model fit-tt repeats blocks crossings
+.PHONY: all netlists test unit loop tuning-plot clean behavioural logic model fit-tt repeats blocks crossings wireload
 
 all: netlists
 
@@ -44,6 +44,11 @@ blocks: netlists
 # each block's shortest bench once at the four crossings of the supply, temperature and passive ranges
 crossings: netlists
 	$(PYTHON) -m sagtic.crossings --out doc/crossings.rst
+
+# the signoff benches with twice the wire load on the ring, regulator and buffers, and the whole loop at tt, beside
+# the last signoff figures: about 500 CPU-minutes, 4.5 hours two runs at a time
+wireload: netlists
+	$(PYTHON) -m sagtic.wireload --wscale 2 --out doc/wireload.rst
 
 repeats: netlists
 	$(PYTHON) -m sagtic.repeats --corner ss --held --repeats 2 --band 2 --start 0.3221 --gain 10.7e9 --out sweep_r2

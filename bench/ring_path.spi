@@ -20,12 +20,12 @@ Vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vband2 band2 0 {vdd*floor(band/4)}
 
 xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
-xregulator vdd 0 en vctrl vreg ibn regulator
+xregulator vdd 0 en vctrl vreg ibn regulator wscale={wscale}
 xfilter vctrl vpre pre 0 loopfilter
-xring ringsupply 0 band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring
+xring ringsupply 0 band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring wscale={wscale}
 * ring supply current sense
 Vring vreg ringsupply 0
-xbuffer vdd 0 vreg p1 n1 p2 n2 p3 n3 p4 n4 i ib q qb divclk qbuffer
+xbuffer vdd 0 vreg p1 n1 p2 n2 p3 n3 p4 n4 i ib q qb divclk qbuffer wscale={wscale}
 
 * stated load on the phases, and the divider input stand-in on divclk
 Ci i 0 10f

@@ -22,7 +22,8 @@ WORKERS = 2
 
 
 class Setting:
-    """signoff's header and netlist under signoff, the project's own cells and build/characterise/CORNER by hand."""
+    """signoff's header and netlist under signoff, the project's own cells and build/characterise/CORNER by hand.
+    By hand, $SAGTIC_RUN_DIR moves the runs elsewhere and $SAGTIC_WSCALE scales the wire load (spice.wire_scale)."""
 
     def __init__(self, corner):
         if os.environ.get("SIGNOFF_HEADER"):
@@ -37,12 +38,13 @@ class Setting:
             table = spice.corners()[corner]
             self.header = spice.header(corner)
             self.netlists = [ROOT / "cells" / f"{name}.spice" for name in CELLS]
-            self.folder = ROOT / "build" / "characterise" / corner
+            self.folder = Path(os.environ.get("SAGTIC_RUN_DIR") or ROOT / "build" / "characterise" / corner)
             self.corner = corner
             self.vdd = float(table["vdd"])
             self.temp = float(table["temp"])
             self.params = {name: float(table["params"][name]) for name in ("rspread", "cspread")}
         self.cells = "\n".join(f'.include "{path}"' for path in self.netlists)
+        self.wscale = spice.wire_scale()
 
 
 def header_param(header, name):
@@ -154,6 +156,11 @@ def set_params(text, values):
     return text
 
 
+def scaled(setting, values=None):
+    """Deck parameters with the setting's wire scale added, for every deck that set_params fills."""
+    return {"wscale": setting.wscale} | (values or {})
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -161,7 +168,7 @@ def cpu_seconds():
 
 def run_deck(setting, name, params=None):
     """(log, CPU seconds) of one model deck. Each call runs in its own worker process, so the CPU is its own."""
-    text = setting.cells + "\n" + set_params(expand(DECKS / f"{name}.sp"), params or {})
+    text = setting.cells + "\n" + set_params(expand(DECKS / f"{name}.sp"), scaled(setting, params))
     start = cpu_seconds()
     log = spice.run(text, setting.folder / name, name, setting.header)
     return log, cpu_seconds() - start

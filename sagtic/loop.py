@@ -35,7 +35,7 @@ class LoopError(RuntimeError):
 class Setting(characterise.Setting):
     def __init__(self, corner, bench="loop"):
         super().__init__(corner)
-        if not spice.os.environ.get("SIGNOFF_DIR"):
+        if not (spice.os.environ.get("SIGNOFF_DIR") or spice.os.environ.get("SAGTIC_RUN_DIR")):
             self.folder = ROOT / "build" / "runs" / f"{bench}_{self.corner}"
         self.folder.mkdir(parents=True, exist_ok=True)
 
@@ -52,7 +52,7 @@ def simulate(setting, name, params, folder_name=None, steps=(), log=None):
     failure = None
     for step in steps or (None,):
         values = params if step is None else params | {"maxstep": step}
-        text = characterise.set_params(characterise.expand(DECKS / f"{name}.sp"), values)
+        text = characterise.set_params(characterise.expand(DECKS / f"{name}.sp"), characterise.scaled(setting, values))
         text = "\n".join([setting.cells, f'.include "{ROOT / "cells" / "sagtic_pll.spice"}"', text])
         for solver in ("method=trap klu", "method=trap"):
             try:
@@ -90,8 +90,8 @@ def loop_fit(setting, log):
         if (band, level) not in points:
             select0, select1 = {"low": (0, 1), "mid": (0, 0), "high": (1, 0)}[level]
             name = f"ring_b{band}_{level}"
-            text = characterise.set_params(characterise.expand(DECKS / "ring_point.sp"),
-                                           {"band": band, "preset": 1, "select0": select0, "select1": select1})
+            values = {"band": band, "preset": 1, "select0": select0, "select1": select1}
+            text = characterise.set_params(characterise.expand(DECKS / "ring_point.sp"), characterise.scaled(setting, values))
             found = fitting.parse_values(spice.run(setting.cells + "\n" + text, setting.folder / name, name, setting.header),
                                          ["ring_hz", "vctrl_v", "ring_a", "vreg_v"])
             points[band, level] = found

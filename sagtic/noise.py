@@ -62,12 +62,18 @@ class Setting:
             self.folder = ROOT / "build" / "noise" / corner
             self.vdd = spice.corners()[corner]["vdd"]
             self.corner = corner
+        self.wscale = spice.wire_scale()
         self.folder.mkdir(parents=True, exist_ok=True)
 
 
 def runs(setting):
     """Run folder: the setting's own for a Setting of this module, a noise folder inside it for another bench's."""
     return setting.folder if isinstance(setting, Setting) else setting.folder / "noise"
+
+
+def wire_param(setting):
+    """The deck's wire scale, which the ring, regulator and qbuffer instances take."""
+    return f".param wscale={setting.wscale:.8g}"
 
 
 def simulate(setting, text, name):
@@ -279,13 +285,13 @@ def levels(setting, band):
 def ring_path(setting, band, vctrl, supply=None):
     """Bias, filter preset to vctrl, regulator, ring and buffers with their loads. The preset switches hold vctrl, as
     they do before the loop is released."""
-    lines = [setting.cells, ".param wscale=1", ".option method=trap", supply or "Vdd vdd 0 {vdd}"]
+    lines = [setting.cells, wire_param(setting), ".option method=trap", supply or "Vdd vdd 0 {vdd}"]
     lines += levels(setting, band)
     lines += [f"Vhold hold 0 {vctrl:.6f}",
               "xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias", "xfilter vctrl hold pre 0 loopfilter",
-              "xregulator vdd 0 en vctrl vreg ibn regulator", "Vring vreg ring 0",
-              "xring ring 0 band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring",
-              "xbuffer vdd 0 vreg p1 n1 p2 n2 p3 n3 p4 n4 i ib q qb divclk qbuffer", "Cvpre vpre 0 1p"]
+              "xregulator vdd 0 en vctrl vreg ibn regulator wscale={wscale}", "Vring vreg ring 0",
+              "xring ring 0 band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring wscale={wscale}",
+              "xbuffer vdd 0 vreg p1 n1 p2 n2 p3 n3 p4 n4 i ib q qb divclk qbuffer wscale={wscale}", "Cvpre vpre 0 1p"]
     lines += [f"Cload{name} {name} 0 {LOAD_F:g}" for name in ("i", "ib", "q", "qb")]
     lines += [f"Cwire{net} {net} 0 0.15f" for net in ("ibp", "ibn", "vctrl", "vreg") + TAPS]
     lines += ["Cdivclk divclk 0 1f"]
@@ -367,7 +373,7 @@ def ring_noise_deck(setting, band, samples):
     Hsense turns the tap current into the output voltage, so onoise is in A/sqrt(Hz)."""
     on = {bit: band >> bit & 1 for bit in range(3)}
     ports = " ".join(f"on{bit} onb{bit}" for bit in range(3))
-    lines = [setting.cells, ".param wscale=1", "Vreg vreg 0 0.4", "Via ia 0 0", "Vib ib 0 0", "Vob ob 0 0",
+    lines = [setting.cells, wire_param(setting), "Vreg vreg 0 0.4", "Via ia 0 0", "Vib ib 0 0", "Vob ob 0 0",
              "Vtap tap 0 0 ac 1", "Vsense oa tap 0", "Hsense sense 0 Vsense 1",
              "xstagea ia ib oa ob vreg 0 ring_stage", "xstageb ia ib oa ob vreg 0 ring_stage",
              f"xband oa {ports} vreg 0 ring_band"]
@@ -414,7 +420,7 @@ def control_bits(icode):
 def pump_deck(setting, icode, vctrl):
     """Bias and pump at the lock code with vctrl held. Copy net has up and dn both on, as during the reset pulse,
     copy up has up alone. Each output current is turned into a voltage by a noiseless H source."""
-    lines = [setting.cells, ".param wscale=1", "Vdd vdd 0 {vdd} ac 1"]
+    lines = [setting.cells, wire_param(setting), "Vdd vdd 0 {vdd} ac 1"]
     lines += control_bits(icode)
     lines += ["Bhigh high 0 v=v(vdd)", "Vlow low 0 0"]
     for copy, down in (("net", 1), ("up", 0)):
@@ -462,10 +468,10 @@ def regulator_deck(setting, fit, vctrl, extra=0.0):
     plus extra."""
     conductance = fit["ring_current"][1] / fit["regulator"]["gain"]
     current = ring_current(fit, vctrl) + extra
-    lines = [setting.cells, ".param wscale=1", "Vdd vdd 0 {vdd} ac 1"]
+    lines = [setting.cells, wire_param(setting), "Vdd vdd 0 {vdd} ac 1"]
     lines += control_bits(0)
     lines += ["xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias", "Cvpre vpre 0 1p", f"Vctrl vctrl 0 {vctrl:.6f}",
-              "xregulator vdd 0 en vctrl vreg ibn regulator",
+              "xregulator vdd 0 en vctrl vreg ibn regulator wscale={wscale}",
               f"Bring vreg 0 i={current:.6e}+{conductance:.6e}*(v(vreg)-{vctrl:.6f})",
               "Cibn ibn 0 0.15f", "Cibp ibp 0 0.15f", "Cvreg vreg 0 0.15f"]
     lines += noise_control("v(vreg)", "vdd", [[]], start=1e3, stop=10e9)[:-2]
@@ -526,10 +532,10 @@ def tap_waveform(time, signal, period, start, cycles, points=48):
 
 def qbuffer_deck(setting, waveform, vreg, cycles):
     """The buffers fed with the ring's own tap waveform; only their supply moves."""
-    lines = [setting.cells, ".param wscale=1", f"Vdut vdd 0 {setting.vdd}", f"Vreg vreg 0 {vreg:.6f}"]
+    lines = [setting.cells, wire_param(setting), f"Vdut vdd 0 {setting.vdd}", f"Vreg vreg 0 {vreg:.6f}"]
     for pair in range(4):
         lines += [f"Vp{pair + 1} p{pair + 1} 0 {waveform(pair / 4)}", f"Vn{pair + 1} n{pair + 1} 0 {waveform(pair / 4 + 0.5)}"]
-    lines += ["xbuffer vdd 0 vreg p1 n1 p2 n2 p3 n3 p4 n4 i ib q qb divclk qbuffer", "Cdivclk divclk 0 1f"]
+    lines += ["xbuffer vdd 0 vreg p1 n1 p2 n2 p3 n3 p4 n4 i ib q qb divclk qbuffer wscale={wscale}", "Cdivclk divclk 0 1f"]
     lines += [f"Cload{name} {name} 0 {LOAD_F:g}" for name in ("i", "ib", "q", "qb")]
     return lines
 
@@ -571,7 +577,7 @@ def divider_supply(setting):
     """The divider at N = 12 on its own supply, clocked at 3 GHz through a source resistance and two inverters."""
     period = 1 / 3e9
     stop = 30 * period
-    lines = [setting.cells, ".param wscale=1", f"Vdut vdd 0 {setting.vdd}", f"Vfixed fixed 0 {setting.vdd}",
+    lines = [setting.cells, wire_param(setting), f"Vdut vdd 0 {setting.vdd}", f"Vfixed fixed 0 {setting.vdd}",
              f"Vclock source 0 pulse(0 {setting.vdd} 0 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
              "Rclock source entry 1k", "xclock1 entry middle fixed 0 divider_inv", "xclock2 middle clk fixed 0 divider_inv",
              f"Vreset reset 0 pwl(0 0 1n 0 1.02n {setting.vdd})", "Rreset reset rstb 1k",
@@ -599,7 +605,7 @@ def pfd_supply(setting, fit):
     # the second pair of edges, after the reset that the first leaves, is the one measured
     stop = period + 2e-9
     driver = f'.include "{ROOT / "build" / "leaf" / "bench" / "bench_buffer.spice"}"'
-    lines = [setting.cells, driver, ".param wscale=1", f"Vdut vdd 0 {setting.vdd}", f"Vfixed fixed 0 {setting.vdd}",
+    lines = [setting.cells, driver, wire_param(setting), f"Vdut vdd 0 {setting.vdd}", f"Vfixed fixed 0 {setting.vdd}",
              "Ven en 0 {vdd}"]
     for name in ("ref", "div"):
         lines += [f"V{name}source {name}source 0 pulse(0 {setting.vdd} 1n 20p 20p {period / 2:.6e} {period:.6e})",
@@ -654,7 +660,7 @@ def stage_deck(setting, fins, load_fins, load_f, trip=None):
                       f"Cnext{suffix} next{suffix} 0 0.15f"]
         return lines
 
-    lines = [".param wscale=1", f"Vdd vdd 0 {vdd} ac 1", "Vin in 0 0"] + stage("", "in")
+    lines = [wire_param(setting), f"Vdd vdd 0 {vdd} ac 1", "Vin in 0 0"] + stage("", "in")
     if trip is not None:
         lines[2] = f"Vin in 0 {trip:.6f}"
         return "\n".join(lines + noise_control("v(out)", "vdd", [[]], start=1e3, stop=100e9))

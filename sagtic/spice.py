@@ -19,6 +19,23 @@ class SimulationError(RuntimeError):
     pass
 
 
+def wire_scale():
+    """Scale of the wire capacitors on the ring, regulator and qbuffer instances, from $SAGTIC_WSCALE (default 1).
+    Under signoff any other value is refused, so that no signed-off figure is made at a study's load."""
+    text = os.environ.get("SAGTIC_WSCALE", "").strip()
+    if not text:
+        return 1.0
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"SAGTIC_WSCALE '{text}' is not a number") from None
+    if not (value > 0 and value < 100):
+        raise SimulationError(f"SAGTIC_WSCALE {value:g} is out of range")
+    if value != 1 and os.environ.get("SIGNOFF_DIR"):
+        raise SimulationError(f"SAGTIC_WSCALE {value:g} is set under signoff")
+    return value
+
+
 def corners():
     """{name: corner table} from the specification's limits."""
     with open(LIMITS, "rb") as stream:
@@ -77,13 +94,22 @@ def main(argv=None):
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--out")
-    parser.add_argument("-p", "--param", action="append", default=[], metavar="NAME=VALUE")
+    parser.add_argument("-p", "--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="set after the deck, so it overrides the deck's own .param")
     args = parser.parse_args(argv)
     deck = Path(args.deck).resolve()
     folder = Path(args.out or ROOT / "build" / "runs" / f"{deck.stem}_{args.corner}")
-    params = dict(pair.split("=", 1) for pair in args.param)
     try:
-        log = run(f'.include "{deck}"', folder, deck.stem, header(args.corner, args.temp, params, args.vdd))
+        scale = wire_scale()
+    except SimulationError as error:
+        print(error, file=sys.stderr)
+        return 1
+    params = ({"wscale": f"{scale:.8g}"} if scale != 1 else {}) | dict(pair.split("=", 1) for pair in args.param)
+
+    # ngspice takes the last definition of a parameter, so these follow the deck
+    overrides = "".join(f"\n.param {name}={value}" for name, value in params.items())
+    try:
+        log = run(f'.include "{deck}"{overrides}', folder, deck.stem, header(args.corner, args.temp, None, args.vdd))
     except SimulationError as error:
         print(error, file=sys.stderr)
         return 1

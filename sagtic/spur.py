@@ -97,7 +97,7 @@ def simulate(setting, params, name, steps=(None,), log=None):
     folder = setting.folder / name
     for step in steps:
         values = params if step is None else params | {"maxstep": step}
-        text = setting.cells + "\n" + characterise.set_params(characterise.expand(DECK), values)
+        text = setting.cells + "\n" + characterise.set_params(characterise.expand(DECK), characterise.scaled(setting, values))
         start = cpu_seconds()
         for solver in ("klu", "sparse"):
             try:

@@ -28,7 +28,7 @@ xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
 xpfd vdd 0 ref div pfden up upb dn dnb wide pfd
 xpump vdd 0 up upb dn dnb vctrl icode0 icode1 icode2 icode3 icode4 ibn chargepump
 xfilter vctrl vpre pre 0 loopfilter
-xregulator vdd 0 en vctrl vreg ibn regulator
+xregulator vdd 0 en vctrl vreg ibn regulator wscale={wscale}
 
 * ring stand-in
 * phase holds the divided ring phase less the reference's, in cycles, scaled by 1u so the

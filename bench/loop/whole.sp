@@ -39,7 +39,7 @@ Rsource refsource refin 1k
 xdriver refin ref vdd 0 bench_buffer
 
 xpll vdd 0 ref en pfden pre vsel0 vsel1 band0 band1 band2 icode0 icode1 icode2 icode3 icode4
-+ nsel0 nsel1 rstb i ib q qb div wide sagtic_pll
++ nsel0 nsel1 rstb i ib q qb div wide sagtic_pll wscale={wscale}
 
 * stated load on the phases, and input loads
 Ci i 0 10f

@@ -13,7 +13,7 @@ Vsel1 vsel1 0 0
 xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
 
 Vctrl vctrl 0 dc 0.37 ac 1
-xregulator vdd 0 en vctrl vreg ibn regulator
+xregulator vdd 0 en vctrl vreg ibn regulator wscale={wscale}
 
 * the ring as its equivalent load, a current that follows the power law above and no capacitance,
 * so the pole is that of the regulator and its own decoupling

@@ -20,7 +20,7 @@ xpreset2 presetmid pre vdd 0 bias_inv
 
 xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
 xfilter vctrl vpre pre 0 loopfilter
-xregulator vdd 0 en vctrl vreg ibn regulator
+xregulator vdd 0 en vctrl vreg ibn regulator wscale={wscale}
 
 * 62 pF behind the preset switches at every corner, the filter's own capacitors topped up on its c1 node
 Cextra xfilter.zero 0 {62p - 51.5p*cspread + 1f}

@@ -1,6 +1,7 @@
 * sagtic model bench: pfd delay, reset pulse and wide window, and divider clock to div delay
 .include ../../cells/pfd.spice
 .include ../../cells/divider.spice
+.param wscale=1
 
 * source, 1 kohm and two inverters, for every clock and control input
 .subckt drive source pin vdd vss
