@@ -7,41 +7,30 @@
 * at their own switching point, so no tap-level supply is needed.
 
 * buffer 1, taps p1 n1, phases i ib
-* each stage is repeated as 2 parallel copies so that threshold offsets average
-* 1-fin inverters behind 1.5 fF keep each tap below the load of a 4+4-fin inverter
-* 1 Mohm a copy settles the self-bias within 20 cycles of a cold start
-xrestore1a vdd vss p1 n1 gp1 gn1 a1 b1 qbuffer_restore
-xrestore1b vdd vss p1 n1 gp1 gn1 a1 b1 qbuffer_restore
-* 3-fin inverters drive the output stage, 1-fin keepers hold c and d complementary
-xshape1a vdd vss a1 b1 c1 d1 qbuffer_shape
-xshape1b vdd vss a1 b1 c1 d1 qbuffer_shape
-* 8 fins a copy give about 9 ps edges into 10 fF
-xdrive1a vdd vss c1 d1 i ib qbuffer_drive
-xdrive1b vdd vss c1 d1 i ib qbuffer_drive
+* one copy of each stage. the buffers set 5% of the spacing spread at two copies, so their
+* devices went to the ring stages, which set the rest.
+* 2-fin inverters behind 3 fF keep each tap below the load of an 8+8-fin inverter
+* 500 kohm settles the self-bias within 20 cycles of a cold start
+xrestore1 vdd vss p1 n1 gp1 gn1 a1 b1 qbuffer_restore
+* 6-fin inverters drive the output stage, 2-fin keepers hold c and d complementary
+xshape1 vdd vss a1 b1 c1 d1 qbuffer_shape
+* 16 fins give about 9 ps edges into 10 fF
+xdrive1 vdd vss c1 d1 i ib qbuffer_drive
 
 * buffer 2, taps p2 n2, both outputs dummies
-xrestore2a vdd vss p2 n2 gp2 gn2 a2 b2 qbuffer_restore
-xrestore2b vdd vss p2 n2 gp2 gn2 a2 b2 qbuffer_restore
-xshape2a vdd vss a2 b2 c2 d2 qbuffer_shape
-xshape2b vdd vss a2 b2 c2 d2 qbuffer_shape
-xdrive2a vdd vss c2 d2 dummy2p dummy2n qbuffer_drive
-xdrive2b vdd vss c2 d2 dummy2p dummy2n qbuffer_drive
+xrestore2 vdd vss p2 n2 gp2 gn2 a2 b2 qbuffer_restore
+xshape2 vdd vss a2 b2 c2 d2 qbuffer_shape
+xdrive2 vdd vss c2 d2 dummy2p dummy2n qbuffer_drive
 
 * buffer 3, taps p3 n3, phases q qb
-xrestore3a vdd vss p3 n3 gp3 gn3 a3 b3 qbuffer_restore
-xrestore3b vdd vss p3 n3 gp3 gn3 a3 b3 qbuffer_restore
-xshape3a vdd vss a3 b3 c3 d3 qbuffer_shape
-xshape3b vdd vss a3 b3 c3 d3 qbuffer_shape
-xdrive3a vdd vss c3 d3 q qb qbuffer_drive
-xdrive3b vdd vss c3 d3 q qb qbuffer_drive
+xrestore3 vdd vss p3 n3 gp3 gn3 a3 b3 qbuffer_restore
+xshape3 vdd vss a3 b3 c3 d3 qbuffer_shape
+xdrive3 vdd vss c3 d3 q qb qbuffer_drive
 
 * buffer 4, taps p4 n4, divider clock and a dummy
-xrestore4a vdd vss p4 n4 gp4 gn4 a4 b4 qbuffer_restore
-xrestore4b vdd vss p4 n4 gp4 gn4 a4 b4 qbuffer_restore
-xshape4a vdd vss a4 b4 c4 d4 qbuffer_shape
-xshape4b vdd vss a4 b4 c4 d4 qbuffer_shape
-xdrive4a vdd vss c4 d4 divclk dummy4n qbuffer_drive
-xdrive4b vdd vss c4 d4 divclk dummy4n qbuffer_drive
+xrestore4 vdd vss p4 n4 gp4 gn4 a4 b4 qbuffer_restore
+xshape4 vdd vss a4 b4 c4 d4 qbuffer_shape
+xdrive4 vdd vss c4 d4 divclk dummy4n qbuffer_drive
 
 * dummy loads
 * fixed 10 fF without cspread, because they stand for the gate load that i, ib, q and qb drive

@@ -8,6 +8,8 @@
 * a repeat has 150 main fins, which sets about 2.4 mW at 3 GHz.
 * its keepers carry 2.5 times the main width at l=40n, which flattens the tuning slope
 * near 0.46 V. at 3.5 times the ring stalls there, so keep the ratio below 3.
+* inside a repeat the nmos mains are four devices and the pmos mains and keepers two,
+* in proportion to the root of each one's share of the spacing spread.
 * stage 1 takes stage 4 crossed to close the loop with one inversion.
 xstage1a n4 p4 p1 n1 vreg vss ring_stage
 xstage1b n4 p4 p1 n1 vreg vss ring_stage

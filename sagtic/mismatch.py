@@ -164,6 +164,12 @@ def apply(lines, seed, select=None, sigma=SIGMA_V):
     check(drawn, sigma)
     pattern = re.compile(select, re.I) if select else None
     offsets = {path: float(value) if pattern is None or pattern.search(path) else 0.0 for path, value in zip(paths, drawn)}
+    return place(definitions, top, offsets), offsets
+
+
+def place(definitions, top, offsets):
+    """A flat netlist in which every instance has its own definition and every N device the DELVTRAND that offsets
+    gives for its hierarchical path (every path must be there)."""
     written, counter = [], iter(range(1, 1 << 30))
 
     def rewrite(lines, prefix):
@@ -190,4 +196,4 @@ def apply(lines, seed, select=None, sigma=SIGMA_V):
         return out
 
     body = rewrite(top, "")
-    return "\n".join(written + body) + "\n", offsets
+    return "\n".join(written + body) + "\n"

@@ -1,4 +1,4 @@
-"""Quadrature spacing spread against the number of repeats of every ring and buffer stage, on seeded offsets."""
+"""Quadrature spacing spread against the number of repeats of every ring stage, on seeded offsets."""
 
 import argparse
 import json
@@ -12,12 +12,12 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, mismatch, spice
+from .spacing import CPU_SCRIPT, PHASES, run_cpu, spacings
 
 ROOT = spice.ROOT
 FOLDER = ROOT / "build" / "repeats"
 TARGET_HZ = 3.0e9
 TOLERANCE = 1e-3
-PHASES = ("i", "q", "ib", "qb")
 LOAD_F = 10e-15
 MAX_STEP_S = 2.5e-12
 SETTLE_S = 7e-9
@@ -68,7 +68,7 @@ def circuit(count, band, level, vdd, regulated=True):
     lines = []
     if regulated:
         lines += mismatch.read(ROOT / "cells" / "bias.spice") + mismatch.read(ROOT / "cells" / "regulator.spice")
-    lines += mismatch.read(variant("ring", count)) + mismatch.read(variant("qbuffer", count))
+    lines += mismatch.read(variant("ring", count)) + mismatch.read(ROOT / "cells" / "qbuffer.spice")
     bits = {f"band{bit}": band >> bit & 1 for bit in range(3)}
     top = [".param wscale=1", ".option method=trap klu", "Vdd vdd 0 {vdd}"]
     top += [f"V{name} {name} 0 {vdd * bit}" for name, bit in bits.items()]
@@ -97,41 +97,6 @@ def ending(stop, regulated):
                       ".endc"])
 
 
-def spacings(time, waves, level, cycles=CYCLES):
-    """Mean time from each phase's rising edge to the next phase's (i to q, q to ib, ib to qb, qb to i) over the
-    last cycles periods of i, with the mean period of i."""
-    rising = {name: measure.edges(time, waves[name], level) for name in PHASES}
-    if rising["i"].size < cycles + 2:
-        raise measure.MeasureError(f"{rising['i'].size} rising edges on i, {cycles + 2} needed")
-    start = rising["i"][-(cycles + 2):-2]
-    chain = [start]
-    for name in PHASES[1:] + PHASES[:1]:
-        following = np.searchsorted(rising[name], chain[-1], side="right")
-        if np.any(following >= rising[name].size):
-            raise measure.MeasureError(f"{name} has no rising edge after the last edge of the phase before it")
-        chain.append(rising[name][following])
-    gaps = np.diff(np.array(chain), axis=0)
-    period = float(np.diff(rising["i"][-(cycles + 2):-1]).mean())
-    if np.any(np.abs(gaps.sum(axis=0) / period - 1) > 0.1):
-        raise measure.MeasureError("the four phases do not take turns within one period")
-    return gaps.mean(axis=1), period
-
-
-# ngspice reports wall time as its analysis time, so the process's own CPU time is read from /proc
-CPU_SCRIPT = """pid=$$
-while [ "$pid" -gt 1 ] && [ "$(cat /proc/$pid/comm)" != ngspice ]; do pid=$(awk '{print $4}' /proc/$pid/stat); done
-awk -v tick="$(getconf CLK_TCK)" -v name="$1" '{print name " = " ($14 + $15) / tick}' /proc/$pid/stat
-"""
-
-
-def cpu_seconds(log):
-    """CPU seconds of the analysis, from the process times printed before and after it."""
-    found = spice.values(log)
-    if "cpu_before" not in found or "cpu_after" not in found:
-        raise spice.SimulationError("no CPU time in the log")
-    return found["cpu_after"] - found["cpu_before"]
-
-
 class Sweep:
     def __init__(self, corner, regulated=True, folder=FOLDER):
         self.corner, self.regulated = corner, regulated
@@ -152,13 +117,13 @@ class Sweep:
         (folder / "cpu.sh").write_text(CPU_SCRIPT)
         log = spice.run(text + ending(stop, self.regulated), folder, name, self.header)
         table = measure.read_table(folder / "waves.txt")
-        values, period = spacings(table["time"], {phase: table[f"v({phase})"] for phase in PHASES}, self.vdd / 2)
+        values, period = spacings(table["time"], {phase: table[f"v({phase})"] for phase in PHASES}, self.vdd / 2, CYCLES)
         late = table["time"] > stop / 2
         return {"count": count, "band": band, "level": level, "seed": seed, "select": select,
                 "frequency": 1 / period, "period": period, "spacings": values.tolist(),
                 "vpre": float(table["v(vpre)"][late].mean()) if self.regulated else None,
                 "vreg": float(table["v(vreg)"][late].mean()) if self.regulated else level,
-                "cpu": cpu_seconds(log), "simulated": stop, "devices": len(offsets),
+                "cpu": run_cpu(log), "simulated": stop, "devices": len(offsets),
                 "draw": mismatch.check(mismatch.draw(len(offsets), seed)) if offsets else None}
 
     def retune(self, count, band, start, gain, seed=None, select="all", tries=6):

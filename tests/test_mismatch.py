@@ -109,41 +109,6 @@ print @n1[ids] @n2[ids] @n3[ids] @n4[ids] @n5[ids] @n6[ids]
     assert current["n5"] == pytest.approx(current["n6"], rel=0.01)
 
 
-def quadrature(gaps, cycles=14, points=40, rise=2e-12):
-    """Four clean clocks whose rising edges follow i by the cumulative gaps."""
-    period = sum(gaps)
-    delays = np.concatenate([[0.0], np.cumsum(gaps[:-1])]) + 0.1e-9
-    time = np.linspace(0, cycles * period, cycles * points * 8 + 1)
-    waves = {}
-    for name, delay in zip(repeats.PHASES, delays):
-        phase = ((time - delay) / period) % 1
-        waves[name] = np.clip(np.minimum(phase, 0.5 - phase + rise / period) * period / rise, 0, 1) * 0.7
-    return time, waves
-
-
-def test_spacings_known_answer():
-    gaps = [80e-12, 86e-12, 82e-12, 85.3e-12]
-    time, waves = quadrature(gaps)
-    values, period = repeats.spacings(time, waves, 0.35)
-    assert values == pytest.approx(gaps, abs=0.05e-12)
-    assert period == pytest.approx(sum(gaps), rel=1e-6)
-    swapped = dict(waves, q=waves["ib"], ib=waves["q"])
-    with pytest.raises(Exception):
-        values, _ = repeats.spacings(time, swapped, 0.35)
-        assert values == pytest.approx(gaps, abs=1e-12)
-
-
-def test_spacings_missing_input_fails():
-    time, waves = quadrature([83.3e-12] * 4, cycles=6)
-    with pytest.raises(repeats.measure.MeasureError):
-        repeats.spacings(time, waves, 0.35)
-    time, waves = quadrature([83.3e-12] * 4)
-    with pytest.raises(repeats.measure.MeasureError):
-        repeats.spacings(time, dict(waves, qb=np.zeros_like(time)), 0.35)
-    with pytest.raises(KeyError):
-        repeats.spacings(time, {name: waves[name] for name in ("i", "q", "ib")}, 0.35)
-
-
 def test_summary_worst_in_both_orders():
     ideal = 1 / (4 * repeats.TARGET_HZ)
     low = {"spacings": [ideal - 4e-12, ideal, ideal, ideal + 1e-12]}
@@ -157,9 +122,10 @@ def test_summary_worst_in_both_orders():
 
 def test_variant_repeats_stages_only(tmp_path):
     ring = repeats.variant("ring", 4, tmp_path).read_text()
-    buffer = repeats.variant("qbuffer", 4, tmp_path).read_text()
     assert len(re.findall(r"(?m)^xstage\d_\d ", ring)) == 16
     assert len(re.findall(r"(?m)^xband\d ", ring)) == 8 and len(re.findall(r"(?m)^xshift\d ", ring)) == 3
     assert re.search(r"(?m)^xstage1_4 n4 p4 p1 n1 vreg vss ring_stage$", ring)
-    assert len(re.findall(r"(?m)^x(restore|shape|drive)\d_\d ", buffer)) == 48
-    assert not re.search(r"(?m)^x\w+[ab] ", ring + buffer)
+    assert not re.search(r"(?m)^x\w+[ab] ", ring)
+    # the buffers hold one copy of each stage, so there is nothing to repeat
+    with pytest.raises(mismatch.NetlistError):
+        repeats.variant("qbuffer", 4, tmp_path)
