@@ -1,0 +1,315 @@
+"""Quadrature spacing at 3.0 GHz over seeded threshold offsets, on the bias, regulator, ring and buffers."""
+
+import argparse
+import re
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import characterise, loop, measure, mismatch, model, spice
+from . import fit as fitting
+from .bench import cpu_seconds
+
+ROOT = spice.ROOT
+DECK = ROOT / "bench" / "spacing" / "spacing.sp"
+TARGET_HZ = 3.0e9
+PHASES = ("i", "q", "ib", "qb")
+SEEDS = tuple(range(1, 33))
+MAX_STEP_S = 2.5e-12
+# the buffers' ac-coupled inputs bias themselves through 500 kOhm, and from a cold start the spacings settle to
+# 0.1 ps in about 7 ns, while the frequency is within 0.1% by 4 ns. with the coupling capacitors charged as in a
+# settled run, moved by each gate's own offset, seeds settle to within 0.1 ps of the 7 ns figure in 3 ns
+SETTLE_S = 7e-9
+CHARGED_SETTLE_S = 3.5e-9
+CYCLES = 6
+SHORT_S = 2.5e-9
+SHORT_CYCLES = 4
+# a short run reads up to 0.8% fast, and the full run's own period scales what is left: 1% of frequency moves a
+# spacing by about 0.04 ps against 0.5 ps at 12%
+TOLERANCE = 1e-2
+LANDING = 0.02
+FIRST_GAIN_HZ_PER_V = 8e9
+JOBS = 3
+
+
+class SpacingError(RuntimeError):
+    pass
+
+
+# measurement
+
+def spacings(time, waves, level, cycles=CYCLES):
+    """Mean time from each phase's rising edge to the next phase's (i to q, q to ib, ib to qb, qb to i) over the
+    last cycles periods of i, with the mean period of i."""
+    missing = [name for name in PHASES if name not in waves]
+    if missing:
+        raise measure.MeasureError(f"no wave for {', '.join(missing)}")
+    rising = {name: measure.edges(time, waves[name], level) for name in PHASES}
+    if rising["i"].size < cycles + 2:
+        raise measure.MeasureError(f"{rising['i'].size} rising edges on i, {cycles + 2} needed")
+    start = rising["i"][-(cycles + 2):-2]
+    chain = [start]
+    for name in PHASES[1:] + PHASES[:1]:
+        following = np.searchsorted(rising[name], chain[-1], side="right")
+        if np.any(following >= rising[name].size):
+            raise measure.MeasureError(f"{name} has no rising edge after the last edge of the phase before it")
+        chain.append(rising[name][following])
+    gaps = np.diff(np.array(chain), axis=0)
+    period = float(np.diff(rising["i"][-(cycles + 2):-1]).mean())
+    if np.any(np.abs(gaps.sum(axis=0) / period - 1) > 0.1):
+        raise measure.MeasureError("the four phases do not take turns within one period")
+    return gaps.mean(axis=1), period
+
+
+def frequency_period(time, wave, level, cycles=SHORT_CYCLES):
+    """Mean period of the last cycles periods of one phase."""
+    rising = measure.edges(time, wave, level)
+    if rising.size < cycles + 1:
+        raise measure.MeasureError(f"{rising.size} rising edges, {cycles + 1} needed")
+    return float(np.diff(rising[-(cycles + 1):]).mean())
+
+
+def scaled(values, frequency, target=TARGET_HZ):
+    """Spacings measured at frequency, scaled to the target frequency."""
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise measure.MeasureError(f"cannot scale by a frequency of {frequency!r}")
+    return np.asarray(values, float) * frequency / target
+
+
+def extremes(samples):
+    """(narrowest, widest, sample of the narrowest, sample of the widest) over every spacing of every sample."""
+    names = list(samples)
+    if not names:
+        raise measure.MeasureError("no sample to judge")
+    values = np.array([np.asarray(samples[name], float) for name in names])
+    if values.ndim != 2 or values.shape[1] != len(PHASES) or not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"every sample must hold {len(PHASES)} finite spacings")
+    low, high = np.unravel_index(np.argmin(values), values.shape), np.unravel_index(np.argmax(values), values.shape)
+    return float(values[low]), float(values[high]), names[low[0]], names[high[0]]
+
+
+# runs
+
+CPU_SCRIPT = """pid=$$
+while [ "$pid" -gt 1 ] && [ "$(cat /proc/$pid/comm)" != ngspice ]; do pid=$(awk '{print $4}' /proc/$pid/stat); done
+awk -v tick="$(getconf CLK_TCK)" -v name="$1" '{print name " = " ($14 + $15) / tick}' /proc/$pid/stat
+"""
+
+
+def run_cpu(log):
+    """CPU seconds of the analysis, from the process times printed before and after it. ngspice reports wall time
+    as its analysis time, so the process's own times are read from /proc."""
+    found = spice.values(log)
+    if "cpu_before" not in found or "cpu_after" not in found:
+        raise spice.SimulationError("no CPU time in the log")
+    return found["cpu_after"] - found["cpu_before"]
+
+
+# each buffer's input gates against the ring taps that drive them through their coupling capacitors
+GATES = {f"xbuffer.g{side}{stage}": f"{side}{stage}" for stage in range(1, 5) for side in "pn"}
+
+
+def snapshot(deck):
+    """{tap: volts} of the deck's .ic line, the running ring that every run starts from."""
+    lines = [line for line in deck.splitlines() if line.lower().startswith(".ic")]
+    found = {name.lower(): float(value) for line in lines for name, value in re.findall(r"v\((\w+)\)\s*=\s*([-+.\deE]+)", line)}
+    missing = [tap for tap in GATES.values() if tap not in found]
+    if missing:
+        raise SpacingError(f"the deck's .ic sets no {', '.join(missing)}")
+    return found
+
+
+def charge(taps, steady, origin, start):
+    """.ic line that puts each coupling capacitor at its steady charge. steady holds each gate's mean minus its tap's
+    mean in a settled run without offsets, origin and start the gates at the operating point without and with the
+    sample's offsets, which moves each self-biased gate by its own inverter's offset."""
+    values = {gate: taps[tap] + steady[gate] + start[gate] - origin[gate] for gate, tap in GATES.items()}
+    return ".ic " + " ".join(f"v({gate})={value:.6f}" for gate, value in values.items())
+
+
+def ending(stop):
+    probes = " ".join(f"v({node})" for node in ["i", "q", "ib", "qb", "vreg", *GATES, *GATES.values()])
+    return "\n".join([f".tran 1p {stop:.6e} 0 {MAX_STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
+                      "set wr_vecnames", "shell sh cpu.sh cpu_before", "run", "shell sh cpu.sh cpu_after",
+                      f"wrdata waves.txt {probes}", ".endc"])
+
+
+class Bench:
+    def __init__(self, setting, wscale=1):
+        self.setting = setting
+        lines = []
+        for path in setting.netlists:
+            lines += mismatch.read(path)
+        self.cells = lines
+        self.deck = DECK.read_text()
+        self.wscale = wscale
+        self.stop = SETTLE_S + (CYCLES + 3) / TARGET_HZ
+        self.charged_stop = CHARGED_SETTLE_S + (CYCLES + 3) / TARGET_HZ
+        self.taps = snapshot(self.deck)
+        self.steady = self.origin = None
+        self.lock = threading.Lock()
+        self.runs = {}
+        self.cpu = 0.0
+
+    def run(self, band, dvctrl, seed=None, full=True, start=None):
+        """One ring run. A short run gives only the frequency, a full one the spacings after the buffers settle.
+        A full run whose gates at the operating point are given in start begins with its coupling capacitors
+        charged, once a settled run without offsets has set the steady charge."""
+        charged = full and start is not None and self.steady is not None
+        key = (band, round(dvctrl, 7), seed, full, charged)
+        if key not in self.runs:
+            self.runs[key] = self.simulate(band, dvctrl, seed, full, start if charged else None)
+        return self.runs[key]
+
+    def settle(self, nominal):
+        """Take the steady charge of the coupling capacitors from a settled full run without offsets."""
+        self.steady, self.origin = nominal["steady"], nominal["start"]
+
+    def simulate(self, band, dvctrl, seed, full, start):
+        deck = characterise.set_params(self.deck, {"band": band, "dvctrl": dvctrl, "wscale": self.wscale})
+        stop = SHORT_S if not full else self.stop if start is None else self.charged_stop
+        if start is not None:
+            deck += "\n" + charge(self.taps, self.steady, self.origin, start) + "\n"
+        lines = self.cells + mismatch.logical_lines(deck, str(DECK), DECK.parent)
+        if seed is None:
+            text, offsets = "\n".join(line for _, _, line in lines) + "\n", {}
+        else:
+            text, offsets = mismatch.apply(lines, seed)
+            # the offsets that reach the devices, not the draw, are judged before the sample is trusted
+            mismatch.check(list(offsets.values()))
+        kind = "_short" if not full else "_charged" if start is not None else ""
+        folder = self.setting.folder / f"b{band}_s{seed or 0}_{dvctrl * 1e3:+.3f}mV{kind}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cpu.sh").write_text(CPU_SCRIPT)
+        # KLU's operating point can fail on a seeded ring, where the default solver finds it
+        for solver in ("method=trap klu", "method=trap"):
+            try:
+                log = spice.run(text.replace("method=trap klu", solver) + ending(stop), folder, "spacing",
+                                self.setting.header)
+                break
+            except spice.SimulationError:
+                if solver == "method=trap":
+                    raise
+                (folder / "spacing.log").replace(folder / "spacing_klu.log")
+        table = measure.read_table(folder / "waves.txt")
+        if full:
+            values, period = spacings(table["time"], {name: table[f"v({name})"] for name in PHASES}, self.setting.vdd / 2)
+        else:
+            values, period = None, frequency_period(table["time"], table["v(i)"], self.setting.vdd / 2)
+        late = table["time"] > stop - min(stop / 2, (CYCLES + 3) / TARGET_HZ)
+        cpu = run_cpu(log)
+        with self.lock:
+            self.cpu += cpu
+        return {"band": band, "dvctrl": dvctrl, "seed": seed, "spacings": values, "frequency": 1 / period,
+                "vreg": float(table["v(vreg)"][late].mean()), "devices": len(offsets), "cpu": cpu,
+                "offsets": np.array(list(offsets.values())) if offsets else None,
+                "start": {gate: float(table[f"v({gate})"][0]) for gate in GATES},
+                "steady": {gate: float(table[f"v({gate})"][late].mean() - table[f"v({tap})"][late].mean())
+                           for gate, tap in GATES.items()}}
+
+    def retune(self, band, dvctrl, slope, seed=None, tries=6):
+        """Secant search on vctrl in short runs until the ring runs within TOLERANCE of 3.0 GHz, then one full run
+        at that vctrl. Returns the full run with the slope found."""
+        runs = [self.run(band, dvctrl, seed, full=False)]
+        for _ in range(tries):
+            last = runs[-1]
+            if abs(last["frequency"] / TARGET_HZ - 1) <= TOLERANCE:
+                break
+            runs.append(self.run(band, last["dvctrl"] + (TARGET_HZ - last["frequency"]) / slope, seed, full=False))
+            before, after = runs[-2], runs[-1]
+            measured = (after["frequency"] - before["frequency"]) / (after["dvctrl"] - before["dvctrl"])
+            slope = measured if measured > 0 else slope
+        if abs(runs[-1]["frequency"] / TARGET_HZ - 1) > TOLERANCE:
+            raise SpacingError(f"seed {seed} ends at {runs[-1]['frequency'] / 1e9:.4f} GHz after {len(runs)} runs")
+        final = self.run(band, runs[-1]["dvctrl"], seed, start=runs[0]["start"])
+        if abs(final["frequency"] / TARGET_HZ - 1) > LANDING:
+            raise SpacingError(f"seed {seed} settles at {final['frequency'] / 1e9:.4f} GHz in its full run")
+        return final | {"slope": slope, "tries": len(runs)}
+
+
+def band_search(bench, log):
+    """The band that calibration picks for N = 12, from ring runs with vctrl at the mid preset."""
+    def counted(band, level):
+        found = bench.run(band, 0.0, full=False)
+        log(f"band {band} at the mid preset: {found['frequency'] / 1e9:.4f} GHz, vreg {found['vreg']:.4f} V")
+        return {"ring_hz": found["frequency"]}
+
+    fit = {"fref": loop.REFERENCE_HZ, "vpre": {"mid": fitting.CENTRE_V}, "ring": loop.MeasuredRing(counted)}
+    return model.band_choice(fit, loop.DIVIDE)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="quadrature spacing over seeded offsets at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="how many of the fixed seeds to run")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at a time")
+    parser.add_argument("--wscale", type=float, default=1.0, help="wire load scale on ring, regulator and buffers")
+    args = parser.parse_args(argv)
+    setting = loop.Setting(args.corner, "spacing")
+    notes = open(setting.folder / "spacing_notes.txt", "w")
+
+    def log(text):
+        print(text, file=notes, flush=True)
+        print("# " + text, file=sys.stderr, flush=True)
+
+    start = cpu_seconds()
+    try:
+        bench = Bench(setting, args.wscale)
+        band = band_search(bench, log)
+        nominal = bench.retune(band, 0.0, FIRST_GAIN_HZ_PER_V)
+        bench.settle(nominal)
+        ideal = 1 / (4 * TARGET_HZ)
+        centred = scaled(nominal["spacings"], nominal["frequency"])
+        error = np.max(np.abs(centred - ideal))
+        log(f"without offsets: band {band}, vctrl {nominal['dvctrl'] * 1e3:+.2f} mV from the mid preset, "
+            f"{nominal['frequency'] / 1e9:.4f} GHz, scaled spacings {' '.join(f'{value * 1e12:.3f}' for value in centred)} ps")
+
+        # every seed retuned from the nominal vctrl, as the loop would, its spacings scaled by its own period
+        with ThreadPoolExecutor(args.jobs) as pool:
+            runs = list(pool.map(lambda seed: bench.retune(band, nominal["dvctrl"], nominal["slope"], seed),
+                                 SEEDS[:args.seeds]))
+        samples = {}
+        for found in runs:
+            samples[found["seed"]] = scaled(found["spacings"], found["frequency"])
+            first = bench.run(band, nominal["dvctrl"], found["seed"], full=False)
+            log(f"seed {found['seed']}: {first['frequency'] / 1e9:.4f} GHz at the nominal vctrl, "
+                f"{found['frequency'] / 1e9:.4f} GHz after {found['tries']} short runs, scaled spacings "
+                f"{' '.join(f'{value * 1e12:.3f}' for value in samples[found['seed']])} ps, "
+                f"offsets {np.std(found['offsets'], ddof=1) * 1e3:.2f} mV rms over {found['devices']} devices")
+
+        low, high, narrowest, widest = extremes(samples)
+        values = np.array(list(samples.values()))
+        frequencies = np.array([found["frequency"] for found in runs])
+        untuned = np.array([bench.run(band, nominal["dvctrl"], found["seed"], full=False)["frequency"] for found in runs])
+        offsets = np.concatenate([found["offsets"] for found in runs])
+    except (spice.SimulationError, measure.MeasureError, mismatch.MismatchError, mismatch.NetlistError,
+            model.ModelError, SpacingError, OSError) as error:
+        # a simulation error carries a line of the ngspice log, which is left in that log
+        text = str(error).split(": ")[0] if isinstance(error, spice.SimulationError) else str(error)
+        log(f"failed: {type(error).__name__}: {text}")
+        return 1
+
+    print(f"min_ps = {low * 1e12:.3f}")
+    print(f"max_ps = {high * 1e12:.3f}")
+    print(f"narrowest_seed = {narrowest}")
+    print(f"widest_seed = {widest}")
+    print(f"rms_ps = {np.sqrt(np.mean(np.var(values, axis=0, ddof=1))) * 1e12:.3f}")
+    print(f"mean_error_ps = {np.max(np.abs(values.mean(axis=0) - ideal)) * 1e12:.3f}")
+    print(f"nominal_error_ps = {error * 1e12:.3f}")
+    print(f"nominal_ghz = {nominal['frequency'] / 1e9:.5f}")
+    print(f"untuned_ghz_low = {untuned.min() / 1e9:.4f}")
+    print(f"untuned_ghz_high = {untuned.max() / 1e9:.4f}")
+    print(f"retuned_ghz_low = {frequencies.min() / 1e9:.4f}")
+    print(f"retuned_ghz_high = {frequencies.max() / 1e9:.4f}")
+    print(f"offset_sigma_mv = {np.std(offsets, ddof=1) * 1e3:.3f}")
+    print(f"band = {band}")
+    print(f"seeds = {len(samples)}")
+    print(f"cpu_s_runs = {bench.cpu:.1f}")
+    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
