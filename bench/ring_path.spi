@@ -39,15 +39,15 @@ Cdivclk divclk 0 1f
 Cvpre vpre 0 {preset > 0.5 ? 0.15f : 62p}
 Cibp ibp 0 0.15f
 Cibn ibn 0 0.15f
-Cvreg vreg 0 0.15f
-Cp1 p1 0 0.15f
-Cn1 n1 0 0.15f
-Cp2 p2 0 0.15f
-Cn2 n2 0 0.15f
-Cp3 p3 0 0.15f
-Cn3 n3 0 0.15f
-Cp4 p4 0 0.15f
-Cn4 n4 0 0.15f
+Cvreg vreg 0 {0.15f*wscale}
+Cp1 p1 0 {0.15f*wscale}
+Cn1 n1 0 {0.15f*wscale}
+Cp2 p2 0 {0.15f*wscale}
+Cn2 n2 0 {0.15f*wscale}
+Cp3 p3 0 {0.15f*wscale}
+Cn3 n3 0 {0.15f*wscale}
+Cp4 p4 0 {0.15f*wscale}
+Cn4 n4 0 {0.15f*wscale}
 
 .ic v(p1)=0.28 v(p2)=0 v(p3)=0 v(p4)=0 v(n1)=0 v(n2)=0.28 v(n3)=0.28 v(n4)=0.28
 .tran 1p 14n 0 2.5p

@@ -12,14 +12,15 @@ xbuffer vdd vss vreg p1 n1 p2 n2 p3 n3 p4 n4 i ib q qb divclk qbuffer wscale={ws
 xdivider vdd vss divclk nsel0 nsel1 rstb div divider
 
 * wire load of the nets between blocks
-cibp ibp vss {0.15f*wscale}
-cibn ibn vss {0.15f*wscale}
-cvpre vpre vss {0.15f*wscale}
-cup up vss {0.15f*wscale}
-cupb upb vss {0.15f*wscale}
-cdn dn vss {0.15f*wscale}
-cdnb dnb vss {0.15f*wscale}
-cvctrl vctrl vss {0.15f*wscale}
+* wscale reaches only the nets that the ring, regulator and buffers drive
+cibp ibp vss 0.15f
+cibn ibn vss 0.15f
+cvpre vpre vss 0.15f
+cup up vss 0.15f
+cupb upb vss 0.15f
+cdn dn vss 0.15f
+cdnb dnb vss 0.15f
+cvctrl vctrl vss 0.15f
 cvreg vreg vss {0.15f*wscale}
 cp1 p1 vss {0.15f*wscale}
 cn1 n1 vss {0.15f*wscale}

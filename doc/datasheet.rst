@@ -392,7 +392,7 @@ Wire loads
 
 Every local net carries 0.15 fF of estimated wire load, scaled by the wscale parameter of its cell (1 in every figure above). ``make wireload`` reruns the signoff benches with wscale = 2 on the ring, regulator and qbuffer instances, while the bias, pump, filter, PFD and divider stay at 1. At each of tt, ss and ff it runs the tuning deck at -40 C and 125 C, the model bench, the loop bench, the spur bench and the spacing bench, and then the whole transistor loop of ``make loop`` at tt. The model is refitted from the block runs that the model bench makes at the doubled load. Each figure stands beside the one of the last signoff run, with both margins to the limit.
 
-The tuning, spacing and power figures and the whole loop are from the schematic. The spur comes from the schematic pump and filter around the fitted ring stand-in, and lock (wander) from the loop bench's settling run around that stand-in. Bandwidth, peaking, jitter and cold start are model figures, and model agreement compares the model with ten cycles of the schematic loop. Note that the tap and vreg nets between the cells carry their wire load in the benches, outside the ring and qbuffer cells. The ring-path benches (tuning, model and the loop's band search) keep those nets at 0.15 fF. The spacing deck scales them with wscale, together with the bias nets, and sagtic_pll (the ten cycles and the whole loop) scales every net of its own, those of the bias, pump and filter included. A run that fails stays in the table as failed, under its own name. The whole study takes about 500 CPU-minutes, or 4.5 hours two runs at a time (``make wireload``). ``python3 -m sagtic.wireload --only RUN`` makes single runs, and ``--table`` rebuilds the table from the runs already made.
+The tuning, spacing and power figures and the whole loop are from the schematic. The spur comes from the schematic pump and filter around the fitted ring stand-in, and lock (wander) from the loop bench's settling run around that stand-in. Bandwidth, peaking, jitter and cold start are model figures, and model agreement compares the model with ten cycles of the schematic loop. The tap, vreg and divider clock nets between the cells carry their wire load in the benches and in sagtic_pll, outside the ring and qbuffer cells, and it scales with wscale there too, while the nets of the bias, pump and filter stay at 0.15 fF. A run that fails stays in the table as failed, under its own name. The whole study takes about 500 CPU-minutes, or 4.5 hours two runs at a time (``make wireload``). ``python3 -m sagtic.wireload --only RUN`` makes single runs, and ``--table`` rebuilds the table from the runs already made.
 
 .. include:: wireload.rst
 

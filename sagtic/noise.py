@@ -639,7 +639,7 @@ STAGES = {
     # divider from divclk to div (two clock inverters, the retiming flop taken as two, two output inverters) and the
     # PFD from ref to up (flop taken as two, driver as two), all of two-fin gates into two-fin gates
     "divider_pfd": [(2, 2, 0.15e-15)] * 10,
-    # restore, shape and drive of one quadrature buffer, two copies a stage, the last into the 10 fF load
+    # restore, shape and drive of one quadrature buffer, the last into the 10 fF load
     "qbuffer": [(2, 6, 0.3e-15), (6, 16, 0.3e-15), (16, 0, LOAD_F)],
 }
 

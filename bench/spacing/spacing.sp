@@ -27,9 +27,9 @@ Cqb qb 0 10f
 Cdivclk divclk 0 1f
 
 * wire load
-Cibp ibp 0 {0.15f*wscale}
-Cibn ibn 0 {0.15f*wscale}
-Cvpre vpre 0 {0.15f*wscale}
+Cibp ibp 0 0.15f
+Cibn ibn 0 0.15f
+Cvpre vpre 0 0.15f
 Cvreg vreg 0 {0.15f*wscale}
 Cp1 p1 0 {0.15f*wscale}
 Cn1 n1 0 {0.15f*wscale}
