@@ -128,6 +128,56 @@ The quadrature spacing spread was measured against the repeat count of every rin
 
 The spread falls about as R^-0.41. With offsets on one group at a time at 2 repeats, the ring stages carry about 82% of the variance, the buffer 15% and the band cells 3%. On one seed, ff read about 12% worse than ss. Only 16 repeats of the ring stages come near the 1.0 ps target, at 6 to 8 times the CPU of every ring run, and the regulator cannot supply that ring at ss (with vctrl at 0.352 V, vreg fell from 0.334 V at 2 repeats to 0.269 V at 4). The cells therefore keep 2 repeats, the benches are timed at 2, and the spacing rows stay open until the regulator and band cells are sized for a 16-repeat ring.
 
+Spacing by device split
+-----------------------
+
+The spacing bench (sagtic/spacing.py) runs the bias, regulator, ring and buffers at 3.0 GHz with 10 fF on each phase, over 32 fixed seeds, and every device carries its own DELVTRAND of 10 mV. Its first run at tt, four seeds on the two-repeat ring, spread the spacings by 2.2 ps rms, and the ring ran between 2.68 and 3.36 GHz at the vctrl of the ring without offsets. The regulator's and bias's offsets move vreg, so every seed is retuned as the loop would retune it.
+
+One device at a time was given +10 mV to find where the spread comes from (tt, band 4, vctrl 0.386 V, spacings scaled to the period without offsets). The norm of the four spacing changes is given for one device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Two repeats of whole devices
+     - Split at constant width
+     - Split, keepers at 1.5 times the main width
+   * - NMOS main
+     - 1.17 ps
+     - 0.31 ps (one of four)
+     - 0.30 ps
+   * - PMOS main
+     - 0.61 ps
+     - 0.31 ps (one of two)
+     - 0.24 ps
+   * - NMOS keeper
+     - 0.62 ps
+     - 0.32 ps (one of two)
+     - 0.19 ps
+   * - PMOS keeper
+     - 0.91 ps
+     - 0.45 ps (one of two)
+     - 0.29 ps
+   * - Restore PMOS of buffer 1
+     - 0.27 ps (one of two copies)
+     - 0.53 ps (one copy)
+     - 0.65 ps
+   * - Spread per spacing from the sum of squares
+     - 3.5 ps
+     - 2.3 ps
+     - 1.9 ps
+
+The spread falls with the number of devices that share a current, and not with their width, because each device carries the same 10 mV. The NMOS mains set half the variance of the two-repeat ring, so each stage device is now split into parallel devices of the same total fins, in proportion to the root of its share: four for each NMOS main and two for each PMOS main and keeper. The buffers set 5% of the variance at two copies, so they became one copy of double width, which pays for most of the added ring devices. At zero offset the split ring runs at the same frequency to four digits (2.8544 GHz in band 4 at the mid preset at tt), with 369 devices in the spacing bench against 337. The 32-seed bench at tt then gave a spread of 2.35 ps rms and spacings from 76.44 to 90.89 ps (``python3 -m sagtic.spacing --corner tt``, schematic), against 78.3 to 88.3 ps.
+
+With the devices split, the ring path's operating point failed in gmin and source stepping in band 2 at tt and -40 C. The 100 GOhm shunt of the loop decks makes it converge, with the tuning figures unchanged to five digits, so the ring path and the spacing deck carry it. One seeded operating point also failed with KLU and converged with the default solver, so the spacing bench tries both.
+
+Reaching 1.0 ps rms needs six to nine times the ring's stage devices at these sensitivities. The spacing bench would then take about four CPU-hours a corner and every ring run about four times its time, which CI cannot hold. Keepers at 1.5 times the main width cut the ring's share by 40% (1.9 ps estimated), but the ring then runs 3.0 GHz two bands higher with a steeper slope, and the worst of 32 samples would still reach about 5 ps, so that ring was not adopted.
+
+Spacing bench runs
+------------------
+
+Every seed starts from the vctrl at which the ring without offsets runs at 3.0 GHz, and short runs of 2.5 ns step vctrl by the secant until the ring is within 1% of 3.0 GHz. One full run then gives the spacings, scaled by its own period. A 1% frequency error moves a spacing by about 0.04 ps, where 12% moved it by 0.49 ps. From a cold start the buffers' coupling capacitors charge through their self-bias resistors, and the spacings settle to 0.1 ps in 7 ns. A seed's full run therefore starts with each coupling capacitor at the steady charge of the run without offsets, moved by that gate's own bias point from the seed's first operating point, and settles within 0.14 ps of the cold-start figure in 3 ns, so the bench measures after 3.5 ns.
+
 Tuning windows
 --------------
 
