@@ -112,8 +112,8 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - D7
      - A spacing bench with vctrl held reads each seed's frequency error (about 4.5% from regulator offset) as spacing error.
      - serious
-     - Each seed is retuned to 3.0 GHz before its spacings are read.
-     - The repeat sweep in the design notes; the spacing rows (spacing bench not built yet, pending).
+     - Each seed is retuned in short runs to within 1% of 3.0 GHz, and the spacings of its full run are scaled by that run's own period. At tt the seeds run from 2.34 to 3.57 GHz before retuning, so the offset is larger than the 4.5% estimated.
+     - The spacing bench (spacing_low and spacing_high), which prints the frequencies before and after retuning.
    * - D8
      - A one-sided secant misreads the slope at lock by -17% to +27% on a curved band.
      - serious
@@ -122,8 +122,8 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - D9
      - Spacing repeats multiply the CPU of every bench that holds the ring.
      - serious
-     - Spread against repeats measured at the worst corner first, and the repeat count fixed from it with its CPU.
-     - The repeat sweep in the design notes and each bench's minutes.
+     - Spread against repeats measured at the worst corner first. The spread goes with the number of devices that share a current, not their width, so each stage device is split at constant width by its share of the spread, and the buffers are one copy. The split ring costs 10% more CPU in each ring run and spreads by 2.35 ps at tt against about 3.5 ps, short of the 1.0 ps planned.
+     - The repeat sweep and the sensitivities in the design notes, the spacing bench and each bench's minutes.
    * - D10
      - A divider clock that never toggles hangs calibration with no failure flag.
      - serious

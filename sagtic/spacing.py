@@ -160,7 +160,14 @@ class Bench:
         charged = full and start is not None and self.steady is not None
         key = (band, round(dvctrl, 7), seed, full, charged)
         if key not in self.runs:
-            self.runs[key] = self.simulate(band, dvctrl, seed, full, start if charged else None)
+            try:
+                self.runs[key] = self.simulate(band, dvctrl, seed, full, start if charged else None)
+            except spice.SimulationError:
+                # the forced gates can leave a seeded operating point with no solution (seed 5 at ff), so that
+                # seed settles from a cold start instead
+                if not charged:
+                    raise
+                self.runs[key] = self.simulate(band, dvctrl, seed, full, None)
         return self.runs[key]
 
     def settle(self, nominal):
@@ -203,6 +210,7 @@ class Bench:
         with self.lock:
             self.cpu += cpu
         return {"band": band, "dvctrl": dvctrl, "seed": seed, "spacings": values, "frequency": 1 / period,
+                "charged": start is not None,
                 "vreg": float(table["v(vreg)"][late].mean()), "devices": len(offsets), "cpu": cpu,
                 "offsets": np.array(list(offsets.values())) if offsets else None,
                 "start": {gate: float(table[f"v({gate})"][0]) for gate in GATES},
@@ -275,7 +283,8 @@ def main(argv=None):
             samples[found["seed"]] = scaled(found["spacings"], found["frequency"])
             first = bench.run(band, nominal["dvctrl"], found["seed"], full=False)
             log(f"seed {found['seed']}: {first['frequency'] / 1e9:.4f} GHz at the nominal vctrl, "
-                f"{found['frequency'] / 1e9:.4f} GHz after {found['tries']} short runs, scaled spacings "
+                f"{found['frequency'] / 1e9:.4f} GHz after {found['tries']} short runs"
+                f"{'' if found['charged'] else ' and a cold start'}, scaled spacings "
                 f"{' '.join(f'{value * 1e12:.3f}' for value in samples[found['seed']])} ps, "
                 f"offsets {np.std(found['offsets'], ddof=1) * 1e3:.2f} mV rms over {found['devices']} devices")
 
@@ -304,6 +313,7 @@ def main(argv=None):
     print(f"retuned_ghz_low = {frequencies.min() / 1e9:.4f}")
     print(f"retuned_ghz_high = {frequencies.max() / 1e9:.4f}")
     print(f"offset_sigma_mv = {np.std(offsets, ddof=1) * 1e3:.3f}")
+    print(f"cold_started_seeds = {sum(not found['charged'] for found in runs)}")
     print(f"band = {band}")
     print(f"seeds = {len(samples)}")
     print(f"cpu_s_runs = {bench.cpu:.1f}")

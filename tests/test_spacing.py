@@ -3,7 +3,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from sagtic import characterise, measure, mismatch, spacing
+from sagtic import characterise, measure, mismatch, spacing, spice
 
 IDEAL = 1 / (4 * spacing.TARGET_HZ)
 
@@ -104,3 +104,22 @@ def test_offsets_of_the_wrong_spread_stop_the_sample(tmp_path, monkeypatch):
     with pytest.raises(mismatch.MismatchError):
         found.run(3, 0.0, seed=1)
     assert not list(tmp_path.glob("*/spacing.log"))
+
+
+def test_a_charged_run_without_solution_starts_cold(tmp_path, monkeypatch):
+    found = bench(tmp_path)
+    gates = {gate: 0.3 for gate in spacing.GATES}
+    found.steady, found.origin = gates, gates
+    tried = []
+
+    def simulate(band, dvctrl, seed, full, start):
+        tried.append(start is not None)
+        if start is not None or not full:
+            raise spice.SimulationError("no solution")
+        return {"charged": False}
+
+    monkeypatch.setattr(found, "simulate", simulate)
+    assert found.run(6, 0.0, 5, start=gates) == {"charged": False}
+    assert tried == [True, False]
+    with pytest.raises(spice.SimulationError):
+        found.run(6, 0.0, 5, full=False)
