@@ -29,7 +29,7 @@ SHORT_CYCLES = 4
 # a short run reads up to 0.8% fast, and the full run's own period scales what is left: 1% of frequency moves a
 # spacing by about 0.04 ps against 0.5 ps at 12%
 TOLERANCE = 1e-2
-LANDING = 0.02
+LANDING = 2e-2
 FIRST_GAIN_HZ_PER_V = 8e9
 JOBS = 3
 
@@ -218,23 +218,22 @@ class Bench:
                            for gate, tap in GATES.items()}}
 
     def retune(self, band, dvctrl, slope, seed=None, tries=6):
-        """Secant search on vctrl in short runs until the ring runs within TOLERANCE of 3.0 GHz, then one full run
-        at that vctrl. Returns the full run with the slope found."""
-        runs = [self.run(band, dvctrl, seed, full=False)]
-        for _ in range(tries):
-            last = runs[-1]
-            if abs(last["frequency"] / TARGET_HZ - 1) <= TOLERANCE:
-                break
-            runs.append(self.run(band, last["dvctrl"] + (TARGET_HZ - last["frequency"]) / slope, seed, full=False))
-            before, after = runs[-2], runs[-1]
-            measured = (after["frequency"] - before["frequency"]) / (after["dvctrl"] - before["dvctrl"])
-            slope = measured if measured > 0 else slope
-        if abs(runs[-1]["frequency"] / TARGET_HZ - 1) > TOLERANCE:
-            raise SpacingError(f"seed {seed} ends at {runs[-1]['frequency'] / 1e9:.4f} GHz after {len(runs)} runs")
-        final = self.run(band, runs[-1]["dvctrl"], seed, start=runs[0]["start"])
-        if abs(final["frequency"] / TARGET_HZ - 1) > LANDING:
-            raise SpacingError(f"seed {seed} settles at {final['frequency'] / 1e9:.4f} GHz in its full run")
-        return final | {"slope": slope, "tries": len(runs)}
+        """Secant steps on vctrl from one short run, each landing on a full run, until a full run is within LANDING
+        of 3.0 GHz. Returns that run with the slope found and the number of runs."""
+        probe = self.run(band, dvctrl, seed, full=False)
+        start = probe["start"]
+        for count in range(2, tries + 2):
+            level = probe["dvctrl"]
+            if abs(probe["frequency"] / TARGET_HZ - 1) > TOLERANCE:
+                level += (TARGET_HZ - probe["frequency"]) / slope
+            final = self.run(band, level, seed, start=start)
+            if abs(final["frequency"] / TARGET_HZ - 1) <= LANDING:
+                return final | {"slope": slope, "tries": count}
+            if final["dvctrl"] != probe["dvctrl"]:
+                measured = (final["frequency"] - probe["frequency"]) / (final["dvctrl"] - probe["dvctrl"])
+                slope = measured if measured > 0 else slope
+            probe = final
+        raise SpacingError(f"seed {seed} ends at {probe['frequency'] / 1e9:.4f} GHz after {tries + 1} runs")
 
 
 def band_search(bench, log):
@@ -283,7 +282,7 @@ def main(argv=None):
             samples[found["seed"]] = scaled(found["spacings"], found["frequency"])
             first = bench.run(band, nominal["dvctrl"], found["seed"], full=False)
             log(f"seed {found['seed']}: {first['frequency'] / 1e9:.4f} GHz at the nominal vctrl, "
-                f"{found['frequency'] / 1e9:.4f} GHz after {found['tries']} short runs"
+                f"{found['frequency'] / 1e9:.4f} GHz after {found['tries']} runs"
                 f"{'' if found['charged'] else ' and a cold start'}, scaled spacings "
                 f"{' '.join(f'{value * 1e12:.3f}' for value in samples[found['seed']])} ps, "
                 f"offsets {np.std(found['offsets'], ddof=1) * 1e3:.2f} mV rms over {found['devices']} devices")
