@@ -137,6 +137,45 @@ The spur bench (``python3 -m sagtic.spur``) finds the lock point as the loop ben
 
 These figures come from the clean-clone sign-off run, and runs of the bench by hand gave the same to the last printed digit. At ff and -40 C the leakage is so small that the loop's slow tail still sets most of the ripple after 22 cycles, and a 50-cycle run gives -100.4 dBc there.
 
+Quadrature spacing
+------------------
+
+The spacing bench (``python3 -m sagtic.spacing``) runs the bias, regulator, ring and buffers with 10 fF on each phase at the band that calibration picks for N = 12. Every device carries its own threshold offset (DELVTRAND) drawn with a sigma of 10 mV, and the bench refuses a sample whose offsets do not show that spread. Each of 32 fixed seeds is retuned to 3.0 GHz by vctrl, as the loop would retune it, and its spacings (i to q, q to ib, ib to qb, qb to i) are scaled by the period of its last run. The figures are untrimmed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (spacing bench, schematic, 32 seeds)
+     - tt
+     - ss
+     - ff
+   * - narrowest spacing (ps), at least 78.3
+     - 76.38
+     - 77.81
+     - 76.21
+   * - widest spacing (ps), at most 88.3
+     - 90.92
+     - 89.48
+     - 91.18
+   * - spread per spacing (ps rms)
+     - 2.35
+     - 1.94
+     - 2.46
+   * - largest mean error of a spacing over the seeds (ps)
+     - 0.36
+     - 0.27
+     - 0.36
+   * - ring frequency before retuning (GHz)
+     - 2.34 to 3.57
+     - 2.45 to 3.70
+     - 2.12 to 3.66
+   * - CPU time of the bench (s)
+     - 3395
+     - 2233
+     - 3688
+
+These figures come from ``signoff sim signoff/sagtic.toml spacing`` at each corner, before the bench moved to one short run a seed, which gave the same spacings within 0.07 ps on four seeds at tt. At ff seven seeds had no operating point with their coupling capacitors charged and settled from a cold start. Seed 6 holds the narrowest and the widest spacing at every corner. The ring without offsets spaces its phases within 0.07 ps of 83.3 ps. The spacing rows are missed at every corner, and the design notes give the sensitivities by device and the attempts made.
+
 Model figures
 -------------
 
@@ -399,4 +438,4 @@ The tuning, spacing and power figures and the whole loop are from the schematic.
 Known limits
 ------------
 
-With the running ring as its load, the regulator holds vreg 7 to 10 mV below vctrl at tt and 14 to 30 mV below at ss, because its replica load draws less than a sixteenth of the ring's current. Its rejection at 10 MHz falls to -36.8 dB at vctrl 0.40 V at ss, the highest lock point that calibration can reach there, against the -38 dB target, and to -25.4 dB at 0.46 V. At tt and 0.46 V the regulator draws 3.68 mW against its 3 mW budget. Quadrature spacing is not yet measured. With two repeats of each ring and buffer device the spacing spreads by 2.53 ps rms at ss, and about 16 repeats of the ring stages are needed for 1 ps. The PFD reset pulse leaves its 40 to 60 ps window at the crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V). Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.
+With the running ring as its load, the regulator holds vreg 7 to 10 mV below vctrl at tt and 14 to 30 mV below at ss, because its replica load draws less than a sixteenth of the ring's current. Its rejection at 10 MHz falls to -36.8 dB at vctrl 0.40 V at ss, the highest lock point that calibration can reach there, against the -38 dB target, and to -25.4 dB at 0.46 V. At tt and 0.46 V the regulator draws 3.68 mW against its 3 mW budget. Quadrature spacing spreads by 1.9 to 2.4 ps rms over the corners against the 1.0 ps planned, so the worst of 32 seeds leaves the 83.3 ps ±5 ps window. The PFD reset pulse leaves its 40 to 60 ps window at the crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V). Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.

@@ -151,6 +151,7 @@ class Bench:
         self.steady = self.origin = None
         self.lock = threading.Lock()
         self.runs = {}
+        self.netlists = {}
         self.cpu = 0.0
 
     def run(self, band, dvctrl, seed=None, full=True, start=None):
@@ -174,18 +175,26 @@ class Bench:
         """Take the steady charge of the coupling capacitors from a settled full run without offsets."""
         self.steady, self.origin = nominal["steady"], nominal["start"]
 
+    def netlist(self, seed):
+        """The flat netlist of one seed with its offsets, made once and kept, since every run of the seed shares it."""
+        with self.lock:
+            if seed not in self.netlists:
+                lines = self.cells + mismatch.logical_lines(self.deck, str(DECK), DECK.parent)
+                if seed is None:
+                    self.netlists[seed] = "\n".join(line for _, _, line in lines) + "\n", {}
+                else:
+                    text, offsets = mismatch.apply(lines, seed)
+                    # the offsets that reach the devices, not the draw, are judged before the sample is trusted
+                    mismatch.check(list(offsets.values()))
+                    self.netlists[seed] = text, offsets
+            return self.netlists[seed]
+
     def simulate(self, band, dvctrl, seed, full, start):
-        deck = characterise.set_params(self.deck, {"band": band, "dvctrl": dvctrl, "wscale": self.wscale})
+        text, offsets = self.netlist(seed)
+        text = characterise.set_params(text, {"band": band, "dvctrl": dvctrl, "wscale": self.wscale})
         stop = SHORT_S if not full else self.stop if start is None else self.charged_stop
         if start is not None:
-            deck += "\n" + charge(self.taps, self.steady, self.origin, start) + "\n"
-        lines = self.cells + mismatch.logical_lines(deck, str(DECK), DECK.parent)
-        if seed is None:
-            text, offsets = "\n".join(line for _, _, line in lines) + "\n", {}
-        else:
-            text, offsets = mismatch.apply(lines, seed)
-            # the offsets that reach the devices, not the draw, are judged before the sample is trusted
-            mismatch.check(list(offsets.values()))
+            text += charge(self.taps, self.steady, self.origin, start) + "\n"
         kind = "_short" if not full else "_charged" if start is not None else ""
         folder = self.setting.folder / f"b{band}_s{seed or 0}_{dvctrl * 1e3:+.3f}mV{kind}"
         folder.mkdir(parents=True, exist_ok=True)

@@ -35,6 +35,8 @@ Figures come from `signoff run signoff/sagtic.toml` in a clean clone unless the 
 | Model against transistors over ten cycles after the step | 1.84% | 4.20% | 0.32% | at most 20% | loop bench, schematic and model |
 | Power at 3.0 GHz, 10 fF on each phase (mW) | 5.73 | 3.37 | 7.37 | at most 20 at tt | loop bench ten transistor cycles, schematic |
 | Reference spur at 250 MHz offset, N = 12 (dBc) | -84.9 | -80.8 | -91.5 | at most -35 | spur bench, schematic pump, filter and regulator with a fitted ring stand-in |
+| Narrowest and widest quadrature spacing, worst of 32 mismatch seeds (ps) | 76.38, 90.92 | 77.81, 89.48 | 76.21, 91.18 | 78.3 to 88.3 | spacing bench (`signoff sim`), schematic, missed |
+| Spacing spread per spacing over the 32 seeds (ps rms) | 2.35 | 1.94 | 2.46 | 1.0 planned | spacing bench (`signoff sim`), schematic |
 | Band, icode and lock vctrl at N = 12 | 4, 10, 0.386 V | 2, 10, 0.336 V | 6, 6, 0.385 V | | loop bench, schematic |
 | Ring gain at lock, N = 12 (GHz/V) | 9.11 | 9.69 | 11.54 | | loop bench, schematic |
 | Logic bench failures, Icarus and Verilator; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench |
@@ -49,7 +51,7 @@ Lock at every corner is judged by the specification's two runs, because the whol
 
 ![cold start](doc/plots/cold_start.png)
 
-Quadrature spacing is not measured yet, and the logic has not been through the OpenROAD flow. Their rows and parts stand in `signoff/pending`, which CI prints.
+Quadrature spacing misses its limits at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The spread comes from the number of ring devices that share each current, not their width. Splitting every stage device at constant width took it from about 3.5 to 2.35 ps rms at tt, and 1.0 ps would need six to nine times the ring's devices, which CI cannot simulate (doc/design_notes.rst, "Spacing by device split"). The logic has not been through the OpenROAD flow. These rows and parts stand in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -63,7 +65,9 @@ The project needs these tools on the path: ngspice 45 with OSDI, xschem, Icarus 
 | `make logic` | Runs the logic bench in Icarus and Verilator and the reset test |
 | `make fit-tt` | Writes the typical fit `tests/cases/fit_tt.json` from the model decks and regenerates the logic's table package |
 | `make blocks` | Runs every cell bench at tt, ss and ff into `doc/blocks.rst` (last run 22,952 CPU-s, 2.3 hours of wall time three runs at a time) |
-| `make repeats` | Sweeps the quadrature spacing spread against device repeats at ss |
+| `make repeats` | Sweeps the quadrature spacing spread against ring stage repeats at ss |
+| `make crossings` | Runs each block's shortest bench at the four crossings of supply, temperature and passive spread into `doc/crossings.rst` |
+| `make wireload` | Reruns every sign-off bench with doubled wire loads on the ring, regulator and buffers into `doc/wireload.rst` (about 500 CPU-minutes) |
 
 `make tuning-plot` writes `doc/plots/tuning.png` from a band sweep at tt, and `make behavioural` closes the loop on behavioural blocks. Each cell bench runs alone with `python3 -m sagtic.spice bench/cells/CELL.sp --corner tt`.
 
@@ -90,8 +94,8 @@ Without the release-only fault a CI run needs about 300 CPU-minutes, which would
 | `xschem/` | Leaf cells as xschem schematics, with the ASAP7 device symbols in `xschem/asap7` |
 | `cells/` | The eight blocks as hand SPICE over the leaf cells, and the loop top `sagtic_pll` |
 | `rtl/` | The control logic in SystemVerilog, its real-number block models (`rtl/model`) and the generator of its table package |
-| `bench/` | The tuning deck, the loop decks (`bench/loop`), the spur deck (`bench/spur`), the model's characterisation decks (`bench/model`), cell benches, the logic testbenches (`bench/logic`) and the behavioural loop |
-| `sagtic/` | Corner runner, measurement, characterisation and fit, the loop model, the noise estimate, the loop, spur, model and logic benches, mismatch and repeat sweep, plots |
+| `bench/` | The tuning deck, the loop decks (`bench/loop`), the spur deck (`bench/spur`), the spacing deck (`bench/spacing`), the model's characterisation decks (`bench/model`), cell benches, the logic testbenches (`bench/logic`) and the behavioural loop |
+| `sagtic/` | Corner runner, measurement, characterisation and fit, the loop model, the noise estimate, the loop, spur, spacing, model and logic benches, mismatch and repeat sweep, crossings, wire-load study, plots |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
 | `tests/` | Unit tests, their inputs (`tests/cases`) and the planted faults (`tests/faults`) |
 | `doc/` | Datasheet, design review table and design notes |
