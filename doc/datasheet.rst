@@ -438,4 +438,4 @@ The tuning, spacing and power figures and the whole loop are from the schematic.
 Known limits
 ------------
 
-With the running ring as its load, the regulator holds vreg 7 to 10 mV below vctrl at tt and 14 to 30 mV below at ss, because its replica load draws less than a sixteenth of the ring's current. Its rejection at 10 MHz falls to -36.8 dB at vctrl 0.40 V at ss, the highest lock point that calibration can reach there, against the -38 dB target, and to -25.4 dB at 0.46 V. At tt and 0.46 V the regulator draws 3.68 mW against its 3 mW budget. Quadrature spacing spreads by 1.9 to 2.4 ps rms over the corners against the 1.0 ps planned, so the worst of 32 seeds leaves the 83.3 ps ±5 ps window. The PFD reset pulse leaves its 40 to 60 ps window at the crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V). Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.
+With the running ring as its load, the regulator holds vreg 7 to 10 mV below vctrl at tt and 14 to 30 mV below at ss, because its replica load draws less than a sixteenth of the ring's current. Its rejection at 10 MHz falls to -36.8 dB at vctrl 0.40 V at ss, the highest lock point that calibration can reach there, against the -38 dB target, and to -25.4 dB at 0.46 V. At tt and 0.46 V the regulator draws 3.68 mW against its 3 mW budget. Quadrature spacing spreads by 1.9 to 2.5 ps rms over the corners against the 1.0 ps planned, so the worst of 32 seeds leaves the 83.3 ps ±5 ps window. The PFD reset pulse leaves its 40 to 60 ps window at the crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V). Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.

@@ -177,7 +177,9 @@ def document(results, crossings, decks, targets, summary=""):
              "Each block's shortest bench is run once on the schematic at every crossing below, outside the three "
              "sign-off corners. The process sets the transistor models, and both rspread and cspread take the spread "
              "given. A figure outside its target carries \"(miss)\", a run that stops or prints no value leaves "
-             f"\"{FAILED}\", and a run left out leaves \"{NOT_RUN}\".", ""]
+             f"\"{FAILED}\", and a run left out leaves \"{NOT_RUN}\". The targets are the block budgets of the "
+             "SAGTIC architecture (Blocks and ports, Operating point, After the first loop), kept with the crossings "
+             "and the bench of each block in ``bench/crossings.toml``.", ""]
     if summary:
         lines += [summary, ""]
     lines += list_table("Crossings", ["Crossing", "Process", "Temperature (C)", "vdd (V)", "rspread, cspread"],
@@ -205,6 +207,40 @@ def document(results, crossings, decks, targets, summary=""):
     return "\n".join(lines).rstrip() + "\n"
 
 
+def run_jobs(jobs, decks, folder, workers, leave_out=None, saved=None, results=None):
+    """Run (cell, crossing) jobs, at most workers at a time, into results; returns the wall time."""
+    started = time.monotonic()
+    Path(folder).mkdir(parents=True, exist_ok=True)
+
+    # runs are started one at a time as slots free, so that a run can still be left out late
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        pending = {}
+        queue = list(jobs)
+        while queue or pending:
+            while queue and len(pending) < workers:
+                cell, crossing = queue.pop(0)
+                reason = left_out(leave_out).get(f"{cell}:{crossing['name']}")
+                if reason is not None:
+                    results[cell][crossing["name"]] = {"status": NOT_RUN, "figures": {}, "cpu_s": 0, "note": reason}
+                    print(f"crossings: {cell} at {crossing['name']}: not run, {reason}", flush=True)
+                    continue
+                pending[pool.submit(run_job, cell, decks[cell], crossing, folder)] = (cell, crossing["name"])
+            if not pending:
+                continue
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                cell, name = pending.pop(future)
+                try:
+                    results[cell][name] = future.result()
+                except Exception as error:
+                    results[cell][name] = {"status": FAILED, "figures": {}, "cpu_s": 0, "note": f"the run broke off ({error})"}
+                if saved:
+                    saved.write_text(json.dumps({"results": results, "summary": "The run is still going."}, indent=1))
+                print(f"crossings: {cell} at {name}: {results[cell][name]['status']}, "
+                      f"{results[cell][name]['cpu_s']:.0f} CPU-s {results[cell][name]['note']}".rstrip(), flush=True)
+    return time.monotonic() - started
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run each block's shortest bench at the crossings and write the table")
     parser.add_argument("--table", default=str(TABLE))
@@ -214,6 +250,8 @@ def main(argv=None):
     parser.add_argument("--last", nargs="*", default=[], metavar="CELL:CROSSING", help="runs to start after every other run")
     parser.add_argument("--leave-out", metavar="FILE",
                         help="lines of CELL:CROSSING and a reason, read as each run is about to start; a run listed there is not run")
+    parser.add_argument("--only", nargs="+", metavar="CELL:CROSSING",
+                        help="make these runs alone and put them into the results of the last run")
     parser.add_argument("--write-only", action="store_true", help="write the document from the results of the last run")
     args = parser.parse_args(argv)
 
@@ -223,51 +261,32 @@ def main(argv=None):
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     saved = Path(args.runs) / "results.json"
+    known = {f"{cell}:{crossing['name']}" for cell in decks for crossing in crossings}
+    unknown = (set(args.last) | set(args.only or [])) - known
+    if unknown:
+        print(f"crossings: no such run {', '.join(sorted(unknown))}", file=sys.stderr)
+        return 1
+    jobs = [(cell, crossing) for cell in decks for crossing in crossings]
 
-    if args.write_only:
+    if args.write_only or args.only:
         try:
             stored = json.loads(saved.read_text())
         except (OSError, json.JSONDecodeError) as error:
-            print(f"crossings: no results to write from ({error})", file=sys.stderr)
+            print(f"crossings: no results of a last run ({error})", file=sys.stderr)
             return 1
         results, summary = stored["results"], stored["summary"]
+        if args.only:
+            chosen = [(cell, crossing) for cell, crossing in jobs if f"{cell}:{crossing['name']}" in args.only]
+            wall = run_jobs(chosen, decks, args.runs, args.jobs, results=results)
+            cpu = sum(results[cell][crossing["name"]]["cpu_s"] for cell, crossing in chosen)
+            made = "1 run was" if len(chosen) == 1 else f"{len(chosen)} runs were"
+            summary += (f" {made} made afterwards with ``--only`` ({', '.join(args.only)}), "
+                        f"in {wall:,.0f} s of wall time and {cpu:,.0f} CPU-s.")
+            saved.write_text(json.dumps({"results": results, "summary": summary}, indent=1))
     else:
-        known = {f"{cell}:{crossing['name']}" for cell in decks for crossing in crossings}
-        if set(args.last) - known:
-            print(f"crossings: no such run {', '.join(sorted(set(args.last) - known))}", file=sys.stderr)
-            return 1
         results = {cell: {} for cell in decks}
-        jobs = [(cell, crossing) for cell in decks for crossing in crossings]
         jobs.sort(key=lambda job: f"{job[0]}:{job[1]['name']}" in args.last)
-        started = time.monotonic()
-        Path(args.runs).mkdir(parents=True, exist_ok=True)
-
-        # runs are started one at a time as slots free, so that a run can still be left out late
-        with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-            pending = {}
-            queue = list(jobs)
-            while queue or pending:
-                while queue and len(pending) < args.jobs:
-                    cell, crossing = queue.pop(0)
-                    reason = left_out(args.leave_out).get(f"{cell}:{crossing['name']}")
-                    if reason is not None:
-                        results[cell][crossing["name"]] = {"status": NOT_RUN, "figures": {}, "cpu_s": 0, "note": reason}
-                        print(f"crossings: {cell} at {crossing['name']}: not run, {reason}", flush=True)
-                        continue
-                    pending[pool.submit(run_job, cell, decks[cell], crossing, args.runs)] = (cell, crossing["name"])
-                if not pending:
-                    continue
-                done, _ = wait(pending, return_when=FIRST_COMPLETED)
-                for future in done:
-                    cell, name = pending.pop(future)
-                    try:
-                        results[cell][name] = future.result()
-                    except Exception as error:
-                        results[cell][name] = {"status": FAILED, "figures": {}, "cpu_s": 0, "note": f"the run broke off ({error})"}
-                    saved.write_text(json.dumps({"results": results, "summary": "The run is still going."}, indent=1))
-                    print(f"crossings: {cell} at {name}: {results[cell][name]['status']}, "
-                          f"{results[cell][name]['cpu_s']:.0f} CPU-s {results[cell][name]['note']}".rstrip(), flush=True)
-        wall = time.monotonic() - started
+        wall = run_jobs(jobs, decks, args.runs, args.jobs, args.leave_out, saved, results)
         cpu = sum(result["cpu_s"] for by_crossing in results.values() for result in by_crossing.values())
         ran = sum(1 for by_crossing in results.values() for result in by_crossing.values() if result["status"] != NOT_RUN)
         summary = (f"The last run made {ran} of {len(jobs)} runs, {args.jobs} at a time, "

@@ -138,3 +138,24 @@ def test_left_out_runs_carry_their_reason(tmp_path):
     assert crossings.left_out(path) == {"regulator:fast_slow_passives": "would end past the time given", "pfd:slow_cold": "left out"}
     assert crossings.left_out(tmp_path / "absent") == {}
     assert crossings.left_out(None) == {}
+
+
+def test_only_reruns_into_the_last_results(tmp_path):
+    table = tmp_path / "crossings.toml"
+    table.write_text(CROSSING_TABLE.split("[deck]")[0] + f'[deck]\ncase = "{CASES / "blocks_silent.sp"}"\n')
+    left = {"status": "not run", "figures": {}, "cpu_s": 0, "note": "left out for time"}
+    stored = {"results": {"case": {"slow_cold": dict(left), "fast_hot_low": dict(left)}}, "summary": "The last run made 0 of 2 runs."}
+    (tmp_path / "results.json").write_text(crossings.json.dumps(stored))
+    out = tmp_path / "crossings.rst"
+    code = crossings.main(["--table", str(table), "--runs", str(tmp_path), "--out", str(out), "--jobs", "1", "--only", "case:slow_cold"])
+    assert code == 1
+    saved = crossings.json.loads((tmp_path / "results.json").read_text())
+    assert saved["results"]["case"]["slow_cold"]["status"] == "failed"
+    assert saved["results"]["case"]["fast_hot_low"] == left
+    assert saved["summary"].startswith("The last run made 0 of 2 runs. 1 run was made afterwards with ``--only`` (case:slow_cold)")
+    assert "- case at fast and hot at low supply: not run, left out for time" in out.read_text().splitlines()
+
+
+def test_only_refuses_an_unknown_run(tmp_path):
+    assert crossings.main(["--runs", str(tmp_path), "--out", str(tmp_path / "out.rst"), "--only", "ring:hot_and_fast"]) == 1
+    assert not (tmp_path / "out.rst").exists()
