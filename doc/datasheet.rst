@@ -426,6 +426,26 @@ The bias block makes its 2.5 uA unit as 0.3 VDD across a resistor of the loop-fi
 
 .. include:: blocks.rst
 
+Crossings
+---------
+
+The sign-off corners pair slow transistors with heat, low supply and slow passives, and fast transistors with cold, high supply and fast passives. The specification's ranges also allow four crossings: slow and cold, fast and hot at 0.665 V, and slow or fast transistors against the opposite passive spread. ``make crossings`` (sagtic/crossings.py) runs each block's shortest bench once at each of them on the schematic, outside CI, and writes the table included below. The crossings, the bench of each block and the block targets are kept in bench/crossings.toml. Every block uses its cell bench under bench/cells, because the model decks under bench/model measure the model's parameters rather than the block targets. The timing deck is shorter for the PFD (64 CPU-s at tt, against 428 to 464 CPU-s for the cell bench at the crossings) and gives the reset pulse and the wide window, but neither the PFD's power nor the wide flag's response to 100 ps and 300 ps leads. The pump bench takes its mismatch at 0.665 V at every crossing, because that target is set at minimum supply.
+
+The last run made 28 of the 32 runs, three at a time, in 8,273 s of wall time and 24,407 CPU-s, and the pump's two passive crossings were then made with ``--only`` in 334 CPU-s. The regulator runs take about 40 CPU-minutes each and the bias runs about 30, so the set could not end within 2.5 hours on three cores. The regulator with fast transistors and slow passives, its crossing with the most supply headroom, was therefore not run. The divider at that crossing was not run either, because neither the divider nor its bench holds a resistor or capacitor with spread, so the run would repeat the ff corner of ``make blocks``. The regulator runs load the regulator with the ring cell as it was before its stage devices were split for mismatch averaging, while the ring and qbuffer runs use the split cell. No run stopped or printed nothing.
+
+These figures miss their block targets:
+
+- The PFD reset pulse is 108.7 ps (up) and 110.3 ps (dn) slow and cold, and 33.5 ps and 35.4 ps fast and hot at 0.665 V, against 40 to 60 ps. At the passive crossings it stays within the window (44.1 to 50.0 ps).
+- The regulator's rejection at 10 MHz with vctrl at 0.46 V is -36.8 dB slow and cold and -29.0 dB with slow transistors and fast passives, against -38 dB. At 0.28 V and 0.40 V it is met at every crossing that ran.
+- Fast and hot at 0.665 V, the regulator draws 3.55 mW at vctrl 0.40 V and 4.07 mW at 0.46 V against its 3 mW budget.
+- The ring draws 1.92 mW slow and cold, 3.23 mW fast and hot at 0.665 V and 1.997 mW with slow transistors and fast passives, against its 2 to 3 mW budget.
+- The bias buffer settles the 62 pF preset in 0.39 to 0.40 us at every crossing, against the 0.2 us planned, as at the sign-off corners.
+- The pump's down current at code 0 is 13.05 uA fast and hot at 0.665 V, just above the 13 uA that the pump range must reach. The bench feeds an ideal 2.5 uA unit, so this current stands for Icp·R1 rather than for the absolute current.
+
+The divider counts 10, 12 and 14 from a 5 GHz clock at every crossing that ran, the PFD's wide flag stays low for 100 ps leads and goes high for 300 ps leads, and the pump's mismatch stays below 1.7%.
+
+.. include:: crossings.rst
+
 Wire loads
 ----------
 
@@ -438,4 +458,4 @@ The tuning, spacing and power figures and the whole loop are from the schematic.
 Known limits
 ------------
 
-With the running ring as its load, the regulator holds vreg 7 to 10 mV below vctrl at tt and 14 to 30 mV below at ss, because its replica load draws less than a sixteenth of the ring's current. Its rejection at 10 MHz falls to -36.8 dB at vctrl 0.40 V at ss, the highest lock point that calibration can reach there, against the -38 dB target, and to -25.4 dB at 0.46 V. At tt and 0.46 V the regulator draws 3.68 mW against its 3 mW budget. Quadrature spacing spreads by 1.9 to 2.5 ps rms over the corners against the 1.0 ps planned, so the worst of 32 seeds leaves the 83.3 ps ±5 ps window. The PFD reset pulse leaves its 40 to 60 ps window at the crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V). Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.
+With the running ring as its load, the regulator holds vreg 7 to 10 mV below vctrl at tt and 14 to 30 mV below at ss, because its replica load draws less than a sixteenth of the ring's current. Its rejection at 10 MHz falls to -36.8 dB at vctrl 0.40 V at ss, the highest lock point that calibration can reach there, against the -38 dB target, and to -25.4 dB at 0.46 V. At tt and 0.46 V the regulator draws 3.68 mW against its 3 mW budget. Quadrature spacing spreads by 1.9 to 2.5 ps rms over the corners against the 1.0 ps planned, so the worst of 32 seeds leaves the 83.3 ps ±5 ps window. The PFD reset pulse leaves its 40 to 60 ps window at two crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V), and the other misses at the crossings are listed under Crossings. Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.
