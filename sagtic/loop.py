@@ -40,6 +40,16 @@ class Setting(characterise.Setting):
         self.folder.mkdir(parents=True, exist_ok=True)
 
 
+def notebook(setting, name):
+    """A log that writes to NAME_notes.txt in the run folder and, as comment lines, to stderr."""
+    notes = open(setting.folder / f"{name}_notes.txt", "w")
+
+    def log(text):
+        print(text, file=notes, flush=True)
+        print("# " + text, file=sys.stderr, flush=True)
+    return log
+
+
 def bits(value, count):
     return [value >> bit & 1 for bit in range(count)]
 
@@ -233,11 +243,7 @@ def main(argv=None):
     parser.add_argument("--plot", help="write the lock transient to this PNG")
     args = parser.parse_args(argv)
     setting = Setting(args.corner)
-    notes = open(setting.folder / "loop_notes.txt", "w")
-
-    def log(text):
-        print(text, file=notes, flush=True)
-        print("# " + text, file=sys.stderr, flush=True)
+    log = notebook(setting, "loop")
 
     try:
         fit, band, points = loop_fit(setting, log)

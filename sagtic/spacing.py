@@ -10,7 +10,7 @@ import numpy as np
 
 from . import characterise, loop, measure, mismatch, model, spice
 from . import fit as fitting
-from .bench import cpu_seconds
+from .bench import cpu_seconds, report
 
 ROOT = spice.ROOT
 DECK = ROOT / "bench" / "spacing" / "spacing.sp"
@@ -264,11 +264,7 @@ def main(argv=None):
     parser.add_argument("--wscale", type=float, default=1.0, help="wire load scale on ring, regulator and buffers")
     args = parser.parse_args(argv)
     setting = loop.Setting(args.corner, "spacing")
-    notes = open(setting.folder / "spacing_notes.txt", "w")
-
-    def log(text):
-        print(text, file=notes, flush=True)
-        print("# " + text, file=sys.stderr, flush=True)
+    log = loop.notebook(setting, "spacing")
 
     start = cpu_seconds()
     try:
@@ -308,24 +304,17 @@ def main(argv=None):
         log(f"failed: {type(error).__name__}: {text}")
         return 1
 
-    print(f"min_ps = {low * 1e12:.3f}")
-    print(f"max_ps = {high * 1e12:.3f}")
-    print(f"narrowest_seed = {narrowest}")
-    print(f"widest_seed = {widest}")
-    print(f"rms_ps = {np.sqrt(np.mean(np.var(values, axis=0, ddof=1))) * 1e12:.3f}")
-    print(f"mean_error_ps = {np.max(np.abs(values.mean(axis=0) - ideal)) * 1e12:.3f}")
-    print(f"nominal_error_ps = {error * 1e12:.3f}")
-    print(f"nominal_ghz = {nominal['frequency'] / 1e9:.5f}")
-    print(f"untuned_ghz_low = {untuned.min() / 1e9:.4f}")
-    print(f"untuned_ghz_high = {untuned.max() / 1e9:.4f}")
-    print(f"retuned_ghz_low = {frequencies.min() / 1e9:.4f}")
-    print(f"retuned_ghz_high = {frequencies.max() / 1e9:.4f}")
-    print(f"offset_sigma_mv = {np.std(offsets, ddof=1) * 1e3:.3f}")
-    print(f"cold_started_seeds = {sum(not found['charged'] for found in runs)}")
-    print(f"band = {band}")
-    print(f"seeds = {len(samples)}")
-    print(f"cpu_s_runs = {bench.cpu:.1f}")
-    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    figures = [("min_ps", low * 1e12, 3), ("max_ps", high * 1e12, 3), ("narrowest_seed", narrowest, 0),
+               ("widest_seed", widest, 0), ("rms_ps", np.sqrt(np.mean(np.var(values, axis=0, ddof=1))) * 1e12, 3),
+               ("mean_error_ps", np.max(np.abs(values.mean(axis=0) - ideal)) * 1e12, 3),
+               ("nominal_error_ps", error * 1e12, 3), ("nominal_ghz", nominal["frequency"] / 1e9, 5),
+               ("untuned_ghz_low", untuned.min() / 1e9, 4), ("untuned_ghz_high", untuned.max() / 1e9, 4),
+               ("retuned_ghz_low", frequencies.min() / 1e9, 4), ("retuned_ghz_high", frequencies.max() / 1e9, 4),
+               ("offset_sigma_mv", np.std(offsets, ddof=1) * 1e3, 3),
+               ("cold_started_seeds", sum(not found["charged"] for found in runs), 0), ("band", band, 0),
+               ("seeds", len(samples), 0), ("cpu_s_runs", bench.cpu, 1), ("cpu_s", cpu_seconds() - start, 1)]
+    for name, value, digits in figures:
+        report(name, float(value) if digits else value, digits)
     return 0
 
 

@@ -166,11 +166,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=LENGTH_CYCLES, help="reference cycles of the locked run")
     args = parser.parse_args(argv)
     setting = loop.Setting(args.corner, "spur")
-    notes = open(setting.folder / "spur_notes.txt", "w")
-
-    def log(text):
-        print(text, file=notes, flush=True)
-        print("# " + text, file=sys.stderr, flush=True)
+    log = loop.notebook(setting, "spur")
 
     start = cpu_seconds()
     try:
