@@ -176,7 +176,7 @@ Reaching 1.0 ps rms needs six to nine times the ring's stage devices at these se
 Spacing bench runs
 ------------------
 
-Every seed starts with a short run of 2.5 ns at the vctrl where the ring without offsets runs at 3.0 GHz, and one secant step with the slope of that ring sets the vctrl of its full run. A full run that lands more than 2% off 3.0 GHz gives the next secant point. The spacings of the last full run are scaled by its own period. A 1% frequency error moves a spacing by about 0.04 ps, where 12% moved it by 0.49 ps, and four seeds at tt gave the same spacings within 0.07 ps as a search of short runs to within 1% before the full run, at 57% of its CPU. The short runs had been half of the bench's CPU at ss. From a cold start the buffers' coupling capacitors charge through their self-bias resistors, and the spacings settle to 0.1 ps in 7 ns. A seed's full run therefore starts with each coupling capacitor at the steady charge of the run without offsets, moved by that gate's own bias point from the seed's first operating point, and settles within 0.14 ps of the cold-start figure in 3 ns, so the bench measures after 3.5 ns.
+Every seed starts with a short run of 2.5 ns at the vctrl where the ring without offsets runs at 3.0 GHz, and one secant step with the slope of that ring sets the vctrl of its full run. A full run that lands more than 2% off 3.0 GHz gives the next secant point. The spacings of the last full run are scaled by its own period. A 1% frequency error moves a spacing by about 0.04 ps, where 12% moved it by 0.49 ps, and four seeds at tt gave the same spacings within 0.07 ps as a search of short runs to within 1% before the full run, at 57% of its CPU. The short runs had been half of the bench's CPU at ss. From a cold start the buffers' coupling capacitors charge through their self-bias resistors, and the spacings settle to 0.1 ps in 7 ns. A seed's full run therefore starts with each coupling capacitor at the steady charge of the run without offsets, moved by that gate's own bias point from the seed's first operating point, and settles within 0.14 ps of the cold-start figure in 3 ns, so the bench measures after 3.5 ns. At ff seven of the 32 seeds found no operating point with their gates forced this way, in gmin and source stepping with either solver, and those seeds settle from a cold start instead.
 
 Tuning windows
 --------------
