@@ -83,9 +83,9 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 ### CI time
 
-The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared/ beside the clone) took 114 minutes of wall time and 379 CPU-minutes (22,635 s user, 99 s system), exit 0, and ended SIGNOFF OPEN with spec 16 of 21 items met and faults 3 of 3 caught. It ran with the pump-ratio fault in every run, and with `make blocks` and `make loop` (three to four cores) beside it for its first 90 minutes. The spec check took 67 minutes. The faults took 46 minutes, most of them in the pump-ratio fault's three model benches, which signoff plants two corners at a time, so that fault now runs in the release run only (`release = true`); that takes about 80 CPU-minutes and 30 to 35 minutes of wall time off a CI run. The loop bench is the longest run (2,074, 1,805 and 2,528 CPU-s at tt, ss and ff), the model bench takes 1,565 to 1,727 CPU-s a corner, the spur bench 490 to 857, and each tuning run 6 to 7 CPU-minutes.
+The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared/ beside the clone, nothing else running) took 88 minutes of wall time and 405 CPU-minutes (24,206 s user, 89 s system). It ended SIGNOFF FAIL, with spec 14 of 21 items met and faults 2 of 2 caught (the pump-ratio fault runs only in the release run). Beside the open spacing and flow rows, reference_spur (-22.3 dBc) and lock_corners (23.7 ps) failed at ff. In both runs at ff KLU carried the stand-in decks through a glitch of several hundred ps in their first cycles, after the 5 and 4 ps steps had stopped. On the design before the split the same run at ff stopped with KLU and fell back to the default solver, which gives a clean settling trace with 1.9 ps over the last 16 cycles. The decks with the ring stand-in now start with the default solver, a change made after this run and checked by `signoff sim` at ff only (below). The spec check took 70 minutes and the faults 18. The spacing bench took 2,209, 2,160 and 3,841 CPU-s at tt, ss and ff, the loop bench 1,800 and 1,555 CPU-s at tt and ss, the model bench 1,350 to 1,464 CPU-s a corner and the spur bench 451 to 676.
 
-Without the release-only fault a CI run needs about 300 CPU-minutes, which would take about 150 minutes on a two-core machine, past the 120-minute cut of CI. Time steps above 2.5 ps stop in the kit's devices at ff, so the loop bench's settling run and ten transistor cycles (about 35 CPU-minutes a corner) cannot be cut by the step. This stands in `signoff/pending` as `ci_two_cores`.
+A CI run needs about 405 CPU-minutes, which would take over three hours on a two-core machine, past the 120-minute cut of CI. Time steps above 2.5 ps stop in the kit's devices at ff, so the loop bench's settling run and ten transistor cycles cannot be cut by the step, and the spacing bench's 32 seeds a corner add about 40 CPU-minutes a corner. This stands in `signoff/pending` as `ci_two_cores`.
 
 ## Files
 
