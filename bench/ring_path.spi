@@ -6,9 +6,7 @@
 .param wscale=1 band=0 vtune=0.28
 * preset=1 takes vctrl from vpre through the loop filter's preset switches in place of vtune
 .param preset=0 select0=0 select1=0
-* rshunt ties every node to ground through 100 Gohm, 7 pA at the rail. Without it the operating point of
-* band 2 at tt and -40 C stops in gmin and source stepping, with the stage devices split for mismatch
-.option method=trap rshunt=1e11
+.option method=trap
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}

@@ -1,5 +1,8 @@
 * sagtic regulator-and-ring tuning per band at both ends of the vctrl window
 .include ring_path.spi
+* 100 Gohm from every node to ground, 7 pA at the rail. without it the operating point of band 2
+* at tt and -40 C stops in gmin and source stepping, with the stage devices split for mismatch
+.option rshunt=1e11
 
 * each run stops after eight periods of 0.8 of the frequency that the band before it reached, since
 * each band runs 11 to 26% slower than the one before. The list gives the longest

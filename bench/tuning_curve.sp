@@ -1,5 +1,8 @@
 * sagtic ring frequency per band over the vctrl window, for the tuning plot
 .include ring_path.spi
+* 100 Gohm from every node to ground, 7 pA at the rail. without it the operating point of band 2
+* at tt and -40 C stops in gmin and source stepping, with the stage devices split for mismatch
+.option rshunt=1e11
 
 .control
 set num_threads=1

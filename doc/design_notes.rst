@@ -82,10 +82,10 @@ The settling run spends 99% of its time points at the largest step. A 5 ps step 
 
 Later runs showed that 5 ps stops at tt and ff as well, and that the cause is the PFD, not the stand-in. The PFD alone between two pulse sources, each through the bench buffer, stops with a time step too small 44 ps after the first reference edge at 5 to 50 ps, with KLU or the default solver, with trap or gear, and with or without the 100 GOhm shunt, and runs through at 2.5 ps. Adding its gates one at a time, it first stops when the reset NAND closes the reset loop. The node that the solver names (xbias.enb, refin, divin) changes from run to run and is not the cause. A phase integrator with an XSPICE square source in place of the behavioural divider stopped as well. At tt a 4 ps step runs through (721 CPU-s against about 1,200 at 2.5 ps, wander 2.51 ps against 2.62), at ff it stops 16.9 ns in, and at ss 5 ps runs through. The settling run therefore tries 5 ps, then 4 ps, then 2.5 ps; a failed try stops within its first 17 ns.
 
-KLU at ff
----------
+Start of the stand-in runs at ff
+--------------------------------
 
-The first CI run on the split ring missed reference_spur (-22.3 dBc) and lock_corners (23.7 ps) at ff. Both decks with the ring stand-in stopped at the 5 and 4 ps steps and then ran at 2.5 ps with KLU, and their phase error jumped from +328 ps to +1,315 ps and -1,853 ps in the first three cycles before it decayed. On the design before the split the same settling run, whose parameters differ only in the fifth digit, stopped with KLU at 2.5 ps and fell back to the default solver, which gave a clean trace from 190 ps down to -0.3 ps with 1.9 ps over the last 16 cycles. KLU had carried the run through a glitch instead of stopping. The settling run and the spur run now try the default solver first at each step and KLU after it.
+The first CI run on the split ring missed reference_spur (-22.3 dBc) and lock_corners (23.7 ps) at ff. In both decks with the ring stand-in the phase error went from +328 ps to +1,315 ps and -1,853 ps in the first three cycles before it decayed, with KLU and with the default solver alike. The stand-in is fitted to the ring-point runs, and the 100 GOhm shunt added to the shared ring path for the tuning deck's operating point moved that fit in its fifth digit (fc0 by 49 kHz, vctrl0 by 3 uV). With the ring path as before, the spur run at ff starts clean and gives -91.54 dBc, as on the design before the split. So the start of the stand-in decks at ff is on a knife edge, and the shunt now sits in the tuning decks alone. The stand-in's start itself still needs a margin against such small changes.
 
 Operating point at ff
 ---------------------

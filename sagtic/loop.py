@@ -54,23 +54,17 @@ def bits(value, count):
     return [value >> bit & 1 for bit in range(count)]
 
 
-# KLU ran the settling deck at ff through a glitch of several hundred ps in its first cycles, which the default
-# solver does not show, so the decks with the ring stand-in start with the default solver
-STAND_IN_SOLVERS = ("method=trap", "method=trap klu")
-
-
-def simulate(setting, name, params, folder_name=None, steps=(), log=None, solvers=("method=trap klu", "method=trap")):
+def simulate(setting, name, params, folder_name=None, steps=(), log=None):
     """One loop deck with its parameters set, on the setting's cells. KLU is tried first and the default solver
-    after it, unless solvers gives another order, because KLU's operating point has failed on the ring path at ff.
-    Where steps are given, each largest time step is tried in turn, because a step that suits one corner can stop
-    at another."""
+    after it, because KLU's operating point has failed on the ring path at ff. Where steps are given, each largest
+    time step is tried in turn, because a step that suits one corner can stop at another."""
     folder = setting.folder / (folder_name or name)
     failure = None
     for step in steps or (None,):
         values = params if step is None else params | {"maxstep": step}
         text = characterise.set_params(characterise.expand(DECKS / f"{name}.sp"), characterise.scaled(setting, values))
         text = "\n".join([setting.cells, f'.include "{ROOT / "cells" / "sagtic_pll.spice"}"', text])
-        for solver in solvers:
+        for solver in ("method=trap klu", "method=trap"):
             try:
                 return spice.run(text.replace("method=trap klu", solver), folder, name, setting.header)
             except spice.SimulationError as error:
@@ -167,13 +161,13 @@ def settling_run(setting, fit, points, band, vctrl, icode, log):
 
     # the regulator holds vreg a few mV off the ring-path runs with the stand-in's steady load, so the stand-in's
     # curve is shifted to run at the ring path's frequency for vctrl0
-    simulate(setting, "settle", params | {"stop": 20e-12}, "settle_start", solvers=STAND_IN_SOLVERS)
+    simulate(setting, "settle", params | {"stop": 20e-12}, "settle_start")
     vreg = measure.read_table(setting.folder / "settle_start" / "settle.txt")["v(vreg)"][0]
     running = params["fc0"] + params["fc1"] * (vreg - fitting.CENTRE_V) + params["fc2"] * (vreg - fitting.CENTRE_V) ** 2
     shift = float(model.ring_frequency(fit, band, vctrl)) - running
     params["fc0"] += shift
     log(f"settling run: vreg {vreg:.5f} V at vctrl {vctrl:.5f} V, stand-in shifted by {shift / 1e6:+.2f} MHz")
-    simulate(setting, "settle", params, steps=SETTLE_STEPS_S, log=log, solvers=STAND_IN_SOLVERS)
+    simulate(setting, "settle", params, steps=SETTLE_STEPS_S, log=log)
     table = measure.read_table(setting.folder / "settle" / "settle.txt")
     reference, divided, errors = phase_steps(table, setting.vdd)
     log("settling run, phase error per reference cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in errors))

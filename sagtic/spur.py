@@ -92,20 +92,20 @@ def static_offset(time, reference, divided, level, cycles=CYCLES):
 # runs
 
 def simulate(setting, params, name, steps=(None,), log=None):
-    """The spur deck with its parameters set. Each largest time step is tried in turn, with the default solver and
-    then KLU at each, as the loop bench's settling run does."""
+    """The spur deck with its parameters set. Each largest time step is tried in turn, and KLU before the default
+    solver at each, as the loop bench does."""
     folder = setting.folder / name
     for step in steps:
         values = params if step is None else params | {"maxstep": step}
         text = setting.cells + "\n" + characterise.set_params(characterise.expand(DECK), characterise.scaled(setting, values))
         start = cpu_seconds()
-        for solver in loop.STAND_IN_SOLVERS:
+        for solver in ("klu", "sparse"):
             try:
-                spice.run(text.replace("method=trap klu", solver), folder, "spur", setting.header)
+                spice.run(text.replace("method=trap klu", "method=trap " + solver), folder, "spur", setting.header)
                 return measure.read_table(folder / "spur.txt")
             except spice.SimulationError:
                 if step is not None:
-                    (folder / "spur.log").replace(folder / f"spur_{step * 1e12:g}ps_{'klu' if 'klu' in solver else 'sparse'}.log")
+                    (folder / "spur.log").replace(folder / f"spur_{step * 1e12:g}ps_{solver}.log")
         if log and step is not None:
             # the solver's own words would read as a failed run to whoever scans this output
             log(f"{name}: no solution with a {step * 1e12:g} ps step, {cpu_seconds() - start:.1f} CPU-s spent")

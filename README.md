@@ -83,7 +83,7 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 ### CI time
 
-The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared/ beside the clone, nothing else running) took 88 minutes of wall time and 405 CPU-minutes (24,206 s user, 89 s system). It ended SIGNOFF FAIL, with spec 14 of 21 items met and faults 2 of 2 caught (the pump-ratio fault runs only in the release run). Beside the open spacing and flow rows, reference_spur (-22.3 dBc) and lock_corners (23.7 ps) failed at ff. In both runs at ff KLU carried the stand-in decks through a glitch of several hundred ps in their first cycles, after the 5 and 4 ps steps had stopped. On the design before the split the same run at ff stopped with KLU and fell back to the default solver, which gives a clean settling trace with 1.9 ps over the last 16 cycles. The decks with the ring stand-in now start with the default solver, a change made after this run and checked by `signoff sim` at ff only (below). The spec check took 70 minutes and the faults 18. The spacing bench took 2,209, 2,160 and 3,841 CPU-s at tt, ss and ff, the loop bench 1,800 and 1,555 CPU-s at tt and ss, the model bench 1,350 to 1,464 CPU-s a corner and the spur bench 451 to 676.
+The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared/ beside the clone, nothing else running) took 88 minutes of wall time and 405 CPU-minutes (24,206 s user, 89 s system). It ended SIGNOFF FAIL, with spec 14 of 21 items met and faults 2 of 2 caught (the pump-ratio fault runs only in the release run). Beside the open spacing and flow rows, reference_spur (-22.3 dBc) and lock_corners (23.7 ps) failed at ff. In both runs at ff the ring stand-in started with a phase error of +328 to +512 ps that grew past a reference half period before it decayed. The stand-in is fitted to the ring-point runs, and the 100 GOhm shunt that had been added to the shared ring path moved that fit in its fifth digit. With the ring path as before, a spur run at ff by hand starts clean and gives -91.5 dBc, so the shunt now sits in the tuning decks alone, whose operating point needs it. That change came after this run and has not been through a clean-clone run; only the spur at ff was run with it. The spec check took 70 minutes and the faults 18. The spacing bench took 2,209, 2,160 and 3,841 CPU-s at tt, ss and ff, the loop bench 1,800 and 1,555 CPU-s at tt and ss, the model bench 1,350 to 1,464 CPU-s a corner and the spur bench 451 to 676.
 
 A CI run needs about 405 CPU-minutes, which would take over three hours on a two-core machine, past the 120-minute cut of CI. Time steps above 2.5 ps stop in the kit's devices at ff, so the loop bench's settling run and ten transistor cycles cannot be cut by the step, and the spacing bench's 32 seeds a corner add about 40 CPU-minutes a corner. This stands in `signoff/pending` as `ci_two_cores`.
 
