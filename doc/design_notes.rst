@@ -174,7 +174,7 @@ One device at a time was given +10 mV to find where the spread comes from (tt, b
 
 The spread falls with the number of devices that share a current, and not with their width, because each device carries the same 10 mV. The NMOS mains set half the variance of the two-repeat ring, so each stage device is now split into parallel devices of the same total fins, in proportion to the root of its share: four for each NMOS main and two for each PMOS main and keeper. The buffers set 5% of the variance at two copies, so they became one copy of double width, which pays for most of the added ring devices. At zero offset the split ring runs at the same frequency to four digits (2.8544 GHz in band 4 at the mid preset at tt), with 369 devices in the spacing bench against 337. The 32-seed bench at tt then gave a spread of 2.35 ps rms and spacings from 76.44 to 90.89 ps (``python3 -m sagtic.spacing --corner tt``, schematic), against 78.3 to 88.3 ps.
 
-With the devices split, the ring path's operating point failed in gmin and source stepping in band 2 at tt and -40 C. The 100 GOhm shunt of the loop decks makes it converge, with the tuning figures unchanged to five digits, so the ring path and the spacing deck carry it. One seeded operating point also failed with KLU and converged with the default solver, so the spacing bench tries both.
+With the devices split, the ring path's operating point failed in gmin and source stepping in band 2 at tt and -40 C. The 100 GOhm shunt of the loop decks makes it converge, with the tuning figures unchanged to five digits, so the tuning decks and the spacing deck carry it. One seeded operating point also failed with KLU and converged with the default solver, so the spacing bench tries both.
 
 Reaching 1.0 ps rms needs six to nine times the ring's stage devices at these sensitivities. The spacing bench would then take about four CPU-hours a corner and every ring run about four times its time, which CI cannot hold. Keepers at 1.5 times the main width cut the ring's share by 40% (1.9 ps estimated), but the ring then runs 3.0 GHz two bands higher with a steeper slope, and the worst of 32 samples would still reach about 5 ps, so that ring was not adopted.
 
