@@ -219,6 +219,49 @@ At ss the random jitter comes mostly from the regulator (2.33 ps), R1 (2.08 ps) 
 
 .. image:: plots/cold_start.png
 
+TDC error
+---------
+
+The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) as one coarse bin, which its vernier splits into eight steps of 10.42 ps. The four phase spacings are therefore the widths of the four coarse bins, and their error is the bins' differential nonlinearity. Time turns into range at c/2, 0.1499 mm per ps. The figures below are derived from the spacing bench (schematic, 32 seeds, untrimmed) and the model bench (model) of the tables above, at the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - narrowest coarse bin, DNL (LSB of 83.33 ps)
+     - -0.083
+     - -0.066
+     - -0.085
+   * - widest coarse bin, DNL (LSB)
+     - +0.091
+     - +0.074
+     - +0.094
+   * - bin-width spread (LSB rms)
+     - 0.028
+     - 0.023
+     - 0.030
+   * - worst bin-width error as range (mm)
+     - -1.04 / +1.14
+     - -0.83 / +0.92
+     - -1.07 / +1.18
+   * - bin-width spread as range (mm rms)
+     - 0.35
+     - 0.29
+     - 0.37
+   * - single-shot range error from random jitter (mm rms, estimate)
+     - 0.33
+     - 0.53
+     - 0.34
+   * - range error from 10 mVpp supply ripple at 10 MHz (mm pp)
+     - 0.16
+     - 0.41
+     - 0.09
+
+The worst bin is 7.85 ps wider than ideal at ff, 0.75 of a vernier step, so the coarse-bin error of an untrimmed part stays within one fine step, while the ±5 ps spacing limit (±0.06 LSB) is exceeded. The bin error is static for a given part and temperature, so a histogram calibration that measures each coarse bin's width from uniformly distributed hits can remove it. Random jitter is the loop model's integrated estimate over 10 kHz to 125 MHz with a noiseless reference, and sets the single-shot error of one stop edge against the ideal time grid. The supply figure is the peak-to-peak jitter that 10 mVpp at 10 MHz on vdd gives through the regulator and the loop, the case of the histogram DSP beside the TDC.
+
 Control logic
 -------------
 

@@ -85,7 +85,7 @@ Later runs showed that 5 ps stops at tt and ff as well, and that the cause is th
 Start of the stand-in runs at ff
 --------------------------------
 
-The first CI run on the split ring missed reference_spur (-22.3 dBc) and lock_corners (23.7 ps) at ff. In both decks with the ring stand-in the phase error went from +328 ps to +1,315 ps and -1,853 ps in the first three cycles before it decayed, with KLU and with the default solver alike. The stand-in is fitted to the ring-point runs, and the 100 GOhm shunt added to the shared ring path for the tuning deck's operating point moved that fit in its fifth digit (fc0 by 49 kHz, vctrl0 by 3 uV). With the ring path as before, the spur run at ff starts clean and gives -91.54 dBc, as on the design before the split. So the start of the stand-in decks at ff is on a knife edge, and the shunt now sits in the tuning decks alone. The stand-in's start itself still needs a margin against such small changes.
+The first CI run on the split ring missed reference_spur (-22.3 dBc) and lock_corners (23.7 ps) at ff. In both decks with the ring stand-in the phase error went from +328 ps to +1,315 ps and -1,853 ps in the first three cycles before it decayed, with KLU and with the default solver alike. Moving the 100 GOhm shunt off the shared ring path, which had changed the stand-in's fit in its fifth digit, did not help: the spur bench at ff still gave -22.3 dBc on that tree (``signoff sim`` of spur at ff). The saved waves showed vctrl falling by 20 mV a nanosecond from t = 0, 40 mV before the first reference edge at 3 ns. The PFD was enabled through the operating point, so its flops started in whatever state the solver found, and at ff it found dn set. Both decks now hold pfden low through the operating point and release it at 1.5 ns, before the first edges, as the logic releases the PFD after the preset. The start no longer depends on the solver's choice of a latch state. With the release, ``signoff sim`` of spur gives -84.89, -80.75 and -91.54 dBc at tt, ss and ff, the phase error of every corner starts within 0.2 ps, and tt and ss are the same as before to the printed digit.
 
 Operating point at ff
 ---------------------

@@ -8,14 +8,17 @@
 .param wscale=1 fref=250meg
 * ring frequency against vreg about 0.37 V, and the ring's supply current
 .param fc0=3.0g fc1=9g fc2=0 ring0=5.8m ringexp=2.5
-.param divide=12 step=200p stop=300n vctrl0=0.37 maxstep=5p
+.param divide=12 step=200p stop=300n vctrl0=0.37 maxstep=5p enable=1.5n
 .param code0=0 code1=0 code2=1 code3=1 code4=0
 .option method=trap klu rshunt=1e11
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vpre pre 0 0
-Vpfden pfden 0 {vdd}
+* the pfd is held in reset through the operating point and released before the first edges at 3 ns.
+* left enabled, its flops start in whatever state the solver finds, and at ff a dn held from t = 0
+* pulled vctrl 40 mV down before the first reference edge.
+Vpfden pfden 0 pwl(0 0 {enable} 0 {enable + 20p} {vdd})
 Vsel0 vsel0 0 0
 Vsel1 vsel1 0 0
 Vcode0 icode0 0 {vdd*code0}
