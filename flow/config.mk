@@ -1,0 +1,25 @@
+export PLATFORM    = asap7
+export DESIGN_NAME = sagtic_logic
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# corners
+# synthesis maps at the slow corner, and repair works on slow and fast together
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# floorplan and placement
+export CORE_UTILIZATION  = 50
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60
+
+# timing repair, in ps
+export HOLD_SLACK_MARGIN  = 20
+export SETUP_SLACK_MARGIN = 0

@@ -40,6 +40,10 @@ Figures come from `signoff run signoff/sagtic.toml` in a clean clone unless the 
 | Band, icode and lock vctrl at N = 12 | 4, 10, 0.386 V | 2, 10, 0.336 V | 6, 6, 0.385 V | | loop bench, schematic |
 | Ring gain at lock, N = 12 (GHz/V) | 9.11 | 9.69 | 11.54 | | loop bench, schematic |
 | Logic bench failures, Icarus and Verilator; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench |
+| Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.615, 0.022 | | | at least 0 | flow bench (`signoff sim`), OpenROAD flow, extracted routing of the logic |
+| Logic routing violations after detailed route | 0 | | | 0 | flow bench (`signoff sim`) |
+| Coarse-bin DNL of the TDC, narrowest and widest bin (LSB of 83.3 ps) | -0.083, +0.091 | -0.066, +0.074 | -0.085, +0.094 | | from the spacing bench, schematic (datasheet, TDC error) |
+| Single-shot range error from random jitter (mm rms) | 0.33 | 0.53 | 0.34 | | from the model bench, estimate (datasheet, TDC error) |
 
 Lock at every corner is judged by the specification's two runs, because the whole transistor loop takes over 30 minutes a corner. The settling run keeps the bias, PFD, pump, filter and regulator as transistors around a ring and divider stand-in fitted at that corner, and starts with the reference 200 ps ahead at its source. The second run is ten reference cycles of the whole transistor loop started at the lock vctrl with the same step, in which every divider interval holds exactly N ring cycles and vctrl rises to pull the divider in. `make loop` runs the whole transistor loop to settling at tt. Its last run, on the current design, started 173.1 ps from lock at the PFD input and gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW over those cycles (band 4, icode 10, schematic), in 5,692 CPU-s.
 
@@ -51,11 +55,13 @@ Lock at every corner is judged by the specification's two runs, because the whol
 
 ![cold start](doc/plots/cold_start.png)
 
-Quadrature spacing misses its limits at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The spread comes from the number of ring devices that share each current, not their width. Splitting every stage device at constant width took it from about 3.5 to 2.35 ps rms at tt, and 1.0 ps would need six to nine times the ring's devices, which CI cannot simulate (doc/design_notes.rst, "Spacing by device split"). The logic has not been through the OpenROAD flow. These rows and parts stand in `signoff/pending`, which CI prints.
+Quadrature spacing misses its limits at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The spread comes from the number of ring devices that share each current, not their width. Splitting every stage device at constant width took it from about 3.5 to 2.35 ps rms at tt, and 1.0 ps would need six to nine times the ring's devices, which CI cannot simulate (doc/design_notes.rst, "Spacing by device split"). These rows stand in `signoff/pending`, which CI prints.
+
+The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/config.mk` and `flow/constraint.sdc`, and timed on its extracted routing at the kit's slow and fast Liberty corners (doc/flow.rst). The flow bench's last run took 12.8 minutes and 1,671 CPU-s with three threads.
 
 ## Use
 
-The project needs these tools on the path: ngspice 45 with OSDI, xschem, Icarus Verilog, Verilator, GNU make, Python 3.11 with numpy, scipy, control, matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every figure against the specification's limits. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs these tools on the path: ngspice 45 with OSDI, xschem, Icarus Verilog, Verilator, GNU make, Python 3.11 with numpy, scipy, control, matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT`, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the project's sign-off command. `signoff` judges every figure against the specification's limits. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -67,6 +73,7 @@ The project needs these tools on the path: ngspice 45 with OSDI, xschem, Icarus 
 | `make blocks` | Runs every cell bench at tt, ss and ff into `doc/blocks.rst` (last run 22,952 CPU-s, 2.3 hours of wall time three runs at a time) |
 | `make repeats` | Sweeps the quadrature spacing spread against ring stage repeats at ss |
 | `make crossings` | Runs each block's shortest bench at the four crossings of supply, temperature and passive spread into `doc/crossings.rst` |
+| `python3 -m sagtic.flow` | Runs the logic through the OpenROAD flow into `build/flow/run` and times it at the slow and fast corners |
 | `make wireload` | Reruns every sign-off bench with doubled wire loads on the ring, regulator and buffers into `doc/wireload.rst` (about 500 CPU-minutes) |
 
 `make tuning-plot` writes `doc/plots/tuning.png` from a band sweep at tt, and `make behavioural` closes the loop on behavioural blocks. Each cell bench runs alone with `python3 -m sagtic.spice bench/cells/CELL.sp --corner tt`.
@@ -79,6 +86,7 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 |---|---|---|---|
 | `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -31.6% at ff and 125 C, and below zero at ff and -40 C and at tt and 125 C (clean-clone run, schematic) |
 | `band_search_inverted` | The band search's comparison is inverted | logic_bench | caught: 60 failures (clean-clone run) |
+| `flow_clock_period` | The flow's reference period is written in ns (4) where the SDC counts in ps | logic_setup_slack | caught: -2.881 ns at the slow corner (flow bench on a patched copy, 2,804 CPU-s) |
 | `pump_ratio_halved` | The pump's nmos mirror is drawn with half its fins, so every code gives half the current | bandwidth_low | caught: 4.70 to 5.75 MHz against at least 8 at every corner (clean-clone run, model); runs in the release run only |
 
 ### CI time
@@ -95,7 +103,8 @@ A CI run needs about 405 CPU-minutes, which would take over three hours on a two
 | `cells/` | The eight blocks as hand SPICE over the leaf cells, and the loop top `sagtic_pll` |
 | `rtl/` | The control logic in SystemVerilog, its real-number block models (`rtl/model`) and the generator of its table package |
 | `bench/` | The tuning deck, the loop decks (`bench/loop`), the spur deck (`bench/spur`), the spacing deck (`bench/spacing`), the model's characterisation decks (`bench/model`), cell benches, the logic testbenches (`bench/logic`) and the behavioural loop |
-| `sagtic/` | Corner runner, measurement, characterisation and fit, the loop model, the noise estimate, the loop, spur, spacing, model and logic benches, mismatch and repeat sweep, crossings, wire-load study, plots |
+| `sagtic/` | Corner runner, measurement, characterisation and fit, the loop model, the noise estimate, the loop, spur, spacing, model and logic benches, mismatch and repeat sweep, crossings, wire-load study, the flow bench, plots |
+| `flow/` | The OpenROAD flow's design configuration and constraints for the logic, and the timing script |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
 | `tests/` | Unit tests, their inputs (`tests/cases`) and the planted faults (`tests/faults`) |
 | `doc/` | Datasheet, design review table and design notes |
