@@ -207,7 +207,7 @@ The model bench characterises the blocks at its corner (bench/model), fits the m
    * - random jitter, 10 kHz to 125 MHz (ps rms, estimate)
      - 2.23
      - 3.52
-     - 2.30
+     - 2.32
    * - supply-induced jitter, 10 mVpp at 10 MHz (ps pp)
      - 1.06
      - 2.73
@@ -254,7 +254,7 @@ The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) a
    * - single-shot range error from random jitter (mm rms, estimate)
      - 0.33
      - 0.53
-     - 0.34
+     - 0.35
    * - range error from 10 mVpp supply ripple at 10 MHz (mm pp)
      - 0.16
      - 0.41

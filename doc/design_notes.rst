@@ -205,6 +205,8 @@ Noise estimate
 
 Ring phase noise is estimated by the impulse-sensitivity method. Forty 2 fC kicks on p1 through one cycle give the impulse sensitivity function, and four doubled kicks show that the ring stays linear within 7%. ``.noise`` of the tap's devices at 24 phases of the cycle gives their white and flicker current noise, combined by the Hajimiri-Lee formula over the eight taps. Regulator noise is a separate source (vreg noise times the ring gain). The regulator's rejection is taken from an ``.ac`` whose static ring load is set to the vreg that the running ring gives, because with a plain static load the ``.ac`` read 4.6 times lower rejection than a transient with 10 mVpp of ripple at tt. With the corrected load it agrees with that transient within 14% and reads low.
 
+The kicks were first spaced two predicted periods apart, and the edges within one period after each kick are left out while the ring's amplitude recovers, which leaves about one clean edge a stretch. In the wire-load study the model bench at ss with doubled loads stopped there, because its ring ran a little slower than its fit and one stretch kept no clean edge. The kicks are now three periods apart. At wscale = 1 the estimate moved from 2.23, 3.52 and 2.30 ps to 2.23, 3.52 and 2.32 ps at tt, ss and ff (``signoff sim`` of model), and the ss run at doubled loads completes.
+
 Supply jitter is taken at the lock point of each N and at the highest lock vctrl, four cases a corner, and each case reran the divider's and the PFD's supply runs (about 118 CPU-s together at tt), although neither depends on band or vctrl. They now run once a corner and serve all four cases.
 
 Logic and its models

@@ -29,7 +29,9 @@ TAPS = ("p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4")
 STEP_S = 2.5e-12
 SETTLE_S = 3e-9
 KICKS = 40
-KICK_SPACING = 2
+# three periods between kicks leave about two clean edges after the one left out for recovery. at two, a ring
+# a little slower than its fit left no clean edge in some stretches (ss at doubled wire load)
+KICK_SPACING = 3
 KICK_C = 2e-15
 KICK_RISE_S = 1e-12
 KICK_FLAT_S = 2e-12

@@ -29,7 +29,7 @@ Figures come from `signoff run signoff/sagtic.toml` in a clean clone unless the 
 | Closed-loop bandwidth over N = 10, 12, 14 and every icode calibration returns (MHz) | 9.69 to 10.90 | 9.18 to 11.83 | 10.15 to 11.70 | 8 to 15 | model bench, model |
 | Jitter-transfer peaking (dB) | 1.10 | 0.89 | 1.48 | at most 2 | model bench, model |
 | Cold start to within 5 ps, worst N (us) | 4.07 | 4.42 | 3.85 | at most 5 | model bench, SystemVerilog model with the logic |
-| Random jitter, 10 kHz to 125 MHz (ps rms) | 2.23 | 3.52 | 2.30 | at most 4 (stretch 3) | model bench, model estimate |
+| Random jitter, 10 kHz to 125 MHz (ps rms) | 2.23 | 3.52 | 2.32 | at most 4 (stretch 3) | model bench, model estimate |
 | Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | 1.06 | 2.73 | 0.61 | at most 12 (stretch 8) | model bench, model fed by schematic runs |
 | Phase wander over the last 16 of 75 reference cycles after a 200 ps step (ps) | 2.51 | 1.37 | 1.97 | at most 5 | loop bench settling run, schematic with a fitted ring stand-in |
 | Model against transistors over ten cycles after the step | 1.84% | 4.20% | 0.32% | at most 20% | loop bench, schematic and model |
@@ -43,7 +43,7 @@ Figures come from `signoff run signoff/sagtic.toml` in a clean clone unless the 
 | Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.615, 0.022 | | | at least 0 | flow bench (`signoff sim`), OpenROAD flow, extracted routing of the logic |
 | Logic routing violations after detailed route | 0 | | | 0 | flow bench (`signoff sim`) |
 | Coarse-bin DNL of the TDC, narrowest and widest bin (LSB of 83.3 ps) | -0.083, +0.091 | -0.066, +0.074 | -0.085, +0.094 | | from the spacing bench, schematic (datasheet, TDC error) |
-| Single-shot range error from random jitter (mm rms) | 0.33 | 0.53 | 0.34 | | from the model bench, estimate (datasheet, TDC error) |
+| Single-shot range error from random jitter (mm rms) | 0.33 | 0.53 | 0.35 | | from the model bench, estimate (datasheet, TDC error) |
 
 Lock at every corner is judged by the specification's two runs, because the whole transistor loop takes over 30 minutes a corner. The settling run keeps the bias, PFD, pump, filter and regulator as transistors around a ring and divider stand-in fitted at that corner, and starts with the reference 200 ps ahead at its source. The second run is ten reference cycles of the whole transistor loop started at the lock vctrl with the same step, in which every divider interval holds exactly N ring cycles and vctrl rises to pull the divider in. `make loop` runs the whole transistor loop to settling at tt. Its last run, on the current design, started 173.1 ps from lock at the PFD input and gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW over those cycles (band 4, icode 10, schematic), in 5,692 CPU-s.
 
