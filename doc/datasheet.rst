@@ -150,19 +150,19 @@ The spacing bench (``python3 -m sagtic.spacing``) runs the bias, regulator, ring
      - ss
      - ff
    * - narrowest spacing (ps), at least 78.3
-     - 76.38
-     - 77.81
-     - 76.21
+     - 76.40
+     - 77.83
+     - 76.34
    * - widest spacing (ps), at most 88.3
-     - 90.92
-     - 89.48
-     - 91.18
+     - 90.90
+     - 89.47
+     - 91.06
    * - spread per spacing (ps rms)
-     - 2.35
+     - 2.34
      - 1.94
-     - 2.46
+     - 2.44
    * - largest mean error of a spacing over the seeds (ps)
-     - 0.36
+     - 0.35
      - 0.27
      - 0.36
    * - ring frequency before retuning (GHz)
@@ -170,11 +170,11 @@ The spacing bench (``python3 -m sagtic.spacing``) runs the bias, regulator, ring
      - 2.45 to 3.70
      - 2.12 to 3.66
    * - CPU time of the bench (s)
-     - 3395
-     - 2233
-     - 3688
+     - 1565
+     - 1550
+     - 2839
 
-These figures come from ``signoff sim signoff/sagtic.toml spacing`` at each corner, before the bench moved to one short run a seed, which gave the same spacings within 0.07 ps on four seeds at tt. At ff seven seeds had no operating point with their coupling capacitors charged and settled from a cold start. Seed 6 holds the narrowest and the widest spacing at every corner. The ring without offsets spaces its phases within 0.07 ps of 83.3 ps. The spacing rows are missed at every corner, and the design notes give the sensitivities by device and the attempts made.
+These figures come from the clean-clone CI run (``signoff run``), except the frequencies before retuning, which come from ``signoff sim`` of the bench before it moved to one short run a seed. At ff seven seeds had no operating point with their coupling capacitors charged and settled from a cold start. Seed 6 holds the narrowest and the widest spacing at every corner. The ring without offsets spaces its phases within 0.07 ps of 83.3 ps. The spacing rows are missed at every corner, and the design notes give the sensitivities by device and the attempts made.
 
 Model figures
 -------------
@@ -222,7 +222,7 @@ At ss the random jitter comes mostly from the regulator (2.33 ps), R1 (2.08 ps) 
 TDC error
 ---------
 
-The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) as one coarse bin, which its vernier splits into eight steps of 10.42 ps. The four phase spacings are therefore the widths of the four coarse bins, and their error is the bins' differential nonlinearity. Time turns into range at c/2, 0.1499 mm per ps. The figures below are derived from the spacing bench (schematic, 32 seeds, untrimmed) and the model bench (model) of the tables above, at the same runs.
+The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) as one coarse bin, which its vernier splits into eight steps of 10.42 ps. The four phase spacings are therefore the widths of the four coarse bins, and their error is the bins' differential nonlinearity. Time turns into range at c/2, 0.1499 mm per ps. The figures below are derived from the spacing bench (schematic, 32 seeds, untrimmed) and the model bench (model) of the clean-clone CI run, as in the tables above.
 
 .. list-table::
    :header-rows: 1
@@ -234,19 +234,19 @@ The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) a
    * - narrowest coarse bin, DNL (LSB of 83.33 ps)
      - -0.083
      - -0.066
-     - -0.085
+     - -0.084
    * - widest coarse bin, DNL (LSB)
      - +0.091
      - +0.074
-     - +0.094
+     - +0.093
    * - bin-width spread (LSB rms)
      - 0.028
      - 0.023
-     - 0.030
+     - 0.029
    * - worst bin-width error as range (mm)
-     - -1.04 / +1.14
-     - -0.83 / +0.92
-     - -1.07 / +1.18
+     - -1.04 / +1.13
+     - -0.82 / +0.92
+     - -1.05 / +1.16
    * - bin-width spread as range (mm rms)
      - 0.35
      - 0.29
@@ -260,7 +260,7 @@ The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) a
      - 0.41
      - 0.09
 
-The worst bin is 7.85 ps wider than ideal at ff, 0.75 of a vernier step, so the coarse-bin error of an untrimmed part stays within one fine step, while the ±5 ps spacing limit (±0.06 LSB) is exceeded. The bin error is static for a given part and temperature, so a histogram calibration that measures each coarse bin's width from uniformly distributed hits can remove it. Random jitter is the loop model's integrated estimate over 10 kHz to 125 MHz with a noiseless reference, and sets the single-shot error of one stop edge against the ideal time grid. The supply figure is the peak-to-peak jitter that 10 mVpp at 10 MHz on vdd gives through the regulator and the loop, the case of the histogram DSP beside the TDC.
+The worst bin is 7.72 ps wider than ideal at ff, 0.74 of a vernier step, so the coarse-bin error of an untrimmed part stays within one fine step, while the ±5 ps spacing limit (±0.06 LSB) is exceeded. The bin error is static for a given part and temperature, so a histogram calibration that measures each coarse bin's width from uniformly distributed hits can remove it. Random jitter is the loop model's integrated estimate over 10 kHz to 125 MHz with a noiseless reference, and sets the single-shot error of one stop edge against the ideal time grid. The supply figure is the peak-to-peak jitter that 10 mVpp at 10 MHz on vdd gives through the regulator and the loop, the case of the histogram DSP beside the TDC.
 
 Control logic
 -------------
@@ -499,6 +499,10 @@ Wire loads
 Every local net carries 0.15 fF of estimated wire load, scaled by the wscale parameter of its cell (1 in every figure above). ``make wireload`` reruns the signoff benches with wscale = 2 on the ring, regulator and qbuffer instances, while the bias, pump, filter, PFD and divider stay at 1. At each of tt, ss and ff it runs the tuning deck at -40 C and 125 C, the model bench, the loop bench, the spur bench and the spacing bench, and then the whole transistor loop of ``make loop`` at tt. The model is refitted from the block runs that the model bench makes at the doubled load. Each figure stands beside the one of the last signoff run, with both margins to the limit.
 
 The tuning, spacing and power figures and the whole loop are from the schematic. The spur comes from the schematic pump and filter around the fitted ring stand-in, and lock (wander) from the loop bench's settling run around that stand-in. Bandwidth, peaking, jitter and cold start are model figures, and model agreement compares the model with ten cycles of the schematic loop. The tap, vreg and divider clock nets between the cells carry their wire load in the benches and in sagtic_pll, outside the ring and qbuffer cells, and it scales with wscale there too, while the nets of the bias, pump and filter stay at 0.15 fF. A run that fails stays in the table as failed, under its own name. The whole study takes about 500 CPU-minutes, or 4.5 hours two runs at a time (``make wireload``). ``python3 -m sagtic.wireload --only RUN`` makes single runs, and ``--table`` rebuilds the table from the runs already made.
+
+The last run made all 19 runs with wscale = 2, four at a time, in 102 minutes of wall time and 286 CPU-minutes, after which the three model runs were made again (3,453 CPU-s) because the impulse-sensitivity measurement had changed. Its first model run at ss had stopped in that measurement, as the design notes describe under Noise estimate. The figures at wscale = 1 are those of the clean-clone CI run, collected into doc/wireload_nominal.csv by ``python3 -m sagtic.wireload --save-nominal``. The whole loop at wscale = 1 is not part of that run, and its last ``make loop`` gave 2.40 ps and 5.66 mW.
+
+Doubling the wire loads moves no row across its limit. The tuning ends move by less than 0.1%, because 0.15 fF is small against the ring's own tap capacitance. Bandwidth, peaking and cold start move by less than 1%, and the jitters by less than 5%. Lock wander moves most, from 1.37 to 2.24 ps at ss and from 2.51 to 2.62 ps at tt, still with at least 2.38 ps of margin, and the whole transistor loop at tt settles to 2.27 ps. The spacing rows, missed at wscale = 1, stay missed by about the same amount.
 
 .. include:: wireload.rst
 

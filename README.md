@@ -32,17 +32,17 @@ Figures come from `signoff run signoff/sagtic.toml` in a clean clone unless the 
 | Random jitter, 10 kHz to 125 MHz (ps rms) | 2.23 | 3.52 | 2.32 | at most 4 (stretch 3) | model bench, model estimate |
 | Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | 1.06 | 2.73 | 0.61 | at most 12 (stretch 8) | model bench, model fed by schematic runs |
 | Phase wander over the last 16 of 75 reference cycles after a 200 ps step (ps) | 2.51 | 1.37 | 1.97 | at most 5 | loop bench settling run, schematic with a fitted ring stand-in |
-| Model against transistors over ten cycles after the step | 1.84% | 4.20% | 0.32% | at most 20% | loop bench, schematic and model |
+| Model against transistors over ten cycles after the step | 1.84% | 4.19% | 0.30% | at most 20% | loop bench, schematic and model |
 | Power at 3.0 GHz, 10 fF on each phase (mW) | 5.73 | 3.37 | 7.37 | at most 20 at tt | loop bench ten transistor cycles, schematic |
 | Reference spur at 250 MHz offset, N = 12 (dBc) | -84.9 | -80.8 | -91.5 | at most -35 | spur bench, schematic pump, filter and regulator with a fitted ring stand-in |
-| Narrowest and widest quadrature spacing, worst of 32 mismatch seeds (ps) | 76.38, 90.92 | 77.81, 89.48 | 76.21, 91.18 | 78.3 to 88.3 | spacing bench (`signoff sim`), schematic, missed |
-| Spacing spread per spacing over the 32 seeds (ps rms) | 2.35 | 1.94 | 2.46 | 1.0 planned | spacing bench (`signoff sim`), schematic |
+| Narrowest and widest quadrature spacing, worst of 32 mismatch seeds (ps) | 76.40, 90.90 | 77.83, 89.47 | 76.34, 91.06 | 78.3 to 88.3 | spacing bench, schematic, missed |
+| Spacing spread per spacing over the 32 seeds (ps rms) | 2.34 | 1.94 | 2.44 | 1.0 planned | spacing bench, schematic |
 | Band, icode and lock vctrl at N = 12 | 4, 10, 0.386 V | 2, 10, 0.336 V | 6, 6, 0.385 V | | loop bench, schematic |
 | Ring gain at lock, N = 12 (GHz/V) | 9.11 | 9.69 | 11.54 | | loop bench, schematic |
 | Logic bench failures, Icarus and Verilator; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench |
-| Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.615, 0.022 | | | at least 0 | flow bench (`signoff sim`), OpenROAD flow, extracted routing of the logic |
-| Logic routing violations after detailed route | 0 | | | 0 | flow bench (`signoff sim`) |
-| Coarse-bin DNL of the TDC, narrowest and widest bin (LSB of 83.3 ps) | -0.083, +0.091 | -0.066, +0.074 | -0.085, +0.094 | | from the spacing bench, schematic (datasheet, TDC error) |
+| Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.615, 0.022 | | | at least 0 | flow bench, OpenROAD flow, extracted routing of the logic |
+| Logic routing violations after detailed route | 0 | | | 0 | flow bench |
+| Coarse-bin DNL of the TDC, narrowest and widest bin (LSB of 83.3 ps) | -0.083, +0.091 | -0.066, +0.074 | -0.084, +0.093 | | from the spacing bench, schematic (datasheet, TDC error) |
 | Single-shot range error from random jitter (mm rms) | 0.33 | 0.53 | 0.35 | | from the model bench, estimate (datasheet, TDC error) |
 
 Lock at every corner is judged by the specification's two runs, because the whole transistor loop takes over 30 minutes a corner. The settling run keeps the bias, PFD, pump, filter and regulator as transistors around a ring and divider stand-in fitted at that corner, and starts with the reference 200 ps ahead at its source. The second run is ten reference cycles of the whole transistor loop started at the lock vctrl with the same step, in which every divider interval holds exactly N ring cycles and vctrl rises to pull the divider in. `make loop` runs the whole transistor loop to settling at tt. Its last run, on the current design, started 173.1 ps from lock at the PFD input and gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW over those cycles (band 4, icode 10, schematic), in 5,692 CPU-s.
@@ -55,7 +55,7 @@ Lock at every corner is judged by the specification's two runs, because the whol
 
 ![cold start](doc/plots/cold_start.png)
 
-Quadrature spacing misses its limits at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The spread comes from the number of ring devices that share each current, not their width. Splitting every stage device at constant width took it from about 3.5 to 2.35 ps rms at tt, and 1.0 ps would need six to nine times the ring's devices, which CI cannot simulate (doc/design_notes.rst, "Spacing by device split"). These rows stand in `signoff/pending`, which CI prints.
+Quadrature spacing misses its limits at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The spread comes from the number of ring devices that share each current, not their width. Splitting every stage device at constant width took it from about 3.5 to 2.34 ps rms at tt, and 1.0 ps would need six to nine times the ring's devices, which CI cannot simulate (doc/design_notes.rst, "Spacing by device split"). These rows stand in `signoff/pending`, which CI prints.
 
 The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/config.mk` and `flow/constraint.sdc`, and timed on its extracted routing at the kit's slow and fast Liberty corners (doc/flow.rst). The flow bench's last run took 12.8 minutes and 1,671 CPU-s with three threads.
 
@@ -91,9 +91,9 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 ### CI time
 
-The last clean-clone run of `.ci/run` on this machine (8 cores, empty HOME, shared/ beside the clone, nothing else running) took 88 minutes of wall time and 405 CPU-minutes (24,206 s user, 89 s system). It ended SIGNOFF FAIL, with spec 14 of 21 items met and faults 2 of 2 caught (the pump-ratio fault runs only in the release run). Beside the open spacing and flow rows, reference_spur (-22.3 dBc) and lock_corners (23.7 ps) failed at ff. In both runs at ff the ring stand-in started with a phase error of +328 to +512 ps that grew past a reference half period before it decayed. The stand-in is fitted to the ring-point runs, and the 100 GOhm shunt that had been added to the shared ring path moved that fit in its fifth digit. With the ring path as before, a spur run at ff by hand starts clean and gives -91.5 dBc, so the shunt now sits in the tuning decks alone, whose operating point needs it. That change came after this run and has not been through a clean-clone run; only the spur at ff was run with it. The spec check took 70 minutes and the faults 18. The spacing bench took 2,209, 2,160 and 3,841 CPU-s at tt, ss and ff, the loop bench 1,800 and 1,555 CPU-s at tt and ss, the model bench 1,350 to 1,464 CPU-s a corner and the spur bench 451 to 676.
+The last clean-clone run of `.ci/run` (commit c306beb, on this machine with 8 cores, empty HOME, shared/ beside the clone) took 68 minutes of wall time and 345 CPU-minutes (20,251 s user, 420 s system). For its first 24 minutes two runs of the wire-load study shared the machine, on two of its cores. It ended SIGNOFF OPEN with exit 0: spec 19 of 21 items met, the two open ones being the spacing rows in `signoff/pending`, and faults 3 of 3 caught (the pump-ratio fault runs only in the release run). The spec check took 49 minutes and the faults 19. The spacing bench took 1,565, 1,550 and 2,839 CPU-s at tt, ss and ff, the loop bench 1,170, 1,026 and 1,425 CPU-s, the model bench 1,059 to 1,105 CPU-s a corner, the spur bench 313 to 514 and the flow bench 1,429.
 
-A CI run needs about 405 CPU-minutes, which would take over three hours on a two-core machine, past the 120-minute cut of CI. Time steps above 2.5 ps stop in the kit's devices at ff, so the loop bench's settling run and ten transistor cycles cannot be cut by the step, and the spacing bench's 32 seeds a corner add about 40 CPU-minutes a corner. This stands in `signoff/pending` as `ci_two_cores`.
+A CI run needs about 345 CPU-minutes, which would take near three hours on a two-core machine, past the 120-minute cut of CI. Time steps above 2.5 ps stop in the kit's devices at ff, so the loop bench's settling run and ten transistor cycles cannot be cut by the step, and the spacing bench's 32 seeds a corner add 26 to 47 CPU-minutes a corner. This stands in `signoff/pending` as `ci_two_cores`.
 
 ## Files
 
