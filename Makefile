@@ -46,9 +46,10 @@ crossings: netlists
 	$(PYTHON) -m sagtic.crossings --out doc/crossings.rst
 
 # the signoff benches with twice the wire load on the ring, regulator and buffers, and the whole loop at tt, beside
-# the last signoff figures: about 500 CPU-minutes, 4.5 hours two runs at a time
+# the figures of the last clean-clone signoff run: about 290 CPU-minutes, two and a half hours two runs at a time.
+# python3 -m sagtic.wireload --save-nominal build/signoff/sagtic/spec doc/wireload_nominal.csv renews those figures
 wireload: netlists
-	$(PYTHON) -m sagtic.wireload --wscale 2 --out doc/wireload.rst
+	$(PYTHON) -m sagtic.wireload --wscale 2 --nominal doc/wireload_nominal.csv --out doc/wireload.rst
 
 repeats: netlists
 	$(PYTHON) -m sagtic.repeats --corner ss --held --repeats 2 --band 2 --start 0.3221 --gain 10.7e9 --out sweep_r2

@@ -498,7 +498,7 @@ Wire loads
 
 Every local net carries 0.15 fF of estimated wire load, scaled by the wscale parameter of its cell (1 in every figure above). ``make wireload`` reruns the signoff benches with wscale = 2 on the ring, regulator and qbuffer instances, while the bias, pump, filter, PFD and divider stay at 1. At each of tt, ss and ff it runs the tuning deck at -40 C and 125 C, the model bench, the loop bench, the spur bench and the spacing bench, and then the whole transistor loop of ``make loop`` at tt. The model is refitted from the block runs that the model bench makes at the doubled load. Each figure stands beside the one of the last signoff run, with both margins to the limit.
 
-The tuning, spacing and power figures and the whole loop are from the schematic. The spur comes from the schematic pump and filter around the fitted ring stand-in, and lock (wander) from the loop bench's settling run around that stand-in. Bandwidth, peaking, jitter and cold start are model figures, and model agreement compares the model with ten cycles of the schematic loop. The tap, vreg and divider clock nets between the cells carry their wire load in the benches and in sagtic_pll, outside the ring and qbuffer cells, and it scales with wscale there too, while the nets of the bias, pump and filter stay at 0.15 fF. A run that fails stays in the table as failed, under its own name. The whole study takes about 500 CPU-minutes, or 4.5 hours two runs at a time (``make wireload``). ``python3 -m sagtic.wireload --only RUN`` makes single runs, and ``--table`` rebuilds the table from the runs already made.
+The tuning, spacing and power figures and the whole loop are from the schematic. The spur comes from the schematic pump and filter around the fitted ring stand-in, and lock (wander) from the loop bench's settling run around that stand-in. Bandwidth, peaking, jitter and cold start are model figures, and model agreement compares the model with ten cycles of the schematic loop. The tap, vreg and divider clock nets between the cells carry their wire load in the benches and in sagtic_pll, outside the ring and qbuffer cells, and it scales with wscale there too, while the nets of the bias, pump and filter stay at 0.15 fF. A run that fails stays in the table as failed, under its own name. The whole study takes about 290 CPU-minutes, or two and a half hours two runs at a time (``make wireload``). ``python3 -m sagtic.wireload --only RUN`` makes single runs, and ``--table`` rebuilds the table from the runs already made.
 
 The last run made all 19 runs with wscale = 2, four at a time, in 102 minutes of wall time and 286 CPU-minutes, after which the three model runs were made again (3,453 CPU-s) because the impulse-sensitivity measurement had changed. Its first model run at ss had stopped in that measurement, as the design notes describe under Noise estimate. The figures at wscale = 1 are those of the clean-clone CI run, collected into doc/wireload_nominal.csv by ``python3 -m sagtic.wireload --save-nominal``. The whole loop at wscale = 1 is not part of that run, and its last ``make loop`` gave 2.40 ps and 5.66 mW.
 

@@ -74,7 +74,7 @@ The project needs these tools on the path: ngspice 45 with OSDI, xschem, Icarus 
 | `make repeats` | Sweeps the quadrature spacing spread against ring stage repeats at ss |
 | `make crossings` | Runs each block's shortest bench at the four crossings of supply, temperature and passive spread into `doc/crossings.rst` |
 | `python3 -m sagtic.flow` | Runs the logic through the OpenROAD flow into `build/flow/run` and times it at the slow and fast corners |
-| `make wireload` | Reruns every sign-off bench with doubled wire loads on the ring, regulator and buffers into `doc/wireload.rst` (about 500 CPU-minutes) |
+| `make wireload` | Reruns every sign-off bench with doubled wire loads on the ring, regulator and buffers into `doc/wireload.rst` (last run 286 CPU-minutes, 102 minutes four runs at a time) |
 
 `make tuning-plot` writes `doc/plots/tuning.png` from a band sweep at tt, and `make behavioural` closes the loop on behavioural blocks. Each cell bench runs alone with `python3 -m sagtic.spice bench/cells/CELL.sp --corner tt`.
 
