@@ -86,7 +86,7 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 |---|---|---|---|
 | `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -31.6% at ff and 125 C, and below zero at ff and -40 C and at tt and 125 C (clean-clone run, schematic) |
 | `band_search_inverted` | The band search's comparison is inverted | logic_bench | caught: 60 failures (clean-clone run) |
-| `flow_clock_period` | The flow's reference period is written in ns (4) where the SDC counts in ps | logic_setup_slack | caught: -2.881 ns at the slow corner (flow bench on a patched copy, 2,804 CPU-s) |
+| `flow_clock_period` | The flow's reference period is written in ns (4) where the SDC counts in ps | logic_setup_slack | caught: -2.881 ns at the slow corner (flow bench on a patched copy, 2,804 CPU-s), and caught in the clean-clone run |
 | `pump_ratio_halved` | The pump's nmos mirror is drawn with half its fins, so every code gives half the current | bandwidth_low | caught: 4.70 to 5.75 MHz against at least 8 at every corner (clean-clone run, model); runs in the release run only |
 
 ### CI time
