@@ -230,3 +230,8 @@ Reference spur
 --------------
 
 The spur bench first started its reference source at 3 ns, so the 20 ps ramp crossed vdd/2 10 ps after the divider stand-in, and the loop began with a 10 ps phase step. That step excited the 125 ns tail of R1 and C1, and at tt the 250 MHz ripple on vreg still fell by 1.7 dB between the last two 8-cycle windows of a 50-cycle run. The source now starts 10 ps early. The phase error then comes within 0.1 ps of its final value by cycle 14 at every corner, and the bench runs 22 cycles. At -40 C the leakage is small enough that the tail's own charge still sets most of the ripple, so the ff figure reads about 9 dB above that of a 50-cycle run (-100.4 dBc). At ff the kit's devices stop converging at the first PFD edge with 5 ps and 4 ps steps, and KLU's operating point fails, so the ff run uses 2.5 ps on the default solver and takes 14 CPU-minutes against 8 to 9 at tt and ss. The ripple on vreg is larger than that on vctrl at tt and ss (4.3 against 0.8 uV at ss), so part of it reaches the ring supply by a path other than the regulator's input.
+
+Open items at release
+---------------------
+
+The clean-clone CI run of commit c306beb meets every row but spacing_low and spacing_high. These two have three recorded attempts (stage repeats, the split at constant width, keepers at 1.5 times), and the analysis under "Spacing against repeats" and "Spacing by device split" shows that 1.0 ps rms needs six to nine times the ring's devices. That ring would cost every bench that holds it the same factor in CPU, against a CI that already takes 345 CPU-minutes. The other open items are parts rather than rows. crossing_runs needs two more crossing runs, and the crossings runner adds runs only to the stored results of its last run, which a new machine does not have, so the whole set (about 7 CPU-hours) must run again. regulator_replica needs a replica load refitted to the running ring, a change to the regulator that every bench would then have to confirm. crossing_misses lists the block targets missed at the crossings, as the specification allows. ci_two_cores records that CI needs near three hours on two cores.
