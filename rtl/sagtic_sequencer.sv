@@ -5,8 +5,8 @@ module sagtic_sequencer #(
   parameter int PRESET_WAIT = 100,
   parameter int SEARCH_LEAD = 4,
   parameter int SEARCH_GATE = 64,
-  parameter int LOW_LEAD    = 64,
-  parameter int HIGH_LEAD   = 80,
+  parameter int LOW_LEAD    = 80,
+  parameter int HIGH_LEAD   = 64,
   parameter int GAIN_GATE   = 128,
   parameter int MID_WAIT    = 64,
   parameter int TIMEOUT     = 2000
@@ -59,7 +59,8 @@ module sagtic_sequencer #(
     SETTLE    = 4'd8,
     ACQUIRE   = 4'd9,
     LOCKED    = 4'd10,
-    FAILED    = 4'd11
+    FAILED    = 4'd11,
+    REFUSED   = 4'd12
   } state_t;
 
   localparam logic [1:0] VSEL_MID  = 2'b00;
@@ -74,6 +75,7 @@ module sagtic_sequencer #(
   logic [9:0]  start_position;
   logic [9:0]  lower_count, upper_count;
   logic        upper_valid;
+  logic        faster_known;
   logic        code_pending;
 
   assign state  = current;
@@ -107,6 +109,10 @@ module sagtic_sequencer #(
   wire [9:0] upper_away = upper_count > 10'd64 ? upper_count - 10'd64 : 10'd64 - upper_count;
   wire       take_upper = upper_valid && upper_away < lower_away;
 
+  // a band that is no faster than the target at vpre + 0.07 V locks at or above the top of the ladder, next to the
+  // regulator's ceiling
+  wire below_top = count > 10'(GAIN_GATE);
+
   wire reentry   = (restart || (current == LOCKED && lock_lost)) && current != OFF && current != BIAS;
   wire timed_out = timer == 12'(TIMEOUT - 1) && current != LOCKED && current != FAILED && current != OFF;
 
@@ -121,6 +127,7 @@ module sagtic_sequencer #(
       lower_count    <= '0;
       upper_count    <= '0;
       upper_valid    <= 1'b0;
+      faster_known   <= 1'b0;
       code_pending   <= 1'b0;
       code_start     <= 1'b0;
       count_mid      <= '0;
@@ -229,30 +236,42 @@ module sagtic_sequencer #(
 
           // the slower neighbour wins only when its count is strictly nearer 64
           CHOOSE: begin
-            band      <= take_upper ? base + 1'b1 : base;
-            count_mid <= take_upper ? upper_count : lower_count;
-            tick      <= '0;
-            if (gain_enable && !icode_override) begin
-              current <= GAIN_LOW;
-              vsel    <= VSEL_LOW;
-            end else
-              current <= CODE;
+            band         <= take_upper ? base + 1'b1 : base;
+            count_mid    <= take_upper ? upper_count : lower_count;
+            faster_known <= take_upper;
+            current      <= GAIN_HIGH;
+            tick         <= '0;
+            vsel         <= VSEL_HIGH;
           end
+
+          // the high count decides whether the band is kept, so it comes first and is taken with the table too,
+          // and a refused band costs one gate before its faster neighbour is counted
+          GAIN_HIGH:
+            if (count_ready) begin
+              count_high <= count;
+              tick       <= '0;
+              if (below_top && gain_enable && !icode_override) begin
+                current <= GAIN_LOW;
+                vsel    <= VSEL_LOW;
+              end else if (below_top) begin
+                current <= CODE;
+                vsel    <= VSEL_MID;
+              end else if (faster_known) begin
+                band         <= base;
+                count_mid    <= lower_count;
+                faster_known <= 1'b0;
+              end else begin
+                current <= REFUSED;
+                vsel    <= VSEL_MID;
+              end
+            end
 
           GAIN_LOW:
             if (count_ready) begin
               count_low <= count;
-              current   <= GAIN_HIGH;
+              current   <= CODE;
               tick      <= '0;
-              vsel      <= VSEL_HIGH;
-            end
-
-          GAIN_HIGH:
-            if (count_ready) begin
-              count_high <= count;
-              current    <= CODE;
-              tick       <= '0;
-              vsel       <= VSEL_MID;
+              vsel      <= VSEL_MID;
             end
 
           CODE:
@@ -286,6 +305,7 @@ module sagtic_sequencer #(
           ACQUIRE:
             if (lock_found) current <= LOCKED;
 
+          // with no band to serve the loop stays open in REFUSED, and the time-out raises the failure flag
           default: ;
         endcase
     end

@@ -12,6 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from sagtic import model
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 FIT = ROOT / "tests" / "cases" / "fit_tt.json"
@@ -33,6 +35,8 @@ GAIN_PRODUCT = 7.6667e-5
 UNIT_A = 1.25e-6
 CODE_OFFSET = 10
 STEP_V = 0.07
+# the margin case locks this far under the highest lock point that calibration keeps
+MARGIN_CASE_V = 0.005
 LOCK_TOLERANCE_S = 5e-12
 SETTLED_CYCLES = 64
 SIMULATORS = ("icarus", "verilator")
@@ -168,8 +172,9 @@ def count_range(fit, band, level, cycles, divide, settle_v=0.0):
 
 
 def settle_errors(fit):
-    """Signed bound of the mean vpre error over each gate: the mid count comes from below, the low count from
-    above after the mid level, and the high count from below after the low level."""
+    """Signed bound of the mean vpre error over each gate: the mid count comes from below, the high count from
+    below after the mid level, and the low count from above after the high level. A second high count, of the
+    faster neighbour, starts at the high level and stays within the first one's bound."""
     timing = sequencer_timing()
     period = 1 / fit["fref"]
     tau = fit["settle"]["preset_s"] / math.log(100)
@@ -180,13 +185,14 @@ def settle_errors(fit):
 
     start = (timing["BIAS_WAIT"] + timing["PRESET_WAIT"] + timing["SEARCH_LEAD"]) * period - fit["settle"]["bias_s"]
     mid = -levels["mid"] * math.exp(-start / tau) * tau / (timing["SEARCH_GATE"] * period)
-    low = mean_error(levels["mid"] - levels["low"], timing["LOW_LEAD"], timing["GAIN_GATE"])
-    high = -mean_error(levels["high"] - levels["low"], timing["HIGH_LEAD"], timing["GAIN_GATE"])
+    high = -mean_error(levels["high"] - levels["mid"], timing["HIGH_LEAD"], timing["GAIN_GATE"])
+    low = mean_error(levels["high"] - levels["low"], timing["LOW_LEAD"], timing["GAIN_GATE"])
     return {"mid": mid, "low": low, "high": high}
 
 
-def band_search(fit, divide):
-    """Every (band, mid count range) that the logic's search can end in, given the count ranges."""
+def search_outcomes(fit, divide):
+    """Every (band, mid count range, faster) that the logic's search can end in, given the count ranges. faster is
+    (band, mid count range) of the final code when its slower neighbour was kept instead, and None otherwise."""
     errors = settle_errors(fit)
     timing = sequencer_timing()
 
@@ -200,13 +206,13 @@ def band_search(fit, divide):
             lower = counts(base)
         for low_count in range(lower[0], lower[1] + 1):
             if upper is None:
-                outcomes.add((base, lower))
+                outcomes.add((base, lower, None))
                 continue
             for up_count in range(upper[0], upper[1] + 1):
                 if abs(up_count - 64) < abs(low_count - 64):
-                    outcomes.add((base + 1, upper))
+                    outcomes.add((base + 1, upper, (base, lower)))
                 else:
-                    outcomes.add((base, lower))
+                    outcomes.add((base, lower, None))
 
     def step(base, bit, lower, upper):
         if bit == 0:
@@ -223,17 +229,56 @@ def band_search(fit, divide):
     return outcomes
 
 
+def band_search(fit, divide):
+    """Every (band, mid count range) that the logic's search can end in, given the count ranges."""
+    return {(band, mid) for band, mid, _ in search_outcomes(fit, divide)}
+
+
 def expected(fit, divide):
-    """{band: (mid range, low range, high range, set of icodes)} over every outcome of the search."""
+    """{band: (mid range, low range, high range, set of icodes)} over every band that calibration can keep, and
+    under the key None the set of bands that it can refuse with no neighbour left, when the calibration ends in its
+    failure flag.
+
+    A band is kept when it counts over 128 at vpre high, which puts its lock point below the top of the ladder.
+    Otherwise the faster neighbour is counted at vpre high in its place, if the search counted it fast, and with
+    no such neighbour the band is refused."""
     errors = settle_errors(fit)
     timing = sequencer_timing()
     result = {}
-    for band, mid in band_search(fit, divide):
+
+    def high_range(band):
+        return count_range(fit, band, "high", timing["GAIN_GATE"], divide, errors["high"])
+
+    def keep(band, mid, high):
+        high = (max(high[0], timing["GAIN_GATE"] + 1), high[1])
         low = count_range(fit, band, "low", timing["GAIN_GATE"], divide, errors["low"])
-        high = count_range(fit, band, "high", timing["GAIN_GATE"], divide, errors["high"])
         codes = {pump_code(c_lo, c_mid, c_hi) for c_lo in range(low[0], low[1] + 1)
                  for c_mid in range(mid[0], mid[1] + 1) for c_hi in range(high[0], high[1] + 1)}
+        if band in result:
+            known_mid, known_low, known_high, known_codes = result[band]
+            mid, low, high = [(min(new[0], old[0]), max(new[1], old[1]))
+                              for new, old in ((mid, known_mid), (low, known_low), (high, known_high))]
+            codes |= known_codes
         result[band] = (mid, low, high, codes)
+
+    def refuse(band):
+        result.setdefault(None, set()).add(band)
+
+    for band, mid, faster in search_outcomes(fit, divide):
+        high = high_range(band)
+        if high[1] > timing["GAIN_GATE"]:
+            keep(band, mid, high)
+        if high[0] > timing["GAIN_GATE"]:
+            continue
+        if faster is None:
+            refuse(band)
+            continue
+        neighbour, neighbour_mid = faster
+        high = high_range(neighbour)
+        if high[1] > timing["GAIN_GATE"]:
+            keep(neighbour, neighbour_mid, high)
+        if high[0] <= timing["GAIN_GATE"]:
+            refuse(neighbour)
     return result
 
 
@@ -249,15 +294,24 @@ def table_codes(fit):
     return codes
 
 
-def loop_gain_error(fit, band, icode, divide):
-    """Icp x slope at the lock point of the band over its target, minus one."""
+def lock_point(fit, band, divide):
+    """The vctrl at which the band runs at divide x fref, the root on the rising branch nearest vpre mid."""
     target = divide * fit["fref"]
     c0, c1, c2 = fit["ring"][str(band)]
-    roots = [root.real for root in __import__("numpy").roots([c2, c1, c0 - target]) if abs(root.imag) < 1e-12]
-    roots = [root for root in roots if -0.2 < root < 0.2]
+    roots = [CENTRE_V + root.real for root in __import__("numpy").roots([c2, c1, c0 - target]) if abs(root.imag) < 1e-12]
+    roots = [root for root in roots if ring_slope(fit, band, root) > 0]
     if not roots:
         raise LogicError(f"band {band} never reaches {target / 1e9:.3f} GHz")
-    vctrl = CENTRE_V + min(roots, key=abs)
+    return min(roots, key=lambda root: abs(root - fit["vpre"]["mid"]))
+
+
+def loop_gain_error(fit, band, icode, divide):
+    """Icp x slope at the lock point of the band over its target, minus one. The gain is judged only inside the
+    ladder, because beyond vpre low or high the measured slope is an extrapolation, and a lock point there raises."""
+    vctrl = lock_point(fit, band, divide)
+    if not fit["vpre"]["low"] <= vctrl <= fit["vpre"]["high"]:
+        raise LogicError(f"band {band} locks at {vctrl:.4f} V, outside the ladder of {fit['vpre']['low']:.4f} to "
+                         f"{fit['vpre']['high']:.4f} V, so its measured gain is an extrapolation")
     current = (fit["pump"]["up"][icode] + fit["pump"]["down"][icode]) / 2
     return current * ring_slope(fit, band, vctrl) / divide / fit["fref"] / GAIN_PRODUCT - 1
 
@@ -325,6 +379,29 @@ def curved_ring(fit, factor=2.5):
     return changed
 
 
+def ceiling_ring(fit, vctrl):
+    """The ring scaled so that band 0, the fastest, runs at 12 x fref at vctrl and no other band reaches it."""
+    return scaled_ring(fit, 12 * fit["fref"] / ring_hz(fit, 0, vctrl))
+
+
+def spread_ring(fit):
+    """Band 4's curve in band steps so wide that the search keeps band 4, whose lock point lies just above the top
+    of the ladder, over band 3, which counts farther from 64 at vpre mid and must serve in its place."""
+    target = 12 * fit["fref"]
+    slower = target / ring_hz(fit, 4, fit["vpre"]["high"] + MARGIN_CASE_V)
+    rate = slower * ring_hz(fit, 4, fit["vpre"]["mid"]) / target
+    step = (1 + 1.3 * (1 - rate)) / rate
+    changed = json.loads(json.dumps(fit))
+    changed["ring"] = {str(band): [term * slower * step ** (4 - band) for term in fit["ring"]["4"]] for band in range(BANDS)}
+    return changed
+
+
+def highest_kept(fit):
+    """The highest lock point that calibration can keep: under the regulator's ceiling less its margin and under the
+    top of the ladder."""
+    return min(model.highest_lock(fit), fit["vpre"]["high"])
+
+
 def cases(fit):
     # the failing cases run past the 2000-cycle acquisition time-out
     return [Case("cold", 10), Case("cold", 12), Case("cold", 14),
@@ -334,6 +411,9 @@ def cases(fit):
             Case("slow", 12, cycles=2100, fit=scaled_ring(fit, 0.4), reference=False),
             Case("fast", 12, cycles=2100, fit=scaled_ring(fit, 3.0), reference=False),
             Case("curved", 12, fit=curved_ring(fit)),
+            Case("ceiling", 12, cycles=2100, fit=ceiling_ring(fit, fit["regulator"]["vctrl_max_v"])),
+            Case("margin", 12, fit=ceiling_ring(fit, highest_kept(fit) - MARGIN_CASE_V)),
+            Case("neighbour", 12, fit=spread_ring(fit)),
             Case("lead", 12, options=["+kick=2.0"]),
             Case("lag", 12, options=["+kick=-1.0"]),
             Case("table", 12, options=["+table"])]
@@ -344,9 +424,17 @@ def reference_checks(case, fit, found, trace):
     messages = []
     if case.reference:
         outcomes = expected(fit, case.expect_divide)
+        refused = outcomes.pop(None, set())
         band, icode = int(found["band"]), int(found["icode"])
         counts = {key: int(found[f"count_{key}"]) for key in ("mid", "low", "high")}
-        if band not in outcomes:
+        if case.name == "ceiling":
+            if outcomes:
+                messages.append(f"the references keep band {sorted(outcomes)} where calibration must refuse")
+            elif band not in refused:
+                messages.append(f"band {band} left after the refusal, reference {sorted(refused)}")
+        elif refused:
+            messages.append(f"the references let calibration refuse band {sorted(refused)} in a case that must lock")
+        elif band not in outcomes:
             messages.append(f"band {band}, reference {sorted(outcomes)}")
         elif case.name == "table":
             code = table_codes(fit)[case.expect_divide, band]
@@ -361,7 +449,7 @@ def reference_checks(case, fit, found, trace):
                 messages.append(f"icode {icode}, reference {sorted(code for code in codes if code is not None)}")
             if icode != pump_code(counts["low"], counts["mid"], counts["high"]):
                 messages.append(f"icode {icode} differs from pump_code of the counts {counts}")
-        if case.name == "curved":
+        if case.name not in ("table", "ceiling"):
             try:
                 error = loop_gain_error(fit, band, icode, case.expect_divide)
                 found["gain_error_pct"] = 100 * error
@@ -374,7 +462,7 @@ def reference_checks(case, fit, found, trace):
             messages.append("no phase samples")
         elif (trace[1][0] < 0) != (case.name == "lead"):
             messages.append(f"first phase error {trace[1][0] * 1e12:+.1f} ps has the wrong sign for {case.name}")
-    if case.name in ("cold", "lead", "lag", "curved"):
+    if case.name in ("cold", "lead", "lag", "curved", "margin", "neighbour"):
         try:
             found["lock_time_us"] = lock_time(*trace) * 1e6
         except LogicError as error:

@@ -13,6 +13,10 @@ CODES = 32
 CENTRE_V = 0.37
 WINDOW_V = (0.28, 0.46)
 LADDER_STEP_V = 0.07
+# lock points keep 20 mV under the fitted ceiling: the loop overshoots by about 12% of its move from vpre (8 mV
+# from the top of the ladder), a 40 uA pump pulse at the 150 ps wide-flag limit lifts vctrl by 4 mV through C2,
+# and vreg already trails vctrl by 5 mV at the fitted ceiling
+CEILING_MARGIN_V = 0.02
 MID_CYCLES = 64
 SIDE_CYCLES = 128
 UNIT_A = 1.25e-6
@@ -91,15 +95,28 @@ def ring_frequency(fit, band, vctrl):
 
 
 def ring_gain(fit, band, vctrl):
-    """d f / d vctrl in Hz/V."""
+    """d f / d vctrl in Hz/V. Above the regulator's ceiling vreg no longer follows vctrl and the ring is flat, so the
+    fitted curve has no slope to give there."""
     _, c1, c2 = ring_coefficients(fit, band)
+    ceiling = positive(fit, "regulator", "vctrl_max_v")
+    if np.any(np.asarray(vctrl, float) > ceiling):
+        raise ModelError(f"vctrl {np.max(vctrl):.4f} V lies above the regulator's ceiling of {ceiling:.4f} V, "
+                         f"where the ring no longer follows vctrl")
     return c1 + 2 * c2 * (vctrl - CENTRE_V)
 
 
+def highest_lock(fit):
+    """The highest vctrl at which a lock point is accepted: the regulator's ceiling less its margin, or the top of
+    the window where that is lower."""
+    return min(positive(fit, "regulator", "vctrl_max_v") - CEILING_MARGIN_V, WINDOW_V[1])
+
+
 def lock_vctrl(fit, band, divide):
-    """The vctrl at which the band runs at divide x fref, on the rising branch of its curve."""
+    """The vctrl at which the band runs at divide x fref, on the rising branch of its curve, between the bottom of
+    the window and highest_lock. A band that reaches the target only above that has no lock point."""
     c0, c1, c2 = ring_coefficients(fit, band)
     target = divide * positive(fit, "fref")
+    top = highest_lock(fit)
     if c2 == 0:
         roots = [(target - c0) / c1] if c1 else []
     else:
@@ -110,10 +127,22 @@ def lock_vctrl(fit, band, divide):
             # the stable form keeps precision when c2 is small against c1
             q = -(c1 + math.copysign(math.sqrt(discriminant), c1)) / 2
             roots = [q / c2, (c0 - target) / q] if q else []
-    found = [CENTRE_V + x for x in roots if c1 + 2 * c2 * x > 0 and WINDOW_V[0] <= CENTRE_V + x <= WINDOW_V[1]]
+    rising = [CENTRE_V + x for x in roots if c1 + 2 * c2 * x > 0 and CENTRE_V + x >= WINDOW_V[0]]
+    found = [vctrl for vctrl in rising if vctrl <= top]
     if not found:
-        raise ModelError(f"band {band} does not reach {target / 1e9:.4g} GHz between {WINDOW_V[0]} and {WINDOW_V[1]} V")
+        if rising and min(rising) <= WINDOW_V[1]:
+            raise ModelError(f"band {band} reaches {target / 1e9:.4g} GHz only at {min(rising):.4f} V, above "
+                             f"{top:.4f} V, the regulator's ceiling less its {CEILING_MARGIN_V * 1e3:.0f} mV margin")
+        raise ModelError(f"band {band} does not reach {target / 1e9:.4g} GHz between {WINDOW_V[0]} and {top:.4f} V")
     return min(found)
+
+
+def ladder(fit):
+    """vpre low and high, the ends of the gain measurement."""
+    low, high = number(fit, "vpre", "low"), number(fit, "vpre", "high")
+    if not low < high:
+        raise FitError(f"vpre.low {low:g} V must lie below vpre.high {high:g} V")
+    return low, high
 
 
 # calibration
@@ -148,23 +177,46 @@ def counts(fit, band, divide, vsel):
     return max(math.floor(rate * cycles), 0)
 
 
-def band_choice(fit, divide):
-    """Three binary steps MSB first (a count over 64 means a slower band is needed), then the final code or its
-    slower neighbour, whichever count lies nearer 64. A tie keeps the final code. When every band is too slow the
-    search ends at band 0, and when every band is too fast at band 7."""
+def search(fit, divide):
+    """The band search on the counts at vpre mid, as (band, faster). faster is the final code of the binary steps
+    when its slower neighbour was kept instead, and None otherwise."""
     band = 0
     for bit in (4, 2, 1):
         if counts(fit, band + bit, divide, "mid") > MID_CYCLES:
             band += bit
     if band == BANDS - 1:
-        return band
+        return band, None
     final, slower = (abs(counts(fit, code, divide, "mid") - MID_CYCLES) for code in (band, band + 1))
-    return band + 1 if slower < final else band
+    return (band + 1, band) if slower < final else (band, None)
+
+
+def band_choice(fit, divide):
+    """Three binary steps MSB first (a count over 64 means a slower band is needed), then the final code or its
+    slower neighbour, whichever count lies nearer 64. A tie keeps the final code. When every band is too slow the
+    search ends at band 0, and when every band is too fast at band 7. This is the search alone, which needs the
+    counts at vpre mid only. calibration_band adds the check at the top of the ladder."""
+    return search(fit, divide)[0]
+
+
+def calibration_band(fit, divide):
+    """The band that calibration keeps. A band that counts 128 or less at vpre high runs no faster than the target
+    there, so its lock point lies at or above the top of the ladder, where the slope is an extrapolation and the
+    regulator's ceiling is near. Calibration refuses it and prefers the faster neighbour when the search counted that
+    neighbour fast. With no neighbour left, no band serves and calibration ends in its failure flag, which raises
+    CalibrationError here."""
+    band, faster = search(fit, divide)
+    if counts(fit, band, divide, "high") > SIDE_CYCLES:
+        return band
+    if faster is not None and counts(fit, faster, divide, "high") > SIDE_CYCLES:
+        return faster
+    refused = band if faster is None else faster
+    raise CalibrationError(f"N = {divide}: band {refused} counts {counts(fit, refused, divide, 'high')} of "
+                           f"{SIDE_CYCLES} at vpre high, so its lock point lies above the ladder and no band serves")
 
 
 def calibration_codes(fit, divide):
     """Every icode that calibration can return at this corner and N, with each count off by -1, 0 or +1."""
-    band = band_choice(fit, divide)
+    band = calibration_band(fit, divide)
     c_lo, c_mid, c_hi = (counts(fit, band, divide, vsel) for vsel in ("low", "mid", "high"))
     codes = set()
     for low in (-1, 0, 1):
@@ -269,19 +321,26 @@ def summary(cases):
 
 
 def dynamics(fit, divides=DIVIDES):
-    """Bandwidth and peaking over every N and every icode that calibration can return, with the table of cases."""
+    """Bandwidth and peaking over every N and every icode that calibration can return, with the table of cases.
+
+    Each case takes the ring gain at its lock point, which lies at least CEILING_MARGIN_V under the regulator's
+    ceiling. A lock point outside the ladder leaves the measured gain an extrapolation. Its figures still hold,
+    because they use the fitted slope and the codes that the counts give, but the case is flagged as extrapolated
+    and its N is listed under "extrapolated"."""
+    low, high = ladder(fit)
+    ceiling = positive(fit, "regulator", "vctrl_max_v")
     cases = []
     for divide in divides:
-        band = band_choice(fit, divide)
+        band = calibration_band(fit, divide)
         vctrl = lock_vctrl(fit, band, divide)
-        regulated = vctrl <= number(fit, "regulator", "vctrl_max_v")
         for icode in calibration_codes(fit, divide):
             loop = Loop(fit, divide, band, icode, vctrl)
             bandwidth, peaking = closed_loop_figures(loop.tracking)
             cases.append({"divide": divide, "band": band, "icode": icode, "vctrl_v": vctrl, "kv_hz_per_v": loop.kv,
-                          "icp_a": loop.icp, "regulated": regulated, "bw_mhz": bandwidth / 1e6,
-                          "peaking_db": peaking})
-    return summary(cases) | {"cases": cases}
+                          "icp_a": loop.icp, "headroom_v": ceiling - vctrl, "extrapolated": not low <= vctrl <= high,
+                          "bw_mhz": bandwidth / 1e6, "peaking_db": peaking})
+    extrapolated = sorted({case["divide"] for case in cases if case["extrapolated"]})
+    return summary(cases) | {"cases": cases, "extrapolated": extrapolated}
 
 
 def linear_step_response(fit, divide, band, icode, vctrl, step_s, cycles):

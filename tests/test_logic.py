@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from sagtic import logic
+from sagtic import logic, model
 
 import importlib.util
 
@@ -17,11 +17,20 @@ def fit():
     return json.loads(logic.FIT.read_text())
 
 
-def stepped_fit(fit, rates):
-    """A ring whose band b runs at rates[b] x N x fref at vpre mid, flat in vctrl."""
+def stepped_fit(fit, rates, slope=1e9):
+    """A ring whose band b runs at rates[b] x N x fref at vpre mid, nearly flat in vctrl."""
     changed = json.loads(json.dumps(fit))
     changed["vpre"]["mid"] = logic.CENTRE_V
-    changed["ring"] = {str(band): [rate * 12 * fit["fref"], 1e9, 0.0] for band, rate in enumerate(rates)}
+    changed["ring"] = {str(band): [rate * 12 * fit["fref"], slope, 0.0] for band, rate in enumerate(rates)}
+    return changed
+
+
+def linear_band(fit, vctrl, icode, factor=1.0):
+    """Band 4 at 7.5 GHz/V locking at vctrl for N = 12, with icode set to factor x the current that the target asks for."""
+    changed = json.loads(json.dumps(fit))
+    changed["ring"]["4"] = [12 * fit["fref"] - 7.5e9 * (vctrl - logic.CENTRE_V), 7.5e9, 0.0]
+    current = factor * logic.GAIN_PRODUCT * 12 * fit["fref"] / 7.5e9
+    changed["pump"]["up"][icode] = changed["pump"]["down"][icode] = current
     return changed
 
 
@@ -45,6 +54,7 @@ def test_params_hold_every_block(fit, tmp_path):
     lambda fit: fit["pump"]["up"].pop(),
     lambda fit: fit["pfd"].update(wide_s="150p"),
     lambda fit: fit["regulator"].update(gain=float("nan")),
+    lambda fit: fit["regulator"].pop("vctrl_max_v"),
     lambda fit: fit["filter"].update(r1=-2500.0),
     lambda fit: fit["vpre"].update(low=0.45),
 ])
@@ -113,6 +123,85 @@ def test_band_search_keeps_the_count_nearer_64(fit, rates, band):
 def test_band_search_at_both_ends(fit):
     assert {band for band, _ in logic.band_search(stepped_fit(fit, [0.6 - 0.05 * band for band in range(8)]), 12)} == {0}
     assert {band for band, _ in logic.band_search(stepped_fit(fit, [1.5] * 8), 12)} == {7}
+
+
+# the top of the ladder
+
+NEAR_BAND_4 = [1.4, 1.3, 1.2, 67.5 / 64, 62.5 / 64, 0.9, 0.8, 0.7]
+
+
+def test_expected_of_the_typical_fit(fit):
+    assert {divide: sorted(logic.expected(fit, divide), key=str) for divide in (10, 12, 14)} == {10: [5], 12: [4], 14: [3]}
+
+
+@pytest.mark.parametrize("slope, band", [(0.5e9, 3), (3e9, 4)])
+def test_a_band_above_the_ladder_gives_way_to_its_faster_neighbour(fit, slope, band):
+    # the search keeps band 4 (62 against 67). Over the 70 mV to vpre high it gains 1.2% at 0.5 GHz/V and counts
+    # 126, so band 3 serves, or 7% at 3 GHz/V and counts 134, so band 4 is kept
+    stepped = stepped_fit(fit, NEAR_BAND_4, slope)
+    assert {(found, faster[0]) for found, _, faster in logic.search_outcomes(stepped, 12)} == {(4, 3)}
+    outcomes = logic.expected(stepped, 12)
+    assert list(outcomes) == [band]
+    mid, _, high, _ = outcomes[band]
+    assert mid == logic.count_range(stepped, band, "mid", 64, 12, logic.settle_errors(stepped)["mid"])
+    assert high[0] > 128
+
+
+def test_a_band_above_the_ladder_with_no_neighbour_is_refused(fit):
+    assert logic.expected(stepped_fit(fit, [0.6 - 0.05 * band for band in range(8)]), 12) == {None: {0}}
+    assert list(logic.expected(stepped_fit(fit, [1.5] * 8), 12)) == [7]
+
+
+def test_settle_errors_follow_the_order_of_the_counts(fit):
+    # tau 100 ns: the high count follows the 70 mV step from mid after 64 cycles, the low count the 140 mV step
+    # from high after 80 cycles, each averaged over 128 cycles
+    fit["settle"]["preset_s"] = 100e-9 * math.log(100)
+    errors = logic.settle_errors(fit)
+    assert errors["high"] == pytest.approx(-1.0571e-3, rel=1e-3)
+    assert errors["low"] == pytest.approx(1.1148e-3, rel=1e-3)
+
+
+def test_loop_gain_error_inside_the_ladder(fit):
+    assert logic.loop_gain_error(linear_band(fit, 0.40, 12), 4, 12, 12) == pytest.approx(0.0, abs=1e-9)
+    assert logic.loop_gain_error(linear_band(fit, 0.40, 12, 2.0), 4, 12, 12) == pytest.approx(1.0)
+    assert logic.loop_gain_error(linear_band(fit, 0.32, 12, 0.5), 4, 12, 12) == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("vctrl", [0.45, 0.29])
+def test_loop_gain_error_refuses_an_extrapolation(fit, vctrl):
+    # vpre low and high are 0.3002 and 0.4402 V
+    with pytest.raises(logic.LogicError, match="extrapolation"):
+        logic.loop_gain_error(linear_band(fit, vctrl, 12), 4, 12, 12)
+
+
+def test_lock_point_matches_the_model(fit):
+    assert logic.lock_point(fit, 4, 12) == pytest.approx(model.lock_vctrl(fit, 4, 12), abs=1e-9)
+    assert logic.lock_point(fit, 4, 12) == pytest.approx(0.3861, abs=1e-4)
+    with pytest.raises(logic.LogicError, match="never reaches"):
+        logic.lock_point(logic.scaled_ring(fit, 0.1), 0, 12)
+
+
+def test_highest_kept_lock_point(fit):
+    # 0.4493 V less 20 mV under vpre high (0.4402 V), and vpre high itself under a 0.5 V ceiling
+    assert logic.highest_kept(fit) == pytest.approx(0.429342)
+    fit["regulator"]["vctrl_max_v"] = 0.5
+    assert logic.highest_kept(fit) == pytest.approx(0.4401775)
+
+
+def test_ceiling_cases_follow_the_fit(fit):
+    found = {case.name: case for case in logic.cases(fit)}
+    assert logic.lock_point(found["ceiling"].fit, 0, 12) == pytest.approx(0.449342, abs=1e-9)
+    assert logic.lock_point(found["margin"].fit, 0, 12) == pytest.approx(0.424342, abs=1e-9)
+    assert logic.expected(found["ceiling"].fit, 12) == {None: {0}}
+    kept = logic.expected(found["margin"].fit, 12)
+    assert list(kept) == [0] and kept[0][2][0] > 128
+    assert list(logic.expected(found["neighbour"].fit, 12)) == [3]
+    assert {band for band, _, _ in logic.search_outcomes(found["neighbour"].fit, 12)} == {4}
+
+    fit["regulator"]["vctrl_max_v"] = 0.43
+    found = {case.name: case for case in logic.cases(fit)}
+    assert logic.lock_point(found["ceiling"].fit, 0, 12) == pytest.approx(0.43, abs=1e-9)
+    assert logic.lock_point(found["margin"].fit, 0, 12) == pytest.approx(0.405, abs=1e-9)
 
 
 def test_count_range_of_a_known_rate(fit):

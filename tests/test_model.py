@@ -41,6 +41,14 @@ def synthetic(top_hz, step=1.17, slope=8e9):
             "ring": {str(band): [top_hz / step ** band, slope, 0.0] for band in range(8)}}
 
 
+def scaled(fit, band, vctrl, divide=12):
+    """The fit with every band scaled so that band runs at divide x fref at vctrl."""
+    fit = copy.deepcopy(fit)
+    factor = divide * fit["fref"] / float(model.ring_frequency(fit, band, vctrl))
+    fit["ring"] = {name: [term * factor for term in terms] for name, terms in fit["ring"].items()}
+    return fit
+
+
 def white_noise(**levels):
     frequency = np.logspace(4, np.log10(125e6), 83)
     noise = {"freq_hz": frequency}
@@ -108,6 +116,81 @@ def test_lock_vctrl_and_gain(fit):
         model.lock_vctrl(fit, 0, 10)
 
 
+# lock points under the regulator's ceiling
+
+def locking_at(vctrl, ceiling):
+    """Linear bands of 8 GHz/V with band 3 at 3.0 GHz at vctrl, under a regulator whose ceiling is given."""
+    fit = synthetic((3.0e9 - 8e9 * (vctrl - 0.37)) * 1.17 ** 3)
+    fit["regulator"] = {"vctrl_max_v": ceiling}
+    return fit
+
+
+def test_lock_vctrl_keeps_the_margin_under_the_ceiling():
+    # 20 mV under a 0.45 V ceiling leaves 0.43 V, so 0.425 V is kept and refused under a 0.44 V ceiling
+    assert model.CEILING_MARGIN_V == 0.02
+    assert model.lock_vctrl(locking_at(0.425, 0.45), 3, 12) == pytest.approx(0.425, abs=1e-9)
+    with pytest.raises(model.ModelError, match="ceiling"):
+        model.lock_vctrl(locking_at(0.425, 0.44), 3, 12)
+    # 0.455 V lies under 0.46 V, the window's top, when the ceiling is high, and over 0.45 V under a 0.47 V ceiling
+    assert model.lock_vctrl(locking_at(0.455, 0.50), 3, 12) == pytest.approx(0.455, abs=1e-9)
+    with pytest.raises(model.ModelError, match="ceiling"):
+        model.lock_vctrl(locking_at(0.455, 0.47), 3, 12)
+
+
+def test_highest_lock_takes_the_lower_bound():
+    assert model.highest_lock({"regulator": {"vctrl_max_v": 0.449}}) == pytest.approx(0.429)
+    assert model.highest_lock({"regulator": {"vctrl_max_v": 0.55}}) == pytest.approx(0.46)
+
+
+@pytest.mark.parametrize("regulator, error", [({}, "regulator.vctrl_max_v"), ({"vctrl_max_v": "0.45 V"}, "not a number"),
+                                              ({"vctrl_max_v": None}, "not a number"), ({"vctrl_max_v": -0.45}, "positive")])
+def test_lock_vctrl_needs_the_ceiling(regulator, error):
+    fit = locking_at(0.40, 0.45)
+    assert model.lock_vctrl(fit, 3, 12) == pytest.approx(0.40)
+    fit["regulator"] = regulator
+    with pytest.raises(model.FitError, match=error):
+        model.lock_vctrl(fit, 3, 12)
+
+
+def test_ring_gain_stops_at_the_ceiling(fit):
+    # 10 GHz/V - 2 x 31.25 GHz/V^2 x 80 mV at 0.45 V; the made-up ceiling is 0.455 V
+    assert model.ring_gain(fit, 4, 0.45) == pytest.approx(5.0e9)
+    for vctrl in (0.456, np.array([0.40, 0.46])):
+        with pytest.raises(model.ModelError, match="ceiling"):
+            model.ring_gain(fit, 4, vctrl)
+    with pytest.raises(model.ModelError, match="ceiling"):
+        model.Loop(fit, 12, 4, 11, 0.46)
+
+
+def test_calibration_prefers_the_faster_neighbour():
+    # band 4 runs at 2.4 GHz at vpre and counts 51 against band 3's 81, so the search keeps band 4. At 8 GHz/V it
+    # counts 126 at vpre high and locks above the ladder, so band 3 serves; at 10 GHz/V it counts 132 and is kept
+    narrow = synthetic(2.4e9 * 1.6 ** 4, step=1.6, slope=8e9)
+    assert model.search(narrow, 12) == (4, 3)
+    assert [model.counts(narrow, band, 12, "high") for band in (3, 4)] == [187, 126]
+    assert model.calibration_band(narrow, 12) == 3
+    steep = synthetic(2.4e9 * 1.6 ** 4, step=1.6, slope=10e9)
+    assert model.calibration_band(steep, 12) == 4
+
+
+def test_calibration_refuses_a_band_with_no_neighbour():
+    # every band too slow: band 0 counts 122 at vpre high from 2.3 GHz at vpre, and 147 from 2.9 GHz
+    with pytest.raises(model.CalibrationError, match="band 0 counts 122"):
+        model.calibration_band(synthetic(2.3e9), 12)
+    assert model.calibration_band(synthetic(2.9e9), 12) == 0
+    # every band too fast ends at band 7, which locks below vpre and is kept
+    assert model.calibration_band(synthetic(3.2e9 * 1.17 ** 7), 12) == 7
+
+
+def test_band_search_needs_vpre_mid_alone():
+    # the ring-path benches search with a mid preset only, and the check at vpre high needs its level
+    fit = synthetic(3.06e9 * 1.17 ** 3)
+    del fit["vpre"]["low"], fit["vpre"]["high"]
+    assert model.band_choice(fit, 12) == 3
+    with pytest.raises(model.FitError, match="vpre.high"):
+        model.calibration_band(fit, 12)
+
+
 def test_calibration_codes_of_the_made_up_fit(fit):
     assert model.band_choice(fit, 12) == 4
     counts = [model.counts(fit, 4, 12, vsel) for vsel in ("low", "mid", "high")]
@@ -155,6 +238,37 @@ def test_dynamics_of_the_made_up_fit(fit):
     assert result["peaking_db"] == max(case["peaking_db"] for case in cases)
     assert 8 < result["bw_min_mhz"] < result["bw_max_mhz"] < 15
     assert 0.5 < result["peaking_db"] < 2
+    assert result["extrapolated"] == []
+    assert all(case["headroom_v"] == pytest.approx(0.455 - case["vctrl_v"]) for case in cases)
+    assert {round(case["vctrl_v"], 4) for case in cases if case["divide"] == 12} == {0.386}
+
+
+def test_dynamics_flags_a_lock_point_under_the_ladder(fit):
+    # band 7 alone is kept and locks at 0.29 V, under vpre low (0.30 V)
+    result = model.dynamics(scaled(fit, 7, 0.29), divides=(12,))
+    assert result["extrapolated"] == [12]
+    assert {case["band"] for case in result["cases"]} == {7}
+    assert all(case["extrapolated"] and case["vctrl_v"] == pytest.approx(0.29) for case in result["cases"])
+
+
+def test_dynamics_refuses_a_lock_point_on_the_ceiling(fit):
+    # band 0 alone reaches 3.0 GHz, at the 0.455 V ceiling, and counts under 128 at vpre high
+    with pytest.raises(model.CalibrationError, match="no band serves"):
+        model.dynamics(scaled(fit, 0, 0.455), divides=(12,))
+
+
+@pytest.mark.parametrize("ceiling, kept", [(0.44, False), (0.46, True)])
+def test_dynamics_keeps_the_margin(fit, ceiling, kept):
+    # band 0 locks at 0.425 V inside the ladder: too near a 0.44 V ceiling, 35 mV under a 0.46 V one
+    fit = scaled(fit, 0, 0.425)
+    fit["regulator"]["vctrl_max_v"] = ceiling
+    if kept:
+        result = model.dynamics(fit, divides=(12,))
+        assert {case["band"] for case in result["cases"]} == {0}
+        assert result["cases"][0]["headroom_v"] == pytest.approx(0.035)
+    else:
+        with pytest.raises(model.ModelError, match="0.4200 V"):
+            model.dynamics(fit, divides=(12,))
 
 
 def test_summary_picks_the_worst_in_both_orders():
@@ -306,7 +420,9 @@ def test_supply_jitter_needs_every_path(fit):
 # fit checks and plot
 
 @pytest.mark.parametrize("path, name", [(("filter", "c2"), "filter.c2"), (("ring", "4"), "ring.4"),
-                                        (("regulator", "pole_hz"), "regulator.pole_hz"), (("fref",), "fref")])
+                                        (("regulator", "pole_hz"), "regulator.pole_hz"), (("fref",), "fref"),
+                                        (("regulator", "vctrl_max_v"), "regulator.vctrl_max_v"),
+                                        (("vpre", "high"), "vpre.high")])
 def test_missing_key_is_named(fit, path, name):
     table = fit
     for key in path[:-1]:

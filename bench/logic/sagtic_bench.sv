@@ -123,7 +123,7 @@ module sagtic_bench;
   // history of the status
   int  wide_count = 0;
   real locked_at = -1.0, unlocked_at = -1.0;
-  bit  relocked = 1'b0;
+  bit  relocked = 1'b0, released = 1'b0;
 
   always @(posedge refclk) if (wide) wide_count++;
   always @(posedge locked) begin
@@ -131,6 +131,7 @@ module sagtic_bench;
     if (locked_at < 0.0) locked_at = $realtime;
   end
   always @(negedge locked) if (locked_at >= 0.0 && unlocked_at < 0.0) unlocked_at = $realtime;
+  always @(posedge pfden) released = 1'b1;
 
   task automatic wait_cycles(input int cycles);
     repeat (cycles) @(posedge refclk);
@@ -163,17 +164,25 @@ module sagtic_bench;
     if ($test$plusargs("table"))
       bus_write(4'h0, 16'h1);
 
-    // the kick lands after the divider has taken its first target, so it moves the first div edge
+    // the kick lands after the divider has taken its first target, so it moves the first div edge. A refused
+    // band never releases the loop, so the wait for the release is bounded.
     if (kick_cycles != 0.0) begin
-      @(posedge pfden);
-      #1000;
-      kick = kick_cycles;
-      control_strobe++;
-      #1;
-      kick = 0.0;
+      fork
+        @(posedge pfden);
+        wait_cycles(cycles);
+      join_any
+      disable fork;
+      if (pfden) begin
+        #1000;
+        kick = kick_cycles;
+        control_strobe++;
+        #1;
+        kick = 0.0;
+      end
     end
 
-    if (name == "cold" || name == "curved" || name == "lead" || name == "lag" || name == "table") begin
+    if (name == "cold" || name == "curved" || name == "margin" || name == "neighbour" || name == "lead" || name == "lag" ||
+        name == "table") begin
       wait_cycles(cycles);
       check(locked === 1'b1, "locked at the end");
       check(unlocked_at < 0.0, "no loss of lock");
@@ -201,11 +210,12 @@ module sagtic_bench;
       wait_cycles(cycles);
       check(!relocked, "no lock again with the ring held fast");
       check(failed === 1'b1, "failure flag with the ring held fast");
-    end else if (name == "dead" || name == "slow" || name == "fast") begin
+    end else if (name == "dead" || name == "slow" || name == "fast" || name == "ceiling") begin
       wait_cycles(cycles);
       check(locked_at < 0.0, "never locked");
       check(failed === 1'b1, "failure flag");
       check(pfden === 1'b0, "loop held open");
+      if (name == "ceiling") check(!released, "band refused before the loop is released");
     end else
       $fatal(1, "unknown case %s", name);
 
