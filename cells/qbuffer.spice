@@ -7,9 +7,9 @@
 * at their own switching point, so no tap-level supply is needed.
 
 * buffer 1, taps p1 n1, phases i ib
-* one copy of each stage. the buffers set 5% of the spacing spread at two copies, so their
-* devices went to the ring stages, which set the rest.
-* 2-fin inverters behind 3 fF keep each tap below the load of an 8+8-fin inverter
+* the restore stage is four 2-fin inverters in parallel on one self-biased gate, so no single
+* device sets the trip point that the tap edge is timed against. the 3 fF coupling capacitor in
+* series bounds the load that each tap sees.
 * 500 kohm settles the self-bias within 20 cycles of a cold start
 xrestore1 vdd vss p1 n1 gp1 gn1 a1 b1 qbuffer_restore
 * 6-fin inverters drive the output stage, 2-fin keepers hold c and d complementary

@@ -6,10 +6,10 @@
 
 * stages, 2 repeats each so threshold offsets average
 * a repeat has 150 main fins, which sets about 2.4 mW at 3 GHz.
-* its keepers carry 2.5 times the main width at l=40n, which flattens the tuning slope
-* near 0.46 V. at 3.5 times the ring stalls there, so keep the ratio below 3.
-* inside a repeat the nmos mains are four devices and the pmos mains and keepers two,
-* in proportion to the root of each one's share of the spacing spread.
+* keepers are half the main width, one device a side. at 2.5 times they flattened the tuning slope
+* but carried half of the spacing spread, because the stage delay became a race of main against keeper.
+* inside a repeat the nmos mains are four devices and the pmos mains two, in proportion to the root
+* of each one's share of the spacing spread.
 * stage 1 takes stage 4 crossed to close the loop with one inversion.
 xstage1a n4 p4 p1 n1 vreg vss ring_stage
 xstage1b n4 p4 p1 n1 vreg vss ring_stage
@@ -37,6 +37,18 @@ xband5 p3 on0 onb0 on1 onb1 on2 onb2 vreg vss ring_band
 xband6 n3 on0 onb0 on1 onb1 on2 onb2 vreg vss ring_band
 xband7 p4 on0 onb0 on1 onb1 on2 onb2 vreg vss ring_band
 xband8 n4 on0 onb0 on1 onb1 on2 onb2 vreg vss ring_band
+
+* fixed tap load, 200 fF with the passives' spread and no threshold offset
+* it holds the 3.0 GHz lock point near vreg 0.4 V at tt with the light keepers, where each
+* device's offset moves its edge less than at 0.37 V
+cfixp1 p1 vss {200f*cspread}
+cfixn1 n1 vss {200f*cspread}
+cfixp2 p2 vss {200f*cspread}
+cfixn2 n2 vss {200f*cspread}
+cfixp3 p3 vss {200f*cspread}
+cfixn3 n3 vss {200f*cspread}
+cfixp4 p4 vss {200f*cspread}
+cfixn4 n4 vss {200f*cspread}
 
 * wire load
 con0 on0 vss {0.15f*wscale}

@@ -178,6 +178,117 @@ With the devices split, the ring path's operating point failed in gmin and sourc
 
 Reaching 1.0 ps rms needs six to nine times the ring's stage devices at these sensitivities. The spacing bench would then take about four CPU-hours a corner and every ring run about four times its time, which CI cannot hold. Keepers at 1.5 times the main width cut the ring's share by 40% (1.9 ps estimated), but the ring then runs 3.0 GHz two bands higher with a steeper slope, and the worst of 32 samples would still reach about 5 ps, so that ring was not adopted.
 
+Spacing by sensitivity
+----------------------
+
+The ring and buffers were then chosen from one-device sensitivities rather than by adding devices. ``python3 -m sagtic.sensitivity --corner tt`` runs the spacing deck without offsets, retuned to 3.0 GHz as the spacing bench retunes a seed, then gives one device of each role +10 mV, retunes again and takes the change of each spacing, scaled by the run's own period. The ring's rotation and the symmetry of its two sides give every device of a role the same change up to the order of the spacings, so a role's share of the spread per spacing is the root of its device count times the mean square of the four changes, and the roles add in power. The bias, regulator and band-bit shifters move every tap alike and are left out, because retuning takes their offsets out. Every reference run starts with its coupling capacitors charged, as the probes do. The columns below are the design as it stood and five candidates, each a copy of the schematics with the change named, run with that command at tt (schematic). "Gain" is the ring gain at the lock point per volt of vctrl, from short ring runs 30 mV apart in the chosen band.
+
+.. list-table:: Share of the spread per spacing in ps, tt
+   :header-rows: 1
+
+   * - Role (devices)
+     - A
+     - B
+     - C
+     - D
+     - E
+     - F
+   * - Keeper to main width
+     - 2.5
+     - 1.5
+     - 1.0
+     - 2.5
+     - 0.5
+     - 0.5, one device a side
+   * - Tap load, restore stage
+     - bands, one inverter
+     - bands, one inverter
+     - bands, one inverter
+     - bands, one inverter
+     - 200 fF fixed, one inverter
+     - 200 fF fixed, four inverters
+   * - Band, vreg at lock
+     - 4, 0.377 V
+     - 6, 0.360 V
+     - 7, 0.367 V
+     - 5, 0.443 V (vctrl 85 mV above the mid preset)
+     - 4, 0.407 V
+     - 4, 0.407 V
+   * - Gain at lock (GHz/V)
+     - 9.2
+     - 13.1
+     - 14.6
+     - 5.6
+     - 14.1
+     - 14.1
+   * - Ring NMOS main (64)
+     - 1.486
+     - 1.159
+     - 0.869
+     - 1.066
+     - 0.786
+     - 0.776
+   * - Ring PMOS main (32)
+     - 1.058
+     - 0.696
+     - 0.394
+     - 0.790
+     - 0.277
+     - 0.249
+   * - Ring NMOS keeper (32; 16 in F)
+     - 0.854
+     - 0.507
+     - 0.478
+     - 0.946
+     - 0.124
+     - 0.173
+   * - Ring PMOS keeper (32; 16 in F)
+     - 1.306
+     - 0.795
+     - 0.833
+     - 1.223
+     - 0.121
+     - 0.217
+   * - Band switches that are on (8 of each)
+     - 0.597
+     - 0.827
+     - 1.162
+     - 0.310
+     - 0.433
+     - 0.421
+   * - Restore NMOS and PMOS, phase buffers (4 each; 16 in F)
+     - 0.316, 0.442
+     - 0.333, 0.658
+     - 0.391, 0.653
+     - 0.197, 0.447
+     - 0.357, 0.651
+     - 0.230, 0.265
+   * - Shape NMOS and PMOS, phase buffers (8 each)
+     - 0.200, 0.273
+     - 0.369, 0.200
+     - 0.329, 0.260
+     - 0.286, 0.136
+     - 0.366, 0.203
+     - 0.357, 0.139
+   * - Drive NMOS and PMOS, phase buffers (4 each)
+     - 0.124, 0.139
+     - 0.050, 0.227
+     - 0.075, 0.192
+     - 0.043, 0.216
+     - 0.049, 0.227
+     - 0.046, 0.223
+   * - Root-sum-square per spacing
+     - RSS_A
+     - 2.043
+     - RSS_C
+     - 2.152
+     - 1.301
+     - 1.114
+
+The keepers set the tuning slope and the spread together. At 2.5 times the main width they hold the gain near 9 GHz/V at 0.38 V and near 5 GHz/V at 0.44 V, because their fight with the main devices grows with vreg, but the same fight makes the stage delay the difference of two currents, each with its own offset. Moving the lock point up (D) cut the main devices' shares by about a quarter and left the keepers' as they were. Below 1.0 times the keepers no longer flatten the slope (14 to 15 GHz/V at 3.0 GHz for 1.0 and 0.5 times), so the half-width keeper was taken with the least spread. The half-width keepers run the ring about five times faster in band 4, and a fixed 200 fF on each tap, which carries no threshold offset, brings 3.0 GHz back to band 4 at tt. With the band capacitors alone that ring reaches 3.0 GHz in no band, and the ring at 1.0 times locks in band 7 with all three band switches on, whose offsets (C) cost nearly as much as the main devices. The restore stage of four parallel inverters cut that stage's share from 0.74 to 0.35 ps, and the two keeper devices of a side became one, which costs 0.02 ps of the total and saves 32 devices in every ring run. The 16 restore devices of each dummy buffer and the band-bit shifters move no spacing by as much as 0.001 ps.
+
+The lighter ring draws less current than sixteen times the regulator's replica load, so vreg sits about 30 mV above vctrl at tt, which puts the lock point at 0.407 V. Under the specification's model each device carries 10 mV whatever its size, so the four restore inverters and the split main devices average their offsets, where in silicon a device's offset falls with the root of its area and the split gains nothing. The keeper ratio, the fixed tap load and the higher lock point lower each device's effect on the edge time and would carry over.
+
 Spacing bench runs
 ------------------
 

@@ -70,43 +70,23 @@ C {devices/lab_pin.sym} 1220 -130 0 1 {name=l61 lab=vreg}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l62 lab=ib}
 C {devices/lab_pin.sym} 1220 -70 0 1 {name=l63 lab=ob}
 C {devices/lab_pin.sym} 1220 -100 0 1 {name=l64 lab=vreg}
-C {asap7/nfet.sym} 400 0 0 0 {name=N5 model=nmos_slvt l=40n nfin=188}
+C {asap7/nfet.sym} 400 0 0 0 {name=N5 model=nmos_slvt l=40n nfin=75}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l17 lab=oa}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l18 lab=ob}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l20 lab=vss}
-C {asap7/nfet.sym} 1400 0 0 0 {name=N17 model=nmos_slvt l=40n nfin=187}
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l65 lab=oa}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l66 lab=ob}
-C {devices/lab_pin.sym} 1420 30 0 1 {name=l67 lab=vss}
-C {devices/lab_pin.sym} 1420 0 0 1 {name=l68 lab=vss}
-C {asap7/pfet.sym} 400 -100 0 0 {name=N6 model=pmos_slvt l=40n nfin=188}
+C {asap7/pfet.sym} 400 -100 0 0 {name=N6 model=pmos_slvt l=40n nfin=75}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l21 lab=vreg}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l22 lab=ob}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l23 lab=oa}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l24 lab=vreg}
-C {asap7/pfet.sym} 1400 -100 0 0 {name=N18 model=pmos_slvt l=40n nfin=187}
-C {devices/lab_pin.sym} 1420 -130 0 1 {name=l69 lab=vreg}
-C {devices/lab_pin.sym} 1380 -100 0 0 {name=l70 lab=ob}
-C {devices/lab_pin.sym} 1420 -70 0 1 {name=l71 lab=oa}
-C {devices/lab_pin.sym} 1420 -100 0 1 {name=l72 lab=vreg}
-C {asap7/nfet.sym} 600 0 0 0 {name=N7 model=nmos_slvt l=40n nfin=188}
+C {asap7/nfet.sym} 600 0 0 0 {name=N7 model=nmos_slvt l=40n nfin=75}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l25 lab=ob}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l26 lab=oa}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l28 lab=vss}
-C {asap7/nfet.sym} 1600 0 0 0 {name=N19 model=nmos_slvt l=40n nfin=187}
-C {devices/lab_pin.sym} 1620 -30 0 1 {name=l73 lab=ob}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l74 lab=oa}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l75 lab=vss}
-C {devices/lab_pin.sym} 1620 0 0 1 {name=l76 lab=vss}
-C {asap7/pfet.sym} 600 -100 0 0 {name=N8 model=pmos_slvt l=40n nfin=188}
+C {asap7/pfet.sym} 600 -100 0 0 {name=N8 model=pmos_slvt l=40n nfin=75}
 C {devices/lab_pin.sym} 620 -130 0 1 {name=l29 lab=vreg}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l30 lab=oa}
 C {devices/lab_pin.sym} 620 -70 0 1 {name=l31 lab=ob}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l32 lab=vreg}
-C {asap7/pfet.sym} 1600 -100 0 0 {name=N20 model=pmos_slvt l=40n nfin=187}
-C {devices/lab_pin.sym} 1620 -130 0 1 {name=l77 lab=vreg}
-C {devices/lab_pin.sym} 1580 -100 0 0 {name=l78 lab=oa}
-C {devices/lab_pin.sym} 1620 -70 0 1 {name=l79 lab=ob}
-C {devices/lab_pin.sym} 1620 -100 0 1 {name=l80 lab=vreg}
