@@ -45,38 +45,61 @@ class Figures:
 # lock points
 
 def lock_points(model, fit):
-    """Band, vctrl and nominal icode at lock for each N, as calibration chooses them."""
+    """Band, vctrl and nominal icode at lock for each N, on the band that calibration keeps."""
     points = {}
     for divide in DIVIDES:
-        band = model.band_choice(fit, divide)
-        counts = [model.counts(fit, band, divide, level) for level in ("low", "mid", "high")]
-        points[divide] = {"band": band, "vctrl": model.lock_vctrl(fit, band, divide),
-                          "icode": model.pump_code(*counts), "kv": model.ring_gain(fit, band, model.lock_vctrl(fit, band, divide))}
+        band = model.calibration_band(fit, divide)
+        vctrl = model.lock_vctrl(fit, band, divide)
+        points[divide] = {"band": band, "vctrl": vctrl, "icode": nominal_code(model, fit, divide, band),
+                          "kv": model.ring_gain(fit, band, vctrl)}
     return points
 
 
-def highest_lock(model, fit):
-    """The highest lock vctrl that the band choice can leave: for each N the final code and its slower neighbour are
-    both taken as reachable when their distances from 64 differ by two counts or less, one count of error on each."""
-    found = None
+def nominal_code(model, fit, divide, band):
+    return model.pump_code(*(model.counts(fit, band, divide, level) for level in ("low", "mid", "high")))
+
+
+def band_codes(model, fit, divide, band):
+    """Every icode that calibration can return once it has kept band, with each count off by -1, 0 or +1."""
+    counts = [model.counts(fit, band, divide, level) for level in ("low", "mid", "high")]
+    codes = set()
+    for low in (-1, 0, 1):
+        for mid in (-1, 0, 1):
+            for high in (-1, 0, 1):
+                try:
+                    codes.add(model.pump_code(counts[0] + low, counts[1] + mid, counts[2] + high))
+                except model.CalibrationError as error:
+                    raise model.CalibrationError(f"N = {divide}, band {band}: calibration falls back to its table, "
+                                                 f"which the model does not hold ({error})") from None
+    return sorted(codes)
+
+
+def reachable_bands(model, fit, divide):
+    """The band that calibration keeps, then each neighbour, slower or faster, whose distance from 64 lies within two
+    counts of the kept band's, one count of error on each."""
+    band = model.calibration_band(fit, divide)
+    found = [band]
+    for other in (band - 1, band + 1):
+        if 0 <= other < fitting.BANDS:
+            distance = [abs(model.counts(fit, code, divide, "mid") - model.MID_CYCLES) for code in (band, other)]
+            if abs(distance[0] - distance[1]) <= 2:
+                found.append(other)
+    return found
+
+
+def reachable_locks(model, fit):
+    """(N, band, vctrl) of every lock point that the band choice can leave. A neighbour with no lock point is left
+    out, while the kept band must have one."""
+    locks = []
     for divide in DIVIDES:
-        band = model.band_choice(fit, divide)
-        candidates = {band}
-        for other in (band - 1, band + 1):
-            if 0 <= other < fitting.BANDS:
-                distance = [abs(model.counts(fit, code, divide, "mid") - model.MID_CYCLES) for code in (band, other)]
-                if abs(distance[0] - distance[1]) <= 2:
-                    candidates.add(other)
-        for code in candidates:
+        kept, *neighbours = reachable_bands(model, fit, divide)
+        locks.append((divide, kept, model.lock_vctrl(fit, kept, divide)))
+        for band in neighbours:
             try:
-                vctrl = model.lock_vctrl(fit, code, divide)
+                locks.append((divide, band, model.lock_vctrl(fit, band, divide)))
             except model.ModelError:
                 continue
-            if found is None or vctrl > found[2]:
-                found = (divide, code, vctrl)
-    if found is None:
-        raise RuntimeError("no band reaches lock at any N")
-    return found
+    return locks
 
 
 # figures
@@ -100,37 +123,106 @@ def cold_start(fit, folder):
     return times
 
 
-def random_jitter(model, noise, setting, fit, points):
-    """The estimate at the lock point of greatest ring gain, worst over the icodes that calibration can return there."""
-    divide = max(points, key=lambda key: points[key]["kv"])
-    point = points[divide]
-    sources = noise.measure_noise(setting, fit, point["band"], point["vctrl"], point["icode"])
-    (setting.folder / "noise.json").write_text(json.dumps(sources, indent=1, default=float) + "\n")
-    worst = max((model.random_jitter(fit, sources, divide, point["band"], icode) for icode in model.calibration_codes(fit, divide)),
-                key=lambda result: result["rj_ps"])
-    print(f"# random jitter is an estimate from ring ISF and .noise, at N = {divide}, band {point['band']}, "
-          f"vctrl {point['vctrl']:.4f} V, icode {worst['icode']}")
+# a lock point gets a noise run of its own unless the sources that stand in for its own leave its estimate more than
+# this fraction under the worst. At tt, with every neighbour band measured, the sources of the other band at the same
+# N moved an estimate by -3.0% to +11%, and those of another N by -7.4% to +24%, as the ring's noise rises with its
+# frequency and falls with vctrl
+SOURCE_SPREAD = 0.10
+
+
+def thermal_sources(noise, fit):
+    """R1's thermal noise alone, which needs no simulation, on the noise grid."""
+    size = noise.OFFSETS_HZ.size
+    silent = [0.0] * size
+    return {"freq_hz": noise.OFFSETS_HZ.tolist(), "ring_dbc_hz": [-400.0] * size, "pump_a2_hz": silent,
+            "bias_a2_hz": silent, "r1_v2_hz": [noise.r1_noise(fit)] * size, "regulator_v2_hz": silent,
+            "divider_pfd_s2_hz": silent, "qbuffer_s2_hz": silent}
+
+
+def worst_estimate(model, fit, sources, divide, band, codes):
+    return max((model.random_jitter(fit, sources, divide, band, icode) for icode in codes),
+               key=lambda result: result["rj_ps"])
+
+
+def random_jitter(model, noise, setting, fit, locks):
+    """The estimate at every lock point that the band choice can leave, worst over the icodes that calibration can
+    return there, and the worst of those.
+
+    The ring's ISF transient is most of the cost, so the noise sources are measured first at the lock point that R1's
+    noise alone makes worst. A lock point not yet measured takes the sources measured at its own N, or where there
+    are none, the worst of the source sets measured so far, and is measured in turn while its estimate lies within
+    SOURCE_SPREAD of the worst."""
+    vctrls = {(divide, band): vctrl for divide, band, vctrl in locks}
+    codes = {key: band_codes(model, fit, *key) for key in vctrls}
+    thermal = thermal_sources(noise, fit)
+    chosen = max(codes, key=lambda key: worst_estimate(model, fit, thermal, *key, codes[key])["rj_ps"])
+    measured, figures = {}, {}
+    while chosen is not None:
+        divide, band = chosen
+        icode = nominal_code(model, fit, divide, band)
+        measured[chosen] = noise.measure_noise(setting, fit, band, vctrls[chosen], icode)
+        for key in codes:
+            if key in measured:
+                sets = [measured[key]]
+            else:
+                sets = [sources for other, sources in measured.items() if other[0] == key[0]] or list(measured.values())
+            figures[key] = max((worst_estimate(model, fit, sources, *key, codes[key]) for sources in sets),
+                               key=lambda result: result["rj_ps"])
+        ceiling = max(figures[key]["rj_ps"] for key in measured)
+        close = [key for key in codes if key not in measured and figures[key]["rj_ps"] > (1 - SOURCE_SPREAD) * ceiling]
+        chosen = max(close, key=lambda key: figures[key]["rj_ps"]) if close else None
+    (setting.folder / "noise.json").write_text(
+        json.dumps({f"n{divide}_b{band}": sources for (divide, band), sources in measured.items()},
+                   indent=1, default=float) + "\n")
+
+    print("# random jitter is an estimate from the ring's ISF and .noise of the schematic, sources measured at "
+          + ", ".join(f"N = {divide} band {band}" for divide, band in measured)
+          + ("" if len(measured) == len(codes) else ", the other lock points taking those of their N or the worst"))
+    for (divide, band), figure in figures.items():
+        report(f"rj_ps_n{divide}_b{band}", float(figure["rj_ps"]))
+    worst = max(figures.values(), key=lambda result: result["rj_ps"])
+    print(f"# random jitter worst at N = {worst['divide']}, band {worst['band']}, vctrl {worst['vctrl_v']:.4f} V, "
+          f"icode {worst['icode']}")
     report("rj_ps", float(worst["rj_ps"]))
     return worst
 
 
-def supply_jitter(model, noise, setting, fit, points, highest):
-    """The worst over the lock point of every N and the highest lock vctrl that the band choice can leave."""
+def supply_jitter(model, noise, setting, fit, points, highest, workers=1):
+    """The worst over the lock point of every N and the highest lock vctrl that the band choice can leave, with the
+    regulator's rejection from its .ac, then the ripple transient of the regulator and the running ring at the worst
+    of those cases. The larger of the two is the figure."""
     cases = [(divide, point["band"], point["vctrl"]) for divide, point in points.items()]
     if highest not in cases:
         cases.append(highest)
     results, tables, shared = [], {}, {}
-    for divide, band, vctrl in cases:
-        supply = noise.measure_supply(setting, fit, band, vctrl, shared=shared)
-        tables[f"n{divide}_b{band}_{vctrl:.4f}"] = supply
-        for icode in model.calibration_codes(fit, divide):
-            results.append(model.supply_jitter(fit, supply, divide, band, icode))
+    for case in cases:
+        divide, band, vctrl = case
+        tables[case] = noise.measure_supply(setting, fit, band, vctrl, shared=shared)
+        for icode in band_codes(model, fit, divide, band):
+            results.append((case, model.supply_jitter(fit, tables[case], divide, band, icode)))
+    case, worst_ac = max(results, key=lambda pair: pair[1]["dj_pp_ps"])
+    divide, band, vctrl = case
+    print(f"# supply jitter by the .ac worst at N = {divide}, band {band}, vctrl {vctrl:.4f} V, "
+          f"icode {worst_ac['icode']}")
+    report("dj_pp_ps_ac", float(worst_ac["dj_pp_ps"]))
+
+    rippled = noise.with_transient(tables[case], *noise.ripple_check(setting, band, vctrl, workers))
+    worst_ripple = max((model.supply_jitter(fit, rippled, divide, band, icode)
+                        for icode in band_codes(model, fit, divide, band)), key=lambda result: result["dj_pp_ps"])
+    print(f"# ripple transient of the regulator and running ring there: {rippled['ring_hz_per_v']:.4g} Hz/V, "
+          f"against {rippled['details']['ring_hz_per_v_ac']:.4g} Hz/V from the .ac, icode {worst_ripple['icode']}")
+    report("dj_pp_ps_ripple", float(worst_ripple["dj_pp_ps"]))
+
+    tables = {f"n{divide}_b{band}_{vctrl:.4f}": supply for (divide, band, vctrl), supply in tables.items()}
+    tables["ripple"] = rippled
     (setting.folder / "supply.json").write_text(json.dumps(tables, indent=1, default=float) + "\n")
-    worst = max(results, key=lambda result: result["dj_pp_ps"])
-    print(f"# supply jitter worst at N = {worst['divide']}, band {worst['band']}, vctrl {worst['vctrl_v']:.4f} V, "
-          f"icode {worst['icode']}")
-    report("dj_pp_ps", float(worst["dj_pp_ps"]))
-    return worst
+    if worst_ripple["dj_pp_ps"] > worst_ac["dj_pp_ps"]:
+        taken, source = worst_ripple, "ripple transient"
+    else:
+        taken, source = worst_ac, ".ac"
+    print(f"# dj_pp_ps taken from the {source}")
+    report("dj_pp_ps", float(taken["dj_pp_ps"]))
+    return taken
 
 
 def model_bench(args):
@@ -165,7 +257,8 @@ def model_bench(args):
             codes = figures.attempt(f"icodes_n{divide}", lambda: model.calibration_codes(fit, divide))
             if codes is not None:
                 print(f"icodes_n{divide}: {' '.join(str(code) for code in codes)}")
-    highest = figures.attempt("highest_lock", lambda: highest_lock(model, fit)) if model is not None else None
+    locks = figures.attempt("reachable_locks", lambda: reachable_locks(model, fit)) if model is not None else None
+    highest = max(locks, key=lambda lock: lock[2]) if locks else None
     if highest:
         report("vctrl_lock_highest_v", highest[2])
 
@@ -174,15 +267,16 @@ def model_bench(args):
     else:
         figures.attempt("bw_min_mhz bw_max_mhz peaking_db", lambda: dynamics_figures(model, fit))
     figures.attempt("lock_time_us", lambda: cold_start(fit, setting.folder))
-    if model is None or noise is None or not points:
+    if model is None or noise is None or not points or not locks:
         figures.failed += ["rj_ps", "dj_pp_ps"]
         print("rj_ps, dj_pp_ps: no figure, the loop model, the noise module or the lock points are missing", file=sys.stderr)
     else:
-        figures.attempt("rj_ps", lambda: random_jitter(model, noise, setting, fit, points))
-        if highest:
-            figures.attempt("dj_pp_ps", lambda: supply_jitter(model, noise, setting, fit, points, highest))
-        else:
-            figures.failed.append("dj_pp_ps")
+        begun = cpu_seconds()
+        figures.attempt("rj_ps", lambda: random_jitter(model, noise, setting, fit, locks))
+        report("cpu_s_random_jitter", cpu_seconds() - begun, 1)
+        begun = cpu_seconds()
+        figures.attempt("dj_pp_ps", lambda: supply_jitter(model, noise, setting, fit, points, highest, args.jobs))
+        report("cpu_s_supply_jitter", cpu_seconds() - begun, 1)
 
     report("cpu_s", cpu_seconds() - start, 1)
     if figures.failed:

@@ -10,6 +10,7 @@ import math
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -114,6 +115,11 @@ def lock_code(fit, band, vctrl):
 
 def reset_duty(fit):
     return fit["pfd"]["reset_s"] * fit["fref"]
+
+
+def r1_noise(fit):
+    """Thermal noise of the filter's R1, V^2/Hz, one-sided."""
+    return 4 * BOLTZMANN * (fit["temp"] + 273.15) * fit["filter"]["r1"]
 
 
 # ngspice ascii rawfiles
@@ -750,13 +756,27 @@ def modulation(plus, minus, frequency_hz, start):
     return math.hypot(solution[2], solution[3]) * omega / period, 1 / period
 
 
-def ripple_check(setting, band, vctrl):
-    plus = ripple_run(setting, band, vctrl, 1)
-    minus = ripple_run(setting, band, vctrl, -1)
+def ripple_check(setting, band, vctrl, workers=1):
+    """Ring frequency deviation per volt of vdd ripple and the ring frequency, from the two ripple runs. Each run is
+    one ngspice process of one thread, so workers of 2 runs both signs at once."""
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, 2))) as pool:
+        plus, minus = pool.map(lambda sign: ripple_run(setting, band, vctrl, sign), (1, -1))
     level = float(np.mean(plus["v(vreg)"])) / 2
     edges = [measure.edges(table["time"], table["v(p1)"], level) for table in (plus, minus)]
     deviation, frequency = modulation(*edges, RIPPLE_HZ, SETTLE_S)
     return deviation / (RIPPLE_VPP / 2), frequency
+
+
+def with_transient(supply, transient, frequency):
+    """A copy of a measure_supply result whose ring path takes the ripple transient's figure, the .ac figure kept
+    beside it in the details."""
+    if not (math.isfinite(transient) and transient > 0 and math.isfinite(frequency) and frequency > 0):
+        raise NoiseError(f"the ripple transient gave {transient:g} Hz/V at {frequency:g} Hz")
+    result = dict(supply)
+    result["details"] = dict(supply["details"]) | {"ring_hz_per_v_ac": supply["ring_hz_per_v"],
+                                                   "ring_hz_transient": frequency, "ring_method": "transient"}
+    result["ring_hz_per_v"] = transient
+    return result
 
 
 # the two entry points
@@ -782,8 +802,7 @@ def measure_noise(setting, fit, band, vctrl, icode):
     ring, white, flicker = ring_noise(setting, band, samples, gamma_grid)
     pump, bias, currents = pump_noise(setting, fit, icode, vctrl)
     regulator, _ = regulator_noise(setting, fit, vctrl, vreg)
-    r1 = fit["filter"]["r1"]
-    thermal = 4 * BOLTZMANN * (fit["temp"] + 273.15) * r1
+    thermal = r1_noise(fit)
     divider_pfd, divider_pfd_rms = timing_noise(setting, "divider_pfd", fit["fref"])
     qbuffer, qbuffer_rms = timing_noise(setting, "qbuffer", 1 / period)
     return {
@@ -839,9 +858,7 @@ def measure_supply(setting, fit, band, vctrl, icode=None, check=False, shared=No
     result["details"]["ring_method"] = "ac"
     if check:
         # the transient also carries the buffers' coupling into the taps, which the .ac leaves out, so its figure is kept
-        transient, frequency = ripple_check(setting, band, vctrl)
-        result["ring_hz_per_v"] = transient
-        result["details"] |= {"ring_hz_per_v_ac": ring, "ring_hz_transient": frequency, "ring_method": "transient"}
+        result = with_transient(result, *ripple_check(setting, band, vctrl))
     result["details"]["cpu_s"] = cpu_seconds() - start
     return result
 

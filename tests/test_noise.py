@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sagtic import noise
+from sagtic import noise, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = 1 / 3e9
@@ -275,3 +275,57 @@ def test_tap_waveform_repeats_the_cycle_with_its_shift():
     pairs = np.array(text[4:-1].split(), float).reshape(-1, 2)
     assert pairs[:, 0] == pytest.approx((np.arange(8) / 4 + 0.25) * PERIOD)
     assert pairs[:, 1] == pytest.approx([0, 1, 0, -1] * 2, abs=1e-3)
+
+
+def test_r1_noise_is_four_k_t_r():
+    fit = {"temp": 25, "filter": {"r1": 2500}}
+    assert noise.r1_noise(fit) == pytest.approx(4.1159e-17, rel=1e-4)
+    fit["temp"] = 125
+    assert noise.r1_noise(fit) == pytest.approx(4.1159e-17 * 398.15 / 298.15, rel=1e-4)
+
+
+def ripple_table(sign, carrier=1e9, deviation=0.4e6):
+    time = np.arange(0, noise.SETTLE_S + 1 / noise.RIPPLE_HZ, 2e-12)
+    drift = 2e-4 * np.exp(-time / 40e-9)
+    phase = 1.0 + 2 * np.pi * carrier * (time + drift * time)
+    phase += sign * deviation / noise.RIPPLE_HZ * np.sin(2 * np.pi * noise.RIPPLE_HZ * time + 0.3)
+    return {"time": time, "v(p1)": 0.2 + 0.2 * np.sin(phase), "v(vreg)": np.full(time.size, 0.4)}
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_ripple_check_gives_hz_per_volt_of_ripple(monkeypatch, workers):
+    signs = []
+
+    def run(setting, band, vctrl, sign, cycles=1):
+        signs.append(sign)
+        return ripple_table(sign)
+
+    monkeypatch.setattr(noise, "ripple_run", run)
+    per_volt, frequency = noise.ripple_check(None, 4, 0.38, workers)
+    # 0.4 MHz of deviation for 5 mV of peak ripple
+    assert per_volt == pytest.approx(0.4e6 / 0.005, rel=0.01)
+    assert frequency == pytest.approx(1e9, rel=1e-3)
+    assert sorted(signs) == [-1, 1]
+
+
+def test_ripple_check_fails_with_a_failed_run(monkeypatch):
+    def run(setting, band, vctrl, sign, cycles=1):
+        if sign < 0:
+            raise spice.SimulationError("ripple_minus.sp: Timestep too small")
+        return ripple_table(sign)
+
+    monkeypatch.setattr(noise, "ripple_run", run)
+    with pytest.raises(spice.SimulationError):
+        noise.ripple_check(None, 4, 0.38, 2)
+
+
+def test_with_transient_keeps_the_ac_figure_beside():
+    supply = {"ring_hz_per_v": 1.2e7, "qbuffer_s_per_v": 1e-12, "details": {"ring_method": "ac", "icode": 10}}
+    result = noise.with_transient(supply, 1.3e7, 3e9)
+    assert result["ring_hz_per_v"] == 1.3e7 and result["qbuffer_s_per_v"] == 1e-12
+    assert result["details"] == {"ring_method": "transient", "icode": 10, "ring_hz_per_v_ac": 1.2e7,
+                                      "ring_hz_transient": 3e9}
+    assert supply["ring_hz_per_v"] == 1.2e7 and supply["details"]["ring_method"] == "ac"
+    for transient, frequency in ((math.nan, 3e9), (0.0, 3e9), (-1e7, 3e9), (1e7, math.inf)):
+        with pytest.raises(noise.NoiseError):
+            noise.with_transient(supply, transient, frequency)

@@ -1,0 +1,218 @@
+import json
+import math
+import types
+from pathlib import Path
+
+import pytest
+
+from sagtic import bench, model, noise
+
+CASES = Path(__file__).parent / "cases"
+
+
+def banded(counts, slopes=None, ceiling=0.455):
+    """The made-up fit with linear bands that count exactly counts at vpre mid for N = 12."""
+    fit = json.loads((CASES / "model_fit.json").read_text())
+    slopes = slopes or [8e9] * len(counts)
+    fit["ring"] = {str(band): [(count + 0.5) / 64 * 3e9, slope, 0.0]
+                   for band, (count, slope) in enumerate(zip(counts, slopes))}
+    fit["regulator"]["vctrl_max_v"] = ceiling
+    return fit
+
+
+# band 3 is kept at N = 12, band 4 lies one count further from 64, band 2 six
+SLOWER = [90, 80, 72, 66, 61, 55, 48, 40]
+# band 3 is kept at N = 12, band 2 lies two counts further from 64, band 4 four
+FASTER = [90, 80, 68, 66, 58, 55, 48, 40]
+
+
+@pytest.fixture
+def only_twelve(monkeypatch):
+    monkeypatch.setattr(bench, "DIVIDES", (12,))
+
+
+# lock points
+
+def test_reachable_bands_take_the_neighbour_within_two_counts():
+    assert bench.reachable_bands(model, banded(SLOWER), 12) == [3, 4]
+    assert bench.reachable_bands(model, banded(FASTER), 12) == [3, 2]
+    apart = [90, 80, 72, 66, 57, 55, 48, 40]
+    assert bench.reachable_bands(model, banded(apart), 12) == [3]
+
+
+def test_reachable_locks_leave_out_a_neighbour_with_no_lock_point(only_twelve):
+    locks = bench.reachable_locks(model, banded(SLOWER))
+    assert [(divide, band) for divide, band, _ in locks] == [(12, 3), (12, 4)]
+    # band 3 reaches 3 GHz 14.6 mV under vpre mid, band 4 14.6 mV above
+    assert locks[0][2] == pytest.approx(0.37 - 2.5 / 64 * 3e9 / 8e9, rel=1e-9)
+    assert locks[1][2] == pytest.approx(0.37 + 2.5 / 64 * 3e9 / 8e9, rel=1e-9)
+    ceiling = 0.37 + model.CEILING_MARGIN_V
+    assert [band for _, band, _ in bench.reachable_locks(model, banded(SLOWER, ceiling=ceiling))] == [3]
+
+
+def test_reachable_locks_need_the_kept_band(only_twelve):
+    with pytest.raises(model.ModelError):
+        bench.reachable_locks(model, banded(SLOWER, ceiling=0.35 + model.CEILING_MARGIN_V))
+
+
+def test_band_codes_follow_the_band_counted():
+    fit = banded(SLOWER, slopes=[8e9, 8e9, 8e9, 8e9, 16e9, 8e9, 8e9, 8e9])
+    assert bench.band_codes(model, fit, 12, 3) == model.calibration_codes(fit, 12)
+    # 8 GHz/V at 3 GHz asks for 7.6667e-5 / 2.667 V^-1 = 28.7 uA, code 13; twice the slope halves it to code 1 or 2
+    assert 13 in bench.band_codes(model, fit, 12, 3) and max(bench.band_codes(model, fit, 12, 3)) <= 15
+    assert bench.band_codes(model, fit, 12, 4) == [1, 2]
+    assert bench.nominal_code(model, fit, 12, 4) in (1, 2)
+
+
+def test_band_codes_refuse_a_flat_band():
+    fit = banded(SLOWER, slopes=[8e9, 8e9, 8e9, 0.0, 8e9, 8e9, 8e9, 8e9])
+    with pytest.raises(model.CalibrationError):
+        bench.band_codes(model, fit, 12, 3)
+
+
+# random jitter
+
+def white(fit, regulator=0.0):
+    size = noise.OFFSETS_HZ.size
+    sources = bench.thermal_sources(noise, fit)
+    sources["regulator_v2_hz"] = [regulator] * size
+    return sources
+
+
+class Sources:
+    """measure_noise of a noise module, from a table of sources by band, counting its calls."""
+
+    def __init__(self, table):
+        self.table = table
+        self.calls = []
+        self.OFFSETS_HZ = noise.OFFSETS_HZ
+        self.r1_noise = noise.r1_noise
+
+    def measure_noise(self, setting, fit, band, vctrl, icode):
+        self.calls.append(band)
+        return self.table[band]
+
+
+def run_random(fit, table, tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "DIVIDES", (12,))
+    sources = Sources(table)
+    setting = types.SimpleNamespace(folder=tmp_path)
+    result = bench.random_jitter(model, sources, setting, fit, bench.reachable_locks(model, fit))
+    return result, sources.calls
+
+
+def test_random_jitter_of_thermal_noise_alone(tmp_path, monkeypatch):
+    fit = banded(SLOWER)
+    result, calls = run_random(fit, {3: white(fit), 4: white(fit)}, tmp_path, monkeypatch)
+    expected = max(max(model.random_jitter(fit, white(fit), 12, band, icode)["rj_ps"]
+                       for icode in bench.band_codes(model, fit, 12, band)) for band in (3, 4))
+    assert result["rj_ps"] == pytest.approx(expected, rel=1e-12)
+    assert result["label"] == "estimate"
+    assert json.loads((tmp_path / "noise.json").read_text()).keys() <= {"n12_b3", "n12_b4"}
+
+
+@pytest.mark.parametrize("noisy", [3, 4])
+def test_random_jitter_takes_the_noisier_lock_point_in_either_order(tmp_path, monkeypatch, noisy):
+    fit = banded(SLOWER)
+    quiet = white(fit)
+    table = {3: quiet, 4: quiet, noisy: white(fit, regulator=1e-13)}
+    result, calls = run_random(fit, table, tmp_path, monkeypatch)
+    assert result["band"] == noisy
+    assert sorted(calls) == [3, 4]
+    alone = max(model.random_jitter(fit, table[noisy], 12, noisy, icode)["rj_ps"]
+                for icode in bench.band_codes(model, fit, 12, noisy))
+    assert result["rj_ps"] == pytest.approx(alone, rel=1e-12)
+
+
+def test_random_jitter_measures_once_when_the_others_lie_well_under(tmp_path, monkeypatch, capsys):
+    # band 4 has half band 3's gain, so with the same sources its estimate lies far under
+    fit = banded(SLOWER, slopes=[8e9, 8e9, 8e9, 16e9, 8e9, 8e9, 8e9, 8e9])
+    result, calls = run_random(fit, {3: white(fit, 1e-14), 4: white(fit, 1e-14)}, tmp_path, monkeypatch)
+    assert calls == [3]
+    assert result["band"] == 3
+    printed = capsys.readouterr().out
+    assert "rj_ps_n12_b3 = " in printed and "rj_ps_n12_b4 = " in printed and "estimate" in printed
+
+
+def test_random_jitter_fails_on_a_failed_or_garbled_noise_run(tmp_path, monkeypatch):
+    fit = banded(SLOWER)
+
+    class Failing(Sources):
+        def measure_noise(self, setting, fit, band, vctrl, icode):
+            raise noise.NoiseError("the isf run gave no edges")
+
+    monkeypatch.setattr(bench, "DIVIDES", (12,))
+    setting = types.SimpleNamespace(folder=tmp_path)
+    with pytest.raises(noise.NoiseError):
+        bench.random_jitter(model, Failing({}), setting, fit, bench.reachable_locks(model, fit))
+    garbled = white(fit)
+    garbled["regulator_v2_hz"] = [math.nan] * noise.OFFSETS_HZ.size
+    with pytest.raises(model.FitError):
+        run_random(fit, {3: garbled, 4: garbled}, tmp_path, monkeypatch)
+
+
+# supply jitter
+
+def supply(ring):
+    return {"ripple_vpp": 0.01, "freq_hz": 10e6, "ring_hz_per_v": ring, "qbuffer_s_per_v": 0.0, "divider_s_per_v": 0.0,
+            "pfd_s_per_v": 0.0, "pump_a_per_v": 0.0, "bias_a_per_v": 0.0, "details": {"ring_method": "ac"}}
+
+
+class Supplies:
+    def __init__(self, rings, transient):
+        self.rings, self.transient, self.ripples = rings, transient, []
+        self.with_transient = noise.with_transient
+
+    def measure_supply(self, setting, fit, band, vctrl, shared=None):
+        return supply(self.rings[band])
+
+    def ripple_check(self, setting, band, vctrl, workers=1):
+        self.ripples.append((band, vctrl, workers))
+        if isinstance(self.transient, Exception):
+            raise self.transient
+        return self.transient, 3e9
+
+
+def run_supply(fit, supplies, tmp_path):
+    points = {12: {"band": 3, "vctrl": model.lock_vctrl(fit, 3, 12)}}
+    highest = max(bench.reachable_locks(model, fit), key=lambda lock: lock[2])
+    setting = types.SimpleNamespace(folder=tmp_path)
+    return bench.supply_jitter(model, supplies, setting, fit, points, highest, 2)
+
+
+@pytest.mark.parametrize("worse", [3, 4])
+def test_supply_jitter_ripples_the_worst_case_in_either_order(tmp_path, only_twelve, worse):
+    fit = banded(SLOWER)
+    rings = {3: 1e7, 4: 1e7}
+    rings[worse] = 3e7
+    supplies = Supplies(rings, 4e7)
+    result = run_supply(fit, supplies, tmp_path)
+    assert [(band, workers) for band, _, workers in supplies.ripples] == [(worse, 2)]
+    assert supplies.ripples[0][1] == pytest.approx(model.lock_vctrl(fit, worse, 12))
+    assert result["band"] == worse
+
+
+@pytest.mark.parametrize("transient", [4e7, 2e7])
+def test_supply_jitter_takes_the_larger_of_ac_and_ripple(tmp_path, only_twelve, capsys, transient):
+    fit = banded(SLOWER)
+    result = run_supply(fit, Supplies({3: 3e7, 4: 1e7}, transient), tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    printed = dict(line.split(" = ") for line in lines if " = " in line and not line.startswith("#"))
+    ac, ripple = float(printed["dj_pp_ps_ac"]), float(printed["dj_pp_ps_ripple"])
+    # the ring path alone is in the figure, so it scales with Hz/V
+    assert ripple / ac == pytest.approx(transient / 3e7, rel=1e-3)
+    assert float(printed["dj_pp_ps"]) == pytest.approx(max(ac, ripple), abs=1e-4)
+    assert result["dj_pp_ps"] == pytest.approx(max(ac, ripple), abs=1e-4)
+
+
+def test_supply_jitter_names_its_source(tmp_path, only_twelve, capsys):
+    run_supply(banded(SLOWER), Supplies({3: 3e7, 4: 1e7}, 4e7), tmp_path)
+    assert "# dj_pp_ps taken from the ripple transient" in capsys.readouterr().out
+    run_supply(banded(SLOWER), Supplies({3: 3e7, 4: 1e7}, 2e7), tmp_path)
+    assert "# dj_pp_ps taken from the .ac" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("transient", [noise.NoiseError("the ripple runs do not give matching edges"), math.nan, 0.0])
+def test_supply_jitter_fails_when_the_ripple_run_does(tmp_path, only_twelve, transient):
+    with pytest.raises(noise.NoiseError):
+        run_supply(banded(SLOWER), Supplies({3: 3e7, 4: 1e7}, transient), tmp_path)
