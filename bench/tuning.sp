@@ -5,7 +5,7 @@
 .option rshunt=1e11
 
 * each run stops after eight periods of 0.8 of the frequency that the band before it reached, since
-* each band runs 10 to 16% slower than the one before. The list gives the longest
+* each band runs 10 to 23% slower than the one before. The list gives the longest
 * stop of each band, seven periods of 0.85 of the slowest frequency that it reaches at that end of the
 * window at any corner and temperature (ss and -40 C at the low end, ss and 125 C at the high end); it
 * serves the first band, caps the others, and reruns a band whose run gave fewer than seven rising
@@ -17,7 +17,7 @@ set half = $&half
 let halfway = @vdd[dc]/2
 set code = 0
 set previous = 0
-foreach longest 5.54e-9 6.57e-9 7.80e-9 9.25e-9 10.98e-9 12.57e-9 14.19e-9 15.84e-9
+foreach longest 5.99e-9 7.78e-9 9.65e-9 11.58e-9 13.54e-9 15.54e-9 17.56e-9 19.61e-9
   alterparam band = $code
   alterparam vtune = 0.28
   let stop = $longest
@@ -54,7 +54,7 @@ foreach longest 5.54e-9 6.57e-9 7.80e-9 9.25e-9 10.98e-9 12.57e-9 14.19e-9 15.84
 end
 set code = 0
 set previous = 0
-foreach longest 1.74e-9 2.00e-9 2.30e-9 2.66e-9 3.06e-9 3.50e-9 3.96e-9 4.45e-9
+foreach longest 1.73e-9 2.15e-9 2.62e-9 3.13e-9 3.65e-9 4.19e-9 4.73e-9 5.28e-9
   alterparam band = $code
   alterparam vtune = 0.46
   let stop = $longest

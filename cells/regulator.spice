@@ -22,11 +22,15 @@ ccomp amp vdd {3p*cspread}
 * its fixed 60 uA sink holds the amplifier output near the mirror node over the whole window
 xdriver vdd vss en nb amp gate regulator_driver
 
-* pass device to the ring and its 1/16 replica
+* pass device to the ring and its 1/4 replica
 * 2560 fins carry the ring's 10 mA with 0.2 V across the pass
-* the replica load is a pmos diode, which follows the ring's current over corners within 10%
+* the replica is a quarter of the pass so that its own noise, which the loop copies onto vreg,
+* stays under that of R1. at 1/16 its load diode and pass set 94% of the vreg noise.
+* the replica load is a 112-fin pmos diode sized to the running ring with half-width keepers.
+* at the 1/16 ratio with a 36-fin load, sized for the heavier ring, vreg sat 30 to 60 mV above
+* vctrl and the regulator stopped tracking below the top preset level at tt and ff
 * at 0.46 V and 0.665 V the pass is close to triode, so rejection holds only while the ring
-* draws within 4% of 16 times the replica current
+* draws within 4% of 4 times the replica current
 xpass vdd vss enb gate vreg regulator_pass
 xreplica vdd vss gate vrep regulator_replica
 * absorbs the ring's edge currents, its pole stays above 500 MHz at the bottom of the window

@@ -27,8 +27,8 @@ xshift1 band1 on1 onb1 vreg vss ring_shift
 xshift2 band2 on2 onb2 vreg vss ring_shift
 
 * band capacitors, 72 fF per weight on every tap
-* the switches get one fin per 2 fF, so at low vreg they hide part of each capacitor,
-* which lowers the tuning slope of the banded codes.
+* the switches get one fin per fF. at one fin per 2 fF they hid part of each capacitor at low vreg,
+* but in band 7 their offsets then moved the edges more than the main devices did.
 xband1 p1 on0 onb0 on1 onb1 on2 onb2 vreg vss ring_band
 xband2 n1 on0 onb0 on1 onb1 on2 onb2 vreg vss ring_band
 xband3 p2 on0 onb0 on1 onb1 on2 onb2 vreg vss ring_band
@@ -39,8 +39,8 @@ xband7 p4 on0 onb0 on1 onb1 on2 onb2 vreg vss ring_band
 xband8 n4 on0 onb0 on1 onb1 on2 onb2 vreg vss ring_band
 
 * fixed tap load, 200 fF with the passives' spread and no threshold offset
-* it holds the 3.0 GHz lock point near vreg 0.4 V at tt with the light keepers, where each
-* device's offset moves its edge less than at 0.37 V
+* it slows the light-keeper ring so that 3.5 GHz at ss and 125 C still locks in band 0 near the mid
+* preset, and 2.5 GHz at ff and -40 C in band 7
 cfixp1 p1 vss {200f*cspread}
 cfixn1 n1 vss {200f*cspread}
 cfixp2 p2 vss {200f*cspread}

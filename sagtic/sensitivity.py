@@ -158,15 +158,16 @@ def main(argv=None):
         bench.settle(nominal)
 
         # the probes start with their coupling capacitors charged, so the reference does as well
-        nominal = bench.retune(band, nominal["dvctrl"], nominal["slope"])
+        slope = bench.slope(band, nominal["dvctrl"])
+        nominal = bench.retune(band, nominal["dvctrl"], slope)
         centred = spacing.scaled(nominal["spacings"], nominal["frequency"])
         log(f"without offsets: band {band}, vctrl {nominal['dvctrl'] * 1e3:+.2f} mV from the mid preset, "
-            f"vreg {nominal['vreg']:.4f} V, slope {nominal['slope'] / 1e9:.2f} GHz/V, "
+            f"vreg {nominal['vreg']:.4f} V, slope {slope / 1e9:.2f} GHz/V, "
             f"spacings {' '.join(f'{value * 1e12:.3f}' for value in centred)} ps")
         table = roles(found, band)
         common = sum(1 for path in found if re.match(COMMON, path))
         with ThreadPoolExecutor(args.jobs) as pool:
-            runs = list(pool.map(lambda row: bench.retune(band, nominal["dvctrl"], nominal["slope"], row[1]), table))
+            runs = list(pool.map(lambda row: bench.retune(band, nominal["dvctrl"], slope, row[1]), table))
         rows = []
         for (name, path, count), found_run in zip(table, runs):
             changes = spacing.scaled(found_run["spacings"], found_run["frequency"]) - centred
@@ -188,7 +189,7 @@ def main(argv=None):
     report("rss_ps", spread, 3)
     report("band", band, 0)
     report("vreg_v", nominal["vreg"], 4)
-    report("slope_ghz_per_v", nominal["slope"] / 1e9, 3)
+    report("slope_ghz_per_v", slope / 1e9, 3)
     report("cpu_s", cpu_seconds() - start, 1)
     return 0
 

@@ -30,7 +30,10 @@ SHORT_CYCLES = 4
 # spacing by about 0.04 ps against 0.5 ps at 12%
 TOLERANCE = 1e-2
 LANDING = 2e-2
-FIRST_GAIN_HZ_PER_V = 8e9
+FIRST_GAIN_HZ_PER_V = 16e9
+SLOPE_STEP_V = 0.02
+# a secant step larger than this is cut to it, so one seed far off 3.0 GHz cannot leave the window
+LARGEST_STEP_V = 0.08
 JOBS = 3
 
 
@@ -190,12 +193,22 @@ class Bench:
             return self.netlists[seed]
 
     def simulate(self, band, dvctrl, seed, full, start):
+        if full:
+            return self.attempt(band, dvctrl, seed, full, start, self.stop if start is None else self.charged_stop)
+
+        # a seed whose offsets slow the ring below 2 GHz gives too few edges in the short run, so that run is made
+        # once more at twice the length
+        try:
+            return self.attempt(band, dvctrl, seed, full, start, SHORT_S)
+        except measure.MeasureError:
+            return self.attempt(band, dvctrl, seed, full, start, 2 * SHORT_S, "_long")
+
+    def attempt(self, band, dvctrl, seed, full, start, stop, suffix=""):
         text, offsets = self.netlist(seed)
         text = characterise.set_params(text, {"band": band, "dvctrl": dvctrl, "wscale": self.wscale})
-        stop = SHORT_S if not full else self.stop if start is None else self.charged_stop
         if start is not None:
             text += charge(self.taps, self.steady, self.origin, start) + "\n"
-        kind = "_short" if not full else "_charged" if start is not None else ""
+        kind = ("_short" if not full else "_charged" if start is not None else "") + suffix
         folder = self.setting.folder / f"b{band}_s{seed or 0}_{dvctrl * 1e3:+.3f}mV{kind}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "cpu.sh").write_text(CPU_SCRIPT)
@@ -226,6 +239,14 @@ class Bench:
                 "steady": {gate: float(table[f"v({gate})"][late].mean() - table[f"v({tap})"][late].mean())
                            for gate, tap in GATES.items()}}
 
+    def slope(self, band, dvctrl):
+        """Ring gain in Hz/V at dvctrl from two short runs SLOPE_STEP_V apart, without offsets."""
+        low, high = (self.run(band, level, full=False) for level in (dvctrl, dvctrl + SLOPE_STEP_V))
+        gain = (high["frequency"] - low["frequency"]) / SLOPE_STEP_V
+        if not gain > 0:
+            raise SpacingError(f"band {band} does not speed up with vctrl at {dvctrl * 1e3:+.1f} mV")
+        return gain
+
     def retune(self, band, dvctrl, slope, seed=None, tries=6):
         """Secant steps on vctrl from one short run, each landing on a full run, until a full run is within LANDING
         of 3.0 GHz. Returns that run with the slope found and the number of runs."""
@@ -234,7 +255,7 @@ class Bench:
         for count in range(2, tries + 2):
             level = probe["dvctrl"]
             if abs(probe["frequency"] / TARGET_HZ - 1) > TOLERANCE:
-                level += (TARGET_HZ - probe["frequency"]) / slope
+                level += float(np.clip((TARGET_HZ - probe["frequency"]) / slope, -LARGEST_STEP_V, LARGEST_STEP_V))
             final = self.run(band, level, seed, start=start)
             if abs(final["frequency"] / TARGET_HZ - 1) <= LANDING:
                 return final | {"slope": slope, "tries": count}
@@ -272,15 +293,18 @@ def main(argv=None):
         band = band_search(bench, log)
         nominal = bench.retune(band, 0.0, FIRST_GAIN_HZ_PER_V)
         bench.settle(nominal)
+
+        # seeds start up to 40% off 3.0 GHz, so they step with the ring's own gain rather than a guess
+        slope = bench.slope(band, nominal["dvctrl"])
         ideal = 1 / (4 * TARGET_HZ)
         centred = scaled(nominal["spacings"], nominal["frequency"])
         error = np.max(np.abs(centred - ideal))
         log(f"without offsets: band {band}, vctrl {nominal['dvctrl'] * 1e3:+.2f} mV from the mid preset, "
-            f"{nominal['frequency'] / 1e9:.4f} GHz, scaled spacings {' '.join(f'{value * 1e12:.3f}' for value in centred)} ps")
+            f"{nominal['frequency'] / 1e9:.4f} GHz, {slope / 1e9:.2f} GHz/V, scaled spacings {' '.join(f'{value * 1e12:.3f}' for value in centred)} ps")
 
         # every seed retuned from the nominal vctrl, as the loop would, its spacings scaled by its own period
         with ThreadPoolExecutor(args.jobs) as pool:
-            runs = list(pool.map(lambda seed: bench.retune(band, nominal["dvctrl"], nominal["slope"], seed),
+            runs = list(pool.map(lambda seed: bench.retune(band, nominal["dvctrl"], slope, seed),
                                  SEEDS[:args.seeds]))
         samples = {}
         for found in runs:
@@ -308,6 +332,7 @@ def main(argv=None):
                ("widest_seed", widest, 0), ("rms_ps", np.sqrt(np.mean(np.var(values, axis=0, ddof=1))) * 1e12, 3),
                ("mean_error_ps", np.max(np.abs(values.mean(axis=0) - ideal)) * 1e12, 3),
                ("nominal_error_ps", error * 1e12, 3), ("nominal_ghz", nominal["frequency"] / 1e9, 5),
+               ("slope_ghz_per_v", slope / 1e9, 3),
                ("untuned_ghz_low", untuned.min() / 1e9, 4), ("untuned_ghz_high", untuned.max() / 1e9, 4),
                ("retuned_ghz_low", frequencies.min() / 1e9, 4), ("retuned_ghz_high", frequencies.max() / 1e9, 4),
                ("offset_sigma_mv", np.std(offsets, ddof=1) * 1e3, 3),

@@ -107,9 +107,9 @@ def test_pump_code_clamps():
 # band search
 
 def test_band_search_of_the_typical_fit(fit):
-    assert {band for band, _ in logic.band_search(fit, 12)} == {4}
-    assert {band for band, _ in logic.band_search(fit, 10)} == {5}
-    assert {band for band, _ in logic.band_search(fit, 14)} == {3}
+    assert {band for band, _ in logic.band_search(fit, 12)} == {2}
+    assert {band for band, _ in logic.band_search(fit, 10)} == {3}
+    assert {band for band, _ in logic.band_search(fit, 14)} == {1}
 
 
 @pytest.mark.parametrize("rates, band", [
@@ -131,7 +131,7 @@ NEAR_BAND_4 = [1.4, 1.3, 1.2, 67.5 / 64, 62.5 / 64, 0.9, 0.8, 0.7]
 
 
 def test_expected_of_the_typical_fit(fit):
-    assert {divide: sorted(logic.expected(fit, divide), key=str) for divide in (10, 12, 14)} == {10: [5], 12: [4], 14: [3]}
+    assert {divide: sorted(logic.expected(fit, divide), key=str) for divide in (10, 12, 14)} == {10: [3], 12: [2], 14: [1]}
 
 
 @pytest.mark.parametrize("slope, band", [(0.5e9, 3), (3e9, 4)])
@@ -175,23 +175,23 @@ def test_loop_gain_error_refuses_an_extrapolation(fit, vctrl):
 
 
 def test_lock_point_matches_the_model(fit):
-    assert logic.lock_point(fit, 4, 12) == pytest.approx(model.lock_vctrl(fit, 4, 12), abs=1e-9)
-    assert logic.lock_point(fit, 4, 12) == pytest.approx(0.3861, abs=1e-4)
+    assert logic.lock_point(fit, 2, 12) == pytest.approx(model.lock_vctrl(fit, 2, 12), abs=1e-9)
+    assert logic.lock_point(fit, 2, 12) == pytest.approx(0.3704, abs=1e-4)
     with pytest.raises(logic.LogicError, match="never reaches"):
         logic.lock_point(logic.scaled_ring(fit, 0.1), 0, 12)
 
 
 def test_highest_kept_lock_point(fit):
-    # 0.4493 V less 20 mV under vpre high (0.4402 V), and vpre high itself under a 0.5 V ceiling
-    assert logic.highest_kept(fit) == pytest.approx(0.429342)
+    # 0.4446 V less 20 mV under vpre high (0.4402 V), and vpre high itself under a 0.5 V ceiling
+    assert logic.highest_kept(fit) == pytest.approx(0.424614)
     fit["regulator"]["vctrl_max_v"] = 0.5
     assert logic.highest_kept(fit) == pytest.approx(0.4401775)
 
 
 def test_ceiling_cases_follow_the_fit(fit):
     found = {case.name: case for case in logic.cases(fit)}
-    assert logic.lock_point(found["ceiling"].fit, 0, 12) == pytest.approx(0.449342, abs=1e-9)
-    assert logic.lock_point(found["margin"].fit, 0, 12) == pytest.approx(0.424342, abs=1e-9)
+    assert logic.lock_point(found["ceiling"].fit, 0, 12) == pytest.approx(0.444614, abs=1e-9)
+    assert logic.lock_point(found["margin"].fit, 0, 12) == pytest.approx(0.419614, abs=1e-9)
     assert logic.expected(found["ceiling"].fit, 12) == {None: {0}}
     kept = logic.expected(found["margin"].fit, 12)
     assert list(kept) == [0] and kept[0][2][0] > 128
@@ -254,3 +254,12 @@ def test_trace_reader(tmp_path):
         logic.read_trace(path)
     with pytest.raises(logic.LogicError):
         logic.read_trace(tmp_path / "missing.txt")
+
+
+def test_fast_case_follows_the_fit(fit):
+    fast = logic.fast_ring(fit)
+    target = 12 * fit["fref"]
+    assert logic.ring_hz(fast, 7, fit["vpre"]["low"]) == pytest.approx(1.5 * target)
+    assert all(logic.ring_hz(fast, band, fit["vpre"]["low"]) > target for band in range(8))
+    doubled = logic.scaled_ring(fit, 2.0)
+    assert logic.ring_hz(logic.fast_ring(doubled), 7, fit["vpre"]["low"]) == pytest.approx(1.5 * target)

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {asap7/pfet.sym} 0 0 0 0 {name=N1 model=pmos_slvt l=20n nfin=160}
+C {asap7/pfet.sym} 0 0 0 0 {name=N1 model=pmos_slvt l=20n nfin=640}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=vrep}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=gate}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {asap7/pfet.sym} 300 0 0 0 {name=N2 model=pmos_slvt l=20n nfin=36}
+C {asap7/pfet.sym} 300 0 0 0 {name=N2 model=pmos_slvt l=20n nfin=112}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l7 lab=vrep}
