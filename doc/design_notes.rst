@@ -181,7 +181,7 @@ Reaching 1.0 ps rms needs six to nine times the ring's stage devices at these se
 Spacing by sensitivity
 ----------------------
 
-The ring and buffers were then chosen from one-device sensitivities rather than by adding devices. ``python3 -m sagtic.sensitivity --corner tt`` runs the spacing deck without offsets, retuned to 3.0 GHz as the spacing bench retunes a seed, then gives one device of each role +10 mV, retunes again and takes the change of each spacing, scaled by the run's own period. The ring's rotation and the symmetry of its two sides give every device of a role the same change up to the order of the spacings, so a role's share of the spread per spacing is the root of its device count times the mean square of the four changes, and the roles add in power. The bias, regulator and band-bit shifters move every tap alike and are left out, because retuning takes their offsets out. Every reference run starts with its coupling capacitors charged, as the probes do. The columns below are the design as it stood and five candidates, each a copy of the schematics with the change named, run with that command at tt (schematic). "Gain" is the ring gain at the lock point per volt of vctrl, from short ring runs 30 mV apart in the chosen band.
+The ring and buffers were then chosen from one-device sensitivities rather than by adding devices. ``python3 -m sagtic.sensitivity --corner tt`` runs the spacing deck without offsets, retuned to 3.0 GHz as the spacing bench retunes a seed, then gives one device of each role +10 mV, retunes again and takes the change of each spacing, scaled by the run's own period. The ring's rotation and the symmetry of its two sides give every device of a role the same change up to the order of the spacings, so a role's share of the spread per spacing is the root of its device count times the mean square of the four changes, and the roles add in power. The bias, regulator and band-bit shifters move every tap alike and are left out, because retuning takes their offsets out. Every reference run starts with its coupling capacitors charged, as the probes do. The columns below are the design as it stood and five candidates, each a copy of the schematics with the change named, run with that command at tt (schematic). "Gain" is the ring gain at the lock point per volt of vctrl, from short ring runs 30 mV apart in the chosen band (20 mV apart for G, the design as built). G's 32-seed spacing bench at tt spreads by 1.110 ps per spacing against its root-sum-square of 1.081 ps.
 
 .. list-table:: Share of the spread per spacing in ps, tt
    :header-rows: 1
@@ -209,7 +209,7 @@ The ring and buffers were then chosen from one-device sensitivities rather than 
      - bands, one inverter
      - 200 fF fixed, one inverter
      - 200 fF fixed, four inverters
-     - 170 fF fixed, switches of one fin per fF, four inverters
+     - 200 fF fixed, switches of one fin per fF, four inverters
    * - Band, vreg at lock
      - 4, 0.377 V
      - 6, 0.360 V
@@ -217,7 +217,7 @@ The ring and buffers were then chosen from one-device sensitivities rather than 
      - 5, 0.443 V (vctrl 85 mV above the mid preset)
      - 4, 0.407 V
      - 4, 0.407 V
-     - 2, 0.364 V (replica load of 28 fins)
+     - 2, 0.380 V (replica a quarter of the pass)
    * - Gain at lock (GHz/V)
      - 9.2
      - 13.1
@@ -225,7 +225,7 @@ The ring and buffers were then chosen from one-device sensitivities rather than 
      - 5.6
      - 14.1
      - 14.1
-     - 17.8
+     - 15.7
    * - Ring NMOS main (64)
      - 1.486
      - 1.159
@@ -233,7 +233,7 @@ The ring and buffers were then chosen from one-device sensitivities rather than 
      - 1.066
      - 0.786
      - 0.776
-     - 0.936
+     - 0.844
    * - Ring PMOS main (32)
      - 1.058
      - 0.696
@@ -241,7 +241,7 @@ The ring and buffers were then chosen from one-device sensitivities rather than 
      - 0.790
      - 0.277
      - 0.249
-     - 0.223
+     - 0.214
    * - Ring NMOS keeper (32; 16 in F and G)
      - 0.854
      - 0.507
@@ -249,7 +249,7 @@ The ring and buffers were then chosen from one-device sensitivities rather than 
      - 0.946
      - 0.124
      - 0.173
-     - 0.179
+     - 0.138
    * - Ring PMOS keeper (32; 16 in F and G)
      - 1.306
      - 0.795
@@ -257,7 +257,7 @@ The ring and buffers were then chosen from one-device sensitivities rather than 
      - 1.223
      - 0.121
      - 0.217
-     - 0.180
+     - 0.177
    * - Band switches that are on (8 of each)
      - 0.597
      - 0.827
@@ -265,7 +265,7 @@ The ring and buffers were then chosen from one-device sensitivities rather than 
      - 0.310
      - 0.433
      - 0.421
-     - 0.308
+     - 0.255
    * - Restore NMOS and PMOS, phase buffers (4 each; 16 in F and G)
      - 0.316, 0.442
      - 0.333, 0.658
@@ -273,7 +273,7 @@ The ring and buffers were then chosen from one-device sensitivities rather than 
      - 0.197, 0.447
      - 0.357, 0.651
      - 0.230, 0.265
-     - 0.220, 0.251
+     - 0.218, 0.253
    * - Shape NMOS and PMOS, phase buffers (8 each)
      - 0.200, 0.273
      - 0.369, 0.200
@@ -281,7 +281,7 @@ The ring and buffers were then chosen from one-device sensitivities rather than 
      - 0.286, 0.136
      - 0.366, 0.203
      - 0.357, 0.139
-     - 0.342, 0.140
+     - 0.342, 0.135
    * - Drive NMOS and PMOS, phase buffers (4 each)
      - 0.124, 0.139
      - 0.050, 0.227
@@ -289,7 +289,7 @@ The ring and buffers were then chosen from one-device sensitivities rather than 
      - 0.043, 0.216
      - 0.049, 0.227
      - 0.046, 0.223
-     - 0.042, 0.214
+     - 0.043, 0.218
    * - Root-sum-square per spacing
      - RSS_A
      - 2.043
@@ -297,13 +297,13 @@ The ring and buffers were then chosen from one-device sensitivities rather than 
      - 2.152
      - 1.301
      - 1.114
-     - 1.175
+     - 1.081
 
 The keepers set the tuning slope and the spread together. At 2.5 times the main width they hold the gain near 9 GHz/V at 0.38 V and near 5 GHz/V at 0.44 V, because their fight with the main devices grows with vreg, but the same fight makes the stage delay the difference of two currents, each with its own offset. Moving the lock point up (D) cut the main devices' shares by about a quarter and left the keepers' as they were. Below 1.0 times the keepers no longer flatten the slope (14 to 15 GHz/V at 3.0 GHz for 1.0 and 0.5 times), so the half-width keeper was taken with the least spread. The half-width keepers run the ring about five times faster in band 4, and a fixed 200 fF on each tap, which carries no threshold offset, brings 3.0 GHz back to band 4 at tt. With the band capacitors alone that ring reaches 3.0 GHz in no band, and the ring at 1.0 times locks in band 7 with all three band switches on, whose offsets (C) cost nearly as much as the main devices. The restore stage of four parallel inverters cut that stage's share from 0.74 to 0.35 ps, and the two keeper devices of a side became one, which costs 0.02 ps of the total and saves 32 devices in every ring run. The 16 restore devices of each dummy buffer and the band-bit shifters move no spacing by as much as 0.001 ps.
 
-The lighter ring drew less current than sixteen times the regulator's replica load, so with the 36-fin load vreg sat 30 mV above vctrl at tt and 60 mV at ff, and the regulator stopped tracking (5 mV off its line) at vctrl 0.439 V at tt and 0.449 V at ff, below the top preset level of 0.440 and 0.462 V. Calibration's high count then fell one count short of the references at tt (logic bench). A 28-fin load brought vreg within 15 mV of vctrl and the tracking limit to 0.447 V at tt, 0.458 V at ss and 0.453 V at ff (bench/model/regulator.sp with the ring's fitted load), which left the lock point at vreg 0.36 to 0.38 V, where the main devices' shares rise again (G). In band 6 and 7 at ff all three band switches are on, and at one fin per 2 fF their offsets cost nearly as much as the main devices (C), so the switches went to one fin per fF. That steepened the banded codes and raised the gain at lock.
+The lighter ring drew less current than sixteen times the regulator's replica load, so with the 36-fin load vreg sat 30 mV above vctrl at tt and 60 mV at ff, and the regulator stopped tracking (5 mV off its line) at vctrl 0.439 V at tt and 0.449 V at ff, below the top preset level of 0.440 and 0.462 V. Calibration's high count then fell one count short of the references at tt (logic bench). A 28-fin load brought vreg within 15 mV of vctrl and the tracking limit to 0.447 V at tt, 0.458 V at ss and 0.453 V at ff (bench/model/regulator.sp with the ring's fitted load), which left the lock point at vreg 0.36 to 0.38 V, where the NMOS mains' share rose to 0.84 to 0.94 ps at tt. In band 6 and 7 at ff all three band switches are on, and at one fin per 2 fF their offsets cost nearly as much as the main devices (C), so the switches went to one fin per fF. That steepened the banded codes and raised the gain at lock.
 
-The model bench at ss on that design gave 4.61 ps of random jitter (N = 12, band 0, vctrl 0.326 V), with the regulator at 3.44 ps and R1 at 2.82 ps against 2.33 and 2.08 ps on the design as it stood, because both scale with the gain at lock. ``.noise`` of the regulator with the ring's fitted load showed 94% of the vreg noise power in the replica's load diode and pass. The replica went from 1/16 to 1/4 of the pass (640 fins and a 112-fin load), which halves the replica noise voltage for 0.6 mW, and the fixed tap load went back to 200 fF so that 3.0 GHz at ss locks near the mid preset rather than 26 mV below it.
+The model bench at ss on that design, with 170 fF on each tap, gave 4.61 ps of random jitter (N = 12, band 0, vctrl 0.326 V), with the regulator at 3.44 ps and R1 at 2.82 ps against 2.33 and 2.08 ps on the design as it stood, because both scale with the gain at lock. ``.noise`` of the regulator with the ring's fitted load showed 94% of the vreg noise power in the replica's load diode and pass. The replica went from 1/16 to 1/4 of the pass (640 fins and a 112-fin load), which halves the replica noise voltage for 0.6 mW, and the fixed tap load went back to 200 fF so that 3.0 GHz at ss locks near the mid preset rather than 26 mV below it.
 
 Under the specification's model each device carries 10 mV whatever its size, so the four restore inverters and the split main devices average their offsets, where in silicon a device's offset falls with the root of its area and the split gains nothing. The keeper ratio, the fixed tap load and the stronger band switches lower each device's effect on the edge time and would carry over.
 
