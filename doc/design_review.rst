@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before circuit work, by reading and hand calculation. The first review found R1 to R8; the second found C1 to C3. Each finding keeps its failing case, its severity, the fix taken and the run or test that covers it. Every finding's part is built, and each names the row or bench that covers it.
+The plan was reviewed twice before circuit work, by reading and hand calculation. The first review found R1 to R8; the second found C1 to C3. A review of the landed design at release readiness found E1 to E8. Each finding keeps its failing case, its severity, the fix taken and the run or test that covers it. Every finding's part is built, and each names the row or bench that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -134,3 +134,43 @@ The first transistor loop was then read as a designer reads it at a design revie
      - serious
      - Partly fixed. Calibration's lock points at ss lie at 0.331 to 0.340 V for N = 10, 12 and 14, and at most 0.40 V within half a band step, where rejection is -36.8 dB. The regulator still holds vreg 14 to 30 mV below vctrl at ss with the running ring, because its replica load draws less than a sixteenth of the ring's current, so the replica load must be refitted to the running ring. ``make blocks`` writes the block table from the cell benches, and its last run is on the current design.
      - Regulator cell bench (vctrl_max_v and rejection at 0.28, 0.40 and 0.46 V); the model bench's highest lock vctrl and supply_jitter at every corner.
+   * - E1
+     - The spacing rows' out-of-reach argument aimed at the planned 1.0 ps rather than the row, whose worst of 32 seeds asks for about 1.3 ps per spacing, and counted CPU time as a physical limit.
+     - blocking
+     - The out-of-reach wording is gone. The ring and buffers were chosen from one-device sensitivities measured on the spacing deck at tt for seven designs (``python3 -m sagtic.sensitivity --corner tt``, design notes, "Spacing by sensitivity"), with levers that cut each device's effect taken before added devices. The chosen design's root-sum-square is 1.081 ps per spacing at tt against a 32-seed spread of 1.110 ps.
+     - spacing_low and spacing_high at every corner.
+   * - E2
+     - The keepers carried half of the ring's spacing variance, because the stage delay was a race of main against keeper current.
+     - serious
+     - Keepers measured at 2.5, 1.5, 1.0 and 0.5 times the main width, and at the lock point moved up. At 0.5 times, one device a side, with a fixed 200 fF on each tap to bring 3.0 GHz back into the band plan, the keepers' share fell from 1.56 to 0.22 ps at tt.
+     - The sensitivity table; the spacing rows; range_low, range_high and band_overlap at both temperature ends.
+   * - E3
+     - The buffer's restore inverter passed its own offsets into the edge time.
+     - serious
+     - The restore stage is four parallel 2-fin inverters on one self-biased gate, the same in all four buffers. Its share fell from 0.74 to 0.33 ps at tt.
+     - The sensitivity table; the spacing rows.
+   * - E4
+     - Random jitter was judged only at the nominal band of one divide ratio, where a neighbour band that the band choice can leave has more gain.
+     - moderate
+     - The model bench estimates random jitter at every lock point that the band choice can leave (each N, the kept band and a neighbour whose count lies within two counts of the kept band's distance from 64), each over its own calibration codes, and reports the worst. A point gets its own noise run unless sources measured at another point leave its estimate more than 10% under the worst, which bounds the 7.4% that borrowed sources understated by at tt.
+     - random_jitter and random_jitter_stretch at every corner.
+   * - E5
+     - Supply jitter came from an .ac of the regulator with a behavioural ring load, not from the regulator and ring.
+     - moderate
+     - The model bench runs the ripple transient of the regulator and running ring (10 mVpp at 10 MHz, one ripple period of each sign) at the worst .ac case of each corner and reports the larger of the two figures. It adds about 800 CPU-s a corner.
+     - supply_jitter and supply_jitter_stretch at every corner.
+   * - E6
+     - Splitting a device at constant width helps only under the specification's per-device mismatch model.
+     - moderate
+     - The datasheet says so beside the spacing figures, and the design notes separate the levers that carry over to silicon (keeper ratio, fixed tap load, band switch strength) from those that do not (split devices, the four restore inverters).
+     - Datasheet, "Quadrature spacing".
+   * - E7
+     - The ring tuned over 0.6 to 7.6 GHz, and its gain at lock of 9 to 11.5 GHz/V was about twice what the range asks.
+     - moderate
+     - Not fixed. The keepers flatten the tuning slope only through the fight that carries the spread, and below 1.0 times the main width the gain at 3.0 GHz is 14 to 18 GHz/V whatever the lock level. The window is set by the corner spread, since 3.5 GHz at ss and 125 C needs band 0 and 2.5 GHz at ff and -40 C band 7. The regulator's replica was made a quarter of the pass, which cut the regulator's share of random jitter, so random jitter holds its row with the higher gain: 3.99 ps at ss (model bench by hand on the current design, every lock point).
+     - range_low, range_high, random_jitter and supply_jitter at every corner.
+   * - E8
+     - The references accepted a lock point on the regulator's ceiling, where the loop cannot lock.
+     - moderate
+     - Calibration refuses a band that counts 128 or fewer at vpre + 0.07 V and falls back to the faster neighbour, or ends in the failure flag. The references bound the lock point 20 mV below the fitted tracking limit and refuse a gain taken outside the ladder. The replica load was resized to the running ring, so the tracking limit lies above the top preset level at tt and ss; at ff it lies 9 mV below it (0.453 against 0.462 V, behavioural ring load), where no lock point comes near it. The logic bench holds a case with the lock point on the ceiling, which ends in the failure flag, one 25 mV below it, which locks, and one where the faster neighbour serves.
+     - logic_bench (ceiling, margin and neighbour cases); bandwidth_low, bandwidth_high and peaking.
