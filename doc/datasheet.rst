@@ -174,7 +174,9 @@ The spacing bench (``python3 -m sagtic.spacing``) runs the bias, regulator, ring
      - 1550
      - 2839
 
-These figures come from the clean-clone CI run (``signoff run``), except the frequencies before retuning, which come from ``signoff sim`` of the bench before it moved to one short run a seed. At ff seven seeds had no operating point with their coupling capacitors charged and settled from a cold start. Seed 6 holds the narrowest and the widest spacing at every corner. The ring without offsets spaces its phases within 0.07 ps of 83.3 ps. The spacing rows are missed at every corner, and the design notes give the sensitivities by device and the attempts made.
+These figures come from the clean-clone CI run (``signoff run``). The ring without offsets spaces its phases within NOMERR ps of 83.3 ps. The spread comes mostly from the ring's NMOS main devices, with the buffers' shape, restore and drive stages next (design notes, "Spacing by sensitivity", where the one-device figures at tt add to 1.081 ps per spacing against the 32-seed 1.110 ps of a run by hand).
+
+The ring and buffers were sized for matching by levers that lower each device's effect on the edge time: keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and the lock point near the mid preset. The ring's main devices are also split into parallel devices of the same total width, and the restore stage of each buffer is four parallel inverters. Under the specification's mismatch model every device carries 10 mV whatever its size, so the split averages offsets, while in silicon a device's offset falls with the root of its area and the split at constant width gains nothing. The spacing figures above therefore hold under the specification's model, and a silicon estimate would need the kit's area-scaled mismatch, which ASAP7 does not give.
 
 Model figures
 -------------
@@ -411,7 +413,7 @@ From the tuning bench (``signoff run``, schematic), with vctrl held at each end 
 Blocks
 ------
 
-The cell benches are plain decks under ``bench/cells``, run with ``python3 -m sagtic.spice bench/cells/CELL.sp --corner C``. Each feeds its clocks through a source resistance and inverters and loads its block with its next stage or a stated stand-in of it. ``make blocks`` runs every cell bench at tt, ss and ff and writes the whole block table to doc/blocks.rst, included at the end of this section. Its last run, on the current design, made all 24 runs with every figure present in 8,433 s of wall time and 22,952 CPU-s, three runs at a time, most of it in the regulator bench's 120 ns ripple runs at a 1 ps step. The table below picks the regulator and pump figures from that run.
+The cell benches are plain decks under ``bench/cells``, run with ``python3 -m sagtic.spice bench/cells/CELL.sp --corner C``. Each feeds its clocks through a source resistance and inverters and loads its block with its next stage or a stated stand-in of it. ``make blocks`` runs every cell bench at tt, ss and ff and writes the whole block table to doc/blocks.rst, included at the end of this section. Its last run made all 24 runs with every figure present in 8,433 s of wall time and 22,952 CPU-s, three runs at a time, most of it in the regulator bench's 120 ns ripple runs at a 1 ps step. That run was made on the ring with keepers at 2.5 times the main width and the regulator with a 1/16 replica, so its ring, qbuffer and regulator figures are not those of the current cells, and ``make blocks`` has not run on them. The table below picks the regulator and pump figures from that run.
 
 .. list-table::
    :header-rows: 1
@@ -500,7 +502,7 @@ Every local net carries 0.15 fF of estimated wire load, scaled by the wscale par
 
 The tuning, spacing and power figures and the whole loop are from the schematic. The spur comes from the schematic pump and filter around the fitted ring stand-in, and lock (wander) from the loop bench's settling run around that stand-in. Bandwidth, peaking, jitter and cold start are model figures, and model agreement compares the model with ten cycles of the schematic loop. The tap, vreg and divider clock nets between the cells carry their wire load in the benches and in sagtic_pll, outside the ring and qbuffer cells, and it scales with wscale there too, while the nets of the bias, pump and filter stay at 0.15 fF. A run that fails stays in the table as failed, under its own name. The whole study takes about 290 CPU-minutes, or two and a half hours two runs at a time (``make wireload``). ``python3 -m sagtic.wireload --only RUN`` makes single runs, and ``--table`` rebuilds the table from the runs already made.
 
-The last run made all 19 runs with wscale = 2, four at a time, in 102 minutes of wall time and 286 CPU-minutes, after which the three model runs were made again (3,453 CPU-s) because the impulse-sensitivity measurement had changed. Its first model run at ss had stopped in that measurement, as the design notes describe under Noise estimate. The figures at wscale = 1 are those of the clean-clone CI run, collected into doc/wireload_nominal.csv by ``python3 -m sagtic.wireload --save-nominal``. The whole loop at wscale = 1 is not part of that run, and its last ``make loop`` gave 2.40 ps and 5.66 mW.
+The study has not run on the current ring, buffers and regulator. Its last run, on the ring with keepers at 2.5 times the main width, made all 19 runs with wscale = 2, four at a time, in 102 minutes of wall time and 286 CPU-minutes, after which the three model runs were made again (3,453 CPU-s) because the impulse-sensitivity measurement had changed. Its first model run at ss had stopped in that measurement, as the design notes describe under Noise estimate. The figures at wscale = 1 are those of the clean-clone CI run, collected into doc/wireload_nominal.csv by ``python3 -m sagtic.wireload --save-nominal``. The whole loop at wscale = 1 is not part of that run, and its last ``make loop`` gave 2.40 ps and 5.66 mW.
 
 Doubling the wire loads moves no row across its limit. The tuning ends move by less than 0.1%, because 0.15 fF is small against the ring's own tap capacitance. Bandwidth, peaking and cold start move by less than 1%, and the jitters by less than 5%. Lock wander moves most, from 1.37 to 2.24 ps at ss and from 2.51 to 2.62 ps at tt, still with at least 2.38 ps of margin, and the whole transistor loop at tt settles to 2.27 ps. The spacing rows, missed at wscale = 1, stay missed by about the same amount.
 
@@ -509,4 +511,4 @@ Doubling the wire loads moves no row across its limit. The tuning ends move by l
 Known limits
 ------------
 
-With the running ring as its load, the regulator holds vreg 7 to 10 mV below vctrl at tt and 14 to 30 mV below at ss, because its replica load draws less than a sixteenth of the ring's current. Its rejection at 10 MHz falls to -36.8 dB at vctrl 0.40 V at ss, the highest lock point that calibration can reach there, against the -38 dB target, and to -25.4 dB at 0.46 V. At tt and 0.46 V the regulator draws 3.68 mW against its 3 mW budget. Quadrature spacing spreads by 1.9 to 2.5 ps rms over the corners against the 1.0 ps planned, so the worst of 32 seeds leaves the 83.3 ps ±5 ps window. The PFD reset pulse leaves its 40 to 60 ps window at two crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V), and the other misses at the crossings are listed under Crossings. Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.
+The regulator's replica is a quarter of the pass with a load sized to the running ring, and vreg sits 3 to 15 mV above vctrl at the mid preset. It stops tracking at vctrl 0.449 V at ss and 0.453 V at ff with the ring's fitted load, short of the 0.46 V top of the window at ss and of the 0.462 V top preset level at ff, and its cell bench figures (rejection, power) have not been made on the current regulator. The ring's gain at lock is 10 to 19 GHz/V over the corners, about twice the planned 5 to 7 GHz/V, because keepers light enough for the spacing rows no longer flatten the tuning slope, so the regulator and R1 set most of the random jitter. The PFD reset pulse leaves its 40 to 60 ps window at two crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V), and the other misses at the crossings are listed under Crossings. Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.

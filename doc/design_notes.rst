@@ -176,7 +176,7 @@ The spread falls with the number of devices that share a current, and not with t
 
 With the devices split, the ring path's operating point failed in gmin and source stepping in band 2 at tt and -40 C. The 100 GOhm shunt of the loop decks makes it converge, with the tuning figures unchanged to five digits, so the tuning decks and the spacing deck carry it. One seeded operating point also failed with KLU and converged with the default solver, so the spacing bench tries both.
 
-Reaching 1.0 ps rms needs six to nine times the ring's stage devices at these sensitivities. The spacing bench would then take about four CPU-hours a corner and every ring run about four times its time, which CI cannot hold. Keepers at 1.5 times the main width cut the ring's share by 40% (1.9 ps estimated), but the ring then runs 3.0 GHz two bands higher with a steeper slope, and the worst of 32 samples would still reach about 5 ps, so that ring was not adopted.
+Reaching 1.0 ps rms by splitting alone would need six to nine times the ring's stage devices at these sensitivities. Keepers at 1.5 times the main width were estimated to cut the ring's share by 40%, but were not run over 32 seeds. The design then turned to levers that lower each device's effect on the edge time, measured one device at a time below.
 
 Spacing by sensitivity
 ----------------------
@@ -312,6 +312,8 @@ Spacing bench runs
 
 Every seed starts with a short run of 2.5 ns at the vctrl where the ring without offsets runs at 3.0 GHz, and one secant step with the slope of that ring sets the vctrl of its full run. A full run that lands more than 2% off 3.0 GHz gives the next secant point. The spacings of the last full run are scaled by its own period. A 1% frequency error moves a spacing by about 0.04 ps, where 12% moved it by 0.49 ps, and four seeds at tt gave the same spacings within 0.07 ps as a search of short runs to within 1% before the full run, at 57% of its CPU. The short runs had been half of the bench's CPU at ss. From a cold start the buffers' coupling capacitors charge through their self-bias resistors, and the spacings settle to 0.1 ps in 7 ns. A seed's full run therefore starts with each coupling capacitor at the steady charge of the run without offsets, moved by that gate's own bias point from the seed's first operating point, and settles within 0.14 ps of the cold-start figure in 3 ns, so the bench measures after 3.5 ns. At ff seven of the 32 seeds found no operating point with their gates forced this way, in gmin and source stepping with either solver, and those seeds settle from a cold start instead.
 
+On the half-width-keeper ring the first spacing bench at ff stopped twice. A seed whose offsets slowed it below 2 GHz gave four rising edges in the 2.5 ns short run, and the short run is now made once more at 5 ns when that happens. The seeds then stepped with the 8 GHz/V that the ring without offsets had been assumed to have, because its first full run landed within 1% and measured no slope, while the ring's gain at ff is about 20 GHz/V. A seed that started at 4.6 GHz stepped 203 mV down and gave five edges in its full run. The bench now measures the gain without offsets from two short runs 20 mV apart, and cuts any secant step to 80 mV.
+
 Tuning windows
 --------------
 
@@ -343,6 +345,8 @@ Logic and its models
 
 The counter on div is Gray-coded and synchronised into the reference domain, and its gates are timed by the reference clock alone, so a missing div counts zero. A version with a div-clocked reset synchroniser swallowed the first two edges of the first gate, and the div-side counter now leaves reset while rstb still holds div. The real-number models advance the filter and regulator in closed form between events and integrate the ring phase exactly over that trajectory.
 
+On the typical fit of the half-width-keeper ring, the logic bench's fast case, a ring scaled by 3, locked in band 7, because the bands now span 2.8 to 1 at the mid preset. The case is now scaled so that band 7 runs 1.5 times the target at vpre low, whatever the fit. With the 1/16 replica the regulator stopped tracking 1 mV below vpre high at tt, and the real-number regulator model, which clamps there, gave a high count one below the references, so the replica was resized (Spacing by sensitivity).
+
 Several simulator differences were met on the way. In Verilator, ``$realtime * k`` inside an expression is rounded to the time unit, so it is copied into a real first. A comment starting with the simulator's own name is read as a pragma. Several delayed non-blocking writes to one variable in one time step keep only the last, so edges are scheduled from one process with fork, join_any and disable fork, which both simulators run. In Icarus, ``$realtime`` inside a package function has no time unit, and string locals of automatic functions fail.
 
 Ten transistor cycles at ff
@@ -363,4 +367,4 @@ The spur bench first started its reference source at 3 ns, so the 20 ps ramp cro
 Open items at release
 ---------------------
 
-The clean-clone CI run of commit c306beb meets every row but spacing_low and spacing_high. These two have three recorded attempts (stage repeats, the split at constant width, keepers at 1.5 times), and the analysis under "Spacing against repeats" and "Spacing by device split" shows that 1.0 ps rms needs six to nine times the ring's devices. That ring would cost every bench that holds it the same factor in CPU, against a CI that already takes 345 CPU-minutes. The other open items are parts rather than rows. crossing_runs needs two more crossing runs, and the crossings runner adds runs only to the stored results of its last run, which a new machine does not have, so the whole set (about 7 CPU-hours) must run again. regulator_replica needs a replica load refitted to the running ring, a change to the regulator that every bench would then have to confirm. crossing_misses lists the block targets missed at the crossings, as the specification allows. ci_two_cores records that CI needs near three hours on two cores.
+Every binding row is met on the current design in the runs named above. The open items are parts rather than rows. The crossings, the block table and the wire-load study ran on the ring with keepers at 2.5 times the main width and the 1/16 replica, and must run again on the current cells. The regulator stops tracking at vctrl 0.449 V at ss, short of the window's top, and 9 mV below the top preset level at ff, where no lock point comes near it. The logic bench's neighbour case leaves Icp x slope 23.9% off target and stands as a listed miss. ci_two_cores records that CI needs about three hours on two cores.

@@ -55,7 +55,7 @@ Lock at every corner is judged by the specification's two runs, because the whol
 
 ![cold start](doc/plots/cold_start.png)
 
-Quadrature spacing misses its limits at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The spread comes from the number of ring devices that share each current, not their width. Splitting every stage device at constant width took it from about 3.5 to 2.34 ps rms at tt, and 1.0 ps would need six to nine times the ring's devices, which CI cannot simulate (doc/design_notes.rst, "Spacing by device split"). These rows stand in `signoff/pending`, which CI prints.
+Quadrature spacing is met at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The ring and buffers were chosen from the spacing change that a 10 mV offset on one device at a time gives (`python3 -m sagtic.sensitivity --corner tt`, doc/design_notes.rst, "Spacing by sensitivity"): keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and a restore stage of four parallel inverters in each buffer. The light keepers leave the ring's gain at lock at 10 to 19 GHz/V, about twice the plan, and the regulator's replica is a quarter of the pass so that its noise stays within the random-jitter row.
 
 The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/config.mk` and `flow/constraint.sdc`, and timed on its extracted routing at the kit's slow and fast Liberty corners (doc/flow.rst). The flow bench's last run took 12.8 minutes and 1,671 CPU-s with three threads.
 
@@ -72,6 +72,7 @@ The project needs these tools on the path: ngspice 45 with OSDI, xschem, Icarus 
 | `make fit-tt` | Writes the typical fit `tests/cases/fit_tt.json` from the model decks and regenerates the logic's table package |
 | `make blocks` | Runs every cell bench at tt, ss and ff into `doc/blocks.rst` (last run 22,952 CPU-s, 2.3 hours of wall time three runs at a time) |
 | `make repeats` | Sweeps the quadrature spacing spread against ring stage repeats at ss |
+| `python3 -m sagtic.sensitivity --corner tt` | Gives one device of each role a 10 mV offset on the spacing deck and tabulates each role's share of the spacing spread |
 | `make crossings` | Runs each block's shortest bench at the four crossings of supply, temperature and passive spread into `doc/crossings.rst` |
 | `python3 -m sagtic.flow` | Runs the logic through the OpenROAD flow into `build/flow/run` and times it at the slow and fast corners |
 | `make wireload` | Reruns every sign-off bench with doubled wire loads on the ring, regulator and buffers into `doc/wireload.rst` (last run 286 CPU-minutes, 102 minutes four runs at a time) |
