@@ -70,39 +70,39 @@ Lock on transistors is judged at every corner by two runs of the loop bench (``s
      - ss
      - ff
    * - band, icode, lock vctrl (V)
-     - 4, 10, 0.3857
-     - 2, 10, 0.3356
-     - 6, 6, 0.3845
+     - 2, 2, 0.3701
+     - 0, 6, 0.3532
+     - 6, 1, 0.3954
    * - ring gain at the lock point (GHz/V)
-     - 9.11
-     - 9.69
-     - 11.54
+     - 15.75
+     - 12.17
+     - 16.46
    * - settling run, peak-to-peak phase error over the last 16 cycles (ps)
-     - 2.51
-     - 1.37
-     - 1.97
+     - 2.75
+     - 1.56
+     - 2.33
    * - settling run, model against the run over its first 40 cycles
-     - 3.86%
-     - 1.68%
-     - 2.93%
+     - 1.62%
+     - 1.85%
+     - 3.32%
    * - ten transistor cycles, phase error at the first and last cycle (ps)
-     - 173.1, -2.0
-     - 160.1, -4.1
-     - 175.4, -9.2
+     - 168.8, -4.1
+     - 162.4, -13.6
+     - 180.8, -8.2
    * - ten transistor cycles, model against transistors, in percent of the step
-     - 1.84%
-     - 4.20%
-     - 0.32%
+     - 1.80%
+     - 9.67%
+     - 0.42%
    * - ten transistor cycles, power from vdd (mW)
-     - 5.73
-     - 3.37
-     - 7.37
+     - 4.78
+     - 3.51
+     - 7.53
    * - CPU time of the bench (s)
-     - 2074
-     - 1805
-     - 2528
+     - 2413
+     - 1674
+     - 2347
 
-The step at the PFD input is smaller than the 200 ps at the reference source, because the transistor run's reference passes a driver that its divider output does not. ``make loop`` runs the whole transistor loop to settling at tt. On the current design it gives 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW (band 4, icode 10, schematic, 5,692 CPU-s), in line with the settling run's 2.51 ps.
+The step at the PFD input is smaller than the 200 ps at the reference source, because the transistor run's reference passes a driver that its divider output does not. ``make loop`` runs the whole transistor loop to settling at tt. It has not run on the current ring and regulator; on the ring with keepers at 2.5 times the main width it gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW (band 4, icode 10, schematic, 5,692 CPU-s). The lock transient plot is from that run.
 
 .. image:: plots/lock_transient.png
 
@@ -149,32 +149,36 @@ The spacing bench (``python3 -m sagtic.spacing``) runs the bias, regulator, ring
      - tt
      - ss
      - ff
+   * - band, ring gain at the lock point (GHz/V)
+     - 2, 15.7
+     - 0, 11.8
+     - 6, 16.4
    * - narrowest spacing (ps), at least 78.3
-     - 76.40
-     - 77.83
-     - 76.34
+     - 80.10
+     - 80.48
+     - 80.09
    * - widest spacing (ps), at most 88.3
-     - 90.90
-     - 89.47
-     - 91.06
+     - 86.61
+     - 86.40
+     - 86.44
    * - spread per spacing (ps rms)
-     - 2.34
-     - 1.94
-     - 2.44
+     - 1.11
+     - 0.99
+     - 1.06
    * - largest mean error of a spacing over the seeds (ps)
      - 0.35
-     - 0.27
-     - 0.36
+     - 0.57
+     - 0.43
    * - ring frequency before retuning (GHz)
-     - 2.34 to 3.57
-     - 2.45 to 3.70
-     - 2.12 to 3.66
+     - 2.05 to 4.44
+     - 2.28 to 4.05
+     - 1.97 to 4.52
    * - CPU time of the bench (s)
-     - 1565
-     - 1550
-     - 2839
+     - 1749
+     - 1659
+     - 2731
 
-These figures come from the clean-clone CI run (``signoff run``). The ring without offsets spaces its phases within NOMERR ps of 83.3 ps. The spread comes mostly from the ring's NMOS main devices, with the buffers' shape, restore and drive stages next (design notes, "Spacing by sensitivity", where the one-device figures at tt add to 1.081 ps per spacing against the 32-seed 1.110 ps of a run by hand).
+These figures come from the clean-clone CI run (``signoff run``). The ring without offsets spaces its phases within 0.11 ps of 83.3 ps. Seed 1 holds the narrowest spacing at every corner. At ff eight seeds had no operating point with their coupling capacitors charged and settled from a cold start. The spread comes mostly from the ring's NMOS main devices, with the buffers' shape, restore and drive stages next (design notes, "Spacing by sensitivity", where the one-device figures at tt add to 1.081 ps per spacing against the 32-seed 1.110 ps of a run by hand).
 
 The ring and buffers were sized for matching by levers that lower each device's effect on the edge time: keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and the lock point near the mid preset. The ring's main devices are also split into parallel devices of the same total width, and the restore stage of each buffer is four parallel inverters. Under the specification's mismatch model every device carries 10 mV whatever its size, so the split averages offsets, while in silicon a device's offset falls with the root of its area and the split at constant width gains nothing. The spacing figures above therefore hold under the specification's model, and a silicon estimate would need the kit's area-scaled mismatch, which ASAP7 does not give.
 
@@ -191,31 +195,35 @@ The model bench characterises the blocks at its corner (bench/model), fits the m
      - ss
      - ff
    * - band at N = 10 / 12 / 14
-     - 5 / 4 / 3
      - 3 / 2 / 1
-     - 7 / 6 / 5
+     - 1 / 0 / 0
+     - 7 / 6 / 4
+   * - ring gain at lock, N = 10 / 12 / 14 (GHz/V)
+     - 13.5 / 15.7 / 18.7
+     - 9.9 / 12.1 / 11.6
+     - 15.2 / 16.4 / 20.9
    * - closed-loop bandwidth (MHz)
-     - 9.69 to 10.90
-     - 9.18 to 11.83
-     - 10.15 to 11.70
+     - 9.78 to 11.08
+     - 9.24 to 12.25
+     - 9.93 to 10.97
    * - peaking (dB)
-     - 1.10
+     - 1.09
      - 0.89
-     - 1.48
+     - 1.51
    * - cold start to within 5 ps, worst N (us)
-     - 4.07
-     - 4.42
-     - 3.85
-   * - random jitter, 10 kHz to 125 MHz (ps rms, estimate)
-     - 2.23
-     - 3.52
-     - 2.32
-   * - supply-induced jitter, 10 mVpp at 10 MHz (ps pp)
-     - 1.06
-     - 2.73
-     - 0.61
+     - 4.01
+     - 4.83
+     - 3.81
+   * - random jitter, 10 kHz to 125 MHz, worst lock point (ps rms, estimate)
+     - 3.18
+     - 3.99
+     - 2.56
+   * - supply-induced jitter, 10 mVpp at 10 MHz (ps pp), .ac and ripple transient
+     - 1.37, 1.13
+     - 4.03, 3.42
+     - 1.30, 1.14
 
-At ss the random jitter comes mostly from the regulator (2.33 ps), R1 (2.08 ps) and the ring (1.58 ps), with the pump at 0.44 ps, at N = 14, band 1, icode 7. The stretch goal of 3 ps is missed there.
+Random jitter is judged at every lock point that the band choice can leave, each over its own calibration codes. At ss it comes mostly from the regulator (2.77 ps), R1 (2.44 ps) and the ring (1.44 ps), with the pump at 0.44 ps, at N = 12, band 0, icode 5, 0.012 ps inside the 4 ps row. Both the regulator and R1 terms scale with the ring's gain at lock, which the light keepers raised. The stretch goal of 3 ps is missed at tt and ss. Supply jitter is the larger of the .ac figure and a ripple transient of the regulator and running ring at the worst .ac case of the corner.
 
 .. image:: plots/phase_noise.png
 
@@ -234,35 +242,35 @@ The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) a
      - ss
      - ff
    * - narrowest coarse bin, DNL (LSB of 83.33 ps)
-     - -0.083
-     - -0.066
-     - -0.084
+     - -0.039
+     - -0.034
+     - -0.039
    * - widest coarse bin, DNL (LSB)
-     - +0.091
-     - +0.074
-     - +0.093
+     - +0.039
+     - +0.037
+     - +0.037
    * - bin-width spread (LSB rms)
-     - 0.028
-     - 0.023
-     - 0.029
+     - 0.013
+     - 0.012
+     - 0.013
    * - worst bin-width error as range (mm)
-     - -1.04 / +1.13
-     - -0.82 / +0.92
-     - -1.05 / +1.16
+     - -0.48 / +0.49
+     - -0.43 / +0.46
+     - -0.49 / +0.47
    * - bin-width spread as range (mm rms)
-     - 0.35
-     - 0.29
-     - 0.37
-   * - single-shot range error from random jitter (mm rms, estimate)
-     - 0.33
-     - 0.53
-     - 0.35
-   * - range error from 10 mVpp supply ripple at 10 MHz (mm pp)
+     - 0.17
+     - 0.15
      - 0.16
-     - 0.41
-     - 0.09
+   * - single-shot range error from random jitter (mm rms, estimate)
+     - 0.48
+     - 0.60
+     - 0.38
+   * - range error from 10 mVpp supply ripple at 10 MHz (mm pp)
+     - 0.21
+     - 0.60
+     - 0.19
 
-The worst bin is 7.72 ps wider than ideal at ff, 0.74 of a vernier step, so the coarse-bin error of an untrimmed part stays within one fine step, while the ±5 ps spacing limit (±0.06 LSB) is exceeded. The bin error is static for a given part and temperature, so a histogram calibration that measures each coarse bin's width from uniformly distributed hits can remove it. Random jitter is the loop model's integrated estimate over 10 kHz to 125 MHz with a noiseless reference, and sets the single-shot error of one stop edge against the ideal time grid. The supply figure is the peak-to-peak jitter that 10 mVpp at 10 MHz on vdd gives through the regulator and the loop, the case of the histogram DSP beside the TDC.
+The worst bin is 3.28 ps wider than ideal at tt, 0.31 of a vernier step, and every bin of the 32 seeds lies within ±0.04 LSB, inside the ±5 ps spacing limit (±0.06 LSB). The bin error is static for a given part and temperature, so a histogram calibration that measures each coarse bin's width from uniformly distributed hits can remove it. Random jitter is the loop model's integrated estimate over 10 kHz to 125 MHz with a noiseless reference, and sets the single-shot error of one stop edge against the ideal time grid. The supply figure is the peak-to-peak jitter that 10 mVpp at 10 MHz on vdd gives through the regulator and the loop, the case of the histogram DSP beside the TDC.
 
 Control logic
 -------------
@@ -511,4 +519,4 @@ Doubling the wire loads moves no row across its limit. The tuning ends move by l
 Known limits
 ------------
 
-The regulator's replica is a quarter of the pass with a load sized to the running ring, and vreg sits 3 to 15 mV above vctrl at the mid preset. It stops tracking at vctrl 0.449 V at ss and 0.453 V at ff with the ring's fitted load, short of the 0.46 V top of the window at ss and of the 0.462 V top preset level at ff, and its cell bench figures (rejection, power) have not been made on the current regulator. The ring's gain at lock is 10 to 19 GHz/V over the corners, about twice the planned 5 to 7 GHz/V, because keepers light enough for the spacing rows no longer flatten the tuning slope, so the regulator and R1 set most of the random jitter. The PFD reset pulse leaves its 40 to 60 ps window at two crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V), and the other misses at the crossings are listed under Crossings. Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.
+The regulator's replica is a quarter of the pass with a load sized to the running ring, and vreg sits 3 to 15 mV above vctrl at the mid preset. It stops tracking at vctrl 0.449 V at ss and 0.453 V at ff with the ring's fitted load, short of the 0.46 V top of the window at ss and of the 0.462 V top preset level at ff, and its cell bench figures (rejection, power) have not been made on the current regulator. The ring's gain at lock is 10 to 21 GHz/V over the corners, about twice the planned 5 to 7 GHz/V, because keepers light enough for the spacing rows no longer flatten the tuning slope, so the regulator and R1 set most of the random jitter. The PFD reset pulse leaves its 40 to 60 ps window at two crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V), and the other misses at the crossings are listed under Crossings. Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.

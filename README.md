@@ -23,29 +23,29 @@ Figures come from `signoff run signoff/sagtic.toml` in a clean clone unless the 
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest frequency of the slowest band, -40 / 125 C (GHz) | 0.85 / 1.22 | 0.62 / 0.88 | 1.19 / 1.67 | at most 2.5 | tuning bench, schematic |
-| Highest frequency of the fastest band, -40 / 125 C (GHz) | 7.06 / 6.00 | 6.40 / 5.40 | 7.57 / 6.46 | at least 3.5 | tuning bench, schematic |
-| Least overlap of adjacent bands, -40 / 125 C | 75.3% / 60.3% | 68.9% / 54.1% | 78.7% / 63.6% | at least 20% | tuning bench, schematic |
-| Closed-loop bandwidth over N = 10, 12, 14 and every icode calibration returns (MHz) | 9.69 to 10.90 | 9.18 to 11.83 | 10.15 to 11.70 | 8 to 15 | model bench, model |
-| Jitter-transfer peaking (dB) | 1.10 | 0.89 | 1.48 | at most 2 | model bench, model |
-| Cold start to within 5 ps, worst N (us) | 4.07 | 4.42 | 3.85 | at most 5 | model bench, SystemVerilog model with the logic |
-| Random jitter, 10 kHz to 125 MHz (ps rms) | 2.23 | 3.52 | 2.32 | at most 4 (stretch 3) | model bench, model estimate |
-| Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | 1.06 | 2.73 | 0.61 | at most 12 (stretch 8) | model bench, model fed by schematic runs |
-| Phase wander over the last 16 of 75 reference cycles after a 200 ps step (ps) | 2.51 | 1.37 | 1.97 | at most 5 | loop bench settling run, schematic with a fitted ring stand-in |
-| Model against transistors over ten cycles after the step | 1.84% | 4.19% | 0.30% | at most 20% | loop bench, schematic and model |
-| Power at 3.0 GHz, 10 fF on each phase (mW) | 5.73 | 3.37 | 7.37 | at most 20 at tt | loop bench ten transistor cycles, schematic |
-| Reference spur at 250 MHz offset, N = 12 (dBc) | -84.9 | -80.8 | -91.5 | at most -35 | spur bench, schematic pump, filter and regulator with a fitted ring stand-in |
-| Narrowest and widest quadrature spacing, worst of 32 mismatch seeds (ps) | 76.40, 90.90 | 77.83, 89.47 | 76.34, 91.06 | 78.3 to 88.3 | spacing bench, schematic, missed |
-| Spacing spread per spacing over the 32 seeds (ps rms) | 2.34 | 1.94 | 2.44 | 1.0 planned | spacing bench, schematic |
-| Band, icode and lock vctrl at N = 12 | 4, 10, 0.386 V | 2, 10, 0.336 V | 6, 6, 0.385 V | | loop bench, schematic |
-| Ring gain at lock, N = 12 (GHz/V) | 9.11 | 9.69 | 11.54 | | loop bench, schematic |
+| Lowest frequency of the slowest band, -40 / 125 C (GHz) | 0.61 / 1.07 | 0.40 / 0.71 | 0.93 / 1.61 | at most 2.5 | tuning bench, schematic |
+| Highest frequency of the fastest band, -40 / 125 C (GHz) | 6.69 / 6.01 | 4.73 / 4.24 | 9.41 / 8.49 | at least 3.5 | tuning bench, schematic |
+| Least overlap of adjacent bands, -40 / 125 C | 75.5% / 64.5% | 74.6% / 63.7% | 77.0% / 66.1% | at least 20% | tuning bench, schematic |
+| Closed-loop bandwidth over N = 10, 12, 14 and every icode calibration returns (MHz) | 9.78 to 11.08 | 9.24 to 12.25 | 9.93 to 10.97 | 8 to 15 | model bench, model |
+| Jitter-transfer peaking (dB) | 1.09 | 0.89 | 1.51 | at most 2 | model bench, model |
+| Cold start to within 5 ps, worst N (us) | 4.01 | 4.83 | 3.81 | at most 5 | model bench, SystemVerilog model with the logic |
+| Random jitter, 10 kHz to 125 MHz (ps rms) | 3.18 | 3.99 | 2.56 | at most 4 (stretch 3) | model bench, model estimate |
+| Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | 1.37 | 4.03 | 1.30 | at most 12 (stretch 8) | model bench, model fed by schematic runs |
+| Phase wander over the last 16 of 75 reference cycles after a 200 ps step (ps) | 2.75 | 1.56 | 2.33 | at most 5 | loop bench settling run, schematic with a fitted ring stand-in |
+| Model against transistors over ten cycles after the step | 1.80% | 9.67% | 0.42% | at most 20% | loop bench, schematic and model |
+| Power at 3.0 GHz, 10 fF on each phase (mW) | 4.78 | 3.51 | 7.53 | at most 20 at tt | loop bench ten transistor cycles, schematic |
+| Reference spur at 250 MHz offset, N = 12 (dBc) | -84.8 | -79.0 | -85.0 | at most -35 | spur bench, schematic pump, filter and regulator with a fitted ring stand-in |
+| Narrowest and widest quadrature spacing, worst of 32 mismatch seeds (ps) | 80.10, 86.61 | 80.48, 86.40 | 80.09, 86.44 | 78.3 to 88.3 | spacing bench, schematic |
+| Spacing spread per spacing over the 32 seeds (ps rms) | 1.11 | 0.99 | 1.06 | 1.3 planned | spacing bench, schematic |
+| Band, icode and lock vctrl at N = 12 | 2, 2, 0.370 V | 0, 6, 0.353 V | 6, 1, 0.395 V | | loop bench, schematic |
+| Ring gain at lock, N = 12 (GHz/V) | 15.75 | 12.17 | 16.46 | | loop bench, schematic |
 | Logic bench failures, Icarus and Verilator; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench |
-| Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.615, 0.022 | | | at least 0 | flow bench, OpenROAD flow, extracted routing of the logic |
+| Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.600, 0.021 | | | at least 0 | flow bench, OpenROAD flow, extracted routing of the logic |
 | Logic routing violations after detailed route | 0 | | | 0 | flow bench |
-| Coarse-bin DNL of the TDC, narrowest and widest bin (LSB of 83.3 ps) | -0.083, +0.091 | -0.066, +0.074 | -0.084, +0.093 | | from the spacing bench, schematic (datasheet, TDC error) |
-| Single-shot range error from random jitter (mm rms) | 0.33 | 0.53 | 0.35 | | from the model bench, estimate (datasheet, TDC error) |
+| Coarse-bin DNL of the TDC, narrowest and widest bin (LSB of 83.3 ps) | -0.039, +0.039 | -0.034, +0.037 | -0.039, +0.037 | | from the spacing bench, schematic (datasheet, TDC error) |
+| Single-shot range error from random jitter (mm rms) | 0.48 | 0.60 | 0.38 | | from the model bench, estimate (datasheet, TDC error) |
 
-Lock at every corner is judged by the specification's two runs, because the whole transistor loop takes over 30 minutes a corner. The settling run keeps the bias, PFD, pump, filter and regulator as transistors around a ring and divider stand-in fitted at that corner, and starts with the reference 200 ps ahead at its source. The second run is ten reference cycles of the whole transistor loop started at the lock vctrl with the same step, in which every divider interval holds exactly N ring cycles and vctrl rises to pull the divider in. `make loop` runs the whole transistor loop to settling at tt. Its last run, on the current design, started 173.1 ps from lock at the PFD input and gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW over those cycles (band 4, icode 10, schematic), in 5,692 CPU-s.
+Lock at every corner is judged by the specification's two runs, because the whole transistor loop takes over 30 minutes a corner. The settling run keeps the bias, PFD, pump, filter and regulator as transistors around a ring and divider stand-in fitted at that corner, and starts with the reference 200 ps ahead at its source. The second run is ten reference cycles of the whole transistor loop started at the lock vctrl with the same step, in which every divider interval holds exactly N ring cycles and vctrl rises to pull the divider in. `make loop` runs the whole transistor loop to settling at tt. It has not run on the current ring and regulator. Its last run, on the ring with keepers at 2.5 times the main width, started 173.1 ps from lock at the PFD input and gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW over those cycles (band 4, icode 10, schematic), in 5,692 CPU-s. The lock transient, tuning, phase noise and cold start plots below are from the design before the spacing changes.
 
 ![lock transient](doc/plots/lock_transient.png)
 
@@ -55,7 +55,7 @@ Lock at every corner is judged by the specification's two runs, because the whol
 
 ![cold start](doc/plots/cold_start.png)
 
-Quadrature spacing is met at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The ring and buffers were chosen from the spacing change that a 10 mV offset on one device at a time gives (`python3 -m sagtic.sensitivity --corner tt`, doc/design_notes.rst, "Spacing by sensitivity"): keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and a restore stage of four parallel inverters in each buffer. The light keepers leave the ring's gain at lock at 10 to 19 GHz/V, about twice the plan, and the regulator's replica is a quarter of the pass so that its noise stays within the random-jitter row.
+Quadrature spacing is met at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The ring and buffers were chosen from the spacing change that a 10 mV offset on one device at a time gives (`python3 -m sagtic.sensitivity --corner tt`, doc/design_notes.rst, "Spacing by sensitivity"): keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and a restore stage of four parallel inverters in each buffer. The light keepers leave the ring's gain at lock at 10 to 21 GHz/V, about twice the plan, and the regulator's replica is a quarter of the pass so that its noise stays within the random-jitter row.
 
 The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/config.mk` and `flow/constraint.sdc`, and timed on its extracted routing at the kit's slow and fast Liberty corners (doc/flow.rst). The flow bench's last run took 12.8 minutes and 1,671 CPU-s with three threads.
 
