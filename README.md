@@ -85,18 +85,16 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 | Fault | Slip | Row it must fail | Last result |
 |---|---|---|---|
-| `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -31.6% at ff and 125 C, and below zero at ff and -40 C and at tt and 125 C (clean-clone run, schematic) |
-| `band_search_inverted` | The band search's comparison is inverted | logic_bench | caught: 60 failures (clean-clone run) |
+| `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -50.0% at ss and 125 C, -48.9% at tt and 125 C, -35.6% at ss and -40 C and -34.4% at tt and -40 C (clean-clone run, schematic) |
+| `band_search_inverted` | The band search's comparison is inverted | logic_bench | caught: 90 failures (clean-clone run) |
 | `flow_clock_period` | The flow's reference period is written in ns (4) where the SDC counts in ps | logic_setup_slack | caught: -2.881 ns at the slow corner (flow bench on a patched copy, 2,804 CPU-s), and caught in the clean-clone run |
-| `pump_ratio_halved` | The pump's nmos mirror is drawn with half its fins, so every code gives half the current | bandwidth_low | caught: 4.70 to 5.75 MHz against at least 8 at every corner (clean-clone run, model), and caught in the last release run; runs in the release run only |
+| `pump_ratio_halved` | The pump's nmos mirror is drawn with half its fins, so every code gives half the current | bandwidth_low | runs in the release run only, and has not run on the current design; on the ring with keepers at 2.5 times the main width it was caught at 4.70 to 5.75 MHz against at least 8 at every corner (model) |
 
 ### CI time
 
-The last clean-clone run of `.ci/run` (commit c306beb, on this machine with 8 cores, empty HOME, shared/ beside the clone) took 68 minutes of wall time and 345 CPU-minutes (20,251 s user, 420 s system). For its first 24 minutes two runs of the wire-load study shared the machine, on two of its cores. It ended SIGNOFF OPEN with exit 0: spec 19 of 21 items met, the two open ones being the spacing rows in `signoff/pending`, and faults 3 of 3 caught (the pump-ratio fault runs only in the release run). The spec check took 49 minutes and the faults 19. The spacing bench took 1,565, 1,550 and 2,839 CPU-s at tt, ss and ff, the loop bench 1,170, 1,026 and 1,425 CPU-s, the model bench 1,059 to 1,105 CPU-s a corner, the spur bench 313 to 514 and the flow bench 1,429.
+The last clean-clone run of `.ci/run` (commit 2c32908, on this machine with 8 cores, empty HOME, shared/ beside the clone, nothing else running) took 93 minutes of wall time and 586 CPU-minutes (34,678 s user, 454 s system). It ended SIGNOFF PASS with exit 0: spec 21 of 21 items met and faults 3 of 3 caught (the flow-clock fault at -2.928 ns of setup slack) (the pump-ratio fault runs only in the release run). The spec check took 69 minutes. The model bench took 3,157 CPU-s at ss, most of it in the noise runs at every lock point and the ripple transient of the regulator and running ring, the spacing bench 1,749, 1,659 and 2,731 CPU-s at tt, ss and ff, and the loop bench 2,413, 1,674 and 2,347 CPU-s. Later commits change only the documents, the open items and the model bench's minutes (60 to 90).
 
-`signoff run signoff/sagtic.toml --release` was run once, in the same clone after that CI run, and ended SIGNOFF FAIL with exit 1, in 75 minutes and 394 CPU-minutes. Its spec check met 19 of 21 items and failed on spacing_low and spacing_high, which a release run does not accept as open. Its faults caught 4 of 4, the pump-ratio fault included.
-
-A CI run needs about 345 CPU-minutes, which would take near three hours on a two-core machine, past the 120-minute cut of CI. Time steps above 2.5 ps stop in the kit's devices at ff, so the loop bench's settling run and ten transistor cycles cannot be cut by the step, and the spacing bench's 32 seeds a corner add 26 to 47 CPU-minutes a corner. This stands in `signoff/pending` as `ci_two_cores`.
+This is more than the 345 CPU-minutes of the previous run, 93 minutes is close to the 120-minute cut of CI even on 8 cores, and two cores cannot run it within that cut, which stands in `signoff/pending` as `ci_two_cores`. `signoff run signoff/sagtic.toml --release` has not run on the current design.
 
 ## Files
 
