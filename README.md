@@ -92,7 +92,7 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 ### CI time
 
-The last clean-clone run of `.ci/run` (commit 2c32908, on this machine with 8 cores, empty HOME, shared/ beside the clone, nothing else running) took 93 minutes of wall time and 586 CPU-minutes (34,678 s user, 454 s system). It ended SIGNOFF PASS with exit 0: spec 21 of 21 items met and faults 3 of 3 caught (the flow-clock fault at -2.928 ns of setup slack) (the pump-ratio fault runs only in the release run). The spec check took 69 minutes. The model bench took 3,157 CPU-s at ss, most of it in the noise runs at every lock point and the ripple transient of the regulator and running ring, the spacing bench 1,749, 1,659 and 2,731 CPU-s at tt, ss and ff, and the loop bench 2,413, 1,674 and 2,347 CPU-s. Later commits change only the documents, the open items and the model bench's minutes (60 to 90).
+The last clean-clone run of `.ci/run` (commit 2c32908, on this machine with 8 cores, empty HOME, shared/ beside the clone, nothing else running) took 93 minutes of wall time and 586 CPU-minutes (34,678 s user, 454 s system). It ended SIGNOFF PASS with exit 0: spec 21 of 21 items met and faults 3 of 3 caught (the flow-clock fault at -2.928 ns of setup slack) (the pump-ratio fault runs only in the release run). The spec check took 69 minutes. The model bench took 3,157 CPU-s at ss, most of it in the noise runs at every lock point and the ripple transient of the regulator and running ring, the spacing bench 1,749, 1,659 and 2,731 CPU-s at tt, ss and ff, and the loop bench 2,413, 1,674 and 2,347 CPU-s. Read from the run folder's file times, the benches took model 54 to 56 of their 60 minutes, loop 33 to 45 of 90, spacing 17 to 25 of 60, spur 11 to 15 of 30, tuning 5 to 13 of 20 and flow 24 of 65, so the model bench had no third to spare and the tuning bench at ss and -40 C none. Later commits change only the documents, the open items and the minutes of the model bench (60 to 90) and the tuning bench (20 to 30).
 
 This is more than the 345 CPU-minutes of the previous run, 93 minutes is close to the 120-minute cut of CI even on 8 cores, and two cores cannot run it within that cut, which stands in `signoff/pending` as `ci_two_cores`. `signoff run signoff/sagtic.toml --release` has not run on the current design.
 
