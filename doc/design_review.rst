@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before circuit work, by reading and hand calculation. The first review found R1 to R8; the second found C1 to C3. A review of the landed design at release readiness found E1 to E8. Each finding keeps its failing case, its severity, the fix taken and the run or test that covers it. Every finding's part is built, and each names the row or bench that covers it.
+The plan was reviewed twice before circuit work, by reading and hand calculation. The first review found R1 to R8; the second found C1 to C3. A review of the landed design at release readiness found E1 to E8. Each finding keeps its failing case, its severity, the fix taken and the run or test that covers it. Every finding's part is built but E7's, which stands with its reason, and each names the row or bench that covers it.
 
 .. list-table::
    :header-rows: 1
