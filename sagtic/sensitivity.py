@@ -7,7 +7,6 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import fit as fitting
 from . import loop, measure, mismatch, model, spacing, spice
 from .bench import cpu_seconds, report
 
@@ -109,18 +108,6 @@ def total(rows):
     return float(np.sqrt(sum(rss(changes, count) ** 2 for changes, count in rows)))
 
 
-def band_search(bench, lift, log):
-    """The band that calibration would pick for N = 12 with its counts taken lift above the mid preset."""
-    def counted(band, level):
-        found = bench.run(band, lift, full=False)
-        log(f"band {band} at {lift * 1e3:+.1f} mV from the mid preset: {found['frequency'] / 1e9:.4f} GHz, "
-            f"vreg {found['vreg']:.4f} V")
-        return {"ring_hz": found["frequency"]}
-
-    fit = {"fref": loop.REFERENCE_HZ, "vpre": {"mid": fitting.CENTRE_V}, "ring": loop.MeasuredRing(counted)}
-    return model.band_choice(fit, loop.DIVIDE)
-
-
 class Probe(spacing.Bench):
     """The spacing bench with one device at +10 mV in place of a seed's offsets."""
 
@@ -153,7 +140,7 @@ def main(argv=None):
         bench = Probe(setting)
         lines = bench.cells + mismatch.logical_lines(bench.deck, str(spacing.DECK), spacing.DECK.parent)
         found = devices(lines)
-        band = band_search(bench, args.lift, log) if args.band is None else args.band
+        band = spacing.band_search(bench, log, args.lift) if args.band is None else args.band
         nominal = bench.retune(band, args.lift, spacing.FIRST_GAIN_HZ_PER_V)
         bench.settle(nominal)
 

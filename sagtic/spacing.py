@@ -266,11 +266,13 @@ class Bench:
         raise SpacingError(f"seed {seed} ends at {probe['frequency'] / 1e9:.4f} GHz after {tries + 1} runs")
 
 
-def band_search(bench, log):
-    """The band that calibration picks for N = 12, from ring runs with vctrl at the mid preset."""
+def band_search(bench, log, lift=0.0):
+    """The band that calibration picks for N = 12, from ring runs with vctrl lift above the mid preset."""
+    where = "at the mid preset" if lift == 0 else f"at {lift * 1e3:+.1f} mV from the mid preset"
+
     def counted(band, level):
-        found = bench.run(band, 0.0, full=False)
-        log(f"band {band} at the mid preset: {found['frequency'] / 1e9:.4f} GHz, vreg {found['vreg']:.4f} V")
+        found = bench.run(band, lift, full=False)
+        log(f"band {band} {where}: {found['frequency'] / 1e9:.4f} GHz, vreg {found['vreg']:.4f} V")
         return {"ring_hz": found["frequency"]}
 
     fit = {"fref": loop.REFERENCE_HZ, "vpre": {"mid": fitting.CENTRE_V}, "ring": loop.MeasuredRing(counted)}
