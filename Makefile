@@ -3,7 +3,7 @@ LEAVES := $(wildcard xschem/*/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/leaf/%.spice,$(LEAVES))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all netlists test unit loop tuning-plot clean behavioural logic model fit-tt repeats blocks crossings wireload
+.PHONY: all netlists test unit loop tuning-plot plots clean behavioural logic model fit-tt repeats blocks crossings wireload
 
 all: netlists
 
@@ -60,6 +60,11 @@ tuning-plot: netlists
 	@mkdir -p doc/plots
 	$(PYTHON) -m sagtic.spice bench/tuning_curve.sp --corner tt --out build/runs/tuning_curve
 	$(PYTHON) -m sagtic.tuning build/runs/tuning_curve/tuning_curve.log --plot doc/plots/tuning.png
+
+# phase noise by source and the cold start, from the model bench's run folder at tt of the last signoff run
+plots:
+	@mkdir -p doc/plots
+	$(PYTHON) -m sagtic.plots build/signoff/sagtic/spec/model/tt --out doc/plots
 
 clean:
 	rm -rf build

@@ -1,5 +1,9 @@
 """Small PNG plots for the datasheet."""
 
+import argparse
+import json
+from pathlib import Path
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -52,3 +56,37 @@ def cold_start(times, errors, path, title="cold start at tt, N = 12, SystemVeril
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def from_model_run(folder, out, divide=12):
+    """Phase noise by source and the cold start, at the lock point of divide, from a model bench's run folder."""
+    from . import bench, logic, model
+
+    folder, out = Path(folder), Path(out)
+    fit = json.loads((folder / "fit.json").read_text())
+    band = model.calibration_band(fit, divide)
+    icode = bench.nominal_code(model, fit, divide, band)
+    sources = json.loads((folder / "noise.json").read_text())
+    key = f"n{divide}_b{band}"
+    if key not in sources:
+        raise SystemExit(f"{folder / 'noise.json'} holds no sources measured at N = {divide}, band {band}")
+    corner = folder.name
+    estimate = model.random_jitter(fit, sources[key], divide, band, icode)
+    model.plot_phase_noise(estimate["curves"], out / "phase_noise.png",
+                           f"phase noise by source at {corner}, N = {divide}, band {band}, icode {icode}")
+    times, errors = logic.read_trace(folder / f"coldstart_n{divide}" / f"icarus_cold_n{divide}.trace")
+    cold_start(times, errors, out / "cold_start.png",
+               f"cold start at {corner}, N = {divide}, SystemVerilog model with the logic")
+    print(f"rj_ps = {estimate['rj_ps']:.4f} at N = {divide}, band {band}, icode {icode}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet plots from a model bench run folder")
+    parser.add_argument("folder", help="the model bench's run folder at one corner, e.g. build/signoff/sagtic/spec/model/tt")
+    parser.add_argument("--out", default="doc/plots")
+    args = parser.parse_args(argv)
+    from_model_run(args.folder, args.out)
+
+
+if __name__ == "__main__":
+    main()
