@@ -76,6 +76,16 @@ def test_missing_or_wrong_values_fail():
         tuning.band_ends("")
 
 
+def test_band_that_ran_short_fails():
+    # a run that reaches its cap before the sixth rising edge prints its edge count in place of a frequency
+    text = sweep(LOWS, HIGHS).replace("flow7 = 1.900000e+09", "band 7 at the low end gave 4 rising edges")
+    with pytest.raises(tuning.TuningError, match="flow7"):
+        tuning.band_ends(text)
+    text = sweep(LOWS, HIGHS).replace("fhigh0 = 4.200000e+09", "fhigh0 = ")
+    with pytest.raises(tuning.TuningError, match="fhigh0"):
+        tuning.band_ends(text)
+
+
 def test_command_fails_on_missing_log(tmp_path):
     assert tuning.main([str(tmp_path / "none.log")]) == 1
     path = tmp_path / "run.log"
