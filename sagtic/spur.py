@@ -11,6 +11,8 @@ from . import fit as fitting
 
 ROOT = spice.ROOT
 DECK = ROOT / "bench" / "spur" / "spur.sp"
+RING_DECK = ROOT / "bench" / "spur" / "ring_point.sp"
+SELECTS = {"low": (0, 1), "mid": (0, 0), "high": (1, 0)}
 # the deck's reference edges rise at 3 ns + k/fref
 FIRST_EDGE_S = 3e-9
 # the start transient is over by cycle 14 at every corner, and the 100 ns tail after it moves the offset by less
@@ -91,6 +93,35 @@ def static_offset(time, reference, divided, level, cycles=CYCLES):
 
 # runs
 
+def ring_fit(setting, log):
+    """The part of the loop bench's fit that the stand-in and the presets use: the band search on the ring path,
+    the chosen band at the three preset levels, and the regulator's ceiling under the ring's load. Returns the fit
+    and the ring runs of the chosen band."""
+    points = {}
+
+    def measure(band, level):
+        if (band, level) not in points:
+            select0, select1 = SELECTS[level]
+            name = f"ring_b{band}_{level}"
+            values = {"band": band, "preset": 1, "select0": select0, "select1": select1}
+            text = characterise.set_params(characterise.expand(RING_DECK), characterise.scaled(setting, values))
+            found = fitting.parse_values(spice.run(setting.cells + "\n" + text, setting.folder / name, name, setting.header),
+                                         ["ring_hz", "vctrl_v", "ring_a", "vreg_v"])
+            points[band, level] = found
+            log(f"band {band} at vpre {level}: {found['ring_hz'] / 1e9:.4f} GHz, vctrl {found['vctrl_v']:.4f} V")
+        return points[band, level]
+
+    fit = {"fref": loop.REFERENCE_HZ, "vpre": {"mid": fitting.CENTRE_V}, "ring": loop.MeasuredRing(measure)}
+    band = model.band_choice(fit, loop.DIVIDE)
+    runs = [measure(band, level) for level in fitting.LEVELS]
+    fit["vpre"] = {level: run["vctrl_v"] for level, run in zip(fitting.LEVELS, runs)}
+    fit["ring"] = {str(band): fitting.quadratic([run["vctrl_v"] for run in runs], [run["ring_hz"] for run in runs])}
+
+    load = dict(zip(("ring0", "ringexp"), fitting.power_law([run["vreg_v"] for run in runs], [run["ring_a"] for run in runs])))
+    fit["regulator"] = characterise.read_regulator(characterise.run_deck(setting, "regulator", load)[0])
+    return fit, band, {(band, level): run for level, run in zip(fitting.LEVELS, runs)}
+
+
 def simulate(setting, params, name, steps=(None,), log=None):
     """The spur deck with its parameters set. Each largest time step is tried in turn, and KLU before the default
     solver at each, as the loop bench does."""
@@ -170,7 +201,7 @@ def main(argv=None):
 
     start = cpu_seconds()
     try:
-        fit, band, points = loop.loop_fit(setting, log)
+        fit, band, points = ring_fit(setting, log)
         band, vctrl, icode, counts = loop.presets(fit, loop.DIVIDE, band)
         fitted = cpu_seconds()
         log(f"band {band}, counts {counts}, lock vctrl {vctrl:.4f} V, icode {icode}, fit {fitted - start:.1f} CPU-s")

@@ -1,9 +1,11 @@
+import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from sagtic import measure, spur
+from sagtic import characterise, loop, measure, model, spice, spur
 
 CASES = Path(__file__).parent / "cases"
 FREF = 250e6
@@ -150,3 +152,77 @@ def test_figures_fail_on_garbled_or_missing_columns():
     table = measure.read_table(CASES / "spur_unnamed.txt")
     with pytest.raises(measure.MeasureError):
         spur.figures(table, {"fc1": 12e9, "fc2": 0.0}, 0.7, lambda text: None)
+
+
+# ring stand-in fit
+
+LEVELS = {"low": 0.30, "mid": 0.37, "high": 0.44}
+
+
+def ring_hz(band, vctrl):
+    """Bands 12% apart from 5.1 GHz at 0.37 V, 12 GHz/V each. Band 4 runs 2% above 3 GHz at the mid preset."""
+    return 5.1e9 * 0.88 ** band + 12e9 * (vctrl - 0.37)
+
+
+def fake_runs(monkeypatch):
+    runs = {"ring": [], "model": []}
+
+    def run(text, folder, name, header=""):
+        band, level = re.fullmatch(r"ring_b(\d)_(low|mid|high)", name).groups()
+        assert re.search(rf"(?m)^\.param .*\bband={band}\b", text)
+        assert re.search(r"(?m)^\.param .*\bpreset=1\b", text)
+        assert "rise=8" in text and "xring " in text and "xregulator " in text
+        runs["ring"].append(name)
+        vctrl = LEVELS[level]
+        return (f"ring_hz = {ring_hz(int(band), vctrl):.6e}\nvctrl_v = {vctrl}\n"
+                f"ring_a = {4.4e-3 * ((vctrl + 0.01) / 0.37) ** 2.5:.6e}\nvreg_v = {vctrl + 0.01}\n")
+
+    def run_deck(setting, name, params=None):
+        runs["model"].append((name, params))
+        return "regulator_pole_hz = 2.1e8\nvctrl_max_v = 0.452\n", 0.5
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(characterise, "run_deck", run_deck)
+    return runs
+
+
+def test_ring_fit_runs_the_ring_path_and_the_regulator_alone(tmp_path, monkeypatch):
+    runs = fake_runs(monkeypatch)
+    setting = SimpleNamespace(cells="", folder=tmp_path, header="", wscale=1.0)
+    fit, band, points = spur.ring_fit(setting, lambda text: None)
+
+    # the search counts bands 4, 6 and 5 at the mid preset, then band 4 at the other two levels
+    assert band == 4
+    assert runs["ring"] == ["ring_b4_mid", "ring_b6_mid", "ring_b5_mid", "ring_b4_low", "ring_b4_high"]
+    assert [name for name, _ in runs["model"]] == ["regulator"]
+    load = runs["model"][0][1]
+    assert load["ring0"] == pytest.approx(4.4e-3, rel=1e-5)
+    assert load["ringexp"] == pytest.approx(2.5, rel=1e-5)
+
+    assert set(points) == {(4, level) for level in LEVELS}
+    assert fit["vpre"] == LEVELS
+    assert fit["regulator"]["vctrl_max_v"] == pytest.approx(0.452)
+    assert model.ring_frequency(fit, 4, 0.40) == pytest.approx(ring_hz(4, 0.40), rel=1e-6)
+
+    band, vctrl, icode, counts = loop.presets(fit, loop.DIVIDE, band)
+    assert ring_hz(4, vctrl) == pytest.approx(12 * 250e6, rel=1e-6)
+    assert counts == [94, 65, 166]
+    stand_in = loop.ring_stand_in(points, band)
+    assert stand_in["fc1"] == pytest.approx(12e9, rel=1e-6)
+
+
+def test_ring_fit_fails_on_a_ring_that_ran_short(tmp_path, monkeypatch):
+    fake_runs(monkeypatch)
+    measured = spice.run
+
+    def ran_short(text, folder, name, header=""):
+        log = measured(text, folder, name, header)
+        if name != "ring_b4_low":
+            return log
+        # the run reached its cap before the eighth rising edge
+        return re.sub(r"(?m)^ring_hz = .*$", "ring_hz = ", log) + "meas tran last when v(i)=0.35 rise=8 failed!\n"
+
+    monkeypatch.setattr(spice, "run", ran_short)
+    setting = SimpleNamespace(cells="", folder=tmp_path, header="", wscale=1.0)
+    with pytest.raises(spur.fitting.FitError):
+        spur.ring_fit(setting, lambda text: None)
