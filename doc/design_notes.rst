@@ -368,3 +368,87 @@ Open items at release
 ---------------------
 
 Every binding row is met on the current design in the runs named above. The open items are parts rather than rows. The crossings, the block table and the wire-load study ran on the ring with keepers at 2.5 times the main width and the 1/16 replica, and must run again on the current cells. The regulator stops tracking at vctrl 0.449 V at ss, short of the window's top, and 9 mV below the top preset level at ff, where no lock point comes near it. The logic bench's neighbour case leaves Icp x slope 23.9% off target and stands as a listed miss. ci_two_cores records that CI needs about three hours on two cores.
+
+Bench cost, tuning
+------------------
+
+Each tuning run now pauses at every crossing of vdd/2 on v(i) (``stop when`` and ``resume``) and ends at the sixth rising edge, where the stops of Tuning windows ran the ring for eight periods or more. The 2.5 ps step and the reading over rising edges 3 to 6 are kept, and the list of fixed stops only caps a run. A run that reaches its cap short of six rising edges prints its edge count in place of a frequency, and the post script fails on the missing band. The first pause waits for t > 0, because a pause at the operating point leaves time a scalar that the control loop cannot index.
+
+Every run prints "Too many iterations without convergence" at its first pause. It is the message of the direct Newton attempt at the operating point, which dynamic gmin stepping then solves, and ngspice prints the stored message in place of "pause requested". The run goes on from the pause, and signoff does not count the line as an error. At tt the simulated time fell from 97 to 62 ns at -40 C and from 69 to 43 ns at 125 C. The table gives the CPU time of ``signoff sim signoff/sagtic.toml tuning -j 1`` over both temperatures of a corner. The runs before the change at ss and ff were not made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (CPU-s)
+     - After (CPU-s)
+   * - tt
+     - 344
+     - 221
+   * - ss
+     - not run
+     - 304
+   * - ff
+     - not run
+     - 159
+
+At tt every band frequency equals the unchanged deck's to the six printed digits. The edge times move by 1 fs at most, because the pauses change the time steps slightly. The ss and ff figures equal those of the last clean-clone run in the datasheet to its printed digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Slowest band at 0.28 V (GHz)
+     - Fastest band at 0.46 V (GHz)
+     - Least band overlap (%)
+   * - tt, -40 C
+     - 0.60851
+     - 6.6909
+     - 75.503
+   * - tt, 125 C
+     - 1.0686
+     - 6.0092
+     - 64.538
+   * - ss, -40 C
+     - 0.40316
+     - 4.7346
+     - 74.604
+   * - ss, 125 C
+     - 0.71429
+     - 4.2360
+     - 63.704
+   * - ff, -40 C
+     - 0.92724
+     - 9.4123
+     - 76.964
+   * - ff, 125 C
+     - 1.6132
+     - 8.4860
+     - 66.111
+
+The band-weight fault (tests/faults/band_weights_swapped.patch on a copy of the tree, after ``make netlists``) still misses band_overlap at ff with the new deck, at -32.27% at -40 C and -46.38% at 125 C.
+
+Bench cost, spur
+----------------
+
+The spur bench took its ring stand-in from the loop bench's whole fit, which also runs the pump deck and the PFD and divider timing deck, and its ring runs on bench/loop/ring_point.sp lasted 6 ns however fast the ring ran. The bench now has its own fit (``ring_fit`` in sagtic/spur.py). It makes the same band search, the same runs of the chosen band at the three preset levels and the same regulator run for the ceiling (vctrl_max_v), and leaves out the pump and timing decks, because neither the stand-in nor the presets read them. Its ring runs use bench/spur/ring_point.sp, the same ring path paused at each crossing of vdd/2 and ended at the eighth rising edge, with the frequency and the averages read over rising edges 4 to 8 as before. A 48 ns cap ends a ring that never gets there, and its failed measurements stop the bench.
+
+The table gives the CPU time of ``signoff sim signoff/sagtic.toml spur -j 1``, with the bench's own cpu_s_fit in parentheses. The locked run is unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (CPU-s)
+     - After (CPU-s)
+   * - tt
+     - 171 (104)
+     - 105 (35)
+   * - ss
+     - 168 (98)
+     - 112 (43)
+   * - ff
+     - 280 (105)
+     - 207 (36)
+
+Every figure that the bench prints is unchanged to its printed digits at all three corners, and the ring runs agree to six digits. The spur is -84.769 dBc at tt (band 2, icode 2), -78.979 dBc at ss (band 0, icode 6) and -84.989 dBc at ff (band 6, icode 1).
