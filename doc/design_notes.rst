@@ -431,7 +431,7 @@ The band-weight fault (tests/faults/band_weights_swapped.patch on a copy of the 
 Bench cost, spur
 ----------------
 
-The spur bench took its ring stand-in from the loop bench's whole fit, which also runs the pump deck and the PFD and divider timing deck, and its ring runs on bench/loop/ring_point.sp lasted 6 ns however fast the ring ran. The bench now has its own fit (``ring_fit`` in sagtic/spur.py). It makes the same band search, the same runs of the chosen band at the three preset levels and the same regulator run for the ceiling (vctrl_max_v), and leaves out the pump and timing decks, because neither the stand-in nor the presets read them. Its ring runs use bench/spur/ring_point.sp, the same ring path paused at each crossing of vdd/2 and ended at the eighth rising edge, with the frequency and the averages read over rising edges 4 to 8 as before. A 48 ns cap ends a ring that never gets there, and its failed measurements stop the bench.
+The spur bench took its ring stand-in from the loop bench's whole fit, which also runs the pump deck and the PFD and divider timing deck, and its ring runs on bench/loop/ring_point.sp lasted at least 6 ns however fast the ring ran. The bench now has its own fit (``ring_fit`` in sagtic/spur.py). It makes the same band search, the same runs of the chosen band at the three preset levels and the same regulator run for the ceiling (vctrl_max_v), and leaves out the pump and timing decks, because neither the stand-in nor the presets read them. Its ring runs use bench/spur/ring_point.sp, the same ring path paused at each crossing of vdd/2 and ended at the eighth rising edge, with the frequency and the averages read over rising edges 4 to 8 as before. A 48 ns cap ends a ring that never gets there, and its failed measurements stop the bench.
 
 The table gives the CPU time of ``signoff sim signoff/sagtic.toml spur -j 1``, with the bench's own cpu_s_fit in parentheses. The locked run is unchanged.
 
