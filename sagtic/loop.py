@@ -3,6 +3,7 @@ divider fitted at the corner, and ten reference cycles of the whole transistor l
 runs the same step, and the whole transistor loop can still be run to settling (--whole)."""
 
 import argparse
+import re
 import resource
 import sys
 from pathlib import Path
@@ -54,10 +55,21 @@ def bits(value, count):
     return [value >> bit & 1 for bit in range(count)]
 
 
+def stalled(log_path):
+    """True when the run got into its transient and stopped there with a time step too small. A failed operating
+    point also ends in a time step too small, at the initial time point, and is not a stall."""
+    try:
+        return re.search(r"Timestep too small; time = ", Path(log_path).read_text()) is not None
+    except OSError:
+        return False
+
+
 def simulate(setting, name, params, folder_name=None, steps=(), log=None):
     """One loop deck with its parameters set, on the setting's cells. KLU is tried first and the default solver
-    after it, because KLU's operating point has failed on the ring path at ff. Where steps are given, each largest
-    time step is tried in turn, because a step that suits one corner can stop at another."""
+    after it, because KLU's operating point has failed on the ring path at ff. A run that stalls in its transient
+    goes straight to the next step, because the default solver has never got past a point where KLU stopped and
+    costs a whole run to find that out. Where steps are given, each largest time step is tried in turn, because a
+    step that suits one corner can stop at another."""
     folder = setting.folder / (folder_name or name)
     failure = None
     for step in steps or (None,):
@@ -69,6 +81,8 @@ def simulate(setting, name, params, folder_name=None, steps=(), log=None):
                 return spice.run(text.replace("method=trap klu", solver), folder, name, setting.header)
             except spice.SimulationError as error:
                 failure = error
+            if stalled(folder / f"{name}.log"):
+                break
         if log and step is not None:
             # the solver's own words would read as a failed run to whoever scans this output
             log(f"{folder_name or name}: no solution with a {step * 1e12:g} ps step")

@@ -59,3 +59,43 @@ def test_model_error_catches_a_doubled_or_flipped_response():
 def test_bits():
     assert loop.bits(11, 5) == [1, 1, 0, 1, 0]
     assert loop.bits(4, 3) == [0, 0, 1]
+
+
+class Runs:
+    def __init__(self, words):
+        self.words = list(words)
+        self.decks = []
+
+    def __call__(self, text, folder, name, header):
+        self.decks.append(text)
+        folder.mkdir(parents=True, exist_ok=True)
+        words = self.words.pop(0)
+        (folder / f"{name}.log").write_text(words)
+        if words != "done":
+            raise loop.spice.SimulationError(words)
+        return words
+
+
+def run_settle(tmp_path, monkeypatch, words, log=None):
+    runs = Runs(words)
+    monkeypatch.setattr(loop.spice, "run", runs)
+    setting = type("Setting", (), {"folder": tmp_path, "cells": "", "header": "", "wscale": 1.0})()
+    loop.simulate(setting, "settle", {}, steps=(4e-12, 2.5e-12), log=log)
+    return ["klu" in deck.split("method=trap")[1].split("\n")[0] for deck in runs.decks]
+
+
+def test_a_stall_goes_to_the_next_step_on_klu(tmp_path, monkeypatch):
+    stall = "doAnalyses: TRAN:  Timestep too small; time = 5.68e-08\nrun simulation(s) aborted"
+    notes = []
+    assert run_settle(tmp_path, monkeypatch, [stall, "done"], notes.append) == [True, True]
+    assert notes == ["settle: no solution with a 4 ps step"]
+
+
+def test_a_failed_operating_point_tries_the_default_solver(tmp_path, monkeypatch):
+    failed = ("Warning: source stepping failed\nError: Transient op failed, timestep too small\n"
+              "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"xpll.xbias.enb\"\n"
+              "run simulation(s) aborted")
+    assert run_settle(tmp_path, monkeypatch, [failed, "done"]) == [True, False]
+    stall = "doAnalyses: TRAN:  Timestep too small; time = 1e-08"
+    with pytest.raises(loop.spice.SimulationError):
+        run_settle(tmp_path, monkeypatch, [failed, stall, stall])
