@@ -106,8 +106,8 @@ class MeasuredRing(dict):
 
 def loop_fit(setting, log):
     """What the loop needs of the fit at this corner: the band search on the ring path, the chosen band at the three
-    preset levels, pump currents, regulator pole and PFD and divider timing. Returns the fit and the ring runs of the
-    chosen band."""
+    preset levels, regulator pole and PFD and divider timing. Returns the fit and the ring runs of the chosen band.
+    The pump is measured once the code is known (pump_fit)."""
     points = {}
 
     def measure(band, level):
@@ -129,11 +129,26 @@ def loop_fit(setting, log):
     fit["ring"] = {str(band): fitting.quadratic([run["vctrl_v"] for run in runs], [run["ring_hz"] for run in runs])}
 
     load = dict(zip(("ring0", "ringexp"), fitting.power_law([run["vreg_v"] for run in runs], [run["ring_a"] for run in runs])))
-    fit["pump"] = characterise.read_pump(characterise.run_deck(setting, "pump")[0])
     fit["regulator"] = characterise.read_regulator(characterise.run_deck(setting, "regulator", load)[0])
     fit["pfd"], fit["divider"] = characterise.read_timing(characterise.run_deck(setting, "timing")[0])
     fit["filter"] = characterise.filter_values(setting)
     return fit, band, {(band, level): run for level, run in zip(fitting.LEVELS, runs)}
+
+
+def pump_fit(setting, icode):
+    """Up and down current at icode alone, the only code that the loop runs. The other codes hold nan."""
+    text = characterise.set_params(characterise.expand(DECKS / "pump.sp"), characterise.scaled(setting, {"code": icode}))
+    log = spice.run(setting.cells + "\n" + text, setting.folder / "pump", "pump", setting.header)
+    return read_pump(log, icode)
+
+
+def read_pump(log, icode):
+    found = fitting.parse_values(log, ["pump_up_a", "pump_down_a"])
+    table = {}
+    for side in ("up", "down"):
+        table[side] = [float("nan")] * fitting.CODES
+        table[side][icode] = found[f"pump_{side}_a"]
+    return table
 
 
 def ring_stand_in(points, band):
@@ -264,6 +279,7 @@ def main(argv=None):
         band, vctrl, icode, counts = presets(fit, DIVIDE, band)
         log(f"band {band}, counts {counts}, lock vctrl {vctrl:.4f} V, ring gain {model.ring_gain(fit, band, vctrl) / 1e9:.3f} "
             f"GHz/V, icode {icode}")
+        fit["pump"] = pump_fit(setting, icode)
         if args.whole:
             return whole_loop(setting, fit, band, vctrl, icode, log, args.plot)
 

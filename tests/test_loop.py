@@ -61,6 +61,17 @@ def test_bits():
     assert loop.bits(4, 3) == [0, 0, 1]
 
 
+def test_pump_table_holds_the_loop_code_alone():
+    table = loop.read_pump("vpre_mid_v = 0.370163\npump_up_a = 1.51829E-05\npump_down_a = 1.51928E-05\n", 2)
+    assert table["up"][2] == 1.51829e-05 and table["down"][2] == 1.51928e-05
+    assert all(np.isnan(value) for side in table.values() for code, value in enumerate(side) if code != 2)
+    assert model.pump_currents({"pump": table}, 2) == [1.51829e-05, 1.51928e-05]
+    with pytest.raises(model.FitError):
+        model.pump_currents({"pump": table}, 3)
+    with pytest.raises(fitting.FitError):
+        loop.read_pump("pump_up_a = 1.5E-05\n", 2)
+
+
 class Runs:
     def __init__(self, words):
         self.words = list(words)
