@@ -27,6 +27,10 @@ PROBE_S = 8e-9
 SETTLE_START_S = 3e-9
 SETTLE_STEPS_S = (5e-12, 4e-12, 2.5e-12)
 WHOLE_STEPS_S = (2e-12, 2.5e-12)
+# a ring-path run with nothing measured to bound it keeps the deck's own first length
+RING_LENGTH_S = 6e-9
+RING_PERIODS = 9
+RING_MARGIN_S = 0.3e-9
 
 
 class LoopError(RuntimeError):
@@ -104,6 +108,18 @@ class MeasuredRing(dict):
         return super().__contains__(key)
 
 
+def ring_length(points, band, level):
+    """First length of a ring-path run. A run already made at a band no faster and a level no higher runs no faster
+    than this one, so its frequency bounds the time to the eighth rising edge. The deck doubles a run that falls
+    short."""
+    order = fitting.LEVELS.index(level)
+    bounds = [run["ring_hz"] for (other, done), run in points.items()
+              if other >= band and fitting.LEVELS.index(done) <= order]
+    if not bounds:
+        return RING_LENGTH_S
+    return min(RING_PERIODS / max(bounds) + RING_MARGIN_S, RING_LENGTH_S)
+
+
 def loop_fit(setting, log):
     """What the loop needs of the fit at this corner: the band search on the ring path, the chosen band at the three
     preset levels, regulator pole and PFD and divider timing. Returns the fit and the ring runs of the chosen band.
@@ -114,7 +130,8 @@ def loop_fit(setting, log):
         if (band, level) not in points:
             select0, select1 = {"low": (0, 1), "mid": (0, 0), "high": (1, 0)}[level]
             name = f"ring_b{band}_{level}"
-            values = {"band": band, "preset": 1, "select0": select0, "select1": select1}
+            values = {"band": band, "preset": 1, "select0": select0, "select1": select1,
+                      "stop": ring_length(points, band, level)}
             text = characterise.set_params(characterise.expand(DECKS / "ring_point.sp"), characterise.scaled(setting, values))
             found = fitting.parse_values(spice.run(setting.cells + "\n" + text, setting.folder / name, name, setting.header),
                                          ["ring_hz", "vctrl_v", "ring_a", "vreg_v"])

@@ -61,6 +61,18 @@ def test_bits():
     assert loop.bits(4, 3) == [0, 0, 1]
 
 
+def test_ring_length_is_bounded_by_slower_runs_only():
+    assert loop.ring_length({}, 2, "mid") == loop.RING_LENGTH_S
+    slower = {(4, "mid"): {"ring_hz": 2.2e9}}
+    assert loop.ring_length(slower, 2, "mid") == pytest.approx(loop.RING_PERIODS / 2.2e9 + loop.RING_MARGIN_S)
+    assert loop.ring_length(slower, 4, "high") == pytest.approx(loop.RING_PERIODS / 2.2e9 + loop.RING_MARGIN_S)
+    assert loop.ring_length(slower, 4, "low") == loop.RING_LENGTH_S
+    assert loop.ring_length(slower, 5, "mid") == loop.RING_LENGTH_S
+    both = slower | {(3, "mid"): {"ring_hz": 2.6e9}}
+    assert loop.ring_length(both, 2, "mid") == pytest.approx(loop.RING_PERIODS / 2.6e9 + loop.RING_MARGIN_S)
+    assert loop.ring_length({(7, "low"): {"ring_hz": 0.9e9}}, 0, "mid") == loop.RING_LENGTH_S
+
+
 def test_pump_table_holds_the_loop_code_alone():
     table = loop.read_pump("vpre_mid_v = 0.370163\npump_up_a = 1.51829E-05\npump_down_a = 1.51928E-05\n", 2)
     assert table["up"][2] == 1.51829e-05 and table["down"][2] == 1.51928e-05

@@ -1,7 +1,8 @@
 * sagtic ring path at one band and preset level, for the loop bench's band search
 .include ../ring_path.spi
 
-* the run doubles its length until the ring has given eight rising edges, the frequency is read over edges 4 to 8
+* the run doubles its length until the ring has given eight rising edges, the frequency is read over edges 4 to 8.
+* the loop bench sets the first length from the runs it has made
 .csparam stop=6n
 
 .control
@@ -15,16 +16,18 @@ set found = 0
 while $found = 0
   reset
   tran 1p $length 0 2.5p
-  let first = -1
-  let last = -1
-  meas tran first when v(i)=$&half rise=4
-  meas tran last when v(i)=$&half rise=8
-  if last > 0
+  * edges are counted before meas is asked for them, because a failed meas prints an error that fails the run
+  let points = length(time)
+  let rises = mean((v(i)[0,points-2] lt $&half)*(v(i)[1,points-1] ge $&half))*(points-1)
+  if rises ge 8
     set found = 1
+  else
+    let longer = 2*$length
+    set length = $&longer
   end
-  let longer = 2*$length
-  set length = $&longer
 end
+meas tran first when v(i)=$&half rise=4
+meas tran last when v(i)=$&half rise=8
 let frequency = 4/(last - first)
 meas tran held avg v(vctrl) from=$&first to=$&last
 meas tran drawn avg i(vring) from=$&first to=$&last
