@@ -25,7 +25,8 @@ CYCLES = 10
 PROBE_S = 8e-9
 # the settling run's div edges rise at 3 ns + k/fref (bench/loop/settle.sp)
 SETTLE_START_S = 3e-9
-SETTLE_STEPS_S = (5e-12, 4e-12, 2.5e-12)
+# 5 ps runs through at ss, and at tt and ff both 5 ps and 4 ps stop at a PFD edge
+SETTLE_STEPS_S = (5e-12, 2.5e-12)
 WHOLE_STEPS_S = (2e-12, 2.5e-12)
 # a ring-path run with nothing measured to bound it keeps the deck's own first length
 RING_LENGTH_S = 6e-9

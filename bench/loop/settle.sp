@@ -64,7 +64,7 @@ Cdivin divin 0 1f
 
 .ic v(vctrl)={vctrl0} v(xfilter.zero)={vctrl0} v(phase)=0
 * a 5 ps step costs half the CPU of 2.5 ps, but the kit's devices stop converging at some PFD edges
-* with it, so the bench falls back to 4 ps and then 2.5 ps
+* with it, so the bench falls back to 2.5 ps
 .tran 1p {stop} 0 {maxstep}
 
 .control
