@@ -368,3 +368,179 @@ Open items at release
 ---------------------
 
 Every binding row is met on the current design in the runs named above. The open items are parts rather than rows. The crossings, the block table and the wire-load study ran on the ring with keepers at 2.5 times the main width and the 1/16 replica, and must run again on the current cells. The regulator stops tracking at vctrl 0.449 V at ss, short of the window's top, and 9 mV below the top preset level at ff, where no lock point comes near it. The logic bench's neighbour case leaves Icp x slope 23.9% off target and stands as a listed miss. ci_two_cores records that CI needs about three hours on two cores.
+
+Bench cost, loop
+----------------
+
+The loop bench spent CPU on tries that stopped, on a pump deck run at every code, and on ring-path runs longer than their measurement. Four changes remove that work, and every figure that the bench prints is unchanged at tt, ss and ff.
+
+A run that stalls in its transient, with a time step too small after the start, goes straight to the next step on KLU. The default solver never got past the point where KLU stopped, and each such try cost a run up to that point. It is still tried when KLU finds no operating point, as in the free-running probe at ff. A failed operating point also ends in a time step too small, at the initial time point, so only a stall at a later time counts.
+
+The settling run falls back from 5 ps straight to 2.5 ps. At ss the 5 ps run goes through, while at tt and ff both 5 ps and 4 ps stop at a PFD edge, so the 4 ps tries never gave a run.
+
+The pump is measured at the chosen code alone (bench/loop/pump.sp), in three operating points in place of 65, because no figure uses another code. The other codes hold nan. The up and down currents at the chosen code agree with those of the model deck to the printed six digits at every corner. The spur bench takes its fit from the same function, and it no longer runs the pump either, which none of its figures uses.
+
+A ring-path run starts from nine periods plus 0.3 ns of the fastest run already made at a band no faster and a level no higher, and from 6 ns when there is none. The deck counts the rising edges before it asks meas for them and doubles a run that falls short. Before, a run that fell short stopped the bench, because the failed meas printed an error.
+
+CPU-s are the bench's own cpu_s from ``signoff sim signoff/sagtic.toml loop -j 1`` at each corner, with the unchanged code run first on the same machine. Other benches shared the machine throughout, and the runs common to both versions took 3% less CPU at tt, 10% more at ss and 6% more at ff in the second set, which hides the ss saving.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - 975.6
+     - 795.4
+   * - ss
+     - 619.5
+     - 659.9
+   * - ff
+     - 882.2
+     - 866.2
+
+Split by run, from the total analysis time in each ngspice log, the parts that changed fell at every corner. Tries that stopped or failed are the bench's cpu_s less the logs of the runs kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (CPU-s)
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - Tries that stopped or failed
+     - 127.0
+     - 5.2
+     - none
+     - none
+     - 54.0
+     - 20.8
+   * - Pump
+     - 19.3
+     - 0.9
+     - 8.6
+     - 0.4
+     - 15.7
+     - 0.7
+   * - Ring-path runs
+     - 65.6
+     - 49.9
+     - 71.0
+     - 65.6
+     - 66.9
+     - 57.7
+   * - Runs common to both
+     - 763.8
+     - 739.5
+     - 540.1
+     - 593.4
+     - 745.6
+     - 787.0
+
+Every run kept is the same deck on the same solver and step as before, and the settling, probe and ten-cycle waveforms are identical byte for byte. The printed figures are therefore equal at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - band
+     - 2
+     - 2
+     - 0
+     - 0
+     - 6
+     - 6
+   * - icode
+     - 2
+     - 2
+     - 6
+     - 6
+     - 1
+     - 1
+   * - vctrl_lock_v
+     - 0.37010
+     - 0.37010
+     - 0.35320
+     - 0.35320
+     - 0.39541
+     - 0.39541
+   * - ring_gain_ghz_per_v
+     - 15.7483
+     - 15.7483
+     - 12.1706
+     - 12.1706
+     - 16.4558
+     - 16.4558
+   * - settle_start_error_ps
+     - 189.805
+     - 189.805
+     - 190.327
+     - 190.327
+     - 189.843
+     - 189.843
+   * - wander_ps
+     - 2.7486
+     - 2.7486
+     - 1.5596
+     - 1.5596
+     - 2.3317
+     - 2.3317
+   * - settle_final_error_ps
+     - -1.851
+     - -1.851
+     - -4.441
+     - -4.441
+     - 0.763
+     - 0.763
+   * - settle_model_error_pct
+     - 1.618
+     - 1.618
+     - 1.853
+     - 1.853
+     - 3.319
+     - 3.319
+   * - transistor_start_error_ps
+     - 168.790
+     - 168.790
+     - 162.397
+     - 162.397
+     - 180.802
+     - 180.802
+   * - transistor_end_error_ps
+     - -4.130
+     - -4.130
+     - -13.585
+     - -13.585
+     - -8.238
+     - -8.238
+   * - transistor_vctrl_rise_mv
+     - 0.2423
+     - 0.2423
+     - 0.2201
+     - 0.2201
+     - 0.3018
+     - 0.3018
+   * - model_error_pct
+     - 1.795
+     - 1.795
+     - 9.673
+     - 9.673
+     - 0.418
+     - 0.418
+   * - power_mw
+     - 4.7810
+     - 4.7810
+     - 3.5103
+     - 3.5103
+     - 7.5334
+     - 7.5334
