@@ -3,6 +3,7 @@ divider fitted at the corner, and ten reference cycles of the whole transistor l
 runs the same step, and the whole transistor loop can still be run to settling (--whole)."""
 
 import argparse
+import re
 import resource
 import sys
 from pathlib import Path
@@ -24,8 +25,13 @@ CYCLES = 10
 PROBE_S = 8e-9
 # the settling run's div edges rise at 3 ns + k/fref (bench/loop/settle.sp)
 SETTLE_START_S = 3e-9
-SETTLE_STEPS_S = (5e-12, 4e-12, 2.5e-12)
+# 5 ps runs through at ss, and at tt and ff both 5 ps and 4 ps stop at a PFD edge
+SETTLE_STEPS_S = (5e-12, 2.5e-12)
 WHOLE_STEPS_S = (2e-12, 2.5e-12)
+# a ring-path run with nothing measured to bound it keeps the deck's own first length
+RING_LENGTH_S = 6e-9
+RING_PERIODS = 9
+RING_MARGIN_S = 0.3e-9
 
 
 class LoopError(RuntimeError):
@@ -54,10 +60,21 @@ def bits(value, count):
     return [value >> bit & 1 for bit in range(count)]
 
 
+def stalled(log_path):
+    """True when the run got into its transient and stopped there with a time step too small. A failed operating
+    point also ends in a time step too small, at the initial time point, and is not a stall."""
+    try:
+        return re.search(r"Timestep too small; time = ", Path(log_path).read_text()) is not None
+    except OSError:
+        return False
+
+
 def simulate(setting, name, params, folder_name=None, steps=(), log=None):
     """One loop deck with its parameters set, on the setting's cells. KLU is tried first and the default solver
-    after it, because KLU's operating point has failed on the ring path at ff. Where steps are given, each largest
-    time step is tried in turn, because a step that suits one corner can stop at another."""
+    after it, because KLU's operating point has failed on the ring path at ff. A run that stalls in its transient
+    goes straight to the next step, because the default solver has never got past a point where KLU stopped and
+    costs a whole run to find that out. Where steps are given, each largest time step is tried in turn, because a
+    step that suits one corner can stop at another."""
     folder = setting.folder / (folder_name or name)
     failure = None
     for step in steps or (None,):
@@ -69,6 +86,8 @@ def simulate(setting, name, params, folder_name=None, steps=(), log=None):
                 return spice.run(text.replace("method=trap klu", solver), folder, name, setting.header)
             except spice.SimulationError as error:
                 failure = error
+            if stalled(folder / f"{name}.log"):
+                break
         if log and step is not None:
             # the solver's own words would read as a failed run to whoever scans this output
             log(f"{folder_name or name}: no solution with a {step * 1e12:g} ps step")
@@ -90,17 +109,30 @@ class MeasuredRing(dict):
         return super().__contains__(key)
 
 
+def ring_length(points, band, level):
+    """First length of a ring-path run. A run already made at a band no faster and a level no higher runs no faster
+    than this one, so its frequency bounds the time to the eighth rising edge. The deck doubles a run that falls
+    short."""
+    order = fitting.LEVELS.index(level)
+    bounds = [run["ring_hz"] for (other, done), run in points.items()
+              if other >= band and fitting.LEVELS.index(done) <= order]
+    if not bounds:
+        return RING_LENGTH_S
+    return min(RING_PERIODS / max(bounds) + RING_MARGIN_S, RING_LENGTH_S)
+
+
 def loop_fit(setting, log):
     """What the loop needs of the fit at this corner: the band search on the ring path, the chosen band at the three
-    preset levels, pump currents, regulator pole and PFD and divider timing. Returns the fit and the ring runs of the
-    chosen band."""
+    preset levels, regulator pole and PFD and divider timing. Returns the fit and the ring runs of the chosen band.
+    The pump is measured once the code is known (pump_fit)."""
     points = {}
 
     def measure(band, level):
         if (band, level) not in points:
             select0, select1 = {"low": (0, 1), "mid": (0, 0), "high": (1, 0)}[level]
             name = f"ring_b{band}_{level}"
-            values = {"band": band, "preset": 1, "select0": select0, "select1": select1}
+            values = {"band": band, "preset": 1, "select0": select0, "select1": select1,
+                      "stop": ring_length(points, band, level)}
             text = characterise.set_params(characterise.expand(DECKS / "ring_point.sp"), characterise.scaled(setting, values))
             found = fitting.parse_values(spice.run(setting.cells + "\n" + text, setting.folder / name, name, setting.header),
                                          ["ring_hz", "vctrl_v", "ring_a", "vreg_v"])
@@ -115,11 +147,26 @@ def loop_fit(setting, log):
     fit["ring"] = {str(band): fitting.quadratic([run["vctrl_v"] for run in runs], [run["ring_hz"] for run in runs])}
 
     load = dict(zip(("ring0", "ringexp"), fitting.power_law([run["vreg_v"] for run in runs], [run["ring_a"] for run in runs])))
-    fit["pump"] = characterise.read_pump(characterise.run_deck(setting, "pump")[0])
     fit["regulator"] = characterise.read_regulator(characterise.run_deck(setting, "regulator", load)[0])
     fit["pfd"], fit["divider"] = characterise.read_timing(characterise.run_deck(setting, "timing")[0])
     fit["filter"] = characterise.filter_values(setting)
     return fit, band, {(band, level): run for level, run in zip(fitting.LEVELS, runs)}
+
+
+def pump_fit(setting, icode):
+    """Up and down current at icode alone, the only code that the loop runs. The other codes hold nan."""
+    text = characterise.set_params(characterise.expand(DECKS / "pump.sp"), characterise.scaled(setting, {"code": icode}))
+    log = spice.run(setting.cells + "\n" + text, setting.folder / "pump", "pump", setting.header)
+    return read_pump(log, icode)
+
+
+def read_pump(log, icode):
+    found = fitting.parse_values(log, ["pump_up_a", "pump_down_a"])
+    table = {}
+    for side in ("up", "down"):
+        table[side] = [float("nan")] * fitting.CODES
+        table[side][icode] = found[f"pump_{side}_a"]
+    return table
 
 
 def ring_stand_in(points, band):
@@ -250,6 +297,7 @@ def main(argv=None):
         band, vctrl, icode, counts = presets(fit, DIVIDE, band)
         log(f"band {band}, counts {counts}, lock vctrl {vctrl:.4f} V, ring gain {model.ring_gain(fit, band, vctrl) / 1e9:.3f} "
             f"GHz/V, icode {icode}")
+        fit["pump"] = pump_fit(setting, icode)
         if args.whole:
             return whole_loop(setting, fit, band, vctrl, icode, log, args.plot)
 
