@@ -435,6 +435,24 @@ The spur bench took its ring stand-in from the loop bench's whole fit, which als
 
 The table gives the CPU time of ``signoff sim signoff/sagtic.toml spur -j 1``, with the bench's own cpu_s_fit in parentheses. The locked run is unchanged.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (CPU-s)
+     - After (CPU-s)
+   * - tt
+     - 171 (104)
+     - 105 (35)
+   * - ss
+     - 168 (98)
+     - 112 (43)
+   * - ff
+     - 280 (105)
+     - 207 (36)
+
+Every figure that the bench prints is unchanged to its printed digits at all three corners, and the ring runs agree to six digits. The spur is -84.769 dBc at tt (band 2, icode 2), -78.979 dBc at ss (band 0, icode 6) and -84.989 dBc at ff (band 6, icode 1).
+
 Bench cost, loop
 ----------------
 
@@ -454,20 +472,6 @@ CPU-s are the bench's own cpu_s from ``signoff sim signoff/sagtic.toml loop -j 1
    :header-rows: 1
 
    * - Corner
-     - Before (CPU-s)
-     - After (CPU-s)
-   * - tt
-     - 171 (104)
-     - 105 (35)
-   * - ss
-     - 168 (98)
-     - 112 (43)
-   * - ff
-     - 280 (105)
-     - 207 (36)
-
-Every figure that the bench prints is unchanged to its printed digits at all three corners, and the ring runs agree to six digits. The spur is -84.769 dBc at tt (band 2, icode 2), -78.979 dBc at ss (band 0, icode 6) and -84.989 dBc at ff (band 6, icode 1).
-
      - Before
      - After
    * - tt
