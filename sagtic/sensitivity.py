@@ -130,13 +130,14 @@ def main(argv=None):
     parser.add_argument("--lift", type=float, default=0.0,
                         help="volts above the mid preset at which the band is chosen, for a lock point moved up")
     parser.add_argument("--band", type=int, help="band to run in, in place of the search")
-    parser.add_argument("--jobs", type=int, default=spacing.JOBS, help="ngspice runs at a time")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at a time, in place of $SAGTIC_JOBS")
     args = parser.parse_args(argv)
     setting = loop.Setting(args.corner, "sensitivity")
     log = loop.notebook(setting, "sensitivity")
 
     start = cpu_seconds()
     try:
+        workers = args.jobs or spacing.jobs()
         bench = Probe(setting)
         lines = bench.cells + mismatch.logical_lines(bench.deck, str(spacing.DECK), spacing.DECK.parent)
         found = devices(lines)
@@ -153,7 +154,7 @@ def main(argv=None):
             f"spacings {' '.join(f'{value * 1e12:.3f}' for value in centred)} ps")
         table = roles(found, band)
         common = sum(1 for path in found if re.match(COMMON, path))
-        with ThreadPoolExecutor(args.jobs) as pool:
+        with ThreadPoolExecutor(workers) as pool:
             runs = list(pool.map(lambda row: bench.retune(band, nominal["dvctrl"], slope, row[1]), table))
         rows = []
         for (name, path, count), found_run in zip(table, runs):

@@ -1,6 +1,7 @@
 """Quadrature spacing at 3.0 GHz over seeded threshold offsets, on the bias, regulator, ring and buffers."""
 
 import argparse
+import os
 import re
 import sys
 import threading
@@ -39,6 +40,16 @@ JOBS = 3
 
 class SpacingError(RuntimeError):
     pass
+
+
+def jobs():
+    """ngspice runs at a time, from $SAGTIC_JOBS (default JOBS), each run on one thread."""
+    text = os.environ.get("SAGTIC_JOBS", "").strip()
+    if not text:
+        return JOBS
+    if not text.isdigit() or not 1 <= int(text) <= 64:
+        raise SpacingError(f"SAGTIC_JOBS '{text}' is not a count of runs from 1 to 64")
+    return int(text)
 
 
 # measurement
@@ -283,7 +294,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="quadrature spacing over seeded offsets at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="how many of the fixed seeds to run")
-    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at a time")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at a time, in place of $SAGTIC_JOBS")
     parser.add_argument("--wscale", type=float, default=1.0, help="wire load scale on ring, regulator and buffers")
     args = parser.parse_args(argv)
     setting = loop.Setting(args.corner, "spacing")
@@ -291,6 +302,7 @@ def main(argv=None):
 
     start = cpu_seconds()
     try:
+        workers = args.jobs or jobs()
         bench = Bench(setting, args.wscale)
         band = band_search(bench, log)
         nominal = bench.retune(band, 0.0, FIRST_GAIN_HZ_PER_V)
@@ -305,7 +317,7 @@ def main(argv=None):
             f"{nominal['frequency'] / 1e9:.4f} GHz, {slope / 1e9:.2f} GHz/V, scaled spacings {' '.join(f'{value * 1e12:.3f}' for value in centred)} ps")
 
         # every seed retuned from the nominal vctrl, as the loop would, its spacings scaled by its own period
-        with ThreadPoolExecutor(args.jobs) as pool:
+        with ThreadPoolExecutor(workers) as pool:
             runs = list(pool.map(lambda seed: bench.retune(band, nominal["dvctrl"], slope, seed),
                                  SEEDS[:args.seeds]))
         samples = {}

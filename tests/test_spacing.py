@@ -123,3 +123,14 @@ def test_a_charged_run_without_solution_starts_cold(tmp_path, monkeypatch):
     assert tried == [True, False]
     with pytest.raises(spice.SimulationError):
         found.run(6, 0.0, 5, full=False)
+
+
+def test_runs_at_a_time_from_the_environment(monkeypatch):
+    monkeypatch.delenv("SAGTIC_JOBS", raising=False)
+    assert spacing.jobs() == spacing.JOBS == 3
+    monkeypatch.setenv("SAGTIC_JOBS", "2")
+    assert spacing.jobs() == 2
+    for text in ("0", "two", "-1", "1.5"):
+        monkeypatch.setenv("SAGTIC_JOBS", text)
+        with pytest.raises(spacing.SpacingError):
+            spacing.jobs()
