@@ -20,13 +20,16 @@ PHASES = ("i", "q", "ib", "qb")
 SEEDS = tuple(range(1, 33))
 MAX_STEP_S = 2.5e-12
 # the buffers' ac-coupled inputs bias themselves through 500 kOhm, and from a cold start the spacings settle to
-# 0.1 ps in about 7 ns, while the frequency is within 0.1% by 4 ns. with the coupling capacitors charged as in a
-# settled run, moved by each gate's own offset, seeds settle to within 0.1 ps of the 7 ns figure in 3 ns
+# 0.1 ps in about 7 ns, while the frequency is within 0.1% by 4 ns. a run resumed from a settled one reads the
+# frequency within 0.05% from its first cycles, and its spacings settle within 0.05 ps in 1.5 ns after a vctrl step
+# of up to 80 mV
 SETTLE_S = 7e-9
-CHARGED_SETTLE_S = 3.5e-9
+RESUMED_SETTLE_S = 1.5e-9
 CYCLES = 6
 SHORT_S = 2.5e-9
 SHORT_CYCLES = 4
+RESUMED_SHORT_S = 1.5e-9
+RESUMED_SHORT_CYCLES = 2
 # a short run reads up to 0.8% fast, and the full run's own period scales what is left: 1% of frequency moves a
 # spacing by about 0.04 ps against 0.5 ps at 12%
 TOLERANCE = 1e-2
@@ -123,31 +126,88 @@ def run_cpu(log):
 
 # each buffer's input gates against the ring taps that drive them through their coupling capacitors
 GATES = {f"xbuffer.g{side}{stage}": f"{side}{stage}" for stage in range(1, 5) for side in "pn"}
+GROUND = {"0"}
+TERMINALS = {"r": 2, "c": 2, "v": 2, "n": 4}
+# a resumed run takes the ring's and buffers' nodes from an earlier run and solves the bias and regulator at its own
+# operating point. the bias has nodes that settle over tens of ns, so taken from a run with other offsets or
+# another vctrl they would drift through every measured cycle
+RUNNING = ("xring", "xbuffer")
+STATE_FILE = "state.txt"
 
 
-def snapshot(deck):
-    """{tap: volts} of the deck's .ic line, the running ring that every run starts from."""
-    lines = [line for line in deck.splitlines() if line.lower().startswith(".ic")]
-    found = {name.lower(): float(value) for line in lines for name, value in re.findall(r"v\((\w+)\)\s*=\s*([-+.\deE]+)", line)}
-    missing = [tap for tap in GATES.values() if tap not in found]
+def nodes(lines, instances=RUNNING):
+    """ngspice names of the nodes that only the given top-level instances and top-level passives touch, in netlist
+    order. A node that a voltage source sets is never among them."""
+    definitions, top = mismatch.split(lines)
+    owners, driven = {}, set()
+
+    def walk(body, prefix, ports, owner, depth):
+        if depth > 20:
+            raise mismatch.NetlistError("subcircuits nest too deep")
+
+        def name(node):
+            node = node.lower()
+            return node if node in GROUND else ports.get(node, prefix + node)
+
+        for source, number, line in body:
+            where = f"{source}:{number}"
+            first = line[0].lower()
+            if first == ".":
+                continue
+            if first == "x":
+                instance, connected, cell, _ = mismatch.instance(line, definitions, where)
+                inner = {port.lower(): name(node) for port, node in zip(definitions[cell].ports, connected)}
+                for node in inner.values():
+                    owners.setdefault(node, set()).add(owner or instance.lower())
+                walk(definitions[cell].body, f"{prefix}{instance.lower()}.", inner, owner or instance.lower(), depth + 1)
+                continue
+            tokens = line.split()
+            if first not in TERMINALS or len(tokens) < TERMINALS[first] + 2:
+                raise mismatch.NetlistError(f"{where}: cannot name the nodes of '{line}'")
+            terminals = [name(node) for node in tokens[1:TERMINALS[first] + 1]]
+            for node in terminals:
+                owners.setdefault(node, set()).add(owner if first != "v" else None)
+            if first == "v":
+                driven.add(terminals[1] if terminals[0] in GROUND else terminals[0])
+
+    walk(top, "", {}, "", 0)
+    chosen = set(instances)
+    return [node for node, found in owners.items() if node not in GROUND and node not in driven
+            and found - {""} and found - {""} <= chosen]
+
+
+def read_state(path, names):
+    """{node: volts} at the end of a run, from the print lines that ending() writes."""
+    try:
+        text = path.read_text()
+        found = {node.lower(): float(value)
+                 for node, value in re.findall(r"(?m)^v\(([^)\s]+)\)\[last\]\s*=\s*(\S+)\s*$", text)}
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    missing = [node for node in names if node not in found]
     if missing:
-        raise SpacingError(f"the deck's .ic sets no {', '.join(missing)}")
-    return found
+        raise measure.MeasureError(f"{path}: no end voltage for {len(missing)} nodes, {', '.join(missing[:3])} first")
+    if not all(np.isfinite(found[node]) for node in names):
+        raise measure.MeasureError(f"{path}: end voltages that are not finite")
+    return {node: found[node] for node in names}
 
 
-def charge(taps, steady, origin, start):
-    """.ic line that puts each coupling capacitor at its steady charge. steady holds each gate's mean minus its tap's
-    mean in a settled run without offsets, origin and start the gates at the operating point without and with the
-    sample's offsets, which moves each self-biased gate by its own inverter's offset."""
-    values = {gate: taps[tap] + steady[gate] + start[gate] - origin[gate] for gate, tap in GATES.items()}
-    return ".ic " + " ".join(f"v({gate})={value:.6f}" for gate, value in values.items())
+def resumed(text, state):
+    """The netlist with the deck's snapshot of the taps replaced by the end state of an earlier run."""
+    kept = [line for line in text.split("\n") if not line.strip().lower().startswith(".ic")]
+    pairs = [f"v({node})={value:.10g}" for node, value in state.items()]
+    return "\n".join(kept + [".ic " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]) + "\n"
 
 
-def ending(stop):
+def ending(stop, names):
     probes = " ".join(f"v({node})" for node in ["i", "q", "ib", "qb", "vreg", *GATES, *GATES.values()])
-    return "\n".join([f".tran 1p {stop:.6e} 0 {MAX_STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
-                      "set wr_vecnames", "shell sh cpu.sh cpu_before", "run", "shell sh cpu.sh cpu_after",
-                      f"wrdata waves.txt {probes}", ".endc"])
+    lines = [f".tran 1p {stop:.6e} 0 {MAX_STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
+             "set wr_vecnames", "shell sh cpu.sh cpu_before", "run", "shell sh cpu.sh cpu_after",
+             f"wrdata waves.txt {probes}", "let last = length(time) - 1"]
+    for index in range(0, len(names), 16):
+        listed = " ".join(f"v({node})[last]" for node in names[index:index + 16])
+        lines.append(f"print {listed} {'>' if index == 0 else '>>'} {STATE_FILE}")
+    return "\n".join(lines + [".endc"])
 
 
 class Bench:
@@ -159,10 +219,10 @@ class Bench:
         self.cells = lines
         self.deck = DECK.read_text()
         self.wscale = wscale
-        self.stop = SETTLE_S + (CYCLES + 3) / TARGET_HZ
-        self.charged_stop = CHARGED_SETTLE_S + (CYCLES + 3) / TARGET_HZ
-        self.taps = snapshot(self.deck)
-        self.steady = self.origin = None
+        self.nodes = nodes(self.cells + mismatch.logical_lines(self.deck, str(DECK), DECK.parent))
+        if not self.nodes:
+            raise SpacingError("the deck has no ring or buffer node to resume from")
+        self.root = None
         self.lock = threading.Lock()
         self.runs = {}
         self.netlists = {}
@@ -170,24 +230,25 @@ class Bench:
 
     def run(self, band, dvctrl, seed=None, full=True, start=None):
         """One ring run. A short run gives only the frequency, a full one the spacings after the buffers settle.
-        A full run whose gates at the operating point are given in start begins with its coupling capacitors
-        charged, once a settled run without offsets has set the steady charge."""
-        charged = full and start is not None and self.steady is not None
-        key = (band, round(dvctrl, 7), seed, full, charged)
+        Given a settled earlier run in start, the run resumes from that run's end state, and otherwise it starts
+        from the deck's snapshot of the taps."""
+        origin = start if start is not None and start["settled"] else None
+        key = (band, round(dvctrl, 7), seed, full, origin["key"] if origin else None)
         if key not in self.runs:
             try:
-                self.runs[key] = self.simulate(band, dvctrl, seed, full, start if charged else None)
+                found = self.simulate(band, dvctrl, seed, full, origin)
             except spice.SimulationError:
-                # the forced gates can leave a seeded operating point with no solution (seed 5 at ff), so that
-                # seed settles from a cold start instead
-                if not charged:
+                if origin is None:
                     raise
-                self.runs[key] = self.simulate(band, dvctrl, seed, full, None)
+                found = self.simulate(band, dvctrl, seed, full, None)
+            self.runs[key] = found | {"key": key}
         return self.runs[key]
 
     def settle(self, nominal):
-        """Take the steady charge of the coupling capacitors from a settled full run without offsets."""
-        self.steady, self.origin = nominal["steady"], nominal["start"]
+        """Take the settled run without offsets as the state that every later chain of runs resumes from."""
+        if not nominal["settled"]:
+            raise SpacingError("the run without offsets has not settled")
+        self.root = nominal
 
     def netlist(self, seed):
         """The flat netlist of one seed with its offsets, made once and kept, since every run of the seed shares it."""
@@ -203,31 +264,33 @@ class Bench:
                     self.netlists[seed] = text, offsets
             return self.netlists[seed]
 
-    def simulate(self, band, dvctrl, seed, full, start):
+    def simulate(self, band, dvctrl, seed, full, origin):
         if full:
-            return self.attempt(band, dvctrl, seed, full, start, self.stop if start is None else self.charged_stop)
+            settle = SETTLE_S if origin is None else RESUMED_SETTLE_S
+            return self.attempt(band, dvctrl, seed, full, origin, settle + (CYCLES + 3) / TARGET_HZ)
 
         # a seed whose offsets slow the ring below 2 GHz gives too few edges in the short run, so that run is made
         # once more at twice the length
+        stop = SHORT_S if origin is None else RESUMED_SHORT_S
         try:
-            return self.attempt(band, dvctrl, seed, full, start, SHORT_S)
+            return self.attempt(band, dvctrl, seed, full, origin, stop)
         except measure.MeasureError:
-            return self.attempt(band, dvctrl, seed, full, start, 2 * SHORT_S, "_long")
+            return self.attempt(band, dvctrl, seed, full, origin, 2 * stop, "_long")
 
-    def attempt(self, band, dvctrl, seed, full, start, stop, suffix=""):
+    def attempt(self, band, dvctrl, seed, full, origin, stop, suffix=""):
         text, offsets = self.netlist(seed)
         text = characterise.set_params(text, {"band": band, "dvctrl": dvctrl, "wscale": self.wscale})
-        if start is not None:
-            text += charge(self.taps, self.steady, self.origin, start) + "\n"
-        kind = ("_short" if not full else "_charged" if start is not None else "") + suffix
+        if origin is not None:
+            text = resumed(text, origin["state"])
+        kind = ("" if full else "_short") + ("_resumed" if origin is not None else "") + suffix
         folder = self.setting.folder / f"b{band}_s{seed or 0}_{dvctrl * 1e3:+.3f}mV{kind}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "cpu.sh").write_text(CPU_SCRIPT)
         # KLU's operating point can fail on a seeded ring, where the default solver finds it
         for solver in ("method=trap klu", "method=trap"):
             try:
-                log = spice.run(text.replace("method=trap klu", solver) + ending(stop), folder, "spacing",
-                                self.setting.header)
+                log = spice.run(text.replace("method=trap klu", solver) + ending(stop, self.nodes), folder,
+                                "spacing", self.setting.header)
                 break
             except spice.SimulationError:
                 if solver == "method=trap":
@@ -237,22 +300,21 @@ class Bench:
         if full:
             values, period = spacings(table["time"], {name: table[f"v({name})"] for name in PHASES}, self.setting.vdd / 2)
         else:
-            values, period = None, frequency_period(table["time"], table["v(i)"], self.setting.vdd / 2)
+            cycles = SHORT_CYCLES if origin is None else RESUMED_SHORT_CYCLES
+            values, period = None, frequency_period(table["time"], table["v(i)"], self.setting.vdd / 2, cycles)
         late = table["time"] > stop - min(stop / 2, (CYCLES + 3) / TARGET_HZ)
+        state = read_state(folder / STATE_FILE, self.nodes)
         cpu = run_cpu(log)
         with self.lock:
             self.cpu += cpu
         return {"band": band, "dvctrl": dvctrl, "seed": seed, "spacings": values, "frequency": 1 / period,
-                "charged": start is not None,
+                "resumed": origin is not None, "settled": full or origin is not None, "state": state,
                 "vreg": float(table["v(vreg)"][late].mean()), "devices": len(offsets), "cpu": cpu,
-                "offsets": np.array(list(offsets.values())) if offsets else None,
-                "start": {gate: float(table[f"v({gate})"][0]) for gate in GATES},
-                "steady": {gate: float(table[f"v({gate})"][late].mean() - table[f"v({tap})"][late].mean())
-                           for gate, tap in GATES.items()}}
+                "offsets": np.array(list(offsets.values())) if offsets else None}
 
     def slope(self, band, dvctrl):
         """Ring gain in Hz/V at dvctrl from two short runs SLOPE_STEP_V apart, without offsets."""
-        low, high = (self.run(band, level, full=False) for level in (dvctrl, dvctrl + SLOPE_STEP_V))
+        low, high = (self.run(band, level, full=False, start=self.root) for level in (dvctrl, dvctrl + SLOPE_STEP_V))
         gain = (high["frequency"] - low["frequency"]) / SLOPE_STEP_V
         if not gain > 0:
             raise SpacingError(f"band {band} does not speed up with vctrl at {dvctrl * 1e3:+.1f} mV")
@@ -260,16 +322,20 @@ class Bench:
 
     def retune(self, band, dvctrl, slope, seed=None, tries=6):
         """Secant steps on vctrl from one short run, each landing on a full run, until a full run is within LANDING
-        of 3.0 GHz. Returns that run with the slope found and the number of runs."""
-        probe = self.run(band, dvctrl, seed, full=False)
-        start = probe["start"]
+        of 3.0 GHz. A step cut to LARGEST_STEP_V lands on a short run instead. Each run resumes from the one before
+        it, and the first from the settled run without offsets once there is one. Returns that run with the slope
+        found, the number of runs and the frequency of the first."""
+        probe = self.run(band, dvctrl, seed, full=False, start=self.root)
+        untuned = probe["frequency"]
         for count in range(2, tries + 2):
-            level = probe["dvctrl"]
+            level, full = probe["dvctrl"], True
             if abs(probe["frequency"] / TARGET_HZ - 1) > TOLERANCE:
-                level += float(np.clip((TARGET_HZ - probe["frequency"]) / slope, -LARGEST_STEP_V, LARGEST_STEP_V))
-            final = self.run(band, level, seed, start=start)
-            if abs(final["frequency"] / TARGET_HZ - 1) <= LANDING:
-                return final | {"slope": slope, "tries": count}
+                step = (TARGET_HZ - probe["frequency"]) / slope
+                full = abs(step) <= LARGEST_STEP_V
+                level += float(np.clip(step, -LARGEST_STEP_V, LARGEST_STEP_V))
+            final = self.run(band, level, seed, full=full, start=probe)
+            if full and abs(final["frequency"] / TARGET_HZ - 1) <= LANDING:
+                return final | {"slope": slope, "tries": count, "untuned": untuned}
             if final["dvctrl"] != probe["dvctrl"]:
                 measured = (final["frequency"] - probe["frequency"]) / (final["dvctrl"] - probe["dvctrl"])
                 slope = measured if measured > 0 else slope
@@ -323,17 +389,16 @@ def main(argv=None):
         samples = {}
         for found in runs:
             samples[found["seed"]] = scaled(found["spacings"], found["frequency"])
-            first = bench.run(band, nominal["dvctrl"], found["seed"], full=False)
-            log(f"seed {found['seed']}: {first['frequency'] / 1e9:.4f} GHz at the nominal vctrl, "
+            log(f"seed {found['seed']}: {found['untuned'] / 1e9:.4f} GHz at the nominal vctrl, "
                 f"{found['frequency'] / 1e9:.4f} GHz after {found['tries']} runs"
-                f"{'' if found['charged'] else ' and a cold start'}, scaled spacings "
+                f"{'' if found['resumed'] else ' and a cold start'}, scaled spacings "
                 f"{' '.join(f'{value * 1e12:.3f}' for value in samples[found['seed']])} ps, "
                 f"offsets {np.std(found['offsets'], ddof=1) * 1e3:.2f} mV rms over {found['devices']} devices")
 
         low, high, narrowest, widest = extremes(samples)
         values = np.array(list(samples.values()))
         frequencies = np.array([found["frequency"] for found in runs])
-        untuned = np.array([bench.run(band, nominal["dvctrl"], found["seed"], full=False)["frequency"] for found in runs])
+        untuned = np.array([found["untuned"] for found in runs])
         offsets = np.concatenate([found["offsets"] for found in runs])
     except (spice.SimulationError, measure.MeasureError, mismatch.MismatchError, mismatch.NetlistError,
             model.ModelError, SpacingError, OSError) as error:
@@ -350,7 +415,7 @@ def main(argv=None):
                ("untuned_ghz_low", untuned.min() / 1e9, 4), ("untuned_ghz_high", untuned.max() / 1e9, 4),
                ("retuned_ghz_low", frequencies.min() / 1e9, 4), ("retuned_ghz_high", frequencies.max() / 1e9, 4),
                ("offset_sigma_mv", np.std(offsets, ddof=1) * 1e3, 3),
-               ("cold_started_seeds", sum(not found["charged"] for found in runs), 0), ("band", band, 0),
+               ("cold_started_seeds", sum(not found["resumed"] for found in runs), 0), ("band", band, 0),
                ("seeds", len(samples), 0), ("cpu_s_runs", bench.cpu, 1), ("cpu_s", cpu_seconds() - start, 1)]
     for name, value, digits in figures:
         report(name, float(value) if digits else value, digits)

@@ -106,23 +106,116 @@ def test_offsets_of_the_wrong_spread_stop_the_sample(tmp_path, monkeypatch):
     assert not list(tmp_path.glob("*/spacing.log"))
 
 
-def test_a_charged_run_without_solution_starts_cold(tmp_path, monkeypatch):
+def test_a_resumed_run_without_solution_starts_cold(tmp_path, monkeypatch):
     found = bench(tmp_path)
-    gates = {gate: 0.3 for gate in spacing.GATES}
-    found.steady, found.origin = gates, gates
+    settled = {"settled": True, "key": "earlier", "state": {"p1": 0.3}}
     tried = []
 
-    def simulate(band, dvctrl, seed, full, start):
-        tried.append(start is not None)
-        if start is not None or not full:
+    def simulate(band, dvctrl, seed, full, origin):
+        tried.append(origin is not None)
+        if origin is not None or not full:
             raise spice.SimulationError("no solution")
-        return {"charged": False}
+        return {"resumed": False}
 
     monkeypatch.setattr(found, "simulate", simulate)
-    assert found.run(6, 0.0, 5, start=gates) == {"charged": False}
+    assert found.run(6, 0.0, 5, start=settled)["resumed"] is False
     assert tried == [True, False]
     with pytest.raises(spice.SimulationError):
         found.run(6, 0.0, 5, full=False)
+
+
+NESTED = """.subckt inner a b
+R1 a mid 1k
+C1 mid b 1f
+.ends
+.subckt outer x y
+Xone x node inner
+Xtwo node y inner
+.ends
+Vsupply vdd 0 1
+Vstep top vdd 0.1
+Xdrive top tap outer
+Xload tap 0 outer
+Cwire tap 0 1f
+"""
+
+
+def test_nodes_are_named_as_ngspice_names_them():
+    lines = mismatch.logical_lines(NESTED)
+    assert spacing.nodes(lines, ("xload",)) == ["xload.node", "xload.xone.mid", "xload.xtwo.mid"]
+    assert spacing.nodes(lines, ("xdrive", "xload")) == [
+        "tap", "xdrive.node", "xdrive.xone.mid", "xdrive.xtwo.mid", "xload.node", "xload.xone.mid", "xload.xtwo.mid"]
+    with pytest.raises(mismatch.NetlistError):
+        spacing.nodes(lines + [("deck", 20, "Lcoil tap 0 1n")])
+
+
+def test_resumed_runs_take_only_the_ring_and_buffers(tmp_path):
+    found = bench(tmp_path)
+    assert {"p1", "n4", "i", "qb", "divclk"} <= set(found.nodes)
+    assert any(node.startswith("xring.") for node in found.nodes)
+    assert any(node.startswith("xbuffer.") for node in found.nodes)
+    assert set(spacing.GATES) <= set(found.nodes)
+    assert not [node for node in found.nodes if node.startswith(("xbias.", "xregulator."))]
+    assert not {"vreg", "vctrl", "vpre", "ibn", "ibp", "vdd", "band0"} & set(found.nodes)
+
+
+def test_end_state_is_written_and_read_for_every_node(tmp_path):
+    names = [f"xring.node{index}" for index in range(40)]
+    prints = [line for line in spacing.ending(5e-9, names).split("\n") if line.startswith("print")]
+    assert prints[0].endswith(f"> {spacing.STATE_FILE}") and all(line.endswith(f">> {spacing.STATE_FILE}") for line in prints[1:])
+    assert sum(line.count("[last]") for line in prints) == len(names)
+    path = tmp_path / spacing.STATE_FILE
+    path.write_text("".join(f"v({name})[last] = {index / 100:.10e}\n" for index, name in enumerate(names)))
+    assert spacing.read_state(path, names) == {name: index / 100 for index, name in enumerate(names)}
+    with pytest.raises(measure.MeasureError):
+        spacing.read_state(path, names + ["xbuffer.gp1"])
+    path.write_text(path.read_text().replace("= 0.0000000000e+00", "= nan"))
+    with pytest.raises(measure.MeasureError):
+        spacing.read_state(path, names)
+    with pytest.raises(measure.MeasureError):
+        spacing.read_state(tmp_path / "missing.txt", names)
+
+
+def test_a_resumed_deck_replaces_the_snapshot_of_the_taps():
+    deck = spacing.DECK.read_text()
+    text = spacing.resumed(deck, {f"node{index}": 0.01 * index for index in range(20)})
+    lines = [line for line in text.split("\n") if line.lower().startswith(".ic")]
+    assert len(lines) == 3 and "v(p1)=0.28" not in text
+    assert sum(line.count("=") for line in lines) == 20 and "v(node19)=0.19" in lines[-1]
+
+
+def test_each_run_of_a_seed_resumes_from_the_one_before(tmp_path, monkeypatch):
+    found = bench(tmp_path)
+    calls = []
+
+    def simulate(band, dvctrl, seed, full, origin):
+        calls.append((dvctrl, full, origin["key"] if origin else None))
+        # a ring 1.4 times too fast whose gain is 10 GHz/V
+        return {"dvctrl": dvctrl, "seed": seed, "frequency": 4.2e9 + 10e9 * dvctrl, "resumed": origin is not None,
+                "settled": full or origin is not None, "state": {}}
+
+    monkeypatch.setattr(found, "simulate", simulate)
+    root = found.retune(3, 0.0, 10e9)
+    assert [(round(level, 4), full, origin) for level, full, origin in calls] == [
+        (0.0, False, None), (-0.08, False, None), (-0.12, True, None)]
+    found.settle(root)
+    calls.clear()
+    tuned = found.retune(3, 0.0, 10e9, seed=7)
+    assert tuned["untuned"] == pytest.approx(4.2e9) and tuned["frequency"] == pytest.approx(3e9)
+    assert [(round(level, 4), full) for level, full, _ in calls] == [(0.0, False), (-0.08, False), (-0.12, True)]
+    assert calls[0][2] == root["key"]
+    assert calls[1][2] == (3, 0.0, 7, False, root["key"])
+    assert calls[2][2] == (3, -0.08, 7, False, calls[1][2])
+    assert tuned["tries"] == 3 and tuned["resumed"]
+
+
+def test_a_run_that_did_not_settle_is_not_resumed_from(tmp_path, monkeypatch):
+    found = bench(tmp_path)
+    monkeypatch.setattr(found, "simulate", lambda band, dvctrl, seed, full, origin: {"settled": full, "origin": origin})
+    cold = found.run(3, 0.0, full=False)
+    assert found.run(3, 0.01, start=cold)["origin"] is None
+    with pytest.raises(spacing.SpacingError):
+        found.settle(cold)
 
 
 def test_runs_at_a_time_from_the_environment(monkeypatch):
