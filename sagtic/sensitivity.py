@@ -145,7 +145,7 @@ def main(argv=None):
         nominal = bench.retune(band, args.lift, spacing.FIRST_GAIN_HZ_PER_V)
         bench.settle(nominal)
 
-        # the probes start with their coupling capacitors charged, so the reference does as well
+        # the probes resume from the settled run without offsets, so the reference does as well
         slope = bench.slope(band, nominal["dvctrl"])
         nominal = bench.retune(band, nominal["dvctrl"], slope)
         centred = spacing.scaled(nominal["spacings"], nominal["frequency"])

@@ -135,9 +135,9 @@ RUNNING = ("xring", "xbuffer")
 STATE_FILE = "state.txt"
 
 
-def nodes(lines, instances=RUNNING):
-    """ngspice names of the nodes that only the given top-level instances and top-level passives touch, in netlist
-    order. A node that a voltage source sets is never among them."""
+def nodes(lines, instances=None):
+    """ngspice names of the nodes that only the given top-level instances (every one when None) and top-level
+    passives touch, in netlist order. A node that a voltage source sets is never among them."""
     definitions, top = mismatch.split(lines)
     owners, driven = {}, set()
 
@@ -171,9 +171,8 @@ def nodes(lines, instances=RUNNING):
                 driven.add(terminals[1] if terminals[0] in GROUND else terminals[0])
 
     walk(top, "", {}, "", 0)
-    chosen = set(instances)
-    return [node for node, found in owners.items() if node not in GROUND and node not in driven
-            and found - {""} and found - {""} <= chosen]
+    return [node for node, found in owners.items() if node not in GROUND and node not in driven and found - {""}
+            and (instances is None or found - {""} <= set(instances))]
 
 
 def read_state(path, names):
@@ -192,11 +191,14 @@ def read_state(path, names):
     return {node: found[node] for node in names}
 
 
-def resumed(text, state):
-    """The netlist with the deck's snapshot of the taps replaced by the end state of an earlier run."""
-    kept = [line for line in text.split("\n") if not line.strip().lower().startswith(".ic")]
-    pairs = [f"v({node})={value:.10g}" for node, value in state.items()]
-    return "\n".join(kept + [".ic " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]) + "\n"
+def resumed(text, state, running):
+    """The netlist with the deck's snapshot of the taps replaced by the end state of an earlier run: the nodes in
+    running as initial conditions, and the rest as a first guess for the operating point."""
+    kept = [line for line in text.split("\n") if not line.strip().lower().startswith((".ic", ".nodeset"))]
+    for card, chosen in ((".ic", True), (".nodeset", False)):
+        pairs = [f"v({node})={value:.10g}" for node, value in state.items() if (node in running) == chosen]
+        kept += [f"{card} " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    return "\n".join(kept) + "\n"
 
 
 def ending(stop, names):
@@ -219,8 +221,10 @@ class Bench:
         self.cells = lines
         self.deck = DECK.read_text()
         self.wscale = wscale
-        self.nodes = nodes(self.cells + mismatch.logical_lines(self.deck, str(DECK), DECK.parent))
-        if not self.nodes:
+        lines = self.cells + mismatch.logical_lines(self.deck, str(DECK), DECK.parent)
+        self.nodes = nodes(lines)
+        self.running = set(nodes(lines, RUNNING))
+        if not self.running:
             raise SpacingError("the deck has no ring or buffer node to resume from")
         self.root = None
         self.lock = threading.Lock()
@@ -281,7 +285,7 @@ class Bench:
         text, offsets = self.netlist(seed)
         text = characterise.set_params(text, {"band": band, "dvctrl": dvctrl, "wscale": self.wscale})
         if origin is not None:
-            text = resumed(text, origin["state"])
+            text = resumed(text, origin["state"], self.running)
         kind = ("" if full else "_short") + ("_resumed" if origin is not None else "") + suffix
         folder = self.setting.folder / f"b{band}_s{seed or 0}_{dvctrl * 1e3:+.3f}mV{kind}"
         folder.mkdir(parents=True, exist_ok=True)

@@ -149,14 +149,16 @@ def test_nodes_are_named_as_ngspice_names_them():
         spacing.nodes(lines + [("deck", 20, "Lcoil tap 0 1n")])
 
 
-def test_resumed_runs_take_only_the_ring_and_buffers(tmp_path):
+def test_resumed_runs_force_only_the_ring_and_buffers(tmp_path):
     found = bench(tmp_path)
-    assert {"p1", "n4", "i", "qb", "divclk"} <= set(found.nodes)
-    assert any(node.startswith("xring.") for node in found.nodes)
-    assert any(node.startswith("xbuffer.") for node in found.nodes)
-    assert set(spacing.GATES) <= set(found.nodes)
-    assert not [node for node in found.nodes if node.startswith(("xbias.", "xregulator."))]
-    assert not {"vreg", "vctrl", "vpre", "ibn", "ibp", "vdd", "band0"} & set(found.nodes)
+    assert {"p1", "n4", "i", "qb", "divclk"} <= found.running
+    assert any(node.startswith("xring.") for node in found.running)
+    assert any(node.startswith("xbuffer.") for node in found.running)
+    assert set(spacing.GATES) <= found.running
+    assert not [node for node in found.running if node.startswith(("xbias.", "xregulator."))]
+    assert not {"vreg", "ibn", "ibp"} & found.running
+    assert found.running < set(found.nodes) and {"vreg", "ibn", "xbias.vrb"} <= set(found.nodes)
+    assert not {"vctrl", "vdd", "band0", "0"} & set(found.nodes)
 
 
 def test_end_state_is_written_and_read_for_every_node(tmp_path):
@@ -178,10 +180,13 @@ def test_end_state_is_written_and_read_for_every_node(tmp_path):
 
 def test_a_resumed_deck_replaces_the_snapshot_of_the_taps():
     deck = spacing.DECK.read_text()
-    text = spacing.resumed(deck, {f"node{index}": 0.01 * index for index in range(20)})
-    lines = [line for line in text.split("\n") if line.lower().startswith(".ic")]
-    assert len(lines) == 3 and "v(p1)=0.28" not in text
-    assert sum(line.count("=") for line in lines) == 20 and "v(node19)=0.19" in lines[-1]
+    state = {f"node{index}": 0.01 * index for index in range(20)}
+    text = spacing.resumed(deck, state, {f"node{index}" for index in range(12)})
+    conditions = [line for line in text.split("\n") if line.lower().startswith(".ic")]
+    guesses = [line for line in text.split("\n") if line.lower().startswith(".nodeset")]
+    assert "v(p1)=0.28" not in text
+    assert len(conditions) == 2 and sum(line.count("=") for line in conditions) == 12 and "v(node11)=0.11" in conditions[-1]
+    assert len(guesses) == 1 and guesses[0].count("=") == 8 and "v(node19)=0.19" in guesses[0]
 
 
 def test_each_run_of_a_seed_resumes_from_the_one_before(tmp_path, monkeypatch):
