@@ -19,12 +19,12 @@ TARGET_HZ = 3.0e9
 PHASES = ("i", "q", "ib", "qb")
 SEEDS = tuple(range(1, 33))
 MAX_STEP_S = 2.5e-12
-# the buffers' ac-coupled inputs bias themselves through 500 kOhm, and from a cold start the spacings settle to
-# 0.1 ps in about 7 ns, while the frequency is within 0.1% by 4 ns. a run resumed from a settled one reads the
-# frequency within 0.05% from its first cycles, and its spacings settle within 0.05 ps in 1.5 ns after a vctrl step
-# of up to 80 mV
-SETTLE_S = 7e-9
-RESUMED_SETTLE_S = 1.5e-9
+# the buffers' ac-coupled inputs bias themselves through 500 kOhm. from a cold start the frequency is within 0.1%
+# by 4 ns, but the spacings at ss are still 0.1 ps off at 7 ns and within 0.01 ps at 12 ns. every seed resumes from
+# the settled run without offsets, and a resumed run reads the frequency within 0.05% from its first cycles and
+# settles its spacings within about 0.05 ps in 2 ns after a vctrl step of up to 80 mV
+SETTLE_S = 12e-9
+RESUMED_SETTLE_S = 2e-9
 CYCLES = 6
 SHORT_S = 2.5e-9
 SHORT_CYCLES = 4
