@@ -368,3 +368,110 @@ Open items at release
 ---------------------
 
 Every binding row is met on the current design in the runs named above. The open items are parts rather than rows. The crossings, the block table and the wire-load study ran on the ring with keepers at 2.5 times the main width and the 1/16 replica, and must run again on the current cells. The regulator stops tracking at vctrl 0.449 V at ss, short of the window's top, and 9 mV below the top preset level at ff, where no lock point comes near it. The logic bench's neighbour case leaves Icp x slope 23.9% off target and stands as a listed miss. ci_two_cores records that CI needs about three hours on two cores.
+
+Bench cost, spacing
+-------------------
+
+Every run of the spacing bench after the first ones now resumes from the end of an earlier run instead of starting from the snapshot of the taps. Each run prints the voltage of every node at its last time point into state.txt, and a resumed run sets the 70 nodes of the ring and buffers as ``.ic`` and the bias and regulator nodes as ``.nodeset``. The bias and regulator are therefore solved at the run's own offsets and vctrl. Forcing their nodes as well was tried first, and the bias core's gate then drifted by 30 mV over 18 ns, which moved the seed's frequency by about 5% through its measured cycles. The ``.nodeset`` lets the operating point converge without gmin stepping, which saves about 0.8 CPU-s a run.
+
+The run without offsets starts cold and settles for 12 ns (7 ns before), and every seed resumes from its end. A seed's first short run reads the frequency over two periods of a 1.5 ns run at the nominal vctrl, and its full run resumes from that short run at the retuned vctrl and measures after a 2 ns settle. A secant step cut to 80 mV lands on another short run rather than a full run. A resumed run that finds no operating point starts cold, as before, but no seed did so at any corner, where the charged start of "Spacing bench runs" left eight seeds cold at ff. ``SAGTIC_JOBS`` sets the number of ngspice runs at a time (3 when unset, one thread each), and ``--jobs`` overrides it.
+
+The CPU figures below are ``cpu_s`` of ``SAGTIC_JOBS=2 signoff sim signoff/sagtic.toml spacing --corner C -j 2``, before and after the change, on this machine while other benches shared it. The clean-clone CI run, with every bench running at once, had taken 1,749, 1,658 and 2,730 CPU-s for the same bench. All three corners were run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - CPU-s
+     - 740.7
+     - 475.2
+     - 663.0
+     - 466.8
+     - 1090.7
+     - 509.2
+   * - min_ps
+     - 80.098
+     - 80.101
+     - 80.483
+     - 80.429
+     - 80.090
+     - 80.086
+   * - max_ps
+     - 86.614
+     - 86.435
+     - 86.397
+     - 85.931
+     - 86.443
+     - 86.457
+   * - rms_ps
+     - 1.110
+     - 1.106
+     - 0.985
+     - 0.986
+     - 1.055
+     - 1.054
+   * - mean_error_ps
+     - 0.354
+     - 0.362
+     - 0.569
+     - 0.192
+     - 0.427
+     - 0.443
+   * - nominal_error_ps
+     - 0.011
+     - 0.003
+     - 0.106
+     - 0.015
+     - 0.002
+     - 0.001
+   * - slope_ghz_per_v
+     - 15.708
+     - 15.817
+     - 11.788
+     - 12.184
+     - 16.404
+     - 16.500
+   * - untuned_ghz_low
+     - 2.0549
+     - 2.0338
+     - 2.2786
+     - 2.2703
+     - 1.9653
+     - 1.9520
+   * - cold_started_seeds
+     - 0
+     - 0
+     - 0
+     - 0
+     - 8
+     - 0
+
+The narrowest and widest seeds are the same as before at every corner. To judge which reading is the more accurate, the seeds below were run from a cold start for 25 ns at the final vctrl of each reading, and the spacings were averaged over the windows ending in the last 10 ns, each of which lay within 0.05 ps of that mean. The table gives the largest error of the four scaled spacings of a seed against its reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Seeds
+     - Largest error before
+     - Largest error after
+   * - tt
+     - 1, 6, 13, 15, 16, 26
+     - 0.162 to 0.183 ps
+     - 0.008 to 0.024 ps
+   * - ss
+     - 1, 2, 7, 16
+     - 0.422 to 0.476 ps
+     - 0.017 to 0.057 ps
+   * - ff
+     - 1, 2, 13
+     - 0.026 to 0.044 ps
+     - 0.005 to 0.013 ps
+
+The charged start read the first spacing high and the third low by about the same amount at every seed, so the old runs had not settled, and the error was largest at ss. The widest spacing at ss falls from 86.397 to 85.931 ps, against a reference of 85.921 ps for seed 16 at the old vctrl and 85.913 ps at the new one. The narrowest at ss reads 80.429 ps against a reference of 80.486 ps, 0.057 ps low, where the old reading happened to lie 0.013 ps above its own reference on that spacing. The run without offsets at ss read 83.227 and 83.437 ps after the 7 ns cold settle and 83.322 and 83.350 ps after 25 ns, so nominal_error_ps falls from 0.106 to 0.015 ps. The untuned frequencies and the slope now come from resumed short runs, which read a seed within 0.05% of a 20 ns run where a cold 2.5 ns run read up to 0.8% fast.
