@@ -20,6 +20,7 @@ PLATFORM = "asap7"
 CORES = 2
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
+FINAL_STAGE = "6_report.log"
 PS_PER_NS = 1000.0
 
 
@@ -198,10 +199,9 @@ def main():
         tool("openroad")
         tool("yosys")
 
-        make(folder, ["finish"], "flow.log")
-        results = folder / "results" / PLATFORM / DESIGN / "base"
-        logs = folder / "logs" / PLATFORM / DESIGN / "base"
-        reports = folder / "reports" / PLATFORM / DESIGN / "base"
+        results, logs, reports = (folder / name / PLATFORM / DESIGN / "base" for name in ("results", "logs", "reports"))
+        # the final report writes 6_final.odb and 6_final.spef, and the GDS after it is not needed
+        make(folder, [str(logs / FINAL_STAGE)], "flow.log")
 
         slacks = {}
         for corner, libraries in liberty_lists(folder).items():
