@@ -1,5 +1,7 @@
 import json
 import math
+import re
+import subprocess
 
 import pytest
 
@@ -102,6 +104,35 @@ def test_pump_code_refuses_bad_counts():
 def test_pump_code_clamps():
     assert logic.pump_code(127, 64, 129) == 31
     assert logic.pump_code(20, 64, 236) == 0
+
+
+
+# pump code against the combinational form it replaced
+
+@pytest.fixture(scope="module")
+def code_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pump_code")
+    subprocess.run([logic.tool("iverilog"), "-g2012", "-o", "pump_code.vvp", "-s", "sagtic_pump_code_bench",
+                    str(logic.PACKAGE), str(logic.RTL / "sagtic_pump_code.sv"), str(logic.CODE_BENCH)],
+                   cwd=folder, check=True, capture_output=True)
+    return folder
+
+
+def run_code_bench(folder, *arguments):
+    done = subprocess.run([logic.tool("vvp"), "-n", "pump_code.vvp", *arguments], cwd=folder, capture_output=True,
+                          text=True, check=True)
+    return {name: int(value) for name, value in re.findall(r"(?m)^(vectors|failures) = (\d+)$", done.stdout)}
+
+
+def test_sequential_pump_code_matches_the_reference(code_bench):
+    # 53 directed cases and 64 grid corners come ahead of the random ones
+    assert run_code_bench(code_bench, "+random=2000") == {"vectors": 2117, "failures": 0}
+
+
+def test_code_bench_reports_a_wrong_expectation(code_bench, tmp_path):
+    path = tmp_path / "vectors.txt"
+    path.write_text("118 64 146 1 29\n118 64 146 1 28\n150 64 105 0 0\n150 64 105 1 0\n")
+    assert run_code_bench(code_bench, f"+vectors={path}") == {"vectors": 4, "failures": 2}
 
 
 # band search
