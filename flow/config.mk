@@ -28,6 +28,11 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 0
 
+# setup repair works on the worst 5% of failing endpoints and skips the last gasp, which bounds its time on a clock
+# that cannot be met. The logic meets its clock before every repair step, so neither setting changes its result
+export TNS_END_PERCENT = 5
+export SKIP_LAST_GASP  = 1
+
 # routing
 # global route has already run pin access, so the detailed router skips its own pass. The variable replaces the
 # stock argument list, which is therefore repeated here
