@@ -6,7 +6,7 @@ The control logic (top module sagtic_logic, rtl/\*.sv) is placed and routed by t
 Flow
 ----
 
-Yosys reads the SystemVerilog with read_slang and maps it to the RVT cells of the slow Liberty corner (CORNER = WC). The floorplan is square, at 50% core utilisation with a 2 um margin, and global placement aims at a density of 0.60. The flow then builds the clock trees, routes globally and in detail, fills and finishes, where OpenRCX extracts the routed parasitics into 6_final.spef. Every timing repair works on the slow and fast corners together (CORNERS = slow fast) with a hold margin of 20 ps. The flow runs with NUM_CORES = 3.
+Yosys reads the SystemVerilog with read_slang and maps it to the RVT cells of the slow Liberty corner (CORNER = WC). The floorplan is square, at 40% core utilisation with a 2 um margin, and global placement aims at a density of 0.55. Global and detailed placement pad every cell by one site on each side, which leaves the detailed router fewer violations to repair. The flow then builds the clock trees, routes globally and in detail, and fills. Global routing runs pin access, so the detailed router is started with -no_pin_access and does not repeat it. Its arguments (DETAILED_ROUTE_ARGS) replace the stock list, which config.mk therefore repeats. The bench asks make for the final report (6_report.log) and not for finish, so OpenRCX still extracts the routed parasitics into 6_final.spef and 6_final.odb is written, but no GDS is merged. Every timing repair works on the slow and fast corners together (CORNERS = slow fast) with a hold margin of 20 ps. Setup repair works on the worst 5% of failing endpoints (TNS_END_PERCENT = 5) and skips the last gasp (SKIP_LAST_GASP = 1). The logic shows no setup violation at any repair step, so neither setting changes its result, and both bound the time that repair spends on a clock that cannot be met (see Planted fault). The flow runs with NUM_CORES = 2.
 
 The bench works in $SIGNOFF_DIR when signoff runs it, else in $SAGTIC_RUN_DIR or build/flow/run, and removes the flow's logs, objects, reports and results folders there before it starts, so that make never reuses an older stage.
 
@@ -83,46 +83,46 @@ Both clocks enter at ports. The 5% derate (set_timing_derate -early 0.95 -late 1
 Results
 -------
 
-The last run was ``signoff sim signoff/sagtic.toml flow`` on 2026-12-21, on this machine with up to three cores. It took 12 min 49 s of wall time and 1,671 CPU-s (1,601 s user, 70 s system), most of it in detailed routing (422 s).
+The last run was ``signoff sim signoff/sagtic.toml flow -j 2`` at commit 3000575, on this machine with up to two cores. It took 7 min 16 s of wall time and 728 CPU-s, most of it in detailed routing (556 CPU-s over six iterations).
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Value
-   * - standard cells (fill excluded, 348 tap and 498 tie cells included)
-     - 6,849
+   * - standard cells (fill excluded, 326 tap and 519 tie cells included)
+     - 4,596
    * - of which registers
-     - 495
+     - 516
    * - cell area
-     - 754.1 um2
+     - 538.5 um2
    * - die
-     - 41.8 um x 41.8 um, 53% utilised
+     - 39.3 um x 39.3 um, 44% utilised
    * - setup slack, slow (div counter, binary[0] to binary[9])
-     - 0.615 ns
-   * - setup slack, slow, reference domain (count_mid to pump_code.remainder)
-     - 0.681 ns
+     - 0.618 ns
+   * - setup slack, slow, reference domain (pump_code.difference to pump_code.remainder)
+     - 1.881 ns
    * - setup slack, fast
-     - 0.942 ns
+     - 0.943 ns
    * - hold slack, slow
-     - 0.049 ns
+     - 0.052 ns
    * - hold slack, fast (counter.sync.meta to q)
      - 0.022 ns
-   * - routing violations (after 4 detailed-route iterations) and antenna nets
+   * - routing violations (after 6 detailed-route iterations) and antenna nets
      - 0 and 0
 
-At either corner, report_check_types lists no slew, capacitance or fanout violator. The flow's own finish report, which times both corners in one session, gives the same worst setup slack (615.0 ps) and a hold slack of 22.1 ps.
+At either corner, report_check_types lists no slew, capacitance or fanout violator. The flow's own final report, which times both corners in one session, gives the same worst setup slack (618.0 ps).
 
 .. image:: plots/flow_routing.png
 
-The figure is the flow's own routing image of this run, scaled down.
+The figure is the flow's own routing image of an earlier run, before the pump code became sequential and the floorplan was enlarged, scaled down.
 
 Planted fault
 -------------
 
-The fault flow_clock_period writes the reference period in ns (4) where the SDC counts in ps (4000). Patched into a copy of the project and run as above, the bench printed a setup slack of -2.881 ns (slow; -1.376 ns fast) and a hold slack of -0.137 ns, so logic_setup_slack fails. The flow's repair of the hopeless clock made that run longer, 20 min 40 s of wall time and 2,804 CPU-s. The bench's time-out of 65 minutes covers that run on a machine twice as slow with a third to spare.
+The fault flow_clock_period writes the reference period in ns (4) where the SDC counts in ps (4000). Patched into a copy of the project at commit 3000575 and run as above, the bench printed a setup slack of -1.848 ns (slow, -0.894 ns fast) and a hold slack of -0.098 ns, so logic_setup_slack fails. The run took 6 min 51 s of wall time and 693 CPU-s. The bench's time-out of 65 minutes leaves ample room for it.
 
 Not run
 -------
 
-Neither KLayout DRC nor LVS is run on the GDS. The flow's make lvs fails as installed, and make drc is not part of the bench. The violation count is the detailed router's and the antenna checker's. The flow's IR drop analysis runs at finish but is not judged. The crossings are bounded by the SDC but not checked structurally, and the Gray coding of the counter is not proved here.
+The bench stops after the final report, so no GDS is merged, and neither KLayout DRC nor LVS is run. The flow's make lvs fails as installed in any case. The violation count is the detailed router's and the antenna checker's. The flow's IR drop analysis runs in the final report but is not judged. The crossings are bounded by the SDC but not checked structurally, and the Gray coding of the counter is not proved here.
