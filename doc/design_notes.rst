@@ -368,3 +368,109 @@ Open items at release
 ---------------------
 
 Every binding row is met on the current design in the runs named above. The open items are parts rather than rows. The crossings, the block table and the wire-load study ran on the ring with keepers at 2.5 times the main width and the 1/16 replica, and must run again on the current cells. The regulator stops tracking at vctrl 0.449 V at ss, short of the window's top, and 9 mV below the top preset level at ff, where no lock point comes near it. The logic bench's neighbour case leaves Icp x slope 23.9% off target and stands as a listed miss. ci_two_cores records that CI needs about three hours on two cores.
+
+Bench cost, flow
+----------------
+
+The flow bench runs in every sign-off, and the clock-period fault runs it a second time on the patched SDC. Three changes make both cheaper.
+
+The floorplan was enlarged to 40% utilisation at a placement density of 0.55, and both placers pad each cell by one site, so the detailed router starts with fewer violations. Global routing already runs pin access, and the detailed router is now told to skip its own pass. The bench stops after the final report, which writes the database and the SPEF that it times, so no GDS is merged. The flow runs on two cores.
+
+Setup repair works on the worst 5% of failing endpoints and skips the last gasp. The logic reports no setup violation at any repair step (RSZ-0098 at floorplan, clock tree and global route), so both settings leave its result alone. With the 4 ps clock of the fault, repair otherwise works through all 932 failing endpoints at global route, most of them without a change.
+
+The pump code was rewritten as a sequential datapath. Q = D^2 + 8 C M is accumulated MSB first over the 11 bits of M, with D^2 taken over the bits of D in the same adder, while PUMP_GAIN x D is accumulated LSB first in the remainder register, where only floor(PUMP_GAIN x D / 2^10) is kept. A restoring division of A = floor(PUMP_GAIN x D / 2^15) by Q then gives a 7-bit half quotient, one bit a cycle as the remainder shifts up, and the code is (half + 1) / 2. This equals the old floor((2 PUMP_GAIN D + Q 2^16) / (Q 2^17)) for every input. A half quotient of 128 or more comes out as 127, because the partial remainder never exceeds the leading bits of A, so the saturation check of the old module is not needed. The remainder is 29 bits and Q 26 bits, where the old module carried 56-bit operands through a barrel shift. done now follows a usable start by 18 cycles instead of 8. Counts refused at once (a zero count, or c_hi not above c_lo) still answer in one cycle, and a Q of zero or less is found after eleven. The sequencer waits for done in CODE and issues no start while the datapath is busy (a restart goes through PRESET, 100 cycles), so calibration is unchanged apart from its length.
+
+The combinational module stays in bench/logic/sagtic_pump_code_bench.sv as sagtic_pump_code_reference, and the code bench compares the two on every vector. Outputs may move only with done, and done may last one cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check of the sequential pump code
+     - Vectors
+     - Failures
+   * - every count triple, Verilator, ``+sweep`` in two halves of c_mid (1,501 and 1,596 CPU-s)
+     - 1,073,741,824
+     - 0
+   * - 53 directed cases (Q of 0, 1, below 0 and largest, quotients at 9 to 11, 40 to 42 and 63 to 65, saturation edge), 64 grid corners and 20,000 random triples, Icarus, counts scrambled and starts given while busy
+     - 20,117
+     - 0
+   * - the logic bench's 3,000 code vectors against the Python reference, Icarus
+     - 3,000
+     - 0
+
+The sweep is rebuilt with ``verilator --binary --timing --top-module sagtic_pump_code_bench`` on rtl/sagtic_table_pkg.sv, rtl/sagtic_pump_code.sv and the code bench, and run as ``bench +sweep +mid_from=0 +mid_to=511`` and ``+mid_from=512 +mid_to=1023``. tests/test_logic.py runs the directed cases and 2,000 random triples in Icarus.
+
+A stand-alone synthesis of the module (Yosys synth and abc on the SS RVT Liberty) gives 1,118 cells and 123.6 um2, of which 102 are registers, against 3,222 cells and 317.7 um2 for the combinational module. In the flow's own synthesis the whole logic went from 6,039 cells and 712.3 um2 to 3,798 cells and 498.7 um2.
+
+Every run below is ``signoff sim signoff/sagtic.toml flow -j 2``, whose bench has no corners and times its own slow and fast Liberty. CPU-s is the bench's own figure, the user and system time of all its child processes. The fault runs are on copies of the project with tests/faults/flow_clock_period.patch applied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU-s
+     - Wall
+     - Setup slack
+     - Hold slack
+     - Violations
+     - Cells
+     - Area
+     - Die
+   * - before (e137ba7, the earlier floorplan on two cores)
+     - 1,015
+     - 600 s
+     - 0.600 ns
+     - 0.021 ns
+     - 0
+     - 6,840
+     - 751.0 um2
+     - 41.7 um
+   * - floorplan, padding, one pin access pass, no GDS (fb70abd)
+     - 787
+     - 475 s
+     - 0.511 ns
+     - 0.024 ns
+     - 0
+     - 6,888
+     - 751.9 um2
+     - 46.2 um
+   * - after (3000575, with the sequential pump code and the bounded repair)
+     - 728
+     - 436 s
+     - 0.618 ns
+     - 0.022 ns
+     - 0
+     - 4,596
+     - 538.5 um2
+     - 39.3 um
+   * - fault, before (e137ba7)
+     - 1,382
+     - 773 s
+     - -2.928 ns
+     - -0.120 ns
+     - 0
+     - 8,378
+     - 892.0 um2
+     - 41.7 um
+   * - fault, sequential pump code, repair not bounded (5f70c65)
+     - 867
+     - 501 s
+     - -1.871 ns
+     - -0.139 ns
+     - 0
+     - 5,709
+     - 645.0 um2
+     - 39.3 um
+   * - fault, after (3000575)
+     - 693
+     - 411 s
+     - -1.848 ns
+     - -0.098 ns
+     - 0
+     - 5,631
+     - 623.2 um2
+     - 39.3 um
+
+The setup slack of the first and third rows is set by the div counter (binary[0] to binary[9]), and that of the second by the path from count_mid into the old division. The reference domain now has 1.881 ns of setup slack, against 0.658 ns before. The fault is caught by its negative setup slack in every run. CPU-s depends on the load of the machine: the same configuration as the second row was measured earlier at 1,693 CPU-s and its fault at 2,978, with identical cells, area and slack, and the configuration before these changes at 2,643. Detailed routing takes three quarters of the time, and its iterations vary from one netlist to the next (four for a first form of the new pump code, six for the committed one).
+
+The logic bench (``signoff sim signoff/sagtic.toml logic``) reports 0 failures before and after, with the same two listed misses. Its cold-start lock times move from 3.994, 3.810 and 4.006 us to 4.026, 3.834 and 4.038 us for N = 10, 12 and 14, against the ten reference cycles (40 ns) that the pump code now adds. The model bench, whose cold start runs the same logic, was not run and will show a similar rise of its lock_time_us against the 5 us limit. Neither bench has process corners, and no corner of another bench was run.
