@@ -133,6 +133,11 @@ def run_folder():
     return ROOT / "build" / "flow" / "run"
 
 
+def stage_folders(folder):
+    """The flow's results, logs and reports folders of the design under a run folder."""
+    return tuple(folder / name / PLATFORM / DESIGN / "base" for name in ("results", "logs", "reports"))
+
+
 def make(folder, targets, log, quiet=False):
     command = [tool("make"), "-C", str(flow_home()), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}",
                f"NUM_CORES={CORES}"] + (["-s"] if quiet else []) + targets
@@ -199,7 +204,7 @@ def main():
         tool("openroad")
         tool("yosys")
 
-        results, logs, reports = (folder / name / PLATFORM / DESIGN / "base" for name in ("results", "logs", "reports"))
+        results, logs, reports = stage_folders(folder)
         # the final report writes 6_final.odb and 6_final.spef, and the GDS after it is not needed
         make(folder, [str(logs / FINAL_STAGE)], "flow.log")
 

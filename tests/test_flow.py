@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -88,3 +89,20 @@ def test_damaged_route_metrics_fail(damage):
 def test_truncated_route_metrics_fail():
     with pytest.raises(flow.FlowError):
         flow.read_route_metrics(case("flow_route.json")[:40])
+
+
+# flow settings
+
+def test_the_flow_stops_at_the_final_report(tmp_path):
+    results, logs, reports = flow.stage_folders(tmp_path)
+    assert logs / flow.FINAL_STAGE == tmp_path / "logs" / "asap7" / "sagtic_logic" / "base" / "6_report.log"
+    assert results == tmp_path / "results" / "asap7" / "sagtic_logic" / "base"
+    assert reports == tmp_path / "reports" / "asap7" / "sagtic_logic" / "base"
+
+
+def test_route_arguments_keep_the_stock_list():
+    # DETAILED_ROUTE_ARGS replaces the flow's own arguments, so the iteration limit must be repeated
+    settings = dict(re.findall(r"(?m)^export (\w+)\s*=\s*(.*)$", flow.CONFIG.read_text()))
+    arguments = settings["DETAILED_ROUTE_ARGS"].split()
+    assert "-no_pin_access" in arguments
+    assert arguments[arguments.index("-droute_end_iter") + 1] == "64"
