@@ -17,9 +17,10 @@ SDC = ROOT / "flow" / "constraint.sdc"
 STA_SCRIPT = ROOT / "flow" / "sta.tcl"
 DESIGN = "sagtic_logic"
 PLATFORM = "asap7"
-CORES = 3
+CORES = 2
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
+FINAL_STAGE = "6_report.log"
 PS_PER_NS = 1000.0
 
 
@@ -132,6 +133,11 @@ def run_folder():
     return ROOT / "build" / "flow" / "run"
 
 
+def stage_folders(folder):
+    """The flow's results, logs and reports folders of the design under a run folder."""
+    return tuple(folder / name / PLATFORM / DESIGN / "base" for name in ("results", "logs", "reports"))
+
+
 def make(folder, targets, log, quiet=False):
     command = [tool("make"), "-C", str(flow_home()), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}",
                f"NUM_CORES={CORES}"] + (["-s"] if quiet else []) + targets
@@ -198,10 +204,9 @@ def main():
         tool("openroad")
         tool("yosys")
 
-        make(folder, ["finish"], "flow.log")
-        results = folder / "results" / PLATFORM / DESIGN / "base"
-        logs = folder / "logs" / PLATFORM / DESIGN / "base"
-        reports = folder / "reports" / PLATFORM / DESIGN / "base"
+        results, logs, reports = stage_folders(folder)
+        # the final report writes 6_final.odb and 6_final.spef, and the GDS after it is not needed
+        make(folder, [str(logs / FINAL_STAGE)], "flow.log")
 
         slacks = {}
         for corner, libraries in liberty_lists(folder).items():
