@@ -19,6 +19,7 @@ LOCK_HZ = 12 * REFERENCE_HZ
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 # two ngspice runs at a time, one thread each
 WORKERS = 2
+RING_QUANTITIES = ("ring_hz", "vctrl_v", "ring_a", "vreg_v", "cycles")
 
 
 class Setting:
@@ -166,21 +167,31 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_deck(setting, name, params=None):
-    """(log, CPU seconds) of one model deck. Each call runs in its own worker process, so the CPU is its own."""
+def run_deck(setting, name, params=None, folder=None):
+    """(log, CPU seconds) of one model deck, run in setting.folder / (folder or name). Each call runs in its own
+    worker process, so the CPU is its own."""
     text = setting.cells + "\n" + set_params(expand(DECKS / f"{name}.sp"), scaled(setting, params))
     start = cpu_seconds()
-    log = spice.run(text, setting.folder / name, name, setting.header)
+    log = spice.run(text, setting.folder / (folder or name), name, setting.header)
     return log, cpu_seconds() - start
+
+
+def ring_point(setting, band, level):
+    """(value lines, CPU seconds) of the ring deck at one band and preset level, named as in the ring table."""
+    log, cpu = run_deck(setting, "ring", {"band": band, "level": fitting.LEVELS.index(level)},
+                       folder=f"ring_b{band}_{level}")
+    values = fitting.parse_values(log, RING_QUANTITIES)
+    lines = [f"{quantity}_b{band}_{level} = {values[quantity]:.10g}" for quantity in RING_QUANTITIES]
+    return "\n".join(lines), cpu
 
 
 # readers, one for each deck
 
-def read_ring(log):
+def read_ring(table):
     names = [f"{quantity}_b{band}_{level}" for band in range(fitting.BANDS) for level in fitting.LEVELS
-             for quantity in ("ring_hz", "vctrl_v", "ring_a", "vreg_v")]
-    values = fitting.parse_values(log, names)
-    return {(band, level): {quantity: values[f"{quantity}_b{band}_{level}"] for quantity in ("ring_hz", "vctrl_v", "ring_a", "vreg_v")}
+             for quantity in RING_QUANTITIES]
+    values = fitting.parse_values(table, names)
+    return {(band, level): {quantity: values[f"{quantity}_b{band}_{level}"] for quantity in RING_QUANTITIES}
             for band in range(fitting.BANDS) for level in fitting.LEVELS}
 
 
@@ -221,14 +232,21 @@ def characterise(setting, log=print, workers=WORKERS):
     """The fit dict of the setting's corner and the CPU seconds of each deck."""
     setting.folder.mkdir(parents=True, exist_ok=True)
     cpu = {}
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        ring_job = pool.submit(run_deck, setting, "ring")
-        pump_log, cpu["pump"] = pool.submit(run_deck, setting, "pump").result()
+    pool = ProcessPoolExecutor(max_workers=workers)
+    try:
+        ring_jobs = [pool.submit(ring_point, setting, band, level)
+                     for band in reversed(range(fitting.BANDS)) for level in fitting.LEVELS]
+        pump_job = pool.submit(run_deck, setting, "pump")
+        timing_job = pool.submit(run_deck, setting, "timing")
+        ring_lines, ring_cpu = zip(*(job.result() for job in ring_jobs))
+        cpu["ring"] = sum(ring_cpu)
+        table = "\n".join(ring_lines) + "\n"
+        (setting.folder / "ring.txt").write_text(table)
+        points = read_ring(table)
+        pump_log, cpu["pump"] = pump_job.result()
         pump = read_pump(pump_log)
-        timing_log, cpu["timing"] = pool.submit(run_deck, setting, "timing").result()
+        timing_log, cpu["timing"] = timing_job.result()
         pfd, divider = read_timing(timing_log)
-        ring_log, cpu["ring"] = ring_job.result()
-        points = read_ring(ring_log)
 
         vpre, ring = ring_fit(points)
         partial = {"vpre": vpre, "ring": ring}
@@ -244,6 +262,11 @@ def characterise(setting, log=print, workers=WORKERS):
         regulator_job = pool.submit(run_deck, setting, "regulator", load)
         settle_log, cpu["settle"] = pool.submit(run_deck, setting, "settle", load).result()
         regulator_log, cpu["regulator"] = regulator_job.result()
+    except BaseException:
+        # a failed run makes the fit impossible, so the runs still queued are dropped
+        pool.shutdown(cancel_futures=True)
+        raise
+    pool.shutdown()
 
     fit = {"corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp,
            "rspread": setting.params["rspread"], "cspread": setting.params["cspread"], "fref": REFERENCE_HZ,

@@ -232,3 +232,41 @@ def test_expand_inlines_the_ring_path_and_drops_cell_includes():
     assert "xring ringsupply 0" in text
     assert "cells/ring.spice" not in text and "ring_path.spi" not in text
     assert text.splitlines()[0].startswith("*")
+
+
+def test_ring_deck_takes_one_band_and_level():
+    text = characterise.set_params(characterise.expand(characterise.DECKS / "ring.sp"),
+                                   characterise.scaled(characterise.Setting("tt"), {"band": 5, "level": 2}))
+    assert ".param wscale=1 band=5 vtune=0.28" in text and ".param level=2" in text
+    # one run that ends at its last counted edge, and no second run of the ring path's own .tran
+    lines = [line.strip() for line in text.splitlines()]
+    assert ".option autostop" in lines and "quit" in lines
+    assert sum(line.startswith("tran ") for line in lines) == 1
+    assert any(line.startswith(".meas tran last ") and line.endswith("rise=13") for line in lines)
+    assert any(line.startswith("tran ") and line.endswith(" 0 2.5p") for line in lines)
+
+
+def test_ring_points_make_the_table(tmp_path, monkeypatch):
+    runs = []
+    values = (CASES / "fit_ring_tt.txt").read_text()
+
+    def run_deck(setting, name, params=None, folder=None):
+        band, level = params["band"], fitting.LEVELS[params["level"]]
+        runs.append((name, folder))
+        found = fitting.parse_values(values, [f"{quantity}_b{band}_{level}" for quantity in characterise.RING_QUANTITIES])
+        log = "".join(f"{quantity} = {found[f'{quantity}_b{band}_{level}']}\n" for quantity in characterise.RING_QUANTITIES)
+        return log, 2.0
+
+    monkeypatch.setattr(characterise, "run_deck", run_deck)
+    lines = [characterise.ring_point(None, band, level) for band in range(fitting.BANDS) for level in fitting.LEVELS]
+    assert len(set(runs)) == 24 and ("ring", "ring_b6_high") in runs
+    assert all(cpu == 2.0 for _, cpu in lines)
+    points = characterise.read_ring("\n".join(text for text, _ in lines))
+    assert points == characterise.read_ring(values)
+
+
+def test_ring_point_fails_on_a_failed_measurement(monkeypatch):
+    log = "ring_hz = \nvctrl_v = 0.3\nring_a = 0.004\nvreg_v = 0.38\ncycles = 8\n meas tran held avg v(vctrl) failed!\n"
+    monkeypatch.setattr(characterise, "run_deck", lambda setting, name, params=None, folder=None: (log, 1.0))
+    with pytest.raises(fitting.FitError):
+        characterise.ring_point(None, 3, "mid")
