@@ -156,11 +156,11 @@ def random_jitter(model, noise, setting, fit, locks):
     codes = {key: band_codes(model, fit, *key) for key in vctrls}
     thermal = thermal_sources(noise, fit)
     chosen = max(codes, key=lambda key: worst_estimate(model, fit, thermal, *key, codes[key])["rj_ps"])
-    measured, figures = {}, {}
+    measured, figures, shared = {}, {}, {}
     while chosen is not None:
         divide, band = chosen
         icode = nominal_code(model, fit, divide, band)
-        measured[chosen] = noise.measure_noise(setting, fit, band, vctrls[chosen], icode)
+        measured[chosen] = noise.measure_noise(setting, fit, band, vctrls[chosen], icode, shared=shared)
         for key in codes:
             if key in measured:
                 sets = [measured[key]]
@@ -209,8 +209,9 @@ def supply_jitter(model, noise, setting, fit, points, highest, workers=1):
     rippled = noise.with_transient(tables[case], *noise.ripple_check(setting, band, vctrl, workers))
     worst_ripple = max((model.supply_jitter(fit, rippled, divide, band, icode)
                         for icode in band_codes(model, fit, divide, band)), key=lambda result: result["dj_pp_ps"])
-    print(f"# ripple transient of the regulator and running ring there: {rippled['ring_hz_per_v']:.4g} Hz/V, "
-          f"against {rippled['details']['ring_hz_per_v_ac']:.4g} Hz/V from the .ac, icode {worst_ripple['icode']}")
+    print(f"# ripple transient of the regulator and running ring there, {rippled['details']['ring_step_s'] * 1e12:g} ps "
+          f"step: {rippled['ring_hz_per_v']:.4g} Hz/V, against {rippled['details']['ring_hz_per_v_ac']:.4g} Hz/V "
+          f"from the .ac, icode {worst_ripple['icode']}")
     report("dj_pp_ps_ripple", float(worst_ripple["dj_pp_ps"]))
 
     tables = {f"n{divide}_b{band}_{vctrl:.4f}": supply for (divide, band, vctrl), supply in tables.items()}

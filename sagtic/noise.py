@@ -42,6 +42,9 @@ PHASE_POINTS = 24
 # supply ripple
 RIPPLE_VPP = 0.010
 RIPPLE_HZ = 10e6
+# the ripple pair runs at 4 ps and again at 2.5 ps if the solver stops. Both signs always share one step, so that
+# the step's own frequency error cancels in their difference
+RIPPLE_STEPS_S = (4e-12, 2.5e-12)
 SUPPLY_STEP_V = 0.005
 
 
@@ -712,9 +715,11 @@ def stage_jitter(setting, name, fins, load_fins, load_f):
     return math.sqrt(variance) / float(np.mean(slopes))
 
 
-def timing_noise(setting, kind, sample_hz):
-    """White timing-noise PSD (s^2/Hz, one-sided) of a chain of stages sampled once a cycle of sample_hz."""
-    variance, found = 0.0, {}
+def timing_noise(setting, kind, sample_hz, found=None):
+    """White timing-noise PSD (s^2/Hz, one-sided) of a chain of stages sampled once a cycle of sample_hz. The stage
+    runs depend on neither band nor vctrl, so a dict given as found keeps them for the next lock point."""
+    variance = 0.0
+    found = {} if found is None else found
     for index, stage in enumerate(STAGES[kind]):
         if stage not in found:
             found[stage] = stage_jitter(setting, f"{kind}_stage{index}", *stage)
@@ -724,13 +729,13 @@ def timing_noise(setting, kind, sample_hz):
 
 # supply ripple through regulator and ring
 
-def ripple_run(setting, band, vctrl, sign, cycles=1):
+def ripple_run(setting, band, vctrl, sign, step, cycles=1):
     """The ring path with 10 mVpp at 10 MHz on vdd, which every vdd pin shares, of either sign."""
     supply = f"Vdd vdd 0 sin({setting.vdd} {sign * RIPPLE_VPP / 2:g} {RIPPLE_HZ:g})"
     stop = SETTLE_S + cycles / RIPPLE_HZ
     name = "ripple_plus" if sign > 0 else "ripple_minus"
     lines = ring_path(setting, band, vctrl, supply)
-    lines += [f".tran 1p {stop:.6e} 0 {STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
+    lines += [f".tran 1p {stop:.6e} 0 {step:g}", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "run", "wrdata waves.txt v(p1) v(vreg)", "rusage time", ".endc"]
     simulate(setting, "\n".join(lines), name)
     return measure.read_table(runs(setting) / name / "waves.txt")
@@ -757,32 +762,41 @@ def modulation(plus, minus, frequency_hz, start):
 
 
 def ripple_check(setting, band, vctrl, workers=1):
-    """Ring frequency deviation per volt of vdd ripple and the ring frequency, from the two ripple runs. Each run is
-    one ngspice process of one thread, so workers of 2 runs both signs at once."""
-    with ThreadPoolExecutor(max_workers=max(1, min(workers, 2))) as pool:
-        plus, minus = pool.map(lambda sign: ripple_run(setting, band, vctrl, sign), (1, -1))
+    """Ring frequency deviation per volt of vdd ripple, the ring frequency and the largest time step used, from the
+    two ripple runs. Each run is one ngspice process of one thread, so workers of 2 runs both signs at once."""
+    for step in RIPPLE_STEPS_S:
+        try:
+            with ThreadPoolExecutor(max_workers=max(1, min(workers, 2))) as pool:
+                plus, minus = pool.map(lambda sign: ripple_run(setting, band, vctrl, sign, step), (1, -1))
+            break
+        except spice.SimulationError:
+            if step == RIPPLE_STEPS_S[-1]:
+                raise
     level = float(np.mean(plus["v(vreg)"])) / 2
     edges = [measure.edges(table["time"], table["v(p1)"], level) for table in (plus, minus)]
     deviation, frequency = modulation(*edges, RIPPLE_HZ, SETTLE_S)
-    return deviation / (RIPPLE_VPP / 2), frequency
+    return deviation / (RIPPLE_VPP / 2), frequency, step
 
 
-def with_transient(supply, transient, frequency):
+def with_transient(supply, transient, frequency, step):
     """A copy of a measure_supply result whose ring path takes the ripple transient's figure, the .ac figure kept
     beside it in the details."""
     if not (math.isfinite(transient) and transient > 0 and math.isfinite(frequency) and frequency > 0):
         raise NoiseError(f"the ripple transient gave {transient:g} Hz/V at {frequency:g} Hz")
     result = dict(supply)
     result["details"] = dict(supply["details"]) | {"ring_hz_per_v_ac": supply["ring_hz_per_v"],
-                                                   "ring_hz_transient": frequency, "ring_method": "transient"}
+                                                   "ring_hz_transient": frequency, "ring_step_s": step,
+                                                   "ring_method": "transient"}
     result["ring_hz_per_v"] = transient
     return result
 
 
 # the two entry points
 
-def measure_noise(setting, fit, band, vctrl, icode):
-    """Noise figures of one corner at a lock point, in the form the loop model reads (SI units)."""
+def measure_noise(setting, fit, band, vctrl, icode, shared=None):
+    """Noise figures of one corner at a lock point, in the form the loop model reads (SI units). The logic stages'
+    runs depend on neither band nor vctrl, so a dict given as shared keeps them for the next lock point."""
+    stages = {} if shared is None else shared.setdefault("stages", {})
     start = cpu_seconds()
     table, kicks, charges, pairs = isf_run(setting, fit, band, vctrl)
     time = table["time"]
@@ -803,8 +817,8 @@ def measure_noise(setting, fit, band, vctrl, icode):
     pump, bias, currents = pump_noise(setting, fit, icode, vctrl)
     regulator, _ = regulator_noise(setting, fit, vctrl, vreg)
     thermal = r1_noise(fit)
-    divider_pfd, divider_pfd_rms = timing_noise(setting, "divider_pfd", fit["fref"])
-    qbuffer, qbuffer_rms = timing_noise(setting, "qbuffer", 1 / period)
+    divider_pfd, divider_pfd_rms = timing_noise(setting, "divider_pfd", fit["fref"], stages)
+    qbuffer, qbuffer_rms = timing_noise(setting, "qbuffer", 1 / period, stages)
     return {
         "freq_hz": OFFSETS_HZ.tolist(),
         "ring_dbc_hz": ring.tolist(),

@@ -84,18 +84,19 @@ class Sources:
 
     def __init__(self, table):
         self.table = table
-        self.calls = []
+        self.calls, self.shared = [], []
         self.OFFSETS_HZ = noise.OFFSETS_HZ
         self.r1_noise = noise.r1_noise
 
-    def measure_noise(self, setting, fit, band, vctrl, icode):
+    def measure_noise(self, setting, fit, band, vctrl, icode, shared=None):
         self.calls.append(band)
+        self.shared.append(shared)
         return self.table[band]
 
 
-def run_random(fit, table, tmp_path, monkeypatch):
+def run_random(fit, table, tmp_path, monkeypatch, sources=None):
     monkeypatch.setattr(bench, "DIVIDES", (12,))
-    sources = Sources(table)
+    sources = sources or Sources(table)
     setting = types.SimpleNamespace(folder=tmp_path)
     result = bench.random_jitter(model, sources, setting, fit, bench.reachable_locks(model, fit))
     return result, sources.calls
@@ -124,6 +125,14 @@ def test_random_jitter_takes_the_noisier_lock_point_in_either_order(tmp_path, mo
     assert result["rj_ps"] == pytest.approx(alone, rel=1e-12)
 
 
+def test_random_jitter_hands_every_lock_point_the_same_shared_runs(tmp_path, monkeypatch):
+    fit = banded(SLOWER)
+    sources = Sources({3: white(fit), 4: white(fit, regulator=1e-13)})
+    _, calls = run_random(fit, None, tmp_path, monkeypatch, sources)
+    assert sorted(calls) == [3, 4]
+    assert isinstance(sources.shared[0], dict) and sources.shared[1] is sources.shared[0]
+
+
 def test_random_jitter_measures_once_when_the_others_lie_well_under(tmp_path, monkeypatch, capsys):
     # band 4 has half band 3's gain, so with the same sources its estimate lies far under
     fit = banded(SLOWER, slopes=[8e9, 8e9, 8e9, 16e9, 8e9, 8e9, 8e9, 8e9])
@@ -138,7 +147,7 @@ def test_random_jitter_fails_on_a_failed_or_garbled_noise_run(tmp_path, monkeypa
     fit = banded(SLOWER)
 
     class Failing(Sources):
-        def measure_noise(self, setting, fit, band, vctrl, icode):
+        def measure_noise(self, setting, fit, band, vctrl, icode, shared=None):
             raise noise.NoiseError("the isf run gave no edges")
 
     monkeypatch.setattr(bench, "DIVIDES", (12,))
@@ -170,7 +179,7 @@ class Supplies:
         self.ripples.append((band, vctrl, workers))
         if isinstance(self.transient, Exception):
             raise self.transient
-        return self.transient, 3e9
+        return self.transient, 3e9, 4e-12
 
 
 def run_supply(fit, supplies, tmp_path):
@@ -207,7 +216,10 @@ def test_supply_jitter_takes_the_larger_of_ac_and_ripple(tmp_path, only_twelve, 
 
 def test_supply_jitter_names_its_source(tmp_path, only_twelve, capsys):
     run_supply(banded(SLOWER), Supplies({3: 3e7, 4: 1e7}, 4e7), tmp_path)
-    assert "# dj_pp_ps taken from the ripple transient" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "# dj_pp_ps taken from the ripple transient" in printed
+    assert "4 ps step" in printed
+    assert json.loads((tmp_path / "supply.json").read_text())["ripple"]["details"]["ring_step_s"] == 4e-12
     run_supply(banded(SLOWER), Supplies({3: 3e7, 4: 1e7}, 2e7), tmp_path)
     assert "# dj_pp_ps taken from the .ac" in capsys.readouterr().out
 

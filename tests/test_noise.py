@@ -1,4 +1,5 @@
 import math
+import types
 from pathlib import Path
 
 import numpy as np
@@ -294,38 +295,103 @@ def ripple_table(sign, carrier=1e9, deviation=0.4e6):
 
 @pytest.mark.parametrize("workers", [1, 2])
 def test_ripple_check_gives_hz_per_volt_of_ripple(monkeypatch, workers):
-    signs = []
+    runs = []
 
-    def run(setting, band, vctrl, sign, cycles=1):
-        signs.append(sign)
+    def run(setting, band, vctrl, sign, step, cycles=1):
+        runs.append((sign, step))
         return ripple_table(sign)
 
     monkeypatch.setattr(noise, "ripple_run", run)
-    per_volt, frequency = noise.ripple_check(None, 4, 0.38, workers)
+    per_volt, frequency, step = noise.ripple_check(None, 4, 0.38, workers)
     # 0.4 MHz of deviation for 5 mV of peak ripple
     assert per_volt == pytest.approx(0.4e6 / 0.005, rel=0.01)
     assert frequency == pytest.approx(1e9, rel=1e-3)
-    assert sorted(signs) == [-1, 1]
+    assert step == 4e-12
+    assert sorted(runs) == [(-1, 4e-12), (1, 4e-12)]
 
 
-def test_ripple_check_fails_with_a_failed_run(monkeypatch):
-    def run(setting, band, vctrl, sign, cycles=1):
+def test_ripple_steps_are_four_then_two_and_a_half_ps():
+    assert noise.RIPPLE_STEPS_S == (4e-12, 2.5e-12)
+
+
+@pytest.mark.parametrize("failing", [1, -1])
+def test_ripple_check_reruns_both_signs_at_the_shorter_step(monkeypatch, failing):
+    runs = []
+
+    def run(setting, band, vctrl, sign, step, cycles=1):
+        runs.append((sign, step))
+        if sign == failing and step > 3e-12:
+            raise spice.SimulationError("ripple.sp: Timestep too small")
+        return ripple_table(sign)
+
+    monkeypatch.setattr(noise, "ripple_run", run)
+    per_volt, _, step = noise.ripple_check(None, 4, 0.38, 1)
+    assert step == 2.5e-12
+    assert per_volt == pytest.approx(0.4e6 / 0.005, rel=0.01)
+    assert sorted(entry for entry in runs if entry[1] == 2.5e-12) == [(-1, 2.5e-12), (1, 2.5e-12)]
+
+
+def test_ripple_check_fails_when_every_step_fails(monkeypatch):
+    steps = []
+
+    def run(setting, band, vctrl, sign, step, cycles=1):
         if sign < 0:
+            steps.append(step)
             raise spice.SimulationError("ripple_minus.sp: Timestep too small")
         return ripple_table(sign)
 
     monkeypatch.setattr(noise, "ripple_run", run)
     with pytest.raises(spice.SimulationError):
         noise.ripple_check(None, 4, 0.38, 2)
+    assert steps == [4e-12, 2.5e-12]
+
+
+def ring_path_deck(monkeypatch, tmp_path, action):
+    """The deck text that one ring path run hands to ngspice, with the run itself left out."""
+    decks = []
+    setting = types.SimpleNamespace(cells="", wscale=1.0, vdd=0.7, header="", folder=tmp_path)
+    monkeypatch.setattr(noise, "simulate", lambda setting, text, name: decks.append(text))
+    monkeypatch.setattr(noise.measure, "read_table", lambda path: None)
+    action(setting)
+    return decks[0]
+
+
+@pytest.mark.parametrize("step", [4e-12, 2.5e-12])
+def test_ripple_run_takes_its_step(monkeypatch, tmp_path, step):
+    deck = ring_path_deck(monkeypatch, tmp_path, lambda setting: noise.ripple_run(setting, 4, 0.38, 1, step))
+    assert f".tran 1p {noise.SETTLE_S + 1 / noise.RIPPLE_HZ:.6e} 0 {step:g}" in deck.splitlines()
+
+
+def test_ring_snapshot_keeps_two_and_a_half_ps(monkeypatch, tmp_path):
+    deck = ring_path_deck(monkeypatch, tmp_path, lambda setting: noise.ring_snapshot(setting, 4, 0.38, 1 / 3e9))
+    assert any(line.startswith(".tran 1p ") and line.endswith(" 0 2.5e-12") for line in deck.splitlines())
+
+
+def test_timing_noise_runs_each_stage_once_across_lock_points(monkeypatch):
+    runs = []
+
+    def stage_jitter(setting, name, fins, load_fins, load_f):
+        runs.append(name)
+        return 1e-13 * fins
+
+    monkeypatch.setattr(noise, "stage_jitter", stage_jitter)
+    found = {}
+    first = noise.timing_noise(None, "qbuffer", 3e9, found)
+    second = noise.timing_noise(None, "qbuffer", 2.5e9, found)
+    assert runs == ["qbuffer_stage0", "qbuffer_stage1", "qbuffer_stage2"]
+    assert first[1] == second[1]
+    assert second[0] == pytest.approx(first[0] * 3e9 / 2.5e9)
+    alone = noise.timing_noise(None, "qbuffer", 2.5e9)
+    assert alone == pytest.approx(second) and len(runs) == 6
 
 
 def test_with_transient_keeps_the_ac_figure_beside():
     supply = {"ring_hz_per_v": 1.2e7, "qbuffer_s_per_v": 1e-12, "details": {"ring_method": "ac", "icode": 10}}
-    result = noise.with_transient(supply, 1.3e7, 3e9)
+    result = noise.with_transient(supply, 1.3e7, 3e9, 4e-12)
     assert result["ring_hz_per_v"] == 1.3e7 and result["qbuffer_s_per_v"] == 1e-12
     assert result["details"] == {"ring_method": "transient", "icode": 10, "ring_hz_per_v_ac": 1.2e7,
-                                      "ring_hz_transient": 3e9}
+                                      "ring_hz_transient": 3e9, "ring_step_s": 4e-12}
     assert supply["ring_hz_per_v"] == 1.2e7 and supply["details"]["ring_method"] == "ac"
     for transient, frequency in ((math.nan, 3e9), (0.0, 3e9), (-1e7, 3e9), (1e7, math.inf)):
         with pytest.raises(noise.NoiseError):
-            noise.with_transient(supply, transient, frequency)
+            noise.with_transient(supply, transient, frequency, 4e-12)
