@@ -6,14 +6,14 @@
 .param preset=1 select0={level > 1.5 ? 1 : 0} select1={level < 0.5 ? 1 : 0}
 
 * autostop ends the run at the last rising edge of i that is counted, so the stop time is only a bound for a
-* ring at 0.5 GHz. The quit below keeps batch mode from running the ring path's own .tran after the control block.
+* ring at 0.35 GHz. The quit below keeps batch mode from running the ring path's own .tran after the control block.
 .option autostop
 .meas tran first when v(i)={vdd/2} rise=5
 .meas tran last when v(i)={vdd/2} rise=13
 
 .control
 set num_threads=1
-tran 1p 30n 0 2.5p
+tran 1p 40n 0 2.5p
 
 * frequency and held levels over the settled cycles, measured again since batch .meas results are not vectors
 let half = @vdd[dc]/2
