@@ -20,6 +20,11 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 # two ngspice runs at a time, one thread each
 WORKERS = 2
 RING_QUANTITIES = ("ring_hz", "vctrl_v", "ring_a", "vreg_v", "cycles")
+# band 7 keeps the stop times that it had when one deck ran every point from band 7 down: 13 periods of 0.8 GHz at
+# vsel low, then 13 periods of 1.3 and 1.15 times the frequency of the level below. It reads 7 to 18 periods where
+# the other bands read 8, and since it is a lock band at ff, the shorter reading would move that corner's figures
+SLOWEST_STOP_S = 13 / 0.8e9
+SLOWEST_RISE = {"mid": 1.3, "high": 1.15}
 
 
 class Setting:
@@ -176,13 +181,30 @@ def run_deck(setting, name, params=None, folder=None):
     return log, cpu_seconds() - start
 
 
-def ring_point(setting, band, level):
-    """(value lines, CPU seconds) of the ring deck at one band and preset level, named as in the ring table."""
-    log, cpu = run_deck(setting, "ring", {"band": band, "level": fitting.LEVELS.index(level)},
+def ring_point(setting, band, level, stop=0.0):
+    """(values, value lines, CPU seconds) of the ring deck at one band and preset level, the lines named as in the
+    ring table. A stop of 0 ends the run at its last counted edge."""
+    log, cpu = run_deck(setting, "ring", {"band": band, "level": fitting.LEVELS.index(level), "stop": stop},
                        folder=f"ring_b{band}_{level}")
     values = fitting.parse_values(log, RING_QUANTITIES)
     lines = [f"{quantity}_b{band}_{level} = {values[quantity]:.10g}" for quantity in RING_QUANTITIES]
+    return values, "\n".join(lines), cpu
+
+
+def slowest_band(setting):
+    """(value lines, CPU seconds) of band 7 at the three levels in turn, each stop time set from the level below."""
+    lines, cpu, stop = [], 0.0, SLOWEST_STOP_S
+    for level in fitting.LEVELS:
+        if level in SLOWEST_RISE:
+            stop = 13 / (SLOWEST_RISE[level] * values["ring_hz"])
+        values, text, seconds = ring_point(setting, fitting.BANDS - 1, level, stop)
+        lines.append(text)
+        cpu += seconds
     return "\n".join(lines), cpu
+
+
+def other_band(setting, band, level):
+    return ring_point(setting, band, level)[1:]
 
 
 # readers, one for each deck
@@ -234,8 +256,9 @@ def characterise(setting, log=print, workers=WORKERS):
     cpu = {}
     pool = ProcessPoolExecutor(max_workers=workers)
     try:
-        ring_jobs = [pool.submit(ring_point, setting, band, level)
-                     for band in reversed(range(fitting.BANDS)) for level in fitting.LEVELS]
+        ring_jobs = [pool.submit(slowest_band, setting)]
+        ring_jobs += [pool.submit(other_band, setting, band, level)
+                      for band in reversed(range(fitting.BANDS - 1)) for level in fitting.LEVELS]
         pump_job = pool.submit(run_deck, setting, "pump")
         timing_job = pool.submit(run_deck, setting, "timing")
         ring_lines, ring_cpu = zip(*(job.result() for job in ring_jobs))

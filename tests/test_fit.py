@@ -236,33 +236,55 @@ def test_expand_inlines_the_ring_path_and_drops_cell_includes():
 
 def test_ring_deck_takes_one_band_and_level():
     text = characterise.set_params(characterise.expand(characterise.DECKS / "ring.sp"),
-                                   characterise.scaled(characterise.Setting("tt"), {"band": 5, "level": 2}))
+                                   characterise.scaled(characterise.Setting("tt"), {"band": 5, "level": 2, "stop": 0}))
     assert ".param wscale=1 band=5 vtune=0.28" in text and ".param level=2" in text
-    # one run that ends at its last counted edge, and no second run of the ring path's own .tran
+    assert ".param stop=0" in text and ".csparam stop=0" in text
+    # one run that autostop ends, and no second run of the ring path's own .tran
     lines = [line.strip() for line in text.splitlines()]
-    assert ".option autostop" in lines and "quit" in lines
-    assert sum(line.startswith("tran ") for line in lines) == 1
-    assert any(line.startswith(".meas tran last ") and line.endswith("rise=13") for line in lines)
-    assert any(line.startswith("tran ") and line.endswith(" 0 2.5p") for line in lines)
+    assert "option autostop" in lines and "quit" in lines
+    assert ".meas tran last when v(i)={vdd/2} rise={edges}" in lines
+    assert all(line.endswith(" 0 2.5p") for line in lines if line.startswith("tran "))
 
 
-def test_ring_points_make_the_table(tmp_path, monkeypatch):
-    runs = []
+def fake_ring_deck(runs):
+    """run_deck that answers every ring point from the typical ring log, noting its parameters."""
     values = (CASES / "fit_ring_tt.txt").read_text()
 
     def run_deck(setting, name, params=None, folder=None):
         band, level = params["band"], fitting.LEVELS[params["level"]]
-        runs.append((name, folder))
+        runs.append((name, folder, params["stop"]))
         found = fitting.parse_values(values, [f"{quantity}_b{band}_{level}" for quantity in characterise.RING_QUANTITIES])
         log = "".join(f"{quantity} = {found[f'{quantity}_b{band}_{level}']}\n" for quantity in characterise.RING_QUANTITIES)
         return log, 2.0
 
+    return run_deck, values
+
+
+def test_ring_points_make_the_table(monkeypatch):
+    runs = []
+    run_deck, values = fake_ring_deck(runs)
     monkeypatch.setattr(characterise, "run_deck", run_deck)
-    lines = [characterise.ring_point(None, band, level) for band in range(fitting.BANDS) for level in fitting.LEVELS]
-    assert len(set(runs)) == 24 and ("ring", "ring_b6_high") in runs
-    assert all(cpu == 2.0 for _, cpu in lines)
-    points = characterise.read_ring("\n".join(text for text, _ in lines))
+    parts = [characterise.slowest_band(None)]
+    parts += [characterise.other_band(None, band, level) for band in range(7) for level in fitting.LEVELS]
+    assert len({folder for _, folder, _ in runs}) == 24 and ("ring", "ring_b6_high", 0) in runs
+    assert sum(cpu for _, cpu in parts) == 48.0
+    points = characterise.read_ring("\n".join(text for text, _ in parts))
     assert points == characterise.read_ring(values)
+
+
+def test_slowest_band_stops_follow_the_level_below(monkeypatch):
+    runs = []
+    run_deck, values = fake_ring_deck(runs)
+    monkeypatch.setattr(characterise, "run_deck", run_deck)
+    characterise.slowest_band(None)
+    found = fitting.parse_values(values, ["ring_hz_b7_low", "ring_hz_b7_mid"])
+    assert [folder for _, folder, _ in runs] == ["ring_b7_low", "ring_b7_mid", "ring_b7_high"]
+    assert [stop for _, _, stop in runs] == pytest.approx([16.25e-9, 13 / (1.3 * found["ring_hz_b7_low"]),
+                                                           13 / (1.15 * found["ring_hz_b7_mid"])])
+    other = []
+    monkeypatch.setattr(characterise, "run_deck", fake_ring_deck(other)[0])
+    characterise.other_band(None, 6, "low")
+    assert other == [("ring", "ring_b6_low", 0.0)]
 
 
 def test_ring_point_fails_on_a_failed_measurement(monkeypatch):
