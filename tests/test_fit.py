@@ -232,3 +232,63 @@ def test_expand_inlines_the_ring_path_and_drops_cell_includes():
     assert "xring ringsupply 0" in text
     assert "cells/ring.spice" not in text and "ring_path.spi" not in text
     assert text.splitlines()[0].startswith("*")
+
+
+def test_ring_deck_takes_one_band_and_level():
+    text = characterise.set_params(characterise.expand(characterise.DECKS / "ring.sp"),
+                                   characterise.scaled(characterise.Setting("tt"), {"band": 5, "level": 2, "stop": 0}))
+    assert ".param wscale=1 band=5 vtune=0.28" in text and ".param level=2" in text
+    assert ".param stop=0" in text and ".csparam stop=0" in text
+    # one run that autostop ends, and no second run of the ring path's own .tran
+    lines = [line.strip() for line in text.splitlines()]
+    assert "option autostop" in lines and "quit" in lines
+    assert ".meas tran last when v(i)={vdd/2} rise={edges}" in lines
+    assert all(line.endswith(" 0 2.5p") for line in lines if line.startswith("tran "))
+
+
+def fake_ring_deck(runs):
+    """run_deck that answers every ring point from the typical ring log, noting its parameters."""
+    values = (CASES / "fit_ring_tt.txt").read_text()
+
+    def run_deck(setting, name, params=None, folder=None):
+        band, level = params["band"], fitting.LEVELS[params["level"]]
+        runs.append((name, folder, params["stop"]))
+        found = fitting.parse_values(values, [f"{quantity}_b{band}_{level}" for quantity in characterise.RING_QUANTITIES])
+        log = "".join(f"{quantity} = {found[f'{quantity}_b{band}_{level}']}\n" for quantity in characterise.RING_QUANTITIES)
+        return log, 2.0
+
+    return run_deck, values
+
+
+def test_ring_points_make_the_table(monkeypatch):
+    runs = []
+    run_deck, values = fake_ring_deck(runs)
+    monkeypatch.setattr(characterise, "run_deck", run_deck)
+    parts = [characterise.slowest_band(None)]
+    parts += [characterise.other_band(None, band, level) for band in range(7) for level in fitting.LEVELS]
+    assert len({folder for _, folder, _ in runs}) == 24 and ("ring", "ring_b6_high", 0) in runs
+    assert sum(cpu for _, cpu in parts) == 48.0
+    points = characterise.read_ring("\n".join(text for text, _ in parts))
+    assert points == characterise.read_ring(values)
+
+
+def test_slowest_band_stops_follow_the_level_below(monkeypatch):
+    runs = []
+    run_deck, values = fake_ring_deck(runs)
+    monkeypatch.setattr(characterise, "run_deck", run_deck)
+    characterise.slowest_band(None)
+    found = fitting.parse_values(values, ["ring_hz_b7_low", "ring_hz_b7_mid"])
+    assert [folder for _, folder, _ in runs] == ["ring_b7_low", "ring_b7_mid", "ring_b7_high"]
+    assert [stop for _, _, stop in runs] == pytest.approx([16.25e-9, 13 / (1.3 * found["ring_hz_b7_low"]),
+                                                           13 / (1.15 * found["ring_hz_b7_mid"])])
+    other = []
+    monkeypatch.setattr(characterise, "run_deck", fake_ring_deck(other)[0])
+    characterise.other_band(None, 6, "low")
+    assert other == [("ring", "ring_b6_low", 0.0)]
+
+
+def test_ring_point_fails_on_a_failed_measurement(monkeypatch):
+    log = "ring_hz = \nvctrl_v = 0.3\nring_a = 0.004\nvreg_v = 0.38\ncycles = 8\n meas tran held avg v(vctrl) failed!\n"
+    monkeypatch.setattr(characterise, "run_deck", lambda setting, name, params=None, folder=None: (log, 1.0))
+    with pytest.raises(fitting.FitError):
+        characterise.ring_point(None, 3, "mid")
