@@ -841,3 +841,70 @@ Every run below is ``signoff sim signoff/sagtic.toml flow -j 2``, whose bench ha
 The setup slack of the first and third rows is set by the div counter (binary[0] to binary[9]), and that of the second by the path from count_mid into the old division. The reference domain now has 1.881 ns of setup slack, against 0.658 ns before. The fault is caught by its negative setup slack in every run. CPU-s depends on the load of the machine: the same configuration as the second row was measured earlier at 1,693 CPU-s and its fault at 2,978, with identical cells, area and slack, and the configuration before these changes at 2,643. Detailed routing takes three quarters of the time, and its iterations vary from one netlist to the next (four for a first form of the new pump code, six for the committed one).
 
 The logic bench (``signoff sim signoff/sagtic.toml logic``) reports 0 failures before and after, with the same two listed misses. Its cold-start lock times move from 3.994, 3.810 and 4.006 us to 4.026, 3.834 and 4.038 us for N = 10, 12 and 14, against the ten reference cycles (40 ns) that the pump code now adds. The model bench, whose cold start runs the same logic, was not run and will show a similar rise of its lock_time_us against the 5 us limit. Neither bench has process corners, and no corner of another bench was run.
+
+Bench cost, model
+-----------------
+
+The model bench was made cheaper in three places, with every figure kept.
+
+The ring characterisation runs as 24 ngspice runs of bench/model/ring.sp, one for each band and preset level, two at a time, and their values are gathered in ring.txt in the run folder. The single deck that it replaces stepped from band 7 down and set each stop time from a guess extrapolated from the slower bands, so bands 0 to 6 ran to rising edge 13 of i at every corner. Their runs now end there through ngspice's autostop and read the frequency over edges 5 to 13 as before. Band 7 had no slower band to guess from and ran to edges 12 to 23, and reading it over edges 5 to 13 instead moved its frequencies by up to 0.025% at ff, where it is the lock band of N = 10, and with them kv_ghz_per_v_n10 (15.2330 to 15.2392), bw_max_mhz (10.9742 to 10.9784) and rj_ps_n10_b7 (2.5392 to 2.5401). Band 7 therefore keeps its former stop times (13 periods of 0.8 GHz at vsel low, then 13 periods of 1.3 and 1.15 times the level below), its three levels running in turn beside the other points. The ring's CPU stays about the same, because most of it is simulated time that the measurement needs, but the characterisation takes about half its former wall time. The deck ends its control block with quit, because batch mode would otherwise run the ring path's own .tran again once the netlist holds a .meas.
+
+The ripple transient pair runs with a 4 ps largest step, and both signs run again at 2.5 ps if either stops. The step used is printed with the ripple result and kept in supply.json. At tt and ss the pair runs through at 4 ps with 37.5% fewer time points. At ff the 4 ps run stops with a time step too small about 6 ns in, as 3 ps does, so the pair runs at 2.5 ps there after about 15 CPU-s per sign lost on the try. The ISF run, the snapshot and the buffer, divider and PFD supply runs keep their steps.
+
+The logic stages' noise runs depend on neither band nor vctrl and run once a bench, not once for each lock point.
+
+KLU was tried on one ring point and saved about 1% of its CPU, so the decks keep the default solver.
+
+CPU seconds are the bench's own cpu_s from ``signoff sim signoff/sagtic.toml model -j 2``, and they follow the load of the shared machine by up to 40%. The runs before and the first runs after were made one after another on the shared machine at tt, ss and ff, with band 7 then read over edges 5 to 13 as well. The final code, which adds only band 7's former stop times, ran while the load average was about 12 and read 1,547, 1,380 and 1,581 CPU-s at tt, ss and ff with the same figures. The accepted time points, summed over every transient of the bench, do not depend on the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU-s before
+     - CPU-s after
+     - Time points before
+     - Time points after (final code)
+   * - tt
+     - 1,329
+     - 1,179
+     - 270,400
+     - 236,655
+   * - ss
+     - 1,204
+     - 1,087
+     - 298,476
+     - 263,424
+   * - ff
+     - 1,357
+     - 1,346
+     - 250,697
+     - 248,899
+
+Every figure that the final code prints (lock bands, lock vctrl, gains, icodes, bandwidth, peaking, lock times, random jitter at each lock point, supply jitter) equals the figure before at each of the three corners, except the ripple transient's own figure, which moves in its last digit at tt and ss and is not the one taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dj_pp_ps_ripple before
+     - dj_pp_ps_ripple after
+     - dj_pp_ps (from the .ac)
+     - rj_ps
+   * - tt
+     - 1.1330
+     - 1.1329
+     - 1.3702
+     - 3.1751
+   * - ss
+     - 3.4155
+     - 3.4154
+     - 4.0287
+     - 3.9884
+   * - ff
+     - 1.1404
+     - 1.1404
+     - 1.2989
+     - 2.5638
+
+The rest of the bench's CPU is simulated time that its figures depend on: the ring points, the ISF run at each lock point measured (about 100 CPU-s each at tt) and the ripple pair's 103 ns. Shorter runs or larger steps there would move the figures.
