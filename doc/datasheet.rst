@@ -98,9 +98,9 @@ Lock on transistors is judged at every corner by two runs of the loop bench (``s
      - 3.51
      - 7.53
    * - CPU time of the bench (s)
-     - 2413
-     - 1674
-     - 2347
+     - 700
+     - 682
+     - 721
 
 The step at the PFD input is smaller than the 200 ps at the reference source, because the transistor run's reference passes a driver that its divider output does not. ``make loop`` runs the whole transistor loop to settling at tt. It has not run on the current ring and regulator; on the ring with keepers at 2.5 times the main width it gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW (band 4, icode 10, schematic, 5,692 CPU-s). The lock transient plot is from that run.
 
@@ -150,35 +150,35 @@ The spacing bench (``python3 -m sagtic.spacing``) runs the bias, regulator, ring
      - ss
      - ff
    * - band, ring gain at the lock point (GHz/V)
-     - 2, 15.7
-     - 0, 11.8
-     - 6, 16.4
+     - 2, 15.8
+     - 0, 12.2
+     - 6, 16.5
    * - narrowest spacing (ps), at least 78.3
      - 80.10
-     - 80.48
+     - 80.43
      - 80.09
    * - widest spacing (ps), at most 88.3
-     - 86.61
-     - 86.40
      - 86.44
+     - 85.93
+     - 86.46
    * - spread per spacing (ps rms)
      - 1.11
      - 0.99
-     - 1.06
+     - 1.05
    * - largest mean error of a spacing over the seeds (ps)
-     - 0.35
-     - 0.57
-     - 0.43
+     - 0.36
+     - 0.19
+     - 0.44
    * - ring frequency before retuning (GHz)
-     - 2.05 to 4.44
-     - 2.28 to 4.05
-     - 1.97 to 4.52
+     - 2.03 to 4.44
+     - 2.27 to 4.04
+     - 1.95 to 4.52
    * - CPU time of the bench (s)
      - 1749
      - 1659
      - 2731
 
-These figures come from the clean-clone CI run (``signoff run``). The ring without offsets spaces its phases within 0.11 ps of 83.3 ps. Seed 1 holds the narrowest spacing at every corner. At ff eight seeds had no operating point with their coupling capacitors charged and settled from a cold start. The spread comes mostly from the ring's NMOS main devices, with the buffers' shape, restore and drive stages next (design notes, "Spacing by sensitivity", where the one-device figures at tt add to 1.081 ps per spacing against the 32-seed 1.110 ps of a run by hand).
+These figures come from the clean-clone CI run of eb4d82b (``signoff run``). Each seed's runs resume from the ring and buffer state of a settled run (design notes, "Bench cost, spacing"). The ring without offsets spaces its phases within 0.02 ps of 83.3 ps. Seed 1 holds the narrowest spacing at every corner. The spread comes mostly from the ring's NMOS main devices, with the buffers' shape, restore and drive stages next (design notes, "Spacing by sensitivity", where the one-device figures at tt add to 1.081 ps per spacing against the 32-seed 1.110 ps of a run by hand).
 
 The ring and buffers were sized for matching by levers that lower each device's effect on the edge time: keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and the lock point near the mid preset. The ring's main devices are also split into parallel devices of the same total width, and the restore stage of each buffer is four parallel inverters. Under the specification's mismatch model every device carries 10 mV whatever its size, so the split averages offsets, while in silicon a device's offset falls with the root of its area and the split at constant width gains nothing. The spacing figures above therefore hold under the specification's model, and a silicon estimate would need the kit's area-scaled mismatch, which ASAP7 does not give.
 
@@ -211,9 +211,9 @@ The model bench characterises the blocks at its corner (bench/model), fits the m
      - 0.89
      - 1.51
    * - cold start to within 5 ps, worst N (us)
-     - 4.01
-     - 4.83
-     - 3.81
+     - 4.04
+     - 4.87
+     - 3.85
    * - random jitter, 10 kHz to 125 MHz, worst lock point (ps rms, estimate)
      - 3.18
      - 3.99
@@ -243,19 +243,19 @@ The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) a
      - ff
    * - narrowest coarse bin, DNL (LSB of 83.33 ps)
      - -0.039
-     - -0.034
+     - -0.035
      - -0.039
    * - widest coarse bin, DNL (LSB)
-     - +0.039
      - +0.037
+     - +0.031
      - +0.037
    * - bin-width spread (LSB rms)
      - 0.013
      - 0.012
      - 0.013
    * - worst bin-width error as range (mm)
-     - -0.48 / +0.49
-     - -0.43 / +0.46
+     - -0.48 / +0.47
+     - -0.44 / +0.39
      - -0.49 / +0.47
    * - bin-width spread as range (mm rms)
      - 0.17
@@ -270,7 +270,7 @@ The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) a
      - 0.60
      - 0.19
 
-The worst bin is 3.28 ps wider than ideal at tt, 0.31 of a vernier step, and every bin of the 32 seeds lies within ±0.04 LSB, inside the ±5 ps spacing limit (±0.06 LSB). The bin error is static for a given part and temperature, so a histogram calibration that measures each coarse bin's width from uniformly distributed hits can remove it. Random jitter is the loop model's integrated estimate over 10 kHz to 125 MHz with a noiseless reference, and sets the single-shot error of one stop edge against the ideal time grid. The supply figure is the peak-to-peak jitter that 10 mVpp at 10 MHz on vdd gives through the regulator and the loop, the case of the histogram DSP beside the TDC.
+The worst bin is 3.10 ps wider than ideal at tt, 0.30 of a vernier step, and every bin of the 32 seeds lies within ±0.04 LSB, inside the ±5 ps spacing limit (±0.06 LSB). The bin error is static for a given part and temperature, so a histogram calibration that measures each coarse bin's width from uniformly distributed hits can remove it. Random jitter is the loop model's integrated estimate over 10 kHz to 125 MHz with a noiseless reference, and sets the single-shot error of one stop edge against the ideal time grid. The supply figure is the peak-to-peak jitter that 10 mVpp at 10 MHz on vdd gives through the regulator and the loop, the case of the histogram DSP beside the TDC.
 
 Control logic
 -------------
@@ -373,9 +373,9 @@ where sL is the slope at the lock point in div edges per reference cycle per vol
      - [9:0] the last calibration's counts and the last lock-detection count
      - 0
 
-The table package rtl/sagtic_table_pkg.sv is generated by rtl/make_table.py from tests/cases/fit_tt.json, which ``make fit-tt`` writes from the model decks at tt. Yosys (read_slang, generic synthesis) maps the logic to 5628 cells, most of them in the pump-code multipliers.
+The table package rtl/sagtic_table_pkg.sv is generated by rtl/make_table.py from tests/cases/fit_tt.json, which ``make fit-tt`` writes from the model decks at tt. Yosys (read_slang, generic synthesis) maps the logic to 3,036 cells. The pump code computes its multiplies by shift and add and its quotient by restoring division, so a code is ready 18 reference cycles after its three counts.
 
-The stock OpenROAD flow for ASAP7 places and routes the logic from flow/config.mk and flow/constraint.sdc (``python3 -m sagtic.flow``, the flow bench of ``signoff run``). With refclk at 4000 ps, div at 1250 ps and a 5% derate, the routed logic has 0.600 ns of setup slack at the slow corner (SS, 0.63 V, 100 C) and 0.021 ns of hold slack at the fast corner (FF, 0.77 V, 0 C), and the detailed router leaves no violation. It holds 6,840 cells and 751 um² of cells (flow bench of the clean-clone CI run, 2,643 CPU-s). doc/flow.rst gives the constraints and their reasons.
+The stock OpenROAD flow for ASAP7 places and routes the logic from flow/config.mk and flow/constraint.sdc (``python3 -m sagtic.flow``, the flow bench of ``signoff run``). With refclk at 4000 ps, div at 1250 ps and a 5% derate, the routed logic has 0.618 ns of setup slack at the slow corner (SS, 0.63 V, 100 C) and 0.022 ns of hold slack at the fast corner (FF, 0.77 V, 0 C), and the detailed router leaves no violation. It holds 4,596 cells and 538.5 um² of cells (flow bench of the clean-clone CI run of eb4d82b, 881 CPU-s on two threads). doc/flow.rst gives the constraints and their reasons.
 
 .. image:: plots/flow_routing.png
 

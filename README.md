@@ -19,7 +19,7 @@ The technique that sets the design apart is a spread-free loop gain. The bias bl
 
 ## Results
 
-Figures come from `signoff run signoff/sagtic.toml` in a clean clone unless the row names another run. "Schematic" means ngspice on the transistors with 0.15 fF of estimated wire load on each local net and no layout. "Model" means the loop model fitted at that corner to schematic block runs made by the same bench. Random jitter is an estimate.
+Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of commit eb4d82b unless the row names another run. "Schematic" means ngspice on the transistors with 0.15 fF of estimated wire load on each local net and no layout. "Model" means the loop model fitted at that corner to schematic block runs made by the same bench. Random jitter is an estimate.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -28,21 +28,21 @@ Figures come from `signoff run signoff/sagtic.toml` in a clean clone unless the 
 | Least overlap of adjacent bands, -40 / 125 C | 75.5% / 64.5% | 74.6% / 63.7% | 77.0% / 66.1% | at least 20% | tuning bench, schematic |
 | Closed-loop bandwidth over N = 10, 12, 14 and every icode calibration returns (MHz) | 9.78 to 11.08 | 9.24 to 12.25 | 9.93 to 10.97 | 8 to 15 | model bench, model |
 | Jitter-transfer peaking (dB) | 1.09 | 0.89 | 1.51 | at most 2 | model bench, model |
-| Cold start to within 5 ps, worst N (us) | 4.01 | 4.83 | 3.81 | at most 5 | model bench, SystemVerilog model with the logic |
+| Cold start to within 5 ps, worst N (us) | 4.04 | 4.87 | 3.85 | at most 5 | model bench, SystemVerilog model with the logic |
 | Random jitter, 10 kHz to 125 MHz (ps rms) | 3.18 | 3.99 | 2.56 | at most 4 (stretch 3) | model bench, model estimate |
 | Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | 1.37 | 4.03 | 1.30 | at most 12 (stretch 8) | model bench, model fed by schematic runs |
 | Phase wander over the last 16 of 75 reference cycles after a 200 ps step (ps) | 2.75 | 1.56 | 2.33 | at most 5 | loop bench settling run, schematic with a fitted ring stand-in |
 | Model against transistors over ten cycles after the step | 1.80% | 9.67% | 0.42% | at most 20% | loop bench, schematic and model |
 | Power at 3.0 GHz, 10 fF on each phase (mW) | 4.78 | 3.51 | 7.53 | at most 20 at tt | loop bench ten transistor cycles, schematic |
 | Reference spur at 250 MHz offset, N = 12 (dBc) | -84.8 | -79.0 | -85.0 | at most -35 | spur bench, schematic pump, filter and regulator with a fitted ring stand-in |
-| Narrowest and widest quadrature spacing, worst of 32 mismatch seeds (ps) | 80.10, 86.61 | 80.48, 86.40 | 80.09, 86.44 | 78.3 to 88.3 | spacing bench, schematic |
-| Spacing spread per spacing over the 32 seeds (ps rms) | 1.11 | 0.99 | 1.06 | 1.3 planned | spacing bench, schematic |
+| Narrowest and widest quadrature spacing, worst of 32 mismatch seeds (ps) | 80.10, 86.44 | 80.43, 85.93 | 80.09, 86.46 | 78.3 to 88.3 | spacing bench, schematic |
+| Spacing spread per spacing over the 32 seeds (ps rms) | 1.11 | 0.99 | 1.05 | 1.3 planned | spacing bench, schematic |
 | Band, icode and lock vctrl at N = 12 | 2, 2, 0.370 V | 0, 6, 0.353 V | 6, 1, 0.395 V | | loop bench, schematic |
 | Ring gain at lock, N = 12 (GHz/V) | 15.75 | 12.17 | 16.46 | | loop bench, schematic |
 | Logic bench failures, Icarus and Verilator; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench |
-| Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.600, 0.021 | | | at least 0 | flow bench, OpenROAD flow, extracted routing of the logic |
+| Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.618, 0.022 | | | at least 0 | flow bench, OpenROAD flow, extracted routing of the logic |
 | Logic routing violations after detailed route | 0 | | | 0 | flow bench |
-| Coarse-bin DNL of the TDC, narrowest and widest bin (LSB of 83.3 ps) | -0.039, +0.039 | -0.034, +0.037 | -0.039, +0.037 | | from the spacing bench, schematic (datasheet, TDC error) |
+| Coarse-bin DNL of the TDC, narrowest and widest bin (LSB of 83.3 ps) | -0.039, +0.037 | -0.035, +0.031 | -0.039, +0.037 | | from the spacing bench, schematic (datasheet, TDC error) |
 | Single-shot range error from random jitter (mm rms) | 0.48 | 0.60 | 0.38 | | from the model bench, estimate (datasheet, TDC error) |
 
 Lock at every corner is judged by the specification's two runs, because the whole transistor loop takes over 30 minutes a corner. The settling run keeps the bias, PFD, pump, filter and regulator as transistors around a ring and divider stand-in fitted at that corner, and starts with the reference 200 ps ahead at its source. The second run is ten reference cycles of the whole transistor loop started at the lock vctrl with the same step, in which every divider interval holds exactly N ring cycles and vctrl rises to pull the divider in. `make loop` runs the whole transistor loop to settling at tt. It has not run on the current ring and regulator. Its last run, on the ring with keepers at 2.5 times the main width, started 173.1 ps from lock at the PFD input and gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW over those cycles (band 4, icode 10, schematic), in 5,692 CPU-s. The lock transient plot below is from the design before the spacing changes. The tuning curves are from `make tuning-plot` at tt on the current ring (schematic), and the phase noise (model estimate) and cold start (SystemVerilog model with the logic) plots are from `make plots` on the model bench's tt folder of the clean-clone run of 2c32908.
@@ -57,7 +57,7 @@ Lock at every corner is judged by the specification's two runs, because the whol
 
 Quadrature spacing is met at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The ring and buffers were chosen from the spacing change that a 10 mV offset on one device at a time gives (`python3 -m sagtic.sensitivity --corner tt`, doc/design_notes.rst, "Spacing by sensitivity"): keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and a restore stage of four parallel inverters in each buffer. The light keepers leave the ring's gain at lock at 10 to 21 GHz/V, about twice the plan, and the regulator's replica is a quarter of the pass so that its noise stays within the random-jitter row.
 
-The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/config.mk` and `flow/constraint.sdc`, and timed on its extracted routing at the kit's slow and fast Liberty corners (doc/flow.rst). The flow bench's last run took 12.8 minutes and 1,671 CPU-s with three threads.
+The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/config.mk` and `flow/constraint.sdc`, and timed on its extracted routing at the kit's slow and fast Liberty corners (doc/flow.rst). The pump code computes its multiplies by shift and add and its quotient by restoring division, one step a reference cycle, so the routed logic holds 4,596 cells and 538.5 um² of cells. The flow bench took 11.6 minutes and 881 CPU-s with two threads in the clean-clone run of eb4d82b.
 
 ## Use
 
@@ -85,16 +85,16 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 | Fault | Slip | Row it must fail | Last result |
 |---|---|---|---|
-| `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -50.0% at ss and 125 C, -48.9% at tt and 125 C, -35.6% at ss and -40 C and -34.4% at tt and -40 C (clean-clone run, schematic) |
-| `band_search_inverted` | The band search's comparison is inverted | logic_bench | caught: 90 failures (clean-clone run) |
-| `flow_clock_period` | The flow's reference period is written in ns (4) where the SDC counts in ps | logic_setup_slack | caught: -2.881 ns at the slow corner (flow bench on a patched copy, 2,804 CPU-s), and caught in the clean-clone run |
+| `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -50.0% at ss and 125 C, the six corner-temperatures from -50.0% to -32.3% (clean-clone run of eb4d82b, schematic) |
+| `band_search_inverted` | The band search's comparison is inverted | logic_bench | caught: 90 failures (clean-clone run of eb4d82b) |
+| `flow_clock_period` | The flow's reference period is written in ns (4) where the SDC counts in ps | logic_setup_slack | caught: -1.848 ns at the slow corner (clean-clone run of eb4d82b, 466 s for the fault) |
 | `pump_ratio_halved` | The pump's nmos mirror is drawn with half its fins, so every code gives half the current | bandwidth_low | runs in the release run only, and has not run on the current design; on the ring with keepers at 2.5 times the main width it was caught at 4.70 to 5.75 MHz against at least 8 at every corner (model) |
 
 ### CI time
 
-The last clean-clone run of `.ci/run` (commit 2c32908, on this machine with 8 cores, empty HOME, shared/ beside the clone, nothing else running) took 93 minutes of wall time and 586 CPU-minutes (34,678 s user, 454 s system). It ended SIGNOFF PASS with exit 0: spec 21 of 21 items met and faults 3 of 3 caught (the flow-clock fault at -2.928 ns of setup slack) (the pump-ratio fault runs only in the release run). The spec check took 69 minutes. The model bench took 3,157 CPU-s at ss, most of it in the noise runs at every lock point and the ripple transient of the regulator and running ring, the spacing bench 1,749, 1,659 and 2,731 CPU-s at tt, ss and ff, and the loop bench 2,413, 1,674 and 2,347 CPU-s. Read from the run folder's file times, the benches took model 54 to 56 of their 60 minutes, loop 33 to 45 of 90, spacing 17 to 25 of 60, spur 11 to 15 of 30, tuning 5 to 13 of 20 and flow 24 of 65, so the model bench had no third to spare and the tuning bench at ss and -40 C none. Later commits change only the documents, the open items and the minutes of the model bench (60 to 90) and the tuning bench (20 to 30).
+The last clean-clone run of `.ci/run` (commit eb4d82b, on this machine with 8 cores, empty HOME, shared/ beside the clone, nothing else running) took 42 minutes of wall time and 234 CPU-minutes (13,877 s user, 188 s system). It ended SIGNOFF PASS with exit 0: spec 21 of 21 items met in 34 minutes and faults 3 of 3 caught in 8 minutes (the pump-ratio fault runs only in the release run). The benches' own CPU figures were model 1,552, 1,532 and 1,705 CPU-s at tt, ss and ff, loop 1,010, 793 and 1,046, spacing 700, 682 and 721, spur 157, 158 and 298, flow 881 and logic 30. Read from the run folder's file times, the benches took tuning 2 to 8 of their 30 minutes, model 25 to 27 of 90, loop 14 to 16 of 90, spacing 9 to 10 of 60, spur 5 to 8 of 30, logic 1 of 10 and flow 11 of 65, so each has well over a third to spare.
 
-This is more than the 345 CPU-minutes of the previous run, 93 minutes is close to the 120-minute cut of CI even on 8 cores, and two cores cannot run it within that cut, which stands in `signoff/pending` as `ci_two_cores`. `signoff run signoff/sagtic.toml --release` has not run on the current design.
+The run before these bench changes, of commit 2c32908, took 93 minutes and 586 CPU-minutes. The tuning and spur runs now end at a counted rising edge, the spacing runs resume from a settled state, the loop bench drops solver retries that never finished and pump runs at unused codes, the model bench runs its ring points apart and its ripple pair at 4 ps where the solver allows it, and the flow runs on a smaller pump code with one pin access pass and bounded repair (doc/design_notes.rst, the "Bench cost" sections). A bench run alone by hand takes about three quarters of the CPU that it takes beside the others in CI (loop 795 against 1,010 CPU-s and spacing 475 against 700 CPU-s at tt), so two cores would likely spend less than 234 CPU-minutes. That is an estimate, and 234 CPU-minutes is still above the 215 CPU-minutes of the earlier quiet run that CI's CPU total must not exceed, which stands in `signoff/pending` as `ci_two_cores`. `signoff run signoff/sagtic.toml --release` has not run on the current design.
 
 ## Files
 
