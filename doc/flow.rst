@@ -115,7 +115,7 @@ At either corner, report_check_types lists no slew, capacitance or fanout violat
 
 .. image:: plots/flow_routing.png
 
-The figure is the flow's own routing image of an earlier run, before the pump code became sequential and the floorplan was enlarged, scaled down.
+The figure is the flow's own routing image (final_all) of the flow bench in the clean-clone CI run of eb4d82b, scaled down.
 
 Planted fault
 -------------
