@@ -45,7 +45,7 @@ Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of
 | Coarse-bin DNL of the TDC, narrowest and widest bin (LSB of 83.3 ps) | -0.039, +0.037 | -0.035, +0.031 | -0.039, +0.037 | | from the spacing bench, schematic (datasheet, TDC error) |
 | Single-shot range error from random jitter (mm rms) | 0.48 | 0.60 | 0.38 | | from the model bench, estimate (datasheet, TDC error) |
 
-Lock at every corner is judged by the specification's two runs, because the whole transistor loop takes over 30 minutes a corner. The settling run keeps the bias, PFD, pump, filter and regulator as transistors around a ring and divider stand-in fitted at that corner, and starts with the reference 200 ps ahead at its source. The second run is ten reference cycles of the whole transistor loop started at the lock vctrl with the same step, in which every divider interval holds exactly N ring cycles and vctrl rises to pull the divider in. `make loop` runs the whole transistor loop to settling at tt. It has not run on the current ring and regulator. Its last run, on the ring with keepers at 2.5 times the main width, started 173.1 ps from lock at the PFD input and gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW over those cycles (band 4, icode 10, schematic), in 5,692 CPU-s. The lock transient plot below is from the design before the spacing changes. The tuning curves are from `make tuning-plot` at tt on the current ring (schematic), and the phase noise (model estimate) and cold start (SystemVerilog model with the logic) plots are from `make plots` on the model bench's tt folder of the clean-clone run of 2c32908.
+Lock at every corner is judged by the specification's two runs, because the whole transistor loop takes over 30 minutes a corner. The settling run keeps the bias, PFD, pump, filter and regulator as transistors around a ring and divider stand-in fitted at that corner, and starts with the reference 200 ps ahead at its source. The second run is ten reference cycles of the whole transistor loop started at the lock vctrl with the same step, in which every divider interval holds exactly N ring cycles and vctrl rises to pull the divider in. `make loop` runs the whole transistor loop to settling at tt. It has not run on the current ring and regulator. Its last run, on the ring with keepers at 2.5 times the main width, started 173.1 ps from lock at the PFD input and gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW over those cycles (band 4, icode 10, schematic), in 5,692 CPU-s. The lock transient plot below is from the design before the spacing changes. The tuning curves are from `make tuning-plot` at tt on the current ring (schematic), and the phase noise (model estimate) and cold start (SystemVerilog model with the logic) plots are from `make plots` on the model bench's tt folder of the clean-clone run of eb4d82b.
 
 ![lock transient](doc/plots/lock_transient.png)
 
