@@ -307,6 +307,8 @@ The model bench at ss on that design, with 170 fF on each tap, gave 4.61 ps of r
 
 Under the specification's model each device carries 10 mV whatever its size, so the four restore inverters and the split main devices average their offsets, where in silicon a device's offset falls with the root of its area and the split gains nothing. The keeper ratio, the fixed tap load and the stronger band switches lower each device's effect on the edge time and would carry over.
 
+The spacing deck's runs now resume from a settled state ("Bench cost, spacing"), and the command shares them. Run again on G at tt (``python3 -m sagtic.sensitivity --corner tt --jobs 6``, schematic, 291 CPU-s), it gives a root-sum-square of 1.138 ps per spacing, the ring's NMOS main devices at 0.899 ps and the phase buffers' shape NMOS at 0.347 ps leading, against a 32-seed spread of 1.106 ps in the spacing bench of the clean-clone CI run of eb4d82b, 2.9% apart. The table keeps the figures of the runs that chose the design.
+
 Spacing bench runs
 ------------------
 
