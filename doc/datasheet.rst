@@ -178,7 +178,7 @@ The spacing bench (``python3 -m sagtic.spacing``) runs the bias, regulator, ring
      - 1659
      - 2731
 
-These figures come from the clean-clone CI run of eb4d82b (``signoff run``). Each seed's runs resume from the ring and buffer state of a settled run (design notes, "Bench cost, spacing"). The ring without offsets spaces its phases within 0.02 ps of 83.3 ps. Seed 1 holds the narrowest spacing at every corner. The spread comes mostly from the ring's NMOS main devices, with the buffers' shape, restore and drive stages next (design notes, "Spacing by sensitivity", where the one-device figures at tt add to 1.081 ps per spacing against the 32-seed 1.110 ps of a run by hand).
+These figures come from the clean-clone CI run of eb4d82b (``signoff run``). Each seed's runs resume from the ring and buffer state of a settled run (design notes, "Bench cost, spacing"). The ring without offsets spaces its phases within 0.02 ps of 83.3 ps. Seed 1 holds the narrowest spacing at every corner. The spread comes mostly from the ring's NMOS main devices, with the buffers' shape, restore and drive stages next (design notes, "Spacing by sensitivity", where the one-device figures at tt add to 1.138 ps per spacing against the 32-seed 1.106 ps of the spacing bench, both on the resumed runs).
 
 The ring and buffers were sized for matching by levers that lower each device's effect on the edge time: keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and the lock point near the mid preset. The ring's main devices are also split into parallel devices of the same total width, and the restore stage of each buffer is four parallel inverters. Under the specification's mismatch model every device carries 10 mV whatever its size, so the split averages offsets, while in silicon a device's offset falls with the root of its area and the split at constant width gains nothing. The spacing figures above therefore hold under the specification's model, and a silicon estimate would need the kit's area-scaled mismatch, which ASAP7 does not give.
 
