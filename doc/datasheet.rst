@@ -119,23 +119,23 @@ The spur bench (``python3 -m sagtic.spur``) finds the lock point as the loop ben
      - ss
      - ff
    * - reference spur at 250 MHz offset, N = 12 (dBc)
-     - -84.9
-     - -80.8
-     - -91.5
+     - -84.8
+     - -79.0
+     - -85.0
    * - 250 MHz ripple on vreg, on vctrl (uV)
-     - 3.15, 2.16
-     - 4.30, 0.82
-     - 1.25, 1.32
+     - 1.86, 1.15
+     - 4.50, 1.11
+     - 1.84, 1.79
    * - slope of ring frequency against vreg at lock (GHz/V)
-     - 9.03
-     - 10.67
-     - 10.56
+     - 15.53
+     - 12.49
+     - 15.29
    * - static phase offset, div after ref (ps)
-     - 0.52
-     - 1.79
-     - 1.05
+     - 0.28
+     - 2.32
+     - 2.10
 
-These figures come from the clean-clone sign-off run, and runs of the bench by hand gave the same to the last printed digit. At ff and -40 C the leakage is so small that the loop's slow tail still sets most of the ripple after 22 cycles, and a 50-cycle run gives -100.4 dBc there.
+These figures come from the spur bench of the clean-clone CI run of eb4d82b (schematic with a fitted ring stand-in), at the lock point that the loop bench finds (band 2, 0, 6 and icode 2, 6, 1 at tt, ss, ff). Runs of the bench by hand on the same commit gave the same to the last printed digit (design notes, "Bench cost, spur").
 
 Quadrature spacing
 ------------------
