@@ -135,7 +135,7 @@ The spur bench (``python3 -m sagtic.spur``) finds the lock point as the loop ben
      - 2.32
      - 2.10
 
-These figures come from the spur bench of the clean-clone CI run of eb4d82b (schematic with a fitted ring stand-in), at the lock point that the loop bench finds (band 2, 0, 6 and icode 2, 6, 1 at tt, ss, ff). Runs of the bench by hand on the same commit gave the same to the last printed digit (design notes, "Bench cost, spur").
+These figures come from the spur bench of the clean-clone CI run of eb4d82b (schematic with a fitted ring stand-in), at the lock point that the loop bench finds (band 2, 0, 6 and icode 2, 6, 1 at tt, ss, ff). Runs of the same spur code by hand gave the same to the last printed digit (design notes, "Bench cost, spur").
 
 Quadrature spacing
 ------------------
