@@ -185,7 +185,7 @@ The ring and buffers were sized for matching by levers that lower each device's 
 Model figures
 -------------
 
-The model bench characterises the blocks at its corner (bench/model), fits the model, and judges every N and every icode that calibration can return (each count off by -1, 0 or +1). Random jitter is an estimate from the ring's impulse sensitivity and ``.noise`` of its devices, pump, regulator and bias, and the reference is taken as noiseless.
+The model bench characterises the blocks at its corner (bench/model), fits the model, and judges every N and every icode that calibration can return (each count off by -1, 0 or +1). Random jitter is an estimate from the ring's impulse sensitivity and ``.noise`` of its devices, pump, regulator and bias, and the reference is taken as noiseless. The figures below come from the model bench of the clean-clone CI run of eb4d82b (model fitted to schematic block runs).
 
 .. list-table::
    :header-rows: 1
