@@ -316,6 +316,245 @@ Every seed starts with a short run of 2.5 ns at the vctrl where the ring without
 
 On the half-width-keeper ring the first spacing bench at ff stopped twice. A seed whose offsets slowed it below 2 GHz gave four rising edges in the 2.5 ns short run, and the short run is now made once more at 5 ns when that happens. The seeds then stepped with the 8 GHz/V that the ring without offsets had been assumed to have, because its first full run landed within 1% and measured no slope, while the ring's gain at ff is about 20 GHz/V. A seed that started at 4.6 GHz stepped 203 mV down and gave five edges in its full run. The bench now measures the gain without offsets from two short runs 20 mV apart, and cuts any secant step to 80 mV.
 
+Frequency under one-device offsets
+----------------------------------
+
+Under the specification's mismatch the free-running ring of the spacing deck spreads widely before the loop retunes it. At the nominal vctrl the 32 seeds of the spacing bench run at 2.034 to 4.437 GHz at tt (-32.2% to +47.9% of 3.0 GHz), a standard deviation of 22.7% of 3.0 GHz. ``python3 -m sagtic.frequency --corner tt`` finds the devices that set this spread. It runs the spacing deck without offsets, chooses the band by ``spacing.band_search``, retunes to 3.0 GHz and settles. At that vctrl, without a retune, each device then gets +10 mV in a 1.5 ns short run resumed from the settled state, and the ring frequency is compared with the same short run without offsets (2.9929 GHz, vreg 0.3801 V). Every device of the bias, the regulator and the band-bit shifters is probed on its own. The ring and buffers are probed one device a role as in "Spacing by sensitivity". The ring's rotation gives every device of a role the same change, so a role's share is the root of its count times that change. The shares add in power. The command reads the untuned spread from ``spacing_notes.txt`` of the spacing bench (``python3 -m sagtic.spacing --corner tt``) and stops before any simulation if that log is missing, ends in a failure or holds fewer than two seeds. It writes the whole table to ``frequency_table.txt`` in its run folder.
+
+The table is from that command at tt (schematic, band 2, vctrl at the mid preset, ring gain 15.82 GHz/V), run at commit 0544cb1 against the spacing bench run at 271ff40, whose design is the same. Devices that move the frequency by less than 0.01% are grouped.
+
+.. list-table:: Ring frequency change for +10 mV on one device, tt
+   :header-rows: 1
+
+   * - Device or role
+     - Function
+     - Count
+     - Change per +10 mV (%)
+     - Share (%)
+   * - xregulator.xpass.n1
+     - Pass device, 2560 fins
+     - 1
+     - +10.794
+     - 10.794
+   * - xregulator.xreplica.n1
+     - Replica, 640 fins
+     - 1
+     - -10.687
+     - 10.687
+   * - xregulator.xamp.n3
+     - Amplifier input on vrep, 256 fins
+     - 1
+     - -5.358
+     - 5.358
+   * - xregulator.xamp.n2
+     - Amplifier input on vctrl, 256 fins
+     - 1
+     - +5.336
+     - 5.336
+   * - xregulator.xreplica.n2
+     - Replica load diode, 112 fins
+     - 1
+     - +4.549
+     - 4.549
+   * - xregulator.xamp.n5
+     - Amplifier mirror output, 128 fins
+     - 1
+     - -3.459
+     - 3.459
+   * - xregulator.xamp.n4
+     - Amplifier mirror diode, 128 fins
+     - 1
+     - +3.303
+     - 3.303
+   * - xregulator.xamp.n1
+     - Amplifier tail, 256 fins
+     - 1
+     - +0.219
+     - 0.219
+   * - xregulator.xdriver.n1
+     - Driver input
+     - 1
+     - +0.161
+     - 0.161
+   * - xregulator.xdriver.n2
+     - Driver sink
+     - 1
+     - -0.125
+     - 0.125
+   * - xregulator.xdriver.n4
+     - Driver mirror to the gate
+     - 1
+     - +0.049
+     - 0.049
+   * - xregulator.xdriver.n5
+     - Gate diode
+     - 1
+     - -0.048
+     - 0.048
+   * - xregulator.xdriver.n3
+     - Driver diode
+     - 1
+     - -0.042
+     - 0.042
+   * - xregulator.xamp.n6, xdriver.n6, xpass.n2
+     - Disable devices
+     - 3
+     - 0.000 each
+     - 0.000 each
+   * - xregulator.xbias.n1, xbias.n2
+     - Bias switches
+     - 2
+     - 0.000 each
+     - 0.000 each
+   * - xregulator.xinvert.n1, xinvert.n2
+     - Enable inverter
+     - 2
+     - 0.000 each
+     - 0.000 each
+   * - xbias.xbuffer.nfeedback
+     - Preset buffer input on vpre
+     - 1
+     - -5.357
+     - 5.357
+   * - xbias.xbuffer.ninput
+     - Preset buffer input on the preset tap
+     - 1
+     - +5.339
+     - 5.339
+   * - xbias.xbuffer.nloaddrive
+     - Preset buffer load, output side
+     - 1
+     - -3.869
+     - 3.869
+   * - xbias.xbuffer.nloaddiode
+     - Preset buffer load diode
+     - 1
+     - +3.663
+     - 3.663
+   * - xbias.xbuffer.ntail
+     - Preset buffer tail
+     - 1
+     - +0.276
+     - 0.276
+   * - xbias.xbuffer.nsink
+     - Preset buffer output sink
+     - 1
+     - -0.231
+     - 0.231
+   * - xbias.xbuffer.noutput
+     - Preset buffer output
+     - 1
+     - +0.204
+     - 0.204
+   * - xbias.xcore.nmirror
+     - Unit current mirror
+     - 1
+     - +0.136
+     - 0.136
+   * - xbias.xcore.nreference
+     - Reference diode
+     - 1
+     - -0.111
+     - 0.111
+   * - xbias.xcore.nunit
+     - Unit diode (ibn)
+     - 1
+     - -0.086
+     - 0.086
+   * - xbias.xcore.ninfb
+     - Unit loop input on vrb
+     - 1
+     - +0.020
+     - 0.020
+   * - xbias.xcore.ninref
+     - Unit loop input on vref
+     - 1
+     - -0.018
+     - 0.018
+   * - xbias.xcore.nloadref
+     - Unit loop load diode
+     - 1
+     - +0.018
+     - 0.018
+   * - xbias.xcore.nloadfb
+     - Unit loop load
+     - 1
+     - -0.017
+     - 0.017
+   * - Other bias devices
+     - Enable, ladder switch, selector, start-up and disable devices
+     - 51
+     - at most 0.003 each
+     - at most 0.003 each
+   * - Band-bit shifters
+     - Level shifters of the three band bits
+     - 12
+     - 0.000 each
+     - 0.000 each
+   * - Ring NMOS main
+     -
+     - 64
+     - +0.038
+     - 0.302
+   * - Ring PMOS main
+     -
+     - 32
+     - +0.072
+     - 0.408
+   * - Ring NMOS keeper
+     -
+     - 16
+     - -0.041
+     - 0.162
+   * - Ring PMOS keeper
+     -
+     - 16
+     - -0.021
+     - 0.083
+   * - Band NMOS and PMOS switches, bit 1
+     - The switches that are on in band 2
+     - 8 and 8
+     - -0.039, -0.040
+     - 0.112, 0.113
+   * - Phase and dummy buffer roles
+     - Restore, shape and drive devices
+     - 88
+     - at most 0.001
+     - 0.005 together
+   * - Regulator, root-sum-square
+     -
+     - 20
+     -
+     - 18.209
+   * - Bias, root-sum-square
+     -
+     - 65
+     -
+     - 9.262
+   * - Ring, root-sum-square
+     -
+     - 144
+     -
+     - 0.562
+   * - Root-sum-square
+     -
+     - 329
+     -
+     - 20.437
+   * - Untuned spread of the spacing bench
+     - Standard deviation of 32 seeds
+     -
+     -
+     - 22.689
+
+The regulator holds 79% of the variance. The pass device and its replica form a 4:1 mirror outside the amplifier's loop, which holds only the replica's output at vctrl, so 10 mV on either moves the ring current and the frequency by 10.8%. Those two devices alone give 55% of the variance. An offset on either amplifier input moves vreg as 10 mV of vctrl would (5.3%, the ring gain times 10 mV), a device of the amplifier's mirror load adds 3.3 to 3.5% and the replica's load diode 4.5%. The amplifier pair and its mirror give 19% of the variance and the load diode 5%. The tail, driver, enable and bias devices stay below 0.22% each.
+
+The bias block's 21% comes almost entirely from the preset buffer (xbias.xbuffer), whose input pair and load move vpre. The deck holds vctrl a fixed step above vpre, as calibration does when it counts the ring at a preset level, so the buffer's offset reaches the ring exactly as an amplifier input offset does. In the locked loop vctrl comes from the filter, and this part moves only the vctrl at which the band is chosen. The ring's own devices give 0.56%, the buffers 0.005% and the shifters nothing.
+
+The root-sum-square of 20.4% stands against the 22.7% of the 32 seeds, within the 13% standard error of a standard deviation from 32 samples. Run by hand with -10 mV, the pass, the replica, its load diode, the vctrl input and the preset buffer input give the same change with the opposite sign within 0.1 percentage points, and full runs resumed from the same state (2 ns settle, six cycles) agree with the short runs within 0.03 points. The skew of the seeds (+47.9% against -32.2%) therefore comes from sums of offsets larger than one device's, which the linear sum does not model. Under the specification's model the 2560-fin pass carries the same 10 mV as a 2-fin switch, where in silicon its offset would be far smaller.
+
+The command took 487.5 CPU-s (3.5 minutes with ``--jobs 3``) for 111 probes, all resumed, and the spacing bench it reads took 550.6 CPU-s.
+
 Tuning windows
 --------------
 
