@@ -19,8 +19,13 @@ xamp vdd vss en nb vctrl vrep amp regulator_amp
 ccomp amp vdd {3p*cspread}
 
 * gate driver, a vdd-referenced diode that the pass and replica mirror
-* its fixed 60 uA sink holds the amplifier output near the mirror node over the whole window
-xdriver vdd vss en nb amp gate regulator_driver
+* its fixed 60 uA sink holds the amplifier output near the mirror node over the whole window.
+* the sink's bias is filtered, because the bias block's noise reached vreg through it at three
+* times the amplifier's own. the sink only sets the amplifier's operating point, so its slow
+* start costs nothing.
+rsink nb nbsink {500k*rspread}
+csink nbsink vss {2p*cspread}
+xdriver vdd vss en nbsink amp gate regulator_driver
 
 * pass device to the ring and its 1/4 replica
 * 2560 fins carry the ring's 10 mA with 0.2 V across the pass
@@ -39,6 +44,7 @@ cdecouple vreg vss {2p*cspread}
 * wire load
 cenb enb vss {0.15f*wscale}
 cnb nb vss {0.15f*wscale}
+cnbsink nbsink vss {0.15f*wscale}
 camp amp vss {0.15f*wscale}
 cgate gate vss {0.15f*wscale}
 cvrep vrep vss {0.15f*wscale}
