@@ -35,7 +35,7 @@ Rtilt ibn vref {2Meg*rspread}
 
 * preset level
 xselect vdd vss vsel0 vsel1 tap30 tap37 tap44 preset bias_select
-* the 32-fin output sources the 370 uA that a discharged filter draws through its switches,
+* the 64-fin output sources the 740 uA that a discharged filter draws through its switches,
 * and the 20-unit sink (50 uA) sets the quiescent current and the falling slew
 xbuffer vdd vss en preset vpre ibn bias_buffer
 

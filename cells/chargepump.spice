@@ -16,18 +16,27 @@ Xinv2 icode2 icodeb2 vdd vss chargepump_inv
 Xinv3 icode3 icodeb3 vdd vss chargepump_inv
 Xinv4 icode4 icodeb4 vdd vss chargepump_inv
 
-* base of 5 units, always enabled, so code 0 gives 12.5 uA
-Xbase4 vdd vss ibn vbp vdd vss up upb dn dnb vctrl dump chargepump_slice4
-Xbase1 vdd vss ibn vbp vdd vss up upb dn dnb vctrl dump chargepump_slice1
+* every slice is placed twice, so the pump drives the halved r1 with twice the current
 
-* binary weights of 1.25 uA
+* base of 5 units, always enabled, so code 0 gives 25 uA
+Xbase4a vdd vss ibn vbp vdd vss up upb dn dnb vctrl dump chargepump_slice4
+Xbase4b vdd vss ibn vbp vdd vss up upb dn dnb vctrl dump chargepump_slice4
+Xbase1a vdd vss ibn vbp vdd vss up upb dn dnb vctrl dump chargepump_slice1
+Xbase1b vdd vss ibn vbp vdd vss up upb dn dnb vctrl dump chargepump_slice1
+
+* binary weights of 2.5 uA
 * the lsb is a one-fin slice rather than a local 2:1 mirror, because a second mirror
 * stage would add its own offset and output conductance to every code
-Xcode0 vdd vss ibn vbp icode0 icodeb0 up upb dn dnb vctrl dump chargepump_half
-Xcode1 vdd vss ibn vbp icode1 icodeb1 up upb dn dnb vctrl dump chargepump_slice1
-Xcode2 vdd vss ibn vbp icode2 icodeb2 up upb dn dnb vctrl dump chargepump_slice2
-Xcode3 vdd vss ibn vbp icode3 icodeb3 up upb dn dnb vctrl dump chargepump_slice4
-Xcode4 vdd vss ibn vbp icode4 icodeb4 up upb dn dnb vctrl dump chargepump_slice8
+Xcode0a vdd vss ibn vbp icode0 icodeb0 up upb dn dnb vctrl dump chargepump_half
+Xcode0b vdd vss ibn vbp icode0 icodeb0 up upb dn dnb vctrl dump chargepump_half
+Xcode1a vdd vss ibn vbp icode1 icodeb1 up upb dn dnb vctrl dump chargepump_slice1
+Xcode1b vdd vss ibn vbp icode1 icodeb1 up upb dn dnb vctrl dump chargepump_slice1
+Xcode2a vdd vss ibn vbp icode2 icodeb2 up upb dn dnb vctrl dump chargepump_slice2
+Xcode2b vdd vss ibn vbp icode2 icodeb2 up upb dn dnb vctrl dump chargepump_slice2
+Xcode3a vdd vss ibn vbp icode3 icodeb3 up upb dn dnb vctrl dump chargepump_slice4
+Xcode3b vdd vss ibn vbp icode3 icodeb3 up upb dn dnb vctrl dump chargepump_slice4
+Xcode4a vdd vss ibn vbp icode4 icodeb4 up upb dn dnb vctrl dump chargepump_slice8
+Xcode4b vdd vss ibn vbp icode4 icodeb4 up upb dn dnb vctrl dump chargepump_slice8
 
 * replica slice held on, its pmos gate trimmed until its node sits at vctrl
 * four units keep the replica node fast for 10 uA
@@ -35,9 +44,9 @@ Xreplica vdd vss ibn vbp vdd vss vdd vss vdd vss replica dump chargepump_slice4
 Xtrim vdd vss ibn replica vctrl vbp chargepump_replica
 
 * dump follower
-* 1 pF is its dominant pole and keeps dump within 30 mV of vctrl over a 500 ps pulse
+* 2 pF is its dominant pole and keeps dump within 30 mV of vctrl over a 500 ps pulse of the doubled pump
 Xdump vdd vss ibn vctrl dump dump chargepump_buffer
-Cdump dump vss {1p*cspread}
+Cdump dump vss {2p*cspread}
 
 * wire load
 Cw1 vbp vss {0.15f*wscale}

@@ -30,9 +30,9 @@ DIVIDES = (10, 12, 14)
 BANDS = 8
 CODES = 32
 CENTRE_V = 0.37
-# Icp x slope at lock that the pump code aims for: 46 uA x 5 GHz/V / 12 / 250 MHz
-GAIN_PRODUCT = 7.6667e-5
-UNIT_A = 1.25e-6
+# Icp x slope at lock that the pump code aims for: 92 uA x 5 GHz/V / 12 / 250 MHz, on the halved r1
+GAIN_PRODUCT = 1.53334e-4
+UNIT_A = 2.5e-6
 CODE_OFFSET = 10
 STEP_V = 0.07
 # the margin case locks this far under the highest lock point that calibration keeps

@@ -14,15 +14,15 @@ CENTRE_V = 0.37
 WINDOW_V = (0.28, 0.46)
 LADDER_STEP_V = 0.07
 # lock points keep 20 mV under the fitted ceiling: the loop overshoots by about 12% of its move from vpre (8 mV
-# from the top of the ladder), a 40 uA pump pulse at the 150 ps wide-flag limit lifts vctrl by 4 mV through C2,
+# from the top of the ladder), an 80 uA pump pulse at the 150 ps wide-flag limit lifts vctrl by 4 mV through C2,
 # and vreg already trails vctrl by 5 mV at the fitted ceiling
 CEILING_MARGIN_V = 0.02
 MID_CYCLES = 64
 SIDE_CYCLES = 128
-UNIT_A = 1.25e-6
+UNIT_A = 2.5e-6
 CODE_OFFSET = 10
-# 46 uA x 5 GHz/V / 12 / 250 MHz, the planned Icp x Kv / (N fref)
-GAIN_TARGET = 7.6667e-5
+# 92 uA x 5 GHz/V / 12 / 250 MHz, the planned Icp x Kv / (N fref) on the halved r1
+GAIN_TARGET = 1.53334e-4
 BAND_LOW_HZ, BAND_HIGH_HZ = 10e3, 125e6
 PADE_ORDER = 2
 

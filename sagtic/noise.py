@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import measure, model, spice
 
 ROOT = spice.ROOT
 CELLS = ["bias", "pfd", "chargepump", "loopfilter", "regulator", "ring", "qbuffer", "divider"]
@@ -112,8 +112,8 @@ def ring_current(fit, vctrl):
 def lock_code(fit, band, vctrl):
     """Pump code that calibration gives for the fitted ring slope at vctrl, for 12 x 250 MHz."""
     slope = ring_gain(fit, band, vctrl) / (12 * fit["fref"])
-    current = 7.6667e-5 / slope
-    return int(np.clip(round(current / 1.25e-6 - 10), 0, 31))
+    current = model.GAIN_TARGET / slope
+    return int(np.clip(round(current / model.UNIT_A - model.CODE_OFFSET), 0, model.CODES - 1))
 
 
 def reset_duty(fit):
@@ -506,6 +506,10 @@ def regulator_noise(setting, fit, vctrl, vreg):
     give, and the rejection depends steeply on that level, so the static load is given extra current to match."""
     trial = 1e-3
     first = regulator_run(setting, fit, vctrl, 0.0)
+    # a regulator that senses vreg holds it against the load, so a static load that already lands there is kept
+    if abs(first["vreg_v"] - vreg) <= 2e-3:
+        frequency, psd = spectrum(read_raw(runs(setting) / "regulator" / "noise0.raw"))
+        return at_offsets(frequency, psd), first | {"extra_load_a": 0.0}
     second = regulator_run(setting, fit, vctrl, trial)
     slope = (second["vreg_v"] - first["vreg_v"]) / trial
     if slope >= 0:

@@ -216,7 +216,7 @@ def test_spice_values_and_expressions():
 
 def test_filter_values_follow_the_corner():
     setting = characterise.Setting("ss")
-    assert characterise.filter_values(setting) == pytest.approx({"r1": 3000, "c1": 60e-12, "c2": 1.8e-12})
+    assert characterise.filter_values(setting) == pytest.approx({"r1": 1500, "c1": 120e-12, "c2": 3.6e-12})
 
 
 def test_set_params_replaces_and_refuses_an_unknown_name():

@@ -61,12 +61,12 @@ def white_noise(**levels):
 # calibration arithmetic
 
 def test_pump_code_hand_values():
-    # s = 28 / 128 / 0.14 = 1.5625 /V, x = 0, Icp = 76.667 uA / 1.5625 = 49.067 uA, 39.25 - 10 rounds to 29
-    assert model.pump_current(118, 64, 146) == pytest.approx(49.0667e-6, rel=1e-4)
+    # s = 28 / 128 / 0.14 = 1.5625 /V, x = 0, Icp = 153.334 uA / 1.5625 = 98.134 uA, 39.25 - 10 rounds to 29
+    assert model.pump_current(118, 64, 146) == pytest.approx(98.1338e-6, rel=1e-4)
     assert model.pump_code(118, 64, 146) == 29
-    # s = 2.79018 /V, k = 15.9439 /V^2, x = 22.4 mV, sL = 3.14732 /V, Icp = 24.359 uA, code 9
+    # s = 2.79018 /V, k = 15.9439 /V^2, x = 22.4 mV, sL = 3.14732 /V, Icp = 48.719 uA, code 9
     # (12 without the curvature term, 15 with its sign swapped)
-    assert model.pump_current(100, 60, 150) == pytest.approx(24.3594e-6, rel=1e-4)
+    assert model.pump_current(100, 60, 150) == pytest.approx(48.7188e-6, rel=1e-4)
     assert model.pump_code(100, 60, 150) == 9
 
 

@@ -22,8 +22,8 @@ xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
 xfilter vctrl vpre pre 0 loopfilter
 xregulator vdd 0 en vctrl vreg ibn regulator wscale={wscale}
 
-* 62 pF behind the preset switches at every corner, the filter's own capacitors topped up on its c1 node
-Cextra xfilter.zero 0 {62p - 51.5p*cspread + 1f}
+* 124 pF behind the preset switches at every corner, the filter's own capacitors topped up on its c1 node
+Cextra xfilter.zero 0 {124p - 103p*cspread + 1f}
 
 * the ring as the fitted current load of the regulator deck
 Bring vreg 0 i = ring0*pwr(v(vreg)/0.37, ringexp)

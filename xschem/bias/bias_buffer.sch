@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=diode}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l19 lab=drive}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 lab=vdd}
-C {asap7/pfet.sym} 1500 0 0 0 {name=Noutput model=pmos_lvt l=20n nfin=32}
+C {asap7/pfet.sym} 1500 0 0 0 {name=Noutput model=pmos_lvt l=20n nfin=64}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=drive}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l23 lab=out}
