@@ -506,10 +506,6 @@ def regulator_noise(setting, fit, vctrl, vreg):
     give, and the rejection depends steeply on that level, so the static load is given extra current to match."""
     trial = 1e-3
     first = regulator_run(setting, fit, vctrl, 0.0)
-    # a regulator that senses vreg holds it against the load, so a static load that already lands there is kept
-    if abs(first["vreg_v"] - vreg) <= 2e-3:
-        frequency, psd = spectrum(read_raw(runs(setting) / "regulator" / "noise0.raw"))
-        return at_offsets(frequency, psd), first | {"extra_load_a": 0.0}
     second = regulator_run(setting, fit, vctrl, trial)
     slope = (second["vreg_v"] - first["vreg_v"]) / trial
     if slope >= 0:
