@@ -555,6 +555,46 @@ The root-sum-square of 20.4% stands against the 22.7% of the 32 seeds, within th
 
 The command took 487.5 CPU-s (3.5 minutes with ``--jobs 3``) for 111 probes, all resumed, and the spacing bench it reads took 550.6 CPU-s.
 
+Ring supply sensing its own output
+----------------------------------
+
+The table above makes the pass device, its replica, the replica's load and the amplifier pair most of the spread, because the pass runs open loop from the replica's gate. A regulator whose amplifier compares vctrl with vreg itself removes the first three, so it was built and measured, and set aside.
+
+The amplifier's second input moved from vrep to vreg and the replica and its load were removed. The amplifier became four 64-fin amplifiers in parallel with one 320 uA tail in all, so that each pair's offset reaches vreg at half weight, and its compensation rose from 3 pF to 8 pF. On the regulator deck of the model bench (static power-law ring load, tt's law at every corner) the figures were as follows.
+
+.. list-table:: Replica-biased regulator against one sensing vreg, regulator deck
+   :header-rows: 1
+
+   * - Figure (tt / ss / ff)
+     - Replica, as built
+     - Sensing vreg, 3 pF
+     - Sensing vreg, 8 pF
+   * - DC gain vreg / vctrl
+     - 1.130 / 0.862 / 1.386
+     - 0.997 / 0.990 / 0.999
+     - 0.997 / 0.990 / 0.999
+   * - vctrl_max_v (V)
+     - 0.456 / 0.605 / 0.452
+     - 0.568 / 0.514 / 0.618
+     - 0.568 / 0.514 / 0.618
+   * - vdd to vreg at 10 MHz (dB)
+     - -51.0 / -41.5 / -64.1
+     - -65.9 / -75.5 / -65.8
+     - -48.9 / -42.5 / -54.3
+   * - Peaking of vctrl to vreg (dB)
+     - 
+     - 2.5 / 1.1 / 6.4
+     - 0.0 / 0.0 / 1.9
+
+With the driver sink's filter of the next section, the spacing bench at tt (schematic, 32 seeds) gave untuned frequencies of 2.332 to 3.529 GHz around 2.941 GHz, -20.7% to +20.0% with a standard deviation of 11.5%, against -32.2% to +47.9% and 22.7% for the replica. The spacings were 80.145 to 87.690 ps (1.303 ps rms). The slowest seeds show what is left. Seed 18 holds vreg 11.6 mV under the part without offsets, 5.1 mV of it from the preset buffer's offset on vpre and 5.7 mV from the amplifiers, which accounts for 6% of frequency, yet it runs 21% slow. A ring fed from a held voltage passes its own devices' offsets straight to its frequency, where the replica's pass fed it a current that its devices' offsets barely move (0.56% in the table above), so most of the remaining spread belongs to the ring once its supply is held.
+
+The model bench at ss then showed why the design was set aside for now. Every ring run of the benches starts from a snapshot of the taps, which draws 15.6 mA through the ring's fighting stages at ss in band 0 against 4.8 mA when running. The regulator's operating point sets the pass gate for that current, so when the taps are released vreg overshoots to 0.56 V and takes 4 to 5 ns to come back through the 8 pF compensation, longer than the characterisation's short ring runs. The fit then read a DC gain of 1.67 and a ring gain at lock of 19.8 to 22.7 GHz/V, calibration's codes fell to the clamp, and the impulse-sensitivity edges scattered by 3 to 26 ps. The replica's pass current does not depend on the ring's draw, so the same snapshot starts cleanly there. Sensing vreg needs every ring bench to start from a state without the fight, or to run 5 ns longer, before it can be judged on the loop, and the replica-biased regulator stays.
+
+Regulator noise through the driver sink
+---------------------------------------
+
+``.noise`` of the regulator deck at the mid preset, 5 to 150 MHz, gave 201 uV rms on vreg at ss and 95 uV at tt, and the largest terms were not the regulator's own devices but the bias block's core mirror, reference and unit devices, its resistor and the regulator's bias switch. Their noise reaches vreg through the driver's 60 uA sink, whose current subtracts from the diode that the pass mirrors at 160 times, faster than the replica loop corrects it. The sink's gate is now fed through 500 kOhm with 2 pF to ground (a corner near 160 kHz), and the amplifier's tail keeps the unfiltered bias, whose noise the pair rejects as common mode. vreg noise fell to 62.6 uV at ss, 44.5 uV at tt and 37.4 uV at ff, now set by the driver and the amplifier, and vdd to vreg at 10 MHz reads -58.7, -46.1 and -55.0 dB against -51.0, -41.5 and -64.1 dB. The sink's bias takes about 1 us to come up at enable, which only moves the amplifier's operating point while it does.
+
 Tuning windows
 --------------
 
