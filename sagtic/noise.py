@@ -10,8 +10,9 @@ import math
 import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -38,6 +39,10 @@ KICK_RISE_S = 1e-12
 KICK_FLAT_S = 2e-12
 DOUBLED = 4
 PHASE_POINTS = 24
+# a doubled kick must give its single's sensitivity per coulomb within this fraction, judged for every pair whose
+# single step is at least half the rms single step, and at least MIN_JUDGED pairs must be judged
+LINEARITY_TOLERANCE = 0.15
+MIN_JUDGED = 2
 
 # supply ripple
 RIPPLE_VPP = 0.010
@@ -209,7 +214,8 @@ def at_offsets(frequency, psd, offsets=OFFSETS_HZ):
 def phase_steps(edges, kicks, settle):
     """Time step of the edges at each kick, from one least-squares line with a common period and an own intercept
     between kicks. Edges within settle after a kick are left out while the ring's amplitude recovers. A later edge
-    is positive."""
+    is positive. A drift of the period is read as steps, so the noise run takes its steps from twin_steps and keeps
+    this fit's figures beside them for comparison."""
     edges, kicks = np.asarray(edges, float), np.sort(np.asarray(kicks, float))
     if edges.size < 4 or kicks.size < 1:
         raise NoiseError("phase steps need edges and kicks")
@@ -228,6 +234,59 @@ def phase_steps(edges, kicks, settle):
     solution, *_ = np.linalg.lstsq(columns, edges[keep], rcond=None)
     scatter = float(np.std(edges[keep] - columns @ solution))
     return np.diff(solution[1:]), float(solution[0]), scatter
+
+
+def settled(edges, kicks, settle):
+    """Which edges lie outside the recovery window after every kick (from 2% of settle before the kick to settle
+    after it), and the stretch between kicks that each edge falls in."""
+    keep = np.ones(edges.size, bool)
+    for kick in kicks:
+        keep &= ~((edges > kick - 0.02 * settle) & (edges < kick + settle))
+    return keep, np.searchsorted(kicks, edges)
+
+
+def matched(edges, twin):
+    """The kicked and twin edge trains cut to a common count, edge k of one against edge k of the other. The kicks
+    move the last edge by a few ps at most, so the counts may differ by one at the stop time and by no more, and
+    every matched pair must lie within a quarter period."""
+    edges, twin = np.asarray(edges, float), np.asarray(twin, float)
+    if edges.ndim != 1 or twin.ndim != 1 or twin.size < 4:
+        raise NoiseError("the twin run gave no edge train to match")
+    if abs(edges.size - twin.size) > 1:
+        raise NoiseError(f"{edges.size} kicked edges against {twin.size} twin edges cannot be matched by index")
+    count = min(edges.size, twin.size)
+    edges, twin = edges[:count], twin[:count]
+    if np.any(np.diff(twin) <= 0) or np.any(np.diff(edges) <= 0):
+        raise NoiseError("an edge train that does not rise in time")
+    period = float(np.median(np.diff(twin)))
+    worst = float(np.max(np.abs(edges - twin)))
+    if worst > period / 4:
+        raise NoiseError(f"a kicked edge lies {worst * 1e12:.3g} ps from its twin, more than a quarter of the "
+                         f"{period * 1e12:.4g} ps period, so the trains do not match by index")
+    return edges, twin
+
+
+def twin_steps(edges, twin, kicks, settle):
+    """Time step of the edges at each kick against a twin run of the same deck without the kick source. Rising edges
+    are matched by index, d_k = edge_k - twin_k, and a kick's step is the change of the mean of d from the stretch
+    before it to the stretch after it, with the edges within settle after each kick left out as in phase_steps. A
+    drift common to both runs, such as the slow settling of bias and regulator, cancels in d. Returns the steps, the
+    twin's mean period over the matched edges and the scatter, the rms of d about the mean of its stretch."""
+    if twin is None:
+        raise NoiseError("the steps need the twin run's edges")
+    edges, twin = matched(edges, twin)
+    kicks = np.sort(np.asarray(kicks, float))
+    if kicks.size < 1:
+        raise NoiseError("phase steps need kicks")
+    keep, segment = settled(edges, kicks, settle)
+    counts = np.bincount(segment[keep], minlength=kicks.size + 1)
+    if np.any(counts < 1):
+        raise NoiseError(f"every stretch between kicks needs a clean edge, counts {counts.tolist()}")
+    difference = edges - twin
+    means = np.bincount(segment[keep], weights=difference[keep], minlength=kicks.size + 1) / counts
+    residual = difference[keep] - means[segment[keep]]
+    period = float((twin[-1] - twin[0]) / (twin.size - 1))
+    return np.diff(means), period, float(np.sqrt(np.mean(residual ** 2)))
 
 
 def kick_phases(edges, kicks, period):
@@ -261,6 +320,79 @@ def linearity(gamma, pairs):
         raise NoiseError("linearity needs a pair of single and doubled kicks")
     single, doubled = max(pairs, key=lambda pair: abs(gamma[pair[0]]))
     return float(gamma[doubled] / gamma[single])
+
+
+def linearity_figures(steps, charges, pairs, scatter):
+    """Figures of the linearity check. A pair is judged when its single kick's step is at least half the rms step of
+    the single kicks, and its ratio is the doubled kick's sensitivity per coulomb over the single's. The threshold is
+    a tenth of the smallest single step among the judged pairs. The failures list each condition that is not met:
+    fewer than MIN_JUDGED judged pairs, a ratio off 1 by more than LINEARITY_TOLERANCE, a scatter above the
+    threshold."""
+    steps, charges = np.asarray(steps, float), np.asarray(charges, float)
+    if steps.size != charges.size or not pairs:
+        raise NoiseError("the linearity check needs a step and a charge for each kick and a single-doubled pair")
+    doubled = {second for _, second in pairs}
+    single = np.array([index not in doubled for index in range(steps.size)])
+    if (not np.all(np.isfinite(steps)) or not np.all(charges > 0) or not math.isfinite(scatter) or single.sum() < 1
+            or max(max(pair) for pair in pairs) >= steps.size):
+        raise NoiseError("the linearity check needs finite steps, positive charges, a finite scatter and single kicks")
+    rms = float(np.sqrt(np.mean(steps[single] ** 2)))
+    judged = [(first, second) for first, second in pairs if abs(steps[first]) >= 0.5 * rms and abs(steps[first]) > 0]
+    per_coulomb = steps / charges
+    ratios = [float(per_coulomb[second] / per_coulomb[first]) for first, second in judged]
+    threshold = 0.1 * min(abs(float(steps[first])) for first, _ in judged) if judged else math.nan
+    failures = []
+    if len(judged) < MIN_JUDGED:
+        failures.append(f"{len(judged)} of {len(pairs)} doubled kicks follow a single step of at least half the "
+                        f"{rms * 1e15:.4g} fs rms, {MIN_JUDGED} are needed")
+    for (first, second), ratio in zip(judged, ratios):
+        if not abs(ratio - 1) <= LINEARITY_TOLERANCE:
+            failures.append(f"the doubled kick {second} gives {ratio:.3f} times the sensitivity of its single kick "
+                            f"{first}, beyond {LINEARITY_TOLERANCE:.0%}")
+    if judged and not scatter <= threshold:
+        failures.append(f"edge scatter {scatter * 1e15:.4g} fs above {threshold * 1e15:.4g} fs, a tenth of the "
+                        f"smallest judged single step")
+    return {"pairs": [list(pair) for pair in judged], "ratios": ratios,
+            "single_steps_s": [float(steps[first]) for first, _ in judged], "single_rms_s": rms,
+            "scatter_s": float(scatter), "threshold_s": threshold, "failures": failures}
+
+
+def check_linearity(figures):
+    """Raise NoiseError with every failed condition and the figures, when linearity_figures found any."""
+    if figures["failures"]:
+        ratios = ", ".join(f"{ratio:.3f}" for ratio in figures["ratios"]) or "none"
+        raise NoiseError("impulse sensitivity check failed: " + "; ".join(figures["failures"])
+                         + f" (judged ratios {ratios}, scatter {figures['scatter_s'] * 1e15:.4g} fs, "
+                         f"threshold {figures['threshold_s'] * 1e15:.4g} fs)")
+    return figures
+
+
+def isf_figures(edges, twin, kicks, charges, pairs, start):
+    """Steps, impulse sensitivity and linearity figures of one kicked run, from its rising p1 edges and those of its
+    twin, both from t = 0. Edges before start are left out of both by index. "twin" holds the steps against the twin
+    run, which the noise run takes; "period_fit" holds the common-period fit of the kicked edges alone (phase_steps),
+    kept for comparison. Each holds steps, period, scatter, phases, the sensitivity per kick and on the phase grid,
+    and the linearity figures."""
+    edges, twin = matched(edges, twin)
+    kicks, charges = np.asarray(kicks, float), np.asarray(charges, float)
+    if kicks.size != charges.size or kicks.size < 1:
+        raise NoiseError("one charge a kick is needed")
+    first = int(np.searchsorted(twin, start))
+    settle = float(np.median(np.diff(twin[first:np.searchsorted(twin, kicks[0])])))
+    if not math.isfinite(settle):
+        raise NoiseError("fewer than two twin edges between the start and the first kick")
+    doubled = {second for _, second in pairs}
+    single = np.array([index not in doubled for index in range(kicks.size)])
+    grid = 2 * np.pi * np.arange(PHASE_POINTS) / PHASE_POINTS
+    found = {}
+    for method, (steps, period, scatter) in (("twin", twin_steps(edges[first:], twin[first:], kicks, settle)),
+                                             ("period_fit", phase_steps(edges[first:], kicks, settle))):
+        phases = kick_phases(edges, kicks, period)
+        gamma = isf(phases, steps, charges, period)
+        found[method] = {"steps": steps, "period": period, "scatter": scatter, "phases": phases, "gamma": gamma,
+                         "grid": periodic(phases[single], gamma[single], grid),
+                         "linearity": linearity_figures(steps, charges, pairs, scatter)}
+    return found
 
 
 def phase_noise(gamma, white, flicker, offsets):
@@ -340,16 +472,35 @@ def isf_schedule(period):
     return np.array(times), np.array(charges), pairs
 
 
-def isf_run(setting, fit, band, vctrl):
+def isf_decks(setting, fit, band, vctrl):
+    """The kicked deck and its twin, the same deck without the kick source (same stop time, step and probes), with
+    the kick centres, charges and (single, doubled) pairs."""
     period = 1 / ring_frequency(fit, band, vctrl)
     kicks, charges, pairs = isf_schedule(period)
     stop = kicks[-1] + KICK_SPACING * period
-    lines = ring_path(setting, band, vctrl) + [kick_source(kicks, charges)]
     probes = "v(p1) v(n1) v(p4) v(n4) v(vreg) v(vctrl) i(vring)"
-    lines += [f".tran 1p {stop:.6e} 0 {STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", "run", f"wrdata waves.txt {probes}", "rusage time", ".endc"]
-    simulate(setting, "\n".join(lines), "isf")
-    return measure.read_table(runs(setting) / "isf" / "waves.txt"), kicks, charges, pairs
+    control = [f".tran 1p {stop:.6e} 0 {STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
+               "set wr_vecnames", "run", f"wrdata waves.txt {probes}", "rusage time", ".endc"]
+    kicked = ring_path(setting, band, vctrl) + [kick_source(kicks, charges)] + control
+    twin = ring_path(setting, band, vctrl) + control
+    return "\n".join(kicked), "\n".join(twin), kicks, charges, pairs
+
+
+def timed_run(setting, text, name):
+    """One ngspice run in a worker process of its own, so that the CPU of its one child is that run's alone."""
+    start = cpu_seconds()
+    simulate(setting, text, name)
+    return measure.read_table(runs(setting) / name / "waves.txt"), cpu_seconds() - start
+
+
+def isf_run(setting, fit, band, vctrl):
+    """The kicked run and its twin, two ngspice processes of one thread each at once. Returns both tables, the kick
+    centres, charges and pairs, and the CPU seconds of each run."""
+    kicked, twin, kicks, charges, pairs = isf_decks(setting, fit, band, vctrl)
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(timed_run, setting, text, name) for text, name in ((kicked, "isf"), (twin, "isf_twin"))]
+        (table, kicked_cpu), (twin_table, twin_cpu) = (job.result() for job in jobs)
+    return table, twin_table, kicks, charges, pairs, {"kicked": kicked_cpu, "twin": twin_cpu}
 
 
 def noise_control(output, source, alterations, start=1e3, stop=10e9, per_decade=10):
@@ -795,25 +946,47 @@ def with_transient(supply, transient, frequency, step):
 
 def measure_noise(setting, fit, band, vctrl, icode, shared=None):
     """Noise figures of one corner at a lock point, in the form the loop model reads (SI units). The logic stages'
-    runs depend on neither band nor vctrl, so a dict given as shared keeps them for the next lock point."""
+    runs depend on neither band nor vctrl, so a dict given as shared keeps them for the next lock point.
+
+    The ring's kick steps are taken against a twin run without the kicks. The impulse sensitivity's figures, with
+    those of the older common-period fit beside them, are written to isf_bBAND_vVCTRL.json in the run folder before
+    the linearity check, which raises NoiseError with its figures when it fails."""
     stages = {} if shared is None else shared.setdefault("stages", {})
     start = cpu_seconds()
-    table, kicks, charges, pairs = isf_run(setting, fit, band, vctrl)
+    wall = monotonic()
+    table, twin_table, kicks, charges, pairs, isf_cpu = isf_run(setting, fit, band, vctrl)
+    isf_wall = monotonic() - wall
     time = table["time"]
     vreg = float(np.mean(table["v(vreg)"][time > SETTLE_S / 2]))
     edges = measure.edges(time, table["v(p1)"], vreg / 2)
-    first = np.searchsorted(edges, SETTLE_S / 2)
-    period_guess = float(np.median(np.diff(edges[first:np.searchsorted(edges, kicks[0])])))
-    steps, period, scatter = phase_steps(edges[first:], kicks, period_guess)
-    phases = kick_phases(edges, kicks, period)
-    gamma = isf(phases, steps, charges, period)
-    single = charges == KICK_C
-    grid = 2 * np.pi * np.arange(PHASE_POINTS) / PHASE_POINTS
+    twin_edges = measure.edges(twin_table["time"], twin_table["v(p1)"], vreg / 2)
+    found = isf_figures(edges, twin_edges, kicks, charges, pairs, SETTLE_S / 2)
+    after, before = found["twin"], found["period_fit"]
+    period = after["period"]
     samples, _ = cycle_samples(table, kicks[0])
-    gamma_grid = periodic(phases[single], gamma[single], grid)
-    ratio = linearity(gamma, pairs)
+    ring, white, flicker = ring_noise(setting, band, samples, after["grid"])
+    ring_before = phase_noise(before["grid"], white, flicker, OFFSETS_HZ) + 10 * math.log10(len(TAPS))
 
-    ring, white, flicker = ring_noise(setting, band, samples, gamma_grid)
+    isf_details = {"isf_method": "steps against a twin run without the kicks, edges matched by index",
+                   "isf_phase_rad": after["phases"].tolist(), "isf_rad_per_c": after["gamma"].tolist(),
+                   "kick_c": charges.tolist(), "kick_step_s": after["steps"].tolist()}
+    for prefix, method, dbc in (("", after, ring), ("period_fit_", before, ring_before)):
+        figures = method["linearity"]
+        isf_details |= {
+            f"{prefix}isf_rms_rad_per_c": float(np.sqrt(np.mean(method["grid"] ** 2))),
+            f"{prefix}isf_dc_rad_per_c": float(np.mean(method["grid"])),
+            f"{prefix}edge_scatter_s": method["scatter"], f"{prefix}scatter_threshold_s": figures["threshold_s"],
+            f"{prefix}linearity_pairs": figures["pairs"], f"{prefix}linearity_ratios": figures["ratios"],
+            f"{prefix}linearity_single_steps_s": figures["single_steps_s"],
+            f"{prefix}single_step_rms_s": figures["single_rms_s"], f"{prefix}linearity_failures": figures["failures"],
+            f"{prefix}ring_free_jitter_s": integrated_ring_jitter(OFFSETS_HZ, dbc, 1 / method["period"])}
+    isf_details |= {"period_fit_kick_step_s": before["steps"].tolist(),
+                    "period_fit_linearity": linearity(before["gamma"], pairs),
+                    "cpu_isf_kicked_s": isf_cpu["kicked"], "cpu_isf_twin_s": isf_cpu["twin"], "wall_isf_s": isf_wall}
+    record = {"band": band, "vctrl_v": vctrl, "ring_hz": 1 / period, "vreg_v": vreg} | isf_details
+    (runs(setting) / f"isf_b{band}_v{vctrl:.4f}.json").write_text(json.dumps(record, indent=1) + "\n")
+    check_linearity(after["linearity"])
+
     pump, bias, currents = pump_noise(setting, fit, icode, vctrl)
     regulator, _ = regulator_noise(setting, fit, vctrl, vreg)
     thermal = r1_noise(fit)
@@ -832,11 +1005,8 @@ def measure_noise(setting, fit, band, vctrl, icode, shared=None):
                      "logic timing as a white bound; ngspice has no periodic noise analysis"),
         "details": {
             "band": band, "vctrl_v": vctrl, "icode": icode, "ring_hz": 1 / period, "vreg_v": vreg,
-            "ring_current_a": float(np.mean(table["i(vring)"][time > SETTLE_S / 2])),
-            "isf_phase_rad": phases.tolist(), "isf_rad_per_c": gamma.tolist(), "kick_c": charges.tolist(),
-            "isf_rms_rad_per_c": float(np.sqrt(np.mean(gamma_grid ** 2))), "isf_dc_rad_per_c": float(np.mean(gamma_grid)),
-            "edge_scatter_s": scatter, "linearity": ratio, "reset_duty": reset_duty(fit),
-            "pump_current_a": currents["pump_up_a"],
+            "ring_current_a": float(np.mean(table["i(vring)"][time > SETTLE_S / 2]))} | isf_details | {
+            "reset_duty": reset_duty(fit), "pump_current_a": currents["pump_up_a"],
             "divider_pfd_rms_s": divider_pfd_rms, "qbuffer_rms_s": qbuffer_rms,
             "cpu_s": cpu_seconds() - start},
     }
@@ -915,7 +1085,11 @@ def main(argv=None):
         return 1
     print(f"ring_dbc_hz_1mhz = {np.interp(6.0, np.log10(OFFSETS_HZ), noise['ring_dbc_hz']):.2f}")
     print(f"ring_free_jitter_ps = {integrated_ring_jitter(OFFSETS_HZ, noise['ring_dbc_hz'], noise['details']['ring_hz']) * 1e12:.3f}")
-    for name in ("isf_rms_rad_per_c", "isf_dc_rad_per_c", "linearity", "edge_scatter_s", "divider_pfd_rms_s", "qbuffer_rms_s", "cpu_s"):
+    for prefix in ("", "period_fit_"):
+        for name in ("isf_rms_rad_per_c", "isf_dc_rad_per_c", "edge_scatter_s", "scatter_threshold_s", "ring_free_jitter_s"):
+            print(f"{prefix}{name} = {noise['details'][prefix + name]:.6g}")
+        print(f"{prefix}linearity_ratios = {' '.join(f'{ratio:.4f}' for ratio in noise['details'][prefix + 'linearity_ratios'])}")
+    for name in ("divider_pfd_rms_s", "qbuffer_rms_s", "cpu_isf_kicked_s", "cpu_isf_twin_s", "wall_isf_s", "cpu_s"):
         print(f"{name} = {noise['details'][name]:.6g}")
     for name in ("ring_hz_per_v", "qbuffer_s_per_v", "divider_s_per_v", "pfd_s_per_v", "pump_a_per_v", "bias_a_per_v"):
         print(f"{name} = {supply[name]:.6g}")

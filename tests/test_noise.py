@@ -1,3 +1,4 @@
+import json
 import math
 import types
 from pathlib import Path
@@ -136,6 +137,197 @@ def test_linearity_takes_the_strongest_pair_in_either_order():
     assert noise.linearity(gamma, [(0, 1), (2, 3), (4, 5)]) == pytest.approx(1.1)
     with pytest.raises(noise.NoiseError):
         noise.linearity(gamma, [])
+
+
+# steps against a twin run
+
+def drifting_trains(step_scale=None, jitter_s=0.0, outlier_s=0.5e-12, seed=7):
+    """A twin edge train whose period drifts quadratically by 0.3% over the run, as the ss ring path's does tenfold,
+    and the same train with a known step at each kick of the real schedule, one outlier edge inside a recovery window
+    and optional seeded edge jitter. step_scale maps a kick's index to a factor on its step."""
+    kicks, charges, pairs = noise.isf_schedule(PERIOD)
+    count = int(np.ceil((kicks[-1] + noise.KICK_SPACING * PERIOD) / PERIOD))
+    share = np.arange(count) / count
+    periods = PERIOD * (1 + 0.002 * share + 0.001 * share ** 2)
+    twin = np.concatenate([[0.0], np.cumsum(periods[:-1])])
+    phases = 2 * np.pi * np.mod((kicks - kicks[0]) / PERIOD + 1e-9, 1)
+    known = charges / noise.KICK_C * (0.4e-12 * np.sin(phases + 0.3) + 0.1e-12)
+    for index, factor in (step_scale or {}).items():
+        known[index] *= factor
+    kicked = twin.copy()
+    for kick, step in zip(kicks, known):
+        kicked[twin > kick] += step
+    kicked[np.searchsorted(twin, kicks[5])] += outlier_s
+    kicked += np.random.default_rng(seed).normal(0, jitter_s, count) if jitter_s else 0
+    return kicked, twin, kicks, charges, pairs, known
+
+
+def test_twin_steps_recover_known_steps_under_a_quadratic_drift():
+    kicked, twin, kicks, charges, pairs, known = drifting_trains()
+    first = np.searchsorted(twin, noise.SETTLE_S / 2)
+    steps, period, scatter = noise.twin_steps(kicked[first:], twin[first:], kicks, PERIOD)
+    # far tighter than any factor of 2 or swapped sign, on every kick
+    assert np.all(np.abs(steps - known) < 1e-3 * np.abs(known))
+    assert np.abs(known).min() > 10e-15
+    assert period == pytest.approx((twin[-1] - twin[first]) / (twin.size - first - 1))
+    assert scatter < 1e-20
+
+
+def test_the_common_period_fit_reads_the_drift_as_steps():
+    kicked, twin, kicks, charges, pairs, known = drifting_trains()
+    found = noise.isf_figures(kicked, twin, kicks, charges, pairs, noise.SETTLE_S / 2)
+    assert np.max(np.abs(found["period_fit"]["steps"] - known)) > 0.1e-12
+    assert found["period_fit"]["linearity"]["failures"]
+    assert np.max(np.abs(found["twin"]["steps"] - known)) < 1e-18
+
+
+def test_a_linear_ring_passes_the_check_with_its_figures():
+    kicked, twin, kicks, charges, pairs, known = drifting_trains(jitter_s=1e-15)
+    found = noise.isf_figures(kicked, twin, kicks, charges, pairs, noise.SETTLE_S / 2)["twin"]
+    figures = noise.check_linearity(found["linearity"])
+    # singles of 218, 482, -18 and -282 fs against an rms of 300 fs: the third pair is not judged
+    assert figures["pairs"] == [[0, 1], [11, 12], [33, 34]]
+    assert figures["ratios"] == pytest.approx([1, 1, 1], abs=0.02)
+    assert figures["threshold_s"] == pytest.approx(0.1 * abs(known[0]), rel=0.02)
+    assert 0 < figures["scatter_s"] < 2e-15 and figures["failures"] == []
+    expected = noise.isf(found["phases"], known, charges, found["period"])
+    assert found["gamma"] == pytest.approx(expected, abs=0.02 * np.abs(expected).max())
+
+
+@pytest.mark.parametrize("factor, words", [(2.0, "2.000 times"), (-1.0, "-1.000 times"), (1.2, "1.200 times")])
+def test_a_doubled_kick_off_its_single_fails(factor, words):
+    kicked, twin, kicks, charges, pairs, _ = drifting_trains(step_scale={12: factor})
+    found = noise.isf_figures(kicked, twin, kicks, charges, pairs, noise.SETTLE_S / 2)["twin"]
+    with pytest.raises(noise.NoiseError, match=words):
+        noise.check_linearity(found["linearity"])
+
+
+def test_a_doubled_kick_within_the_tolerance_passes():
+    kicked, twin, kicks, charges, pairs, _ = drifting_trains(step_scale={12: 1.1, 34: 0.9})
+    found = noise.isf_figures(kicked, twin, kicks, charges, pairs, noise.SETTLE_S / 2)["twin"]
+    assert noise.check_linearity(found["linearity"])["ratios"] == pytest.approx([1.0, 1.1, 0.9])
+
+
+def test_a_scatter_above_a_tenth_of_the_smallest_judged_step_fails():
+    kicked, twin, kicks, charges, pairs, _ = drifting_trains(jitter_s=60e-15)
+    figures = noise.isf_figures(kicked, twin, kicks, charges, pairs, noise.SETTLE_S / 2)["twin"]["linearity"]
+    assert figures["scatter_s"] > figures["threshold_s"]
+    assert any("edge scatter" in failure for failure in figures["failures"])
+    with pytest.raises(noise.NoiseError, match="edge scatter"):
+        noise.check_linearity(figures)
+
+
+def test_fewer_than_two_judged_pairs_fail():
+    kicked, twin, kicks, charges, pairs, _ = drifting_trains()
+    steps, _, scatter = noise.twin_steps(kicked, twin, kicks, PERIOD)
+    figures = noise.linearity_figures(steps, charges, pairs[1:3], scatter)
+    assert figures["pairs"] == [[11, 12]]
+    with pytest.raises(noise.NoiseError, match="2 are needed"):
+        noise.check_linearity(figures)
+    with pytest.raises(noise.NoiseError):
+        noise.linearity_figures(steps, charges, [], scatter)
+    with pytest.raises(noise.NoiseError):
+        noise.linearity_figures(steps, charges[:-1], pairs, scatter)
+
+
+def test_a_last_edge_lost_at_the_stop_time_still_matches():
+    kicked, twin, kicks, charges, pairs, known = drifting_trains()
+    first = np.searchsorted(twin, noise.SETTLE_S / 2)
+    steps, _, _ = noise.twin_steps(kicked[first:-1], twin[first:], kicks, PERIOD)
+    assert np.all(np.abs(steps - known) < 1e-3 * np.abs(known))
+
+
+def test_garbled_or_missing_twin_fails():
+    kicked, twin, kicks, charges, pairs, _ = drifting_trains()
+    start = noise.SETTLE_S / 2
+    with pytest.raises(noise.NoiseError, match="cannot be matched"):
+        noise.twin_steps(kicked, twin[:-5], kicks, PERIOD)
+    with pytest.raises(noise.NoiseError):
+        noise.twin_steps(kicked, None, kicks, PERIOD)
+    with pytest.raises(noise.NoiseError):
+        noise.isf_figures(kicked, np.array([]), kicks, charges, pairs, start)
+    # one spurious edge in the middle and the last one gone: equal counts, but every later pair is a period apart
+    extra = np.sort(np.concatenate([kicked[:-1], [kicked[60] + PERIOD / 2]]))
+    with pytest.raises(noise.NoiseError, match="quarter"):
+        noise.isf_figures(extra, twin, kicks, charges, pairs, start)
+    with pytest.raises(noise.NoiseError):
+        noise.twin_steps(kicked[::-1], twin, kicks, PERIOD)
+    with pytest.raises(noise.NoiseError):
+        noise.isf_figures(kicked, twin, kicks, charges[:-1], pairs, start)
+
+
+def test_twin_deck_is_the_kicked_deck_without_the_kick_source():
+    setting = types.SimpleNamespace(cells="", wscale=1.0, vdd=0.7)
+    fit = {"ring": {"2": [3e9, 10e9, 0.0]}}
+    kicked, twin, kicks, charges, pairs = noise.isf_decks(setting, fit, 2, 0.37)
+    kicked_lines, twin_lines = kicked.splitlines(), twin.splitlines()
+    assert [line for line in kicked_lines if not line.startswith("Ikick ")] == twin_lines
+    assert len(kicked_lines) == len(twin_lines) + 1
+    assert not any(line.startswith("Ikick") for line in twin_lines)
+    assert "set num_threads=1" in twin_lines and any(line.startswith(".tran 1p ") for line in twin_lines)
+    assert kicks.size == charges.size == noise.KICKS + noise.DOUBLED and len(pairs) == noise.DOUBLED
+
+
+def test_isf_run_runs_both_decks_and_times_each(monkeypatch, tmp_path):
+    setting = types.SimpleNamespace(cells="", wscale=1.0, vdd=0.7, header="", folder=tmp_path)
+
+    def simulate(setting, text, name):
+        folder = tmp_path / "noise" / name
+        folder.mkdir(parents=True)
+        (folder / "waves.txt").write_text(f"time v(p1)\n0 {int('Ikick' in text)}\n1e-9 1\n")
+
+    monkeypatch.setattr(noise, "simulate", simulate)
+    table, twin, kicks, charges, pairs, cpu = noise.isf_run(setting, {"ring": {"2": [3e9, 10e9, 0.0]}}, 2, 0.37)
+    assert table["v(p1)"][0] == 1 and twin["v(p1)"][0] == 0
+    assert sorted(cpu) == ["kicked", "twin"] and all(seconds >= 0 for seconds in cpu.values())
+
+
+def fake_noise_run(monkeypatch, tmp_path, step_scale=None):
+    """measure_noise on the drifting trains, with every simulation replaced. Returns the setting and the list of the
+    source runs that were reached after the impulse sensitivity."""
+    kicked, twin, kicks, charges, pairs, _ = drifting_trains(step_scale)
+    time = np.linspace(0, kicks[-1] + noise.KICK_SPACING * PERIOD, 11)
+    tables = [{"time": time, "v(p1)": np.full(time.size, marker), "v(vreg)": np.full(time.size, 0.4),
+               "i(vring)": np.full(time.size, 4e-3)} for marker in (1.0, 0.0)]
+    monkeypatch.setattr(noise, "isf_run", lambda *args: (*tables, kicks, charges, pairs, {"kicked": 5.0, "twin": 4.0}))
+    monkeypatch.setattr(noise.measure, "edges", lambda time, signal, level: kicked if signal[0] else twin)
+    monkeypatch.setattr(noise, "cycle_samples", lambda table, first: ([{}] * noise.PHASE_POINTS, PERIOD))
+    white = {"a": np.full(noise.PHASE_POINTS, 1e-24)}
+    monkeypatch.setattr(noise, "ring_noise", lambda setting, band, samples, gamma: (
+        noise.phase_noise(gamma, white, {}, noise.OFFSETS_HZ) + 10 * math.log10(8), white, {}))
+    reached = []
+    silent = np.zeros(noise.OFFSETS_HZ.size)
+    monkeypatch.setattr(noise, "pump_noise",
+                        lambda *args: reached.append("pump") or (silent, silent, {"pump_up_a": 1e-5}))
+    monkeypatch.setattr(noise, "regulator_noise", lambda *args: (silent, {}))
+    monkeypatch.setattr(noise, "timing_noise", lambda *args: (0.0, 0.0))
+    setting = types.SimpleNamespace(folder=tmp_path)
+    (tmp_path / "noise").mkdir()
+    return setting, reached
+
+
+def test_noise_run_reports_both_methods_and_the_cpu_of_both_runs(monkeypatch, tmp_path):
+    setting, reached = fake_noise_run(monkeypatch, tmp_path)
+    fit = {"fref": 250e6, "temp": 25, "filter": {"r1": 2500}, "pfd": {"reset_s": 48e-12}}
+    details = noise.measure_noise(setting, fit, 2, 0.37, 5)["details"]
+    assert reached == ["pump"]
+    assert details["linearity_ratios"] == pytest.approx([1, 1, 1])
+    assert details["linearity_pairs"] == [[0, 1], [11, 12], [33, 34]]
+    assert details["edge_scatter_s"] < 1e-20 and details["scatter_threshold_s"] > 20e-15
+    assert details["period_fit_linearity_failures"]
+    assert details["cpu_isf_kicked_s"] == 5.0 and details["cpu_isf_twin_s"] == 4.0
+    assert details["ring_free_jitter_s"] > 0 and details["isf_rms_rad_per_c"] > 0
+    saved = json.loads((tmp_path / "noise" / "isf_b2_v0.3700.json").read_text())
+    assert saved["linearity_ratios"] == pytest.approx(details["linearity_ratios"])
+
+
+def test_noise_run_stops_with_its_reason_when_the_check_fails(monkeypatch, tmp_path):
+    setting, reached = fake_noise_run(monkeypatch, tmp_path, step_scale={12: -1.0})
+    with pytest.raises(noise.NoiseError, match="doubled kick 12 gives -1.000 times"):
+        noise.measure_noise(setting, {"fref": 250e6}, 2, 0.37, 5)
+    assert reached == []
+    saved = json.loads((tmp_path / "noise" / "isf_b2_v0.3700.json").read_text())
+    assert saved["linearity_ratios"][1] == pytest.approx(-1.0) and saved["linearity_failures"]
 
 
 # phase noise
