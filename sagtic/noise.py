@@ -37,10 +37,10 @@ KICK_SPACING = 3
 KICK_C = 2e-15
 KICK_RISE_S = 1e-12
 KICK_FLAT_S = 2e-12
-DOUBLED = 4
+DOUBLED = 8
 PHASE_POINTS = 24
-# a doubled kick must give its single's sensitivity per coulomb within this fraction, judged for every pair whose
-# single step is at least half the rms single step, and at least MIN_JUDGED pairs must be judged
+# a doubled kick must give the single kicks' sensitivity per coulomb at its phase within this fraction, judged where
+# that single step is at least half the rms single step, and at least MIN_JUDGED pairs must be judged
 LINEARITY_TOLERANCE = 0.15
 MIN_JUDGED = 2
 
@@ -322,38 +322,45 @@ def linearity(gamma, pairs):
     return float(gamma[doubled] / gamma[single])
 
 
-def linearity_figures(steps, charges, pairs, scatter):
-    """Figures of the linearity check. A pair is judged when its single kick's step is at least half the rms step of
-    the single kicks, and its ratio is the doubled kick's sensitivity per coulomb over the single's. The threshold is
-    a tenth of the smallest single step among the judged pairs. The failures list each condition that is not met:
-    fewer than MIN_JUDGED judged pairs, a ratio off 1 by more than LINEARITY_TOLERANCE, a scatter above the
+def linearity_figures(steps, charges, pairs, scatter, phases):
+    """Figures of the linearity check. Each doubled kick is compared with the single kicks' sensitivity per coulomb
+    interpolated round the cycle at the doubled kick's own phase, because the ring's period differs from the
+    predicted one by up to a few percent, so a doubled kick can land several ps from its single on a steep part of
+    the sensitivity. A pair is judged when that interpolated single step is at least half the rms step of the single
+    kicks, and its ratio is the doubled kick's sensitivity per coulomb over the interpolated one. The threshold is a
+    tenth of the smallest interpolated single step among the judged pairs. The failures list each condition that is
+    not met: fewer than MIN_JUDGED judged pairs, a ratio off 1 by more than LINEARITY_TOLERANCE, a scatter above the
     threshold."""
-    steps, charges = np.asarray(steps, float), np.asarray(charges, float)
-    if steps.size != charges.size or not pairs:
-        raise NoiseError("the linearity check needs a step and a charge for each kick and a single-doubled pair")
+    steps, charges, phases = np.asarray(steps, float), np.asarray(charges, float), np.asarray(phases, float)
+    if steps.size != charges.size or steps.size != phases.size or not pairs:
+        raise NoiseError("the linearity check needs a step, a charge and a phase for each kick and a "
+                         "single-doubled pair")
     doubled = {second for _, second in pairs}
     single = np.array([index not in doubled for index in range(steps.size)])
-    if (not np.all(np.isfinite(steps)) or not np.all(charges > 0) or not math.isfinite(scatter) or single.sum() < 1
+    if (not np.all(np.isfinite(steps)) or not np.all(charges > 0) or not math.isfinite(scatter) or single.sum() < 3
             or max(max(pair) for pair in pairs) >= steps.size):
         raise NoiseError("the linearity check needs finite steps, positive charges, a finite scatter and single kicks")
     rms = float(np.sqrt(np.mean(steps[single] ** 2)))
-    judged = [(first, second) for first, second in pairs if abs(steps[first]) >= 0.5 * rms and abs(steps[first]) > 0]
     per_coulomb = steps / charges
-    ratios = [float(per_coulomb[second] / per_coulomb[first]) for first, second in judged]
-    threshold = 0.1 * min(abs(float(steps[first])) for first, _ in judged) if judged else math.nan
+    reference = periodic(phases[single], per_coulomb[single], phases[[second for _, second in pairs]])
+    expected = reference * np.median(charges[single])
+    judged = [(pair, float(value), float(step)) for pair, value, step in zip(pairs, reference, expected)
+              if abs(step) >= 0.5 * rms and abs(step) > 0]
+    ratios = [float(per_coulomb[second] / value) for (_, second), value, _ in judged]
+    threshold = 0.1 * min(abs(step) for _, _, step in judged) if judged else math.nan
     failures = []
     if len(judged) < MIN_JUDGED:
-        failures.append(f"{len(judged)} of {len(pairs)} doubled kicks follow a single step of at least half the "
+        failures.append(f"{len(judged)} of {len(pairs)} doubled kicks land where the single steps reach half their "
                         f"{rms * 1e15:.4g} fs rms, {MIN_JUDGED} are needed")
-    for (first, second), ratio in zip(judged, ratios):
+    for ((_, second), _, _), ratio in zip(judged, ratios):
         if not abs(ratio - 1) <= LINEARITY_TOLERANCE:
-            failures.append(f"the doubled kick {second} gives {ratio:.3f} times the sensitivity of its single kick "
-                            f"{first}, beyond {LINEARITY_TOLERANCE:.0%}")
+            failures.append(f"the doubled kick {second} gives {ratio:.3f} times the sensitivity of the single kicks "
+                            f"at its phase, beyond {LINEARITY_TOLERANCE:.0%}")
     if judged and not scatter <= threshold:
         failures.append(f"edge scatter {scatter * 1e15:.4g} fs above {threshold * 1e15:.4g} fs, a tenth of the "
                         f"smallest judged single step")
-    return {"pairs": [list(pair) for pair in judged], "ratios": ratios,
-            "single_steps_s": [float(steps[first]) for first, _ in judged], "single_rms_s": rms,
+    return {"pairs": [list(pair) for pair, _, _ in judged], "ratios": ratios,
+            "single_steps_s": [step for _, _, step in judged], "single_rms_s": rms,
             "scatter_s": float(scatter), "threshold_s": threshold, "failures": failures}
 
 
@@ -391,7 +398,7 @@ def isf_figures(edges, twin, kicks, charges, pairs, start):
         gamma = isf(phases, steps, charges, period)
         found[method] = {"steps": steps, "period": period, "scatter": scatter, "phases": phases, "gamma": gamma,
                          "grid": periodic(phases[single], gamma[single], grid),
-                         "linearity": linearity_figures(steps, charges, pairs, scatter)}
+                         "linearity": linearity_figures(steps, charges, pairs, scatter, phases)}
     return found
 
 
@@ -456,7 +463,8 @@ def kick_source(kicks, charges):
 
 def isf_schedule(period):
     """Kick centres, charges and (single, doubled) index pairs. Single kicks step through one cycle, and at DOUBLED of
-    them a kick of twice the charge follows two cycles later at the same phase, to show that the ring stays linear."""
+    them a kick of twice the charge follows KICK_SPACING periods later at about the same phase, to show that the ring
+    stays linear."""
     times, charges, pairs = [], [], []
     moment = SETTLE_S
     stride = KICKS // DOUBLED

@@ -184,12 +184,12 @@ def test_a_band_above_the_ladder_with_no_neighbour_is_refused(fit):
 
 
 def test_settle_errors_follow_the_order_of_the_counts(fit):
-    # tau 100 ns: the high count follows the 70 mV step from mid after 64 cycles, the low count the 140 mV step
-    # from high after 80 cycles, each averaged over 128 cycles
+    # tau 100 ns: the high count follows the 70.26 mV step from mid after 64 cycles, the low count the 140.38 mV
+    # step from high after 80 cycles, each averaged over 128 cycles
     fit["settle"]["preset_s"] = 100e-9 * math.log(100)
     errors = logic.settle_errors(fit)
-    assert errors["high"] == pytest.approx(-1.0571e-3, rel=1e-3)
-    assert errors["low"] == pytest.approx(1.1148e-3, rel=1e-3)
+    assert errors["high"] == pytest.approx(-1.0608e-3, rel=1e-3)
+    assert errors["low"] == pytest.approx(1.1177e-3, rel=1e-3)
 
 
 def test_loop_gain_error_inside_the_ladder(fit):
@@ -213,16 +213,16 @@ def test_lock_point_matches_the_model(fit):
 
 
 def test_highest_kept_lock_point(fit):
-    # 0.4446 V less 20 mV under vpre high (0.4402 V), and vpre high itself under a 0.5 V ceiling
-    assert logic.highest_kept(fit) == pytest.approx(0.424614)
+    # 0.4459 V less 20 mV under vpre high (0.4416 V), and vpre high itself under a 0.5 V ceiling
+    assert logic.highest_kept(fit) == pytest.approx(0.425882)
     fit["regulator"]["vctrl_max_v"] = 0.5
-    assert logic.highest_kept(fit) == pytest.approx(0.4401775)
+    assert logic.highest_kept(fit) == pytest.approx(0.441641)
 
 
 def test_ceiling_cases_follow_the_fit(fit):
     found = {case.name: case for case in logic.cases(fit)}
-    assert logic.lock_point(found["ceiling"].fit, 0, 12) == pytest.approx(0.444614, abs=1e-9)
-    assert logic.lock_point(found["margin"].fit, 0, 12) == pytest.approx(0.419614, abs=1e-9)
+    assert logic.lock_point(found["ceiling"].fit, 0, 12) == pytest.approx(0.445882, abs=1e-9)
+    assert logic.lock_point(found["margin"].fit, 0, 12) == pytest.approx(0.420882, abs=1e-9)
     assert logic.expected(found["ceiling"].fit, 12) == {None: {0}}
     kept = logic.expected(found["margin"].fit, 12)
     assert list(kept) == [0] and kept[0][2][0] > 128

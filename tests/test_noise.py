@@ -150,7 +150,9 @@ def drifting_trains(step_scale=None, jitter_s=0.0, outlier_s=0.5e-12, seed=7):
     share = np.arange(count) / count
     periods = PERIOD * (1 + 0.002 * share + 0.001 * share ** 2)
     twin = np.concatenate([[0.0], np.cumsum(periods[:-1])])
-    phases = 2 * np.pi * np.mod((kicks - kicks[0]) / PERIOD + 1e-9, 1)
+    # the sensitivity follows each kick's phase on the drifting train, as a real ring's does
+    before = np.searchsorted(twin, kicks) - 1
+    phases = 2 * np.pi * (kicks - twin[before]) / (twin[before + 1] - twin[before])
     known = charges / noise.KICK_C * (0.4e-12 * np.sin(phases + 0.3) + 0.1e-12)
     for index, factor in (step_scale or {}).items():
         known[index] *= factor
@@ -185,27 +187,29 @@ def test_a_linear_ring_passes_the_check_with_its_figures():
     kicked, twin, kicks, charges, pairs, known = drifting_trains(jitter_s=1e-15)
     found = noise.isf_figures(kicked, twin, kicks, charges, pairs, noise.SETTLE_S / 2)["twin"]
     figures = noise.check_linearity(found["linearity"])
-    # singles of 218, 482, -18 and -282 fs against an rms of 300 fs: the third pair is not judged
-    assert figures["pairs"] == [[0, 1], [11, 12], [33, 34]]
-    assert figures["ratios"] == pytest.approx([1, 1, 1], abs=0.02)
+    # singles of about 106 and -126 fs at the fifth and sixth doubled kicks against an rms of 319 fs: not judged
+    assert figures["pairs"] == [[0, 1], [6, 7], [12, 13], [18, 19], [36, 37], [42, 43]]
+    assert figures["ratios"] == pytest.approx([1] * 6, abs=0.02)
     assert figures["threshold_s"] == pytest.approx(0.1 * abs(known[0]), rel=0.02)
     assert 0 < figures["scatter_s"] < 2e-15 and figures["failures"] == []
     expected = noise.isf(found["phases"], known, charges, found["period"])
     assert found["gamma"] == pytest.approx(expected, abs=0.02 * np.abs(expected).max())
 
 
-@pytest.mark.parametrize("factor, words", [(2.0, "2.000 times"), (-1.0, "-1.000 times"), (1.2, "1.200 times")])
-def test_a_doubled_kick_off_its_single_fails(factor, words):
-    kicked, twin, kicks, charges, pairs, _ = drifting_trains(step_scale={12: factor})
+@pytest.mark.parametrize("factor", [2.0, -1.0, 1.2])
+def test_a_doubled_kick_off_its_single_fails(factor):
+    kicked, twin, kicks, charges, pairs, _ = drifting_trains(step_scale={13: factor})
     found = noise.isf_figures(kicked, twin, kicks, charges, pairs, noise.SETTLE_S / 2)["twin"]
-    with pytest.raises(noise.NoiseError, match=words):
+    assert found["linearity"]["ratios"][2] == pytest.approx(factor, rel=0.02)
+    with pytest.raises(noise.NoiseError, match="the doubled kick 13 gives"):
         noise.check_linearity(found["linearity"])
 
 
 def test_a_doubled_kick_within_the_tolerance_passes():
-    kicked, twin, kicks, charges, pairs, _ = drifting_trains(step_scale={12: 1.1, 34: 0.9})
+    kicked, twin, kicks, charges, pairs, _ = drifting_trains(step_scale={13: 1.1, 37: 0.9})
     found = noise.isf_figures(kicked, twin, kicks, charges, pairs, noise.SETTLE_S / 2)["twin"]
-    assert noise.check_linearity(found["linearity"])["ratios"] == pytest.approx([1.0, 1.1, 0.9])
+    ratios = noise.check_linearity(found["linearity"])["ratios"]
+    assert ratios == pytest.approx([1.0, 1.0, 1.1, 1.0, 0.9, 1.0], abs=0.02)
 
 
 def test_a_scatter_above_a_tenth_of_the_smallest_judged_step_fails():
@@ -219,15 +223,18 @@ def test_a_scatter_above_a_tenth_of_the_smallest_judged_step_fails():
 
 def test_fewer_than_two_judged_pairs_fail():
     kicked, twin, kicks, charges, pairs, _ = drifting_trains()
-    steps, _, scatter = noise.twin_steps(kicked, twin, kicks, PERIOD)
-    figures = noise.linearity_figures(steps, charges, pairs[1:3], scatter)
-    assert figures["pairs"] == [[11, 12]]
+    steps, period, scatter = noise.twin_steps(kicked, twin, kicks, PERIOD)
+    phases = noise.kick_phases(kicked, kicks, period)
+    figures = noise.linearity_figures(steps, charges, [pairs[2], pairs[4]], scatter, phases)
+    assert figures["pairs"] == [[12, 13]]
     with pytest.raises(noise.NoiseError, match="2 are needed"):
         noise.check_linearity(figures)
     with pytest.raises(noise.NoiseError):
-        noise.linearity_figures(steps, charges, [], scatter)
+        noise.linearity_figures(steps, charges, [], scatter, phases)
     with pytest.raises(noise.NoiseError):
-        noise.linearity_figures(steps, charges[:-1], pairs, scatter)
+        noise.linearity_figures(steps, charges[:-1], pairs, scatter, phases)
+    with pytest.raises(noise.NoiseError):
+        noise.linearity_figures(steps, charges, pairs, scatter, phases[:-1])
 
 
 def test_a_last_edge_lost_at_the_stop_time_still_matches():
@@ -311,8 +318,8 @@ def test_noise_run_reports_both_methods_and_the_cpu_of_both_runs(monkeypatch, tm
     fit = {"fref": 250e6, "temp": 25, "filter": {"r1": 2500}, "pfd": {"reset_s": 48e-12}}
     details = noise.measure_noise(setting, fit, 2, 0.37, 5)["details"]
     assert reached == ["pump"]
-    assert details["linearity_ratios"] == pytest.approx([1, 1, 1])
-    assert details["linearity_pairs"] == [[0, 1], [11, 12], [33, 34]]
+    assert details["linearity_ratios"] == pytest.approx([1] * 6, abs=0.02)
+    assert details["linearity_pairs"] == [[0, 1], [6, 7], [12, 13], [18, 19], [36, 37], [42, 43]]
     assert details["edge_scatter_s"] < 1e-20 and details["scatter_threshold_s"] > 20e-15
     assert details["period_fit_linearity_failures"]
     assert details["cpu_isf_kicked_s"] == 5.0 and details["cpu_isf_twin_s"] == 4.0
@@ -322,12 +329,12 @@ def test_noise_run_reports_both_methods_and_the_cpu_of_both_runs(monkeypatch, tm
 
 
 def test_noise_run_stops_with_its_reason_when_the_check_fails(monkeypatch, tmp_path):
-    setting, reached = fake_noise_run(monkeypatch, tmp_path, step_scale={12: -1.0})
-    with pytest.raises(noise.NoiseError, match="doubled kick 12 gives -1.000 times"):
+    setting, reached = fake_noise_run(monkeypatch, tmp_path, step_scale={13: -1.0})
+    with pytest.raises(noise.NoiseError, match="doubled kick 13 gives -(1.0|0.99)"):
         noise.measure_noise(setting, {"fref": 250e6}, 2, 0.37, 5)
     assert reached == []
     saved = json.loads((tmp_path / "noise" / "isf_b2_v0.3700.json").read_text())
-    assert saved["linearity_ratios"][1] == pytest.approx(-1.0) and saved["linearity_failures"]
+    assert saved["linearity_ratios"][2] == pytest.approx(-1.0, rel=0.02) and saved["linearity_failures"]
 
 
 # phase noise
