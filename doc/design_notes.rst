@@ -336,7 +336,40 @@ The model is fitted at each corner from five decks in bench/model. The ring runs
 Noise estimate
 --------------
 
-Ring phase noise is estimated by the impulse-sensitivity method. Forty 2 fC kicks on p1 through one cycle give the impulse sensitivity function, and four doubled kicks show that the ring stays linear within 7%. ``.noise`` of the tap's devices at 24 phases of the cycle gives their white and flicker current noise, combined by the Hajimiri-Lee formula over the eight taps. Regulator noise is a separate source (vreg noise times the ring gain). The regulator's rejection is taken from an ``.ac`` whose static ring load is set to the vreg that the running ring gives, because with a plain static load the ``.ac`` read 4.6 times lower rejection than a transient with 10 mVpp of ripple at tt. With the corrected load it agrees with that transient within 14% and reads low.
+Ring phase noise is estimated by the impulse-sensitivity method. Forty 2 fC kicks on p1 through one cycle give the impulse sensitivity function, and four doubled kicks test that the ring stays linear (below). ``.noise`` of the tap's devices at 24 phases of the cycle gives their white and flicker current noise, combined by the Hajimiri-Lee formula over the eight taps. Regulator noise is a separate source (vreg noise times the ring gain). The regulator's rejection is taken from an ``.ac`` whose static ring load is set to the vreg that the running ring gives, because with a plain static load the ``.ac`` read 4.6 times lower rejection than a transient with 10 mVpp of ripple at tt. With the corrected load it agrees with that transient within 14% and reads low.
+
+Each kick's step is taken against a twin run, the same deck without the kick source, which runs at the same time as a second ngspice process of one thread. Rising p1 edges of the two runs are matched by index, and a kick's step is the change across it of the mean edge difference, without the edges in the recovery window after each kick. The slow settling of bias, regulator and ring cancels in the difference. The former fit with one common period read it as steps: in the twin run at ss, N = 12, band 0, of the model bench below, the period shortens by 0.25 ps over the 44 ns after the first kick while vreg rises by 0.23 mV. The noise run stops with its reason when a doubled kick's sensitivity per coulomb is more than 15% from its single's, judged for every pair whose single step is at least half the rms single step (at least two pairs), or when the edge scatter exceeds a tenth of the smallest judged single step. The table gives the figures of the twin method, with the common-period fit of the same kicked run in parentheses, at each corner's first lock point in ``signoff sim signoff/sagtic.toml model`` on commit 96412ce (schematic; ss N = 10 band 1 by ``python3 -m sagtic.noise`` on the same commit). The ring's free-running jitter, 10 kHz to 125 MHz, is an estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lock point
+     - Judged ratios
+     - Scatter against threshold (fs)
+     - ISF rms (1e12 rad/C)
+     - Free-running ring jitter (ps)
+   * - tt, N = 10, band 3
+     - 1.000, 0.999, 0.958 (0.998, 0.965, 1.010)
+     - 1.5 against 20.4 (3.3 against 18.3)
+     - 2.04 (2.04)
+     - 35.2 (34.8)
+   * - ss, N = 12, band 0
+     - 0.999, one pair only: fails (-0.52, 0.37, 0.60)
+     - 2.6 against 33.0 (103 against 31)
+     - 2.97 (5.40)
+     - 37.3 (65.8)
+   * - ss, N = 10, band 1
+     - 0.999, 1.009, 1.007 (0.18, 0.93, 0.78)
+     - 0.8 against 27.4 (74 against 51)
+     - 2.48 (3.52)
+     - 38.1 (48.8)
+   * - ff, N = 12, band 5
+     - 1.113, 1.262: fails (1.092, 1.276)
+     - 3.6 against 8.7 (3.2 against 8.5)
+     - 1.72 (1.73)
+     - 28.9 (29.0)
+
+At tt the other two lock points pass (ratios 0.965 to 1.125), and the random-jitter estimate stays at 3.18 ps (model). At ss N = 12 band 0 the singles of the other three pairs (125, 77 and -116 fs) lie under half the 290 fs rms, so the doubled kicks at quarters of the cycle miss the sensitivity's large lobe. At ff the ring runs 0.25% slower than its fit, so each doubled kick lands 2.5 ps earlier in the cycle than its single, on a steep part of the sensitivity. Against the singles' sensitivity interpolated at each doubled kick's own phase, the ff ratios would be 1.035 to 1.105. The model bench at ss and ff therefore gives no random-jitter figure. The twin doubles the transient's CPU but not its wall time: at tt the three lock points took 121, 116 and 98 CPU-s kicked and 118, 116 and 89 CPU-s twin, about 320 CPU-s more in all, and the bench's cpu_s_random_jitter was 678 CPU-s.
 
 The kicks were first spaced two predicted periods apart, and the edges within one period after each kick are left out while the ring's amplitude recovers, which leaves about one clean edge a stretch. In the wire-load study the model bench at ss with doubled loads stopped there, because its ring ran a little slower than its fit and one stretch kept no clean edge. The kicks are now three periods apart. At wscale = 1 the estimate moved from 2.23, 3.52 and 2.30 ps to 2.23, 3.52 and 2.32 ps at tt, ss and ff (``signoff sim`` of model), and the ss run at doubled loads completes.
 
