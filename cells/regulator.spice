@@ -23,8 +23,12 @@ ccomp amp vdd {3p*cspread}
 * the sink's bias is filtered, because the bias block's noise reached vreg through it at three
 * times the amplifier's own. the sink only sets the amplifier's operating point, so its slow
 * start costs nothing.
+* the unit current follows vdd, so the unfiltered sink had cancelled part of the pass's own supply
+* ripple. 0.2 pF from vdd restores that at 10 MHz (vdd to vreg 0.0079 against 0.0105 filtered and
+* 0.0072 unfiltered at ss, N = 14).
 rsink nb nbsink {500k*rspread}
 csink nbsink vss {2p*cspread}
+cfeed vdd nbsink {0.2p*cspread}
 xdriver vdd vss en nbsink amp gate regulator_driver
 
 * pass device to the ring and its 1/4 replica
