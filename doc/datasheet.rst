@@ -185,7 +185,7 @@ The ring and buffers were sized for matching by levers that lower each device's 
 Model figures
 -------------
 
-The model bench characterises the blocks at its corner (bench/model), fits the model, and judges every N and every icode that calibration can return (each count off by -1, 0 or +1). Random jitter is an estimate from the ring's impulse sensitivity and ``.noise`` of its devices, pump, regulator and bias, and the reference is taken as noiseless. The figures below come from the model bench of the clean-clone CI run of eb4d82b (model fitted to schematic block runs).
+The model bench characterises the blocks at its corner (bench/model), fits the model, and judges every N and every icode that calibration can return (each count off by -1, 0 or +1). Random jitter is an estimate from the ring's impulse sensitivity and ``.noise`` of its devices, pump, regulator and bias, and the reference is taken as noiseless. The figures below come from ``signoff sim signoff/sagtic.toml model`` at each corner on commit 020c00d (model fitted to schematic block runs).
 
 .. list-table::
    :header-rows: 1
@@ -204,26 +204,64 @@ The model bench characterises the blocks at its corner (bench/model), fits the m
      - 15.2 / 16.4 / 20.9
    * - closed-loop bandwidth (MHz)
      - 9.78 to 11.08
-     - 9.24 to 12.25
-     - 9.93 to 10.97
+     - 9.21 to 12.21
+     - 9.93 to 10.98
    * - peaking (dB)
      - 1.09
      - 0.89
      - 1.51
    * - cold start to within 5 ps, worst N (us)
-     - 4.04
-     - 4.87
+     - 4.06
+     - 4.86
      - 3.85
    * - random jitter, 10 kHz to 125 MHz, worst lock point (ps rms, estimate)
-     - 3.18
-     - 3.99
-     - 2.56
+     - 2.46
+     - 2.84
+     - 1.99
    * - supply-induced jitter, 10 mVpp at 10 MHz (ps pp), .ac and ripple transient
-     - 1.37, 1.13
-     - 4.03, 3.42
-     - 1.30, 1.14
+     - 2.73, 2.70
+     - 5.09, 4.29
+     - 1.44, 1.42
+   * - regulator tracking limit vctrl_max_v (V)
+     - 0.446
+     - 0.452
+     - 0.453
 
-Random jitter is judged at every lock point that the band choice can leave, each over its own calibration codes. At ss it comes mostly from the regulator (2.77 ps), R1 (2.44 ps) and the ring (1.44 ps), with the pump at 0.44 ps, at N = 12, band 0, icode 5, 0.012 ps inside the 4 ps row. Both the regulator and R1 terms scale with the ring's gain at lock, which the light keepers raised. The stretch goal of 3 ps is missed at tt and ss. Supply jitter is the larger of the .ac figure and a ripple transient of the regulator and running ring at the worst .ac case of the corner.
+Random jitter is judged at every lock point that the band choice can leave, each over its own calibration codes. The ring's share comes from kick steps taken against a twin run without kicks, and the noise run stops when its doubled kicks or its edge scatter fail their check (design notes, "Noise estimate"). The sources at the worst lock point of each corner are given below (``python3 -m sagtic.levers`` on each corner's run folder, ps rms, estimate).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt (N = 10, band 3, icode 1)
+     - ss (N = 10, band 1, icode 5)
+     - ff (N = 10, band 7, icode 0)
+   * - ring
+     - 0.61
+     - 0.75
+     - 0.45
+   * - regulator
+     - 1.53
+     - 2.10
+     - 1.14
+   * - R1
+     - 1.79
+     - 1.71
+     - 1.53
+   * - pump and bias
+     - 0.35
+     - 0.40
+     - 0.32
+   * - divider, PFD and buffers
+     - 0.07
+     - 0.10
+     - 0.04
+   * - total
+     - 2.46
+     - 2.84
+     - 1.99
+
+The stretch goal of 3 ps is met at every corner, with 29% margin on the 4 ps row at ss. The regulator's share fell when the bias block's noise was filtered out of its driver, and R1's when R1 was halved with C1, C2 and the pump current doubled. Supply jitter is the larger of the .ac figure and a ripple transient of the regulator and running ring at the worst .ac case of the corner. It rose from 1.37, 4.03 and 1.30 ps with that filter, which also took part of a supply feedforward out of the regulator, and it stays inside the 8 ps stretch row. At ff calibration returns code 0 at N = 10 and 14, the pump's lowest, so the bandwidth there is not set by calibration.
 
 .. image:: plots/phase_noise.png
 
@@ -232,7 +270,7 @@ Random jitter is judged at every lock point that the band choice can leave, each
 TDC error
 ---------
 
-The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) as one coarse bin, which its vernier splits into eight steps of 10.42 ps. The four phase spacings are therefore the widths of the four coarse bins, and their error is the bins' differential nonlinearity. Time turns into range at c/2, 0.1499 mm per ps. The figures below are derived from the spacing bench (schematic, 32 seeds, untrimmed) and the model bench (model) of the clean-clone CI run, as in the tables above.
+The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) as one coarse bin, which its vernier splits into eight steps of 10.42 ps. The four phase spacings are therefore the widths of the four coarse bins, and their error is the bins' differential nonlinearity. Time turns into range at c/2, 0.1499 mm per ps. The bin figures below are derived from the spacing bench of the clean-clone CI run of eb4d82b (schematic, 32 seeds, untrimmed), and the jitter figures from ``signoff sim`` of the model bench on commit 020c00d (model), as in the table above.
 
 .. list-table::
    :header-rows: 1
@@ -262,13 +300,13 @@ The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) a
      - 0.15
      - 0.16
    * - single-shot range error from random jitter (mm rms, estimate)
-     - 0.48
-     - 0.60
-     - 0.38
+     - 0.37
+     - 0.43
+     - 0.30
    * - range error from 10 mVpp supply ripple at 10 MHz (mm pp)
-     - 0.21
-     - 0.60
-     - 0.19
+     - 0.41
+     - 0.76
+     - 0.22
 
 The worst bin is 3.10 ps wider than ideal at tt, 0.30 of a vernier step, and every bin of the 32 seeds lies within ±0.04 LSB, inside the ±5 ps spacing limit (±0.06 LSB). The bin error is static for a given part and temperature, so a histogram calibration that measures each coarse bin's width from uniformly distributed hits can remove it. Random jitter is the loop model's integrated estimate over 10 kHz to 125 MHz with a noiseless reference, and sets the single-shot error of one stop edge against the ideal time grid. The supply figure is the peak-to-peak jitter that 10 mVpp at 10 MHz on vdd gives through the regulator and the loop, the case of the histogram DSP beside the TDC.
 

@@ -595,6 +595,61 @@ Regulator noise through the driver sink
 
 ``.noise`` of the regulator deck at the mid preset, 5 to 150 MHz, gave 201 uV rms on vreg at ss and 95 uV at tt, and the largest terms were not the regulator's own devices but the bias block's core mirror, reference and unit devices, its resistor and the regulator's bias switch. Their noise reaches vreg through the driver's 60 uA sink, whose current subtracts from the diode that the pass mirrors at 160 times, faster than the replica loop corrects it. The sink's gate is now fed through 500 kOhm with 2 pF to ground (a corner near 160 kHz), and the amplifier's tail keeps the unfiltered bias, whose noise the pair rejects as common mode. vreg noise fell to 62.6 uV at ss, 44.5 uV at tt and 37.4 uV at ff, now set by the driver and the amplifier, and vdd to vreg at 10 MHz reads -58.7, -46.1 and -55.0 dB against -51.0, -41.5 and -64.1 dB. The sink's bias takes about 1 us to come up at enable, which only moves the amplifier's operating point while it does.
 
+The model bench then read more supply jitter, 6.61 against 4.03 ps at ss. The unit current is 0.3 vdd / rb, so the unfiltered sink had followed vdd and cancelled part of the pass device's own ripple at 10 MHz. 0.2 pF from vdd onto the filtered sink gate restores that path at 10 MHz without the bias block's noise: on the model bench's regulator deck at ss, N = 14 (vctrl 0.396 V), vdd to vreg reads 0.0079 against 0.0105 filtered alone and 0.0072 unfiltered, and 0.1, 0.15, 0.25, 0.3 and 0.5 pF gave 0.0083, 0.0079, 0.0083, 0.0091 and 0.0134. Supply jitter came to 2.73, 5.09 and 1.44 ps at tt, ss and ff (model bench on commit 020c00d), against 1.37, 4.03 and 1.30 ps before the filter, inside the 8 ps stretch row.
+
+Noise by lever
+--------------
+
+``python3 -m sagtic.levers FOLDER`` takes the fit and the measured noise sources of a model bench run folder and gives random jitter by source at the worst lock point and icode, for the design as built and for each lever applied to those sources: R1 divided by k with C1, C2 and every pump current times k (the R1 density falls as 1/k, the pump's and bias block's current densities rise as k), the vreg noise halved, and the ring's current and tap load doubled at the same frequency (its phase noise 3 dB lower). Every row but the first is therefore an estimate scaled from the first one's sources, not a new simulation. The table is from the ss folder of ``signoff sim`` of the model bench on commit 020c00d (ps rms, model estimate).
+
+.. list-table:: Random jitter by lever at the worst lock point of ss (N = 10, band 1, icode 5)
+   :header-rows: 1
+
+   * - Lever
+     - Total
+     - Ring
+     - Regulator
+     - R1
+     - Pump
+     - Logic and buffers
+   * - As built (R1 1.25 kOhm, sink filter)
+     - 2.84
+     - 0.75
+     - 2.10
+     - 1.71
+     - 0.40
+     - 0.10
+   * - R1 halved again, C1, C2 and pump doubled
+     - 2.56
+     - 0.75
+     - 2.10
+     - 1.21
+     - 0.28
+     - 0.10
+   * - R1 quartered, C1, C2 and pump times 4
+     - 2.40
+     - 0.75
+     - 2.10
+     - 0.86
+     - 0.20
+     - 0.10
+   * - Regulator noise halved
+     - 2.18
+     - 0.75
+     - 1.05
+     - 1.71
+     - 0.40
+     - 0.10
+   * - Ring current and tap load doubled
+     - 2.79
+     - 0.53
+     - 2.10
+     - 1.71
+     - 0.40
+     - 0.10
+
+The design reached that first row in two measured steps from the landed one (3.99 ps at ss, N = 12, band 0: ring 1.44, regulator 2.77, R1 2.44, pump 0.44 ps, common-period fit). The driver sink's filter and R1 halved with C1 (100 pF), C2 (3 pF) and every pump slice placed twice gave 3.01 ps on the common-period fit (ring 1.29, regulator 2.06, R1 1.73, pump 0.40 ps), and the twin-run sensitivity then gave 2.84 ps. The pump's code step stays 10% at its lowest code, and the preset switches and the bias buffer's output were doubled for the doubled capacitors. With the ring's share down to 0.75 ps, more ring current buys 0.05 ps for about 2.4 mW at tt, so the ring keeps its current. The regulator is now the largest term. A larger replica fraction and a regulator whose vreg follows vctrl with a gain below one were not simulated. Random jitter at the worst lock point is 2.46, 2.84 and 1.99 ps at tt, ss and ff, inside the 3 ps stretch row with 29% margin on the 4 ps row at ss.
+
 Tuning windows
 --------------
 
@@ -615,9 +670,13 @@ The model is fitted at each corner from five decks in bench/model. The ring runs
 Noise estimate
 --------------
 
-Ring phase noise is estimated by the impulse-sensitivity method. Forty 2 fC kicks on p1 through one cycle give the impulse sensitivity function, and four doubled kicks test that the ring stays linear (below). ``.noise`` of the tap's devices at 24 phases of the cycle gives their white and flicker current noise, combined by the Hajimiri-Lee formula over the eight taps. Regulator noise is a separate source (vreg noise times the ring gain). The regulator's rejection is taken from an ``.ac`` whose static ring load is set to the vreg that the running ring gives, because with a plain static load the ``.ac`` read 4.6 times lower rejection than a transient with 10 mVpp of ripple at tt. With the corrected load it agrees with that transient within 14% and reads low.
+Ring phase noise is estimated by the impulse-sensitivity method. Forty 2 fC kicks on p1 through one cycle give the impulse sensitivity function, and eight doubled kicks test that the ring stays linear (below). ``.noise`` of the tap's devices at 24 phases of the cycle gives their white and flicker current noise, combined by the Hajimiri-Lee formula over the eight taps. Regulator noise is a separate source (vreg noise times the ring gain). The regulator's rejection is taken from an ``.ac`` whose static ring load is set to the vreg that the running ring gives, because with a plain static load the ``.ac`` read 4.6 times lower rejection than a transient with 10 mVpp of ripple at tt. With the corrected load it agrees with that transient within 14% and reads low.
 
-Each kick's step is taken against a twin run, the same deck without the kick source, which runs at the same time as a second ngspice process of one thread. Rising p1 edges of the two runs are matched by index, and a kick's step is the change across it of the mean edge difference, without the edges in the recovery window after each kick. The slow settling of bias, regulator and ring cancels in the difference. The former fit with one common period read it as steps: in the twin run at ss, N = 12, band 0, of the model bench below, the period shortens by 0.25 ps over the 44 ns after the first kick while vreg rises by 0.23 mV. The noise run stops with its reason when a doubled kick's sensitivity per coulomb is more than 15% from its single's, judged for every pair whose single step is at least half the rms single step (at least two pairs), or when the edge scatter exceeds a tenth of the smallest judged single step. The table gives the figures of the twin method, with the common-period fit of the same kicked run in parentheses, at each corner's first lock point in ``signoff sim signoff/sagtic.toml model`` on commit 96412ce (schematic; ss N = 10 band 1 by ``python3 -m sagtic.noise`` on the same commit). The ring's free-running jitter, 10 kHz to 125 MHz, is an estimate.
+Each kick's step is taken against a twin run, the same deck without the kick source, which runs at the same time as a second ngspice process of one thread. Rising p1 edges of the two runs are matched by index, and a kick's step is the change across it of the mean edge difference, without the edges in the recovery window after each kick. The slow settling of bias, regulator and ring cancels in the difference. The former fit with one common period read it as steps: in the twin run at ss, N = 12, band 0, the period shortens by 0.25 ps over the 44 ns after the first kick while vreg rises by 0.23 mV.
+
+Eight of the forty single kicks are followed three periods later by a kick of twice the charge. Each doubled kick is compared with the single kicks' sensitivity per coulomb interpolated round the cycle at the doubled kick's own phase, because the ring runs up to a few tenths of a percent off its fitted period, so a doubled kick lands a few ps away from its single, which on a steep part of the sensitivity moved the ratio by 26% at ff. The noise run stops with its reason when a doubled kick is more than 15% from that interpolated sensitivity, judged where the interpolated single step is at least half the rms single step (at least two judged), or when the edge scatter exceeds a tenth of the smallest judged single step. A first version judged four doubled kicks at quarters of the cycle against the single just before each, and failed at ss (one pair judged) and at ff (1.262) for those reasons alone.
+
+The table gives each corner's lock points in ``signoff sim signoff/sagtic.toml model`` on commit 020c00d (schematic), with the ISF rms of the common-period fit of the same kicked run beside it. The free-running ring jitter, 10 kHz to 125 MHz, is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -625,30 +684,55 @@ Each kick's step is taken against a twin run, the same deck without the kick sou
    * - Lock point
      - Judged ratios
      - Scatter against threshold (fs)
-     - ISF rms (1e12 rad/C)
+     - ISF rms, twin (common-period fit), 1e12 rad/C
      - Free-running ring jitter (ps)
    * - tt, N = 10, band 3
-     - 1.000, 0.999, 0.958 (0.998, 0.965, 1.010)
-     - 1.5 against 20.4 (3.3 against 18.3)
-     - 2.04 (2.04)
-     - 35.2 (34.8)
+     - 0.986 to 1.017, six judged
+     - 1.4 against 14.4
+     - 2.04 (2.03)
+     - 35.1
+   * - tt, N = 12, band 2
+     - 0.989 to 1.019, four judged
+     - 2.4 against 15.3
+     - 2.36 (2.49)
+     - 35.1
+   * - tt, N = 14, band 1
+     - 0.989 to 1.008, five judged
+     - 3.5 against 21.9
+     - 2.78 (2.92)
+     - 35.3
    * - ss, N = 12, band 0
-     - 0.999, one pair only: fails (-0.52, 0.37, 0.60)
-     - 2.6 against 33.0 (103 against 31)
-     - 2.97 (5.40)
-     - 37.3 (65.8)
+     - 0.974 to 1.018, four judged
+     - 2.9 against 20.7
+     - 2.97 (4.94)
+     - 37.4
    * - ss, N = 10, band 1
-     - 0.999, 1.009, 1.007 (0.18, 0.93, 0.78)
-     - 0.8 against 27.4 (74 against 51)
-     - 2.48 (3.52)
-     - 38.1 (48.8)
+     - 0.996 to 1.008, five judged
+     - 1.8 against 18.0
+     - 2.48 (3.57)
+     - 38.1
    * - ff, N = 12, band 5
-     - 1.113, 1.262: fails (1.092, 1.276)
-     - 3.6 against 8.7 (3.2 against 8.5)
-     - 1.72 (1.73)
-     - 28.9 (29.0)
+     - 0.978 to 1.117, five judged
+     - 4.3 against 5.2
+     - 1.44 (1.43)
+     - 23.6
+   * - ff, N = 10, band 7
+     - 0.957 to 1.032, five judged
+     - 3.2 against 12.3
+     - 1.43 (1.44)
+     - 29.8
+   * - ff, N = 14, band 4
+     - 0.976 to 1.008, five judged
+     - 5.1 against 13.7
+     - 1.97 (1.95)
+     - 29.9
+   * - ff, N = 12, band 6
+     - 0.966 to 1.084, five judged
+     - 3.3 against 9.0
+     - 1.49 (1.49)
+     - 29.4
 
-At tt the other two lock points pass (ratios 0.965 to 1.125), and the random-jitter estimate stays at 3.18 ps (model). At ss N = 12 band 0 the singles of the other three pairs (125, 77 and -116 fs) lie under half the 290 fs rms, so the doubled kicks at quarters of the cycle miss the sensitivity's large lobe. At ff the ring runs 0.25% slower than its fit, so each doubled kick lands 2.5 ps earlier in the cycle than its single, on a steep part of the sensitivity. Against the singles' sensitivity interpolated at each doubled kick's own phase, the ff ratios would be 1.035 to 1.105. The model bench at ss and ff therefore gives no random-jitter figure. The twin doubles the transient's CPU but not its wall time: at tt the three lock points took 121, 116 and 98 CPU-s kicked and 118, 116 and 89 CPU-s twin, about 320 CPU-s more in all, and the bench's cpu_s_random_jitter was 678 CPU-s.
+At tt and ff the two methods agree within 6%, and at ss the common-period fit read the settling drift as sensitivity, 40 to 66% high. The ring's share of random jitter at ss falls from 1.29 to 0.75 ps with the twin method. The scatter at ff, N = 12, band 5 is 82% of its threshold, the closest of any lock point. The twin doubles the transient's CPU but not its wall time: each run of the pair took 103 to 144 CPU-s, and cpu_s_random_jitter was 749, 510 and 993 CPU-s at tt, ss and ff.
 
 The kicks were first spaced two predicted periods apart, and the edges within one period after each kick are left out while the ring's amplitude recovers, which leaves about one clean edge a stretch. In the wire-load study the model bench at ss with doubled loads stopped there, because its ring ran a little slower than its fit and one stretch kept no clean edge. The kicks are now three periods apart. At wscale = 1 the estimate moved from 2.23, 3.52 and 2.30 ps to 2.23, 3.52 and 2.32 ps at tt, ss and ff (``signoff sim`` of model), and the ss run at doubled loads completes.
 

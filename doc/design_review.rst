@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before circuit work, by reading and hand calculation. The first review found R1 to R8; the second found C1 to C3. A review of the landed design at release readiness found E1 to E8. Each finding keeps its failing case, its severity, the fix taken and the run or test that covers it. Every finding's part is built but E7's, which stands with its reason, and each names the row or bench that covers it.
+The plan was reviewed twice before circuit work, by reading and hand calculation. The first review found R1 to R8; the second found C1 to C3. A review of the landed design at release readiness found E1 to E8, and a review after the spacing design found F1 to F5 and G1 to G3. Each finding keeps its failing case, its severity, the fix taken and the run or test that covers it. E7, F3, F4, F5, G1, G2 and G3 stand open with their reasons, and each finding names the row or bench that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -174,3 +174,43 @@ The first transistor loop was then read as a designer reads it at a design revie
      - moderate
      - Calibration refuses a band that counts 128 or fewer at vpre + 0.07 V and falls back to the faster neighbour, or ends in the failure flag. The references bound the lock point 20 mV below the fitted tracking limit and refuse a gain taken outside the ladder. The replica load was resized to the running ring, so the tracking limit lies above the top preset level at tt and ss; at ff it lies 9 mV below it (0.453 against 0.462 V, behavioural ring load), where no lock point comes near it. The logic bench holds a case with the lock point on the ceiling, which ends in the failure flag, one 25 mV below it, which locks, and one where the faster neighbour serves.
      - logic_bench (ceiling, margin and neighbour cases); bandwidth_low, bandwidth_high and peaking.
+   * - F1
+     - The ring's impulse sensitivity at ss failed its own linearity check (doubled kicks at 0.18 and 0.60 of their singles) because the ring path was still settling, and random jitter at ss rested on it.
+     - blocking
+     - Each kick's step is taken against a twin run without kicks, edge by edge. Eight doubled kicks are judged against the single kicks interpolated at their own phase, and the noise run stops with its reason when one is more than 15% off or the edge scatter exceeds a tenth of the smallest judged step. At ss the common-period fit had read the ISF 40 to 66% high. Every lock point of every corner now passes (ratios 0.957 to 1.117, scatter at most 82% of its threshold, model bench on commit 020c00d).
+     - random_jitter and random_jitter_stretch at every corner; tests/test_noise.py (synthetic edge trains with a drift and an outlier, a factor of 2, a swapped sign, a scatter and a missing twin).
+   * - F2
+     - Random jitter at ss was 3.99 ps, 0.3% inside its row, with the regulator (2.77 ps) and R1 (2.44 ps) leading.
+     - serious
+     - The bias block's noise reached vreg through the driver's sink and is now filtered (500 kOhm, 2 pF, with 0.2 pF from vdd for the supply feedforward), and R1 was halved with C1, C2 and the pump current doubled. Random jitter is 2.46, 2.84 and 1.99 ps at tt, ss and ff, and the lever table in the design notes ("Noise by lever") gives what each further lever would buy. Supply jitter rose to 2.73, 5.09 and 1.44 ps.
+     - random_jitter, random_jitter_stretch, supply_jitter and supply_jitter_stretch at every corner; ``python3 -m sagtic.levers``.
+   * - F3
+     - At ff calibration asks for codes below 0 and gets the clamp.
+     - moderate
+     - Not built. Calibration still returns code 0 at ff for N = 10 and 14.
+     - bandwidth_low, bandwidth_high and peaking at every corner.
+   * - F4
+     - Cold start takes 4.87 us of 5 at ss.
+     - moderate
+     - Not built. Cold start is 4.06, 4.86 and 3.85 us at tt, ss and ff.
+     - cold_start at every corner.
+   * - F5
+     - The regulator stops tracking at vctrl 0.449 V at ss and 0.453 V at ff.
+     - moderate
+     - Not fixed. A regulator sensing vreg directly reached 0.514 to 0.618 V, but its pass gate takes 4 to 5 ns to recover from the benches' tap snapshot, longer than their short ring runs, so the replica stays (design notes, "Ring supply sensing its own output"). The tracking limit reads 0.446, 0.452 and 0.453 V at tt, ss and ff; regulator_replica stays in signoff/pending.
+     - The model bench's vctrl_max_v at every corner; the regulator cell bench has not run on the current regulator.
+   * - G1
+     - The ring gain rises 1.64 times from 125 C to -40 C, and nothing recalibrates a loop that stays locked.
+     - serious
+     - Not built.
+     - None yet.
+   * - G2
+     - Under the specification's offsets the free-running ring spreads by -32% to +48% at a fixed vctrl, and some seeds at ss find no lock point for 3.5 GHz.
+     - blocking
+     - Measured, not fixed. ``python3 -m sagtic.frequency`` shows the pass and replica at 10.8% a device, the amplifier pair at 5.3% and the preset buffer's input pair at 5.3%, 20.4% root-sum-square against the bench's 22.7%. A regulator sensing vreg cut the spread to -20.7% to +20.0% at tt and was set aside for the reason under F5.
+     - The spacing bench's untuned_ghz_low and untuned_ghz_high at every corner.
+   * - G3
+     - The spacing bench retunes every seed in the band of the part without offsets.
+     - serious
+     - Not built.
+     - spacing_low and spacing_high.

@@ -55,7 +55,7 @@ Lock at every corner is judged by the specification's two runs, because the whol
 
 ![cold start](doc/plots/cold_start.png)
 
-Quadrature spacing is met at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The ring and buffers were chosen from the spacing change that a 10 mV offset on one device at a time gives (`python3 -m sagtic.sensitivity --corner tt`, doc/design_notes.rst, "Spacing by sensitivity"): keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and a restore stage of four parallel inverters in each buffer. The light keepers leave the ring's gain at lock at 10 to 21 GHz/V, about twice the plan, and the regulator's replica is a quarter of the pass so that its noise stays within the random-jitter row.
+Quadrature spacing is met at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The ring and buffers were chosen from the spacing change that a 10 mV offset on one device at a time gives (`python3 -m sagtic.sensitivity --corner tt`, doc/design_notes.rst, "Spacing by sensitivity"): keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and a restore stage of four parallel inverters in each buffer. The light keepers leave the ring's gain at lock at 10 to 21 GHz/V, about twice the plan, so the noise that reaches vctrl and vreg was cut instead: the regulator's replica is a quarter of the pass, the driver's sink takes its bias through a 500 kOhm, 2 pF filter that keeps the bias block's noise off vreg, and R1 is 1.25 kOhm with C1 = 100 pF, C2 = 3 pF and the pump at 2.5 uA x (10 + icode). The ring's impulse sensitivity is taken against a twin run without kicks, and the noise run stops when its own linearity and scatter check fails (doc/design_notes.rst, "Noise estimate" and "Noise by lever"). Under the specification's offsets the free-running ring still spreads by -32% to +48% at a fixed vctrl before the loop retunes it, mostly from the regulator's pass, replica and amplifier (`python3 -m sagtic.frequency --corner tt`); `signoff/pending` holds that as regulator_offset_hold.
 
 The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/config.mk` and `flow/constraint.sdc`, and timed on its extracted routing at the kit's slow and fast Liberty corners (doc/flow.rst). The pump code computes its multiplies by shift and add and its quotient by restoring division, one step a reference cycle, so the routed logic holds 4,596 cells and 538.5 um² of cells. The flow bench took 11.6 minutes and 881 CPU-s with two threads in the clean-clone run of eb4d82b.
 
@@ -74,6 +74,7 @@ The project needs these tools on the path: ngspice 45 with OSDI, xschem, Icarus 
 | `make repeats` | Sweeps the quadrature spacing spread against ring stage repeats at ss |
 | `python3 -m sagtic.sensitivity --corner tt` | Gives one device of each role a 10 mV offset on the spacing deck and tabulates each role's share of the spacing spread |
 | `python3 -m sagtic.frequency --corner tt` | Gives each bias, regulator and shifter device and one device of each ring and buffer role a 10 mV offset at a fixed vctrl and tabulates the ring frequency change against the spacing bench's untuned spread |
+| `python3 -m sagtic.levers FOLDER` | Gives random jitter by source at the worst lock point of a model bench run folder, for the design and for each filter, regulator and ring lever scaled from its measured sources (estimate) |
 | `make crossings` | Runs each block's shortest bench at the four crossings of supply, temperature and passive spread into `doc/crossings.rst` |
 | `python3 -m sagtic.flow` | Runs the logic through the OpenROAD flow into `build/flow/run` and times it at the slow and fast corners |
 | `make wireload` | Reruns every sign-off bench with doubled wire loads on the ring, regulator and buffers into `doc/wireload.rst` (last run 286 CPU-minutes, 102 minutes four runs at a time) |
@@ -105,7 +106,7 @@ The run before these bench changes, of commit 2c32908, took 93 minutes and 586 C
 | `cells/` | The eight blocks as hand SPICE over the leaf cells, and the loop top `sagtic_pll` |
 | `rtl/` | The control logic in SystemVerilog, its real-number block models (`rtl/model`) and the generator of its table package |
 | `bench/` | The tuning deck, the loop decks (`bench/loop`), the spur deck (`bench/spur`), the spacing deck (`bench/spacing`), the model's characterisation decks (`bench/model`), cell benches, the logic testbenches (`bench/logic`) and the behavioural loop |
-| `sagtic/` | Corner runner, measurement, characterisation and fit, the loop model, the noise estimate, the loop, spur, spacing, model and logic benches, mismatch and repeat sweep, crossings, wire-load study, the flow bench, plots |
+| `sagtic/` | Corner runner, measurement, characterisation and fit, the loop model, the noise estimate, the loop, spur, spacing, model and logic benches, mismatch and repeat sweep, the spacing, frequency and noise-lever tables, crossings, wire-load study, the flow bench, plots |
 | `flow/` | The OpenROAD flow's design configuration and constraints for the logic, and the timing script |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
 | `tests/` | Unit tests, their inputs (`tests/cases`) and the planted faults (`tests/faults`) |
