@@ -71,38 +71,38 @@ Lock on transistors is judged at every corner by two runs of the loop bench (``s
      - ff
    * - band, icode, lock vctrl (V)
      - 2, 2, 0.3701
-     - 0, 6, 0.3532
+     - 0, 6, 0.3533
      - 6, 1, 0.3954
    * - ring gain at the lock point (GHz/V)
      - 15.75
-     - 12.17
+     - 12.15
      - 16.46
    * - settling run, peak-to-peak phase error over the last 16 cycles (ps)
-     - 2.75
-     - 1.56
-     - 2.33
+     - 1.94
+     - 1.36
+     - 1.88
    * - settling run, model against the run over its first 40 cycles
-     - 1.62%
-     - 1.85%
-     - 3.32%
+     - 3.67%
+     - 3.37%
+     - 4.91%
    * - ten transistor cycles, phase error at the first and last cycle (ps)
-     - 168.8, -4.1
-     - 162.4, -13.6
-     - 180.8, -8.2
+     - 167.3, -1.1
+     - 164.6, -11.5
+     - 179.7, -5.4
    * - ten transistor cycles, model against transistors, in percent of the step
-     - 1.80%
-     - 9.67%
-     - 0.42%
+     - 0.23%
+     - 8.36%
+     - 1.73%
    * - ten transistor cycles, power from vdd (mW)
-     - 4.78
-     - 3.51
-     - 7.53
+     - 4.79
+     - 3.52
+     - 7.55
    * - CPU time of the bench (s)
-     - 700
-     - 682
-     - 721
+     - 1000
+     - 732
+     - 996
 
-The step at the PFD input is smaller than the 200 ps at the reference source, because the transistor run's reference passes a driver that its divider output does not. ``make loop`` runs the whole transistor loop to settling at tt. It has not run on the current ring and regulator; on the ring with keepers at 2.5 times the main width it gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW (band 4, icode 10, schematic, 5,692 CPU-s). The lock transient plot is from that run.
+The figures are from the loop bench of the clean-clone CI run of 6248600 (schematic, with the halved R1 and doubled pump). The step at the PFD input is smaller than the 200 ps at the reference source, because the transistor run's reference passes a driver that its divider output does not. ``make loop`` runs the whole transistor loop to settling at tt. It has not run on the current ring and regulator; on the ring with keepers at 2.5 times the main width it gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW (band 4, icode 10, schematic, 5,692 CPU-s). The lock transient plot is from that run.
 
 .. image:: plots/lock_transient.png
 
@@ -119,23 +119,23 @@ The spur bench (``python3 -m sagtic.spur``) finds the lock point as the loop ben
      - ss
      - ff
    * - reference spur at 250 MHz offset, N = 12 (dBc)
-     - -84.8
-     - -79.0
+     - -84.4
      - -85.0
+     - -76.3
    * - 250 MHz ripple on vreg, on vctrl (uV)
-     - 1.86, 1.15
-     - 4.50, 1.11
-     - 1.84, 1.79
+     - 1.95, 1.80
+     - 2.25, 1.72
+     - 5.02, 4.77
    * - slope of ring frequency against vreg at lock (GHz/V)
      - 15.53
      - 12.49
      - 15.29
    * - static phase offset, div after ref (ps)
-     - 0.28
-     - 2.32
-     - 2.10
+     - 3.59
+     - 4.97
+     - 5.99
 
-These figures come from the spur bench of the clean-clone CI run of eb4d82b (schematic with a fitted ring stand-in), at the lock point that the loop bench finds (band 2, 0, 6 and icode 2, 6, 1 at tt, ss, ff). Runs of the same spur code by hand gave the same to the last printed digit (design notes, "Bench cost, spur").
+These figures come from the spur bench of the clean-clone CI run of 6248600 (schematic with a fitted ring stand-in), at the lock point that the loop bench finds (band 2, 0, 6 and icode 2, 6, 1 at tt, ss, ff). With R1 halved and the pump doubled the ripple on vctrl rose at tt and ff and the spur at ff rose by 8.7 dB, while ss fell by 6.0 dB. Every corner stays more than 40 dB inside its row.
 
 Quadrature spacing
 ------------------
@@ -185,7 +185,7 @@ The ring and buffers were sized for matching by levers that lower each device's 
 Model figures
 -------------
 
-The model bench characterises the blocks at its corner (bench/model), fits the model, and judges every N and every icode that calibration can return (each count off by -1, 0 or +1). Random jitter is an estimate from the ring's impulse sensitivity and ``.noise`` of its devices, pump, regulator and bias, and the reference is taken as noiseless. The figures below come from ``signoff sim signoff/sagtic.toml model`` at each corner on commit 020c00d (model fitted to schematic block runs).
+The model bench characterises the blocks at its corner (bench/model), fits the model, and judges every N and every icode that calibration can return (each count off by -1, 0 or +1). Random jitter is an estimate from the ring's impulse sensitivity and ``.noise`` of its devices, pump, regulator and bias, and the reference is taken as noiseless. The figures below come from the model bench of the clean-clone CI run of 6248600, which gave the same figures as ``signoff sim signoff/sagtic.toml model`` at each corner on commit 020c00d (model fitted to schematic block runs).
 
 .. list-table::
    :header-rows: 1

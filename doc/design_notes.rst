@@ -597,6 +597,8 @@ Regulator noise through the driver sink
 
 The model bench then read more supply jitter, 6.61 against 4.03 ps at ss. The unit current is 0.3 vdd / rb, so the unfiltered sink had followed vdd and cancelled part of the pass device's own ripple at 10 MHz. 0.2 pF from vdd onto the filtered sink gate restores that path at 10 MHz without the bias block's noise: on the model bench's regulator deck at ss, N = 14 (vctrl 0.396 V), vdd to vreg reads 0.0079 against 0.0105 filtered alone and 0.0072 unfiltered, and 0.1, 0.15, 0.25, 0.3 and 0.5 pF gave 0.0083, 0.0079, 0.0083, 0.0091 and 0.0134. Supply jitter came to 2.73, 5.09 and 1.44 ps at tt, ss and ff (model bench on commit 020c00d), against 1.37, 4.03 and 1.30 ps before the filter, inside the 8 ps stretch row.
 
+The regulator cell bench (``python3 -m sagtic.spice bench/cells/regulator.sp --corner C``, schematic, band 3 ring, on commit 020c00d) was run on this regulator at tt, ss and ff. vdd to vreg at 10 MHz with the running ring reads -49.0, -49.6 and -43.0 dB at vctrl 0.28, 0.40 and 0.46 V at tt, -38.6, -44.9 and -35.7 dB at ss and -52.2, -53.2 and -45.1 dB at ff, so the top of the window at ss misses the -38 dB block target by 2.3 dB. vreg follows vctrl within 5 mV up to 0.56 V at tt and 0.530 V at ss with that ring, where the model bench's fit, with the heavier lock band as a static load, reads 0.446 and 0.452 V. Output noise is 3.0 to 3.3 nV/Hz^0.5 at 10 MHz at tt and 4.5 to 4.7 at ss. At ss and 125 C the disabled regulator still passes 169 uA and leaves vreg at 43.8 mV. At ff the bench stopped at the operating point of its last run, the vctrl staircase, after its rejection runs, so ff has no tracking-limit figure from it. Each corner took about 21 minutes of one core.
+
 Noise by lever
 --------------
 
