@@ -151,34 +151,34 @@ The spacing bench (``python3 -m sagtic.spacing``) runs the bias, regulator, ring
      - ff
    * - band, ring gain at the lock point (GHz/V)
      - 2, 15.8
-     - 0, 12.2
+     - 0, 12.1
      - 6, 16.5
    * - narrowest spacing (ps), at least 78.3
-     - 80.10
-     - 80.43
-     - 80.09
+     - 80.07
+     - 80.45
+     - 80.08
    * - widest spacing (ps), at most 88.3
-     - 86.44
-     - 85.93
-     - 86.46
+     - 86.40
+     - 85.90
+     - 86.47
    * - spread per spacing (ps rms)
      - 1.11
      - 0.99
-     - 1.05
+     - 1.06
    * - largest mean error of a spacing over the seeds (ps)
-     - 0.36
+     - 0.37
      - 0.19
      - 0.44
    * - ring frequency before retuning (GHz)
-     - 2.03 to 4.44
-     - 2.27 to 4.04
-     - 1.95 to 4.52
+     - 2.06 to 4.47
+     - 2.31 to 4.08
+     - 1.95 to 4.53
    * - CPU time of the bench (s)
-     - 1749
-     - 1659
-     - 2731
+     - 523
+     - 516
+     - 532
 
-These figures come from the clean-clone CI run of eb4d82b (``signoff run``). Each seed's runs resume from the ring and buffer state of a settled run (design notes, "Bench cost, spacing"). The ring without offsets spaces its phases within 0.02 ps of 83.3 ps. Seed 1 holds the narrowest spacing at every corner. The spread comes mostly from the ring's NMOS main devices, with the buffers' shape, restore and drive stages next (design notes, "Spacing by sensitivity", where the one-device figures at tt add to 1.138 ps per spacing against the 32-seed 1.106 ps of the spacing bench, both on the resumed runs).
+These figures come from the clean-clone CI run of 6248600 (``signoff run``). The regulator's driver sink filter moved the widest and narrowest spacings by up to 0.04 ps against the run of eb4d82b. Each seed's runs resume from the ring and buffer state of a settled run (design notes, "Bench cost, spacing"). The ring without offsets spaces its phases within 0.02 ps of 83.3 ps. Seed 1 holds the narrowest spacing at every corner. The spread comes mostly from the ring's NMOS main devices, with the buffers' shape, restore and drive stages next (design notes, "Spacing by sensitivity", where the one-device figures at tt add to 1.138 ps per spacing against the 32-seed 1.106 ps of the spacing bench, both on the resumed runs).
 
 The ring and buffers were sized for matching by levers that lower each device's effect on the edge time: keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and the lock point near the mid preset. The ring's main devices are also split into parallel devices of the same total width, and the restore stage of each buffer is four parallel inverters. Under the specification's mismatch model every device carries 10 mV whatever its size, so the split averages offsets, while in silicon a device's offset falls with the root of its area and the split at constant width gains nothing. The spacing figures above therefore hold under the specification's model, and a silicon estimate would need the kit's area-scaled mismatch, which ASAP7 does not give.
 
@@ -559,4 +559,4 @@ Doubling the wire loads moves no row across its limit. The tuning ends move by l
 Known limits
 ------------
 
-The regulator's replica is a quarter of the pass with a load sized to the running ring, and vreg sits 3 to 15 mV above vctrl at the mid preset. It stops tracking at vctrl 0.449 V at ss and 0.453 V at ff with the ring's fitted load, short of the 0.46 V top of the window at ss and of the 0.462 V top preset level at ff, and its cell bench figures (rejection, power) have not been made on the current regulator. The ring's gain at lock is 10 to 21 GHz/V over the corners, about twice the planned 5 to 7 GHz/V, because keepers light enough for the spacing rows no longer flatten the tuning slope, so the regulator and R1 set most of the random jitter. The PFD reset pulse leaves its 40 to 60 ps window at two crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V), and the other misses at the crossings are listed under Crossings. Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.
+The regulator's replica is a quarter of the pass with a load sized to the running ring, and vreg sits 3 to 15 mV above vctrl at the mid preset. With the lock band's load the model bench's fit puts its tracking limit at vctrl 0.446, 0.452 and 0.453 V at tt, ss and ff, short of the 0.46 V top of the window and of the 0.462 V top preset level at ff, and its cell bench reads -35.7 dB of supply rejection at 10 MHz at ss and vctrl 0.46 V against the -38 dB block target. Because the pass runs open loop from the replica's gate, the specification's 10 mV offsets spread the free-running ring by -31% to +49% at a fixed vctrl at tt before the loop retunes it (spacing bench), so some parts may find no lock point for 3.5 GHz at ss, and calibration has not yet been judged part by part. The ring's gain at lock is 10 to 21 GHz/V over the corners, about twice the planned 5 to 7 GHz/V, because keepers light enough for the spacing rows no longer flatten the tuning slope, so the regulator and R1 set most of the random jitter. At ff calibration returns the pump's lowest code at N = 10 and 14. The PFD reset pulse leaves its 40 to 60 ps window at two crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V), and the other misses at the crossings are listed under Crossings. Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.
