@@ -590,6 +590,43 @@ With the driver sink's filter of the next section, the spacing bench at tt (sche
 
 The model bench at ss then showed why the design was set aside for now. Every ring run of the benches starts from a snapshot of the taps, which draws 15.6 mA through the ring's fighting stages at ss in band 0 against 4.8 mA when running. The regulator's operating point sets the pass gate for that current, so when the taps are released vreg overshoots to 0.56 V and takes 4 to 5 ns to come back through the 8 pF compensation, longer than the characterisation's short ring runs. The fit then read a DC gain of 1.67 and a ring gain at lock of 19.8 to 22.7 GHz/V, calibration's codes fell to the clamp, and the impulse-sensitivity edges scattered by 3 to 26 ps. The replica's pass current does not depend on the ring's draw, so the same snapshot starts cleanly there. Sensing vreg needs every ring bench to start from a state without the fight, or to run 5 ns longer, before it can be judged on the loop, and the replica-biased regulator stays.
 
+A second attempt kept the replica-biased regulator and placed its amplifier, pass device and replica each as four parallel instances of a quarter of the width (64-fin amplifier pairs with 32-fin mirrors, 640-fin passes, 160-fin replicas with 28-fin loads), so that under the specification's model each device's offset reaches vreg at half weight. Without offsets the circuit is the same. The spacing bench at tt (schematic, 32 seeds, on commit 6248600 with that regulator) gave untuned frequencies of 2.569 to 3.855 GHz around 3.0125 GHz, -14.7% to +28.0% with a standard deviation of 10.9%, against -31% to +49% as built, and spacings of 80.287 to 86.202 ps (1.083 ps rms). The bench took 541.5 CPU-s against 522.9. The split was not kept. It helps only under the per-device model, since in silicon the offset of a 2560-fin pass is far below 10 mV, and the 30 added devices in every ring-path run would take CI past its 215 CPU-minutes. The preset buffer's offset on vpre and the ring's own devices remain once the regulator is held, as the first attempt showed.
+
+Regulator tracking limit
+------------------------
+
+The model bench's vctrl_max_v is the vctrl at which vreg falls 5 mV under the line through its first 10 mV above the mid preset, on the regulator deck with the lock band's ring current as a power-law load. Its figures on the current regulator are 0.446, 0.452 and 0.453 V at tt, ss and ff (clean-clone CI run of 6248600), against the window's top at 0.46 V and top preset levels of 0.442, 0.422 and 0.463 V, so ss clears its level by more than 10 mV and tt and ff do not. Two changes were measured on that deck with each corner's fitted load (tt 3.957 mA at 0.37 V, exponent 3.231; ss 3.410 mA, 2.651; ff 4.661 mA, 3.539), giving vreg at the mid preset, DC gain and vctrl_max_v.
+
+.. list-table:: Regulator tracking limit by replica and pass size, regulator deck
+   :header-rows: 1
+
+   * - Pass, replica and replica load (fins)
+     - tt
+     - ss
+     - ff
+   * - 2560, 640, 112 (as built)
+     - 0.446 V
+     - 0.452 V
+     - 0.453 V
+   * - 2560, 640, 100
+     - 0.449 V (vreg 0.372 V at the mid preset)
+     - 0.466 V
+     - 0.455 V
+   * - 2560, 640, 124
+     - 0.443 V
+     - 0.441 V
+     - 0.452 V
+   * - 3840, 960, 168
+     - 0.435 V (vreg 0.432 V)
+     - 0.420 V
+     - 0.448 V
+   * - 5120, 1280, 224
+     - 0.427 V (vreg 0.468 V)
+     - 0.405 V
+     - 0.443 V
+
+A wider pass and replica at the same ratio lower the limit, because the replica's load then holds vreg further above vctrl and the pass meets its drop-out sooner. A lighter load brings vreg to vctrl at tt and lifts ss to 0.466 V, but tt and ff gain 3 and 2 mV only, short of 10 mV above the top preset level. Neither was kept. The regulator that senses vreg directly reached 0.568, 0.514 and 0.618 V on the same deck (above).
+
 Regulator noise through the driver sink
 ---------------------------------------
 
