@@ -207,7 +207,7 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - G2
      - Under the specification's offsets the free-running ring spreads by -32% to +48% at a fixed vctrl, and some seeds at ss find no lock point for 3.5 GHz.
      - blocking
-     - Measured, not fixed. ``python3 -m sagtic.frequency`` shows the pass and replica at 10.8% a device, the amplifier pair at 5.3% and the preset buffer's input pair at 5.3%, 20.4% root-sum-square against the bench's 22.7%. A regulator sensing vreg cut the spread to -20.7% to +20.0% at tt and was set aside for the reason under F5.
+     - Measured, not fixed. ``python3 -m sagtic.frequency`` shows the pass and replica at 10.8% a device, the amplifier pair at 5.3% and the preset buffer's input pair at 5.3%, 20.4% root-sum-square against the bench's 22.7%. A regulator sensing vreg cut the spread to -20.7% to +20.0% at tt and was set aside for the reason under F5, and the pass, replica and amplifier split into four parallel instances gave -14.7% to +28.0% but was not kept, because it helps only under the per-device model and costs CI's CPU budget.
      - The spacing bench's untuned_ghz_low and untuned_ghz_high at every corner.
    * - G3
      - The spacing bench retunes every seed in the band of the part without offsets.
