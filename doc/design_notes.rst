@@ -588,7 +588,7 @@ The amplifier's second input moved from vrep to vreg and the replica and its loa
 
 With the driver sink's filter of the next section, the spacing bench at tt (schematic, 32 seeds) gave untuned frequencies of 2.332 to 3.529 GHz around 2.941 GHz, -20.7% to +20.0% with a standard deviation of 11.5%, against -32.2% to +47.9% and 22.7% for the replica. The spacings were 80.145 to 87.690 ps (1.303 ps rms). The slowest seeds show what is left. Seed 18 holds vreg 11.6 mV under the part without offsets, 5.1 mV of it from the preset buffer's offset on vpre and 5.7 mV from the amplifiers, which accounts for 6% of frequency, yet it runs 21% slow. A ring fed from a held voltage passes its own devices' offsets straight to its frequency, where the replica's pass fed it a current that its devices' offsets barely move (0.56% in the table above), so most of the remaining spread belongs to the ring once its supply is held.
 
-The model bench at ss then showed why the design was set aside for now. Every ring run of the benches starts from a snapshot of the taps, which draws 15.6 mA through the ring's fighting stages at ss in band 0 against 4.8 mA when running. The regulator's operating point sets the pass gate for that current, so when the taps are released vreg overshoots to 0.56 V and takes 4 to 5 ns to come back through the 8 pF compensation, longer than the characterisation's short ring runs. The fit then read a DC gain of 1.67 and a ring gain at lock of 19.8 to 22.7 GHz/V, calibration's codes fell to the clamp, and the impulse-sensitivity edges scattered by 3 to 26 ps. The replica's pass current does not depend on the ring's draw, so the same snapshot starts cleanly there. Sensing vreg needs every ring bench to start from a state without the fight, or to run 5 ns longer, before it can be judged on the loop, and the replica-biased regulator stays.
+The model bench at ss then showed why the design was set aside for now. Every ring run of the benches starts from a snapshot of the taps, which draws 15.6 mA through the ring's fighting stages at ss in band 0 against 4.8 mA when running. The regulator's operating point sets the pass gate for that current, so when the taps are released vreg overshoots to 0.56 V and takes 4 to 5 ns to come back through the 8 pF compensation, longer than the characterisation's short ring runs. The fit then read a DC gain of 1.67 and a ring gain at lock of 19.8 to 22.7 GHz/V, calibration's codes fell to the clamp, and the impulse-sensitivity edges scattered by 3 to 26 ps. The replica's pass current does not depend on the ring's draw, so the same snapshot starts cleanly there. Sensing vreg needs every ring bench to start from a state without the fight, or to run 5 ns longer, before it can be judged on the loop, and the replica-biased regulator stays. Run by hand on the same ss, band 0 deck with the snapshot set on p1 and n1 alone, the regulator sensing vreg started with vreg within 6 mV of its settled 0.420 V in the first nanosecond and settled within 2 ns, the ring drawing its running 4.76 mA, so a snapshot of one tap pair in every ring bench is the step that would let that regulator be judged.
 
 A second attempt kept the replica-biased regulator and placed its amplifier, pass device and replica each as four parallel instances of a quarter of the width (64-fin amplifier pairs with 32-fin mirrors, 640-fin passes, 160-fin replicas with 28-fin loads), so that under the specification's model each device's offset reaches vreg at half weight. Without offsets the circuit is the same. The spacing bench at tt (schematic, 32 seeds, on commit 6248600 with that regulator) gave untuned frequencies of 2.569 to 3.855 GHz around 3.0125 GHz, -14.7% to +28.0% with a standard deviation of 10.9%, against -31% to +49% as built, and spacings of 80.287 to 86.202 ps (1.083 ps rms). The bench took 541.5 CPU-s against 522.9. The split was not kept. It helps only under the per-device model, since in silicon the offset of a 2560-fin pass is far below 10 mV, and the 30 added devices in every ring-path run would take CI past its 215 CPU-minutes. The preset buffer's offset on vpre and the ring's own devices remain once the regulator is held, as the first attempt showed.
 
