@@ -270,7 +270,7 @@ The stretch goal of 3 ps is met at every corner, with 29% margin on the 4 ps row
 TDC error
 ---------
 
-The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) as one coarse bin, which its vernier splits into eight steps of 10.42 ps. The four phase spacings are therefore the widths of the four coarse bins, and their error is the bins' differential nonlinearity. Time turns into range at c/2, 0.1499 mm per ps. The bin figures below are derived from the spacing bench of the clean-clone CI run of eb4d82b (schematic, 32 seeds, untrimmed), and the jitter figures from ``signoff sim`` of the model bench on commit 020c00d (model), as in the table above.
+The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) as one coarse bin, which its vernier splits into eight steps of 10.42 ps. The four phase spacings are therefore the widths of the four coarse bins, and their error is the bins' differential nonlinearity. Time turns into range at c/2, 0.1499 mm per ps. The figures below are derived from the spacing bench (schematic, 32 seeds, untrimmed) and the model bench (model) of the clean-clone CI run of 6248600, as in the tables above.
 
 .. list-table::
    :header-rows: 1
@@ -286,14 +286,14 @@ The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) a
    * - widest coarse bin, DNL (LSB)
      - +0.037
      - +0.031
-     - +0.037
+     - +0.038
    * - bin-width spread (LSB rms)
      - 0.013
      - 0.012
      - 0.013
    * - worst bin-width error as range (mm)
-     - -0.48 / +0.47
-     - -0.44 / +0.39
+     - -0.49 / +0.46
+     - -0.43 / +0.38
      - -0.49 / +0.47
    * - bin-width spread as range (mm rms)
      - 0.17
@@ -308,7 +308,7 @@ The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) a
      - 0.76
      - 0.22
 
-The worst bin is 3.10 ps wider than ideal at tt, 0.30 of a vernier step, and every bin of the 32 seeds lies within ±0.04 LSB, inside the ±5 ps spacing limit (±0.06 LSB). The bin error is static for a given part and temperature, so a histogram calibration that measures each coarse bin's width from uniformly distributed hits can remove it. Random jitter is the loop model's integrated estimate over 10 kHz to 125 MHz with a noiseless reference, and sets the single-shot error of one stop edge against the ideal time grid. The supply figure is the peak-to-peak jitter that 10 mVpp at 10 MHz on vdd gives through the regulator and the loop, the case of the histogram DSP beside the TDC.
+The worst bin is 3.07 ps wider than ideal at tt, 0.29 of a vernier step, and every bin of the 32 seeds lies within ±0.04 LSB, inside the ±5 ps spacing limit (±0.06 LSB). The bin error is static for a given part and temperature, so a histogram calibration that measures each coarse bin's width from uniformly distributed hits can remove it. Random jitter is the loop model's integrated estimate over 10 kHz to 125 MHz with a noiseless reference, and sets the single-shot error of one stop edge against the ideal time grid. The supply figure is the peak-to-peak jitter that 10 mVpp at 10 MHz on vdd gives through the regulator and the loop, the case of the histogram DSP beside the TDC.
 
 Control logic
 -------------

@@ -36,15 +36,15 @@ Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of
 | Power at 3.0 GHz, 10 fF on each phase (mW) | 4.79 | 3.52 | 7.55 | at most 20 at tt | loop bench ten transistor cycles, schematic |
 | Reference spur at 250 MHz offset, N = 12 (dBc) | -84.4 | -85.0 | -76.3 | at most -35 | spur bench, schematic pump, filter and regulator with a fitted ring stand-in |
 | Narrowest and widest quadrature spacing, worst of 32 mismatch seeds (ps) | 80.07, 86.40 | 80.45, 85.90 | 80.08, 86.47 | 78.3 to 88.3 | spacing bench, schematic |
-| Spacing spread per spacing over the 32 seeds (ps rms) | 1.11 | 0.99 | 1.06 |
+| Spacing spread per spacing over the 32 seeds (ps rms) | 1.11 | 0.99 | 1.06 | 1.3 planned | spacing bench, schematic |
 | Free-running ring over the 32 seeds at the nominal vctrl, before retuning (GHz) | 2.06 to 4.47 | 2.31 to 4.08 | 1.95 to 4.53 | about 2.6 to 3.4 planned | spacing bench, schematic |
-| Regulator tracking limit, vctrl_max_v (V) | 0.446 | 0.452 | 0.453 | 10 mV above the top preset level planned | model bench fit, schematic | 1.3 planned | spacing bench, schematic |
+| Regulator tracking limit, vctrl_max_v (V) | 0.446 | 0.452 | 0.453 | 10 mV above the top preset level planned | model bench fit, schematic |
 | Band, icode and lock vctrl at N = 12 | 2, 2, 0.370 V | 0, 6, 0.353 V | 6, 1, 0.395 V | | loop bench, schematic |
 | Ring gain at lock, N = 12 (GHz/V) | 15.75 | 12.15 | 16.46 | | loop bench, schematic |
 | Logic bench failures, Icarus and Verilator; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench |
 | Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.618, 0.022 | | | at least 0 | flow bench, OpenROAD flow, extracted routing of the logic |
 | Logic routing violations after detailed route | 0 | | | 0 | flow bench |
-| Coarse-bin DNL of the TDC, narrowest and widest bin (LSB of 83.3 ps) | -0.039, +0.037 | -0.035, +0.031 | -0.039, +0.037 | | from the spacing bench, schematic (datasheet, TDC error) |
+| Coarse-bin DNL of the TDC, narrowest and widest bin (LSB of 83.3 ps) | -0.039, +0.037 | -0.035, +0.031 | -0.039, +0.038 | | from the spacing bench, schematic (datasheet, TDC error) |
 | Single-shot range error from random jitter (mm rms) | 0.37 | 0.43 | 0.30 | | from the model bench, estimate (datasheet, TDC error) |
 
 Lock at every corner is judged by the specification's two runs, because the whole transistor loop takes over 30 minutes a corner. The settling run keeps the bias, PFD, pump, filter and regulator as transistors around a ring and divider stand-in fitted at that corner, and starts with the reference 200 ps ahead at its source. The second run is ten reference cycles of the whole transistor loop started at the lock vctrl with the same step, in which every divider interval holds exactly N ring cycles and vctrl rises to pull the divider in. `make loop` runs the whole transistor loop to settling at tt. It has not run on the current ring and regulator. Its last run, on the ring with keepers at 2.5 times the main width, started 173.1 ps from lock at the PFD input and gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW over those cycles (band 4, icode 10, schematic), in 5,692 CPU-s. The lock transient plot below is from the design before the spacing changes. The tuning curves are from `make tuning-plot` at tt on the current ring (schematic), and the phase noise (model estimate) and cold start (SystemVerilog model with the logic) plots are from `python3 -m sagtic.plots` on the model bench's tt folder of `signoff sim` on commit 020c00d, whose figures the clean-clone run of 6248600 repeats.
