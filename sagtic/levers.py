@@ -45,17 +45,16 @@ def scaled(fit, sources, filter_scale=1.0, regulator_scale=1.0, ring_power=1.0):
     return fit, sources
 
 
-def worst(fit, measured, codes_fit=None, **lever):
+def worst(fit, measured, **lever):
     """The worst estimate over every measured lock point and the icodes that calibration can return there. The codes
     are those of the built design's fit, since calibration aims each lever's loop at the same Icp x slope."""
     if not measured:
         raise LeverError("no measured lock point")
-    codes_fit = fit if codes_fit is None else codes_fit
     found = None
     for key, sources in measured.items():
         divide, band = key
         changed_fit, changed = scaled(fit, sources, **lever)
-        for icode in bench.band_codes(model, codes_fit, divide, band):
+        for icode in bench.band_codes(model, fit, divide, band):
             result = model.random_jitter(changed_fit, changed, divide, band, icode)
             if found is None or result["rj_ps"] > found["rj_ps"]:
                 found = result
@@ -91,11 +90,7 @@ LEVERS = (
 
 
 def table(fit, measured):
-    rows = []
-    for name, lever in LEVERS:
-        result = worst(fit, measured, **lever)
-        rows.append((name, result))
-    return rows
+    return [(name, worst(fit, measured, **lever)) for name, lever in LEVERS]
 
 
 def main(argv=None):
