@@ -627,6 +627,47 @@ The model bench's vctrl_max_v is the vctrl at which vreg falls 5 mV under the li
 
 A wider pass and replica at the same ratio lower the limit, because the replica's load then holds vreg further above vctrl and the pass meets its drop-out sooner. A lighter load brings vreg to vctrl at tt and lifts ss to 0.466 V, but tt and ff gain 3 and 2 mV only, short of 10 mV above the top preset level. Neither was kept. The regulator that senses vreg directly reached 0.568, 0.514 and 0.618 V on the same deck (above).
 
+Regulator sensing vreg, judged on the loop
+------------------------------------------
+
+The regulator sensing vreg had been set aside because the benches' tap snapshot made its pass gate recover for 4 to 5 ns. It was built again and judged on the model and spacing benches, with every ring bench started from one tap pair (``.ic v(p1)=0.28 v(n1)=0`` in bench/ring_path.spi, bench/spacing/spacing.sp, bench/loop/whole.sp, sagtic/repeats.py and the noise bench's ring path), and then a regulator that senses a mix of the replica output and vreg. None of them was kept, and the design stays as in the clean-clone CI run of 6248600. Every figure below is from ``signoff sim signoff/sagtic.toml BENCH --corner C`` on a trial branch (schematic), with other runs sharing the machine, so the CPU figures are high by up to a third.
+
+Sensing vreg alone (one 256-fin amplifier with inm on vreg, replica and its load removed, 8 pF compensation). The tracking limit rose to 0.570, 0.544 and 0.599 V at tt, ss and ff, and the model bench's band choice, bandwidth and peaking stayed as before. Three things stopped it:
+
+- The impulse-sensitivity check failed at tt (edge scatter 16.37 fs against 14.97 fs) and at ss (a doubled kick at 0.734 of its singles, scatter 36.8 fs against 19.76 fs); ff passed with 1.83 ps. The periods of the kicked run show, after every kick, a recovery of 50 to 300 fs in the next cycle, 10 to 30% of the step, which the replica-biased regulator's run does not show. The kick's charge moves vreg, and the loop through the ring takes about one ring period to put it back, so a kick is not a clean phase step.
+- Supply jitter rose to 5.60, 9.46 and 2.89 ps (from 2.73, 5.09 and 1.44), past the 8 ps stretch row at ss. With 5 pF compensation and 0.05 pF from vdd onto the driver sink's gate, the .ac figure at ss fell to 2.07 ps, but the sensitivity check still failed at tt (23.3 fs against 13.8 fs) and ss (0.842, 36.9 fs against 17.4 fs).
+- The spacing bench's resumed runs solve the regulator at the frozen taps' draw, so vreg slewed for nanoseconds and seed 18 never converged. With the regulator's nodes resumed as well, the bench gave untuned frequencies of 2.822 to 3.616 GHz around 2.983 GHz (-5.4% to +21.2%) and spacings of 81.13 to 86.02 ps (0.98 ps rms), but took 107 runs and 940 CPU-s against 78 runs and 523 CPU-s, because each retune step now waits on the regulator's settling.
+
+Replica with a share of vreg. The amplifier's inm was fed from vrep and vreg through two resistors, so that vreg's share holds the pass's and replica's offsets and the bend of the ring's current law against the replica load, and the replica's share keeps the loop fast. On the regulator deck with each corner's fitted load, the tracking limit by vreg's share was:
+
+.. list-table:: Tracking limit by vreg's share at the amplifier, regulator deck (5 pF, replica load 112 fins)
+   :header-rows: 1
+
+   * - vreg's share
+     - tt
+     - ss
+     - ff
+   * - 0 (as built)
+     - 0.446 V
+     - 0.452 V
+     - 0.453 V
+   * - 0.3
+     - 0.460 V
+     - 0.469 V
+     - 0.466 V
+   * - 0.5
+     - 0.473 V
+     - 0.486 V
+     - 0.479 V
+   * - 0.7
+     - 0.498 V
+     - 0.512 V
+     - 0.502 V
+
+On the model bench, a share of 0.3 gave random jitter of 2.51 and 2.92 ps at tt and ss and supply jitter of 1.97 and 3.54 ps, but the check failed at ff (a doubled kick at 1.191 of its singles), and the tracking limit at ff, 0.466 V, stays short of 0.473 V. The spacing bench at tt gave untuned frequencies of 1.970 to 4.151 GHz around 2.987 GHz (-34.0% to +39.0%) in 809 CPU-s, so 0.3 of vreg leaves most of the spread. A share of 0.5 reached 0.473 and 0.485 V at tt and ss, but its check failed at ss (scatter 19.62 fs against 17.73 fs). A share of 0.4 with a 100-fin replica load reached 0.472 V at ff, 1 mV short, with 2.01 ps there.
+
+So the share of vreg that brings the tracking limit 10 mV above the top preset level at ff is the share at which the kick's recovery spoils the impulse-sensitivity check at ss. Sensing vreg also doubles the spacing bench's CPU, where CI already takes 214 of its 215 CPU-minutes. A noise run with more cycles between kicks would measure the whole recovery, and a retune that waits on the regulator needs a longer settle; both cost CPU that CI does not have.
+
 Regulator noise through the driver sink
 ---------------------------------------
 

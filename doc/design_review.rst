@@ -197,7 +197,7 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - F5
      - The regulator stops tracking at vctrl 0.449 V at ss and 0.453 V at ff.
      - moderate
-     - Not fixed. A regulator sensing vreg directly reached 0.514 to 0.618 V, but its pass gate takes 4 to 5 ns to recover from the benches' tap snapshot, longer than their short ring runs, so the replica stays (design notes, "Ring supply sensing its own output"). The tracking limit reads 0.446, 0.452 and 0.453 V at tt, ss and ff; regulator_replica stays in signoff/pending.
+     - Not fixed. A regulator sensing vreg directly reached 0.544 to 0.599 V on benches started from one tap pair, but its loop takes about a ring period to restore vreg after a kick, so the impulse-sensitivity check fails at tt and ss, and the spacing bench's retunes wait on it at twice the CPU. A share of vreg mixed into the replica's feedback large enough for ff (0.5) fails the check at ss, and 0.3 leaves ff at 0.466 V (design notes, "Regulator sensing vreg, judged on the loop"). The replica stays. The tracking limit reads 0.446, 0.452 and 0.453 V at tt, ss and ff; regulator_replica stays in signoff/pending.
      - The model bench's vctrl_max_v at every corner; the regulator cell bench has not run on the current regulator.
    * - G1
      - The ring gain rises 1.64 times from 125 C to -40 C, and nothing recalibrates a loop that stays locked.
@@ -207,7 +207,7 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - G2
      - Under the specification's offsets the free-running ring spreads by -32% to +48% at a fixed vctrl, and some seeds at ss find no lock point for 3.5 GHz.
      - blocking
-     - Measured, not fixed. ``python3 -m sagtic.frequency`` shows the pass and replica at 10.8% a device, the amplifier pair at 5.3% and the preset buffer's input pair at 5.3%, 20.4% root-sum-square against the bench's 22.7%. A regulator sensing vreg cut the spread to -20.7% to +20.0% at tt and was set aside for the reason under F5, and the pass, replica and amplifier split into four parallel instances gave -14.7% to +28.0% but was not kept, because it helps only under the per-device model and costs CI's CPU budget.
+     - Measured, not fixed. ``python3 -m sagtic.frequency`` shows the pass and replica at 10.8% a device, the amplifier pair at 5.3% and the preset buffer's input pair at 5.3%, 20.4% root-sum-square against the bench's 22.7%. A regulator sensing vreg cut the spread to -20.7% to +20.0% at tt, and to -5.4% to +21.2% on benches started from one tap pair, and was set aside for the reasons under F5; 0.3 of vreg mixed into the replica's feedback gave -34.0% to +39.0%, and the pass, replica and amplifier split into four parallel instances gave -14.7% to +28.0% but was not kept, because it helps only under the per-device model and costs CI's CPU budget.
      - The spacing bench's untuned_ghz_low and untuned_ghz_high at every corner.
    * - G3
      - The spacing bench retunes every seed in the band of the part without offsets.
