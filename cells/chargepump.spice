@@ -16,27 +16,22 @@ Xinv2 icode2 icodeb2 vdd vss chargepump_inv
 Xinv3 icode3 icodeb3 vdd vss chargepump_inv
 Xinv4 icode4 icodeb4 vdd vss chargepump_inv
 
-* every slice is placed twice, so the pump drives the halved r1 with twice the current
+* 1.25 uA x (16 + icode), 20 to 58.75 uA. calibration's nominal code runs from about 3 at ff and
+* -40 C (24 uA) to about 24 at ss and 125 C, N = 14 (49 uA), so every lock point keeps two codes
+* or more at either end and a step of at most 5.3%. the doubled 2.5 uA x (10 + icode) put ff's
+* nominal code at -0.3 and left codes 13 to 31 unused
 
-* base of 5 units, always enabled, so code 0 gives 25 uA
-Xbase4a vdd vss ibn vbp vdd vss up upb dn dnb vctrl dump chargepump_slice4
-Xbase4b vdd vss ibn vbp vdd vss up upb dn dnb vctrl dump chargepump_slice4
-Xbase1a vdd vss ibn vbp vdd vss up upb dn dnb vctrl dump chargepump_slice1
-Xbase1b vdd vss ibn vbp vdd vss up upb dn dnb vctrl dump chargepump_slice1
+* base of 16 units, always enabled, so code 0 gives 20 uA
+Xbase vdd vss ibn vbp vdd vss up upb dn dnb vctrl dump chargepump_slice8
 
-* binary weights of 2.5 uA
+* binary weights of 1.25 uA
 * the lsb is a one-fin slice rather than a local 2:1 mirror, because a second mirror
 * stage would add its own offset and output conductance to every code
-Xcode0a vdd vss ibn vbp icode0 icodeb0 up upb dn dnb vctrl dump chargepump_half
-Xcode0b vdd vss ibn vbp icode0 icodeb0 up upb dn dnb vctrl dump chargepump_half
-Xcode1a vdd vss ibn vbp icode1 icodeb1 up upb dn dnb vctrl dump chargepump_slice1
-Xcode1b vdd vss ibn vbp icode1 icodeb1 up upb dn dnb vctrl dump chargepump_slice1
-Xcode2a vdd vss ibn vbp icode2 icodeb2 up upb dn dnb vctrl dump chargepump_slice2
-Xcode2b vdd vss ibn vbp icode2 icodeb2 up upb dn dnb vctrl dump chargepump_slice2
-Xcode3a vdd vss ibn vbp icode3 icodeb3 up upb dn dnb vctrl dump chargepump_slice4
-Xcode3b vdd vss ibn vbp icode3 icodeb3 up upb dn dnb vctrl dump chargepump_slice4
-Xcode4a vdd vss ibn vbp icode4 icodeb4 up upb dn dnb vctrl dump chargepump_slice8
-Xcode4b vdd vss ibn vbp icode4 icodeb4 up upb dn dnb vctrl dump chargepump_slice8
+Xcode0 vdd vss ibn vbp icode0 icodeb0 up upb dn dnb vctrl dump chargepump_half
+Xcode1 vdd vss ibn vbp icode1 icodeb1 up upb dn dnb vctrl dump chargepump_slice1
+Xcode2 vdd vss ibn vbp icode2 icodeb2 up upb dn dnb vctrl dump chargepump_slice2
+Xcode3 vdd vss ibn vbp icode3 icodeb3 up upb dn dnb vctrl dump chargepump_slice4
+Xcode4 vdd vss ibn vbp icode4 icodeb4 up upb dn dnb vctrl dump chargepump_slice8
 
 * replica slice held on, its pmos gate trimmed until its node sits at vctrl
 * four units keep the replica node fast for 10 uA
@@ -44,7 +39,7 @@ Xreplica vdd vss ibn vbp vdd vss vdd vss vdd vss replica dump chargepump_slice4
 Xtrim vdd vss ibn replica vctrl vbp chargepump_replica
 
 * dump follower
-* 2 pF is its dominant pole and keeps dump within 30 mV of vctrl over a 500 ps pulse of the doubled pump
+* 2 pF is its dominant pole and keeps dump within 30 mV of vctrl over a 500 ps pulse at full code
 Xdump vdd vss ibn vctrl dump dump chargepump_buffer
 Cdump dump vss {2p*cspread}
 

@@ -35,7 +35,7 @@ Ports of sagtic_pll
      - ring band, 0 fastest, 7 slowest
    * - icode4 to icode0
      - input
-     - pump current 1.25 uA x (10 + icode)
+     - pump current 1.25 uA x (16 + icode), 20 to 58.75 uA
    * - nsel1, nsel0
      - input
      - N = 10 (00), 12 (01), 14 (10 or 11)

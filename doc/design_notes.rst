@@ -742,6 +742,10 @@ Pump range
 
 At ff the ring gain asked for less current than the pump's lowest code gave (20 uA), so the pump moved to 1.25 uA x (10 + icode). The least significant bit is a slice with one fin in every device, at the same current per fin as the other slices and the replica, so its switch drops and mirror drain voltages match theirs. A 2:1 mirror inside the pump would have added a second stage's offset and output conductance to every code. The base is a four-unit and a one-unit slice (12.5 uA), bits 1 to 3 are the one-, two- and four-unit slices and bit 4 a single eight-unit slice. The cell bench's operating point failed at ss and -40 C with code 14 and dn on, and a 1 TOhm shunt on every node of the bench fixed it without changing any current in its first five digits. Over the corners and both temperature ends the largest code step is 10.0% and the worst up/down mismatch 1.69% (ss, 125 C, code 0 at vctrl 0.46 V, from leakage of the disabled slices).
 
+The filter change that halved R1 then placed every slice twice, 2.5 uA x (10 + icode), and kept the gain target per unit, so the codes stayed where they were. With the ring's gain at lock of 10 to 21 GHz/V, calibration's unclamped code was -0.31 and -0.19 at ff for N = 10 and 14 (the clamp at 0 then set the current, not calibration), 1.4 to 1.7 at tt and 6 to 9 at ss, and codes 13 to 31 were never used. The pump is now single slices again with a base of one 16-unit slice, 1.25 uA x (16 + icode), 20 to 58.75 uA, and the model, the logic's reference and the RTL's code arithmetic take the offset of 16 from one constant (CODE_OFFSET, written into rtl/sagtic_table_pkg.sv by rtl/make_table.py). The step at the lowest code that calibration returns is 1/19 of the current, 5.3%.
+
+The codes that calibration can return (the model bench's icodes, over the count errors that the logic allows) are 6 to 8 at tt, 15 to 17 at ss for N = 10 and 12 and 19 to 29 for N = 14, and 3 to 6 at ff (model bench at each corner, schematic fits, on this pump). Each set keeps two codes or more from both ends of 0 to 31. The sets only cover the three corners at their own temperatures; from the ring gain's rise of 1.61 to 1.64 times from 125 C to -40 C, ff at 125 C asks for about 1.6 times its current (codes 14 to 19), ss at -40 C about 0.6 times (codes 3 to 12) and tt at -40 C about 0.83 times (codes 2 to 4), so tt and ss at -40 C come close to the bottom. These are estimates: the model bench has no case at the other temperature end yet. The logic bench's steep case scales every band's slope about the typical lock point so that the gain target asks for code 2, and calibration returns code 2 there with Icp x slope 1.3% off target. On the finer step the neighbour case lands 4.6% off target, where it was +23.0% on 2.5 uA steps and listed as a miss, so it is no longer listed.
+
 Model fit
 ---------
 

@@ -187,7 +187,7 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - F3
      - At ff calibration asks for codes below 0 and gets the clamp.
      - moderate
-     - Not built. Calibration still returns code 0 at ff for N = 10 and 14.
+     - Fixed at the three corners. The pump is 1.25 uA x (16 + icode), and calibration returns codes 6 to 8 at tt, 15 to 29 at ss and 3 to 6 at ff, each two codes or more from both ends, with a step of at most 5.3% (design notes, "Pump range"). The logic bench's steep case asks for code 2 and gets it. The other temperature end of each corner is estimated from the ring gain's drift, not run, and tt and ss at -40 C come to codes 2 and 3.
      - bandwidth_low, bandwidth_high and peaking at every corner.
    * - F4
      - Cold start takes 4.87 us of 5 at ss.

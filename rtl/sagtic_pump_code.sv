@@ -14,7 +14,7 @@ module sagtic_pump_code
   output logic [4:0] code
 );
 
-  // the curvature-corrected slope formula reduces to icode = round(PUMP_GAIN * D / Q / 2^PUMP_GAIN_BITS) - 10
+  // the curvature-corrected slope formula reduces to icode = round(PUMP_GAIN * D / Q / 2^PUMP_GAIN_BITS) - CODE_OFFSET
   // with D = c_hi - c_lo, C = c_hi + c_lo - 4 c_mid, M = 64 - c_mid and Q = D^2 + 8 C M. The rounded quotient is
   // (half + 1) / 2 with half = floor(A / Q) and A = floor(PUMP_GAIN * D / 2^(PUMP_GAIN_BITS - 1))
   localparam int COUNT_BITS = 10;
@@ -125,7 +125,8 @@ module sagtic_pump_code
             phase <= IDLE;
             done  <= 1'b1;
             valid <= 1'b1;
-            code  <= quotient <= 8'd10 ? 5'd0 : quotient >= 8'd41 ? 5'd31 : 5'(quotient - 8'd10);
+            code  <= quotient <= 8'(CODE_OFFSET) ? 5'd0 : quotient >= 8'(CODE_OFFSET + 31) ? 5'd31
+                   : 5'(quotient - 8'(CODE_OFFSET));
           end
         end
 

@@ -5,35 +5,37 @@ package sagtic_table_pkg;
 
   localparam int TABLE_ENTRIES = 24;
   localparam int PUMP_GAIN_BITS = 16;
-  localparam longint unsigned PUMP_GAIN = 64'd72030494;
+  localparam longint unsigned PUMP_GAIN = 64'd144060988;
+  // the pump gives UNIT_A x (CODE_OFFSET + icode)
+  localparam int CODE_OFFSET = 16;
 
   // index = nsel * 8 + band
   function automatic logic [4:0] table_reset(input logic [4:0] index);
     case (index)
       5'd0: return 5'd0;
       5'd1: return 5'd0;
-      5'd2: return 5'd0;
-      5'd3: return 5'd1;
-      5'd4: return 5'd3;
-      5'd5: return 5'd5;
-      5'd6: return 5'd8;
-      5'd7: return 5'd10;
+      5'd2: return 5'd3;
+      5'd3: return 5'd7;
+      5'd4: return 5'd11;
+      5'd5: return 5'd15;
+      5'd6: return 5'd19;
+      5'd7: return 5'd24;
       5'd8: return 5'd0;
-      5'd9: return 5'd0;
-      5'd10: return 5'd2;
-      5'd11: return 5'd4;
-      5'd12: return 5'd7;
-      5'd13: return 5'd9;
-      5'd14: return 5'd12;
-      5'd15: return 5'd16;
-      5'd16: return 5'd0;
-      5'd17: return 5'd1;
-      5'd18: return 5'd4;
-      5'd19: return 5'd7;
-      5'd20: return 5'd10;
-      5'd21: return 5'd14;
-      5'd22: return 5'd18;
-      5'd23: return 5'd22;
+      5'd9: return 5'd3;
+      5'd10: return 5'd7;
+      5'd11: return 5'd12;
+      5'd12: return 5'd17;
+      5'd13: return 5'd23;
+      5'd14: return 5'd29;
+      5'd15: return 5'd31;
+      5'd16: return 5'd2;
+      5'd17: return 5'd7;
+      5'd18: return 5'd12;
+      5'd19: return 5'd18;
+      5'd20: return 5'd24;
+      5'd21: return 5'd31;
+      5'd22: return 5'd31;
+      5'd23: return 5'd31;
       default: return 5'd0;
     endcase
   endfunction

@@ -32,15 +32,17 @@ CODES = 32
 CENTRE_V = 0.37
 # Icp x slope at lock that the pump code aims for: 92 uA x 5 GHz/V / 12 / 250 MHz, on the halved r1
 GAIN_PRODUCT = 1.53334e-4
-UNIT_A = 2.5e-6
-CODE_OFFSET = 10
+UNIT_A = 1.25e-6
+CODE_OFFSET = 16
 STEP_V = 0.07
 # the margin case locks this far under the highest lock point that calibration keeps
 MARGIN_CASE_V = 0.005
 FAST_CASE_RATE = 1.5
-# the neighbour case's faster band locks at the bottom of the ladder on a ring of 14 to 18 GHz/V, where the curvature
-# correction leaves Icp x slope more than 10% off target; that check is reported and listed, not counted
-LISTED = {"neighbour": "Icp x slope"}
+# the steep case's ring asks for this pump code, two codes above the bottom of the range
+LOW_CASE_CODE = 2
+# a case's reference message that starts with its entry here is reported and listed, not counted. none is listed:
+# the neighbour case, whose Icp x slope lay 23% off target on 2.5 uA code steps, lands within 5% on 1.25 uA steps
+LISTED = {}
 LISTED_PREFIX = "listed miss: "
 LOCK_TOLERANCE_S = 5e-12
 SETTLED_CYCLES = 64
@@ -407,6 +409,22 @@ def spread_ring(fit):
     return changed
 
 
+def steep_ring(fit, code=LOW_CASE_CODE, divide=12):
+    """The ring with every band's slope scaled about the typical lock point, its frequency there unchanged, so that
+    the loop gain target asks for the pump code given, near the low end of the range."""
+    band = model.band_choice(fit, divide)
+    vctrl = lock_point(fit, band, divide)
+    wanted = GAIN_PRODUCT * divide * fit["fref"] / (UNIT_A * (CODE_OFFSET + code))
+    factor = wanted / ring_slope(fit, band, vctrl)
+    changed = json.loads(json.dumps(fit))
+    for name, (c0, c1, c2) in fit["ring"].items():
+        x = vctrl - CENTRE_V
+        level = c0 + c1 * x + c2 * x * x
+        c1, c2 = c1 * factor, c2 * factor
+        changed["ring"][name] = [level - c1 * x - c2 * x * x, c1, c2]
+    return changed
+
+
 def highest_kept(fit):
     """The highest lock point that calibration can keep: under the regulator's ceiling less its margin and under the
     top of the ladder."""
@@ -425,6 +443,7 @@ def cases(fit):
             Case("ceiling", 12, cycles=2100, fit=ceiling_ring(fit, fit["regulator"]["vctrl_max_v"])),
             Case("margin", 12, fit=ceiling_ring(fit, highest_kept(fit) - MARGIN_CASE_V)),
             Case("neighbour", 12, fit=spread_ring(fit)),
+            Case("steep", 12, fit=steep_ring(fit)),
             Case("lead", 12, options=["+kick=2.0"]),
             Case("lag", 12, options=["+kick=-1.0"]),
             Case("table", 12, options=["+table"])]
@@ -475,7 +494,7 @@ def reference_checks(case, fit, found, trace):
             messages.append("no phase samples")
         elif (trace[1][0] < 0) != (case.name == "lead"):
             messages.append(f"first phase error {trace[1][0] * 1e12:+.1f} ps has the wrong sign for {case.name}")
-    if case.name in ("cold", "lead", "lag", "curved", "margin", "neighbour"):
+    if case.name in ("cold", "lead", "lag", "curved", "margin", "neighbour", "steep"):
         try:
             found["lock_time_us"] = lock_time(*trace) * 1e6
         except LogicError as error:

@@ -58,10 +58,11 @@ def test_reachable_locks_need_the_kept_band(only_twelve):
 def test_band_codes_follow_the_band_counted():
     fit = banded(SLOWER, slopes=[8e9, 8e9, 8e9, 8e9, 16e9, 8e9, 8e9, 8e9])
     assert bench.band_codes(model, fit, 12, 3) == model.calibration_codes(fit, 12)
-    # 8 GHz/V at 3 GHz asks for 7.6667e-5 / 2.667 V^-1 = 28.7 uA, code 13; twice the slope halves it to code 1 or 2
-    assert 13 in bench.band_codes(model, fit, 12, 3) and max(bench.band_codes(model, fit, 12, 3)) <= 15
-    assert bench.band_codes(model, fit, 12, 4) == [1, 2]
-    assert bench.nominal_code(model, fit, 12, 4) in (1, 2)
+    # 8 GHz/V at 3 GHz asks for 1.53334e-4 / 2.667 V^-1 = 57.5 uA, 46 units less 16, code 30; twice the slope
+    # halves it to 23 units, code 7
+    assert 30 in bench.band_codes(model, fit, 12, 3) and min(bench.band_codes(model, fit, 12, 3)) >= 28
+    assert bench.band_codes(model, fit, 12, 4) == [6, 7, 8]
+    assert bench.nominal_code(model, fit, 12, 4) == 7
 
 
 def test_band_codes_refuse_a_flat_band():

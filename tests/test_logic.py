@@ -79,19 +79,21 @@ def test_unreadable_fit_file(tmp_path):
 # pump code
 
 def test_pump_code_of_a_straight_ring():
-    # slope 2.5 /V asks for 30.67 uA, code 15; twice the slope asks for 15.33 uA, code 2
-    assert logic.pump_code(128 * (1 - 2.5 * 0.07), 64, 128 * (1 + 2.5 * 0.07)) == 15
-    assert logic.pump_code(128 * (1 - 5.0 * 0.07), 64, 128 * (1 + 5.0 * 0.07)) == 2
+    # slope 3.5 /V asks for 43.81 uA, 35.05 units less 16, code 19; 5 /V asks for 30.67 uA, 24.53 units, code 9;
+    # 2.5 /V asks for 61.33 uA, past the top code
+    assert logic.pump_code(128 * (1 - 3.5 * 0.07), 64, 128 * (1 + 3.5 * 0.07)) == 19
+    assert logic.pump_code(128 * (1 - 5.0 * 0.07), 64, 128 * (1 + 5.0 * 0.07)) == 9
+    assert logic.pump_code(128 * (1 - 2.5 * 0.07), 64, 128 * (1 + 2.5 * 0.07)) == 31
 
 
 def test_pump_code_follows_the_slope_at_the_lock_point():
     # r(x) = a + b x + c x^2 locks at x = (1 - a) / b to first order, where the slope is b + 2 c x
-    a, b, c = 0.95, 2.5, -8.0
+    a, b, c = 0.95, 4.0, -8.0
     rate = lambda x: a + b * x + c * x * x
     slope = b + 2 * c * (1 - a) / b
-    expected = round(logic.GAIN_PRODUCT / slope / logic.UNIT_A - 10)
+    expected = round(logic.GAIN_PRODUCT / slope / logic.UNIT_A - logic.CODE_OFFSET)
     assert logic.pump_code(128 * rate(-0.07), 64 * rate(0), 128 * rate(0.07)) == expected
-    assert expected != round(logic.GAIN_PRODUCT / b / logic.UNIT_A - 10)
+    assert expected != round(logic.GAIN_PRODUCT / b / logic.UNIT_A - logic.CODE_OFFSET)
 
 
 def test_pump_code_refuses_bad_counts():
@@ -131,7 +133,7 @@ def test_sequential_pump_code_matches_the_reference(code_bench):
 
 def test_code_bench_reports_a_wrong_expectation(code_bench, tmp_path):
     path = tmp_path / "vectors.txt"
-    path.write_text("118 64 146 1 29\n118 64 146 1 28\n150 64 105 0 0\n150 64 105 1 0\n")
+    path.write_text("100 60 150 1 23\n100 60 150 1 22\n150 64 105 0 0\n150 64 105 1 0\n")
     assert run_code_bench(code_bench, f"+vectors={path}") == {"vectors": 4, "failures": 2}
 
 
@@ -233,6 +235,17 @@ def test_ceiling_cases_follow_the_fit(fit):
     found = {case.name: case for case in logic.cases(fit)}
     assert logic.lock_point(found["ceiling"].fit, 0, 12) == pytest.approx(0.43, abs=1e-9)
     assert logic.lock_point(found["margin"].fit, 0, 12) == pytest.approx(0.405, abs=1e-9)
+
+
+def test_steep_case_asks_for_a_code_near_the_bottom_of_the_range(fit):
+    steep = {case.name: case for case in logic.cases(fit)}["steep"].fit
+    band = model.band_choice(fit, 12)
+    assert model.band_choice(steep, 12) == band
+    assert logic.lock_point(steep, band, 12) == pytest.approx(logic.lock_point(fit, band, 12), abs=1e-9)
+    kept = logic.expected(steep, 12)
+    assert list(kept) == [band] and kept[band][3] == {logic.LOW_CASE_CODE}
+    current = (steep["pump"]["up"][2] + steep["pump"]["down"][2]) / 2
+    assert abs(logic.loop_gain_error(steep, band, 2, 12)) < 0.10 and current < steep["pump"]["up"][8]
 
 
 def test_count_range_of_a_known_rate(fit):

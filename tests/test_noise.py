@@ -459,10 +459,13 @@ def test_fit_curves():
 
 
 def test_lock_code_follows_the_slope():
-    # 9 GHz/V at 3 GHz asks for 7.6667e-5 / 3 V^-1 = 25.6 uA, code 10; twice the slope halves the current
+    # 9 GHz/V at 3 GHz asks for 1.53334e-4 / 3 V^-1 = 51.1 uA, 40.9 units less 16, code 25; twice the slope halves
+    # the current to code 4
     fit = {"ring": {"4": [3e9, 9e9, 0.0]}, "fref": 250e6}
-    assert noise.lock_code(fit, 4, 0.37) == 10
+    assert noise.lock_code(fit, 4, 0.37) == 25
     fit["ring"]["4"] = [3e9, 18e9, 0.0]
+    assert noise.lock_code(fit, 4, 0.37) == 4
+    fit["ring"]["4"] = [3e9, 40e9, 0.0]
     assert noise.lock_code(fit, 4, 0.37) == 0
     fit["ring"]["4"] = [3e9, 4e9, 0.0]
     assert noise.lock_code(fit, 4, 0.37) == 31

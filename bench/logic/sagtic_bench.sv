@@ -181,7 +181,7 @@ module sagtic_bench;
       end
     end
 
-    if (name == "cold" || name == "curved" || name == "margin" || name == "neighbour" || name == "lead" || name == "lag" ||
+    if (name == "cold" || name == "curved" || name == "margin" || name == "neighbour" || name == "steep" || name == "lead" || name == "lag" ||
         name == "table") begin
       wait_cycles(cycles);
       check(locked === 1'b1, "locked at the end");

@@ -232,7 +232,8 @@ module sagtic_pump_code_reference
           busy  <= 1'b0;
           done  <= 1'b1;
           valid <= 1'b1;
-          code  <= quotient <= 7'd10 ? 5'd0 : quotient >= 7'd41 ? 5'd31 : 5'(quotient - 7'd10);
+          code  <= quotient <= 7'(CODE_OFFSET) ? 5'd0 : quotient >= 7'(CODE_OFFSET + 31) ? 5'd31
+                 : 5'(quotient - 7'(CODE_OFFSET));
         end else begin
           if (remainder >= (divisor << step)) begin
             remainder <= remainder - (divisor << step);
