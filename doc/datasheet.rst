@@ -70,39 +70,39 @@ Lock on transistors is judged at every corner by two runs of the loop bench (``s
      - ss
      - ff
    * - band, icode, lock vctrl (V)
-     - 2, 2, 0.3701
-     - 0, 6, 0.3533
-     - 6, 1, 0.3954
+     - 2, 7, 0.3701
+     - 0, 15, 0.3533
+     - 6, 5, 0.3954
    * - ring gain at the lock point (GHz/V)
      - 15.75
      - 12.15
      - 16.46
    * - settling run, peak-to-peak phase error over the last 16 cycles (ps)
-     - 1.94
-     - 1.36
-     - 1.88
+     - 2.43
+     - 1.46
+     - 1.91
    * - settling run, model against the run over its first 40 cycles
-     - 3.67%
-     - 3.37%
-     - 4.91%
+     - 1.19%
+     - 1.69%
+     - 2.71%
    * - ten transistor cycles, phase error at the first and last cycle (ps)
-     - 167.3, -1.1
-     - 164.6, -11.5
-     - 179.7, -5.4
+     - 167.3, -3.7
+     - 164.6, -13.2
+     - 179.7, -8.2
    * - ten transistor cycles, model against transistors, in percent of the step
-     - 0.23%
-     - 8.36%
-     - 1.73%
+     - 2.83%
+     - 10.57%
+     - 1.48%
    * - ten transistor cycles, power from vdd (mW)
      - 4.79
      - 3.52
      - 7.55
    * - CPU time of the bench (s)
-     - 1000
-     - 732
-     - 996
+     - 949
+     - 659
+     - 941
 
-The figures are from the loop bench of the clean-clone CI run of 6248600 (schematic, with the halved R1 and doubled pump). The step at the PFD input is smaller than the 200 ps at the reference source, because the transistor run's reference passes a driver that its divider output does not. ``make loop`` runs the whole transistor loop to settling at tt. It has not run on the current ring and regulator; on the ring with keepers at 2.5 times the main width it gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW (band 4, icode 10, schematic, 5,692 CPU-s). The lock transient plot is from that run.
+The figures are from the loop bench of the clean-clone CI run of 23800bf (schematic, with the pump at 1.25 uA x (16 + icode)). The step at the PFD input is smaller than the 200 ps at the reference source, because the transistor run's reference passes a driver that its divider output does not. ``make loop`` runs the whole transistor loop to settling at tt. It has not run on the current ring and regulator; on the ring with keepers at 2.5 times the main width it gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW (band 4, icode 10, schematic, 5,692 CPU-s). The lock transient plot is from that run.
 
 .. image:: plots/lock_transient.png
 
@@ -119,23 +119,23 @@ The spur bench (``python3 -m sagtic.spur``) finds the lock point as the loop ben
      - ss
      - ff
    * - reference spur at 250 MHz offset, N = 12 (dBc)
-     - -84.4
-     - -85.0
-     - -76.3
+     - -90.4
+     - -90.2
+     - -85.9
    * - 250 MHz ripple on vreg, on vctrl (uV)
-     - 1.95, 1.80
-     - 2.25, 1.72
-     - 5.02, 4.77
+     - 0.98, 0.90
+     - 1.24, 0.84
+     - 1.66, 1.57
    * - slope of ring frequency against vreg at lock (GHz/V)
      - 15.53
      - 12.49
      - 15.29
    * - static phase offset, div after ref (ps)
-     - 3.59
-     - 4.97
-     - 5.99
+     - -0.09
+     - 1.72
+     - 1.73
 
-These figures come from the spur bench of the clean-clone CI run of 6248600 (schematic with a fitted ring stand-in), at the lock point that the loop bench finds (band 2, 0, 6 and icode 2, 6, 1 at tt, ss, ff). With R1 halved and the pump doubled the ripple on vctrl rose at tt and ff and the spur at ff rose by 8.7 dB, while ss fell by 6.0 dB. Every corner stays more than 40 dB inside its row.
+These figures come from the spur bench of the clean-clone CI run of 23800bf (schematic with a fitted ring stand-in), at the lock point that the loop bench finds (band 2, 0, 6 and icode 7, 15, 5 at tt, ss, ff). On the pump of 1.25 uA x (16 + icode), which runs about 30 to 40% less current at the lock point than the doubled pump before it and has half its switch devices, the ripple on vctrl fell at every corner and the spur by 6.0, 5.2 and 9.6 dB. Every corner stays more than 50 dB inside its row.
 
 Quadrature spacing
 ------------------
@@ -174,18 +174,18 @@ The spacing bench (``python3 -m sagtic.spacing``) runs the bias, regulator, ring
      - 2.31 to 4.08
      - 1.95 to 4.53
    * - CPU time of the bench (s)
-     - 523
-     - 516
-     - 532
+     - 545
+     - 550
+     - 571
 
-These figures come from the clean-clone CI run of 6248600 (``signoff run``). The regulator's driver sink filter moved the widest and narrowest spacings by up to 0.04 ps against the run of eb4d82b. Each seed's runs resume from the ring and buffer state of a settled run (design notes, "Bench cost, spacing"). The ring without offsets spaces its phases within 0.02 ps of 83.3 ps. Seed 1 holds the narrowest spacing at every corner. The spread comes mostly from the ring's NMOS main devices, with the buffers' shape, restore and drive stages next (design notes, "Spacing by sensitivity", where the one-device figures at tt add to 1.138 ps per spacing against the 32-seed 1.106 ps of the spacing bench, both on the resumed runs).
+These figures come from the clean-clone CI run of 23800bf (``signoff run``), which repeats every figure of the run of 6248600 since the ring, buffers, bias and regulator are unchanged. The regulator's driver sink filter moved the widest and narrowest spacings by up to 0.04 ps against the run of eb4d82b. Each seed's runs resume from the ring and buffer state of a settled run (design notes, "Bench cost, spacing"). The ring without offsets spaces its phases within 0.02 ps of 83.3 ps. Seed 1 holds the narrowest spacing at every corner. The spread comes mostly from the ring's NMOS main devices, with the buffers' shape, restore and drive stages next (design notes, "Spacing by sensitivity", where the one-device figures at tt add to 1.138 ps per spacing against the 32-seed 1.106 ps of the spacing bench, both on the resumed runs).
 
 The ring and buffers were sized for matching by levers that lower each device's effect on the edge time: keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and the lock point near the mid preset. The ring's main devices are also split into parallel devices of the same total width, and the restore stage of each buffer is four parallel inverters. Under the specification's mismatch model every device carries 10 mV whatever its size, so the split averages offsets, while in silicon a device's offset falls with the root of its area and the split at constant width gains nothing. The spacing figures above therefore hold under the specification's model, and a silicon estimate would need the kit's area-scaled mismatch, which ASAP7 does not give.
 
 Model figures
 -------------
 
-The model bench characterises the blocks at its corner (bench/model), fits the model, and judges every N and every icode that calibration can return (each count off by -1, 0 or +1). Random jitter is an estimate from the ring's impulse sensitivity and ``.noise`` of its devices, pump, regulator and bias, and the reference is taken as noiseless. The figures below come from the model bench of the clean-clone CI run of 6248600, which gave the same figures as ``signoff sim signoff/sagtic.toml model`` at each corner on commit 020c00d (model fitted to schematic block runs).
+The model bench characterises the blocks at its corner (bench/model), fits the model, and judges every N and every icode that calibration can return (each count off by -1, 0 or +1). Random jitter is an estimate from the ring's impulse sensitivity and ``.noise`` of its devices, pump, regulator and bias, and the reference is taken as noiseless. The figures below come from the model bench of the clean-clone CI run of 23800bf, which gave the same figures as ``signoff sim signoff/sagtic.toml model`` at each corner on that commit (model fitted to schematic block runs).
 
 .. list-table::
    :header-rows: 1
@@ -203,25 +203,29 @@ The model bench characterises the blocks at its corner (bench/model), fits the m
      - 9.9 / 12.1 / 11.6
      - 15.2 / 16.4 / 20.9
    * - closed-loop bandwidth (MHz)
-     - 9.78 to 11.08
-     - 9.21 to 12.21
-     - 9.93 to 10.98
+     - 9.98 to 10.92
+     - 9.49 to 12.50
+     - 10.26 to 10.98
    * - peaking (dB)
-     - 1.09
-     - 0.89
-     - 1.51
+     - 1.08
+     - 0.87
+     - 1.47
    * - cold start to within 5 ps, worst N (us)
      - 4.06
      - 4.86
      - 3.85
+   * - pump codes that calibration can return, N = 10 / 12 / 14
+     - 6-7 / 7-8 / 6-8
+     - 15-17 / 15-17 / 19-29
+     - 3-4 / 5-6 / 3-4
    * - random jitter, 10 kHz to 125 MHz, worst lock point (ps rms, estimate)
      - 2.46
-     - 2.84
-     - 1.99
+     - 2.80
+     - 2.09
    * - supply-induced jitter, 10 mVpp at 10 MHz (ps pp), .ac and ripple transient
-     - 2.73, 2.70
-     - 5.09, 4.29
-     - 1.44, 1.42
+     - 2.73, 2.69
+     - 5.08, 4.28
+     - 1.45, 1.44
    * - regulator tracking limit vctrl_max_v (V)
      - 0.446
      - 0.452
@@ -233,35 +237,35 @@ Random jitter is judged at every lock point that the band choice can leave, each
    :header-rows: 1
 
    * - Source
-     - tt (N = 10, band 3, icode 1)
-     - ss (N = 10, band 1, icode 5)
-     - ff (N = 10, band 7, icode 0)
+     - tt (N = 10, band 3, icode 6)
+     - ss (N = 10, band 1, icode 15)
+     - ff (N = 12, band 5, icode 2)
    * - ring
      - 0.61
-     - 0.75
-     - 0.45
+     - 0.74
+     - 0.39
    * - regulator
      - 1.53
-     - 2.10
-     - 1.14
+     - 2.07
+     - 1.20
    * - R1
      - 1.79
-     - 1.71
-     - 1.53
+     - 1.69
+     - 1.64
    * - pump and bias
-     - 0.35
+     - 0.37
      - 0.40
-     - 0.32
+     - 0.33
    * - divider, PFD and buffers
      - 0.07
      - 0.10
      - 0.04
    * - total
      - 2.46
-     - 2.84
-     - 1.99
+     - 2.80
+     - 2.09
 
-The stretch goal of 3 ps is met at every corner, with 29% margin on the 4 ps row at ss. The regulator's share fell when the bias block's noise was filtered out of its driver, and R1's when R1 was halved with C1, C2 and the pump current doubled. Supply jitter is the larger of the .ac figure and a ripple transient of the regulator and running ring at the worst .ac case of the corner. It rose from 1.37, 4.03 and 1.30 ps with that filter, which also took part of a supply feedforward out of the regulator, and it stays inside the 8 ps stretch row. At ff calibration returns code 0 at N = 10 and 14, the pump's lowest, so the bandwidth there is not set by calibration.
+The stretch goal of 3 ps is met at every corner, with 30% margin on the 4 ps row at ss (clean-clone CI run of 23800bf). The regulator's share fell when the bias block's noise was filtered out of its driver, and R1's when R1 was halved with C1, C2 and the pump current doubled. Supply jitter is the larger of the .ac figure and a ripple transient of the regulator and running ring at the worst .ac case of the corner. It rose from 1.37, 4.03 and 1.30 ps with that filter, which also took part of a supply feedforward out of the regulator, and it stays inside the 8 ps stretch row. Every code that calibration returns lies two codes or more from either end of the pump's range (design notes, "Pump range").
 
 .. image:: plots/phase_noise.png
 
@@ -270,7 +274,7 @@ The stretch goal of 3 ps is met at every corner, with 29% margin on the 4 ps row
 TDC error
 ---------
 
-The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) as one coarse bin, which its vernier splits into eight steps of 10.42 ps. The four phase spacings are therefore the widths of the four coarse bins, and their error is the bins' differential nonlinearity. Time turns into range at c/2, 0.1499 mm per ps. The figures below are derived from the spacing bench (schematic, 32 seeds, untrimmed) and the model bench (model) of the clean-clone CI run of 6248600, as in the tables above.
+The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) as one coarse bin, which its vernier splits into eight steps of 10.42 ps. The four phase spacings are therefore the widths of the four coarse bins, and their error is the bins' differential nonlinearity. Time turns into range at c/2, 0.1499 mm per ps. The figures below are derived from the spacing bench (schematic, 32 seeds, untrimmed) and the model bench (model) of the clean-clone CI run of 23800bf, as in the tables above.
 
 .. list-table::
    :header-rows: 1
@@ -301,8 +305,8 @@ The TDC counts cycles of i and takes each quarter period (83.33 ps at 3.0 GHz) a
      - 0.16
    * - single-shot range error from random jitter (mm rms, estimate)
      - 0.37
-     - 0.43
-     - 0.30
+     - 0.42
+     - 0.31
    * - range error from 10 mVpp supply ripple at 10 MHz (mm pp)
      - 0.41
      - 0.76
@@ -461,7 +465,7 @@ The window is wider than the 2.5 to 3.5 GHz that the rows ask for, because 3.5 G
 Blocks
 ------
 
-The cell benches are plain decks under ``bench/cells``, run with ``python3 -m sagtic.spice bench/cells/CELL.sp --corner C``. Each feeds its clocks through a source resistance and inverters and loads its block with its next stage or a stated stand-in of it. ``make blocks`` runs every cell bench at tt, ss and ff and writes the whole block table to doc/blocks.rst, included at the end of this section. Its last run made all 24 runs with every figure present in 8,433 s of wall time and 22,952 CPU-s, three runs at a time, most of it in the regulator bench's 120 ns ripple runs at a 1 ps step. That run was made on the ring with keepers at 2.5 times the main width and the regulator with a 1/16 replica, so its ring, qbuffer and regulator figures are not those of the current cells, and ``make blocks`` has not run on them. The table below picks the regulator and pump figures from that run.
+The cell benches are plain decks under ``bench/cells``, run with ``python3 -m sagtic.spice bench/cells/CELL.sp --corner C``. Each feeds its clocks through a source resistance and inverters and loads its block with its next stage or a stated stand-in of it. ``make blocks`` runs every cell bench at tt, ss and ff and writes the whole block table to doc/blocks.rst, included at the end of this section. Its last run made all 24 runs with every figure present in 8,433 s of wall time and 22,952 CPU-s, three runs at a time, most of it in the regulator bench's 120 ns ripple runs at a 1 ps step. That run was made on the ring with keepers at 2.5 times the main width and the regulator with a 1/16 replica, so its ring, qbuffer, regulator and charge-pump figures are not those of the current cells (the pump has since become 1.25 uA x (16 + icode)), and ``make blocks`` has not run on them. The table below picks the regulator and pump figures from that run.
 
 .. list-table::
    :header-rows: 1

@@ -849,7 +849,7 @@ The spur bench first started its reference source at 3 ns, so the 20 ps ramp cro
 Open items at release
 ---------------------
 
-Every binding row is met on the current design in the runs named above, and the stretch rows are met at every corner in the clean-clone CI run of 6248600. The open items are parts and design targets rather than rows. The crossings, the block table and the wire-load study ran on older cells and must run again on the current ones. The regulator's tracking limit with the lock band's load lies short of the window's top, and under the specification's offsets the free-running ring spreads by -31% to +49% at tt, mostly from the regulator's open-loop pass and replica (regulator_replica and regulator_offset_hold). The logic bench's neighbour case leaves Icp x slope 23.0% off target and stands as a listed miss. CI took 214 CPU-minutes in that run, inside the 215 CPU-minutes that a two-core machine allows, and no two-core run has been made.
+Every binding row is met on the current design in the runs named above, and the stretch rows are met at every corner in the clean-clone CI run of 23800bf. The open items are parts and design targets rather than rows. The crossings, the block table and the wire-load study ran on older cells and must run again on the current ones. The regulator's tracking limit with the lock band's load lies short of the window's top, and under the specification's offsets the free-running ring spreads by -31% to +49% at tt, mostly from the regulator's open-loop pass and replica (regulator_replica and regulator_offset_hold); a regulator that senses vreg holds both but fails the impulse-sensitivity check and costs CI CPU that it does not have ("Regulator sensing vreg, judged on the loop"). The logic bench lists no miss since the pump's step is 1.25 uA. CI took 208 CPU-minutes in that run, inside the 215 CPU-minutes that a two-core machine allows, and no two-core run has been made.
 
 Bench cost, tuning
 ------------------

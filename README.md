@@ -19,33 +19,34 @@ The technique that sets the design apart is a spread-free loop gain. The bias bl
 
 ## Results
 
-Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of commit 6248600 unless the row names another run. "Schematic" means ngspice on the transistors with 0.15 fF of estimated wire load on each local net and no layout. "Model" means the loop model fitted at that corner to schematic block runs made by the same bench. Random jitter is an estimate.
+Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of commit 23800bf unless the row names another run. "Schematic" means ngspice on the transistors with 0.15 fF of estimated wire load on each local net and no layout. "Model" means the loop model fitted at that corner to schematic block runs made by the same bench. Random jitter is an estimate.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Lowest frequency of the slowest band, -40 / 125 C (GHz) | 0.61 / 1.07 | 0.40 / 0.71 | 0.93 / 1.61 | at most 2.5 | tuning bench, schematic |
 | Highest frequency of the fastest band, -40 / 125 C (GHz) | 6.69 / 6.01 | 4.73 / 4.24 | 9.41 / 8.49 | at least 3.5 | tuning bench, schematic |
 | Least overlap of adjacent bands, -40 / 125 C | 75.5% / 64.5% | 74.6% / 63.7% | 77.0% / 66.1% | at least 20% | tuning bench, schematic |
-| Closed-loop bandwidth over N = 10, 12, 14 and every icode calibration returns (MHz) | 9.78 to 11.08 | 9.21 to 12.21 | 9.93 to 10.98 | 8 to 15 | model bench, model |
-| Jitter-transfer peaking (dB) | 1.09 | 0.89 | 1.51 | at most 2 | model bench, model |
+| Closed-loop bandwidth over N = 10, 12, 14 and every icode calibration returns (MHz) | 9.98 to 10.92 | 9.49 to 12.50 | 10.26 to 10.98 | 8 to 15 | model bench, model |
+| Jitter-transfer peaking (dB) | 1.08 | 0.87 | 1.47 | at most 2 | model bench, model |
 | Cold start to within 5 ps, worst N (us) | 4.06 | 4.86 | 3.85 | at most 5 | model bench, SystemVerilog model with the logic |
-| Random jitter, 10 kHz to 125 MHz, worst lock point (ps rms) | 2.46 | 2.84 | 1.99 | at most 4 (stretch 3) | model bench, model estimate on a twin-run impulse sensitivity |
-| Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | 2.73 | 5.09 | 1.44 | at most 12 (stretch 8) | model bench, model fed by schematic runs |
-| Phase wander over the last 16 of 75 reference cycles after a 200 ps step (ps) | 1.94 | 1.36 | 1.88 | at most 5 | loop bench settling run, schematic with a fitted ring stand-in |
-| Model against transistors over ten cycles after the step | 0.23% | 8.36% | 1.73% | at most 20% | loop bench, schematic and model |
+| Random jitter, 10 kHz to 125 MHz, worst lock point (ps rms) | 2.46 | 2.80 | 2.09 | at most 4 (stretch 3) | model bench, model estimate on a twin-run impulse sensitivity |
+| Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | 2.73 | 5.08 | 1.45 | at most 12 (stretch 8) | model bench, model fed by schematic runs |
+| Phase wander over the last 16 of 75 reference cycles after a 200 ps step (ps) | 2.43 | 1.46 | 1.91 | at most 5 | loop bench settling run, schematic with a fitted ring stand-in |
+| Model against transistors over ten cycles after the step | 2.83% | 10.57% | 1.48% | at most 20% | loop bench, schematic and model |
 | Power at 3.0 GHz, 10 fF on each phase (mW) | 4.79 | 3.52 | 7.55 | at most 20 at tt | loop bench ten transistor cycles, schematic |
-| Reference spur at 250 MHz offset, N = 12 (dBc) | -84.4 | -85.0 | -76.3 | at most -35 | spur bench, schematic pump, filter and regulator with a fitted ring stand-in |
+| Reference spur at 250 MHz offset, N = 12 (dBc) | -90.4 | -90.2 | -85.9 | at most -35 | spur bench, schematic pump, filter and regulator with a fitted ring stand-in |
 | Narrowest and widest quadrature spacing, worst of 32 mismatch seeds (ps) | 80.07, 86.40 | 80.45, 85.90 | 80.08, 86.47 | 78.3 to 88.3 | spacing bench, schematic |
 | Spacing spread per spacing over the 32 seeds (ps rms) | 1.11 | 0.99 | 1.06 | 1.3 planned | spacing bench, schematic |
 | Free-running ring over the 32 seeds at the nominal vctrl, before retuning (GHz) | 2.06 to 4.47 | 2.31 to 4.08 | 1.95 to 4.53 | about 2.6 to 3.4 planned | spacing bench, schematic |
 | Regulator tracking limit, vctrl_max_v (V) | 0.446 | 0.452 | 0.453 | 10 mV above the top preset level planned | model bench fit, schematic |
-| Band, icode and lock vctrl at N = 12 | 2, 2, 0.370 V | 0, 6, 0.353 V | 6, 1, 0.395 V | | loop bench, schematic |
+| Band, icode and lock vctrl at N = 12 | 2, 7, 0.370 V | 0, 15, 0.353 V | 6, 5, 0.395 V | | loop bench, schematic |
+| Pump codes that calibration can return, N = 10, 12, 14 | 6 to 8 | 15 to 29 | 3 to 6 | two or more from 0 and 31 planned | model bench, model |
 | Ring gain at lock, N = 12 (GHz/V) | 15.75 | 12.15 | 16.46 | | loop bench, schematic |
 | Logic bench failures, Icarus and Verilator; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench |
-| Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.618, 0.022 | | | at least 0 | flow bench, OpenROAD flow, extracted routing of the logic |
+| Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.609, 0.023 | | | at least 0 | flow bench, OpenROAD flow, extracted routing of the logic |
 | Logic routing violations after detailed route | 0 | | | 0 | flow bench |
 | Coarse-bin DNL of the TDC, narrowest and widest bin (LSB of 83.3 ps) | -0.039, +0.037 | -0.035, +0.031 | -0.039, +0.038 | | from the spacing bench, schematic (datasheet, TDC error) |
-| Single-shot range error from random jitter (mm rms) | 0.37 | 0.43 | 0.30 | | from the model bench, estimate (datasheet, TDC error) |
+| Single-shot range error from random jitter (mm rms) | 0.37 | 0.42 | 0.31 | | from the model bench, estimate (datasheet, TDC error) |
 
 Lock at every corner is judged by the specification's two runs, because the whole transistor loop takes over 30 minutes a corner. The settling run keeps the bias, PFD, pump, filter and regulator as transistors around a ring and divider stand-in fitted at that corner, and starts with the reference 200 ps ahead at its source. The second run is ten reference cycles of the whole transistor loop started at the lock vctrl with the same step, in which every divider interval holds exactly N ring cycles and vctrl rises to pull the divider in. `make loop` runs the whole transistor loop to settling at tt. It has not run on the current ring and regulator. Its last run, on the ring with keepers at 2.5 times the main width, started 173.1 ps from lock at the PFD input and gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW over those cycles (band 4, icode 10, schematic), in 5,692 CPU-s. The lock transient plot below is from the design before the spacing changes. The tuning curves are from `make tuning-plot` at tt on the current ring (schematic), and the phase noise (model estimate) and cold start (SystemVerilog model with the logic) plots are from `python3 -m sagtic.plots` on the model bench's tt folder of `signoff sim` on commit 020c00d, whose figures the clean-clone run of 6248600 repeats.
 
@@ -57,7 +58,7 @@ Lock at every corner is judged by the specification's two runs, because the whol
 
 ![cold start](doc/plots/cold_start.png)
 
-Quadrature spacing is met at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The ring and buffers were chosen from the spacing change that a 10 mV offset on one device at a time gives (`python3 -m sagtic.sensitivity --corner tt`, doc/design_notes.rst, "Spacing by sensitivity"): keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and a restore stage of four parallel inverters in each buffer. The light keepers leave the ring's gain at lock at 10 to 21 GHz/V, about twice the plan, so the noise that reaches vctrl and vreg was cut instead: the regulator's replica is a quarter of the pass, the driver's sink takes its bias through a 500 kOhm, 2 pF filter that keeps the bias block's noise off vreg, and R1 is 1.25 kOhm with C1 = 100 pF, C2 = 3 pF and the pump at 2.5 uA x (10 + icode). The ring's impulse sensitivity is taken against a twin run without kicks, and the noise run stops when its own linearity and scatter check fails (doc/design_notes.rst, "Noise estimate" and "Noise by lever"). Under the specification's offsets the free-running ring still spreads by -32% to +48% at a fixed vctrl before the loop retunes it, mostly from the regulator's pass, replica and amplifier (`python3 -m sagtic.frequency --corner tt`); `signoff/pending` holds that as regulator_offset_hold.
+Quadrature spacing is met at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The ring and buffers were chosen from the spacing change that a 10 mV offset on one device at a time gives (`python3 -m sagtic.sensitivity --corner tt`, doc/design_notes.rst, "Spacing by sensitivity"): keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and a restore stage of four parallel inverters in each buffer. The light keepers leave the ring's gain at lock at 10 to 21 GHz/V, about twice the plan, so the noise that reaches vctrl and vreg was cut instead: the regulator's replica is a quarter of the pass, the driver's sink takes its bias through a 500 kOhm, 2 pF filter that keeps the bias block's noise off vreg, and R1 is 1.25 kOhm with C1 = 100 pF, C2 = 3 pF and the pump at 1.25 uA x (16 + icode), so that every code that calibration returns lies two codes or more from either end of the range (doc/design_notes.rst, "Pump range"). The ring's impulse sensitivity is taken against a twin run without kicks, and the noise run stops when its own linearity and scatter check fails (doc/design_notes.rst, "Noise estimate" and "Noise by lever"). Under the specification's offsets the free-running ring still spreads by -32% to +48% at a fixed vctrl before the loop retunes it, mostly from the regulator's pass, replica and amplifier (`python3 -m sagtic.frequency --corner tt`); `signoff/pending` holds that as regulator_offset_hold.
 
 The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/config.mk` and `flow/constraint.sdc`, and timed on its extracted routing at the kit's slow and fast Liberty corners (doc/flow.rst). The pump code computes its multiplies by shift and add and its quotient by restoring division, one step a reference cycle, so the routed logic holds 4,596 cells and 538.5 um² of cells. The flow bench took 11.6 minutes and 881 CPU-s with two threads in the clean-clone run of eb4d82b, and 10 minutes in that of 6248600, where the logic is unchanged.
 
@@ -89,16 +90,16 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 | Fault | Slip | Row it must fail | Last result |
 |---|---|---|---|
-| `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -50.0% at ss and 125 C, the six corner-temperatures from -50.0% to -32.3% (clean-clone run of 6248600, schematic) |
-| `band_search_inverted` | The band search's comparison is inverted | logic_bench | caught: 90 failures (clean-clone run of 6248600) |
-| `flow_clock_period` | The flow's reference period is written in ns (4) where the SDC counts in ps | logic_setup_slack | caught: -1.848 ns at the slow corner (clean-clone run of 6248600, 466 s for the fault) |
+| `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -50.0% at ss and 125 C, the six corner-temperatures from -50.0% to -32.2% (clean-clone run of 23800bf, schematic) |
+| `band_search_inverted` | The band search's comparison is inverted | logic_bench | caught: 98 failures (clean-clone run of 23800bf) |
+| `flow_clock_period` | The flow's reference period is written in ns (4) where the SDC counts in ps | logic_setup_slack | caught: -1.777 ns at the slow corner (clean-clone run of 23800bf, 447 s for the fault) |
 | `pump_ratio_halved` | The pump's nmos mirror is drawn with half its fins, so every code gives half the current | bandwidth_low | runs in the release run only, and has not run on the current design; on the ring with keepers at 2.5 times the main width it was caught at 4.70 to 5.75 MHz against at least 8 at every corner (model) |
 
 ### CI time
 
-The last clean-clone run of `.ci/run` (commit 6248600, on this machine with 8 cores, empty HOME, shared/ beside the clone, nothing else running) took 35 minutes of wall time and 214 CPU-minutes (12,660 s user, 176 s system). It ended SIGNOFF PASS with exit 0: spec 21 of 21 items met in 28 minutes and faults 3 of 3 caught in 7 minutes (the pump-ratio fault runs only in the release run). The benches' own CPU figures were model 1,600, 1,440 and 1,925 CPU-s at tt, ss and ff, loop 1,000, 732 and 996, spacing 523, 516 and 532, spur 122, 137 and 238, and logic 20. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 19 to 23 of 90, loop 14 to 19 of 90, spacing 6 of 60, spur 3 to 6 of 30, logic under 1 of 10 and flow 10 of 65, so each has well over a third to spare.
+The last clean-clone run of `.ci/run` (commit 23800bf, on this machine with 8 cores, empty HOME, shared/ beside the clone, nothing else running) took 35 minutes of wall time and 208 CPU-minutes (12,342 s user, 158 s system). It ended SIGNOFF PASS with exit 0: spec 21 of 21 items met in 27 minutes and faults 3 of 3 caught in 7 minutes (the pump-ratio fault runs only in the release run), with 392 unit tests passed. The benches' own CPU figures were model 1,616, 1,466 and 1,700 CPU-s at tt, ss and ff, loop 949, 659 and 941, spacing 545, 550 and 571, spur 111, 129 and 255, and logic 21. Read from the run folder's file times, the benches took tuning 1 to 5 of their 30 minutes, model 20 to 21 of 90, loop 13 to 18 of 90, spacing 6 to 8 of 60, spur 3 to 7 of 30, logic under 1 of 10 and flow 9 of 65, so each has well over a third to spare.
 
-The twin run of the impulse sensitivity doubles that transient, 103 to 144 CPU-s a run, at every lock point that gets its own noise run (two to four a corner). The earlier quiet run of the landed design took 190 CPU-minutes in 32 minutes. 214 CPU-minutes is inside the 215 CPU-minutes that CI's CPU total must stay within for a two-core machine, with 1 CPU-minute to spare, and a two-core run has not been made. `signoff run signoff/sagtic.toml --release` has not run on the current design.
+The run of 6248600 took 214 CPU-minutes; the pump of 1.25 uA x (16 + icode) has half the switch devices of the doubled pump, which took about 300 CPU-s off the loop bench. 208 CPU-minutes is inside the 215 CPU-minutes that CI's CPU total must stay within for a two-core machine, and a two-core run has not been made. `signoff run signoff/sagtic.toml --release` has not run on the current design.
 
 ## Files
 
