@@ -746,6 +746,11 @@ The filter change that halved R1 then placed every slice twice, 2.5 uA x (10 + i
 
 The codes that calibration can return (the model bench's icodes, over the count errors that the logic allows) are 6 to 8 at tt, 15 to 17 at ss for N = 10 and 12 and 19 to 29 for N = 14, and 3 to 6 at ff (model bench at each corner, schematic fits, on this pump). Each set keeps two codes or more from both ends of 0 to 31. The sets only cover the three corners at their own temperatures; from the ring gain's rise of 1.61 to 1.64 times from 125 C to -40 C, ff at 125 C asks for about 1.6 times its current (codes 14 to 19), ss at -40 C about 0.6 times (codes 3 to 12) and tt at -40 C about 0.83 times (codes 2 to 4), so tt and ss at -40 C come close to the bottom. These are estimates: the model bench has no case at the other temperature end yet. The logic bench's steep case scales every band's slope about the typical lock point so that the gain target asks for code 2, and calibration returns code 2 there with Icp x slope 1.3% off target. On the finer step the neighbour case lands 4.6% off target, where it was +23.0% on 2.5 uA steps and listed as a miss, so it is no longer listed.
 
+Release level after calibration
+-------------------------------
+
+Cold start at ss, N = 14 took 4.858 us against the 5 us row (clean-clone CI run of 23800bf). The loop closes 3.81 us after reset, and the phase error then decays by about 1.9 times every 100 ns, the tail of the filter's zero (R1 C1 = 125 ns), from 1.54 ns at release, because the mid preset level left the kept band counting 55 of 64, 14% slow, and C1 had to move about 45 mV. The sequencer now releases the loop from the preset level whose count of the kept band lay nearest its target (64 at mid, the 128-cycle gain gate at low and high, the mid distance doubled to the same scale), read from the counts that calibration already holds. At ss, N = 14 that is the high level (138 of 128), and cold start fell to 4.778 us; N = 10 (4.610 us) and N = 12 keep the mid level, and tt and ff are unchanged at 4.058 and 3.854 us (``signoff sim signoff/sagtic.toml model`` at each corner, model with the logic). The logic bench reports no failure and the same lock times at tt, and the flow closes with 0.620 ns of setup slack. The cold-start row is met, but the 4.5 us aimed for at every corner and N is not: calibration itself, 3.8 us, is the larger part, and its shorter search counts are not built.
+
 Model fit
 ---------
 

@@ -192,7 +192,7 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - F4
      - Cold start takes 4.87 us of 5 at ss.
      - moderate
-     - Not built. Cold start is 4.06, 4.86 and 3.85 us at tt, ss and ff.
+     - Partly fixed. The loop is released from the preset level whose count lay nearest its target, which brings ss, N = 14 from 4.858 to 4.778 us; cold start is 4.058, 4.778 and 3.854 us at tt, ss and ff, short of 4.5 us at ss (4.610 us at N = 10). Shorter search counts and a faster preset are not built (design notes, "Release level after calibration").
      - cold_start at every corner.
    * - F5
      - The regulator stops tracking at vctrl 0.449 V at ss and 0.453 V at ff.

@@ -113,6 +113,15 @@ module sagtic_sequencer #(
   // regulator's ceiling
   wire below_top = count > 10'(GAIN_GATE);
 
+  // the loop is released from the preset level whose count of the kept band lay nearest its target, 64 at mid and
+  // the gain gate at low and high, so that it starts nearer its lock point. at ss and N = 14 the band kept counts 55
+  // of 64 at mid and 138 of 128 at high, so the mid level left the ring 14% slow and the loop slipped cycles for 1 us
+  wire [10:0] mid_away  = 11'(count_mid > 10'd64 ? count_mid - 10'd64 : 10'd64 - count_mid) << 1;
+  wire [10:0] high_away = 11'(count_high > 10'(GAIN_GATE) ? count_high - 10'(GAIN_GATE) : 10'(GAIN_GATE) - count_high);
+  wire [10:0] low_away  = 11'(count > 10'(GAIN_GATE) ? count - 10'(GAIN_GATE) : 10'(GAIN_GATE) - count);
+  wire [1:0]  release_vsel = high_away < mid_away && high_away <= low_away ? VSEL_HIGH
+                           : low_away < mid_away ? VSEL_LOW : VSEL_MID;
+
   wire reentry   = (restart || (current == LOCKED && lock_lost)) && current != OFF && current != BIAS;
   wire timed_out = timer == 12'(TIMEOUT - 1) && current != LOCKED && current != FAILED && current != OFF;
 
@@ -271,7 +280,7 @@ module sagtic_sequencer #(
               count_low <= count;
               current   <= CODE;
               tick      <= '0;
-              vsel      <= VSEL_MID;
+              vsel      <= release_vsel;
             end
 
           CODE:
