@@ -55,7 +55,7 @@ Ports of sagtic_pll
 Operation
 ---------
 
-After reset the logic enables the bias and regulator, holds the filter at vpre, searches the band by counting divider edges, measures the ring gain at vpre - 0.07 V and vpre + 0.07 V, sets icode from that gain, and releases pre and the PFD. Its sequence, ports and registers are given under Control logic below.
+After reset the logic enables the bias and regulator, holds the filter at vpre, searches the band by counting divider edges, measures the ring gain at vpre - 0.07 V and vpre + 0.07 V, sets icode from that gain, and releases pre and the PFD from the preset level whose count lay nearest its target. Its sequence, ports and registers are given under Control logic below.
 
 Loop figures
 ------------
@@ -319,9 +319,9 @@ Control logic
 
 The logic (rtl/, top module sagtic_logic) runs on the reference clock. After reset it enables the bias and regulator, holds the filter at vpre, and searches the band with a reference-gated counter on div: three binary steps over 64 reference cycles each, MSB first, where a count above 64 selects a slower band, then a count of the final code and of its slower neighbour, keeping whichever is nearer 64. The chosen band is counted first over 128 cycles at vpre + 0.07 V. A band that counts 128 or fewer there would lock at or above the top of the ladder, next to the regulator's tracking limit, so it is refused, and its faster neighbour is counted in its place when the search counted that one fast; with no such neighbour the loop stays open (state REFUSED) until the acquisition time-out raises the failure flag. The counts at vpre + 0.07 V and vpre - 0.07 V give the ring gain as a central difference, corrected to the lock point by the curvature that the 64-cycle count at vpre gives, and the pump code follows as
 
-``icode = round(7.6667e-5 / (1.25e-6 * sL) - 10)``, clamped to 0 to 31,
+``icode = round(1.53334e-4 / (1.25e-6 * sL) - 16)``, clamped to 0 to 31,
 
-where sL is the slope at the lock point in div edges per reference cycle per volt. The ladder and the pump unit both scale with VDD, so the nominal 0.14 V step serves at every supply. The divider's rstb is released at a fixed reference edge as each count gate opens. The counter on div is Gray-coded and synchronised into the reference domain, and a count that never comes reads as zero. Lock is declared after 256 reference cycles with no wide flag and the 64-cycle count within 1 of 64, and lost on 4 wide flags in 64 cycles or a count off by 3 or more, which restarts calibration. Calibration fails only when the loop has not locked 8 us after reset, and the sequencer then holds the PFD off and sets the failure flag.
+where sL is the slope at the lock point in div edges per reference cycle per volt. The ladder and the pump unit both scale with VDD, so the nominal 0.14 V step serves at every supply. The loop is released from the preset level (low, mid or high) at which the kept band's count lay nearest its target, 64 at mid and 128 at low and high, so that C1 starts nearer the lock point. The divider's rstb is released at a fixed reference edge as each count gate opens. The counter on div is Gray-coded and synchronised into the reference domain, and a count that never comes reads as zero. Lock is declared after 256 reference cycles with no wide flag and the 64-cycle count within 1 of 64, and lost on 4 wide flags in 64 cycles or a count off by 3 or more, which restarts calibration. Calibration fails only when the loop has not locked 8 us after reset, and the sequencer then holds the PFD off and sets the failure flag.
 
 .. list-table::
    :header-rows: 1
