@@ -210,9 +210,9 @@ The model bench characterises the blocks at its corner (bench/model), fits the m
      - 1.08
      - 0.87
      - 1.47
-   * - cold start to within 5 ps, worst N (us)
+   * - cold start to within 5 ps, worst N (us), run of fae673d
      - 4.06
-     - 4.86
+     - 4.78
      - 3.85
    * - pump codes that calibration can return, N = 10 / 12 / 14
      - 6-7 / 7-8 / 6-8
