@@ -115,7 +115,8 @@ module sagtic_sequencer #(
 
   // the loop is released from the preset level whose count of the kept band lay nearest its target, 64 at mid and
   // the gain gate at low and high, so that it starts nearer its lock point. at ss and N = 14 the band kept counts 55
-  // of 64 at mid and 138 of 128 at high, so the mid level left the ring 14% slow and the loop slipped cycles for 1 us
+  // of 64 at mid and 138 of 128 at high, so from the mid level the ring ran 14% slow and the phase error decayed
+  // through the filter zero's 125 ns tail for about 1 us
   wire [10:0] mid_away  = 11'(count_mid > 10'd64 ? count_mid - 10'd64 : 10'd64 - count_mid) << 1;
   wire [10:0] high_away = 11'(count_high > 10'(GAIN_GATE) ? count_high - 10'(GAIN_GATE) : 10'(GAIN_GATE) - count_high);
   wire [10:0] low_away  = 11'(count > 10'(GAIN_GATE) ? count - 10'(GAIN_GATE) : 10'(GAIN_GATE) - count);

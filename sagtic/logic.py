@@ -27,13 +27,13 @@ RESET_BENCH = ROOT / "bench" / "logic" / "sagtic_reset_bench.sv"
 CODE_BENCH = ROOT / "bench" / "logic" / "sagtic_pump_code_bench.sv"
 
 DIVIDES = (10, 12, 14)
-BANDS = 8
-CODES = 32
+BANDS = model.BANDS
+CODES = model.CODES
 CENTRE_V = 0.37
-# Icp x slope at lock that the pump code aims for: 92 uA x 5 GHz/V / 12 / 250 MHz, on the halved r1
-GAIN_PRODUCT = 1.53334e-4
-UNIT_A = 1.25e-6
-CODE_OFFSET = 16
+# Icp x slope at lock that the pump code aims for, and the pump's UNIT_A x (CODE_OFFSET + icode), as the model has them
+GAIN_PRODUCT = model.GAIN_TARGET
+UNIT_A = model.UNIT_A
+CODE_OFFSET = model.CODE_OFFSET
 STEP_V = 0.07
 # the margin case locks this far under the highest lock point that calibration keeps
 MARGIN_CASE_V = 0.005
@@ -417,8 +417,8 @@ def steep_ring(fit, code=LOW_CASE_CODE, divide=12):
     wanted = GAIN_PRODUCT * divide * fit["fref"] / (UNIT_A * (CODE_OFFSET + code))
     factor = wanted / ring_slope(fit, band, vctrl)
     changed = json.loads(json.dumps(fit))
+    x = vctrl - CENTRE_V
     for name, (c0, c1, c2) in fit["ring"].items():
-        x = vctrl - CENTRE_V
         level = c0 + c1 * x + c2 * x * x
         c1, c2 = c1 * factor, c2 * factor
         changed["ring"][name] = [level - c1 * x - c2 * x * x, c1, c2]
