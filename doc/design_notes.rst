@@ -666,7 +666,7 @@ Replica with a share of vreg. The amplifier's inm was fed from vrep and vreg thr
 
 On the model bench, a share of 0.3 gave random jitter of 2.51 and 2.92 ps at tt and ss and supply jitter of 1.97 and 3.54 ps, but the check failed at ff (a doubled kick at 1.191 of its singles), and the tracking limit at ff, 0.466 V, stays short of 0.473 V. The spacing bench at tt gave untuned frequencies of 1.970 to 4.151 GHz around 2.987 GHz (-34.0% to +39.0%) in 809 CPU-s, so 0.3 of vreg leaves most of the spread. A share of 0.5 reached 0.473 and 0.485 V at tt and ss, but its check failed at ss (scatter 19.62 fs against 17.73 fs). A share of 0.4 with a 100-fin replica load reached 0.472 V at ff, 1 mV short, with 2.01 ps there.
 
-So the share of vreg that brings the tracking limit 10 mV above the top preset level at ff is the share at which the kick's recovery spoils the impulse-sensitivity check at ss. Sensing vreg also doubles the spacing bench's CPU, where CI already takes 214 of its 215 CPU-minutes. A noise run with more cycles between kicks would measure the whole recovery, and a retune that waits on the regulator needs a longer settle; both cost CPU that CI does not have.
+So the share of vreg that brings the tracking limit 10 mV above the top preset level at ff is the share at which the kick's recovery spoils the impulse-sensitivity check at ss. The recovery is the ring and regulator's own response to a charge on a tap, so it belongs in the noise estimate rather than being a fault of the run: the kick method assumes a clean phase step, and a regulator that senses vreg needs a method that takes the step after the recovery (more cycles between kicks, or a kick response fitted with the regulator's time constant) and a spacing retune that waits on the regulator's settling. Neither is built, and neither is shown out of reach. The levers not yet tried are those two measurements and a faster regulator loop (a larger driver diode, so that the pass gate's pole allows less compensation). Both measurements cost CPU, which sets how they must be built, not whether the design can meet the target.
 
 Regulator noise through the driver sink
 ---------------------------------------
@@ -744,7 +744,7 @@ At ff the ring gain asked for less current than the pump's lowest code gave (20 
 
 The filter change that halved R1 then placed every slice twice, 2.5 uA x (10 + icode), and kept the gain target per unit, so the codes stayed where they were. With the ring's gain at lock of 10 to 21 GHz/V, calibration's unclamped code was -0.31 and -0.19 at ff for N = 10 and 14 (the clamp at 0 then set the current, not calibration), 1.4 to 1.7 at tt and 6 to 9 at ss, and codes 13 to 31 were never used. The pump is now single slices again with a base of one 16-unit slice, 1.25 uA x (16 + icode), 20 to 58.75 uA, and the model, the logic's reference and the RTL's code arithmetic take the offset of 16 from one constant (CODE_OFFSET, written into rtl/sagtic_table_pkg.sv by rtl/make_table.py). The step at the lowest code that calibration returns is 1/19 of the current, 5.3%.
 
-The codes that calibration can return (the model bench's icodes, over the count errors that the logic allows) are 6 to 8 at tt, 15 to 17 at ss for N = 10 and 12 and 19 to 29 for N = 14, and 3 to 6 at ff (model bench at each corner, schematic fits, on this pump). Each set keeps two codes or more from both ends of 0 to 31. The sets only cover the three corners at their own temperatures; from the ring gain's rise of 1.61 to 1.64 times from 125 C to -40 C, ff at 125 C asks for about 1.6 times its current (codes 14 to 19), ss at -40 C about 0.6 times (codes 3 to 12) and tt at -40 C about 0.83 times (codes 2 to 4), so tt and ss at -40 C come close to the bottom. These are estimates: the model bench has no case at the other temperature end yet. The logic bench's steep case scales every band's slope about the typical lock point so that the gain target asks for code 2, and calibration returns code 2 there with Icp x slope 1.3% off target. On the finer step the neighbour case lands 4.6% off target, where it was +23.0% on 2.5 uA steps and listed as a miss, so it is no longer listed.
+The codes that calibration can return (the model bench's icodes, over the count errors that the logic allows) are 6 to 8 at tt, 15 to 17 at ss for N = 10 and 12 and 19 to 29 for N = 14, and 3 to 6 at ff (model bench of the clean-clone CI run of 23800bf, model fitted to schematic block runs). Each set keeps two codes or more from both ends of 0 to 31. The sets only cover the three corners at their own temperatures; from the ring gain's rise of 1.61 to 1.64 times from 125 C to -40 C, ff at 125 C asks for about 1.6 times its current (codes 14 to 19), ss at -40 C about 0.6 times (codes 3 to 12) and tt at -40 C about 0.83 times (codes 2 to 4), so tt and ss at -40 C come close to the bottom. These are estimates: the model bench has no case at the other temperature end yet. The logic bench's steep case scales every band's slope about the typical lock point so that the gain target asks for code 2, and calibration returns code 2 there with Icp x slope 1.3% off target (logic bench, ``signoff sim signoff/sagtic.toml logic`` on 23800bf). On the finer step the neighbour case lands 4.6% off target, where it was +23.0% on 2.5 uA steps and listed as a miss, so it is no longer listed.
 
 Release level after calibration
 -------------------------------
