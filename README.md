@@ -99,7 +99,7 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 The last clean-clone run of `.ci/run` (commit 23800bf, on this machine with 8 cores, empty HOME, shared/ beside the clone, nothing else running) took 35 minutes of wall time and 208 CPU-minutes (12,342 s user, 158 s system). It ended SIGNOFF PASS with exit 0: spec 21 of 21 items met in 27 minutes and faults 3 of 3 caught in 7 minutes (the pump-ratio fault runs only in the release run), with 392 unit tests passed. The benches' own CPU figures were model 1,616, 1,466 and 1,700 CPU-s at tt, ss and ff, loop 949, 659 and 941, spacing 545, 550 and 571, spur 111, 129 and 255, and logic 21. Read from the run folder's file times, the benches took tuning 1 to 5 of their 30 minutes, model 20 to 21 of 90, loop 13 to 18 of 90, spacing 6 to 8 of 60, spur 3 to 7 of 30, logic under 1 of 10 and flow 9 of 65, so each has well over a third to spare.
 
-A second clean-clone run, of commit fae673d, which differs from 23800bf in the sequencer's release level and in documents, also ended SIGNOFF PASS with exit 0 (spec 21 of 21, faults 3 of 3, 392 unit tests), but took 46 minutes of wall time and 280 CPU-minutes (16,588 s user, 202 s system). Its benches made the same runs with the same figures as in the run of 23800bf (the spacing bench at tt, for one, made the same 78 runs and read the same spacings) and every bench's CPU figure was 33 to 46% higher (spacing 742 against 545 CPU-s at tt, model 2,231 against 1,616), so the machine was slower or shared during that run rather than the work larger. The figure of 208 CPU-minutes from the quiet run is the one taken against the bound, and a quiet rerun of fae673d has not been made.
+A second clean-clone run, of commit fae673d, which differs from 23800bf in the sequencer's release level and in documents, also ended SIGNOFF PASS with exit 0 (spec 21 of 21, faults 3 of 3, 392 unit tests), but took 46 minutes of wall time and 280 CPU-minutes (16,588 s user, 202 s system). Its benches made the same runs with the same figures as in the run of 23800bf (the spacing bench at tt, for one, made the same 78 runs and read the same spacings) and every bench's CPU figure was 33 to 46% higher (spacing 742 against 545 CPU-s at tt, model 2,231 against 1,616), so the machine was slower or shared during that run rather than the work larger. The last clean-clone run, of commit 7316d8d (fae673d with the logic reference taking its constants from the model, and documents), ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 30 minutes, faults 3 of 3 in 8 minutes, flow clock fault -1.736 ns, 392 unit tests) in 38 minutes of wall time and 229 CPU-minutes (13,588 s user, 173 s system), again with the same figures and bench CPU 14 to 21% above the run of 23800bf (model 1,763, 1,647 and 1,850 CPU-s, loop 994, 702 and 973, spacing 653, 653 and 661, spur 142, 148 and 277). Its benches took tuning 2 to 6 of their 30 minutes, model 22 to 24 of 90, loop 14 to 19 of 90, spacing 8 to 9 of 60, spur 4 to 7 of 30, logic under 1 of 10 and flow 10 of 65. Of three clean-clone runs of the same work, one took 208 CPU-minutes and two took 229 and 280, so the 215 CPU-minute bound is not shown to hold on this machine; signoff/pending holds that as ci_cpu_total.
 
 The run of 6248600 took 214 CPU-minutes; the pump of 1.25 uA x (16 + icode) has half the switch devices of the doubled pump, which took about 300 CPU-s off the loop bench. 208 CPU-minutes is inside the 215 CPU-minutes that CI's CPU total must stay within for a two-core machine, and a two-core run has not been made. `signoff run signoff/sagtic.toml --release` has not run on the current design.
 
