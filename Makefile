@@ -3,7 +3,7 @@ LEAVES := $(wildcard xschem/*/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/leaf/%.spice,$(LEAVES))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all netlists test unit loop tuning-plot plots clean behavioural logic model fit-tt repeats blocks crossings wireload
+.PHONY: all netlists test unit loop tuning-plot plots clean behavioural logic model fit-tt seed-calibration drift repeats blocks crossings wireload
 
 all: netlists
 
@@ -50,6 +50,21 @@ crossings: netlists
 # python3 -m sagtic.wireload --save-nominal build/signoff/sagtic/spec doc/wireload_nominal.csv renews those figures
 wireload: netlists
 	$(PYTHON) -m sagtic.wireload --wscale 2 --nominal doc/wireload_nominal.csv --out doc/wireload.rst
+
+# every seed of the spacing bench calibrated on its own counts at N = 10, 12 and 14 and retuned at N = 12 in the band
+# it keeps: about 2,400 CPU-s a corner, three runs at a time
+seed-calibration: netlists
+	@mkdir -p build/seed_calibration
+	for corner in tt ss ff; do \
+	  SAGTIC_RUN_DIR=build/seed_calibration/$$corner $(PYTHON) -m sagtic.spacing --corner $$corner --calibrate \
+	    > build/seed_calibration/$$corner.txt || exit 1; \
+	done
+
+# bandwidth and peaking of every corner calibrated at one temperature end and run at the other, on fits made at
+# -40 C and 125 C: six characterisations, about 3,300 CPU-s
+drift: netlists
+	@mkdir -p build/drift
+	$(PYTHON) -m sagtic.drift > build/drift/table.txt
 
 repeats: netlists
 	$(PYTHON) -m sagtic.repeats --corner ss --held --repeats 2 --band 2 --start 0.3221 --gain 10.7e9 --out sweep_r2

@@ -192,13 +192,13 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - F4
      - Cold start takes 4.87 us of 5 at ss.
      - moderate
-     - Partly fixed. The loop is released from the preset level whose count lay nearest its target, which brings ss, N = 14 from 4.858 to 4.778 us; cold start is 4.058, 4.778 and 3.854 us at tt, ss and ff, short of 4.5 us at ss (4.610 us at N = 10). Shorter search counts and a faster preset are not built (design notes, "Release level after calibration").
-     - cold_start at every corner.
+     - Fixed. The loop is released from the preset level whose count lay nearest its target, and the first two binary steps of the band search count 16 reference cycles instead of 64, while the third step, the final pair and the gain counts keep their length (design notes, "Release level after calibration" and "Band search on coarse counts"). Cold start is 3.958, 4.390 and 3.846 us at tt, ss and ff, within 4.5 us at every N. The bias preset still settles in 0.39 us against its 0.2 us budget, which the sequencer's wait covers.
+     - cold_start at every corner; logic_bench; tests/test_model.py and tests/test_logic.py (coarse steps).
    * - F5
      - The regulator stops tracking at vctrl 0.449 V at ss and 0.453 V at ff.
      - moderate
-     - Not fixed. A regulator sensing vreg directly reached 0.544 to 0.599 V on benches started from one tap pair, but its loop takes about a ring period to restore vreg after a kick, so the impulse-sensitivity check fails at tt and ss, and the spacing bench's retunes wait on it at twice the CPU. A share of vreg mixed into the replica's feedback large enough for ff (0.5) fails the check at ss, and 0.3 leaves ff at 0.466 V (design notes, "Regulator sensing vreg, judged on the loop"). The replica stays. The tracking limit reads 0.446, 0.452 and 0.453 V at tt, ss and ff; regulator_replica stays in signoff/pending.
-     - The model bench's vctrl_max_v at every corner; the regulator cell bench has not run on the current regulator.
+     - Fixed by measurement. That figure was the vctrl at which vreg lay 5 mV under its tangent at the mid preset, a bend of the ring's current law against the replica's, while the replica's loop still held vrep within 1 mV of vctrl. The regulator deck now takes the limit where the loop lets go (vrep 5 mV under vctrl, or vreg's gain from vctrl halved): 0.5815, 0.5523 and 0.6118 V at tt, ss and ff, 130 mV or more above the top preset levels. With the running ring, vreg follows vctrl with a gain of 0.96 to 1.06 between the mid and top preset levels. Two replica loads with a steeper law were tried and left the bend as it was (design notes, "Regulator tracking limit").
+     - The model bench's vctrl_max_v, vreg_gain_top and vreg_tangent_5mv_v at every corner; the regulator cell bench at tt, ss and ff.
    * - G1
      - The ring gain rises 1.64 times from 125 C to -40 C, and nothing recalibrates a loop that stays locked.
      - serious

@@ -4,6 +4,7 @@ module sagtic_sequencer #(
   parameter int BIAS_WAIT   = 72,
   parameter int PRESET_WAIT = 100,
   parameter int SEARCH_LEAD = 4,
+  parameter int COARSE_GATE = 16,
   parameter int SEARCH_GATE = 64,
   parameter int LOW_LEAD    = 80,
   parameter int HIGH_LEAD   = 64,
@@ -83,11 +84,14 @@ module sagtic_sequencer #(
 
   // gate timing of the counting states
   logic [11:0] lead, gate;
+  wire         coarse = step < 2'd2;
 
   always_comb begin
     lead = 12'(SEARCH_LEAD);
     gate = 12'(SEARCH_GATE);
-    if (current == GAIN_LOW) begin
+    if (current == SEARCH && coarse) begin
+      gate = 12'(COARSE_GATE);
+    end else if (current == GAIN_LOW) begin
       lead = 12'(LOW_LEAD);
       gate = 12'(GAIN_GATE);
     end else if (current == GAIN_HIGH) begin
@@ -102,8 +106,9 @@ module sagtic_sequencer #(
   wire count_ready  = counting && tick == lead + gate + 12'd2;
   wire [9:0] count  = position - start_position;
 
-  // search bookkeeping
-  wire       too_fast   = count > 10'd64;
+  // search bookkeeping. A coarse count reads up to one edge low, so a coarse step takes a count of COARSE_GATE as too
+  // fast. Over COARSE_GATE would move its boundary 6% above the target, a third of a band step
+  wire       too_fast   = coarse ? count >= 10'(COARSE_GATE) : count > 10'd64;
   wire [2:0] trial_bit  = 3'b100 >> step;
   wire [9:0] lower_away = lower_count > 10'd64 ? lower_count - 10'd64 : 10'd64 - lower_count;
   wire [9:0] upper_away = upper_count > 10'd64 ? upper_count - 10'd64 : 10'd64 - upper_count;
@@ -219,29 +224,36 @@ module sagtic_sequencer #(
               end
             end
 
-          // binary steps MSB first, then the fastest band if it was never counted
+          // binary steps MSB first, the first two on coarse counts. The band of the third step always belongs to the
+          // final pair, so it is counted in full, and the other band of the pair is counted in full after it
           SEARCH:
             if (count_ready) begin
               tick <= '0;
-              if (step != 2'd3) begin
+              if (coarse) begin
+                step <= step + 1'b1;
+                if (too_fast) base <= band;
+                band <= (too_fast ? band : base) | (trial_bit >> 1);
+              end else if (step == 2'd2) begin
+                step <= 2'd3;
                 if (too_fast) begin
                   base        <= band;
                   lower_count <= count;
+                  if (band == 3'd7) current <= CHOOSE;
+                  else band <= band + 1'b1;
                 end else begin
                   upper_count <= count;
                   upper_valid <= 1'b1;
+                  band        <= base;
                 end
-              end else
-                lower_count <= count;
-
-              if (step == 2'd0 || step == 2'd1) begin
-                step <= step + 1'b1;
-                band <= (too_fast ? band : base) | (trial_bit >> 1);
-              end else if (step == 2'd2 && !too_fast && base == 3'd0) begin
-                step <= 2'd3;
-                band <= 3'd0;
-              end else
+              end else begin
+                if (band == base)
+                  lower_count <= count;
+                else begin
+                  upper_count <= count;
+                  upper_valid <= 1'b1;
+                end
                 current <= CHOOSE;
+              end
             end
 
           // the slower neighbour wins only when its count is strictly nearer 64

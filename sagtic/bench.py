@@ -244,6 +244,8 @@ def model_bench(args):
     for name, seconds in cpu.items():
         report(f"cpu_s_{name}", seconds, 1)
     report("vctrl_max_v", fit["regulator"]["vctrl_max_v"])
+    report("vreg_gain_top", fit["regulator"]["gain_top"], 3)
+    report("vreg_tangent_5mv_v", fit["regulator"]["tangent_5mv_v"])
 
     model = figures.attempt("model", lambda: importlib.import_module("sagtic.model"))
     noise = figures.attempt("noise", lambda: importlib.import_module("sagtic.noise"))

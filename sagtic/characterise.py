@@ -224,8 +224,9 @@ def read_pump(log):
 
 
 def read_regulator(log):
-    values = fitting.parse_values(log, ["regulator_pole_hz", "vctrl_max_v"])
-    return {"pole_hz": values["regulator_pole_hz"], "vctrl_max_v": values["vctrl_max_v"]}
+    values = fitting.parse_values(log, ["regulator_pole_hz", "vctrl_max_v", "vreg_tangent_5mv_v"])
+    return {"pole_hz": values["regulator_pole_hz"], "vctrl_max_v": values["vctrl_max_v"],
+            "tangent_5mv_v": values["vreg_tangent_5mv_v"]}
 
 
 def read_timing(log):
@@ -278,6 +279,8 @@ def characterise(setting, log=print, workers=WORKERS):
         current = fitting.line([run["vctrl_v"] for run in runs], [run["ring_a"] for run in runs])
         # the DC gain is taken with the running ring as the load, which the regulator deck's static load only approximates
         tracking = (runs[-1]["vreg_v"] - runs[0]["vreg_v"]) / (runs[-1]["vctrl_v"] - runs[0]["vctrl_v"])
+        # the same with the running ring between the mid and top preset levels, where the regulator must still track
+        top = (runs[-1]["vreg_v"] - runs[1]["vreg_v"]) / (runs[-1]["vctrl_v"] - runs[1]["vctrl_v"])
         scale, exponent = fitting.power_law([run["vreg_v"] for run in runs], [run["ring_a"] for run in runs])
         load = {"ring0": scale, "ringexp": exponent}
         log(f"lock band {band} at {LOCK_HZ / 1e9:g} GHz, ring load {scale * 1e3:.3f} mA at vreg 0.37 V, exponent {exponent:.3f}")
@@ -294,7 +297,7 @@ def characterise(setting, log=print, workers=WORKERS):
     fit = {"corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp,
            "rspread": setting.params["rspread"], "cspread": setting.params["cspread"], "fref": REFERENCE_HZ,
            "vpre": vpre, "ring": ring, "ring_current": current, "pump": pump, "filter": filter_values(setting),
-           "regulator": read_regulator(regulator_log) | {"gain": tracking}, "pfd": pfd, "divider": divider,
+           "regulator": read_regulator(regulator_log) | {"gain": tracking, "gain_top": top}, "pfd": pfd, "divider": divider,
            "settle": read_settle(settle_log)}
     return fitting.validate(fit), cpu
 

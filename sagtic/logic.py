@@ -159,7 +159,8 @@ def sequencer_timing():
     """Parameter defaults of the sequencer, read from its source so that the two never drift apart."""
     text = (RTL / "sagtic_sequencer.sv").read_text()
     found = {name: int(value) for name, value in re.findall(r"parameter int (\w+)\s*=\s*(\d+)", text)}
-    needed = ("BIAS_WAIT", "PRESET_WAIT", "SEARCH_LEAD", "SEARCH_GATE", "LOW_LEAD", "HIGH_LEAD", "GAIN_GATE")
+    needed = ("BIAS_WAIT", "PRESET_WAIT", "SEARCH_LEAD", "COARSE_GATE", "SEARCH_GATE", "LOW_LEAD", "HIGH_LEAD",
+              "GAIN_GATE")
     missing = [name for name in needed if name not in found]
     if missing:
         raise LogicError(f"sagtic_sequencer.sv has no parameter {', '.join(missing)}")
@@ -179,9 +180,10 @@ def count_range(fit, band, level, cycles, divide, settle_v=0.0):
 
 
 def settle_errors(fit):
-    """Signed bound of the mean vpre error over each gate: the mid count comes from below, the high count from
-    below after the mid level, and the low count from above after the high level. A second high count, of the
-    faster neighbour, starts at the high level and stays within the first one's bound."""
+    """Signed bound of the mean vpre error over each gate: the mid counts come from below, the high count from
+    below after the mid level, and the low count from above after the high level. Each mid count is bounded as if it
+    were the first, and a coarse one over its own shorter gate. A second high count, of the faster neighbour, starts
+    at the high level and stays within the first one's bound."""
     timing = sequencer_timing()
     period = 1 / fit["fref"]
     tau = fit["settle"]["preset_s"] / math.log(100)
@@ -192,25 +194,30 @@ def settle_errors(fit):
 
     start = (timing["BIAS_WAIT"] + timing["PRESET_WAIT"] + timing["SEARCH_LEAD"]) * period - fit["settle"]["bias_s"]
     mid = -levels["mid"] * math.exp(-start / tau) * tau / (timing["SEARCH_GATE"] * period)
+    coarse = mid * timing["SEARCH_GATE"] / timing["COARSE_GATE"]
     high = -mean_error(levels["high"] - levels["mid"], timing["HIGH_LEAD"], timing["GAIN_GATE"])
     low = mean_error(levels["high"] - levels["low"], timing["LOW_LEAD"], timing["GAIN_GATE"])
-    return {"mid": mid, "low": low, "high": high}
+    return {"coarse": coarse, "mid": mid, "low": low, "high": high}
 
 
 def search_outcomes(fit, divide):
     """Every (band, mid count range, faster) that the logic's search can end in, given the count ranges. faster is
-    (band, mid count range) of the final code when its slower neighbour was kept instead, and None otherwise."""
+    (band, mid count range) of the final code when its slower neighbour was kept instead, and None otherwise.
+    The first two binary steps count COARSE_GATE cycles and take a count of COARSE_GATE as too fast. The third
+    counts SEARCH_GATE cycles, and the other band of the final pair is then counted afresh over SEARCH_GATE."""
     errors = settle_errors(fit)
     timing = sequencer_timing()
+    coarse_gate = timing["COARSE_GATE"]
 
     def counts(band):
         return count_range(fit, band, "mid", timing["SEARCH_GATE"], divide, errors["mid"])
 
+    def coarse_counts(band):
+        return count_range(fit, band, "mid", coarse_gate, divide, errors["coarse"])
+
     outcomes = set()
 
     def finish(base, lower, upper):
-        if lower is None:
-            lower = counts(base)
         for low_count in range(lower[0], lower[1] + 1):
             if upper is None:
                 outcomes.add((base, lower, None))
@@ -221,18 +228,26 @@ def search_outcomes(fit, divide):
                 else:
                     outcomes.add((base, lower, None))
 
-    def step(base, bit, lower, upper):
-        if bit == 0:
-            finish(base, lower, upper)
-            return
-        trial = base | bit
+    def last_step(base):
+        trial = base | 1
         low, high = counts(trial)
         if high > 64:
-            step(trial, bit >> 1, (max(low, 65), high), upper)
+            finish(trial, (max(low, 65), high), counts(trial + 1) if trial + 1 < BANDS else None)
         if low <= 64:
-            step(base, bit >> 1, lower, (low, min(high, 64)))
+            finish(base, counts(base), (low, min(high, 64)))
 
-    step(0, 4, None, None)
+    def step(base, bit):
+        if bit == 1:
+            last_step(base)
+            return
+        trial = base | bit
+        low, high = coarse_counts(trial)
+        if high >= coarse_gate:
+            step(trial, bit >> 1)
+        if low < coarse_gate:
+            step(base, bit >> 1)
+
+    step(0, 4)
     return outcomes
 
 

@@ -19,6 +19,7 @@ LADDER_STEP_V = 0.07
 CEILING_MARGIN_V = 0.02
 MID_CYCLES = 64
 SIDE_CYCLES = 128
+COARSE_CYCLES = 16
 UNIT_A = 1.25e-6
 CODE_OFFSET = 16
 # 92 uA x 5 GHz/V / 12 / 250 MHz, the planned Icp x Kv / (N fref) on the halved r1
@@ -169,9 +170,10 @@ def pump_code(c_lo, c_mid, c_hi):
     return min(max(code, 0), CODES - 1)
 
 
-def counts(fit, band, divide, vsel):
-    """The ideal count of div edges: 64 reference cycles at vsel mid, 128 at low and high."""
-    cycles = MID_CYCLES if vsel == "mid" else SIDE_CYCLES
+def counts(fit, band, divide, vsel, cycles=None):
+    """The ideal count of div edges: 64 reference cycles at vsel mid, 128 at low and high, unless cycles is given."""
+    if cycles is None:
+        cycles = MID_CYCLES if vsel == "mid" else SIDE_CYCLES
     level = number(fit, "vpre", vsel)
     rate = ring_frequency(fit, band, level) / (divide * positive(fit, "fref"))
     return max(math.floor(rate * cycles), 0)
@@ -179,11 +181,14 @@ def counts(fit, band, divide, vsel):
 
 def search(fit, divide):
     """The band search on the counts at vpre mid, as (band, faster). faster is the final code of the binary steps
-    when its slower neighbour was kept instead, and None otherwise."""
+    when its slower neighbour was kept instead, and None otherwise. The first two steps count 16 cycles, where a
+    count of 16 already means too fast, and the third counts 64 like the final pair."""
     band = 0
-    for bit in (4, 2, 1):
-        if counts(fit, band + bit, divide, "mid") > MID_CYCLES:
+    for bit in (4, 2):
+        if counts(fit, band + bit, divide, "mid", COARSE_CYCLES) >= COARSE_CYCLES:
             band += bit
+    if counts(fit, band + 1, divide, "mid") > MID_CYCLES:
+        band += 1
     if band == BANDS - 1:
         return band, None
     final, slower = (abs(counts(fit, code, divide, "mid") - MID_CYCLES) for code in (band, band + 1))
@@ -191,10 +196,10 @@ def search(fit, divide):
 
 
 def band_choice(fit, divide):
-    """Three binary steps MSB first (a count over 64 means a slower band is needed), then the final code or its
-    slower neighbour, whichever count lies nearer 64. A tie keeps the final code. When every band is too slow the
-    search ends at band 0, and when every band is too fast at band 7. This is the search alone, which needs the
-    counts at vpre mid only. calibration_band adds the check at the top of the ladder."""
+    """Three binary steps MSB first (a count over 64, or of 16 or more on the two coarse steps, means a slower band is
+    needed), then the final code or its slower neighbour, whichever count lies nearer 64. A tie keeps the final code.
+    When every band is too slow the search ends at band 0, and when every band is too fast at band 7. This is the
+    search alone, which needs the counts at vpre mid only. calibration_band adds the check at the top of the ladder."""
     return search(fit, divide)[0]
 
 

@@ -38,6 +38,7 @@ FIRST_GAIN_HZ_PER_V = 16e9
 SLOPE_STEP_V = 0.02
 # a secant step larger than this is cut to it, so one seed far off 3.0 GHz cannot leave the window
 LARGEST_STEP_V = 0.08
+MID = 1
 JOBS = 3
 
 
@@ -202,7 +203,7 @@ def resumed(text, state, running):
 
 
 def ending(stop, names):
-    probes = " ".join(f"v({node})" for node in ["i", "q", "ib", "qb", "vreg", *GATES, *GATES.values()])
+    probes = " ".join(f"v({node})" for node in ["i", "q", "ib", "qb", "vreg", "vctrl", *GATES, *GATES.values()])
     lines = [f".tran 1p {stop:.6e} 0 {MAX_STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
              "set wr_vecnames", "shell sh cpu.sh cpu_before", "run", "shell sh cpu.sh cpu_after",
              f"wrdata waves.txt {probes}", "let last = length(time) - 1"]
@@ -232,19 +233,19 @@ class Bench:
         self.netlists = {}
         self.cpu = 0.0
 
-    def run(self, band, dvctrl, seed=None, full=True, start=None):
+    def run(self, band, dvctrl, seed=None, full=True, start=None, level=MID):
         """One ring run. A short run gives only the frequency, a full one the spacings after the buffers settle.
         Given a settled earlier run in start, the run resumes from that run's end state, and otherwise it starts
-        from the deck's snapshot of the taps."""
+        from the deck's snapshot of the taps. level selects the preset level that dvctrl is taken from."""
         origin = start if start is not None and start["settled"] else None
-        key = (band, round(dvctrl, 7), seed, full, origin["key"] if origin else None)
+        key = (band, round(dvctrl, 7), seed, full, origin["key"] if origin else None, level)
         if key not in self.runs:
             try:
-                found = self.simulate(band, dvctrl, seed, full, origin)
+                found = self.simulate(band, dvctrl, seed, full, origin, level)
             except spice.SimulationError:
                 if origin is None:
                     raise
-                found = self.simulate(band, dvctrl, seed, full, None)
+                found = self.simulate(band, dvctrl, seed, full, None, level)
             self.runs[key] = found | {"key": key}
         return self.runs[key]
 
@@ -268,25 +269,26 @@ class Bench:
                     self.netlists[seed] = text, offsets
             return self.netlists[seed]
 
-    def simulate(self, band, dvctrl, seed, full, origin):
+    def simulate(self, band, dvctrl, seed, full, origin, level=MID):
         if full:
             settle = SETTLE_S if origin is None else RESUMED_SETTLE_S
-            return self.attempt(band, dvctrl, seed, full, origin, settle + (CYCLES + 3) / TARGET_HZ)
+            return self.attempt(band, dvctrl, seed, full, origin, settle + (CYCLES + 3) / TARGET_HZ, level=level)
 
         # a seed whose offsets slow the ring below 2 GHz gives too few edges in the short run, so that run is made
         # once more at twice the length
         stop = SHORT_S if origin is None else RESUMED_SHORT_S
         try:
-            return self.attempt(band, dvctrl, seed, full, origin, stop)
+            return self.attempt(band, dvctrl, seed, full, origin, stop, level=level)
         except measure.MeasureError:
-            return self.attempt(band, dvctrl, seed, full, origin, 2 * stop, "_long")
+            return self.attempt(band, dvctrl, seed, full, origin, 2 * stop, "_long", level)
 
-    def attempt(self, band, dvctrl, seed, full, origin, stop, suffix=""):
+    def attempt(self, band, dvctrl, seed, full, origin, stop, suffix="", level=MID):
         text, offsets = self.netlist(seed)
-        text = characterise.set_params(text, {"band": band, "dvctrl": dvctrl, "wscale": self.wscale})
+        text = characterise.set_params(text, {"band": band, "dvctrl": dvctrl, "wscale": self.wscale, "level": level})
         if origin is not None:
             text = resumed(text, origin["state"], self.running)
-        kind = ("" if full else "_short") + ("_resumed" if origin is not None else "") + suffix
+        kind = ("" if level == MID else f"_{fitting.LEVELS[level]}") + ("" if full else "_short") + \
+            ("_resumed" if origin is not None else "") + suffix
         folder = self.setting.folder / f"b{band}_s{seed or 0}_{dvctrl * 1e3:+.3f}mV{kind}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "cpu.sh").write_text(CPU_SCRIPT)
@@ -313,7 +315,8 @@ class Bench:
             self.cpu += cpu
         return {"band": band, "dvctrl": dvctrl, "seed": seed, "spacings": values, "frequency": 1 / period,
                 "resumed": origin is not None, "settled": full or origin is not None, "state": state,
-                "vreg": float(table["v(vreg)"][late].mean()), "devices": len(offsets), "cpu": cpu,
+                "vreg": float(table["v(vreg)"][late].mean()), "vctrl": float(table["v(vctrl)"][late].mean()),
+                "level": level, "devices": len(offsets), "cpu": cpu,
                 "offsets": np.array(list(offsets.values())) if offsets else None}
 
     def slope(self, band, dvctrl):
@@ -360,12 +363,86 @@ def band_search(bench, log, lift=0.0):
     return model.band_choice(fit, loop.DIVIDE)
 
 
+# calibration on each seed's own counts
+
+DIVIDES = (10, 12, 14)
+# the seed's curves are written on a unit axis, vpre low at -1 and high at +1 from the centre, since calibration
+# reads each band only at the three preset levels
+UNIT_LEVELS = {"low": fitting.CENTRE_V - 1, "mid": fitting.CENTRE_V, "high": fitting.CENTRE_V + 1}
+
+
+class SeedCalibration:
+    """Calibration of one seed at N = 10, 12 and 14 from short runs at the preset levels, each resumed from the
+    settled run without offsets. The band search reads vpre mid alone, and only the band it ends on and its faster
+    neighbour are run at vpre low and high, as the logic counts them."""
+
+    def __init__(self, bench, seed):
+        self.bench = bench
+        self.seed = seed
+        self.levels = {}
+
+    def frequency(self, band, level):
+        if (band, level) not in self.levels:
+            found = self.bench.run(band, 0.0, self.seed, full=False, start=self.bench.root,
+                                   level=fitting.LEVELS.index(level))
+            self.levels[band, level] = found
+        return self.levels[band, level]["frequency"]
+
+    def curve(self, band, levels):
+        x = [UNIT_LEVELS[level] - fitting.CENTRE_V for level in levels]
+        y = [self.frequency(band, level) for level in levels]
+        return list(np.polyfit(x, y, len(levels) - 1)[::-1]) + [0.0] * (3 - len(levels))
+
+    def calibrate(self, divide):
+        """{band, icode, counts, lock_v} that calibration keeps, or {failure} with its reason."""
+        searched = {"fref": loop.REFERENCE_HZ, "vpre": UNIT_LEVELS,
+                    "ring": loop.MeasuredRing(lambda band, level: {"ring_hz": self.frequency(band, level)})}
+        band, faster = model.search(searched, divide)
+        ring = {name: self.curve(int(name), ["mid"]) for name in searched["ring"]}
+        for kept in {band, faster} - {None}:
+            ring[str(kept)] = self.curve(kept, fitting.LEVELS)
+        ladder = {"fref": loop.REFERENCE_HZ, "vpre": UNIT_LEVELS, "ring": ring}
+        try:
+            kept = model.calibration_band(ladder, divide)
+            low, mid, high = (model.counts(ladder, kept, divide, level) for level in fitting.LEVELS)
+            icode = model.pump_code(low, mid, high)
+        except model.CalibrationError as error:
+            return {"failure": str(error)}
+        if not low <= model.SIDE_CYCLES < high:
+            return {"failure": f"N = {divide}: band {kept} counts {low} at vpre low and {high} at vpre high, so its "
+                               f"lock point lies outside the ladder"}
+        slope = (high - low) / model.SIDE_CYCLES / (2 * model.LADDER_STEP_V)
+        return {"band": kept, "icode": icode, "counts": (low, mid, high),
+                "lock_v": (1 - mid / model.MID_CYCLES) / slope}
+
+
+def calibrate_seeds(bench, seeds, nominal, pool, log):
+    """Each seed's calibration at every N, with the count of seeds that keep another band than the part without
+    offsets and of those that find no lock point."""
+    found = dict(zip(seeds, pool.map(lambda seed: {divide: SeedCalibration(bench, seed).calibrate(divide)
+                                                    for divide in DIVIDES}, seeds)))
+    moved, failed = {}, {}
+    for divide in DIVIDES:
+        moved[divide] = sum("band" in found[seed][divide] and found[seed][divide]["band"] != nominal[divide]["band"]
+                            for seed in seeds)
+        failed[divide] = [seed for seed in seeds if "failure" in found[seed][divide]]
+    for seed in seeds:
+        log(f"seed {seed} calibration: " + ", ".join(
+            f"N = {divide} " + (f"band {result['band']} code {result['icode']} counts "
+                                f"{'/'.join(map(str, result['counts']))} lock {result['lock_v'] * 1e3:+.1f} mV"
+                                if "band" in result else f"fails ({result['failure']})")
+            for divide, result in found[seed].items()))
+    return found, moved, failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="quadrature spacing over seeded offsets at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="how many of the fixed seeds to run")
     parser.add_argument("--jobs", type=int, help="ngspice runs at a time, in place of $SAGTIC_JOBS")
     parser.add_argument("--wscale", type=float, default=1.0, help="wire load scale on ring, regulator and buffers")
+    parser.add_argument("--calibrate", action="store_true",
+                        help="run calibration on each seed's own counts and retune it in the band it keeps")
     args = parser.parse_args(argv)
     setting = loop.Setting(args.corner, "spacing")
     log = loop.notebook(setting, "spacing")
@@ -386,14 +463,31 @@ def main(argv=None):
         log(f"without offsets: band {band}, vctrl {nominal['dvctrl'] * 1e3:+.2f} mV from the mid preset, "
             f"{nominal['frequency'] / 1e9:.4f} GHz, {slope / 1e9:.2f} GHz/V, scaled spacings {' '.join(f'{value * 1e12:.3f}' for value in centred)} ps")
 
-        # every seed retuned from the nominal vctrl, as the loop would, its spacings scaled by its own period
+        seeds = SEEDS[:args.seeds]
         with ThreadPoolExecutor(workers) as pool:
-            runs = list(pool.map(lambda seed: bench.retune(band, nominal["dvctrl"], slope, seed),
-                                 SEEDS[:args.seeds]))
+            if args.calibrate:
+                # every seed calibrated on its own counts and retuned at N = 12 in the band it keeps, from vpre mid
+                typical = {divide: SeedCalibration(bench, None).calibrate(divide) for divide in DIVIDES}
+                for divide, result in typical.items():
+                    if "failure" in result:
+                        raise SpacingError(f"the part without offsets does not calibrate: {result['failure']}")
+                    log(f"without offsets, N = {divide}: band {result['band']}, code {result['icode']}, counts "
+                        f"{'/'.join(map(str, result['counts']))}, lock {result['lock_v'] * 1e3:+.1f} mV from vpre mid")
+                calibrated, moved, failed = calibrate_seeds(bench, seeds, typical, pool, log)
+                kept = [seed for seed in seeds if "band" in calibrated[seed][12]]
+                runs = list(pool.map(lambda seed: bench.retune(calibrated[seed][12]["band"], 0.0, slope, seed), kept))
+                for found in runs:
+                    if not model.WINDOW_V[0] <= found["vctrl"] <= model.WINDOW_V[1]:
+                        raise SpacingError(f"seed {found['seed']} is retuned to vctrl {found['vctrl']:.4f} V, outside "
+                                           f"the window of {model.WINDOW_V[0]} to {model.WINDOW_V[1]} V")
+            else:
+                # every seed retuned from the nominal vctrl, as the loop would, its spacings scaled by its own period
+                runs = list(pool.map(lambda seed: bench.retune(band, nominal["dvctrl"], slope, seed), seeds))
         samples = {}
         for found in runs:
             samples[found["seed"]] = scaled(found["spacings"], found["frequency"])
-            log(f"seed {found['seed']}: {found['untuned'] / 1e9:.4f} GHz at the nominal vctrl, "
+            start_at = f"at vpre mid in band {found['band']}" if args.calibrate else "at the nominal vctrl"
+            log(f"seed {found['seed']}: {found['untuned'] / 1e9:.4f} GHz {start_at}, "
                 f"{found['frequency'] / 1e9:.4f} GHz after {found['tries']} runs"
                 f"{'' if found['resumed'] else ' and a cold start'}, scaled spacings "
                 f"{' '.join(f'{value * 1e12:.3f}' for value in samples[found['seed']])} ps, "
@@ -416,11 +510,19 @@ def main(argv=None):
                ("mean_error_ps", np.max(np.abs(values.mean(axis=0) - ideal)) * 1e12, 3),
                ("nominal_error_ps", error * 1e12, 3), ("nominal_ghz", nominal["frequency"] / 1e9, 5),
                ("slope_ghz_per_v", slope / 1e9, 3),
-               ("untuned_ghz_low", untuned.min() / 1e9, 4), ("untuned_ghz_high", untuned.max() / 1e9, 4),
+               ("mid_ghz_low" if args.calibrate else "untuned_ghz_low", untuned.min() / 1e9, 4),
+               ("mid_ghz_high" if args.calibrate else "untuned_ghz_high", untuned.max() / 1e9, 4),
                ("retuned_ghz_low", frequencies.min() / 1e9, 4), ("retuned_ghz_high", frequencies.max() / 1e9, 4),
                ("offset_sigma_mv", np.std(offsets, ddof=1) * 1e3, 3),
                ("cold_started_seeds", sum(not found["resumed"] for found in runs), 0), ("band", band, 0),
                ("seeds", len(samples), 0), ("cpu_s_runs", bench.cpu, 1), ("cpu_s", cpu_seconds() - start, 1)]
+    if args.calibrate:
+        figures += [(f"seeds_moved_band_n{divide}", moved[divide], 0) for divide in DIVIDES]
+        figures += [(f"seeds_no_lock_n{divide}", len(failed[divide]), 0) for divide in DIVIDES]
+        codes = [calibrated[seed][divide]["icode"] for seed in calibrated for divide in DIVIDES
+                 if "icode" in calibrated[seed][divide]]
+        figures += [("seeds_cannot_calibrate", len({seed for divide in DIVIDES for seed in failed[divide]}), 0),
+                    ("seed_icode_min", min(codes), 0), ("seed_icode_max", max(codes), 0)]
     for name, value, digits in figures:
         report(name, float(value) if digits else value, digits)
     return 0

@@ -153,6 +153,16 @@ def test_band_search_keeps_the_count_nearer_64(fit, rates, band):
     assert {found for found, _ in logic.band_search(stepped_fit(fit, rates), 12)} == {band}
 
 
+def test_band_search_keeps_a_band_that_a_coarse_step_reads_either_way(fit):
+    # band 4 counts 15 or 16 of 16 and 63 of 64. Read fast, it is paired with band 5 (56), and read slow, the search
+    # ends on band 3 (71) and band 4 wins that pair, so both routes keep band 4
+    stepped = stepped_fit(fit, [1.4, 1.3, 1.2, 1.12, 0.9975, 0.88, 0.8, 0.7])
+    assert logic.count_range(stepped, 4, "mid", 16, 12, logic.settle_errors(stepped)["coarse"]) == (15, 16)
+    outcomes = logic.search_outcomes(stepped, 12)
+    assert {band for band, _, _ in outcomes} == {4}
+    assert {faster[0] if faster else None for _, _, faster in outcomes} == {None, 3}
+
+
 def test_band_search_at_both_ends(fit):
     assert {band for band, _ in logic.band_search(stepped_fit(fit, [0.6 - 0.05 * band for band in range(8)]), 12)} == {0}
     assert {band for band, _ in logic.band_search(stepped_fit(fit, [1.5] * 8), 12)} == {7}
@@ -215,16 +225,16 @@ def test_lock_point_matches_the_model(fit):
 
 
 def test_highest_kept_lock_point(fit):
-    # 0.4459 V less 20 mV under vpre high (0.4416 V), and vpre high itself under a 0.5 V ceiling
-    assert logic.highest_kept(fit) == pytest.approx(0.425882)
-    fit["regulator"]["vctrl_max_v"] = 0.5
+    # vpre high (0.4416 V) under the fitted 0.5815 V ceiling, and 0.4459 V less 20 mV under vpre high
     assert logic.highest_kept(fit) == pytest.approx(0.441641)
+    fit["regulator"]["vctrl_max_v"] = 0.445882
+    assert logic.highest_kept(fit) == pytest.approx(0.425882)
 
 
 def test_ceiling_cases_follow_the_fit(fit):
     found = {case.name: case for case in logic.cases(fit)}
-    assert logic.lock_point(found["ceiling"].fit, 0, 12) == pytest.approx(0.445882, abs=1e-9)
-    assert logic.lock_point(found["margin"].fit, 0, 12) == pytest.approx(0.420882, abs=1e-9)
+    assert logic.lock_point(found["ceiling"].fit, 0, 12) == pytest.approx(0.581489, abs=1e-9)
+    assert logic.lock_point(found["margin"].fit, 0, 12) == pytest.approx(0.436641, abs=1e-9)
     assert logic.expected(found["ceiling"].fit, 12) == {None: {0}}
     kept = logic.expected(found["margin"].fit, 12)
     assert list(kept) == [0] and kept[0][2][0] > 128
@@ -257,6 +267,7 @@ def test_count_range_of_a_known_rate(fit):
 def test_sequencer_timing_is_read_from_the_source():
     timing = logic.sequencer_timing()
     assert timing["SEARCH_GATE"] == 64 and timing["GAIN_GATE"] == 128
+    assert timing["COARSE_GATE"] == model.COARSE_CYCLES == 16
 
 
 def test_committed_table_matches_its_generator(fit):

@@ -104,6 +104,31 @@ def test_band_choice_keeps_the_nearer_count_in_both_orders():
     assert model.band_choice(synthetic(3.45e9 * 1.17 ** 3), 12) == 4
 
 
+def test_search_takes_its_first_two_steps_on_16_cycles(monkeypatch):
+    # band 4 counts 16 of 16, which is too fast, and 67 of 64. Bands 4 and 6 are counted over 16 cycles, band 5 (57)
+    # over 64 as the third step, and then the pair of bands 4 and 5 over 64
+    fit = synthetic(3.15e9 * 1.17 ** 4)
+    counted = []
+    counts = model.counts
+
+    def spy(fit, band, divide, vsel, cycles=None):
+        counted.append((band, cycles or model.MID_CYCLES))
+        return counts(fit, band, divide, vsel, cycles)
+
+    monkeypatch.setattr(model, "counts", spy)
+    assert model.search(fit, 12) == (4, None)
+    assert counted == [(4, 16), (6, 16), (5, 64), (4, 64), (5, 64)]
+
+
+def test_search_keeps_a_band_at_the_target_that_a_coarse_step_reads_fast():
+    # band 4 runs 0.1% fast and counts 16 of 16 but 64 of 64. The pair of bands 4 and 5 (54) keeps it, as three full
+    # steps would through the pair of bands 3 (74) and 4
+    fit = synthetic(3.003e9 * 1.17 ** 4)
+    assert [model.counts(fit, band, 12, "mid") for band in (3, 4, 5)] == [74, 64, 54]
+    assert model.counts(fit, 4, 12, "mid", model.COARSE_CYCLES) == 16
+    assert model.search(fit, 12) == (4, None)
+
+
 def test_band_choice_beyond_the_bands():
     # every band too slow returns band 0, every band too fast returns band 7
     assert model.band_choice(synthetic(2.9e9), 12) == 0

@@ -111,7 +111,7 @@ def test_a_resumed_run_without_solution_starts_cold(tmp_path, monkeypatch):
     settled = {"settled": True, "key": "earlier", "state": {"p1": 0.3}}
     tried = []
 
-    def simulate(band, dvctrl, seed, full, origin):
+    def simulate(band, dvctrl, seed, full, origin, level=1):
         tried.append(origin is not None)
         if origin is not None or not full:
             raise spice.SimulationError("no solution")
@@ -193,7 +193,7 @@ def test_each_run_of_a_seed_resumes_from_the_one_before(tmp_path, monkeypatch):
     found = bench(tmp_path)
     calls = []
 
-    def simulate(band, dvctrl, seed, full, origin):
+    def simulate(band, dvctrl, seed, full, origin, level=1):
         calls.append((dvctrl, full, origin["key"] if origin else None))
         # a ring 1.4 times too fast whose gain is 10 GHz/V
         return {"dvctrl": dvctrl, "seed": seed, "frequency": 4.2e9 + 10e9 * dvctrl, "resumed": origin is not None,
@@ -209,14 +209,14 @@ def test_each_run_of_a_seed_resumes_from_the_one_before(tmp_path, monkeypatch):
     assert tuned["untuned"] == pytest.approx(4.2e9) and tuned["frequency"] == pytest.approx(3e9)
     assert [(round(level, 4), full) for level, full, _ in calls] == [(0.0, False), (-0.08, False), (-0.12, True)]
     assert calls[0][2] == root["key"]
-    assert calls[1][2] == (3, 0.0, 7, False, root["key"])
-    assert calls[2][2] == (3, -0.08, 7, False, calls[1][2])
+    assert calls[1][2] == (3, 0.0, 7, False, root["key"], 1)
+    assert calls[2][2] == (3, -0.08, 7, False, calls[1][2], 1)
     assert tuned["tries"] == 3 and tuned["resumed"]
 
 
 def test_a_run_that_did_not_settle_is_not_resumed_from(tmp_path, monkeypatch):
     found = bench(tmp_path)
-    monkeypatch.setattr(found, "simulate", lambda band, dvctrl, seed, full, origin: {"settled": full, "origin": origin})
+    monkeypatch.setattr(found, "simulate", lambda band, dvctrl, seed, full, origin, level=1: {"settled": full, "origin": origin})
     cold = found.run(3, 0.0, full=False)
     assert found.run(3, 0.01, start=cold)["origin"] is None
     with pytest.raises(spacing.SpacingError):
@@ -232,3 +232,64 @@ def test_runs_at_a_time_from_the_environment(monkeypatch):
         monkeypatch.setenv("SAGTIC_JOBS", text)
         with pytest.raises(spacing.SpacingError):
             spacing.jobs()
+
+
+class CountedBench:
+    """Short runs whose frequency follows a table of band curves on the unit ladder, with every run kept."""
+
+    def __init__(self, curves):
+        self.curves = curves
+        self.root = None
+        self.calls = []
+
+    def run(self, band, dvctrl, seed=None, full=True, start=None, level=spacing.MID):
+        self.calls.append((band, level))
+        c0, c1, c2 = self.curves[band]
+        x = level - 1
+        return {"frequency": c0 + c1 * x + c2 * x * x}
+
+
+def typical_curves(scale=1.0):
+    # band 0 fastest, each band 9% slower, 20% of the mid frequency from mid to each ladder end
+    return {band: [scale * 3.3e9 / 1.09 ** band * factor for factor in (1, 0.2, -0.01)] for band in range(8)}
+
+
+def full_fit(curves):
+    ring = {str(band): [c0, c1, c2] for band, (c0, c1, c2) in curves.items()}
+    return {"fref": spacing.loop.REFERENCE_HZ, "vpre": spacing.UNIT_LEVELS, "ring": ring}
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.0, 1.2])
+def test_seed_calibration_keeps_the_band_of_the_reference(scale):
+    curves = typical_curves(scale)
+    for divide in spacing.DIVIDES:
+        found = spacing.SeedCalibration(CountedBench(curves), 5).calibrate(divide)
+        fit = full_fit(curves)
+        try:
+            band = spacing.model.calibration_band(fit, divide)
+        except spacing.model.CalibrationError:
+            assert "failure" in found
+            continue
+        counts = tuple(spacing.model.counts(fit, band, divide, level) for level in ("low", "mid", "high"))
+        assert found["band"] == band and found["counts"] == counts
+        assert found["icode"] == spacing.model.pump_code(*counts)
+        assert found["counts"][0] <= spacing.model.SIDE_CYCLES < found["counts"][2]
+
+
+def test_seed_calibration_reads_the_ladder_ends_of_the_kept_bands_only():
+    bench = CountedBench(typical_curves())
+    found = spacing.SeedCalibration(bench, 5).calibrate(12)
+    ends = {band for band, level in bench.calls if level != spacing.MID}
+    assert found["band"] in ends and len(ends) <= 2
+
+
+def test_a_seed_too_slow_for_every_band_cannot_calibrate():
+    found = spacing.SeedCalibration(CountedBench(typical_curves(0.5)), 5).calibrate(14 - 4)
+    assert "failure" in found and "band" not in found
+
+
+def test_a_lock_point_under_the_ladder_is_a_failure():
+    # shallow bands with band 2 1.7% over 3.0 GHz, so it is kept and counts over 128 at vpre low as well
+    curves = {band: [3.05e9 * 1.09 ** (2 - band), 2e7, 0.0] for band in range(8)}
+    found = spacing.SeedCalibration(CountedBench(curves), 5).calibrate(12)
+    assert "outside the ladder" in found["failure"]

@@ -179,7 +179,7 @@ def fake_runs(monkeypatch):
 
     def run_deck(setting, name, params=None):
         runs["model"].append((name, params))
-        return "regulator_pole_hz = 2.1e8\nvctrl_max_v = 0.452\n", 0.5
+        return "regulator_pole_hz = 2.1e8\nvctrl_max_v = 0.552\nvreg_tangent_5mv_v = 0.452\n", 0.5
 
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(characterise, "run_deck", run_deck)
@@ -201,7 +201,7 @@ def test_ring_fit_runs_the_ring_path_and_the_regulator_alone(tmp_path, monkeypat
 
     assert set(points) == {(4, level) for level in LEVELS}
     assert fit["vpre"] == LEVELS
-    assert fit["regulator"]["vctrl_max_v"] == pytest.approx(0.452)
+    assert fit["regulator"]["vctrl_max_v"] == pytest.approx(0.552)
     assert model.ring_frequency(fit, 4, 0.40) == pytest.approx(ring_hz(4, 0.40), rel=1e-6)
 
     band, vctrl, icode, counts = loop.presets(fit, loop.DIVIDE, band)

@@ -2,6 +2,8 @@
 .include "../../cells/regulator.spice"
 .include "../../cells/ring.spice"
 .option method=trap
+* 100 Gohm from every node to ground, as on the ring path, so that the operating point at vctrl 0.28 V solves at ff
+.option rshunt=1e11
 
 * control input: source, 1 kohm, two inverters
 .subckt drive source pin vdd vss

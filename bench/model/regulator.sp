@@ -47,13 +47,32 @@ meas ac pole when response=$&corner fall=1
 echo "regulator_gain = $&flat"
 echo "regulator_pole_hz = $&pole"
 
-* tracking from the mid preset upward, against the line through its first 10 mV
-dc vctrl $middle 0.62 0.002
+* tracking from the mid preset upward. the regulator stops tracking where its loop no longer holds the replica
+* to vctrl (vrep 5 mV under vctrl: the amplifier, driver or pass out of range), or where vreg's small-signal gain
+* from vctrl falls to half of its value over the first 10 mV, whichever comes first
+dc vctrl $middle 0.68 0.002
 let slope = (v(vreg)[5] - v(vreg)[0])/(v(vctrl)[5] - v(vctrl)[0])
-let error = v(vreg) - (v(vreg)[0] + slope*(v(vctrl) - v(vctrl)[0]))
+let hold = v(xregulator.vrep) - v(vctrl)
+let gain = deriv(v(vreg))/slope
 echo "tracking_slope = $&slope"
-let top = -1
-meas dc top when error=-5m fall=1
+let held = -1
+meas dc held when hold=-5m fall=1
+let halved = -1
+meas dc halved when gain=0.5 fall=1
+let top = held
+if halved > 0
+  if held < 0 | halved < held
+    let top = halved
+  end
+end
+echo "vctrl_hold_v = $&held"
+echo "vctrl_gain_half_v = $&halved"
 echo "vctrl_max_v = $&top"
+* where vreg first lies 5 mV under its tangent at the mid preset: the bend of the ring's current law against the
+* replica's, which the ring curves hold because the ring runs are taken through the regulator
+let error = v(vreg) - (v(vreg)[0] + slope*(v(vctrl) - v(vctrl)[0]))
+let bend = -1
+meas dc bend when error=-5m fall=1
+echo "vreg_tangent_5mv_v = $&bend"
 rusage time
 .endc

@@ -1,17 +1,19 @@
 * quadrature spacing, ring and buffers on the bias and regulator
 .param band=0 dvctrl=0 wscale=1
+* level 0, 1 and 2 select vpre low, mid and high, the calibration ladder
+.param level=1 select0={level > 1.5 ? 1 : 0} select1={level < 0.5 ? 1 : 0}
 * 100 Gohm from every node to ground, as on the ring path, so that seeded operating points solve
 .option method=trap klu rshunt=1e11
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Vsel0 vsel0 0 0
-Vsel1 vsel1 0 0
+Vsel0 vsel0 0 {vdd*select0}
+Vsel1 vsel1 0 {vdd*select1}
 Vband0 band0 0 {vdd*(band-2*floor(band/2))}
 Vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vband2 band2 0 {vdd*floor(band/4)}
 
-* vctrl sits dvctrl above the mid preset, where calibration counts the ring
+* vctrl sits dvctrl above the selected preset level, where calibration counts the ring
 Vtune vctrl vpre {dvctrl}
 
 xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
