@@ -15,9 +15,10 @@ build/leaf/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt' $@ || (cat $@.log; echo "no subcircuit in $@"; rm -f $@; exit 1)
 	@! grep -q 'IS MISSING' $@ || (grep 'IS MISSING' $@; rm -f $@; exit 1)
 
+# signoff runs the benches side by side, so each bench keeps one ngspice run at a time
 test: netlists
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/sagtic.toml
+	SAGTIC_JOBS=1 signoff run signoff/sagtic.toml
 
 unit: netlists
 	$(PYTHON) -m pytest -q tests

@@ -760,6 +760,68 @@ Band search on coarse counts
 
 After the release-level change, cold start at ss, N = 14 still took 4.778 us against the 4.5 us aimed for at every corner and N. Every search count took 71 reference cycles with its lead and read-out, and at ss all three binary steps read slow, so band 0 took a fourth count and the loop was released at 3.814 us against 3.530 us at tt and ff. The first two binary steps now count 16 reference cycles (COARSE_GATE in the sequencer, COARSE_CYCLES in the model) and read a count of 16 or more as too fast. A count reads up to one edge low, and a threshold of 17 would move the boundary 6% above the target. The third step keeps its 64 cycles. Its band always belongs to the final pair, so its count serves the pair, and the other band of the pair is counted in full next. The pair is then decided on two full counts exactly as before. The search takes 188 reference cycles with a slower neighbour and 117 when it ends on band 7, against 213 and 284. A coarse step and a full count can only read a band differently when it counts 63 or 64 of 64, and such a band enters the final pair either way, where the full comparison keeps it while the band step exceeds about 3% (the fits' steps at vpre mid are 10% to 24%). The logic's reference follows both readings of a coarse count whose range spans the threshold. Band, code and counts are the same as before in every cold start, and the worst cold start is 4.390 us at ss, N = 14 (``signoff sim signoff/sagtic.toml model`` at each corner on this design, model with the logic: 3.958, 4.390 and 3.846 us at tt, ss and ff). The logic bench passes every case, the band-search fault patch now inverts both comparisons of the search and gives 98 failures, and the flow closes with 0.609 ns of setup and 0.021 ns of hold slack. Two further levers were not tried: computing the pump code while vpre settles (about 18 cycles) and 8-cycle coarse steps.
 
+Calibration on each seed's own counts
+-------------------------------------
+
+The spacing bench retunes every seed in the band that the part without offsets keeps. With ``--calibrate`` it first runs calibration on each seed's own counts: the band search reads short runs at vpre mid, each resumed from the settled run without offsets, and the band it ends on and its faster neighbour are then run at vpre low and high (the deck selects the preset level, so the seed's own bias sets each level). The counts go through the model's own search, band refusal and pump code, so they follow the logic. A seed cannot calibrate at an N when the refusal leaves no band, or when its kept band counts more than 128 at vpre low as well, so that its lock point lies under the ladder. Each seed is then retuned at N = 12 in the band it keeps, starting from vpre mid, and a retune that leaves the window of 0.28 to 0.46 V stops the bench with its reason. ``make seed-calibration`` runs the three corners. It takes about 1,700 to 2,400 CPU-s a corner against 650 for the bench in CI, so it is not part of CI, and the row for the seeds that cannot calibrate is not in the configuration yet.
+
+.. list-table:: Calibration on each seed's own counts, spacing bench with --calibrate (schematic bias, regulator, ring and buffers)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Seeds that keep another band than the part without offsets, N = 10, 12, 14
+     - 26, 21, 22
+     - 19, 8, 3
+     - FFBAND
+   * - Seeds that find no lock point, N = 10, 12, 14
+     - 0, 0, 0
+     - 2, 0, 12
+     - FFNOLOCK
+   * - Seeds that cannot calibrate at some N
+     - 0
+     - 14
+     - FFFAIL
+   * - Pump codes over every seed and N
+     - 0 to 31
+     - 10 to 31
+     - FFCODES
+   * - Spacing in the band kept at N = 12, least and greatest (ps)
+     - 80.582, 86.770
+     - 80.654, 85.898
+     - FFSPACING
+   * - CPU (s)
+     - 2,377
+     - 1,700
+     - FFCPU
+
+The tt run used the band search of three 64-cycle steps, and ss and ff the coarse first steps. At ss twelve seeds find no band for N = 14: band 0 counts 113 to 127 of 128 at vpre high, so 3.5 GHz lies above the ladder at 125 C for every seed slower than the part without offsets, whose own lock point is already 47.5 mV above vpre mid there. Seeds 14 and 30 fail at N = 10 because the search ends on band 4, which counts 126 and 127 at vpre high, and the refusal only turns to the faster neighbour when the search kept the slower one. The spacing rows are met in the bands that the seeds keep. The pump codes show the other side of the free-running spread. At tt the codes that calibration asks for before the clamp run from -1.0 to 35.8, since a seed that sits in a slow band at low vreg has less than half the gain of one in a fast band, so the pump's range of 20 to 58.75 uA (2.9 to 1) does not cover every seed. The spacing bench in CI still retunes every seed in the band of the part without offsets.
+
+Loop gain after a temperature drift
+-----------------------------------
+
+Calibration measures the ring gain once, and the sequencer restarts only on a lost lock, so a part keeps its band and pump code while its temperature moves. ``make drift`` characterises every corner at -40 C and at 125 C, takes the band and every code that calibration returns at one end, and runs the loop model at the other end with that end's band curve, lock point and pump currents (build/drift/table.txt, model fitted to schematic block runs).
+
+.. list-table:: Bandwidth and peaking after a drift, every N and code, model
+   :header-rows: 1
+
+   * - Corner
+     - Calibrated at -40 C, run at 125 C
+     - Calibrated at 125 C, run at -40 C
+   * - tt
+     - 6.28 to 6.70 MHz, peaking 1.53 dB
+     - 16.18 to 19.37 MHz, 0.77 dB
+   * - ss
+     - 5.60 to 6.49 MHz, 1.26 dB
+     - 17.25 to 22.17 MHz, 0.59 dB
+   * - ff
+     - 6.69 to 7.12 MHz, 2.09 dB
+     - 16.37 to 18.26 MHz, 1.04 dB
+
+Every case leaves the 8 to 15 MHz rows, and ff calibrated cold and run hot peaks at 2.09 dB against 2 dB. The ring gain at the lock point of the kept band is 1.60 to 1.73 times higher at -40 C than at 125 C, and the pump current moves by under 1%. A pump unit proportional to absolute temperature (1.71 times from -40 C to 125 C) would cancel most of the drift, but calibration's code assumes a fixed unit, so the loop gain it sets would then follow the temperature at calibration instead. With a unit proportional to T to the power a and the ring gain falling as T to the power 0.92, the worst loop-gain error over both ends is smallest at a = 0.92 and still about 1.28 times either way, against a bandwidth spread of 9.5 to 12.5 MHz over the corners at a fixed temperature. A pump unit alone therefore does not hold 8 to 15 MHz, and the fix needs calibration to learn the unit it sets, or a gain re-measure while locked.
+
 Model fit
 ---------
 

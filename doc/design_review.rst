@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before circuit work, by reading and hand calculation. The first review found R1 to R8; the second found C1 to C3. A review of the landed design at release readiness found E1 to E8, and a review after the spacing design found F1 to F5 and G1 to G3. Each finding keeps its failing case, its severity, the fix taken and the run or test that covers it. E7, F3, F4, F5, G1, G2 and G3 stand open with their reasons, and each finding names the row or bench that covers it.
+The plan was reviewed twice before circuit work, by reading and hand calculation. The first review found R1 to R8; the second found C1 to C3. A review of the landed design at release readiness found E1 to E8, and a review after the spacing design found F1 to F5 and G1 to G3. Each finding keeps its failing case, its severity, the fix taken and the run or test that covers it. E7, F3, G1, G2 and G3 stand open with their reasons, and each finding names the row or bench that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,7 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - F3
      - At ff calibration asks for codes below 0 and gets the clamp.
      - moderate
-     - Fixed at the three corners. The pump is 1.25 uA x (16 + icode), and calibration returns codes 6 to 8 at tt, 15 to 29 at ss and 3 to 6 at ff, each two codes or more from both ends, with a step of at most 5.3% (design notes, "Pump range"). The logic bench's steep case asks for code 2 and gets it. The other temperature end of each corner is estimated from the ring gain's drift, not run, and tt and ss at -40 C come to codes 2 and 3.
+     - Fixed at the three corners for the part without offsets, open for the seeds. The pump is 1.25 uA x (16 + icode), and calibration returns codes 6 to 8 at tt, 15 to 29 at ss and 3 to 6 at ff, each two codes or more from both ends, with a step of at most 5.3% (design notes, "Pump range"). The logic bench's steep case asks for code 2 and gets it. The other temperature end of each corner is estimated from the ring gain's drift, not run, and tt and ss at -40 C come to codes 2 and 3. Calibrated on each seed's own counts at tt, the codes asked for run from -1.0 to 35.8 before the clamp, and four seeds take code 31 and one code 0 (design notes, "Calibration on each seed's own counts").
      - bandwidth_low, bandwidth_high and peaking at every corner.
    * - F4
      - Cold start takes 4.87 us of 5 at ss.
@@ -202,8 +202,8 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - G1
      - The ring gain rises 1.64 times from 125 C to -40 C, and nothing recalibrates a loop that stays locked.
      - serious
-     - Not built.
-     - None yet.
+     - Measured, not fixed. ``make drift`` characterises every corner at both ends and runs the loop model at one end with the band and codes that calibration returned at the other: 5.60 to 7.12 MHz calibrated cold and run hot, 16.18 to 22.17 MHz calibrated hot and run cold, and 2.09 dB of peaking at ff, so every case leaves the bandwidth rows. A pump unit proportional to temperature alone still leaves about 1.28 times of loop-gain error, because calibration's code assumes a fixed unit (design notes, "Loop gain after a temperature drift").
+     - ``make drift`` (build/drift/table.txt); tests/test_drift.py. The model bench has no drift case yet.
    * - G2
      - Under the specification's offsets the free-running ring spreads by -32% to +48% at a fixed vctrl, and some seeds at ss find no lock point for 3.5 GHz.
      - blocking
@@ -212,5 +212,5 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - G3
      - The spacing bench retunes every seed in the band of the part without offsets.
      - serious
-     - Not built.
-     - spacing_low and spacing_high.
+     - Built, not in CI. ``--calibrate`` runs calibration on each seed's own counts at N = 10, 12 and 14 and retunes the seed at N = 12 in the band it keeps. Every seed calibrates at tt, 14 of 32 cannot at ss (12 find no band for N = 14 at 125 C, and two at N = 10 where the refusal does not try the faster neighbour of the search's final code), and the spacing rows hold in the kept bands (design notes, "Calibration on each seed's own counts"). It costs 1,700 to 2,400 CPU-s a corner, so CI still runs the bench without it.
+     - ``make seed-calibration``; tests/test_spacing.py (seed calibration on synthetic counts).

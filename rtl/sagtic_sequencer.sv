@@ -8,6 +8,7 @@ module sagtic_sequencer #(
   parameter int SEARCH_GATE = 64,
   parameter int LOW_LEAD    = 80,
   parameter int HIGH_LEAD   = 64,
+  parameter int MID_LEAD    = 64,
   parameter int GAIN_GATE   = 128,
   parameter int MID_WAIT    = 64,
   parameter int TIMEOUT     = 2000
@@ -61,7 +62,8 @@ module sagtic_sequencer #(
     ACQUIRE   = 4'd9,
     LOCKED    = 4'd10,
     FAILED    = 4'd11,
-    REFUSED   = 4'd12
+    REFUSED   = 4'd12,
+    GAIN_MID  = 4'd13
   } state_t;
 
   localparam logic [1:0] VSEL_MID  = 2'b00;
@@ -77,6 +79,8 @@ module sagtic_sequencer #(
   logic [9:0]  lower_count, upper_count;
   logic        upper_valid;
   logic        faster_known;
+  logic        neighbour_tried;
+  logic        mid_known;
   logic        code_pending;
 
   assign state  = current;
@@ -97,10 +101,12 @@ module sagtic_sequencer #(
     end else if (current == GAIN_HIGH) begin
       lead = 12'(HIGH_LEAD);
       gate = 12'(GAIN_GATE);
+    end else if (current == GAIN_MID) begin
+      lead = 12'(MID_LEAD);
     end
   end
 
-  wire counting     = current == SEARCH || current == GAIN_LOW || current == GAIN_HIGH;
+  wire counting     = current == SEARCH || current == GAIN_LOW || current == GAIN_HIGH || current == GAIN_MID;
   wire gate_start   = counting && tick == lead;
   wire gate_stop    = counting && tick == lead + gate;
   wire count_ready  = counting && tick == lead + gate + 12'd2;
@@ -143,6 +149,8 @@ module sagtic_sequencer #(
       upper_count    <= '0;
       upper_valid    <= 1'b0;
       faster_known   <= 1'b0;
+      neighbour_tried <= 1'b0;
+      mid_known      <= 1'b0;
       code_pending   <= 1'b0;
       code_start     <= 1'b0;
       count_mid      <= '0;
@@ -213,6 +221,8 @@ module sagtic_sequencer #(
               current     <= SEARCH;
               tick        <= '0;
               upper_valid <= 1'b0;
+              // a forced band is never replaced by its neighbour
+              neighbour_tried <= band_override;
               if (band_override) begin
                 base <= band_forced;
                 band <= band_forced;
@@ -261,30 +271,49 @@ module sagtic_sequencer #(
             band         <= take_upper ? base + 1'b1 : base;
             count_mid    <= take_upper ? upper_count : lower_count;
             faster_known <= take_upper;
+            mid_known    <= 1'b1;
             current      <= GAIN_HIGH;
             tick         <= '0;
             vsel         <= VSEL_HIGH;
           end
 
-          // the high count decides whether the band is kept, so it comes first and is taken with the table too,
-          // and a refused band costs one gate before its faster neighbour is counted
+          // the high count decides whether the band is kept, so it comes first and is taken with the table too.
+          // A refused band costs one gate before its faster neighbour is counted, and that neighbour gets a mid count
+          // of its own unless the search already took one
           GAIN_HIGH:
             if (count_ready) begin
               count_high <= count;
               tick       <= '0;
-              if (below_top && gain_enable && !icode_override) begin
+              if (below_top && !mid_known) begin
+                current <= GAIN_MID;
+                vsel    <= VSEL_MID;
+              end else if (below_top && gain_enable && !icode_override) begin
                 current <= GAIN_LOW;
                 vsel    <= VSEL_LOW;
               end else if (below_top) begin
                 current <= CODE;
                 vsel    <= VSEL_MID;
-              end else if (faster_known) begin
-                band         <= base;
-                count_mid    <= lower_count;
-                faster_known <= 1'b0;
+              end else if (!neighbour_tried && band != 3'd0) begin
+                band            <= band - 1'b1;
+                neighbour_tried <= 1'b1;
+                mid_known       <= faster_known;
+                if (faster_known) count_mid <= lower_count;
               end else begin
                 current <= REFUSED;
                 vsel    <= VSEL_MID;
+              end
+            end
+
+          GAIN_MID:
+            if (count_ready) begin
+              count_mid <= count;
+              mid_known <= 1'b1;
+              tick      <= '0;
+              if (gain_enable && !icode_override) begin
+                current <= GAIN_LOW;
+                vsel    <= VSEL_LOW;
+              end else begin
+                current <= CODE;
               end
             end
 

@@ -17,8 +17,8 @@ CELLS = ["bias", "pfd", "chargepump", "loopfilter", "regulator", "ring", "qbuffe
 REFERENCE_HZ = 250e6
 LOCK_HZ = 12 * REFERENCE_HZ
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-# two ngspice runs at a time, one thread each
-WORKERS = 2
+# ngspice runs at a time, one thread each: $SAGTIC_JOBS or two
+WORKERS = int(os.environ.get("SAGTIC_JOBS", "").strip() or 2)
 RING_QUANTITIES = ("ring_hz", "vctrl_v", "ring_a", "vreg_v", "cycles")
 # band 7 keeps the stop times that it had when one deck ran every point from band 7 down: 13 periods of 0.8 GHz at
 # vsel low, then 13 periods of 1.3 and 1.15 times the frequency of the level below. It reads 7 to 18 periods where

@@ -38,6 +38,10 @@ STEP_V = 0.07
 # the margin case locks this far under the highest lock point that calibration keeps
 MARGIN_CASE_V = 0.005
 FAST_CASE_RATE = 1.5
+# the flat case's band 4 must count 16 of 16 at the coarse step and at most 128 at vpre high, both with the 1/N of
+# unknown ring phase, and its band 3 locks this far under vpre mid
+FLAT_CASE_RATE = 1.0035
+FLAT_CASE_V = 0.01
 # the steep case's ring asks for this pump code, two codes above the bottom of the range
 LOW_CASE_CODE = 2
 # a case's reference message that starts with its entry here is reported and listed, not counted. none is listed:
@@ -160,7 +164,7 @@ def sequencer_timing():
     text = (RTL / "sagtic_sequencer.sv").read_text()
     found = {name: int(value) for name, value in re.findall(r"parameter int (\w+)\s*=\s*(\d+)", text)}
     needed = ("BIAS_WAIT", "PRESET_WAIT", "SEARCH_LEAD", "COARSE_GATE", "SEARCH_GATE", "LOW_LEAD", "HIGH_LEAD",
-              "GAIN_GATE")
+              "MID_LEAD", "GAIN_GATE")
     missing = [name for name in needed if name not in found]
     if missing:
         raise LogicError(f"sagtic_sequencer.sv has no parameter {', '.join(missing)}")
@@ -181,9 +185,11 @@ def count_range(fit, band, level, cycles, divide, settle_v=0.0):
 
 def settle_errors(fit):
     """Signed bound of the mean vpre error over each gate: the mid counts come from below, the high count from
-    below after the mid level, and the low count from above after the high level. Each mid count is bounded as if it
-    were the first, and a coarse one over its own shorter gate. A second high count, of the faster neighbour, starts
-    at the high level and stays within the first one's bound."""
+    below after the mid level, and the low count from above after the high level. Each mid count of the search is
+    bounded as if it were the first, and a coarse one over its own shorter gate. A second high count, of the faster
+    neighbour, starts at the high level and stays within the first one's bound. A neighbour that the search did not
+    count is counted again at mid from above after the high level ("recount"), and its low count then follows a
+    smaller step from mid and stays within the low bound."""
     timing = sequencer_timing()
     period = 1 / fit["fref"]
     tau = fit["settle"]["preset_s"] / math.log(100)
@@ -197,7 +203,8 @@ def settle_errors(fit):
     coarse = mid * timing["SEARCH_GATE"] / timing["COARSE_GATE"]
     high = -mean_error(levels["high"] - levels["mid"], timing["HIGH_LEAD"], timing["GAIN_GATE"])
     low = mean_error(levels["high"] - levels["low"], timing["LOW_LEAD"], timing["GAIN_GATE"])
-    return {"coarse": coarse, "mid": mid, "low": low, "high": high}
+    recount = mean_error(levels["high"] - levels["mid"], timing["MID_LEAD"], timing["SEARCH_GATE"])
+    return {"coarse": coarse, "mid": mid, "low": low, "high": high, "recount": recount}
 
 
 def search_outcomes(fit, divide):
@@ -262,8 +269,9 @@ def expected(fit, divide):
     failure flag.
 
     A band is kept when it counts over 128 at vpre high, which puts its lock point below the top of the ladder.
-    Otherwise the faster neighbour is counted at vpre high in its place, if the search counted it fast, and with
-    no such neighbour the band is refused."""
+    Otherwise its faster neighbour, one band lower, is counted at vpre high in its place and kept on the same rule.
+    Its mid count is the search's when the search counted it, and a fresh one otherwise. Band 0, and a neighbour
+    that counts 128 or less in turn, are refused."""
     errors = settle_errors(fit)
     timing = sequencer_timing()
     result = {}
@@ -292,10 +300,14 @@ def expected(fit, divide):
             keep(band, mid, high)
         if high[0] > timing["GAIN_GATE"]:
             continue
-        if faster is None:
+        if band == 0:
             refuse(band)
             continue
-        neighbour, neighbour_mid = faster
+        if faster is None:
+            neighbour = band - 1
+            neighbour_mid = count_range(fit, neighbour, "mid", timing["SEARCH_GATE"], divide, errors["recount"])
+        else:
+            neighbour, neighbour_mid = faster
         high = high_range(neighbour)
         if high[1] > timing["GAIN_GATE"]:
             keep(neighbour, neighbour_mid, high)
@@ -424,6 +436,16 @@ def spread_ring(fit):
     return changed
 
 
+def flat_ring(fit):
+    """The ring scaled so that band 3 locks FLAT_CASE_V under vpre mid, with band 4 held flat at FLAT_CASE_RATE x
+    12 x fref. The search ends on band 4 through its coarse count of 16, keeps it over band 5, and refuses it at vpre
+    high, where it counts 128. Band 3, which the search never counted over 64 cycles, must serve in its place."""
+    target = 12 * fit["fref"]
+    changed = scaled_ring(fit, target / ring_hz(fit, 3, fit["vpre"]["mid"] - FLAT_CASE_V))
+    changed["ring"]["4"] = [FLAT_CASE_RATE * target, 0.0, 0.0]
+    return changed
+
+
 def steep_ring(fit, code=LOW_CASE_CODE, divide=12):
     """The ring with every band's slope scaled about the typical lock point, its frequency there unchanged, so that
     the loop gain target asks for the pump code given, near the low end of the range."""
@@ -458,6 +480,7 @@ def cases(fit):
             Case("ceiling", 12, cycles=2100, fit=ceiling_ring(fit, fit["regulator"]["vctrl_max_v"])),
             Case("margin", 12, fit=ceiling_ring(fit, highest_kept(fit) - MARGIN_CASE_V)),
             Case("neighbour", 12, fit=spread_ring(fit)),
+            Case("flat", 12, fit=flat_ring(fit)),
             Case("steep", 12, fit=steep_ring(fit)),
             Case("lead", 12, options=["+kick=2.0"]),
             Case("lag", 12, options=["+kick=-1.0"]),
@@ -509,7 +532,7 @@ def reference_checks(case, fit, found, trace):
             messages.append("no phase samples")
         elif (trace[1][0] < 0) != (case.name == "lead"):
             messages.append(f"first phase error {trace[1][0] * 1e12:+.1f} ps has the wrong sign for {case.name}")
-    if case.name in ("cold", "lead", "lag", "curved", "margin", "neighbour", "steep"):
+    if case.name in ("cold", "lead", "lag", "curved", "margin", "neighbour", "flat", "steep"):
         try:
             found["lock_time_us"] = lock_time(*trace) * 1e6
         except LogicError as error:

@@ -206,15 +206,18 @@ def band_choice(fit, divide):
 def calibration_band(fit, divide):
     """The band that calibration keeps. A band that counts 128 or less at vpre high runs no faster than the target
     there, so its lock point lies at or above the top of the ladder, where the slope is an extrapolation and the
-    regulator's ceiling is near. Calibration refuses it and prefers the faster neighbour when the search counted that
-    neighbour fast. With no neighbour left, no band serves and calibration ends in its failure flag, which raises
-    CalibrationError here."""
-    band, faster = search(fit, divide)
+    regulator's ceiling is near. Calibration refuses it and counts its faster neighbour (one band lower) at vpre high
+    in its place, whether or not the search counted that neighbour, and keeps the neighbour when it counts over 128.
+    Band 0 has no faster neighbour, and a neighbour that is refused in turn is not followed further. In both cases
+    no band serves and calibration ends in its failure flag, which raises CalibrationError here."""
+    band = band_choice(fit, divide)
     if counts(fit, band, divide, "high") > SIDE_CYCLES:
         return band
-    if faster is not None and counts(fit, faster, divide, "high") > SIDE_CYCLES:
-        return faster
-    refused = band if faster is None else faster
+    refused = band
+    if band > 0:
+        if counts(fit, band - 1, divide, "high") > SIDE_CYCLES:
+            return band - 1
+        refused = band - 1
     raise CalibrationError(f"N = {divide}: band {refused} counts {counts(fit, refused, divide, 'high')} of "
                            f"{SIDE_CYCLES} at vpre high, so its lock point lies above the ladder and no band serves")
 

@@ -275,12 +275,18 @@ class Bench:
             return self.attempt(band, dvctrl, seed, full, origin, settle + (CYCLES + 3) / TARGET_HZ, level=level)
 
         # a seed whose offsets slow the ring below 2 GHz gives too few edges in the short run, so that run is made
-        # once more at twice the length
+        # again at twice the length, and at four times for a slow seed at vpre low, which can run under 1 GHz
         stop = SHORT_S if origin is None else RESUMED_SHORT_S
         try:
             return self.attempt(band, dvctrl, seed, full, origin, stop, level=level)
         except measure.MeasureError:
+            pass
+        try:
             return self.attempt(band, dvctrl, seed, full, origin, 2 * stop, "_long", level)
+        except measure.MeasureError:
+            if level == MID:
+                raise
+            return self.attempt(band, dvctrl, seed, full, origin, 4 * stop, "_longer", level)
 
     def attempt(self, band, dvctrl, seed, full, origin, stop, suffix="", level=MID):
         text, offsets = self.netlist(seed)

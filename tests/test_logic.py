@@ -190,6 +190,20 @@ def test_a_band_above_the_ladder_gives_way_to_its_faster_neighbour(fit, slope, b
     assert high[0] > 128
 
 
+def test_a_refused_final_code_gives_way_to_a_neighbour_counted_afresh(fit):
+    # band 4 counts 16 of 16 on the coarse step and 64 of 64, so the search ends on it without counting band 3 over
+    # 64 cycles. Flat, it counts 128 at vpre high, and band 3 is counted at high and then at mid from above
+    stepped = stepped_fit(fit, [1.4, 1.3, 1.2, 1.1, 1.003, 0.9, 0.8, 0.7], 2e9)
+    stepped["ring"]["4"][1] = 0.0
+    assert {(band, faster) for band, _, faster in logic.search_outcomes(stepped, 12)} == {(4, None)}
+    outcomes = logic.expected(stepped, 12)
+    assert list(outcomes) == [3]
+    mid, _, high, _ = outcomes[3]
+    assert mid == logic.count_range(stepped, 3, "mid", 64, 12, logic.settle_errors(stepped)["recount"])
+    assert high[0] > 128
+    assert model.calibration_band(stepped, 12) == 3
+
+
 def test_a_band_above_the_ladder_with_no_neighbour_is_refused(fit):
     assert logic.expected(stepped_fit(fit, [0.6 - 0.05 * band for band in range(8)]), 12) == {None: {0}}
     assert list(logic.expected(stepped_fit(fit, [1.5] * 8), 12)) == [7]
@@ -202,6 +216,8 @@ def test_settle_errors_follow_the_order_of_the_counts(fit):
     errors = logic.settle_errors(fit)
     assert errors["high"] == pytest.approx(-1.0608e-3, rel=1e-3)
     assert errors["low"] == pytest.approx(1.1177e-3, rel=1e-3)
+    # a mid count after the high level follows the same step from above over half the gate
+    assert errors["recount"] == pytest.approx(2.1216e-3, rel=1e-3)
 
 
 def test_loop_gain_error_inside_the_ladder(fit):
@@ -240,6 +256,8 @@ def test_ceiling_cases_follow_the_fit(fit):
     assert list(kept) == [0] and kept[0][2][0] > 128
     assert list(logic.expected(found["neighbour"].fit, 12)) == [3]
     assert {band for band, _, _ in logic.search_outcomes(found["neighbour"].fit, 12)} == {4}
+    assert logic.search_outcomes(found["flat"].fit, 12) == {(4, (64, 64), None)}
+    assert list(logic.expected(found["flat"].fit, 12)) == [3]
 
     fit["regulator"]["vctrl_max_v"] = 0.43
     found = {case.name: case for case in logic.cases(fit)}

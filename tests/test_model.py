@@ -199,6 +199,34 @@ def test_calibration_prefers_the_faster_neighbour():
     assert model.calibration_band(steep, 12) == 4
 
 
+def flat_band(fit, band, hz):
+    fit["ring"][str(band)] = [hz, 0.0, 0.0]
+    return fit
+
+
+def test_calibration_counts_the_faster_neighbour_of_a_refused_final_code():
+    # band 4 held flat at 3.01 GHz counts 16 of 16 on the coarse step and 64 against band 5's 49, so the search ends
+    # on it with no faster neighbour counted. It counts 128 at vpre high and band 3, at 3.2 GHz at vpre, counts 160
+    fit = flat_band(synthetic(3.2e9 * 1.17 ** 3), 4, 3.01e9)
+    assert model.counts(fit, 4, 12, "mid", model.COARSE_CYCLES) == 16
+    assert model.search(fit, 12) == (4, None)
+    assert [model.counts(fit, band, 12, "high") for band in (3, 4)] == [160, 128]
+    assert model.calibration_band(fit, 12) == 3
+    assert [model.counts(fit, 3, 12, vsel) for vsel in ("low", "mid", "high")] == [112, 68, 160]
+    assert model.pump_code(112, 68, 160) in model.calibration_codes(fit, 12)
+    # with band 3 held flat at 3.02 GHz too, it counts 128 as well and no band serves
+    with pytest.raises(model.CalibrationError, match="band 3 counts 128"):
+        model.calibration_band(flat_band(fit, 3, 3.02e9), 12)
+
+
+def test_calibration_refuses_band_0_with_no_faster_band():
+    # band 0 held flat at 3.01 GHz ends the search and counts 128 at vpre high
+    fit = flat_band(synthetic(2.3e9), 0, 3.01e9)
+    assert model.search(fit, 12) == (0, None)
+    with pytest.raises(model.CalibrationError, match="band 0 counts 128"):
+        model.calibration_band(fit, 12)
+
+
 def test_calibration_refuses_a_band_with_no_neighbour():
     # every band too slow: band 0 counts 122 at vpre high from 2.3 GHz at vpre, and 147 from 2.9 GHz
     with pytest.raises(model.CalibrationError, match="band 0 counts 122"):

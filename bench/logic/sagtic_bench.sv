@@ -181,8 +181,8 @@ module sagtic_bench;
       end
     end
 
-    if (name == "cold" || name == "curved" || name == "margin" || name == "neighbour" || name == "steep" || name == "lead" || name == "lag" ||
-        name == "table") begin
+    if (name == "cold" || name == "curved" || name == "margin" || name == "neighbour" || name == "flat" || name == "steep" ||
+        name == "lead" || name == "lag" || name == "table") begin
       wait_cycles(cycles);
       check(locked === 1'b1, "locked at the end");
       check(unlocked_at < 0.0, "no loss of lock");

@@ -2,6 +2,8 @@
 .include ../../cells/bias.spice
 .include ../../cells/chargepump.spice
 .param wscale=1
+* 1 Tohm from every node to ground, as on the pump's cell bench, so that the operating point solves at tt and -40 C
+.option rshunt=1e12
 
 Vdd vdd 0 {vdd}
 Ven ensource 0 {vdd}
