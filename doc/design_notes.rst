@@ -760,10 +760,15 @@ Band search on coarse counts
 
 After the release-level change, cold start at ss, N = 14 still took 4.778 us against the 4.5 us aimed for at every corner and N. Every search count took 71 reference cycles with its lead and read-out, and at ss all three binary steps read slow, so band 0 took a fourth count and the loop was released at 3.814 us against 3.530 us at tt and ff. The first two binary steps now count 16 reference cycles (COARSE_GATE in the sequencer, COARSE_CYCLES in the model) and read a count of 16 or more as too fast. A count reads up to one edge low, and a threshold of 17 would move the boundary 6% above the target. The third step keeps its 64 cycles. Its band always belongs to the final pair, so its count serves the pair, and the other band of the pair is counted in full next. The pair is then decided on two full counts exactly as before. The search takes 188 reference cycles with a slower neighbour and 117 when it ends on band 7, against 213 and 284. A coarse step and a full count can only read a band differently when it counts 63 or 64 of 64, and such a band enters the final pair either way, where the full comparison keeps it while the band step exceeds about 3% (the fits' steps at vpre mid are 10% to 24%). The logic's reference follows both readings of a coarse count whose range spans the threshold. Band, code and counts are the same as before in every cold start, and the worst cold start is 4.390 us at ss, N = 14 (``signoff sim signoff/sagtic.toml model`` at each corner on this design, model with the logic: 3.958, 4.390 and 3.846 us at tt, ss and ff). The logic bench passes every case, the band-search fault patch now inverts both comparisons of the search and gives 98 failures, and the flow closes with 0.609 ns of setup and 0.021 ns of hold slack. Two further levers were not tried: computing the pump code while vpre settles (about 18 cycles) and 8-cycle coarse steps.
 
+Faster neighbour of a refused band
+----------------------------------
+
+Calibration refuses a band that counts 128 or fewer at vpre high, because its lock point lies at or above the top of the ladder. The faster neighbour was counted in its place only when the search had kept the slower band of its final pair, so it had counted that neighbour already. On the seeds' own counts at ss, seeds 14 and 30 at N = 10 ended on band 4 as the final code, which counts 126 and 127 of 128 at vpre high, and band 3, about 10% faster, was never tried. The sequencer now counts the band below any refused band other than band 0 at vpre high and keeps it when it counts more than 128. When the search did not count that band over 64 cycles, it is counted at vpre in a new state (GAIN_MID, 64 cycles of lead after the step down from vpre high), so that the mid count of the pump code always belongs to the kept band. A neighbour the search counted keeps the search's count, so that path is unchanged in band and counts. A band forced through the override register is never replaced. The hand-over adds 195 reference cycles, and 131 more for the mid count, so a part that needs it takes about 0.8 to 1.3 us longer to start. The model's calibration_band and the logic's references follow the same rule. The logic bench's flat case holds band 4 flat just above the target, so the search keeps it and refuses it at 128 of 128, and band 3 serves with icode 6, 1.2% off the gain target. Every other case is unchanged, the band-search fault gives 100 failures, and the flow closes with 0.621 ns of setup and 0.019 ns of hold slack (4,741 cells).
+
 Calibration on each seed's own counts
 -------------------------------------
 
-The spacing bench retunes every seed in the band that the part without offsets keeps. With ``--calibrate`` it first runs calibration on each seed's own counts: the band search reads short runs at vpre mid, each resumed from the settled run without offsets, and the band it ends on and its faster neighbour are then run at vpre low and high (the deck selects the preset level, so the seed's own bias sets each level). The counts go through the model's own search, band refusal and pump code, so they follow the logic. A seed cannot calibrate at an N when the refusal leaves no band, or when its kept band counts more than 128 at vpre low as well, so that its lock point lies under the ladder. Each seed is then retuned at N = 12 in the band it keeps, starting from vpre mid, and a retune that leaves the window of 0.28 to 0.46 V stops the bench with its reason. ``make seed-calibration`` runs the three corners. It takes about 1,700 to 2,400 CPU-s a corner against 650 for the bench in CI, so it is not part of CI, and the row for the seeds that cannot calibrate is not in the configuration yet.
+The spacing bench retunes every seed in the band that the part without offsets keeps. With ``--calibrate`` it first runs calibration on each seed's own counts: the band search reads short runs at vpre mid, each resumed from the settled run without offsets, and the band it ends on and its faster neighbour are then run at vpre low and high (the deck selects the preset level, so the seed's own bias sets each level). The counts go through the model's own search, band refusal and pump code, so they follow the logic. A seed cannot calibrate at an N when the refusal leaves no band, or when its kept band counts more than 128 at vpre low as well, so that its lock point lies under the ladder. Each seed is then retuned at N = 12 in the band it keeps, starting from vpre mid, and a retune that leaves the window of 0.28 to 0.46 V stops the bench with its reason. ``make seed-calibration`` runs the three corners. It took 1,700 to 3,900 CPU-s a corner on a shared machine, against 650 for the bench in CI, so it is not part of CI, and the row for the seeds that cannot calibrate is not in the configuration yet.
 
 .. list-table:: Calibration on each seed's own counts, spacing bench with --calibrate (schematic bias, regulator, ring and buffers)
    :header-rows: 1
@@ -775,29 +780,29 @@ The spacing bench retunes every seed in the band that the part without offsets k
    * - Seeds that keep another band than the part without offsets, N = 10, 12, 14
      - 26, 21, 22
      - 19, 8, 3
-     - FFBAND
+     - 14, 24, 26
    * - Seeds that find no lock point, N = 10, 12, 14
      - 0, 0, 0
      - 2, 0, 12
-     - FFNOLOCK
+     - 4, 0, 0
    * - Seeds that cannot calibrate at some N
      - 0
      - 14
-     - FFFAIL
+     - 4
    * - Pump codes over every seed and N
      - 0 to 31
      - 10 to 31
-     - FFCODES
+     - 0 to 14
    * - Spacing in the band kept at N = 12, least and greatest (ps)
      - 80.582, 86.770
      - 80.654, 85.898
-     - FFSPACING
+     - 80.199, 86.817
    * - CPU (s)
      - 2,377
      - 1,700
-     - FFCPU
+     - 3,916
 
-The tt run used the band search of three 64-cycle steps, and ss and ff the coarse first steps. At ss twelve seeds find no band for N = 14: band 0 counts 113 to 127 of 128 at vpre high, so 3.5 GHz lies above the ladder at 125 C for every seed slower than the part without offsets, whose own lock point is already 47.5 mV above vpre mid there. Seeds 14 and 30 fail at N = 10 because the search ends on band 4, which counts 126 and 127 at vpre high, and the refusal only turns to the faster neighbour when the search kept the slower one. The spacing rows are met in the bands that the seeds keep. The pump codes show the other side of the free-running spread. At tt the codes that calibration asks for before the clamp run from -1.0 to 35.8, since a seed that sits in a slow band at low vreg has less than half the gain of one in a fast band, so the pump's range of 20 to 58.75 uA (2.9 to 1) does not cover every seed. The spacing bench in CI still retunes every seed in the band of the part without offsets.
+The tt run used the band search of three 64-cycle steps, and ss and ff the coarse first steps. At ss twelve seeds find no band for N = 14: band 0 counts 113 to 127 of 128 at vpre high, so 3.5 GHz lies above the ladder at 125 C for every seed slower than the part without offsets, whose own lock point is already 47.5 mV above vpre mid there. Seeds 14 and 30 failed at N = 10 because the search ends on band 4, which counts 126 and 127 at vpre high, and the refusal only turned to the faster neighbour when the search kept the slower one (see above). At ff four seeds (14, 15, 22 and 30) find no lock point for N = 10: even band 7 counts 135 to 152 of 128 at vpre low at -40 C, so 2.5 GHz lies under the ladder for the fastest seeds. The spacing rows are met in the bands that the seeds keep. The pump codes show the other side of the free-running spread. At tt the codes that calibration asks for before the clamp run from -1.0 to 35.8, since a seed that sits in a slow band at low vreg has less than half the gain of one in a fast band, so the pump's range of 20 to 58.75 uA (2.9 to 1) does not cover every seed. The spacing bench in CI still retunes every seed in the band of the part without offsets.
 
 Loop gain after a temperature drift
 -----------------------------------

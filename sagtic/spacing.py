@@ -379,8 +379,8 @@ UNIT_LEVELS = {"low": fitting.CENTRE_V - 1, "mid": fitting.CENTRE_V, "high": fit
 
 class SeedCalibration:
     """Calibration of one seed at N = 10, 12 and 14 from short runs at the preset levels, each resumed from the
-    settled run without offsets. The band search reads vpre mid alone, and only the band it ends on and its faster
-    neighbour are run at vpre low and high, as the logic counts them."""
+    settled run without offsets. The band search reads vpre mid alone, and only the band it ends on, and its faster
+    neighbour when that band is refused, are run at vpre low and high, as the logic counts them."""
 
     def __init__(self, bench, seed):
         self.bench = bench
@@ -403,11 +403,14 @@ class SeedCalibration:
         """{band, icode, counts, lock_v} that calibration keeps, or {failure} with its reason."""
         searched = {"fref": loop.REFERENCE_HZ, "vpre": UNIT_LEVELS,
                     "ring": loop.MeasuredRing(lambda band, level: {"ring_hz": self.frequency(band, level)})}
-        band, faster = model.search(searched, divide)
+        band, _ = model.search(searched, divide)
         ring = {name: self.curve(int(name), ["mid"]) for name in searched["ring"]}
-        for kept in {band, faster} - {None}:
-            ring[str(kept)] = self.curve(kept, fitting.LEVELS)
+        ring[str(band)] = self.curve(band, fitting.LEVELS)
         ladder = {"fref": loop.REFERENCE_HZ, "vpre": UNIT_LEVELS, "ring": ring}
+
+        # a band refused at vpre high hands over to its faster neighbour, which is then counted at every level
+        if band > 0 and model.counts(ladder, band, divide, "high") <= model.SIDE_CYCLES:
+            ring[str(band - 1)] = self.curve(band - 1, fitting.LEVELS)
         try:
             kept = model.calibration_band(ladder, divide)
             low, mid, high = (model.counts(ladder, kept, divide, level) for level in fitting.LEVELS)

@@ -293,3 +293,30 @@ def test_a_lock_point_under_the_ladder_is_a_failure():
     curves = {band: [3.05e9 * 1.09 ** (2 - band), 2e7, 0.0] for band in range(8)}
     found = spacing.SeedCalibration(CountedBench(curves), 5).calibrate(12)
     assert "outside the ladder" in found["failure"]
+
+
+@pytest.mark.parametrize("level", [2.97e9, 2.99e9, 3.01e9, 3.03e9])
+def test_seed_calibration_follows_the_refusal_to_the_faster_neighbour(level):
+    # band 1 held flat near 3.0 GHz, so the search can end on it and the refusal at vpre high hand over to band 0
+    curves = typical_curves()
+    curves[1] = [level, 0.0, 0.0]
+    fit = full_fit(curves)
+    found = spacing.SeedCalibration(CountedBench(curves), 5).calibrate(12)
+    try:
+        band = spacing.model.calibration_band(fit, 12)
+        counts = [spacing.model.counts(fit, band, 12, name) for name in ("low", "mid", "high")]
+        spacing.model.pump_code(*counts)
+    except spacing.model.CalibrationError:
+        assert "failure" in found
+        return
+    if counts[0] > spacing.model.SIDE_CYCLES:
+        assert "outside the ladder" in found["failure"]
+    else:
+        assert found["band"] == band and found["counts"] == tuple(counts)
+
+
+def test_a_refused_final_code_hands_over_to_its_faster_neighbour():
+    curves = typical_curves()
+    curves[1] = [3.01e9, 0.0, 0.0]
+    found = spacing.SeedCalibration(CountedBench(curves), 5).calibrate(12)
+    assert spacing.model.search(full_fit(curves), 12)[0] == 1 and found["band"] == 0

@@ -68,13 +68,15 @@ The project needs these tools on the path: ngspice 45 with OSDI, xschem, Icarus 
 
 | Command | What it does |
 |---|---|
-| `make test` | Netlists the leaf cells, runs the unit tests, then `signoff run signoff/sagtic.toml` (the CI job) |
+| `make test` | Netlists the leaf cells, runs the unit tests, then `signoff run signoff/sagtic.toml` (the CI job) with each bench keeping one ngspice run at a time (`SAGTIC_JOBS=1`), since signoff runs the benches side by side |
 | `make loop` | Runs the whole loop on transistors to settling at tt and writes `doc/plots/lock_transient.png` |
 | `make model` | Runs the model bench at tt by hand |
 | `make logic` | Runs the logic bench in Icarus and Verilator and the reset test |
 | `make fit-tt` | Writes the typical fit `tests/cases/fit_tt.json` from the model decks and regenerates the logic's table package |
 | `make blocks` | Runs every cell bench at tt, ss and ff into `doc/blocks.rst` (last run 22,952 CPU-s, 2.3 hours of wall time three runs at a time) |
 | `make repeats` | Sweeps the quadrature spacing spread against ring stage repeats at ss |
+| `make seed-calibration` | Runs calibration on each spacing seed's own counts at N = 10, 12 and 14 and retunes the seed in the band it keeps, at tt, ss and ff into `build/seed_calibration` (1,700 to 2,400 CPU-s a corner, three runs at a time) |
+| `make drift` | Characterises every corner at -40 C and 125 C and gives the bandwidth and peaking of a part calibrated at one end and run at the other into `build/drift/table.txt` (about 3,300 CPU-s) |
 | `python3 -m sagtic.sensitivity --corner tt` | Gives one device of each role a 10 mV offset on the spacing deck and tabulates each role's share of the spacing spread |
 | `python3 -m sagtic.frequency --corner tt` | Gives each bias, regulator and shifter device and one device of each ring and buffer role a 10 mV offset at a fixed vctrl and tabulates the ring frequency change against the spacing bench's untuned spread |
 | `python3 -m sagtic.levers FOLDER` | Gives random jitter by source at the worst lock point of a model bench run folder, for the design and for each filter, regulator and ring lever scaled from its measured sources (estimate) |
