@@ -768,7 +768,7 @@ Calibration refuses a band that counts 128 or fewer at vpre high, because its lo
 Calibration on each seed's own counts
 -------------------------------------
 
-The spacing bench retunes every seed in the band that the part without offsets keeps. With ``--calibrate`` it first runs calibration on each seed's own counts: the band search reads short runs at vpre mid, each resumed from the settled run without offsets, and the band it ends on and its faster neighbour are then run at vpre low and high (the deck selects the preset level, so the seed's own bias sets each level). The counts go through the model's own search, band refusal and pump code, so they follow the logic. A seed cannot calibrate at an N when the refusal leaves no band, or when its kept band counts more than 128 at vpre low as well, so that its lock point lies under the ladder. Each seed is then retuned at N = 12 in the band it keeps, starting from vpre mid, and a retune that leaves the window of 0.28 to 0.46 V stops the bench with its reason. ``make seed-calibration`` runs the three corners. It took 1,700 to 3,900 CPU-s a corner on a shared machine, against 650 for the bench in CI, so it is not part of CI, and the row for the seeds that cannot calibrate is not in the configuration yet.
+The spacing bench retunes every seed in the band that the part without offsets keeps. With ``--calibrate`` it first runs calibration on each seed's own counts: the band search reads short runs at vpre mid, each resumed from the settled run without offsets, and the band it ends on and its faster neighbour are then run at vpre low and high (the deck selects the preset level, so the seed's own bias sets each level). The counts go through the model's own search, band refusal and pump code, so they follow the logic. A seed cannot calibrate at an N when the refusal leaves no band, or when its kept band counts more than 128 at vpre low as well, so that its lock point lies under the ladder. Each seed is then retuned at N = 12 in the band it keeps, starting from vpre mid, and a retune that leaves the window of 0.28 to 0.46 V stops the bench with its reason. ``make seed-calibration`` runs the three corners. It took 1,560 to 3,900 CPU-s a corner on a shared machine, against 650 for the bench in CI, so it is not part of CI, and the row for the seeds that cannot calibrate is not in the configuration yet.
 
 .. list-table:: Calibration on each seed's own counts, spacing bench with --calibrate (schematic bias, regulator, ring and buffers)
    :header-rows: 1
@@ -779,15 +779,15 @@ The spacing bench retunes every seed in the band that the part without offsets k
      - ff
    * - Seeds that keep another band than the part without offsets, N = 10, 12, 14
      - 26, 21, 22
-     - 19, 8, 3
+     - 21, 8, 3
      - 14, 24, 26
    * - Seeds that find no lock point, N = 10, 12, 14
      - 0, 0, 0
-     - 2, 0, 12
+     - 0, 0, 12
      - 4, 0, 0
    * - Seeds that cannot calibrate at some N
      - 0
-     - 14
+     - 12
      - 4
    * - Pump codes over every seed and N
      - 0 to 31
@@ -798,11 +798,11 @@ The spacing bench retunes every seed in the band that the part without offsets k
      - 80.654, 85.898
      - 80.199, 86.817
    * - CPU (s)
-     - 2,377
-     - 1,700
+     - 2,701
+     - 1,562
      - 3,916
 
-The tt run used the band search of three 64-cycle steps, and ss and ff the coarse first steps. At ss twelve seeds find no band for N = 14: band 0 counts 113 to 127 of 128 at vpre high, so 3.5 GHz lies above the ladder at 125 C for every seed slower than the part without offsets, whose own lock point is already 47.5 mV above vpre mid there. Seeds 14 and 30 failed at N = 10 because the search ends on band 4, which counts 126 and 127 at vpre high, and the refusal only turned to the faster neighbour when the search kept the slower one (see above). At ff four seeds (14, 15, 22 and 30) find no lock point for N = 10: even band 7 counts 135 to 152 of 128 at vpre low at -40 C, so 2.5 GHz lies under the ladder for the fastest seeds. The spacing rows are met in the bands that the seeds keep. The pump codes show the other side of the free-running spread. At tt the codes that calibration asks for before the clamp run from -1.0 to 35.8, since a seed that sits in a slow band at low vreg has less than half the gain of one in a fast band, so the pump's range of 20 to 58.75 uA (2.9 to 1) does not cover every seed. The spacing bench in CI still retunes every seed in the band of the part without offsets.
+At tt the search of three 64-cycle steps and the one with coarse first steps give the same bands and counts for every seed. At ss twelve seeds find no band for N = 14: band 0 counts 113 to 127 of 128 at vpre high, so 3.5 GHz lies above the ladder at 125 C for every seed slower than the part without offsets, whose own lock point is already 47.5 mV above vpre mid there. Seeds 14 and 30 failed at N = 10 on the first run at ss, because the search ends on band 4, which counts 126 and 127 at vpre high, and the refusal only turned to the faster neighbour when the search kept the slower one (see above). With the hand-over both keep band 3 with code 31. At ff four seeds (14, 15, 22 and 30) find no lock point for N = 10: even band 7 counts 135 to 152 of 128 at vpre low at -40 C, so 2.5 GHz lies under the ladder for the fastest seeds. The spacing rows are met in the bands that the seeds keep. The pump codes show the other side of the free-running spread. At tt the codes that calibration asks for before the clamp run from -1.0 to 35.8, since a seed that sits in a slow band at low vreg has less than half the gain of one in a fast band, so the pump's range of 20 to 58.75 uA (2.9 to 1) does not cover every seed. The spacing bench in CI still retunes every seed in the band of the part without offsets.
 
 Loop gain after a temperature drift
 -----------------------------------

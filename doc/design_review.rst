@@ -212,5 +212,5 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - G3
      - The spacing bench retunes every seed in the band of the part without offsets.
      - serious
-     - Built, not in CI. ``--calibrate`` runs calibration on each seed's own counts at N = 10, 12 and 14 and retunes the seed at N = 12 in the band it keeps. Every seed calibrates at tt, 14 of 32 cannot at ss (12 find no band for N = 14 at 125 C, and two at N = 10 where the refusal does not try the faster neighbour of the search's final code), 4 cannot at ff (N = 10, where even band 7 runs too fast at vpre low at -40 C), and the spacing rows hold in the kept bands (design notes, "Calibration on each seed's own counts"). It took 1,700 to 3,900 CPU-s a corner on a shared machine, so CI still runs the bench without it.
+     - Built, not in CI. ``--calibrate`` runs calibration on each seed's own counts at N = 10, 12 and 14 and retunes the seed at N = 12 in the band it keeps. Every seed calibrates at tt, 12 of 32 cannot at ss (no band for N = 14 at 125 C, once the refusal hands over to the faster neighbour of any refused band), 4 cannot at ff (N = 10, where even band 7 runs too fast at vpre low at -40 C), and the spacing rows hold in the kept bands (design notes, "Calibration on each seed's own counts"). It took 1,560 to 3,900 CPU-s a corner on a shared machine, so CI still runs the bench without it.
      - ``make seed-calibration``; tests/test_spacing.py (seed calibration on synthetic counts).
