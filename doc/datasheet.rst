@@ -98,11 +98,11 @@ Lock on transistors is judged at every corner by two runs of the loop bench (``s
      - 3.52
      - 7.55
    * - CPU time of the bench (s)
-     - 949
-     - 659
      - 941
+     - 681
+     - 895
 
-The figures are from the loop bench of the clean-clone CI run of 23800bf (schematic, with the pump at 1.25 uA x (16 + icode)). The step at the PFD input is smaller than the 200 ps at the reference source, because the transistor run's reference passes a driver that its divider output does not. ``make loop`` runs the whole transistor loop to settling at tt. It has not run on the current ring and regulator; on the ring with keepers at 2.5 times the main width it gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW (band 4, icode 10, schematic, 5,692 CPU-s). The lock transient plot is from that run.
+The figures are from the loop bench of the clean-clone CI run of 5453e07 (schematic, with the pump at 1.25 uA x (16 + icode)). The step at the PFD input is smaller than the 200 ps at the reference source, because the transistor run's reference passes a driver that its divider output does not. ``make loop`` runs the whole transistor loop to settling at tt. It has not run on the current ring and regulator; on the ring with keepers at 2.5 times the main width it gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW (band 4, icode 10, schematic, 5,692 CPU-s). The lock transient plot is from that run.
 
 .. image:: plots/lock_transient.png
 
@@ -135,7 +135,7 @@ The spur bench (``python3 -m sagtic.spur``) finds the lock point as the loop ben
      - 1.72
      - 1.73
 
-These figures come from the spur bench of the clean-clone CI run of 23800bf (schematic with a fitted ring stand-in), at the lock point that the loop bench finds (band 2, 0, 6 and icode 7, 15, 5 at tt, ss, ff). On the pump of 1.25 uA x (16 + icode), which runs about 30 to 40% less current at the lock point than the doubled pump before it and has half its switch devices, the ripple on vctrl fell at every corner and the spur by 6.0, 5.2 and 9.6 dB. Every corner stays more than 50 dB inside its row.
+These figures come from the spur bench of the clean-clone CI runs of 23800bf and 5453e07, which agree (schematic with a fitted ring stand-in), at the lock point that the loop bench finds (band 2, 0, 6 and icode 7, 15, 5 at tt, ss, ff). On the pump of 1.25 uA x (16 + icode), which runs about 30 to 40% less current at the lock point than the doubled pump before it and has half its switch devices, the ripple on vctrl fell at every corner and the spur by 6.0, 5.2 and 9.6 dB. Every corner stays more than 50 dB inside its row.
 
 Quadrature spacing
 ------------------
@@ -174,18 +174,18 @@ The spacing bench (``python3 -m sagtic.spacing``) runs the bias, regulator, ring
      - 2.31 to 4.08
      - 1.95 to 4.53
    * - CPU time of the bench (s)
-     - 545
-     - 550
-     - 571
+     - 546
+     - 544
+     - 564
 
-These figures come from the clean-clone CI run of 23800bf (``signoff run``), which repeats every figure of the run of 6248600 since the ring, buffers, bias and regulator are unchanged. The regulator's driver sink filter moved the widest and narrowest spacings by up to 0.04 ps against the run of eb4d82b. Each seed's runs resume from the ring and buffer state of a settled run (design notes, "Bench cost, spacing"). The ring without offsets spaces its phases within 0.02 ps of 83.3 ps. Seed 1 holds the narrowest spacing at every corner. The spread comes mostly from the ring's NMOS main devices, with the buffers' shape, restore and drive stages next (design notes, "Spacing by sensitivity", where the one-device figures at tt add to 1.138 ps per spacing against the 32-seed 1.106 ps of the spacing bench, both on the resumed runs).
+These figures come from the clean-clone CI run of 5453e07 (``signoff run``), which repeats every figure of the runs of 23800bf and 6248600 since the ring, buffers, bias and regulator are unchanged. The regulator's driver sink filter moved the widest and narrowest spacings by up to 0.04 ps against the run of eb4d82b. Each seed's runs resume from the ring and buffer state of a settled run (design notes, "Bench cost, spacing"). The ring without offsets spaces its phases within 0.02 ps of 83.3 ps. Seed 1 holds the narrowest spacing at every corner. The spread comes mostly from the ring's NMOS main devices, with the buffers' shape, restore and drive stages next (design notes, "Spacing by sensitivity", where the one-device figures at tt add to 1.138 ps per spacing against the 32-seed 1.106 ps of the spacing bench, both on the resumed runs).
 
 The ring and buffers were sized for matching by levers that lower each device's effect on the edge time: keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and the lock point near the mid preset. The ring's main devices are also split into parallel devices of the same total width, and the restore stage of each buffer is four parallel inverters. Under the specification's mismatch model every device carries 10 mV whatever its size, so the split averages offsets, while in silicon a device's offset falls with the root of its area and the split at constant width gains nothing. The spacing figures above therefore hold under the specification's model, and a silicon estimate would need the kit's area-scaled mismatch, which ASAP7 does not give.
 
 Model figures
 -------------
 
-The model bench characterises the blocks at its corner (bench/model), fits the model, and judges every N and every icode that calibration can return (each count off by -1, 0 or +1). Random jitter is an estimate from the ring's impulse sensitivity and ``.noise`` of its devices, pump, regulator and bias, and the reference is taken as noiseless. The figures below come from the model bench of the clean-clone CI run of 23800bf, which gave the same figures as ``signoff sim signoff/sagtic.toml model`` at each corner on that commit (model fitted to schematic block runs).
+The model bench characterises the blocks at its corner (bench/model), fits the model, and judges every N and every icode that calibration can return (each count off by -1, 0 or +1). Random jitter is an estimate from the ring's impulse sensitivity and ``.noise`` of its devices, pump, regulator and bias, and the reference is taken as noiseless. The figures below come from the model bench of the clean-clone CI run of 5453e07, which repeats those of 23800bf except cold start and the regulator's tracking limit, now taken where its loop lets go (model fitted to schematic block runs).
 
 .. list-table::
    :header-rows: 1
@@ -210,10 +210,10 @@ The model bench characterises the blocks at its corner (bench/model), fits the m
      - 1.08
      - 0.87
      - 1.47
-   * - cold start to within 5 ps, worst N (us), run of fae673d
-     - 4.06
-     - 4.78
-     - 3.85
+   * - cold start to within 5 ps, worst N (us)
+     - 3.96
+     - 4.39
+     - 3.74
    * - pump codes that calibration can return, N = 10 / 12 / 14
      - 6-7 / 7-8 / 6-8
      - 15-17 / 15-17 / 19-29
@@ -226,10 +226,14 @@ The model bench characterises the blocks at its corner (bench/model), fits the m
      - 2.73, 2.69
      - 5.08, 4.28
      - 1.45, 1.44
-   * - regulator tracking limit vctrl_max_v (V)
-     - 0.446
-     - 0.452
-     - 0.453
+   * - regulator tracking limit vctrl_max_v, vrep 5 mV under vctrl or vreg's gain halved (V)
+     - 0.582
+     - 0.552
+     - 0.612
+   * - vreg's gain from vctrl between the mid and top preset levels, running ring
+     - 1.005
+     - 0.961
+     - 1.064
 
 Random jitter is judged at every lock point that the band choice can leave, each over its own calibration codes. The ring's share comes from kick steps taken against a twin run without kicks, and the noise run stops when its doubled kicks or its edge scatter fail their check (design notes, "Noise estimate"). The sources at the worst lock point of each corner are given below (``python3 -m sagtic.levers`` on each corner's run folder, ps rms, estimate).
 
@@ -265,11 +269,62 @@ Random jitter is judged at every lock point that the band choice can leave, each
      - 2.80
      - 2.09
 
-The stretch goal of 3 ps is met at every corner, with 30% margin on the 4 ps row at ss (clean-clone CI run of 23800bf). The regulator's share fell when the bias block's noise was filtered out of its driver, and R1's when R1 was halved with C1, C2 and the pump current doubled. Supply jitter is the larger of the .ac figure and a ripple transient of the regulator and running ring at the worst .ac case of the corner. It rose from 1.37, 4.03 and 1.30 ps with that filter, which also took part of a supply feedforward out of the regulator, and it stays inside the 8 ps stretch row. Every code that calibration returns lies two codes or more from either end of the pump's range (design notes, "Pump range").
+The stretch goal of 3 ps is met at every corner, with 30% margin on the 4 ps row at ss (clean-clone CI runs of 23800bf and 5453e07). The regulator's share fell when the bias block's noise was filtered out of its driver, and R1's when R1 was halved with C1, C2 and the pump current doubled. Supply jitter is the larger of the .ac figure and a ripple transient of the regulator and running ring at the worst .ac case of the corner. It rose from 1.37, 4.03 and 1.30 ps with that filter, which also took part of a supply feedforward out of the regulator, and it stays inside the 8 ps stretch row. Every code that calibration returns lies two codes or more from either end of the pump's range (design notes, "Pump range").
 
 .. image:: plots/phase_noise.png
 
 .. image:: plots/cold_start.png
+
+Calibration per part
+--------------------
+
+The spacing bench's ``--calibrate`` runs calibration on each of its 32 mismatch seeds from the seed's own short runs at the preset levels, at N = 10, 12 and 14, and retunes the seed at N = 12 in the band it keeps (``make seed-calibration``, schematic bias, regulator, ring and buffers). It is not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (make seed-calibration, schematic)
+     - tt
+     - ss
+     - ff
+   * - seeds that cannot calibrate at some N
+     - 0
+     - 12 (N = 14)
+     - 4 (N = 10)
+   * - seeds that keep another band than the part without offsets, N = 10 / 12 / 14
+     - 26 / 21 / 22
+     - 21 / 8 / 3
+     - 14 / 24 / 26
+   * - pump codes over every seed and N
+     - 0 to 31
+     - 10 to 31
+     - 0 to 14
+   * - narrowest and widest spacing in the band kept at N = 12 (ps)
+     - 80.58, 86.77
+     - 80.65, 85.90
+     - 80.20, 86.82
+
+``make drift`` characterises each corner at -40 C and 125 C and runs the loop model at one end with the band and codes that calibration returned at the other (model fitted to schematic block runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (make drift, model)
+     - tt
+     - ss
+     - ff
+   * - bandwidth, calibrated at -40 C and run at 125 C (MHz)
+     - 6.28 to 6.70
+     - 5.60 to 6.49
+     - 6.69 to 7.12
+   * - bandwidth, calibrated at 125 C and run at -40 C (MHz)
+     - 16.18 to 19.37
+     - 17.25 to 22.17
+     - 16.37 to 18.26
+   * - greatest peaking after a drift (dB)
+     - 1.53
+     - 1.26
+     - 2.09
 
 TDC error
 ---------
@@ -417,7 +472,7 @@ where sL is the slope at the lock point in div edges per reference cycle per vol
 
 The table package rtl/sagtic_table_pkg.sv is generated by rtl/make_table.py from tests/cases/fit_tt.json, which ``make fit-tt`` writes from the model decks at tt. Yosys (read_slang, generic synthesis) maps the logic to 3,036 cells. The pump code computes its multiplies by shift and add and its quotient by restoring division, so a code is ready 18 reference cycles after its three counts.
 
-The stock OpenROAD flow for ASAP7 places and routes the logic from flow/config.mk and flow/constraint.sdc (``python3 -m sagtic.flow``, the flow bench of ``signoff run``). With refclk at 4000 ps, div at 1250 ps and a 5% derate, the routed logic has 0.618 ns of setup slack at the slow corner (SS, 0.63 V, 100 C) and 0.022 ns of hold slack at the fast corner (FF, 0.77 V, 0 C), and the detailed router leaves no violation. It holds 4,596 cells and 538.5 um² of cells (flow bench of the clean-clone CI run of eb4d82b, 881 CPU-s on two threads). doc/flow.rst gives the constraints and their reasons.
+The stock OpenROAD flow for ASAP7 places and routes the logic from flow/config.mk and flow/constraint.sdc (``python3 -m sagtic.flow``, the flow bench of ``signoff run``). With refclk at 4000 ps, div at 1250 ps and a 5% derate, the routed logic has 0.621 ns of setup slack at the slow corner (SS, 0.63 V, 100 C) and 0.019 ns of hold slack at the fast corner (FF, 0.77 V, 0 C), and the detailed router leaves no violation. It holds 4,741 cells and 558.3 um² of cells (flow bench of the clean-clone CI run of 5453e07, 801 CPU-s), against 4,596 cells before the coarse search steps and the neighbour hand-over were added. doc/flow.rst gives the constraints and their reasons.
 
 .. image:: plots/flow_routing.png
 
@@ -563,4 +618,4 @@ Doubling the wire loads moves no row across its limit. The tuning ends move by l
 Known limits
 ------------
 
-The regulator's replica is a quarter of the pass with a load sized to the running ring, and vreg sits 3 to 15 mV above vctrl at the mid preset. With the lock band's load the model bench's fit puts its tracking limit at vctrl 0.446, 0.452 and 0.453 V at tt, ss and ff, short of the 0.46 V top of the window and of the 0.462 V top preset level at ff, and its cell bench reads -35.7 dB of supply rejection at 10 MHz at ss and vctrl 0.46 V against the -38 dB block target. Because the pass runs open loop from the replica's gate, the specification's 10 mV offsets spread the free-running ring by -31% to +49% at a fixed vctrl at tt before the loop retunes it (spacing bench), so some parts may find no lock point for 3.5 GHz at ss, and calibration has not yet been judged part by part. The ring's gain at lock is 10 to 21 GHz/V over the corners, about twice the planned 5 to 7 GHz/V, because keepers light enough for the spacing rows no longer flatten the tuning slope, so the regulator and R1 set most of the random jitter. At ff calibration returns the pump's lowest code at N = 10 and 14. The PFD reset pulse leaves its 40 to 60 ps window at two crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V), and the other misses at the crossings are listed under Crossings. Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.
+Calibration does not yet hold every part. Calibrated on each mismatch seed's own counts, 12 of 32 seeds at ss find no band for 3.5 GHz (N = 14) inside the ladder at 125 C, and 4 at ff find none for 2.5 GHz (N = 10) at -40 C, because the specification's 10 mV offsets spread the free-running ring by -31% to +49% at a fixed vctrl at tt, mostly through the regulator's pass, replica and amplifier (see "Calibration per part"). The pump's 20 to 58.75 uA does not give every seed its loop gain either: at tt the seeds ask for codes from -1.0 to 35.8. A part calibrated at one temperature end and run at the other leaves the 8 to 15 MHz bandwidth rows at every corner, since the ring gain at lock is 1.60 to 1.73 times higher at -40 C than at 125 C and nothing recalibrates a locked loop. The ring's gain at lock is 10 to 21 GHz/V over the corners, about twice the planned 5 to 7 GHz/V, because keepers light enough for the spacing rows no longer flatten the tuning slope, so the regulator and R1 set most of the random jitter. The regulator's cell bench reads -35.7 dB of supply rejection at 10 MHz at ss and vctrl 0.46 V against the -38 dB block target. The PFD reset pulse leaves its 40 to 60 ps window at two crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V), and the other misses at the crossings are listed under Crossings. Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.

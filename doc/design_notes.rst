@@ -629,7 +629,7 @@ A wider pass and replica at the same ratio lower the limit, because the replica'
 
 That figure measured the bend of vreg against vctrl, not the end of the regulator's range. On the regulator deck at ff the replica holds vrep within 1 mV of vctrl from the mid preset up to 0.57 V, and the amplifier output, the driver's mirror node and the pass gate move smoothly over the whole sweep. What departs is vreg from vrep, by +16 mV at the mid preset falling to 0 at 0.52 V, because the ring's current follows a steeper law than the replica's load diode, and a line through the first 10 mV meets that bend 5 mV off at 0.453 V. With the running ring the regulator follows vctrl with a gain of 1.005, 0.961 and 1.064 at tt, ss and ff between the mid and top preset levels of the lock band (model bench ring runs), and the band curves already hold this gain, since every ring run is taken through the regulator. Two replica loads with a law nearer the ring's were tried on the deck, a 160-fin pmos_slvt diode at 40 nm and 72 pmos_slvt with 48 pmos_lvt fins. Both brought vreg to within 1 mV of vctrl at the mid preset at tt, but the bend stayed and the tangent figure moved by less than 5 mV (tt 0.450 and 0.447 V, ff 0.455 and 0.454 V), so neither was kept.
 
-The regulator deck now takes the tracking limit where its loop lets go: vrep 5 mV under vctrl (amplifier, driver or pass out of range), or vreg's small-signal gain from vctrl at half of its value over the first 10 mV, whichever comes first. It prints the tangent figure beside it as vreg_tangent_5mv_v. The limit is 0.5815, 0.5523 and 0.6118 V at tt, ss and ff (the loop's hold in each case, the gain halves 16, 18 and 10 mV higher), 140, 130 and 149 mV above the top preset levels (``signoff sim signoff/sagtic.toml model`` at each corner on this design, schematic regulator with the fitted ring load). The lock points keep 20 mV under it, so the window's top at 0.46 V now bounds them at every corner.
+The regulator deck now takes the tracking limit where its loop lets go: vrep 5 mV under vctrl (amplifier, driver or pass out of range), or vreg's small-signal gain from vctrl at half of its value over the first 10 mV, whichever comes first. It prints the tangent figure beside it as vreg_tangent_5mv_v. The limit is 0.5815, 0.5523 and 0.6118 V at tt, ss and ff (the loop's hold in each case, the gain halves 16, 18 and 10 mV higher), 140, 130 and 149 mV above the top preset levels (model bench of the clean-clone CI run of 5453e07, schematic regulator with the fitted ring load). The lock points keep 20 mV under it, so the window's top at 0.46 V now bounds them at every corner.
 
 Regulator sensing vreg, judged on the loop
 ------------------------------------------
@@ -758,7 +758,7 @@ Cold start at ss, N = 14 took 4.858 us against the 5 us row (clean-clone CI run 
 Band search on coarse counts
 ----------------------------
 
-After the release-level change, cold start at ss, N = 14 still took 4.778 us against the 4.5 us aimed for at every corner and N. Every search count took 71 reference cycles with its lead and read-out, and at ss all three binary steps read slow, so band 0 took a fourth count and the loop was released at 3.814 us against 3.530 us at tt and ff. The first two binary steps now count 16 reference cycles (COARSE_GATE in the sequencer, COARSE_CYCLES in the model) and read a count of 16 or more as too fast. A count reads up to one edge low, and a threshold of 17 would move the boundary 6% above the target. The third step keeps its 64 cycles. Its band always belongs to the final pair, so its count serves the pair, and the other band of the pair is counted in full next. The pair is then decided on two full counts exactly as before. The search takes 188 reference cycles with a slower neighbour and 117 when it ends on band 7, against 213 and 284. A coarse step and a full count can only read a band differently when it counts 63 or 64 of 64, and such a band enters the final pair either way, where the full comparison keeps it while the band step exceeds about 3% (the fits' steps at vpre mid are 10% to 24%). The logic's reference follows both readings of a coarse count whose range spans the threshold. Band, code and counts are the same as before in every cold start, and the worst cold start is 4.390 us at ss, N = 14 (``signoff sim signoff/sagtic.toml model`` at each corner on this design, model with the logic: 3.958, 4.390 and 3.846 us at tt, ss and ff). The logic bench passes every case, the band-search fault patch now inverts both comparisons of the search and gives 98 failures, and the flow closes with 0.609 ns of setup and 0.021 ns of hold slack. Two further levers were not tried: computing the pump code while vpre settles (about 18 cycles) and 8-cycle coarse steps.
+After the release-level change, cold start at ss, N = 14 still took 4.778 us against the 4.5 us aimed for at every corner and N. Every search count took 71 reference cycles with its lead and read-out, and at ss all three binary steps read slow, so band 0 took a fourth count and the loop was released at 3.814 us against 3.530 us at tt and ff. The first two binary steps now count 16 reference cycles (COARSE_GATE in the sequencer, COARSE_CYCLES in the model) and read a count of 16 or more as too fast. A count reads up to one edge low, and a threshold of 17 would move the boundary 6% above the target. The third step keeps its 64 cycles. Its band always belongs to the final pair, so its count serves the pair, and the other band of the pair is counted in full next. The pair is then decided on two full counts exactly as before. The search takes 188 reference cycles with a slower neighbour and 117 when it ends on band 7, against 213 and 284. A coarse step and a full count can only read a band differently when it counts 63 or 64 of 64, and such a band enters the final pair either way, where the full comparison keeps it while the band step exceeds about 3% (the fits' steps at vpre mid are 10% to 24%). The logic's reference follows both readings of a coarse count whose range spans the threshold. Band, code and counts are the same as before in every cold start, and the worst cold start is 4.390 us at ss, N = 14 (model bench of the clean-clone CI run of 5453e07, model with the logic: 3.958, 4.390 and 3.738 us at tt, ss and ff). The logic bench passes every case and the band-search fault patch now inverts both comparisons of the search. Two further levers were not tried: computing the pump code while vpre settles (about 18 cycles) and 8-cycle coarse steps.
 
 Faster neighbour of a refused band
 ----------------------------------

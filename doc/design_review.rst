@@ -192,7 +192,7 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - F4
      - Cold start takes 4.87 us of 5 at ss.
      - moderate
-     - Fixed. The loop is released from the preset level whose count lay nearest its target, and the first two binary steps of the band search count 16 reference cycles instead of 64, while the third step, the final pair and the gain counts keep their length (design notes, "Release level after calibration" and "Band search on coarse counts"). Cold start is 3.958, 4.390 and 3.846 us at tt, ss and ff, within 4.5 us at every N. The bias preset still settles in 0.39 us against its 0.2 us budget, which the sequencer's wait covers.
+     - Fixed. The loop is released from the preset level whose count lay nearest its target, and the first two binary steps of the band search count 16 reference cycles instead of 64, while the third step, the final pair and the gain counts keep their length (design notes, "Release level after calibration" and "Band search on coarse counts"). Cold start is 3.958, 4.390 and 3.738 us at tt, ss and ff, within 4.5 us at every N (clean-clone CI run of 5453e07). The bias preset still settles in 0.39 us against its 0.2 us budget, which the sequencer's wait covers.
      - cold_start at every corner; logic_bench; tests/test_model.py and tests/test_logic.py (coarse steps).
    * - F5
      - The regulator stops tracking at vctrl 0.449 V at ss and 0.453 V at ff.

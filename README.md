@@ -19,7 +19,7 @@ The technique that sets the design apart is a spread-free loop gain. The bias bl
 
 ## Results
 
-Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of commit 23800bf unless the row names another run. "Schematic" means ngspice on the transistors with 0.15 fF of estimated wire load on each local net and no layout. "Model" means the loop model fitted at that corner to schematic block runs made by the same bench. Random jitter is an estimate.
+Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of commit 5453e07 unless the row names another run. "Schematic" means ngspice on the transistors with 0.15 fF of estimated wire load on each local net and no layout. "Model" means the loop model fitted at that corner to schematic block runs made by the same bench. Random jitter is an estimate.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -28,7 +28,7 @@ Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of
 | Least overlap of adjacent bands, -40 / 125 C | 75.5% / 64.5% | 74.6% / 63.7% | 77.0% / 66.1% | at least 20% | tuning bench, schematic |
 | Closed-loop bandwidth over N = 10, 12, 14 and every icode calibration returns (MHz) | 9.98 to 10.92 | 9.49 to 12.50 | 10.26 to 10.98 | 8 to 15 | model bench, model |
 | Jitter-transfer peaking (dB) | 1.08 | 0.87 | 1.47 | at most 2 | model bench, model |
-| Cold start to within 5 ps, worst N (us) | 4.06 | 4.78 | 3.85 | at most 5 | model bench, SystemVerilog model with the logic, clean-clone run of fae673d |
+| Cold start to within 5 ps, worst N (us) | 3.96 | 4.39 | 3.74 | at most 5 (4.5 planned) | model bench, SystemVerilog model with the logic |
 | Random jitter, 10 kHz to 125 MHz, worst lock point (ps rms) | 2.46 | 2.80 | 2.09 | at most 4 (stretch 3) | model bench, model estimate on a twin-run impulse sensitivity |
 | Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | 2.73 | 5.08 | 1.45 | at most 12 (stretch 8) | model bench, model fed by schematic runs |
 | Phase wander over the last 16 of 75 reference cycles after a 200 ps step (ps) | 2.43 | 1.46 | 1.91 | at most 5 | loop bench settling run, schematic with a fitted ring stand-in |
@@ -38,17 +38,20 @@ Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of
 | Narrowest and widest quadrature spacing, worst of 32 mismatch seeds (ps) | 80.07, 86.40 | 80.45, 85.90 | 80.08, 86.47 | 78.3 to 88.3 | spacing bench, schematic |
 | Spacing spread per spacing over the 32 seeds (ps rms) | 1.11 | 0.99 | 1.06 | 1.3 planned | spacing bench, schematic |
 | Free-running ring over the 32 seeds at the nominal vctrl, before retuning (GHz) | 2.06 to 4.47 | 2.31 to 4.08 | 1.95 to 4.53 | about 2.6 to 3.4 planned | spacing bench, schematic |
-| Regulator tracking limit, vctrl_max_v (V) | 0.446 | 0.452 | 0.453 | 10 mV above the top preset level planned | model bench fit, schematic |
+| Regulator tracking limit, vctrl_max_v: vrep 5 mV under vctrl or vreg's gain halved (V) | 0.582 | 0.552 | 0.612 | 10 mV above the top preset level (0.442, 0.422, 0.463) planned | model bench regulator deck, schematic with the fitted ring load |
 | Band, icode and lock vctrl at N = 12 | 2, 7, 0.370 V | 0, 15, 0.353 V | 6, 5, 0.395 V | | loop bench, schematic |
 | Pump codes that calibration can return, N = 10, 12, 14 | 6 to 8 | 15 to 29 | 3 to 6 | two or more from 0 and 31 planned | model bench, model |
+| Seeds of 32 that cannot calibrate at some N, on their own counts | 0 | 12 (N = 14) | 4 (N = 10) | 0 planned | `make seed-calibration`, schematic, not in CI |
+| Pump codes over the 32 seeds and every N, on their own counts | 0 to 31 | 10 to 31 | 0 to 14 | two or more from 0 and 31 planned | `make seed-calibration`, schematic, not in CI |
+| Bandwidth calibrated at one temperature end and run at the other, -40 to 125 C / 125 to -40 C (MHz) | 6.28 to 6.70 / 16.18 to 19.37 | 5.60 to 6.49 / 17.25 to 22.17 | 6.69 to 7.12 / 16.37 to 18.26 | 8 to 15 | `make drift`, model, not in CI |
 | Ring gain at lock, N = 12 (GHz/V) | 15.75 | 12.15 | 16.46 | | loop bench, schematic |
 | Logic bench failures, Icarus and Verilator; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench |
-| Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.609, 0.023 | | | at least 0 | flow bench, OpenROAD flow, extracted routing of the logic |
+| Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.621, 0.019 | | | at least 0 | flow bench, OpenROAD flow, extracted routing of the logic |
 | Logic routing violations after detailed route | 0 | | | 0 | flow bench |
 | Coarse-bin DNL of the TDC, narrowest and widest bin (LSB of 83.3 ps) | -0.039, +0.037 | -0.035, +0.031 | -0.039, +0.038 | | from the spacing bench, schematic (datasheet, TDC error) |
 | Single-shot range error from random jitter (mm rms) | 0.37 | 0.42 | 0.31 | | from the model bench, estimate (datasheet, TDC error) |
 
-Lock at every corner is judged by the specification's two runs, because the whole transistor loop takes over 30 minutes a corner. The settling run keeps the bias, PFD, pump, filter and regulator as transistors around a ring and divider stand-in fitted at that corner, and starts with the reference 200 ps ahead at its source. The second run is ten reference cycles of the whole transistor loop started at the lock vctrl with the same step, in which every divider interval holds exactly N ring cycles and vctrl rises to pull the divider in. `make loop` runs the whole transistor loop to settling at tt. It has not run on the current ring and regulator. Its last run, on the ring with keepers at 2.5 times the main width, started 173.1 ps from lock at the PFD input and gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW over those cycles (band 4, icode 10, schematic), in 5,692 CPU-s. The lock transient plot below is from the design before the spacing changes. The tuning curves are from `make tuning-plot` at tt on the current ring (schematic), and the phase noise (model estimate) and cold start (SystemVerilog model with the logic) plots are from `python3 -m sagtic.plots` on the model bench's tt folder of `signoff sim` on commit 020c00d, whose figures the clean-clone run of 6248600 repeats.
+Lock at every corner is judged by the specification's two runs, because the whole transistor loop takes over 30 minutes a corner. The settling run keeps the bias, PFD, pump, filter and regulator as transistors around a ring and divider stand-in fitted at that corner, and starts with the reference 200 ps ahead at its source. The second run is ten reference cycles of the whole transistor loop started at the lock vctrl with the same step, in which every divider interval holds exactly N ring cycles and vctrl rises to pull the divider in. `make loop` runs the whole transistor loop to settling at tt. It has not run on the current ring and regulator. Its last run, on the ring with keepers at 2.5 times the main width, started 173.1 ps from lock at the PFD input and gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW over those cycles (band 4, icode 10, schematic), in 5,692 CPU-s. The lock transient plot below is from the design before the spacing changes. The tuning curves are from `make tuning-plot` at tt on the current ring (schematic), and the phase noise (model estimate) and cold start (SystemVerilog model with the logic) plots are from `python3 -m sagtic.plots` on the model bench's tt folder of the clean-clone run of 5453e07.
 
 ![lock transient](doc/plots/lock_transient.png)
 
@@ -60,7 +63,9 @@ Lock at every corner is judged by the specification's two runs, because the whol
 
 Quadrature spacing is met at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The ring and buffers were chosen from the spacing change that a 10 mV offset on one device at a time gives (`python3 -m sagtic.sensitivity --corner tt`, doc/design_notes.rst, "Spacing by sensitivity"): keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and a restore stage of four parallel inverters in each buffer. The light keepers leave the ring's gain at lock at 10 to 21 GHz/V, about twice the plan, so the noise that reaches vctrl and vreg was cut instead: the regulator's replica is a quarter of the pass, the driver's sink takes its bias through a 500 kOhm, 2 pF filter that keeps the bias block's noise off vreg, and R1 is 1.25 kOhm with C1 = 100 pF, C2 = 3 pF and the pump at 1.25 uA x (16 + icode), so that every code that calibration returns lies two codes or more from either end of the range (doc/design_notes.rst, "Pump range"). The ring's impulse sensitivity is taken against a twin run without kicks, and the noise run stops when its own linearity and scatter check fails (doc/design_notes.rst, "Noise estimate" and "Noise by lever"). Under the specification's offsets the free-running ring still spreads by -32% to +48% at a fixed vctrl before the loop retunes it, mostly from the regulator's pass, replica and amplifier (`python3 -m sagtic.frequency --corner tt`); `signoff/pending` holds that as regulator_offset_hold.
 
-The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/config.mk` and `flow/constraint.sdc`, and timed on its extracted routing at the kit's slow and fast Liberty corners (doc/flow.rst). The pump code computes its multiplies by shift and add and its quotient by restoring division, one step a reference cycle, so the routed logic holds 4,596 cells and 538.5 um² of cells. The flow bench took 11.6 minutes and 881 CPU-s with two threads in the clean-clone run of eb4d82b, and 10 minutes in that of 6248600, where the logic is unchanged.
+Calibration has been run part by part and across a temperature drift, outside CI. On each spacing seed's own counts (`make seed-calibration`), every seed calibrates at tt, but 12 of 32 at ss find no band for 3.5 GHz inside the ladder at 125 C and 4 at ff none for 2.5 GHz at -40 C, and at tt the seeds ask for pump codes from -1.0 to 35.8. A part calibrated at one temperature end and run at the other (`make drift`) leaves the 8 to 15 MHz bandwidth rows at every corner, because the ring gain at lock is 1.60 to 1.73 times higher at -40 C. `signoff/pending` holds these as seed_band_calibration, seed_pump_range and temperature_drift_cases (doc/design_notes.rst, "Calibration on each seed's own counts" and "Loop gain after a temperature drift").
+
+The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/config.mk` and `flow/constraint.sdc`, and timed on its extracted routing at the kit's slow and fast Liberty corners (doc/flow.rst). The pump code computes its multiplies by shift and add and its quotient by restoring division, one step a reference cycle, so the routed logic holds 4,741 cells and 558.3 um² of cells with the coarse search steps and the neighbour hand-over. The flow bench took 9 minutes and 801 CPU-s in the clean-clone run of 5453e07.
 
 ## Use
 
@@ -92,18 +97,16 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 | Fault | Slip | Row it must fail | Last result |
 |---|---|---|---|
-| `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -50.0% at ss and 125 C, the six corner-temperatures from -50.0% to -32.2% (clean-clone run of 23800bf, schematic) |
-| `band_search_inverted` | The band search's comparison is inverted | logic_bench | caught: 98 failures (clean-clone runs of 23800bf and fae673d) |
-| `flow_clock_period` | The flow's reference period is written in ns (4) where the SDC counts in ps | logic_setup_slack | caught: -1.777 ns at the slow corner (clean-clone run of 23800bf, 447 s for the fault), and -1.736 ns in the run of fae673d |
+| `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -49.95% at ss and 125 C, the six corner-temperatures from -49.95% to -32.24% (clean-clone run of 5453e07, schematic) |
+| `band_search_inverted` | The band search's comparisons, coarse and full, are inverted | logic_bench | caught: 100 failures (clean-clone run of 5453e07) |
+| `flow_clock_period` | The flow's reference period is written in ns (4) where the SDC counts in ps | logic_setup_slack | caught: -1.740 ns at the slow corner (clean-clone run of 5453e07) |
 | `pump_ratio_halved` | The pump's nmos mirror is drawn with half its fins, so every code gives half the current | bandwidth_low | runs in the release run only, and has not run on the current design; on the ring with keepers at 2.5 times the main width it was caught at 4.70 to 5.75 MHz against at least 8 at every corner (model) |
 
 ### CI time
 
-The last clean-clone run of `.ci/run` (commit 23800bf, on this machine with 8 cores, empty HOME, shared/ beside the clone, nothing else running) took 35 minutes of wall time and 208 CPU-minutes (12,342 s user, 158 s system). It ended SIGNOFF PASS with exit 0: spec 21 of 21 items met in 27 minutes and faults 3 of 3 caught in 7 minutes (the pump-ratio fault runs only in the release run), with 392 unit tests passed. The benches' own CPU figures were model 1,616, 1,466 and 1,700 CPU-s at tt, ss and ff, loop 949, 659 and 941, spacing 545, 550 and 571, spur 111, 129 and 255, and logic 21. Read from the run folder's file times, the benches took tuning 1 to 5 of their 30 minutes, model 20 to 21 of 90, loop 13 to 18 of 90, spacing 6 to 8 of 60, spur 3 to 7 of 30, logic under 1 of 10 and flow 9 of 65, so each has well over a third to spare.
+The last clean-clone run of `.ci/run` (commit 5453e07, on this machine with 8 cores, empty HOME, shared/ beside the clone, nothing else running) took 36 minutes of wall time and 209 CPU-minutes (12,391 s user, 173 s system). It ended SIGNOFF PASS with exit 0: spec 21 of 21 items met in 28 minutes and faults 3 of 3 caught in 8 minutes (the pump-ratio fault runs only in the release run), with 412 unit tests passed. `make test` now runs every bench with one ngspice run at a time (`SAGTIC_JOBS=1`), because signoff already runs the benches side by side. The benches' own CPU figures were model 1,593, 1,466 and 1,675 CPU-s at tt, ss and ff, loop 941, 681 and 895, spacing 546, 544 and 564, spur 116, 135 and 242. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 22 to 24 of 90, loop 13 to 17 of 90, spacing 10 to 11 of 60, spur 2 to 5 of 30, logic under 1 of 10 and flow 9 of 65, so each has well over a third to spare.
 
-A second clean-clone run, of commit fae673d, which differs from 23800bf in the sequencer's release level and in documents, also ended SIGNOFF PASS with exit 0 (spec 21 of 21, faults 3 of 3, 392 unit tests), but took 46 minutes of wall time and 280 CPU-minutes (16,588 s user, 202 s system). Its benches made the same runs with the same figures as in the run of 23800bf (the spacing bench at tt, for one, made the same 78 runs and read the same spacings) and every bench's CPU figure was 33 to 46% higher (spacing 742 against 545 CPU-s at tt, model 2,231 against 1,616), so the machine was slower or shared during that run rather than the work larger. The last clean-clone run, of commit 7316d8d (fae673d with the logic reference taking its constants from the model, and documents), ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 30 minutes, faults 3 of 3 in 8 minutes, flow clock fault -1.736 ns, 392 unit tests) in 38 minutes of wall time and 229 CPU-minutes (13,588 s user, 173 s system), again with the same figures and bench CPU 14 to 21% above the run of 23800bf (model 1,763, 1,647 and 1,850 CPU-s, loop 994, 702 and 973, spacing 653, 653 and 661, spur 142, 148 and 277). Its benches took tuning 2 to 6 of their 30 minutes, model 22 to 24 of 90, loop 14 to 19 of 90, spacing 8 to 9 of 60, spur 4 to 7 of 30, logic under 1 of 10 and flow 10 of 65. Of three clean-clone runs of the same work, one took 208 CPU-minutes and two took 229 and 280, so the 215 CPU-minute bound is not shown to hold on this machine; signoff/pending holds that as ci_cpu_total.
-
-The run of 6248600 took 214 CPU-minutes; the pump of 1.25 uA x (16 + icode) has half the switch devices of the doubled pump, which took about 300 CPU-s off the loop bench. 208 CPU-minutes is inside the 215 CPU-minutes that CI's CPU total must stay within for a two-core machine, and a two-core run has not been made. `signoff run signoff/sagtic.toml --release` has not run on the current design.
+Earlier clean-clone runs of nearly the same work took 208 CPU-minutes (23800bf, quiet), 229 (7316d8d) and 280 (fae673d), with the same figures and every bench's CPU figure 14 to 46% higher in the two slower runs, so the machine's load moves the total by more than the margin to the 215 CPU-minute bound. No two-core run has been made. `signoff run signoff/sagtic.toml --release` has not run on the current design.
 
 ## Files
 
