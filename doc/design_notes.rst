@@ -802,7 +802,7 @@ The spacing bench retunes every seed in the band that the part without offsets k
      - 1,562
      - 3,916
 
-At tt the search of three 64-cycle steps and the one with coarse first steps give the same bands and counts for every seed. At ss twelve seeds find no band for N = 14: band 0 counts 113 to 127 of 128 at vpre high, so 3.5 GHz lies above the ladder at 125 C for every seed slower than the part without offsets, whose own lock point is already 47.5 mV above vpre mid there. Seeds 14 and 30 failed at N = 10 on the first run at ss, because the search ends on band 4, which counts 126 and 127 at vpre high, and the refusal only turned to the faster neighbour when the search kept the slower one (see above). With the hand-over both keep band 3 with code 31. At ff four seeds (14, 15, 22 and 30) find no lock point for N = 10: even band 7 counts 135 to 152 of 128 at vpre low at -40 C, so 2.5 GHz lies under the ladder for the fastest seeds. The spacing rows are met in the bands that the seeds keep. The pump codes show the other side of the free-running spread. At tt the codes that calibration asks for before the clamp run from -1.0 to 35.8, since a seed that sits in a slow band at low vreg has less than half the gain of one in a fast band, so the pump's range of 20 to 58.75 uA (2.9 to 1) does not cover every seed. The spacing bench in CI still retunes every seed in the band of the part without offsets.
+At tt the search of three 64-cycle steps and the one with coarse first steps give the same bands and counts for every seed. At ss twelve seeds find no band for N = 14: band 0 counts 113 to 127 of 128 at vpre high, so 3.5 GHz lies above the ladder at 125 C for every seed slower than the part without offsets, whose own lock point is already 47.5 mV above vpre mid there. Seeds 14 and 30 failed at N = 10 on the first run at ss, because the search ends on band 4, which counts 126 and 127 at vpre high, and the refusal only turned to the faster neighbour when the search kept the slower one (see above). With the hand-over both keep band 3 with code 31. At ff four seeds (14, 15, 22 and 30) find no lock point for N = 10: even band 7 counts 135 to 152 of 128 at vpre low at -40 C, so 2.5 GHz lies under the ladder for the fastest seeds. The spacing rows are met in the bands that the seeds keep. The misses sit at the two ends of the ladder, not in the band plan's overlap. The slowest seed at ss (seed 19, 113 of 128 at vpre high in band 0) needs about 36 mV more above vpre high at the slope of band 0 there, and the fastest at ff (seed 14, 152 of 128 at vpre low in band 7, 241 at vpre high) needs 38 mV under vpre low. A ladder of about 0.11 V either side of the mid preset, against 0.07 V, would reach both, with the regulator tracking to 0.55 V at ss, but it stretches the span over which calibration takes the ring gain and puts ff's low level near 0.27 V, under today's window. That change was not tried. The pump codes show the other side of the free-running spread. At tt the codes that calibration asks for before the clamp run from -1.0 to 35.8, since a seed that sits in a slow band at low vreg has less than half the gain of one in a fast band, so the pump's range of 20 to 58.75 uA (2.9 to 1) does not cover every seed. The spacing bench in CI still retunes every seed in the band of the part without offsets.
 
 Loop gain after a temperature drift
 -----------------------------------
