@@ -140,7 +140,7 @@ These figures come from the spur bench of the clean-clone CI runs of 23800bf and
 Quadrature spacing
 ------------------
 
-The spacing bench (``python3 -m sagtic.spacing``) runs the bias, regulator, ring and buffers with 10 fF on each phase at the band that calibration picks for N = 12. Every device carries its own threshold offset (DELVTRAND) drawn with a sigma of 10 mV, and the bench refuses a sample whose offsets do not show that spread. Each of 32 fixed seeds is retuned to 3.0 GHz by vctrl, as the loop would retune it, and its spacings (i to q, q to ib, ib to qb, qb to i) are scaled by the period of its last run. The figures are untrimmed.
+The spacing bench (``python3 -m sagtic.spacing``) runs the bias, regulator, ring and buffers with 10 fF on each phase at the band that calibration picks for N = 12. Every device carries its own threshold offset (DELVTRAND) drawn with a sigma of 10 mV, and the bench refuses a sample whose offsets do not show that spread. Each of 32 fixed seeds is retuned to 3.0 GHz by vctrl, as the loop would retune it, and a seed whose retune leaves the window of 0.28 to 0.46 V is retuned in the neighbouring band instead (seeds 14 and 15 at ss, which would otherwise lock at 0.277 and 0.280 V), and its spacings (i to q, q to ib, ib to qb, qb to i) are scaled by the period of its last run. The figures are untrimmed.
 
 .. list-table::
    :header-rows: 1

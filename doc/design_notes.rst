@@ -314,7 +314,7 @@ Spacing bench runs
 
 Every seed starts with a short run of 2.5 ns at the vctrl where the ring without offsets runs at 3.0 GHz, and one secant step with the slope of that ring sets the vctrl of its full run. A full run that lands more than 2% off 3.0 GHz gives the next secant point. The spacings of the last full run are scaled by its own period. A 1% frequency error moves a spacing by about 0.04 ps, where 12% moved it by 0.49 ps, and four seeds at tt gave the same spacings within 0.07 ps as a search of short runs to within 1% before the full run, at 57% of its CPU. The short runs had been half of the bench's CPU at ss. From a cold start the buffers' coupling capacitors charge through their self-bias resistors, and the spacings settle to 0.1 ps in 7 ns. A seed's full run therefore starts with each coupling capacitor at the steady charge of the run without offsets, moved by that gate's own bias point from the seed's first operating point, and settles within 0.14 ps of the cold-start figure in 3 ns, so the bench measures after 3.5 ns. At ff seven of the 32 seeds found no operating point with their gates forced this way, in gmin and source stepping with either solver, and those seeds settle from a cold start instead.
 
-On the half-width-keeper ring the first spacing bench at ff stopped twice. A seed whose offsets slowed it below 2 GHz gave four rising edges in the 2.5 ns short run, and the short run is now made once more at 5 ns when that happens. The seeds then stepped with the 8 GHz/V that the ring without offsets had been assumed to have, because its first full run landed within 1% and measured no slope, while the ring's gain at ff is about 20 GHz/V. A seed that started at 4.6 GHz stepped 203 mV down and gave five edges in its full run. The bench now measures the gain without offsets from two short runs 20 mV apart, and cuts any secant step to 80 mV.
+On the half-width-keeper ring the first spacing bench at ff stopped twice. A seed whose offsets slowed it below 2 GHz gave four rising edges in the 2.5 ns short run, and the short run is now made once more at 5 ns when that happens. The seeds then stepped with the 8 GHz/V that the ring without offsets had been assumed to have, because its first full run landed within 1% and measured no slope, while the ring's gain at ff is about 20 GHz/V. A seed that started at 4.6 GHz stepped 203 mV down and gave five edges in its full run. The bench now measures the gain without offsets from two short runs 20 mV apart, and cuts any secant step to 80 mV. A retune that lands outside the window of 0.28 to 0.46 V is not a lock point the part can hold, and in the clean-clone run of 5453e07 seeds 14 and 15 at ss landed at 0.2766 and 0.2798 V in band 0. Such a seed is now retuned once more in the neighbouring band, the slower one under the window and the faster one over it, and the bench stops with its reason when that retune leaves the window too. On the first 15 seeds at ss both moved to band 1 and spaced within 81.70 to 84.40 ps, inside the extremes of the other seeds (``python3 -m sagtic.spacing --corner ss --seeds 15``).
 
 Frequency under one-device offsets
 ----------------------------------

@@ -356,6 +356,28 @@ class Bench:
         raise SpacingError(f"seed {seed} ends at {probe['frequency'] / 1e9:.4f} GHz after {tries + 1} runs")
 
 
+def retune_in_window(bench, band, dvctrl, slope, seed):
+    """The seed retuned in the band given, or in its neighbour when that retune leaves the window: a seed retuned under
+    the window runs too fast for the band and moves to the slower one, and one retuned over it to the faster one,
+    each started from vpre mid. A retune that still leaves the window stops the bench with its reason."""
+    found = bench.retune(band, dvctrl, slope, seed)
+    low, high = model.WINDOW_V
+    if found["vctrl"] < low and band < fitting.BANDS - 1:
+        found = bench.retune(band + 1, 0.0, slope, seed)
+    elif found["vctrl"] > high and band > 0:
+        found = bench.retune(band - 1, 0.0, slope, seed)
+    return inside_window(found)
+
+
+def inside_window(found):
+    """The retuned run, or a SpacingError when its vctrl lies outside the window."""
+    low, high = model.WINDOW_V
+    if not low <= found["vctrl"] <= high:
+        raise SpacingError(f"seed {found['seed']} is retuned to vctrl {found['vctrl']:.4f} V in band {found['band']}, "
+                           f"outside the window of {low} to {high} V")
+    return found
+
+
 def band_search(bench, log, lift=0.0):
     """The band that calibration picks for N = 12, from ring runs with vctrl lift above the mid preset."""
     where = "at the mid preset" if lift == 0 else f"at {lift * 1e3:+.1f} mV from the mid preset"
@@ -385,14 +407,11 @@ class SeedCalibration:
     def __init__(self, bench, seed):
         self.bench = bench
         self.seed = seed
-        self.levels = {}
 
     def frequency(self, band, level):
-        if (band, level) not in self.levels:
-            found = self.bench.run(band, 0.0, self.seed, full=False, start=self.bench.root,
-                                   level=fitting.LEVELS.index(level))
-            self.levels[band, level] = found
-        return self.levels[band, level]["frequency"]
+        found = self.bench.run(band, 0.0, self.seed, full=False, start=self.bench.root,
+                               level=fitting.LEVELS.index(level))
+        return found["frequency"]
 
     def curve(self, band, levels):
         x = [UNIT_LEVELS[level] - fitting.CENTRE_V for level in levels]
@@ -484,20 +503,18 @@ def main(argv=None):
                         f"{'/'.join(map(str, result['counts']))}, lock {result['lock_v'] * 1e3:+.1f} mV from vpre mid")
                 calibrated, moved, failed = calibrate_seeds(bench, seeds, typical, pool, log)
                 kept = [seed for seed in seeds if "band" in calibrated[seed][12]]
-                runs = list(pool.map(lambda seed: bench.retune(calibrated[seed][12]["band"], 0.0, slope, seed), kept))
-                for found in runs:
-                    if not model.WINDOW_V[0] <= found["vctrl"] <= model.WINDOW_V[1]:
-                        raise SpacingError(f"seed {found['seed']} is retuned to vctrl {found['vctrl']:.4f} V, outside "
-                                           f"the window of {model.WINDOW_V[0]} to {model.WINDOW_V[1]} V")
+                runs = list(pool.map(lambda seed: inside_window(bench.retune(calibrated[seed][12]["band"], 0.0, slope,
+                                                                             seed)), kept))
             else:
-                # every seed retuned from the nominal vctrl, as the loop would, its spacings scaled by its own period
-                runs = list(pool.map(lambda seed: bench.retune(band, nominal["dvctrl"], slope, seed), seeds))
+                # every seed retuned from the nominal vctrl, as the loop would, in the neighbouring band when its lock
+                # point leaves the window, its spacings scaled by its own period
+                runs = list(pool.map(lambda seed: retune_in_window(bench, band, nominal["dvctrl"], slope, seed), seeds))
         samples = {}
         for found in runs:
             samples[found["seed"]] = scaled(found["spacings"], found["frequency"])
             start_at = f"at vpre mid in band {found['band']}" if args.calibrate else "at the nominal vctrl"
             log(f"seed {found['seed']}: {found['untuned'] / 1e9:.4f} GHz {start_at}, "
-                f"{found['frequency'] / 1e9:.4f} GHz after {found['tries']} runs"
+                f"{found['frequency'] / 1e9:.4f} GHz after {found['tries']} runs in band {found['band']}"
                 f"{'' if found['resumed'] else ' and a cold start'}, scaled spacings "
                 f"{' '.join(f'{value * 1e12:.3f}' for value in samples[found['seed']])} ps, "
                 f"offsets {np.std(found['offsets'], ddof=1) * 1e3:.2f} mV rms over {found['devices']} devices")
@@ -524,6 +541,7 @@ def main(argv=None):
                ("retuned_ghz_low", frequencies.min() / 1e9, 4), ("retuned_ghz_high", frequencies.max() / 1e9, 4),
                ("offset_sigma_mv", np.std(offsets, ddof=1) * 1e3, 3),
                ("cold_started_seeds", sum(not found["resumed"] for found in runs), 0), ("band", band, 0),
+               ("seeds_in_other_band", sum(found["band"] != band for found in runs), 0),
                ("seeds", len(samples), 0), ("cpu_s_runs", bench.cpu, 1), ("cpu_s", cpu_seconds() - start, 1)]
     if args.calibrate:
         figures += [(f"seeds_moved_band_n{divide}", moved[divide], 0) for divide in DIVIDES]

@@ -320,3 +320,37 @@ def test_a_refused_final_code_hands_over_to_its_faster_neighbour():
     curves[1] = [3.01e9, 0.0, 0.0]
     found = spacing.SeedCalibration(CountedBench(curves), 5).calibrate(12)
     assert spacing.model.search(full_fit(curves), 12)[0] == 1 and found["band"] == 0
+
+
+class WindowBench:
+    """Retunes that land at a vctrl given for each band."""
+
+    def __init__(self, landing):
+        self.landing = landing
+        self.bands = []
+
+    def retune(self, band, dvctrl, slope, seed=None):
+        self.bands.append(band)
+        return {"band": band, "vctrl": self.landing[band], "seed": seed}
+
+
+def test_a_retune_under_the_window_moves_to_the_slower_band():
+    bench = WindowBench({0: 0.276, 1: 0.33})
+    assert spacing.retune_in_window(bench, 0, 0.0, 12e9, 14)["band"] == 1 and bench.bands == [0, 1]
+
+
+def test_a_retune_over_the_window_moves_to_the_faster_band():
+    bench = WindowBench({2: 0.47, 1: 0.40})
+    assert spacing.retune_in_window(bench, 2, 0.0, 12e9, 5)["band"] == 1
+
+
+def test_a_retune_inside_the_window_stays_in_its_band():
+    bench = WindowBench({2: 0.37})
+    assert spacing.retune_in_window(bench, 2, 0.0, 12e9, 5)["band"] == 2 and bench.bands == [2]
+
+
+def test_a_retune_that_still_leaves_the_window_stops_the_bench():
+    with pytest.raises(spacing.SpacingError, match="outside the window"):
+        spacing.retune_in_window(WindowBench({6: 0.27, 7: 0.275}), 6, 0.0, 12e9, 5)
+    with pytest.raises(spacing.SpacingError, match="outside the window"):
+        spacing.retune_in_window(WindowBench({7: 0.27}), 7, 0.0, 12e9, 5)
