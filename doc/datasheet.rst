@@ -161,9 +161,9 @@ The spacing bench (``python3 -m sagtic.spacing``) runs the bias, regulator, ring
      - 86.40
      - 85.90
      - 86.47
-   * - spread per spacing (ps rms)
+   * - spread per spacing (ps rms), run of fcc0407
      - 1.11
-     - 0.99
+     - 0.98
      - 1.06
    * - largest mean error of a spacing over the seeds (ps)
      - 0.37

@@ -36,7 +36,7 @@ Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of
 | Power at 3.0 GHz, 10 fF on each phase (mW) | 4.79 | 3.52 | 7.55 | at most 20 at tt | loop bench ten transistor cycles, schematic |
 | Reference spur at 250 MHz offset, N = 12 (dBc) | -90.4 | -90.2 | -85.9 | at most -35 | spur bench, schematic pump, filter and regulator with a fitted ring stand-in |
 | Narrowest and widest quadrature spacing, worst of 32 mismatch seeds (ps) | 80.07, 86.40 | 80.45, 85.90 | 80.08, 86.47 | 78.3 to 88.3 | spacing bench, schematic |
-| Spacing spread per spacing over the 32 seeds (ps rms) | 1.11 | 0.99 | 1.06 | 1.3 planned | spacing bench, schematic |
+| Spacing spread per spacing over the 32 seeds (ps rms) | 1.11 | 0.98 | 1.06 | 1.3 planned | spacing bench, schematic |
 | Free-running ring over the 32 seeds at the nominal vctrl, before retuning (GHz) | 2.06 to 4.47 | 2.31 to 4.08 | 1.95 to 4.53 | about 2.6 to 3.4 planned | spacing bench, schematic |
 | Regulator tracking limit, vctrl_max_v: vrep 5 mV under vctrl or vreg's gain halved (V) | 0.582 | 0.552 | 0.612 | 10 mV above the top preset level (0.442, 0.422, 0.463) planned | model bench regulator deck, schematic with the fitted ring load |
 | Band, icode and lock vctrl at N = 12 | 2, 7, 0.370 V | 0, 15, 0.353 V | 6, 5, 0.395 V | | loop bench, schematic |
@@ -106,7 +106,7 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 The last clean-clone run of `.ci/run` (commit 5453e07, on this machine with 8 cores, empty HOME, shared/ beside the clone, nothing else running) took 36 minutes of wall time and 209 CPU-minutes (12,391 s user, 173 s system). It ended SIGNOFF PASS with exit 0: spec 21 of 21 items met in 28 minutes and faults 3 of 3 caught in 8 minutes (the pump-ratio fault runs only in the release run), with 412 unit tests passed. `make test` now runs every bench with one ngspice run at a time (`SAGTIC_JOBS=1`), because signoff already runs the benches side by side. The benches' own CPU figures were model 1,593, 1,466 and 1,675 CPU-s at tt, ss and ff, loop 941, 681 and 895, spacing 546, 544 and 564, spur 116, 135 and 242. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 22 to 24 of 90, loop 13 to 17 of 90, spacing 10 to 11 of 60, spur 2 to 5 of 30, logic under 1 of 10 and flow 9 of 65, so each has well over a third to spare.
 
-A second clean-clone run, of commit 847ca83, which differs from 5453e07 in documents only, ended SIGNOFF PASS with exit 0 with the same figures (spec 21 of 21 in 26 minutes, faults 3 of 3 in 8 minutes, 412 unit tests) in 35 minutes of wall time and 198 CPU-minutes (11,712 s user, 174 s system), its benches taking model 1,486, 1,362 and 1,576 CPU-s, loop 883, 641 and 875, spacing 489, 483 and 504 and spur 96, 112 and 230. Earlier clean-clone runs of nearly the same work took 208 CPU-minutes (23800bf, quiet), 229 (7316d8d) and 280 (fae673d), with the same figures and every bench's CPU figure 14 to 46% higher in the two slower runs, so the machine's load moves the total by more than the margin to the 215 CPU-minute bound. No two-core run has been made. `signoff run signoff/sagtic.toml --release` has not run on the current design.
+The last clean-clone run, of commit fcc0407, in which the spacing bench retunes a seed whose lock point leaves the window in the neighbouring band (seeds 14 and 15 at ss move to band 1), ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 26 minutes, faults 3 of 3 in 9 minutes, 416 unit tests) in 35 minutes of wall time and 197 CPU-minutes (11,671 s user, 173 s system), with the same figures except the spacing spread at ss, 0.98 against 0.99 ps rms; its spacing bench took 480, 510 and 492 CPU-s. A clean-clone run of commit 847ca83, which differs from 5453e07 in documents only, ended SIGNOFF PASS with exit 0 with the same figures (spec 21 of 21 in 26 minutes, faults 3 of 3 in 8 minutes, 412 unit tests) in 35 minutes of wall time and 198 CPU-minutes (11,712 s user, 174 s system), its benches taking model 1,486, 1,362 and 1,576 CPU-s, loop 883, 641 and 875, spacing 489, 483 and 504 and spur 96, 112 and 230. Earlier clean-clone runs of nearly the same work took 208 CPU-minutes (23800bf, quiet), 229 (7316d8d) and 280 (fae673d), with the same figures and every bench's CPU figure 14 to 46% higher in the two slower runs, so the machine's load moves the total by more than the margin to the 215 CPU-minute bound. No two-core run has been made. `signoff run signoff/sagtic.toml --release` has not run on the current design.
 
 ## Files
 
