@@ -61,8 +61,8 @@ seed-calibration: netlists
 	    > build/seed_calibration/$$corner.txt || exit 1; \
 	done
 
-# bandwidth and peaking of every corner calibrated at one temperature end and run at the other, on fits made at
-# -40 C and 125 C: six characterisations, about 3,300 CPU-s
+# bandwidth and peaking of every corner calibrated at one temperature end and run at the other. The corner's own
+# fit serves at its own end, and at another end the runs are those that the band search and calibration read
 drift: netlists
 	@mkdir -p build/drift
 	$(PYTHON) -m sagtic.drift > build/drift/table.txt

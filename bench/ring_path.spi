@@ -47,5 +47,8 @@ Cn3 n3 0 {0.15f*wscale}
 Cp4 p4 0 {0.15f*wscale}
 Cn4 n4 0 {0.15f*wscale}
 
+* at -40 C the operating point does not solve from ngspice's own start (trouble with node vctrl), so the filter
+* node and the preset get a start near mid-window
+.nodeset v(vctrl)=0.37 v(vpre)=0.37
 .ic v(p1)=0.28 v(p2)=0 v(p3)=0 v(p4)=0 v(n1)=0 v(n2)=0.28 v(n3)=0.28 v(n4)=0.28
 .tran 1p 14n 0 2.5p

@@ -807,7 +807,9 @@ At tt the search of three 64-cycle steps and the one with coarse first steps giv
 Loop gain after a temperature drift
 -----------------------------------
 
-Calibration measures the ring gain once, and the sequencer restarts only on a lost lock, so a part keeps its band and pump code while its temperature moves. ``make drift`` characterises every corner at -40 C and at 125 C, takes the band and every code that calibration returns at one end, and runs the loop model at the other end with that end's band curve, lock point and pump currents (build/drift/table.txt, model fitted to schematic block runs).
+Calibration measures the ring gain once, and the sequencer restarts only on a lost lock, so a part keeps its band and pump code while its temperature moves. ``make drift`` (python3 -m sagtic.drift) takes the band and every code that calibration returns at one temperature end and runs the loop model at the other end with that end's band curve, lock point, regulator and pump currents. The corner's own fit serves at its own end (ss at 125 C, ff at -40 C). At any other end the band search runs on ring-deck runs at vpre mid made as it asks for them, and the band it ends on at each N and its faster neighbour, with every band that calibration at the other end keeps, are run at all three levels, which is all that calibration and the loop read. The pump, timing and regulator decks run at that temperature. A unit test checks that such a fit searches and calibrates exactly as the whole fit does.
+
+The table is from ``make drift`` on commit a56c526's design (build/drift, model fitted to schematic block runs). It gives the same figures as the earlier study that characterised every band at both ends, with 10 ring runs at tt and -40 C instead of 24. The ring, pump and regulator decks at -40 C now start from a nodeset on vctrl, vpre and the bias mirror, because from ngspice's own start their operating points did not solve at tt and ss (trouble with node vctrl, and with node en in the pump deck, where each failed code then ran for minutes).
 
 .. list-table:: Bandwidth and peaking after a drift, every N and code, model
    :header-rows: 1
@@ -825,7 +827,9 @@ Calibration measures the ring gain once, and the sequencer restarts only on a lo
      - 6.69 to 7.12 MHz, 2.09 dB
      - 16.37 to 18.26 MHz, 1.04 dB
 
-Every case leaves the 8 to 15 MHz rows, and ff calibrated cold and run hot peaks at 2.09 dB against 2 dB. The ring gain at the lock point of the kept band is 1.60 to 1.73 times higher at -40 C than at 125 C, and the pump current moves by under 1%. A pump unit proportional to absolute temperature (1.71 times from -40 C to 125 C) would cancel most of the drift, but calibration's code assumes a fixed unit, so the loop gain it sets would then follow the temperature at calibration instead. With a unit proportional to T to the power a and the ring gain falling as T to the power 0.92, the worst loop-gain error over both ends is smallest at a = 0.92 and still about 1.28 times either way, against a bandwidth spread of 9.5 to 12.5 MHz over the corners at a fixed temperature. A pump unit alone therefore does not hold 8 to 15 MHz, and the fix needs calibration to learn the unit it sets, or a gain re-measure while locked.
+Every case leaves the 8 to 15 MHz rows, and ff calibrated cold and run hot peaks at 2.09 dB against 2 dB. The ring gain at the lock point of the kept band is 1.60 to 1.73 times higher at -40 C than at 125 C, and the pump current moves by under 1%, so the code of the part without offsets moves by the same factor in the same band: 3 at -40 C against 15 at 125 C at tt, N = 12, 3 against 16 at ss and 5 against 19 at ff.
+
+A pump unit proportional to absolute temperature cancels most of the drift only if calibration learns the unit it sets. The ladder step is therefore to be made from the same unit through a resistor of the filter's kind, so that the counts measure ring gain times unit times resistance and the code sets Icp·R1·Kv whatever the temperature at calibration. With the ring gain falling as T to the power 0.92 the residual is (T/Tc) to the power 0.08, under 5% end to end. A first bias of this kind (a weak-inversion delta-Vgs core with degenerated, repeated mirrors, a ptat source into tap44 and sink from tap30 through 452 kOhm each, and the regulator kept on its own unit that follows vdd) gave steps of 92 and 93 mV at ss and 125 C against 70 mV at tt and 25 C, and codes of 7 to 14 at ss against 15 to 29 on the model bench. Its operating point did not solve at ff and -40 C in the bias cell bench, and the ring and pump decks at ss and -40 C needed a nodeset on the unit mirrors, so it is not in the design yet.
 
 Model fit
 ---------

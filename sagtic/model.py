@@ -174,9 +174,19 @@ def counts(fit, band, divide, vsel, cycles=None):
     """The ideal count of div edges: 64 reference cycles at vsel mid, 128 at low and high, unless cycles is given."""
     if cycles is None:
         cycles = MID_CYCLES if vsel == "mid" else SIDE_CYCLES
-    level = number(fit, "vpre", vsel)
-    rate = ring_frequency(fit, band, level) / (divide * positive(fit, "fref"))
+    rate = level_frequency(fit, band, vsel) / (divide * positive(fit, "fref"))
     return max(math.floor(rate * cycles), 0)
+
+
+def level_frequency(fit, band, vsel):
+    """The band's frequency at a preset level, from its curve. A fit made for the band search alone holds some bands
+    as one run at vpre mid (ring_mid_hz), which is read as it stands and gives no other level."""
+    runs = fit.get("ring_mid_hz", {})
+    if str(band) in runs and str(band) not in need(fit, "ring"):
+        if vsel != "mid":
+            raise ModelError(f"band {band} was run at vpre mid alone, so it has no count at vpre {vsel}")
+        return positive(fit, "ring_mid_hz", band)
+    return ring_frequency(fit, band, number(fit, "vpre", vsel))
 
 
 def search(fit, divide):

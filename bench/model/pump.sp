@@ -10,6 +10,8 @@ Ven ensource 0 {vdd}
 Ren ensource en 1k
 Vsel0 vsel0 0 0
 Vsel1 vsel1 0 0
+* the bias mirror starts near its working level, because at -40 C the operating point does not solve otherwise
+.nodeset v(ibn)=0.3
 xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
 
 * switch and code inputs through 1 kohm, set by alter below

@@ -43,7 +43,7 @@ Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of
 | Pump codes that calibration can return, N = 10, 12, 14 | 6 to 8 | 15 to 29 | 3 to 6 | two or more from 0 and 31 planned | model bench, model |
 | Seeds of 32 that cannot calibrate at some N, on their own counts | 0 | 12 (N = 14) | 4 (N = 10) | 0 planned | `make seed-calibration`, schematic, not in CI |
 | Pump codes over the 32 seeds and every N, on their own counts | 0 to 31 | 10 to 31 | 0 to 14 | two or more from 0 and 31 planned | `make seed-calibration`, schematic, not in CI |
-| Bandwidth calibrated at one temperature end and run at the other, -40 to 125 C / 125 to -40 C (MHz) | 6.28 to 6.70 / 16.18 to 19.37 | 5.60 to 6.49 / 17.25 to 22.17 | 6.69 to 7.12 / 16.37 to 18.26 | 8 to 15 | `make drift`, model, not in CI |
+| Bandwidth calibrated at one temperature end and run at the other, -40 to 125 C / 125 to -40 C (MHz) | 6.28 to 6.70 / 16.18 to 19.37 | 5.60 to 6.49 / 17.25 to 22.17 | 6.69 to 7.12 / 16.37 to 18.26 | 8 to 15 | `make drift` on a56c526, model, not in CI |
 | Ring gain at lock, N = 12 (GHz/V) | 15.75 | 12.15 | 16.46 | | loop bench, schematic |
 | Logic bench failures, Icarus and Verilator; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench |
 | Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.621, 0.019 | | | at least 0 | flow bench, OpenROAD flow, extracted routing of the logic |
@@ -81,7 +81,7 @@ The project needs these tools on the path: ngspice 45 with OSDI, xschem, Icarus 
 | `make blocks` | Runs every cell bench at tt, ss and ff into `doc/blocks.rst` (last run 22,952 CPU-s, 2.3 hours of wall time three runs at a time) |
 | `make repeats` | Sweeps the quadrature spacing spread against ring stage repeats at ss |
 | `make seed-calibration` | Runs calibration on each spacing seed's own counts at N = 10, 12 and 14 and retunes the seed in the band it keeps, at tt, ss and ff into `build/seed_calibration` (1,700 to 2,400 CPU-s a corner, three runs at a time) |
-| `make drift` | Characterises every corner at -40 C and 125 C and gives the bandwidth and peaking of a part calibrated at one end and run at the other into `build/drift/table.txt` (about 3,300 CPU-s) |
+| `make drift` | Gives the bandwidth and peaking of a part calibrated at one temperature end and run at the other, at every corner, into `build/drift/table.txt`, from the corner's own fit at its own end and the runs that calibration reads at the other (about 14 minutes a corner, two ngspice runs at a time) |
 | `python3 -m sagtic.sensitivity --corner tt` | Gives one device of each role a 10 mV offset on the spacing deck and tabulates each role's share of the spacing spread |
 | `python3 -m sagtic.frequency --corner tt` | Gives each bias, regulator and shifter device and one device of each ring and buffer role a 10 mV offset at a fixed vctrl and tabulates the ring frequency change against the spacing bench's untuned spread |
 | `python3 -m sagtic.levers FOLDER` | Gives random jitter by source at the worst lock point of a model bench run folder, for the design and for each filter, regulator and ring lever scaled from its measured sources (estimate) |
