@@ -829,7 +829,7 @@ The table is from ``make drift`` on commit a56c526's design (build/drift, model 
 
 Every case leaves the 8 to 15 MHz rows, and ff calibrated cold and run hot peaks at 2.09 dB against 2 dB. The ring gain at the lock point of the kept band is 1.60 to 1.73 times higher at -40 C than at 125 C, and the pump current moves by under 1%, so the code of the part without offsets moves by the same factor in the same band: 3 at -40 C against 15 at 125 C at tt, N = 12, 3 against 16 at ss and 5 against 19 at ff.
 
-A pump unit proportional to absolute temperature cancels most of the drift only if calibration learns the unit it sets. The ladder step is therefore to be made from the same unit through a resistor of the filter's kind, so that the counts measure ring gain times unit times resistance and the code sets Icp·R1·Kv whatever the temperature at calibration. With the ring gain falling as T to the power 0.92 the residual is (T/Tc) to the power 0.08, under 5% end to end. A first bias of this kind (a weak-inversion delta-Vgs core with degenerated, repeated mirrors, a ptat source into tap44 and sink from tap30 through 452 kOhm each, and the regulator kept on its own unit that follows vdd) gave steps of 92 and 93 mV at ss and 125 C against 70 mV at tt and 25 C, and codes of 7 to 14 at ss against 15 to 29 on the model bench. Its operating point did not solve at ff and -40 C in the bias cell bench, and the ring and pump decks at ss and -40 C needed a nodeset on the unit mirrors, so it is not in the design yet.
+A pump unit proportional to absolute temperature cancels most of the drift only if calibration learns the unit it sets. The ladder step is therefore to be made from the same unit through a resistor of the filter's kind, so that the counts measure ring gain times unit times resistance and the code sets Icp·R1·Kv whatever the temperature at calibration. With the ring gain falling as T to the power 0.92 the residual is (T/Tc) to the power 0.08, under 5% end to end. A first bias of this kind was drawn (left out of the design). Its pump unit comes from a loop that forces Vgs of eight 1-fin nmos_rvt diodes at about 20 nA a fin to that of eight 16-fin ones plus I·Rp, so the unit is VT·ln 16 / Rp. The core mirrors are eight 1-fin lines each with a 650 kOhm source resistor, a copy of one core branch is sourced into tap44 and sunk from tap30 through 452 kOhm each, and the regulator keeps its own unit that follows vdd. In the bias cell bench it gives 2.495 uA at tt and 25 C (the old unit 2.492 uA), 3.277 uA at 125 C (1.313 times, the step 1.309 times), steps of 70.05 and 70.81 mV at tt and 25 C and of 92 and 93 mV at ss and 125 C, and Icp·R1 within 0.07% over the resistor spread. Summed from one-device 10 mV offsets at tt, the unit spreads by about 9.9% and its ratio to the step, which is what the loop gain sees, by 4.4 to 6.2%. On the model bench at ss the codes fall to 7 to 14, against 15 to 29 with the present bias. Its operating point does not solve at -40 C in the bias cell bench, at tt or ff, from a zero start or with a nodeset on the new loop, and the ring and pump decks at ss and -40 C needed a nodeset on the unit mirrors. A start-up that makes the enabled operating point unique at -40 C is the next step.
 
 Model fit
 ---------
