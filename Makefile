@@ -53,13 +53,14 @@ wireload: netlists
 	$(PYTHON) -m sagtic.wireload --wscale 2 --nominal doc/wireload_nominal.csv --out doc/wireload.rst
 
 # every seed of the spacing bench calibrated on its own counts at N = 10, 12 and 14 and retuned at N = 12 in the band
-# it keeps: about 2,400 CPU-s a corner, three runs at a time
+# it keeps, at each corner at -40 C and at 125 C. every run is made and its figures or failure kept in
+# build/seed_calibration/CORNER_TEMP.txt and its notes, and the target fails after the last one if any failed
 seed-calibration: netlists
 	@mkdir -p build/seed_calibration
-	for corner in tt ss ff; do \
-	  SAGTIC_RUN_DIR=build/seed_calibration/$$corner $(PYTHON) -m sagtic.spacing --corner $$corner --calibrate \
-	    > build/seed_calibration/$$corner.txt || exit 1; \
-	done
+	status=0; for corner in tt ss ff; do for temp in -40 125; do \
+	  SAGTIC_RUN_DIR=build/seed_calibration/$$corner $(PYTHON) -m sagtic.spacing --corner $$corner --temp $$temp \
+	    --calibrate > build/seed_calibration/$${corner}_$$temp.txt || status=1; \
+	done; done; exit $$status
 
 # bandwidth and peaking of every corner calibrated at one temperature end and run at the other. The corner's own
 # fit serves at its own end, and at another end the runs are those that the band search and calibration read

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import characterise, loop, measure, mismatch, model, spice
+from . import characterise, drift, loop, measure, mismatch, model, spice
 from . import fit as fitting
 from .bench import cpu_seconds, report
 
@@ -30,6 +30,11 @@ SHORT_S = 2.5e-9
 SHORT_CYCLES = 4
 RESUMED_SHORT_S = 1.5e-9
 RESUMED_SHORT_CYCLES = 2
+# calibration reads its counts from resumed runs of 2.5 ns timed after 1 ns, because the first period after a resume
+# runs long while vreg settles (3% at tt and -40 C, band 3 at vpre low near 2.1 GHz)
+READ_S = 2.5e-9
+READ_SETTLE_S = 1e-9
+READ_CYCLES = 2
 # a short run reads up to 0.8% fast, and the full run's own period scales what is left: 1% of frequency moves a
 # spacing by about 0.04 ps against 0.5 ps at 12%
 TOLERANCE = 1e-2
@@ -81,9 +86,10 @@ def spacings(time, waves, level, cycles=CYCLES):
     return gaps.mean(axis=1), period
 
 
-def frequency_period(time, wave, level, cycles=SHORT_CYCLES):
-    """Mean period of the last cycles periods of one phase."""
+def frequency_period(time, wave, level, cycles=SHORT_CYCLES, after=0.0):
+    """Mean period of the last cycles periods of one phase, from edges at or after `after`."""
     rising = measure.edges(time, wave, level)
+    rising = rising[rising >= after]
     if rising.size < cycles + 1:
         raise measure.MeasureError(f"{rising.size} rising edges, {cycles + 1} needed")
     return float(np.diff(rising[-(cycles + 1):]).mean())
@@ -229,25 +235,43 @@ class Bench:
             raise SpacingError("the deck has no ring or buffer node to resume from")
         self.root = None
         self.lock = threading.Lock()
+        self.anchoring = {}
         self.runs = {}
         self.netlists = {}
         self.cpu = 0.0
 
-    def run(self, band, dvctrl, seed=None, full=True, start=None, level=MID):
+    def run(self, band, dvctrl, seed=None, full=True, start=None, level=MID, read=False):
         """One ring run. A short run gives only the frequency, a full one the spacings after the buffers settle.
         Given a settled earlier run in start, the run resumes from that run's end state, and otherwise it starts
-        from the deck's snapshot of the taps. level selects the preset level that dvctrl is taken from."""
+        from the deck's snapshot of the taps. level selects the preset level that dvctrl is taken from, and read makes a
+        short run one of calibration's reads."""
         origin = start if start is not None and start["settled"] else None
-        key = (band, round(dvctrl, 7), seed, full, origin["key"] if origin else None, level)
+        if origin is not None and not full and (origin["band"], origin["level"]) != (band, level):
+            # a short read resumed across a band or level change is taken before the ring and regulator settle, and
+            # read up to 24% fast at ss
+            raise SpacingError(f"a short read in band {band} at vpre {fitting.LEVELS[level]} would resume from a run in "
+                               f"band {origin['band']} at vpre {fitting.LEVELS[origin['level']]}")
+        key = (band, round(dvctrl, 7), seed, full, origin["key"] if origin else None, level) + (("read",) if read else ())
         if key not in self.runs:
             try:
-                found = self.simulate(band, dvctrl, seed, full, origin, level)
+                found = self.simulate(band, dvctrl, seed, full, origin, level, read)
             except spice.SimulationError:
                 if origin is None:
                     raise
-                found = self.simulate(band, dvctrl, seed, full, None, level)
+                found = self.simulate(band, dvctrl, seed, full, None, level, read)
             self.runs[key] = found | {"key": key}
         return self.runs[key]
+
+    def anchor(self, band, level=MID):
+        """The settled run without offsets that short reads in band at level resume from. It is the root in the root's
+        own band and level, and elsewhere a full run from the snapshot of the taps, made once."""
+        root = self.root
+        if root is not None and (root["band"], root["level"]) == (band, level):
+            return root
+        with self.lock:
+            guard = self.anchoring.setdefault((band, level), threading.Lock())
+        with guard:
+            return self.run(band, 0.0, full=True, level=level)
 
     def settle(self, nominal):
         """Take the settled run without offsets as the state that every later chain of runs resumes from."""
@@ -269,31 +293,39 @@ class Bench:
                     self.netlists[seed] = text, offsets
             return self.netlists[seed]
 
-    def simulate(self, band, dvctrl, seed, full, origin, level=MID):
+    def simulate(self, band, dvctrl, seed, full, origin, level=MID, read=False):
         if full:
+            # a full run far from 3 GHz (an anchor or a sampled read at a ladder end) may hold too few cycles after its
+            # settle, and is made again with two and then four times their time
             settle = SETTLE_S if origin is None else RESUMED_SETTLE_S
-            return self.attempt(band, dvctrl, seed, full, origin, settle + (CYCLES + 3) / TARGET_HZ, level=level)
+            for scale, suffix in ((1, ""), (2, "_long"), (4, "_longer")):
+                try:
+                    return self.attempt(band, dvctrl, seed, full, origin, settle + scale * (CYCLES + 3) / TARGET_HZ,
+                                        suffix, level)
+                except measure.MeasureError:
+                    if scale == 4:
+                        raise
 
         # a seed whose offsets slow the ring below 2 GHz gives too few edges in the short run, so that run is made
         # again at twice the length, and at four times for a slow seed at vpre low, which can run under 1 GHz
-        stop = SHORT_S if origin is None else RESUMED_SHORT_S
+        stop = READ_S if read else SHORT_S if origin is None else RESUMED_SHORT_S
         try:
-            return self.attempt(band, dvctrl, seed, full, origin, stop, level=level)
+            return self.attempt(band, dvctrl, seed, full, origin, stop, level=level, read=read)
         except measure.MeasureError:
             pass
         try:
-            return self.attempt(band, dvctrl, seed, full, origin, 2 * stop, "_long", level)
+            return self.attempt(band, dvctrl, seed, full, origin, 2 * stop, "_long", level, read)
         except measure.MeasureError:
             if level == MID:
                 raise
-            return self.attempt(band, dvctrl, seed, full, origin, 4 * stop, "_longer", level)
+            return self.attempt(band, dvctrl, seed, full, origin, 4 * stop, "_longer", level, read)
 
-    def attempt(self, band, dvctrl, seed, full, origin, stop, suffix="", level=MID):
+    def attempt(self, band, dvctrl, seed, full, origin, stop, suffix="", level=MID, read=False):
         text, offsets = self.netlist(seed)
         text = characterise.set_params(text, {"band": band, "dvctrl": dvctrl, "wscale": self.wscale, "level": level})
         if origin is not None:
             text = resumed(text, origin["state"], self.running)
-        kind = ("" if level == MID else f"_{fitting.LEVELS[level]}") + ("" if full else "_short") + \
+        kind = ("" if level == MID else f"_{fitting.LEVELS[level]}") + ("" if full else "_read" if read else "_short") + \
             ("_resumed" if origin is not None else "") + suffix
         folder = self.setting.folder / f"b{band}_s{seed or 0}_{dvctrl * 1e3:+.3f}mV{kind}"
         folder.mkdir(parents=True, exist_ok=True)
@@ -312,8 +344,9 @@ class Bench:
         if full:
             values, period = spacings(table["time"], {name: table[f"v({name})"] for name in PHASES}, self.setting.vdd / 2)
         else:
-            cycles = SHORT_CYCLES if origin is None else RESUMED_SHORT_CYCLES
-            values, period = None, frequency_period(table["time"], table["v(i)"], self.setting.vdd / 2, cycles)
+            cycles = READ_CYCLES if read else SHORT_CYCLES if origin is None else RESUMED_SHORT_CYCLES
+            values, period = None, frequency_period(table["time"], table["v(i)"], self.setting.vdd / 2, cycles,
+                                                    READ_SETTLE_S if read else 0.0)
         late = table["time"] > stop - min(stop / 2, (CYCLES + 3) / TARGET_HZ)
         state = read_state(folder / STATE_FILE, self.nodes)
         cpu = run_cpu(log)
@@ -327,7 +360,8 @@ class Bench:
 
     def slope(self, band, dvctrl):
         """Ring gain in Hz/V at dvctrl from two short runs SLOPE_STEP_V apart, without offsets."""
-        low, high = (self.run(band, level, full=False, start=self.root) for level in (dvctrl, dvctrl + SLOPE_STEP_V))
+        start = self.anchor(band)
+        low, high = (self.run(band, level, full=False, start=start) for level in (dvctrl, dvctrl + SLOPE_STEP_V))
         gain = (high["frequency"] - low["frequency"]) / SLOPE_STEP_V
         if not gain > 0:
             raise SpacingError(f"band {band} does not speed up with vctrl at {dvctrl * 1e3:+.1f} mV")
@@ -336,9 +370,9 @@ class Bench:
     def retune(self, band, dvctrl, slope, seed=None, tries=6):
         """Secant steps on vctrl from one short run, each landing on a full run, until a full run is within LANDING
         of 3.0 GHz. A step cut to LARGEST_STEP_V lands on a short run instead. Each run resumes from the one before
-        it, and the first from the settled run without offsets once there is one. Returns that run with the slope
-        found, the number of runs and the frequency of the first."""
-        probe = self.run(band, dvctrl, seed, full=False, start=self.root)
+        it, and the first from the settled run without offsets in the same band once there is a root. Returns that
+        run with the slope found, the number of runs and the frequency of the first."""
+        probe = self.run(band, dvctrl, seed, full=False, start=self.anchor(band) if self.root is not None else None)
         untuned = probe["frequency"]
         for count in range(2, tries + 2):
             level, full = probe["dvctrl"], True
@@ -399,18 +433,32 @@ DIVIDES = (10, 12, 14)
 UNIT_LEVELS = {"low": fitting.CENTRE_V - 1, "mid": fitting.CENTRE_V, "high": fitting.CENTRE_V + 1}
 
 
+# every eighth seed has each short read compared with a full run resumed from it
+READ_SAMPLE = SEEDS[::8]
+READ_TOLERANCE = 0.01
+
+
 class SeedCalibration:
     """Calibration of one seed at N = 10, 12 and 14 from short runs at the preset levels, each resumed from the
-    settled run without offsets. The band search reads vpre mid alone, and only the band it ends on, and its faster
-    neighbour when that band is refused, are run at vpre low and high, as the logic counts them."""
+    settled run without offsets in that band and at that level. The band search reads vpre mid alone, and only the
+    band it ends on, and its faster neighbour when that band is refused, are run at vpre low and high, as the logic
+    counts them."""
 
     def __init__(self, bench, seed):
         self.bench = bench
         self.seed = seed
 
     def frequency(self, band, level):
-        found = self.bench.run(band, 0.0, self.seed, full=False, start=self.bench.root,
-                               level=fitting.LEVELS.index(level))
+        index = fitting.LEVELS.index(level)
+        found = self.bench.run(band, 0.0, self.seed, full=False, start=self.bench.anchor(band, index), level=index,
+                               read=True)
+        if self.seed in READ_SAMPLE:
+            full = self.bench.run(band, 0.0, self.seed, full=True, start=found, level=index)
+            error = found["frequency"] / full["frequency"] - 1
+            if abs(error) > READ_TOLERANCE:
+                raise SpacingError(f"seed {self.seed}, band {band} at vpre {level}: the short read gives "
+                                   f"{found['frequency'] / 1e9:.4f} GHz and a full run resumed from it "
+                                   f"{full['frequency'] / 1e9:.4f} GHz ({error * 100:+.2f}%)")
         return found["frequency"]
 
     def curve(self, band, levels):
@@ -471,8 +519,12 @@ def main(argv=None):
     parser.add_argument("--wscale", type=float, default=1.0, help="wire load scale on ring, regulator and buffers")
     parser.add_argument("--calibrate", action="store_true",
                         help="run calibration on each seed's own counts and retune it in the band it keeps")
+    parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's own")
     args = parser.parse_args(argv)
     setting = loop.Setting(args.corner, "spacing")
+    if args.temp is not None:
+        setting = drift.at_temperature(setting, args.temp)
+        setting.folder.mkdir(parents=True, exist_ok=True)
     log = loop.notebook(setting, "spacing")
 
     start = cpu_seconds()

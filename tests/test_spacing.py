@@ -111,7 +111,7 @@ def test_a_resumed_run_without_solution_starts_cold(tmp_path, monkeypatch):
     settled = {"settled": True, "key": "earlier", "state": {"p1": 0.3}}
     tried = []
 
-    def simulate(band, dvctrl, seed, full, origin, level=1):
+    def simulate(band, dvctrl, seed, full, origin, level=1, read=False):
         tried.append(origin is not None)
         if origin is not None or not full:
             raise spice.SimulationError("no solution")
@@ -193,11 +193,11 @@ def test_each_run_of_a_seed_resumes_from_the_one_before(tmp_path, monkeypatch):
     found = bench(tmp_path)
     calls = []
 
-    def simulate(band, dvctrl, seed, full, origin, level=1):
+    def simulate(band, dvctrl, seed, full, origin, level=1, read=False):
         calls.append((dvctrl, full, origin["key"] if origin else None))
         # a ring 1.4 times too fast whose gain is 10 GHz/V
-        return {"dvctrl": dvctrl, "seed": seed, "frequency": 4.2e9 + 10e9 * dvctrl, "resumed": origin is not None,
-                "settled": full or origin is not None, "state": {}}
+        return {"band": band, "level": level, "dvctrl": dvctrl, "seed": seed, "frequency": 4.2e9 + 10e9 * dvctrl,
+                "resumed": origin is not None, "settled": full or origin is not None, "state": {}}
 
     monkeypatch.setattr(found, "simulate", simulate)
     root = found.retune(3, 0.0, 10e9)
@@ -216,11 +216,69 @@ def test_each_run_of_a_seed_resumes_from_the_one_before(tmp_path, monkeypatch):
 
 def test_a_run_that_did_not_settle_is_not_resumed_from(tmp_path, monkeypatch):
     found = bench(tmp_path)
-    monkeypatch.setattr(found, "simulate", lambda band, dvctrl, seed, full, origin, level=1: {"settled": full, "origin": origin})
+    monkeypatch.setattr(found, "simulate", lambda band, dvctrl, seed, full, origin, level=1, read=False: {"settled": full, "origin": origin})
     cold = found.run(3, 0.0, full=False)
     assert found.run(3, 0.01, start=cold)["origin"] is None
     with pytest.raises(spacing.SpacingError):
         found.settle(cold)
+
+
+def test_a_short_read_across_a_band_change_is_refused(tmp_path, monkeypatch):
+    found = bench(tmp_path)
+    runs = []
+
+    def simulate(band, dvctrl, seed, full, origin, level=1, read=False):
+        runs.append((band, level, full, origin["key"] if origin else None))
+        return {"band": band, "level": level, "dvctrl": dvctrl, "seed": seed, "frequency": 3e9,
+                "resumed": origin is not None, "settled": full or origin is not None, "state": {}}
+
+    monkeypatch.setattr(found, "simulate", simulate)
+    root = found.run(2, 0.01)
+    found.settle(root)
+    with pytest.raises(spacing.SpacingError, match="band 3 at vpre mid would resume from a run in band 2"):
+        found.run(3, 0.0, 5, full=False, start=root)
+    with pytest.raises(spacing.SpacingError, match="band 2 at vpre low"):
+        found.run(2, 0.0, 5, full=False, start=root, level=0)
+    assert not runs[1:]
+
+    # a read in another band or level resumes from a settled run without offsets made there, once
+    assert found.anchor(2) is root
+    first = found.run(3, 0.0, 5, full=False, start=found.anchor(3))
+    found.run(3, 0.0, 6, full=False, start=found.anchor(3))
+    found.run(2, 0.0, 5, full=False, start=found.anchor(2, 0), level=0)
+    assert first["resumed"]
+    assert runs[1:] == [(3, 1, True, None), (3, 1, False, (3, 0.0, None, True, None, 1)),
+                        (3, 1, False, (3, 0.0, None, True, None, 1)), (2, 0, True, None),
+                        (2, 0, False, (2, 0.0, None, True, None, 0))]
+
+
+def test_a_read_is_timed_after_its_settle():
+    # rising edges at 0.1 and 0.6 ns, then every 474 ps: the first period runs long, as after a resume
+    rises = [0.1e-9, 0.6e-9] + [0.6e-9 + 474e-12 * count for count in range(1, 5)]
+    time = np.arange(0, 2.6e-9, 1e-12)
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave[(time >= rise) & (time < rise + 200e-12)] = 0.7
+    assert spacing.frequency_period(time, wave, 0.35, 4) == pytest.approx(474e-12, rel=1e-3)
+    assert spacing.frequency_period(time, wave, 0.35, 5) == pytest.approx((500e-12 + 4 * 474e-12) / 5, rel=1e-3)
+    assert spacing.frequency_period(time, wave, 0.35, 2, after=1e-9) == pytest.approx(474e-12, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        spacing.frequency_period(time, wave, 0.35, 3, after=1.1e-9)
+
+
+def test_a_full_run_too_short_for_its_cycles_runs_longer(tmp_path, monkeypatch):
+    found = bench(tmp_path)
+    stops = []
+
+    def attempt(band, dvctrl, seed, full, origin, stop, suffix="", level=1, read=False):
+        stops.append((round(stop * 1e9, 3), suffix))
+        if len(stops) < 3:
+            raise measure.MeasureError("7 rising edges on i, 8 needed")
+        return {"settled": True}
+
+    monkeypatch.setattr(found, "attempt", attempt)
+    found.run(2, 0.0, 1, level=0)
+    assert stops == [(15.0, ""), (18.0, "_long"), (24.0, "_longer")]
 
 
 def test_runs_at_a_time_from_the_environment(monkeypatch):
@@ -242,11 +300,42 @@ class CountedBench:
         self.root = None
         self.calls = []
 
-    def run(self, band, dvctrl, seed=None, full=True, start=None, level=spacing.MID):
+    def anchor(self, band, level=spacing.MID):
+        return None
+
+    def run(self, band, dvctrl, seed=None, full=True, start=None, level=spacing.MID, read=False):
         self.calls.append((band, level))
         c0, c1, c2 = self.curves[band]
         x = level - 1
         return {"frequency": c0 + c1 * x + c2 * x * x}
+
+
+class SlowFullBench(CountedBench):
+    """Full runs read `error` slower than the short read that they resume from."""
+
+    def __init__(self, curves, error):
+        super().__init__(curves)
+        self.error = error
+        self.full = []
+
+    def run(self, band, dvctrl, seed=None, full=True, start=None, level=spacing.MID, read=False):
+        found = super().run(band, dvctrl, seed, full, start, level, read)
+        if full:
+            self.full.append((band, level))
+            return {"frequency": start["frequency"] * (1 - self.error)}
+        return found
+
+
+def test_sampled_short_reads_are_checked_against_full_runs():
+    assert spacing.READ_SAMPLE == (1, 9, 17, 25)
+    agreeing = SlowFullBench(typical_curves(), 0.005)
+    assert "band" in spacing.SeedCalibration(agreeing, 9).calibrate(12)
+    assert len(agreeing.full) == len(agreeing.calls) - len(agreeing.full) > 0
+    with pytest.raises(spacing.SpacingError, match=r"seed 9, band \d at vpre mid: the short read gives .*\(\+2.04%\)"):
+        spacing.SeedCalibration(SlowFullBench(typical_curves(), 0.02), 9).calibrate(12)
+    unsampled = SlowFullBench(typical_curves(), 0.02)
+    assert "band" in spacing.SeedCalibration(unsampled, 5).calibrate(12)
+    assert not unsampled.full
 
 
 def typical_curves(scale=1.0):
