@@ -278,31 +278,35 @@ The stretch goal of 3 ps is met at every corner, with 30% margin on the 4 ps row
 Calibration per part
 --------------------
 
-The spacing bench's ``--calibrate`` runs calibration on each of its 32 mismatch seeds from the seed's own short runs at the preset levels, at N = 10, 12 and 14, and retunes the seed at N = 12 in the band it keeps (``make seed-calibration``, schematic bias, regulator, ring and buffers). It is not part of CI.
+The spacing bench's ``--calibrate`` runs calibration on each of its 32 mismatch seeds from the seed's own reads at the preset levels, at N = 10, 12 and 14, and retunes the seed at N = 12 in the band it keeps. Each band and level is read from a run resumed from a settled run without offsets in that band and level, and four of the seeds have every read checked against a full run within 1%. ``make seed-calibration`` runs every corner at -40 C and 125 C (commit f5ff026, schematic bias, regulator, ring and buffers). It is not part of CI.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (make seed-calibration, schematic)
-     - tt
-     - ss
-     - ff
+     - tt, -40 C / 125 C
+     - ss, -40 C / 125 C
+     - ff, -40 C / 125 C
+   * - codes of the part without offsets, N = 10, 12, 14
+     - 2, 3, 3 / 20, 15, 15
+     - 0, 3, 6 / 17, 16, 20
+     - 3, 5, 4 / 16, 19, 17
    * - seeds that cannot calibrate at some N
-     - 0
-     - 12 (N = 14)
-     - 4 (N = 10)
+     - 0 / 0
+     - 13 (N = 12, 14) / 12 (N = 14)
+     - 4 (N = 10) / 4 (N = 10)
    * - seeds that keep another band than the part without offsets, N = 10 / 12 / 14
-     - 26 / 21 / 22
-     - 21 / 8 / 3
-     - 14 / 24 / 26
+     - 27 / 23 / 22, 24 / 20 / 17
+     - 13 / 8 / 4, 21 / 8 / 3
+     - 14 / 24 / 26, 9 / 23 / 25
    * - pump codes over every seed and N
-     - 0 to 31
-     - 10 to 31
-     - 0 to 14
+     - 0 to 20 / 9 to 31
+     - 0 to 15 / 10 to 31
+     - 0 to 14 / 9 to 31
    * - narrowest and widest spacing in the band kept at N = 12 (ps)
-     - 80.58, 86.77
-     - 80.65, 85.90
-     - 80.20, 86.82
+     - 80.31, 87.38 / 80.69, 86.35
+     - 80.29, 86.58 / 80.64, 85.90
+     - 80.31, 86.82 / 80.99, 85.66
 
 ``make drift`` characterises each corner at -40 C and 125 C and runs the loop model at one end with the band and codes that calibration returned at the other (model fitted to schematic block runs).
 
@@ -618,4 +622,4 @@ Doubling the wire loads moves no row across its limit. The tuning ends move by l
 Known limits
 ------------
 
-Calibration does not yet hold every part. Calibrated on each mismatch seed's own counts, 12 of 32 seeds at ss find no band for 3.5 GHz (N = 14) inside the ladder at 125 C, and 4 at ff find none for 2.5 GHz (N = 10) at -40 C, because the specification's 10 mV offsets spread the free-running ring by -31% to +49% at a fixed vctrl at tt, mostly through the regulator's pass, replica and amplifier (see "Calibration per part"). The pump's 20 to 58.75 uA does not give every seed its loop gain either: at tt the seeds ask for codes from -1.0 to 35.8. A part calibrated at one temperature end and run at the other leaves the 8 to 15 MHz bandwidth rows at every corner, since the ring gain at lock is 1.60 to 1.73 times higher at -40 C than at 125 C and nothing recalibrates a locked loop. The ring's gain at lock is 10 to 21 GHz/V over the corners, about twice the planned 5 to 7 GHz/V, because keepers light enough for the spacing rows no longer flatten the tuning slope, so the regulator and R1 set most of the random jitter. The regulator's cell bench reads -35.7 dB of supply rejection at 10 MHz at ss and vctrl 0.46 V against the -38 dB block target. The PFD reset pulse leaves its 40 to 60 ps window at two crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V), and the other misses at the crossings are listed under Crossings. Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.
+Calibration does not yet hold every part. Calibrated on each mismatch seed's own counts, 13 of 32 seeds at ss find no band for 3.5 GHz (N = 14) inside the ladder at -40 C and 12 at 125 C, and 4 at ff find none for 2.5 GHz (N = 10) at either end, because the specification's 10 mV offsets spread the free-running ring by -31% to +49% at a fixed vctrl at tt, mostly through the regulator's pass, replica and amplifier (see "Calibration per part"). The pump's 20 to 58.75 uA does not give every seed its loop gain either: over the seeds the codes run 0 to 20 at -40 C and 9 to 31 at 125 C. A part calibrated at one temperature end and run at the other leaves the 8 to 15 MHz bandwidth rows at every corner, since the ring gain at lock is 1.60 to 1.73 times higher at -40 C than at 125 C and nothing recalibrates a locked loop. The ring's gain at lock is 10 to 21 GHz/V over the corners, about twice the planned 5 to 7 GHz/V, because keepers light enough for the spacing rows no longer flatten the tuning slope, so the regulator and R1 set most of the random jitter. The regulator's cell bench reads -35.7 dB of supply rejection at 10 MHz at ss and vctrl 0.46 V against the -38 dB block target. The PFD reset pulse leaves its 40 to 60 ps window at two crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V), and the other misses at the crossings are listed under Crossings. Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.

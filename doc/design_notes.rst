@@ -802,7 +802,73 @@ The spacing bench retunes every seed in the band that the part without offsets k
      - 1,562
      - 3,916
 
-At tt the search of three 64-cycle steps and the one with coarse first steps give the same bands and counts for every seed. At ss twelve seeds find no band for N = 14: band 0 counts 113 to 127 of 128 at vpre high, so 3.5 GHz lies above the ladder at 125 C for every seed slower than the part without offsets, whose own lock point is already 47.5 mV above vpre mid there. Seeds 14 and 30 failed at N = 10 on the first run at ss, because the search ends on band 4, which counts 126 and 127 at vpre high, and the refusal only turned to the faster neighbour when the search kept the slower one (see above). With the hand-over both keep band 3 with code 31. At ff four seeds (14, 15, 22 and 30) find no lock point for N = 10: even band 7 counts 135 to 152 of 128 at vpre low at -40 C, so 2.5 GHz lies under the ladder for the fastest seeds. The spacing rows are met in the bands that the seeds keep. The misses sit at the two ends of the ladder, not in the band plan's overlap. The slowest seed at ss (seed 19, 113 of 128 at vpre high in band 0) needs about 36 mV more above vpre high at the slope of band 0 there, and the fastest at ff (seed 14, 152 of 128 at vpre low in band 7, 241 at vpre high) needs 38 mV under vpre low. A ladder of about 0.11 V either side of the mid preset, against 0.07 V, would reach both, with the regulator tracking to 0.55 V at ss, but it stretches the span over which calibration takes the ring gain and puts ff's low level near 0.27 V, under today's window. That change was not tried. The pump codes show the other side of the free-running spread. At tt the codes that calibration asks for before the clamp run from -1.0 to 35.8, since a seed that sits in a slow band at low vreg has less than half the gain of one in a fast band, so the pump's range of 20 to 58.75 uA (2.9 to 1) does not cover every seed. The spacing bench in CI still retunes every seed in the band of the part without offsets.
+At tt the search of three 64-cycle steps and the one with coarse first steps give the same bands and counts for every seed. At ss twelve seeds find no band for N = 14: band 0 counts 113 to 127 of 128 at vpre high, so 3.5 GHz lies above the ladder at 125 C for every seed slower than the part without offsets, whose own lock point is already 47.5 mV above vpre mid there. Seeds 14 and 30 failed at N = 10 on the first run at ss, because the search ends on band 4, which counts 126 and 127 at vpre high, and the refusal only turned to the faster neighbour when the search kept the slower one (see above). With the hand-over both keep band 3 with code 31. At ff four seeds (14, 15, 22 and 30) find no lock point for N = 10: even band 7 counts 135 to 152 of 128 at vpre low at -40 C, so 2.5 GHz lies under the ladder for the fastest seeds. The spacing rows are met in the bands that the seeds keep. The misses sit at the two ends of the ladder, not in the band plan's overlap. The slowest seed at ss (seed 19, 113 of 128 at vpre high in band 0) needs about 36 mV more above vpre high at the slope of band 0 there, and the fastest at ff (seed 14, 152 of 128 at vpre low in band 7, 241 at vpre high) needs 38 mV under vpre low. A ladder of about 0.11 V either side of the mid preset, against 0.07 V, would reach both, with the regulator tracking to 0.55 V at ss, but it stretches the span over which calibration takes the ring gain and puts ff's low level near 0.27 V, under today's window. That change was not tried. The pump codes show the other side of the free-running spread. At tt the codes that calibration asks for before the clamp run from -1.0 to 35.8, since a seed that sits in a slow band at low vreg has less than half the gain of one in a fast band, so the pump's range of 20 to 58.75 uA (2.9 to 1) does not cover every seed. The spacing bench in CI still retunes every seed in the band of the part without offsets. The table above is from the first form of the bench, whose reads in bands other than the root's were not settled. The figures under "Calibration reads in every band" replace it.
+
+Calibration reads in every band
+-------------------------------
+
+The first form of seed calibration read every band and level from a 1.5 ns run resumed from the settled run without offsets, which sits in the band of its own lock at vpre mid, and took the frequency from the last two periods. Reads in that band held within 0.2% of full runs. Reads in another band did not, because the band's capacitors and vreg start from the other band's state, and at ss band 4 read 22 to 24% fast. Each band and level is now read from a run that settled there. The first read in a band and level runs the part without offsets there as a full run from the snapshot of the taps (12 ns of settle), and every seed's read resumes from it. The root serves its own band at vpre mid. A short run resumed from a run in another band or level is refused with its reason, and a unit test covers that case.
+
+A read resumed from the settled run of its own band still starts with the part's own vreg, not the seed's. The first pass, with 1.5 ns reads, stopped at tt and -40 C on seed 1, band 3 at vpre low, where the read gave 2.0751 GHz and a full run resumed from it 2.1105 GHz (-1.67%). Its waveform shows the first period at 489.5 ps and the second at 474.3 ps while vreg rose from 0.325 to 0.357 V, and the full run's ten periods all lie within 0.1 ps of 473.8 ps. A read is therefore 2.5 ns long and times the last two periods that begin after 1 ns, and it runs again at twice and four times that length when too few edges come. Every eighth seed (1, 9, 17 and 25) has each of its reads compared with a full run resumed from it (2 ns of settle and nine periods), and a difference over 1% stops the bench with both figures. A full run far from 3.0 GHz, such as an anchor at a ladder end, can hold too few periods after its settle (seed 1, band 2 at vpre low at ss and -40 C gave seven rising edges of eight), so it also runs again at two and four times its measured time.
+
+The spacing bench in CI takes the same anchor when a seed's retune moves it to the neighbouring band. At ss, where seeds 14 and 15 move to band 1, ``signoff sim signoff/sagtic.toml spacing --corner ss`` gave 80.445 and 85.898 ps with 0.978 ps rms, as before, with one more full run (836.9 CPU-s with other runs sharing the machine).
+
+``--temp`` runs the bench at another temperature, and ``make seed-calibration`` runs each corner at -40 C and 125 C.
+
+.. list-table:: Calibration on each seed's own counts at both temperature ends, 32 seeds, spacing bench with --calibrate --temp (schematic bias, regulator, ring and buffers)
+   :header-rows: 1
+
+   * - Figure
+     - tt, -40 C
+     - tt, 125 C
+     - ss, -40 C
+     - ss, 125 C
+     - ff, -40 C
+     - ff, 125 C
+   * - Codes of the part without offsets, N = 10, 12, 14
+     - 2, 3, 3
+     - 20, 15, 15
+     - 0, 3, 6
+     - 17, 16, 20
+     - 3, 5, 4
+     - 16, 19, 17
+   * - Seeds that cannot calibrate, and at which N
+     - 0
+     - 0
+     - 13 (13 at N = 14, 4 of them also at N = 12)
+     - 12 (N = 14)
+     - 4 (N = 10)
+     - 4 (N = 10)
+   * - Pump codes over every seed and N
+     - 0 to 20
+     - 9 to 31
+     - 0 to 15
+     - 10 to 31
+     - 0 to 14
+     - 9 to 31
+   * - Seeds that keep another band than the part without offsets, N = 10, 12, 14
+     - 27, 23, 22
+     - 24, 20, 17
+     - 13, 8, 4
+     - 21, 8, 3
+     - 14, 24, 26
+     - 9, 23, 25
+   * - Spacing in the band kept at N = 12, least and greatest (ps)
+     - 80.308, 87.379
+     - 80.691, 86.353
+     - 80.288, 86.583
+     - 80.641, 85.898
+     - 80.311, 86.823
+     - 80.991, 85.658
+   * - CPU (s)
+     - 5,526
+     - 4,566
+     - 5,113
+     - 4,096
+     - 5,307
+     - 4,446
+
+The six runs were made at once, two ngspice runs each, on this machine (commit f5ff026), and each took 53 to 67 minutes. Every sampled read agreed with its full run within 1%, so no run stopped on the check. Every seed at tt calibrates at both ends. At ss and -40 C, 13 seeds find no band for 3.5 GHz and 4 of them none for 3.0 GHz either, because band 0 counts 100 to 127 of 128 at vpre high (seed 19 counts 117 at N = 12), and the part without offsets takes code 0 at N = 10. At ss and 125 C the same 12 seeds fail at N = 14 as in the first form, whose root-band reads held. At ff the four seeds 14, 15, 22 and 30 find no lock point for N = 10 at either end (seed 14 counts 147 at vpre low and 202 at vpre high in band 7 at 125 C). The codes of the part without offsets move from 2 to 3 at -40 C to 15 to 20 at 125 C at tt, from 0 to 6 to 16 to 20 at ss and from 3 to 5 to 16 to 19 at ff, and over the seeds the codes run 0 to 20 cold and 9 to 31 hot, so the pump's 2.9 to 1 range holds neither the drift nor the seeds. The spacing rows (78.3 to 88.3 ps) hold in the kept bands at every corner and end.
 
 Loop gain after a temperature drift
 -----------------------------------
@@ -829,7 +895,9 @@ The table is from ``make drift`` on commit a56c526's design (build/drift, model 
 
 Every case leaves the 8 to 15 MHz rows, and ff calibrated cold and run hot peaks at 2.09 dB against 2 dB. The ring gain at the lock point of the kept band is 1.60 to 1.73 times higher at -40 C than at 125 C, and the pump current moves by under 1%, so the code of the part without offsets moves by the same factor in the same band: 3 at -40 C against 15 at 125 C at tt, N = 12, 3 against 16 at ss and 5 against 19 at ff.
 
-A pump unit proportional to absolute temperature cancels most of the drift only if calibration learns the unit it sets. The ladder step is therefore to be made from the same unit through a resistor of the filter's kind, so that the counts measure ring gain times unit times resistance and the code sets Icp·R1·Kv whatever the temperature at calibration. With the ring gain falling as T to the power 0.92 the residual is (T/Tc) to the power 0.08, under 5% end to end. A first bias of this kind was drawn (left out of the design). Its pump unit comes from a loop that forces Vgs of eight 1-fin nmos_rvt diodes at about 20 nA a fin to that of eight 16-fin ones plus I·Rp, so the unit is VT·ln 16 / Rp. The core mirrors are eight 1-fin lines each with a 650 kOhm source resistor, a copy of one core branch is sourced into tap44 and sunk from tap30 through 452 kOhm each, and the regulator keeps its own unit that follows vdd. In the bias cell bench it gives 2.495 uA at tt and 25 C (the old unit 2.492 uA), 3.277 uA at 125 C (1.313 times, the step 1.309 times), steps of 70.05 and 70.81 mV at tt and 25 C and of 92 and 93 mV at ss and 125 C, and Icp·R1 within 0.07% over the resistor spread. Summed from one-device 10 mV offsets at tt, the unit spreads by about 9.9% and its ratio to the step, which is what the loop gain sees, by 4.4 to 6.2%. On the model bench at ss the codes fall to 7 to 14, against 15 to 29 with the present bias. Its operating point does not solve at -40 C in the bias cell bench, at tt or ff, from a zero start or with a nodeset on the new loop, and the ring and pump decks at ss and -40 C needed a nodeset on the unit mirrors. A start-up that makes the enabled operating point unique at -40 C is the next step.
+A pump unit proportional to absolute temperature cancels most of the drift only if calibration learns the unit it sets. The ladder step is therefore to be made from the same unit through a resistor of the filter's kind, so that the counts measure ring gain times unit times resistance and the code sets Icp·R1·Kv whatever the temperature at calibration. With the ring gain falling as T to the power 0.92 the residual is (T/Tc) to the power 0.08, under 5% end to end. A first bias of this kind was drawn (left out of the design). Its pump unit comes from a loop that forces Vgs of eight 1-fin nmos_rvt diodes at about 20 nA a fin to that of eight 16-fin ones plus I·Rp, so the unit is VT·ln 16 / Rp. The core mirrors are eight 1-fin lines each with a 650 kOhm source resistor, a copy of one core branch is sourced into tap44 and sunk from tap30 through 452 kOhm each, and the regulator keeps its own unit that follows vdd. In the bias cell bench it gives 2.495 uA at tt and 25 C (the old unit 2.492 uA), 3.277 uA at 125 C (1.313 times, the step 1.309 times), steps of 70.05 and 70.81 mV at tt and 25 C and of 92 and 93 mV at ss and 125 C, and Icp·R1 within 0.07% over the resistor spread. Summed from one-device 10 mV offsets at tt, the unit spreads by about 9.9% and its ratio to the step, which is what the loop gain sees, by 4.4 to 6.2%. On the model bench at ss the codes fall to 7 to 14, against 15 to 29 with the present bias. Its operating point did not solve at -40 C in the bias cell bench, at tt or ff, from a zero start or with a nodeset on the new loop, and the ring and pump decks at ss and -40 C needed a nodeset on the unit mirrors.
+
+A second pass made the bias solve on its own but not in the decks that hold it. In an operating-point deck of the bias alone, Newton's method from ngspice's start fails at every corner and temperature, and dynamic gmin stepping then finds the point. At ss and -40 C every method failed, with every node at NaN, until the start-up detector was moved from ibn to the core diode and its pull-up raised from 1 to 5 MOhm. With the detector on ibn it failed at ss and -40 C (1 MOhm) or at tt and -40 C (5 MOhm), and with 1 MOhm on the core diode the kick leaked into the core and raised the unit by 1.8% at ss and 125 C. With 100 GOhm from every node to ground (rshunt, as in the tuning deck) the whole bias then solves at tt, ss and ff at -40, 25 and 125 C, with units of 1.962, 2.497 and 3.278 uA at tt (1.67 times from -40 to 125 C). The decks that hold it still fail by chance. The model regulator deck at tt and -40 C finds its first operating point and loses the second, made cold after vctrl moves by 0.3 mV, with every node at NaN. The ring deck of band 2 at tt and -40 C fails with the nodeset on the unit mirrors and solves without it, and the model pump deck, which makes 65 cold operating points, lost one of them (code 24, down) at ss and -40 C. A pump deck that holds the mirror gates at the bias level after its first operating point (they draw no current) gave the same 64 currents within 0.005% at tt and ff, solved at ss and -40 C, and took 23 to 36 CPU-s against 59 to 66. An operating point that solves or not after a 0.3 mV change cannot be signed off, so this bias stays off the design (branch wip-ptat-bias) and the model bench has no drift case. The NaN points to a device evaluation during gmin and source stepping. The core's l = 100 nm devices in weak inversion behind 650 kOhm source resistors are the first place to look, and a core without those resistors is the next attempt.
 
 Model fit
 ---------

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before circuit work, by reading and hand calculation. The first review found R1 to R8; the second found C1 to C3. A review of the landed design at release readiness found E1 to E8, and a review after the spacing design found F1 to F5 and G1 to G3. Each finding keeps its failing case, its severity, the fix taken and the run or test that covers it. E7, F3, G1, G2 and G3 stand open with their reasons, and each finding names the row or bench that covers it.
+The plan was reviewed twice before circuit work, by reading and hand calculation. The first review found R1 to R8; the second found C1 to C3. A review of the landed design at release readiness found E1 to E8, a review after the spacing design found F1 to F5 and G1 to G3, and a review after the ring supply work found H1 to H7, of which H5 to H7 are listed here. Each finding keeps its failing case, its severity, the fix taken and the run or test that covers it. E7, F3, G1, G2, G3 and H5 stand open with their reasons, and each finding names the row or bench that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +202,7 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - G1
      - The ring gain rises 1.64 times from 125 C to -40 C, and nothing recalibrates a loop that stays locked.
      - serious
-     - Measured, not fixed. ``make drift`` characterises every corner at both ends and runs the loop model at one end with the band and codes that calibration returned at the other: 5.60 to 7.12 MHz calibrated cold and run hot, 16.18 to 22.17 MHz calibrated hot and run cold, and 2.09 dB of peaking at ff, so every case leaves the bandwidth rows. A pump unit proportional to temperature alone still leaves about 1.28 times of loop-gain error, because calibration's code assumes a fixed unit, so the ladder step must be made from the same unit. ``make drift`` now fits another end from the runs that calibration reads there and gives the same figures. A bias with such a unit and step was drawn and gives steps of 70 mV at tt and 25 C and 92 to 93 mV at ss and 125 C, but its operating point does not solve at -40 C, so it is not in the design (design notes, "Loop gain after a temperature drift").
+     - Measured, not fixed. ``make drift`` characterises every corner at both ends and runs the loop model at one end with the band and codes that calibration returned at the other: 5.60 to 7.12 MHz calibrated cold and run hot, 16.18 to 22.17 MHz calibrated hot and run cold, and 2.09 dB of peaking at ff, so every case leaves the bandwidth rows. A pump unit proportional to temperature alone still leaves about 1.28 times of loop-gain error, because calibration's code assumes a fixed unit, so the ladder step must be made from the same unit. ``make drift`` now fits another end from the runs that calibration reads there and gives the same figures. A bias with such a unit and step was drawn and gives steps of 70 mV at tt and 25 C and 92 to 93 mV at ss and 125 C, but its operating point does not solve at -40 C. A start-up on the core diode and 100 GOhm shunts made the bias solve on its own at every corner and end, but the regulator, ring and pump decks that hold it still lose their operating point by chance at tt and ss at -40 C (every node NaN after a 0.3 mV change of vctrl), so it is not in the design (design notes, "Loop gain after a temperature drift").
      - ``make drift`` (build/drift/table.txt); tests/test_drift.py. The model bench has no drift case yet.
    * - G2
      - Under the specification's offsets the free-running ring spreads by -32% to +48% at a fixed vctrl, and some seeds at ss find no lock point for 3.5 GHz.
@@ -214,3 +214,18 @@ The first transistor loop was then read as a designer reads it at a design revie
      - serious
      - Built, not in CI. ``--calibrate`` runs calibration on each seed's own counts at N = 10, 12 and 14 and retunes the seed at N = 12 in the band it keeps. Every seed calibrates at tt, 12 of 32 cannot at ss (no band for N = 14 at 125 C, once the refusal hands over to the faster neighbour of any refused band), 4 cannot at ff (N = 10, where even band 7 runs too fast at vpre low at -40 C), and the spacing rows hold in the kept bands (design notes, "Calibration on each seed's own counts"). It took 1,560 to 3,900 CPU-s a corner on a shared machine, so CI still runs the bench without it.
      - ``make seed-calibration``; tests/test_spacing.py (seed calibration on synthetic counts).
+   * - H5
+     - The spacing bench cannot calibrate seeds at the other temperature end, and the codes leave the pump range even without offsets.
+     - serious
+     - Runs, not fixed. Reads now resume from a settled run in their own band and level, and the bench takes ``--temp``. ``make seed-calibration`` ran every corner at -40 C and 125 C on commit f5ff026 with no operating-point failure. Seeds that cannot calibrate: 0 and 0 at tt, 13 and 12 at ss, 4 and 4 at ff (-40 and 125 C). Codes over the seeds run 0 to 20 cold and 9 to 31 hot at every corner, and the part without offsets takes code 0 at ss and -40 C, N = 10 (design notes, "Calibration reads in every band"). The ladder and the pump range are not yet widened.
+     - ``make seed-calibration``; tests/test_spacing.py (reads across a band change, full runs too short).
+   * - H6
+     - Fast seeds at ss seemed to slow down between vpre mid and vpre high in band 4.
+     - answered by H7
+     - The non-monotonic reads came from short runs resumed from band 0's state. No seed run on the settled reads of H7 shows them, and the four sampled seeds agree with full runs within 1% at every corner and end.
+     - As H7.
+   * - H7
+     - Seed calibration read every band from 1.5 ns runs resumed from another band's state, up to 24% fast.
+     - serious
+     - Fixed in the bench. Each band and level is read from a 2.5 ns run resumed from a settled run without offsets made there, timed over the last two periods after 1 ns, and a short read across a band or level change is refused. Seeds 1, 9, 17 and 25 have every read compared with a full run resumed from it, and the bench stops past 1%. With 1.5 ns reads from the settled runs the check stopped at tt and -40 C at -1.67% (seed 1, band 3 at vpre low), which the 1 ns settle removed. At ss and 125 C the 12 seeds that fail at N = 14 are the same as before, and seeds 14 and 30 keep band 3 with code 31 and band 2 with code 24 at N = 10 (design notes, "Calibration reads in every band").
+     - ``make seed-calibration``; tests/test_spacing.py (short read across a band change refused, sampled reads checked, reads timed after their settle).

@@ -41,8 +41,8 @@ Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of
 | Regulator tracking limit, vctrl_max_v: vrep 5 mV under vctrl or vreg's gain halved (V) | 0.582 | 0.552 | 0.612 | 10 mV above the top preset level (0.442, 0.422, 0.463) planned | model bench regulator deck, schematic with the fitted ring load |
 | Band, icode and lock vctrl at N = 12 | 2, 7, 0.370 V | 0, 15, 0.353 V | 6, 5, 0.395 V | | loop bench, schematic |
 | Pump codes that calibration can return, N = 10, 12, 14 | 6 to 8 | 15 to 29 | 3 to 6 | two or more from 0 and 31 planned | model bench, model |
-| Seeds of 32 that cannot calibrate at some N, on their own counts | 0 | 12 (N = 14) | 4 (N = 10) | 0 planned | `make seed-calibration`, schematic, not in CI |
-| Pump codes over the 32 seeds and every N, on their own counts | 0 to 31 | 10 to 31 | 0 to 14 | two or more from 0 and 31 planned | `make seed-calibration`, schematic, not in CI |
+| Seeds of 32 that cannot calibrate at some N, on their own counts, at -40 C / 125 C | 0 / 0 | 13 (N = 12, 14) / 12 (N = 14) | 4 (N = 10) / 4 (N = 10) | 0 planned | `make seed-calibration` on f5ff026, schematic, not in CI |
+| Pump codes over the 32 seeds and every N, on their own counts, at -40 C / 125 C | 0 to 20 / 9 to 31 | 0 to 15 / 10 to 31 | 0 to 14 / 9 to 31 | two or more from 0 and 31 planned | `make seed-calibration` on f5ff026, schematic, not in CI |
 | Bandwidth calibrated at one temperature end and run at the other, -40 to 125 C / 125 to -40 C (MHz) | 6.28 to 6.70 / 16.18 to 19.37 | 5.60 to 6.49 / 17.25 to 22.17 | 6.69 to 7.12 / 16.37 to 18.26 | 8 to 15 | `make drift` on a56c526, model, not in CI |
 | Ring gain at lock, N = 12 (GHz/V) | 15.75 | 12.15 | 16.46 | | loop bench, schematic |
 | Logic bench failures, Icarus and Verilator; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench |
@@ -63,7 +63,7 @@ Lock at every corner is judged by the specification's two runs, because the whol
 
 Quadrature spacing is met at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The ring and buffers were chosen from the spacing change that a 10 mV offset on one device at a time gives (`python3 -m sagtic.sensitivity --corner tt`, doc/design_notes.rst, "Spacing by sensitivity"): keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and a restore stage of four parallel inverters in each buffer. The light keepers leave the ring's gain at lock at 10 to 21 GHz/V, about twice the plan, so the noise that reaches vctrl and vreg was cut instead: the regulator's replica is a quarter of the pass, the driver's sink takes its bias through a 500 kOhm, 2 pF filter that keeps the bias block's noise off vreg, and R1 is 1.25 kOhm with C1 = 100 pF, C2 = 3 pF and the pump at 1.25 uA x (16 + icode), so that every code that calibration returns lies two codes or more from either end of the range (doc/design_notes.rst, "Pump range"). The ring's impulse sensitivity is taken against a twin run without kicks, and the noise run stops when its own linearity and scatter check fails (doc/design_notes.rst, "Noise estimate" and "Noise by lever"). Under the specification's offsets the free-running ring still spreads by -32% to +48% at a fixed vctrl before the loop retunes it, mostly from the regulator's pass, replica and amplifier (`python3 -m sagtic.frequency --corner tt`); `signoff/pending` holds that as regulator_offset_hold.
 
-Calibration has been run part by part and across a temperature drift, outside CI. On each spacing seed's own counts (`make seed-calibration`), every seed calibrates at tt, but 12 of 32 at ss find no band for 3.5 GHz inside the ladder at 125 C and 4 at ff none for 2.5 GHz at -40 C, and at tt the seeds ask for pump codes from -1.0 to 35.8. A part calibrated at one temperature end and run at the other (`make drift`) leaves the 8 to 15 MHz bandwidth rows at every corner, because the ring gain at lock is 1.60 to 1.73 times higher at -40 C. `signoff/pending` holds these as seed_band_calibration, seed_pump_range and temperature_drift_cases (doc/design_notes.rst, "Calibration on each seed's own counts" and "Loop gain after a temperature drift").
+Calibration has been run part by part and across a temperature drift, outside CI. On each spacing seed's own counts (`make seed-calibration`, each band read from a run that settled there, at -40 C and 125 C), every seed calibrates at tt, but at ss 13 of 32 find no band for 3.5 GHz inside the ladder at -40 C and 12 at 125 C, at ff 4 find none for 2.5 GHz at either end, and the codes run 0 to 20 cold and 9 to 31 hot. A part calibrated at one temperature end and run at the other (`make drift`) leaves the 8 to 15 MHz bandwidth rows at every corner, because the ring gain at lock is 1.60 to 1.73 times higher at -40 C. `signoff/pending` holds these as seed_band_calibration, seed_pump_range and temperature_drift_cases (doc/design_notes.rst, "Calibration on each seed's own counts" and "Loop gain after a temperature drift").
 
 The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/config.mk` and `flow/constraint.sdc`, and timed on its extracted routing at the kit's slow and fast Liberty corners (doc/flow.rst). The pump code computes its multiplies by shift and add and its quotient by restoring division, one step a reference cycle, so the routed logic holds 4,741 cells and 558.3 um² of cells with the coarse search steps and the neighbour hand-over. The flow bench took 9 minutes and 801 CPU-s in the clean-clone run of 5453e07.
 
@@ -80,7 +80,7 @@ The project needs these tools on the path: ngspice 45 with OSDI, xschem, Icarus 
 | `make fit-tt` | Writes the typical fit `tests/cases/fit_tt.json` from the model decks and regenerates the logic's table package |
 | `make blocks` | Runs every cell bench at tt, ss and ff into `doc/blocks.rst` (last run 22,952 CPU-s, 2.3 hours of wall time three runs at a time) |
 | `make repeats` | Sweeps the quadrature spacing spread against ring stage repeats at ss |
-| `make seed-calibration` | Runs calibration on each spacing seed's own counts at N = 10, 12 and 14 and retunes the seed in the band it keeps, at tt, ss and ff into `build/seed_calibration` (1,700 to 2,400 CPU-s a corner, three runs at a time) |
+| `make seed-calibration` | Runs calibration on each spacing seed's own counts at N = 10, 12 and 14 and retunes the seed in the band it keeps, at tt, ss and ff at -40 C and 125 C into `build/seed_calibration` (4,100 to 5,500 CPU-s a corner and end, three runs at a time) |
 | `make drift` | Gives the bandwidth and peaking of a part calibrated at one temperature end and run at the other, at every corner, into `build/drift/table.txt`, from the corner's own fit at its own end and the runs that calibration reads at the other (about 14 minutes a corner, two ngspice runs at a time) |
 | `python3 -m sagtic.sensitivity --corner tt` | Gives one device of each role a 10 mV offset on the spacing deck and tabulates each role's share of the spacing spread |
 | `python3 -m sagtic.frequency --corner tt` | Gives each bias, regulator and shifter device and one device of each ring and buffer role a 10 mV offset at a fixed vctrl and tabulates the ring frequency change against the spacing bench's untuned spread |
