@@ -187,7 +187,7 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - F3
      - At ff calibration asks for codes below 0 and gets the clamp.
      - moderate
-     - Fixed at the three corners for the part without offsets, open for the seeds. The pump is 1.25 uA x (16 + icode), and calibration returns codes 6 to 8 at tt, 15 to 29 at ss and 3 to 6 at ff, each two codes or more from both ends, with a step of at most 5.3% (design notes, "Pump range"). The logic bench's steep case asks for code 2 and gets it. The other temperature end of each corner is estimated from the ring gain's drift, not run, and tt and ss at -40 C come to codes 2 and 3. Calibrated on each seed's own counts at tt, the codes asked for run from -1.0 to 35.8 before the clamp, and four seeds take code 31 and one code 0 (design notes, "Calibration on each seed's own counts").
+     - Fixed at the three corners for the part without offsets, open for the seeds. The pump is 1.25 uA x (16 + icode), and calibration returns codes 6 to 8 at tt, 15 to 29 at ss and 3 to 6 at ff, each two codes or more from both ends, with a step of at most 5.3% (design notes, "Pump range"). The logic bench's steep case asks for code 2 and gets it. At the other temperature end the part without offsets takes codes 2 to 3 at tt, 0 to 6 at ss and 3 to 5 at ff at -40 C, and 15 to 20 at tt, 16 to 20 at ss and 16 to 19 at ff at 125 C (make seed-calibration). Calibrated on each seed's own counts, each band read from a run that settled there, the codes run 0 to 20 at -40 C and 9 to 31 at 125 C at every corner, and the part without offsets takes code 0 at ss and -40 C, N = 10 (design notes, "Calibration reads in every band").
      - bandwidth_low, bandwidth_high and peaking at every corner.
    * - F4
      - Cold start takes 4.87 us of 5 at ss.
