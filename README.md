@@ -106,7 +106,7 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 The last clean-clone run of `.ci/run` (commit 5453e07, on this machine with 8 cores, empty HOME, shared/ beside the clone, nothing else running) took 36 minutes of wall time and 209 CPU-minutes (12,391 s user, 173 s system). It ended SIGNOFF PASS with exit 0: spec 21 of 21 items met in 28 minutes and faults 3 of 3 caught in 8 minutes (the pump-ratio fault runs only in the release run), with 412 unit tests passed. `make test` now runs every bench with one ngspice run at a time (`SAGTIC_JOBS=1`), because signoff already runs the benches side by side. The benches' own CPU figures were model 1,593, 1,466 and 1,675 CPU-s at tt, ss and ff, loop 941, 681 and 895, spacing 546, 544 and 564, spur 116, 135 and 242. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 22 to 24 of 90, loop 13 to 17 of 90, spacing 10 to 11 of 60, spur 2 to 5 of 30, logic under 1 of 10 and flow 9 of 65, so each has well over a third to spare.
 
-The last clean-clone run, of commit a8d2fd9, in which seed calibration reads each band from a run that settled there and the spacing bench in CI starts a seed's retune in the neighbouring band from such a run, ended SIGNOFF PASS with exit 0 with the same figures (spec 21 of 21 in 32 minutes, faults 3 of 3 in 10 minutes, 424 unit tests) in 42 minutes of wall time and 247 CPU-minutes (14,601 s user, 207 s system), with nothing else running. Its benches took model 1,867, 1,725 and 1,984 CPU-s at tt, ss and ff, loop 1,144, 791 and 1,044, spacing 631, 723 and 660 and spur 136, 127 and 315. That is over the 215 CPU-minute bound, and signoff/pending holds it as ci_cpu_total. The model bench at tt took 1,886 CPU-s on a56c526 and 1,898 on a86f7ac when the two ran side by side on this machine, against 1,486 in the run of 847ca83, so the rise since that run follows the machine rather than the .nodeset lines of a86f7ac.
+The last clean-clone run, of commit a8d2fd9, in which seed calibration reads each band from a run that settled there and the spacing bench in CI starts a seed's retune in the neighbouring band from such a run, ended SIGNOFF PASS with exit 0 with the same figures (spec 21 of 21 in 32 minutes, faults 3 of 3 in 10 minutes, 424 unit tests) in 42 minutes of wall time and 247 CPU-minutes (14,601 s user, 207 s system), with nothing else running. Its benches took model 1,867, 1,725 and 1,984 CPU-s at tt, ss and ff, loop 1,144, 791 and 1,044, spacing 631, 723 and 660 and spur 136, 127 and 315. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 26 to 28 of 90, loop 15 to 21 of 90, spacing 12 to 14 of 60, spur 2 to 6 of 30, logic under 1 of 10 and flow 10 of 65. The CPU total is over the 215 CPU-minute bound, and on a two-core machine it would come to about 124 minutes of wall time, past the 120-minute cut, so signoff/pending holds it as ci_cpu_total. The model bench at tt took 1,886 CPU-s on a56c526 and 1,898 on a86f7ac when the two ran side by side on this machine, against 1,486 in the run of 847ca83, so the rise since that run follows the machine rather than the .nodeset lines of a86f7ac.
 
 A clean-clone run of commit a86f7ac, which adds the drift study's partial fits and a nodeset at -40 C to the ring path and the pump deck, ended SIGNOFF PASS with exit 0 with the same figures (spec 21 of 21 in 38 minutes, faults 3 of 3 in 11 minutes, 420 unit tests) in 50 minutes of wall time and 270 CPU-minutes (15,988 s user, 228 s system). That machine was not quiet, since three other ngspice runs shared it for the first ten minutes, and every bench's CPU figure came out 33 to 71% above the run of 847ca83 (model 1,980, 1,824 and 2,092 CPU-s, loop 1,222, 861 and 1,169, spacing 671, 709 and 689, spur 164, 148 and 310). A second clean-clone run of a86f7ac with nothing else running ended SIGNOFF PASS with exit 0 and the same figures (spec 21 of 21 in 35 minutes, faults 3 of 3 in 10 minutes) in 45 minutes of wall time and 257 CPU-minutes (15,190 s user, 210 s system), over the 215 CPU-minute bound, and signoff/pending holds that as ci_cpu_total.
 
