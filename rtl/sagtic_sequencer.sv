@@ -124,6 +124,12 @@ module sagtic_sequencer #(
   // regulator's ceiling
   wire below_top = count > 10'(GAIN_GATE);
 
+  // a band still faster than the target at vpre - 0.07 V locks under the bottom of the ladder, where its gain is an
+  // extrapolation. It goes straight to REFUSED: a band below 7 is only kept over its slower neighbour when its mid
+  // count lies nearer 64, so a ladder too short to bring it down to the target also leaves that neighbour short of the
+  // target at vpre high, and another 128-cycle gate (about 0.5 us of cold start) would buy nothing
+  wire under_bottom = count > 10'(GAIN_GATE);
+
   // the loop is released from the preset level whose count of the kept band lay nearest its target, 64 at mid and
   // the gain gate at low and high, so that it starts nearer its lock point. at ss and N = 14 the band kept counts 55
   // of 64 at mid and 138 of 128 at high, so from the mid level the ring ran 14% slow and the phase error decayed
@@ -320,9 +326,14 @@ module sagtic_sequencer #(
           GAIN_LOW:
             if (count_ready) begin
               count_low <= count;
-              current   <= CODE;
               tick      <= '0;
-              vsel      <= release_vsel;
+              if (under_bottom) begin
+                current <= REFUSED;
+                vsel    <= VSEL_MID;
+              end else begin
+                current <= CODE;
+                vsel    <= release_vsel;
+              end
             end
 
           CODE:

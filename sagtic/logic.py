@@ -37,6 +37,8 @@ CODE_OFFSET = model.CODE_OFFSET
 STEP_V = 0.07
 # the margin case locks this far under the highest lock point that calibration keeps
 MARGIN_CASE_V = 0.005
+# the floor case's band 7 locks this far under vpre low, still inside the window
+FLOOR_CASE_V = 0.01
 FAST_CASE_RATE = 1.5
 # the flat case's band 4 must count 16 of 16 at the coarse step and at most 128 at vpre high, both with the 1/N of
 # unknown ring phase, and its band 3 locks this far under vpre mid
@@ -48,6 +50,8 @@ LOW_CASE_CODE = 2
 # the neighbour case, whose Icp x slope lay 23% off target on 2.5 uA code steps, lands within 5% on 1.25 uA steps
 LISTED = {}
 LISTED_PREFIX = "listed miss: "
+# cases that the references must end in the failure flag, one for each end of the ladder
+REFUSED_CASES = ("ceiling", "floor")
 LOCK_TOLERANCE_S = 5e-12
 SETTLED_CYCLES = 64
 SIMULATORS = ("icarus", "verilator")
@@ -263,15 +267,16 @@ def band_search(fit, divide):
     return {(band, mid) for band, mid, _ in search_outcomes(fit, divide)}
 
 
-def expected(fit, divide):
+def expected(fit, divide, gain=True):
     """{band: (mid range, low range, high range, set of icodes)} over every band that calibration can keep, and
-    under the key None the set of bands that it can refuse with no neighbour left, when the calibration ends in its
-    failure flag.
+    under the key None the set of bands that it can refuse, when the calibration ends in its failure flag.
 
     A band is kept when it counts over 128 at vpre high, which puts its lock point below the top of the ladder.
     Otherwise its faster neighbour, one band lower, is counted at vpre high in its place and kept on the same rule.
     Its mid count is the search's when the search counted it, and a fresh one otherwise. Band 0, and a neighbour
-    that counts 128 or less in turn, are refused."""
+    that counts 128 or less in turn, are refused. With the gain measurement on, a band kept at vpre high that counts
+    over 128 at vpre low locks under the bottom of the ladder and is refused too, with no neighbour tried. gain
+    False is the table path, which takes no low count."""
     errors = settle_errors(fit)
     timing = sequencer_timing()
     result = {}
@@ -282,6 +287,11 @@ def expected(fit, divide):
     def keep(band, mid, high):
         high = (max(high[0], timing["GAIN_GATE"] + 1), high[1])
         low = count_range(fit, band, "low", timing["GAIN_GATE"], divide, errors["low"])
+        if gain and low[1] > timing["GAIN_GATE"]:
+            refuse(band)
+            if low[0] > timing["GAIN_GATE"]:
+                return
+            low = (low[0], timing["GAIN_GATE"])
         codes = {pump_code(c_lo, c_mid, c_hi) for c_lo in range(low[0], low[1] + 1)
                  for c_mid in range(mid[0], mid[1] + 1) for c_hi in range(high[0], high[1] + 1)}
         if band in result:
@@ -424,6 +434,12 @@ def ceiling_ring(fit, vctrl):
     return scaled_ring(fit, 12 * fit["fref"] / ring_hz(fit, 0, vctrl))
 
 
+def floor_ring(fit, vctrl):
+    """The ring scaled so that band 7, the slowest, runs at 12 x fref at vctrl, and every band runs faster than that
+    at any higher vctrl."""
+    return scaled_ring(fit, 12 * fit["fref"] / ring_hz(fit, BANDS - 1, vctrl))
+
+
 def spread_ring(fit):
     """Band 4's curve in band steps so wide that the search keeps band 4, whose lock point lies just above the top
     of the ladder, over band 3, which counts farther from 64 at vpre mid and must serve in its place."""
@@ -478,6 +494,7 @@ def cases(fit):
             Case("fast", 12, cycles=2100, fit=fast_ring(fit), reference=False),
             Case("curved", 12, fit=curved_ring(fit)),
             Case("ceiling", 12, cycles=2100, fit=ceiling_ring(fit, fit["regulator"]["vctrl_max_v"])),
+            Case("floor", 12, cycles=2100, fit=floor_ring(fit, fit["vpre"]["low"] - FLOOR_CASE_V)),
             Case("margin", 12, fit=ceiling_ring(fit, highest_kept(fit) - MARGIN_CASE_V)),
             Case("neighbour", 12, fit=spread_ring(fit)),
             Case("flat", 12, fit=flat_ring(fit)),
@@ -491,11 +508,11 @@ def reference_checks(case, fit, found, trace):
     """Failures of one run against the Python references, as messages."""
     messages = []
     if case.reference:
-        outcomes = expected(fit, case.expect_divide)
+        outcomes = expected(fit, case.expect_divide, gain="+table" not in case.options)
         refused = outcomes.pop(None, set())
         band, icode = int(found["band"]), int(found["icode"])
         counts = {key: int(found[f"count_{key}"]) for key in ("mid", "low", "high")}
-        if case.name == "ceiling":
+        if case.name in REFUSED_CASES:
             if outcomes:
                 messages.append(f"the references keep band {sorted(outcomes)} where calibration must refuse")
             elif band not in refused:
@@ -517,7 +534,7 @@ def reference_checks(case, fit, found, trace):
                 messages.append(f"icode {icode}, reference {sorted(code for code in codes if code is not None)}")
             if icode != pump_code(counts["low"], counts["mid"], counts["high"]):
                 messages.append(f"icode {icode} differs from pump_code of the counts {counts}")
-        if case.name not in ("table", "ceiling"):
+        if case.name != "table" and case.name not in REFUSED_CASES:
             try:
                 error = loop_gain_error(fit, band, icode, case.expect_divide)
                 found["gain_error_pct"] = 100 * error

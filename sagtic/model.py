@@ -214,22 +214,29 @@ def band_choice(fit, divide):
 
 
 def calibration_band(fit, divide):
-    """The band that calibration keeps. A band that counts 128 or less at vpre high runs no faster than the target
-    there, so its lock point lies at or above the top of the ladder, where the slope is an extrapolation and the
-    regulator's ceiling is near. Calibration refuses it and counts its faster neighbour (one band lower) at vpre high
-    in its place, whether or not the search counted that neighbour, and keeps the neighbour when it counts over 128.
-    Band 0 has no faster neighbour, and a neighbour that is refused in turn is not followed further. In both cases
-    no band serves and calibration ends in its failure flag, which raises CalibrationError here."""
+    """The band that calibration keeps with the gain measurement on. A band that counts 128 or less at vpre high runs
+    no faster than the target there, so its lock point lies at or above the top of the ladder, where the slope is an
+    extrapolation and the regulator's ceiling is near. Calibration refuses it and counts its faster neighbour (one band
+    lower) at vpre high in its place, whether or not the search counted that neighbour, and keeps the neighbour when
+    it counts over 128. Band 0 has no faster neighbour, and a neighbour that is refused in turn is not followed
+    further. The band kept is then counted at vpre low, and one that counts over 128 there locks under the bottom of
+    the ladder and is refused as well. Its slower neighbour is not tried, because the search kept the band for a mid
+    count nearer 64, so a ladder too short to bring it down to the target leaves that neighbour short of the target
+    at vpre high. In every refusal no band serves and calibration ends in its failure flag, which raises
+    CalibrationError here."""
     band = band_choice(fit, divide)
-    if counts(fit, band, divide, "high") > SIDE_CYCLES:
-        return band
-    refused = band
-    if band > 0:
-        if counts(fit, band - 1, divide, "high") > SIDE_CYCLES:
-            return band - 1
-        refused = band - 1
-    raise CalibrationError(f"N = {divide}: band {refused} counts {counts(fit, refused, divide, 'high')} of "
-                           f"{SIDE_CYCLES} at vpre high, so its lock point lies above the ladder and no band serves")
+    if counts(fit, band, divide, "high") <= SIDE_CYCLES:
+        faster = max(band - 1, 0)
+        if faster == band or counts(fit, faster, divide, "high") <= SIDE_CYCLES:
+            raise CalibrationError(f"N = {divide}: band {faster} counts {counts(fit, faster, divide, 'high')} of "
+                                   f"{SIDE_CYCLES} at vpre high, so its lock point lies above the ladder and no band "
+                                   f"serves")
+        band = faster
+    low = counts(fit, band, divide, "low")
+    if low > SIDE_CYCLES:
+        raise CalibrationError(f"N = {divide}: band {band} counts {low} of {SIDE_CYCLES} at vpre low, so its lock point "
+                               f"lies under the ladder and no band serves")
+    return band
 
 
 def calibration_codes(fit, divide):

@@ -475,7 +475,8 @@ class SeedCalibration:
         ring[str(band)] = self.curve(band, fitting.LEVELS)
         ladder = {"fref": loop.REFERENCE_HZ, "vpre": UNIT_LEVELS, "ring": ring}
 
-        # a band refused at vpre high hands over to its faster neighbour, which is then counted at every level
+        # a band refused at vpre high hands over to its faster neighbour, which is then counted at every level. The
+        # model refuses a kept band whose lock point lies above or under the ladder
         if band > 0 and model.counts(ladder, band, divide, "high") <= model.SIDE_CYCLES:
             ring[str(band - 1)] = self.curve(band - 1, fitting.LEVELS)
         try:
@@ -484,9 +485,6 @@ class SeedCalibration:
             icode = model.pump_code(low, mid, high)
         except model.CalibrationError as error:
             return {"failure": str(error)}
-        if not low <= model.SIDE_CYCLES < high:
-            return {"failure": f"N = {divide}: band {kept} counts {low} at vpre low and {high} at vpre high, so its "
-                               f"lock point lies outside the ladder"}
         slope = (high - low) / model.SIDE_CYCLES / (2 * model.LADDER_STEP_V)
         return {"band": kept, "icode": icode, "counts": (low, mid, high),
                 "lock_v": (1 - mid / model.MID_CYCLES) / slope}

@@ -180,8 +180,10 @@ def test_expected_of_the_typical_fit(fit):
 @pytest.mark.parametrize("slope, band", [(0.5e9, 3), (3e9, 4)])
 def test_a_band_above_the_ladder_gives_way_to_its_faster_neighbour(fit, slope, band):
     # the search keeps band 4 (62 against 67). Over the 70 mV to vpre high it gains 1.2% at 0.5 GHz/V and counts
-    # 126, so band 3 serves, or 7% at 3 GHz/V and counts 134, so band 4 is kept
+    # 126, so band 3 serves, or 7% at 3 GHz/V and counts 134, so band 4 is kept. Band 3 runs at 4 GHz/V, so that it
+    # counts 123 at vpre low
     stepped = stepped_fit(fit, NEAR_BAND_4, slope)
+    stepped["ring"]["3"][1] = 4e9
     assert {(found, faster[0]) for found, _, faster in logic.search_outcomes(stepped, 12)} == {(4, 3)}
     outcomes = logic.expected(stepped, 12)
     assert list(outcomes) == [band]
@@ -190,10 +192,18 @@ def test_a_band_above_the_ladder_gives_way_to_its_faster_neighbour(fit, slope, b
     assert high[0] > 128
 
 
+def test_a_faster_neighbour_under_the_ladder_is_refused(fit):
+    # band 3 at 0.5 GHz/V counts over 128 at vpre high and at vpre low, so the hand-over ends in the failure flag
+    stepped = stepped_fit(fit, NEAR_BAND_4, 0.5e9)
+    assert logic.expected(stepped, 12) == {None: {3}}
+    assert list(logic.expected(stepped, 12, gain=False)) == [3]
+
+
 def test_a_refused_final_code_gives_way_to_a_neighbour_counted_afresh(fit):
     # band 4 counts 16 of 16 on the coarse step and 64 of 64, so the search ends on it without counting band 3 over
-    # 64 cycles. Flat, it counts 128 at vpre high, and band 3 is counted at high and then at mid from above
-    stepped = stepped_fit(fit, [1.4, 1.3, 1.2, 1.1, 1.003, 0.9, 0.8, 0.7], 2e9)
+    # 64 cycles. Flat, it counts 128 at vpre high, and band 3 is counted at high and then at mid from above. At
+    # 5 GHz/V band 3 counts 126 at vpre low
+    stepped = stepped_fit(fit, [1.4, 1.3, 1.2, 1.1, 1.003, 0.9, 0.8, 0.7], 5e9)
     stepped["ring"]["4"][1] = 0.0
     assert {(band, faster) for band, _, faster in logic.search_outcomes(stepped, 12)} == {(4, None)}
     outcomes = logic.expected(stepped, 12)
@@ -206,7 +216,25 @@ def test_a_refused_final_code_gives_way_to_a_neighbour_counted_afresh(fit):
 
 def test_a_band_above_the_ladder_with_no_neighbour_is_refused(fit):
     assert logic.expected(stepped_fit(fit, [0.6 - 0.05 * band for band in range(8)]), 12) == {None: {0}}
-    assert list(logic.expected(stepped_fit(fit, [1.5] * 8), 12)) == [7]
+
+
+def test_a_band_under_the_ladder_is_refused_on_the_gain_path_alone(fit):
+    fast = stepped_fit(fit, [1.5] * 8)
+    assert logic.expected(fast, 12) == {None: {7}}
+    assert list(logic.expected(fast, 12, gain=False)) == [7]
+
+
+@pytest.mark.parametrize("rate, low, kept, refused", [(1.028, (128, 128), True, False), (1.0305, (128, 129), True, True),
+                                                     (1.033, (129, 129), False, True)])
+def test_the_low_count_range_decides_the_refusal(fit, rate, low, kept, refused):
+    # band 7 alone reaches the target at 1 GHz/V. A low count range that spans 128 and 129, from the settle error and
+    # the 1/N of ring phase, lets calibration keep the band or refuse it
+    stepped = stepped_fit(fit, [1.6] * 7 + [rate])
+    assert logic.count_range(stepped, 7, "low", 128, 12, logic.settle_errors(stepped)["low"]) == low
+    outcomes = logic.expected(stepped, 12)
+    assert (7 in outcomes) == kept and (None in outcomes) == refused
+    if kept:
+        assert outcomes[7][1] == (128, 128)
 
 
 def test_settle_errors_follow_the_order_of_the_counts(fit):
@@ -327,6 +355,14 @@ def test_trace_reader(tmp_path):
         logic.read_trace(path)
     with pytest.raises(logic.LogicError):
         logic.read_trace(tmp_path / "missing.txt")
+
+
+def test_floor_case_follows_the_fit(fit):
+    floor = {case.name: case for case in logic.cases(fit)}["floor"].fit
+    assert logic.lock_point(floor, 7, 12) == pytest.approx(fit["vpre"]["low"] - 0.01, abs=1e-9)
+    assert logic.expected(floor, 12) == {None: {7}}
+    with pytest.raises(model.CalibrationError, match="band 7 counts 140 of 128 at vpre low"):
+        model.calibration_band(floor, 12)
 
 
 def test_fast_case_follows_the_fit(fit):

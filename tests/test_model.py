@@ -190,11 +190,13 @@ def test_ring_gain_stops_at_the_ceiling(fit):
 
 def test_calibration_prefers_the_faster_neighbour():
     # band 4 runs at 2.4 GHz at vpre and counts 51 against band 3's 81, so the search keeps band 4. At 8 GHz/V it
-    # counts 126 at vpre high and locks above the ladder, so band 3 serves; at 10 GHz/V it counts 132 and is kept
+    # counts 126 at vpre high and locks above the ladder, so band 3 is counted in its place. Band 3 counts 187 there
+    # but 139 at vpre low, so it locks under the ladder and no band serves; at 10 GHz/V band 4 counts 132 and is kept
     narrow = synthetic(2.4e9 * 1.6 ** 4, step=1.6, slope=8e9)
     assert model.search(narrow, 12) == (4, 3)
     assert [model.counts(narrow, band, 12, "high") for band in (3, 4)] == [187, 126]
-    assert model.calibration_band(narrow, 12) == 3
+    with pytest.raises(model.CalibrationError, match="band 3 counts 139 of 128 at vpre low"):
+        model.calibration_band(narrow, 12)
     steep = synthetic(2.4e9 * 1.6 ** 4, step=1.6, slope=10e9)
     assert model.calibration_band(steep, 12) == 4
 
@@ -234,6 +236,20 @@ def test_calibration_refuses_a_band_with_no_neighbour():
     assert model.calibration_band(synthetic(2.9e9), 12) == 0
     # every band too fast ends at band 7, which locks below vpre and is kept
     assert model.calibration_band(synthetic(3.2e9 * 1.17 ** 7), 12) == 7
+
+
+@pytest.mark.parametrize("top_hz, low", [(3.58e9, 128), (3.59e9, 129)])
+def test_calibration_refuses_a_band_under_the_ladder(top_hz, low):
+    # every band too fast ends at band 7, which is kept while it counts 128 or less at vpre low
+    fit = synthetic(top_hz * 1.17 ** 7)
+    assert model.search(fit, 12) == (7, None)
+    assert model.counts(fit, 7, 12, "low") == low
+    if low <= model.SIDE_CYCLES:
+        assert model.calibration_band(fit, 12) == 7
+    else:
+        with pytest.raises(model.CalibrationError, match="N = 12: band 7 counts 129 of 128 at vpre low, so its lock "
+                                                         "point lies under the ladder"):
+            model.calibration_band(fit, 12)
 
 
 def test_band_search_needs_vpre_mid_alone():
@@ -299,11 +315,17 @@ def test_dynamics_of_the_made_up_fit(fit):
 
 
 def test_dynamics_flags_a_lock_point_under_the_ladder(fit):
-    # band 7 alone is kept and locks at 0.29 V, under vpre low (0.30 V)
-    result = model.dynamics(scaled(fit, 7, 0.29), divides=(12,))
+    # band 7 alone reaches the target and locks at 0.299 V, 1 mV under vpre low (0.30 V), where it still counts 128
+    result = model.dynamics(scaled(fit, 7, 0.299), divides=(12,))
     assert result["extrapolated"] == [12]
     assert {case["band"] for case in result["cases"]} == {7}
-    assert all(case["extrapolated"] and case["vctrl_v"] == pytest.approx(0.29) for case in result["cases"])
+    assert all(case["extrapolated"] and case["vctrl_v"] == pytest.approx(0.299) for case in result["cases"])
+
+
+def test_dynamics_refuses_a_lock_point_under_the_ladder(fit):
+    # at 0.29 V band 7 counts 138 at vpre low
+    with pytest.raises(model.CalibrationError, match="band 7 counts 138 of 128 at vpre low"):
+        model.dynamics(scaled(fit, 7, 0.29), divides=(12,))
 
 
 def test_dynamics_refuses_a_lock_point_on_the_ceiling(fit):

@@ -381,7 +381,24 @@ def test_a_lock_point_under_the_ladder_is_a_failure():
     # shallow bands with band 2 1.7% over 3.0 GHz, so it is kept and counts over 128 at vpre low as well
     curves = {band: [3.05e9 * 1.09 ** (2 - band), 2e7, 0.0] for band in range(8)}
     found = spacing.SeedCalibration(CountedBench(curves), 5).calibrate(12)
-    assert "outside the ladder" in found["failure"]
+    assert found == {"failure": "N = 12: band 2 counts 129 of 128 at vpre low, so its lock point lies under the ladder "
+                                "and no band serves"}
+    with pytest.raises(spacing.model.CalibrationError) as refused:
+        spacing.model.calibration_band(full_fit(curves), 12)
+    assert str(refused.value) == found["failure"]
+
+
+@pytest.mark.parametrize("level, low", [(3.31e9, 128), (3.33e9, 129)])
+def test_seed_calibration_refuses_band_7_under_the_ladder(level, low):
+    # every band too fast, band 7 0.3 GHz over level at vpre high and under it at vpre low
+    curves = typical_curves(2.0)
+    curves[7] = [level, 0.3e9, 0.0]
+    found = spacing.SeedCalibration(CountedBench(curves), 5).calibrate(12)
+    if low <= spacing.model.SIDE_CYCLES:
+        assert found["band"] == 7 and found["counts"][0] == low
+    else:
+        assert found["failure"] == ("N = 12: band 7 counts 129 of 128 at vpre low, so its lock point lies under the "
+                                    "ladder and no band serves")
 
 
 @pytest.mark.parametrize("level", [2.97e9, 2.99e9, 3.01e9, 3.03e9])
@@ -398,10 +415,7 @@ def test_seed_calibration_follows_the_refusal_to_the_faster_neighbour(level):
     except spacing.model.CalibrationError:
         assert "failure" in found
         return
-    if counts[0] > spacing.model.SIDE_CYCLES:
-        assert "outside the ladder" in found["failure"]
-    else:
-        assert found["band"] == band and found["counts"] == tuple(counts)
+    assert found["band"] == band and found["counts"] == tuple(counts)
 
 
 def test_a_refused_final_code_hands_over_to_its_faster_neighbour():

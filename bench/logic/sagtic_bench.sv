@@ -210,12 +210,12 @@ module sagtic_bench;
       wait_cycles(cycles);
       check(!relocked, "no lock again with the ring held fast");
       check(failed === 1'b1, "failure flag with the ring held fast");
-    end else if (name == "dead" || name == "slow" || name == "fast" || name == "ceiling") begin
+    end else if (name == "dead" || name == "slow" || name == "fast" || name == "ceiling" || name == "floor") begin
       wait_cycles(cycles);
       check(locked_at < 0.0, "never locked");
       check(failed === 1'b1, "failure flag");
       check(pfden === 1'b0, "loop held open");
-      if (name == "ceiling") check(!released, "band refused before the loop is released");
+      if (name == "ceiling" || name == "floor") check(!released, "band refused before the loop is released");
     end else
       $fatal(1, "unknown case %s", name);
 
