@@ -376,7 +376,7 @@ The worst bin is 3.07 ps wider than ideal at tt, 0.29 of a vernier step, and eve
 Control logic
 -------------
 
-The logic (rtl/, top module sagtic_logic) runs on the reference clock. After reset it enables the bias and regulator, holds the filter at vpre, and searches the band with a reference-gated counter on div: three binary steps MSB first, the first two over 16 reference cycles, where a count of 16 or more selects a slower band, and the third over 64, where a count above 64 does. The band of the third step always belongs to the final pair, the final code and its slower neighbour, so the other band of the pair is counted over 64 cycles next, and calibration keeps whichever count is nearer 64. The chosen band is counted first over 128 cycles at vpre + 0.07 V. A band that counts 128 or fewer there would lock at or above the top of the ladder, next to the regulator's tracking limit, so it is refused, and its faster neighbour (the band below) is counted at vpre + 0.07 V in its place and kept when it counts more than 128. A neighbour that the search did not count over 64 cycles is counted at vpre in state GAIN_MID, which adds 131 reference cycles to the 195 of the second high count. Band 0 has no neighbour, and when the neighbour is refused too the loop stays open (state REFUSED) until the acquisition time-out raises the failure flag. The counts at vpre + 0.07 V and vpre - 0.07 V give the ring gain as a central difference, corrected to the lock point by the curvature that the 64-cycle count at vpre gives, and the pump code follows as
+The logic (rtl/, top module sagtic_logic) runs on the reference clock. After reset it enables the bias and regulator, holds the filter at vpre, and searches the band with a reference-gated counter on div: three binary steps MSB first, the first two over 16 reference cycles, where a count of 16 or more selects a slower band, and the third over 64, where a count above 64 does. The band of the third step always belongs to the final pair, the final code and its slower neighbour, so the other band of the pair is counted over 64 cycles next, and calibration keeps whichever count is nearer 64. The chosen band is counted first over 128 cycles at vpre + 0.07 V. A band that counts 128 or fewer there would lock at or above the top of the ladder, next to the regulator's tracking limit, so it is refused, and its faster neighbour (the band below) is counted at vpre + 0.07 V in its place and kept when it counts more than 128. A neighbour that the search did not count over 64 cycles is counted at vpre in state GAIN_MID, which adds 131 reference cycles to the 195 of the second high count. Band 0 has no neighbour, and when the neighbour is refused too the loop stays open (state REFUSED) until the acquisition time-out raises the failure flag. With the gain measurement on, the kept band is then counted over 128 cycles at vpre - 0.07 V. A band that counts more than 128 there would lock under the bottom of the ladder, so it is refused in the same way and its slower neighbour is not tried. The counts at vpre + 0.07 V and vpre - 0.07 V give the ring gain as a central difference, corrected to the lock point by the curvature that the 64-cycle count at vpre gives, and the pump code follows as
 
 ``icode = round(1.53334e-4 / (1.25e-6 * sL) - 16)``, clamped to 0 to 31,
 

@@ -765,6 +765,10 @@ Faster neighbour of a refused band
 
 Calibration refuses a band that counts 128 or fewer at vpre high, because its lock point lies at or above the top of the ladder. The faster neighbour was counted in its place only when the search had kept the slower band of its final pair, so it had counted that neighbour already. On the seeds' own counts at ss, seeds 14 and 30 at N = 10 ended on band 4 as the final code, which counts 126 and 127 of 128 at vpre high, and band 3, about 10% faster, was never tried. The sequencer now counts the band below any refused band other than band 0 at vpre high and keeps it when it counts more than 128. When the search did not count that band over 64 cycles, it is counted at vpre in a new state (GAIN_MID, 64 cycles of lead after the step down from vpre high), so that the mid count of the pump code always belongs to the kept band. A neighbour the search counted keeps the search's count, so that path is unchanged in band and counts. A band forced through the override register is never replaced. The hand-over adds 195 reference cycles, and 131 more for the mid count, so a part that needs it takes about 0.8 to 1.3 us longer to start. The model's calibration_band and the logic's references follow the same rule. The logic bench's flat case holds band 4 flat just above the target, so the search keeps it and refuses it at 128 of 128, and band 3 serves with icode 6, 1.2% off the gain target. Every other case is unchanged, the band-search fault gives 100 failures, and the flow closes with 0.621 ns of setup and 0.019 ns of hold slack (4,741 cells).
 
+The other end of the ladder is checked in the same way. A kept band that counts more than 128 at vpre low runs faster than the target there, so its lock point lies under the ladder and the pump code comes from an extrapolated gain. At ff and -40 C one seed kept band 7 at N = 10 with 152 counts at vpre low and 241 at vpre high, and the loop was released toward about 0.27 V, under the window of 0.28 to 0.46 V, where no bench judges bandwidth, pump matching or regulator rejection. The sequencer now goes from GAIN_LOW to REFUSED when the low count exceeds 128, and the time-out raises the failure flag as at the top. The slower neighbour is not tried, because a band below 7 is only kept over it when its count at vpre mid lies nearer 64, and with band gains equal or in proportion to frequency a ladder that cannot bring the kept band down to the target cannot bring the neighbour up to it at vpre high either. A further 128-cycle gate (about 0.5 us of cold start) would therefore end in the same refusal. The check adds no gate and applies only with the gain measurement on, since the table path (gain measurement off or icode override) takes no low count. The model's calibration_band raises the same refusal with the band and its count, and the spacing bench's seed calibration reports the model's reason in place of its own check.
+
+The logic bench's floor case scales the ring so that band 7 locks 10 mV under vpre low (0.291 V, inside the window). Before the change it counted 140 at vpre low and locked at 4.47 us with icode 0. It now ends in REFUSED without releasing the loop, and the references predict the refusal from the range of the low count. The fast case, whose band 7 runs at 1.5 times the target at vpre low, was released and timed out, and it now takes the same refusal. Every case passes in Icarus and Verilator with unchanged lock times (logic bench on 96e44f1). The flow closes with 0.617 ns of setup and 0.022 ns of hold slack and no violation (4,813 cells, 564.2 um2).
+
 Calibration on each seed's own counts
 -------------------------------------
 
