@@ -1547,3 +1547,37 @@ Every figure that the final code prints (lock bands, lock vctrl, gains, icodes, 
      - 2.5638
 
 The rest of the bench's CPU is simulated time that its figures depend on: the ring points, the ISF run at each lock point measured (about 100 CPU-s each at tt) and the ripple pair's 103 ns. Shorter runs or larger steps there would move the figures.
+
+Bench cost after the temperature work
+-------------------------------------
+
+The clean-clone run of a8d2fd9 took 247 CPU-minutes against the 215 that a two-core machine allows. The benches were profiled one at a time at tt on commit 767161a, with ngspice's own analysis times, while one other run shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - CPU-s
+     - Largest parts
+   * - model
+     - 1,764
+     - 24 ring points 436, random jitter 703 (ISF kicked run 111 to 134 and twin 108 to 128 at each of three lock points), supply jitter 552 (ripple pair 195 and 196 at 4 ps)
+   * - loop
+     - 1,023
+     - settling run 470 at 2.5 ps, ten transistor cycles 318 at 2 ps, probe 71, ring points 88
+   * - tuning
+     - 248
+     - 32 ring runs over both temperatures, each with an operating point of about 2.4 s in gmin stepping
+   * - flow
+     - 822
+     - detailed routing 646 s of wall time on one core
+
+Five ways to cut it were tried and none was kept.
+
+- **Ring runs at 4 ps.** Band 2 at tt read 3.0151 GHz against 3.0162 at 2.5 ps and 3.0168 at 1.25 ps, in 8.1 against 14.2 CPU-s. The model bench's ring points at tt fell from 436 to 285 CPU-s, with bw_min_mhz 9.959 against 9.979, and the tuning bench at tt from 248 to 182 CPU-s. At ff the ring path then stops with a time step too small 0.7 to 1.1 ns into its run (trouble with node vctrl), in the model's ring deck, the tuning deck at -40 C and the spur bench's ring point, and the loop bench's ring point, which doubles its length until it sees eight edges, ran on without end. Gear integration runs through at ff but reads 0.25% under trap at 2.5 ps, and trap with xmu = 0.4 still stops.
+- **Settling run at a larger step.** At tt a 5 ps step stops at 28.86 ns, as a falling div edge passes the PFD's clock buffers (trouble with node xbias.enb), with trap, gear, xmu = 0.45, itl4 of 50 or 100, and 1 or 5 fF on enb alike. A 4 ps step runs through in 307 against 470 CPU-s, but gives 1.80 against 2.43 ps of wander and -1.94 against -2.55 ps of final error, so the step moves the row's figure.
+- **A shorter ripple pair.** Fitted over the first 40 to 75 ns of the tt pair, the ripple reads 3.51e7 to 3.55e7 Hz/V against 3.62e7 over the whole period. One sign alone, with a polynomial for the slow settling, reads 3.34e7 to 3.93e7 Hz/V, so both signs are needed.
+- **The flow on one core** took 822 CPU-s, against 666 to 801 on two. The stock detailed-route arguments with the router's own pin access, or 30% utilisation at a placement density of 0.45, still spent 8.6 and 8.8 CPU-minutes in detailed routing on two cores, and both runs were stopped there.
+- **A faster operating point.** A nodeset on the 47 bias, regulator and filter nets at their solved values cut a ring point's operating point from 2.44 to 1.57 s, and Newton's method still needed gmin stepping.
+
+What remains is simulated time at the steps that the figures need. The ISF twin is the one large part that a different method could remove (about 1,100 CPU-s over three corners), by fitting the slow drift of the kicked run's own clean edges, but the common-period fit that it replaced read the ISF 40 to 66% high at ss, and a drift fit has no reference to be checked against once the twin is gone. A ring path that converges at 4 ps at ff would remove about 500 CPU-s more. Neither reaches 215 CPU-minutes alone.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before circuit work, by reading and hand calculation. The first review found R1 to R8; the second found C1 to C3. A review of the landed design at release readiness found E1 to E8, a review after the spacing design found F1 to F5 and G1 to G3, and a review after the ring supply work found H1 to H7, of which H5 to H7 are listed here. Each finding keeps its failing case, its severity, the fix taken and the run or test that covers it. E7, F3, G1, G2, G3 and H5 stand open with their reasons, and each finding names the row or bench that covers it.
+The plan was reviewed twice before circuit work, by reading and hand calculation. The first review found R1 to R8; the second found C1 to C3. A review of the landed design at release readiness found E1 to E8, a review after the spacing design found F1 to F5 and G1 to G3, and a review after the ring supply work found H1 to H7, of which H4 to H7 are listed here. Each finding keeps its failing case, its severity, the fix taken and the run or test that covers it. E7, F3, G1, G2, G3 and H5 stand open with their reasons, and each finding names the row or bench that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -214,6 +214,11 @@ The first transistor loop was then read as a designer reads it at a design revie
      - serious
      - Built, not in CI. ``--calibrate`` runs calibration on each seed's own counts at N = 10, 12 and 14 and retunes the seed at N = 12 in the band it keeps. Every seed calibrates at tt, 12 of 32 cannot at ss (no band for N = 14 at 125 C, once the refusal hands over to the faster neighbour of any refused band), 4 cannot at ff (N = 10, where even band 7 runs too fast at vpre low at -40 C), and the spacing rows hold in the kept bands (design notes, "Calibration on each seed's own counts"). It took 1,560 to 3,900 CPU-s a corner on a shared machine, so CI still runs the bench without it.
      - ``make seed-calibration``; tests/test_spacing.py (seed calibration on synthetic counts).
+   * - H4
+     - A kept band that counts over 128 at vpre low locks under the ladder, and the logic released it with a code from an extrapolated gain.
+     - moderate
+     - Fixed in the logic and the model, the ladder not yet widened. The sequencer goes from GAIN_LOW to REFUSED when the low count exceeds 128, and the time-out raises the failure flag, as at the top of the ladder. The slower neighbour is not tried, since the search keeps a band over it only for a mid count nearer 64. The model's calibration_band raises the same refusal and the spacing bench's seed calibration reports the model's reason. Before the change the logic bench's floor case kept band 7 with icode 0 and locked at about 0.291 V, and it now ends refused without releasing the loop (logic bench on 96e44f1). The four seeds at ff, N = 10 that reach this refusal still cannot calibrate, since the ladder is still 0.07 V a side.
+     - logic_bench (floor and ceiling cases, Icarus and Verilator); tests/test_model.py, tests/test_logic.py and tests/test_spacing.py (refusal at both ends of the ladder).
    * - H5
      - The spacing bench cannot calibrate seeds at the other temperature end, and the codes leave the pump range even without offsets.
      - serious
