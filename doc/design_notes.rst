@@ -1580,4 +1580,4 @@ Five ways to cut it were tried and none was kept.
 - **The flow on one core** took 822 CPU-s, against 666 to 801 on two. The stock detailed-route arguments with the router's own pin access, or 30% utilisation at a placement density of 0.45, still spent 8.6 and 8.8 CPU-minutes in detailed routing on two cores, and both runs were stopped there.
 - **A faster operating point.** A nodeset on the 47 bias, regulator and filter nets at their solved values cut a ring point's operating point from 2.44 to 1.57 s, and Newton's method still needed gmin stepping.
 
-What remains is simulated time at the steps that the figures need. The ISF twin is the one large part that a different method could remove (about 1,100 CPU-s over three corners), by fitting the slow drift of the kicked run's own clean edges, but the common-period fit that it replaced read the ISF 40 to 66% high at ss, and a drift fit has no reference to be checked against once the twin is gone. A ring path that converges at 4 ps at ff would remove about 500 CPU-s more. Neither reaches 215 CPU-minutes alone.
+What remains is simulated time at the steps that the figures need. The ISF twin is the largest part that another method might remove (about 1,100 CPU-s over three corners). A fit of the kicked run's own clean edges, with a polynomial of degree 2 to 8 in time for the slow drift and an intercept between kicks, was tried on the tt run's lock point at N = 12 (band 2). It gave steps 183 to 359 fs rms off the twin's, against 312 fs rms of step, and an ISF of 0.42 to 0.81 times the twin's rms with its mean lost, because kicks of one sign at every phase add a steady ramp to the edges that a drifting period also makes. The twin is therefore kept. A ring path that converges at 4 ps at ff would remove about 500 CPU-s, which does not reach 215 CPU-minutes alone.
