@@ -202,7 +202,7 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - G1
      - The ring gain rises 1.64 times from 125 C to -40 C, and nothing recalibrates a loop that stays locked.
      - serious
-     - Measured, not fixed. ``make drift`` characterises every corner at both ends and runs the loop model at one end with the band and codes that calibration returned at the other: 5.60 to 7.12 MHz calibrated cold and run hot, 16.18 to 22.17 MHz calibrated hot and run cold, and 2.09 dB of peaking at ff, so every case leaves the bandwidth rows. A pump unit proportional to temperature alone still leaves about 1.28 times of loop-gain error, because calibration's code assumes a fixed unit, so the ladder step must be made from the same unit. ``make drift`` now fits another end from the runs that calibration reads there and gives the same figures. A bias with such a unit and step was drawn and gives steps of 70 mV at tt and 25 C and 92 to 93 mV at ss and 125 C, but its operating point does not solve at -40 C. A start-up on the core diode and 100 GOhm shunts made the bias solve on its own at every corner and end, but the regulator, ring and pump decks that hold it still lose their operating point by chance at tt and ss at -40 C (every node NaN after a 0.3 mV change of vctrl), so it is not in the design (design notes, "Loop gain after a temperature drift").
+     - Measured, not fixed. ``make drift`` characterises every corner at both ends and runs the loop model at one end with the band and codes that calibration returned at the other: 5.60 to 7.12 MHz calibrated cold and run hot, 16.18 to 22.17 MHz calibrated hot and run cold, and 2.09 dB of peaking at ff, so every case leaves the bandwidth rows. A pump unit proportional to temperature alone still leaves about 1.28 times of loop-gain error, because calibration's code assumes a fixed unit, so the ladder step must be made from the same unit. ``make drift`` now fits another end from the runs that calibration reads there and gives the same figures. A bias with such a unit and step was drawn and gives steps of 70 mV at tt and 25 C and 92 to 93 mV at ss and 125 C, but its operating point does not solve at -40 C. A start-up on the core diode and 100 GOhm shunts made the bias solve on its own at every corner and end, but the regulator, ring and pump decks that hold it still lose their operating point by chance at tt and ss at -40 C (every node NaN after a 0.3 mV change of vctrl), so it is not in the design. A core without source resistors (branch wip-ptat-bias-3, 6c436f9) fails 1 of 774 operating points of make op-matrix, and ``make drift`` on it gives 8.52 to 12.36 MHz and at most 1.51 dB at every corner, N and code after a drift, but its matching is worse and the model bench with drift cases took 2,933 against 1,764 CPU-s at tt (design notes, "Loop gain after a temperature drift").
      - ``make drift`` (build/drift/table.txt); tests/test_drift.py. The model bench has no drift case yet.
    * - G2
      - Under the specification's offsets the free-running ring spreads by -32% to +48% at a fixed vctrl, and some seeds at ss find no lock point for 3.5 GHz.
