@@ -19,7 +19,7 @@ The technique that sets the design apart is a spread-free loop gain. The bias bl
 
 ## Results
 
-Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of commit 5453e07 unless the row names another run. "Schematic" means ngspice on the transistors with 0.15 fF of estimated wire load on each local net and no layout. "Model" means the loop model fitted at that corner to schematic block runs made by the same bench. Random jitter is an estimate.
+Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of commit 41e8ecc unless the row names another run. "Schematic" means ngspice on the transistors with 0.15 fF of estimated wire load on each local net and no layout. "Model" means the loop model fitted at that corner to schematic block runs made by the same bench. Random jitter is an estimate.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -44,9 +44,10 @@ Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of
 | Seeds of 32 that cannot calibrate at some N, on their own counts, at -40 C / 125 C | 0 / 0 | 13 (N = 12, 14) / 12 (N = 14) | 4 (N = 10) / 4 (N = 10) | 0 planned | `make seed-calibration` on f5ff026, schematic, not in CI |
 | Pump codes over the 32 seeds and every N, on their own counts, at -40 C / 125 C | 0 to 20 / 9 to 31 | 0 to 15 / 10 to 31 | 0 to 14 / 9 to 31 | two or more from 0 and 31 planned | `make seed-calibration` on f5ff026, schematic, not in CI |
 | Bandwidth calibrated at one temperature end and run at the other, -40 to 125 C / 125 to -40 C (MHz) | 6.28 to 6.70 / 16.18 to 19.37 | 5.60 to 6.49 / 17.25 to 22.17 | 6.69 to 7.12 / 16.37 to 18.26 | 8 to 15 | `make drift` on a56c526, model, not in CI |
+| Bandwidth after a drift in either direction with the third bias core, which is not in the design (MHz) | 9.88 to 11.06 | 8.52 to 12.36 | 9.92 to 11.22 | 8 to 15 | `make drift` on 6c436f9 (branch wip-ptat-bias-3), model, not in CI |
 | Ring gain at lock, N = 12 (GHz/V) | 15.75 | 12.15 | 16.46 | | loop bench, schematic |
 | Logic bench failures, Icarus and Verilator; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench |
-| Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.621, 0.019 | | | at least 0 | flow bench, OpenROAD flow, extracted routing of the logic |
+| Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.617, 0.022 | | | at least 0 | flow bench, OpenROAD flow, extracted routing of the logic |
 | Logic routing violations after detailed route | 0 | | | 0 | flow bench |
 | Coarse-bin DNL of the TDC, narrowest and widest bin (LSB of 83.3 ps) | -0.039, +0.037 | -0.035, +0.031 | -0.039, +0.038 | | from the spacing bench, schematic (datasheet, TDC error) |
 | Single-shot range error from random jitter (mm rms) | 0.37 | 0.42 | 0.31 | | from the model bench, estimate (datasheet, TDC error) |
@@ -63,9 +64,9 @@ Lock at every corner is judged by the specification's two runs, because the whol
 
 Quadrature spacing is met at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The ring and buffers were chosen from the spacing change that a 10 mV offset on one device at a time gives (`python3 -m sagtic.sensitivity --corner tt`, doc/design_notes.rst, "Spacing by sensitivity"): keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and a restore stage of four parallel inverters in each buffer. The light keepers leave the ring's gain at lock at 10 to 21 GHz/V, about twice the plan, so the noise that reaches vctrl and vreg was cut instead: the regulator's replica is a quarter of the pass, the driver's sink takes its bias through a 500 kOhm, 2 pF filter that keeps the bias block's noise off vreg, and R1 is 1.25 kOhm with C1 = 100 pF, C2 = 3 pF and the pump at 1.25 uA x (16 + icode), so that every code that calibration returns lies two codes or more from either end of the range (doc/design_notes.rst, "Pump range"). The ring's impulse sensitivity is taken against a twin run without kicks, and the noise run stops when its own linearity and scatter check fails (doc/design_notes.rst, "Noise estimate" and "Noise by lever"). Under the specification's offsets the free-running ring still spreads by -32% to +48% at a fixed vctrl before the loop retunes it, mostly from the regulator's pass, replica and amplifier (`python3 -m sagtic.frequency --corner tt`); `signoff/pending` holds that as regulator_offset_hold.
 
-Calibration has been run part by part and across a temperature drift, outside CI. On each spacing seed's own counts (`make seed-calibration`, each band read from a run that settled there, at -40 C and 125 C), every seed calibrates at tt, but at ss 13 of 32 find no band for 3.5 GHz inside the ladder at -40 C and 12 at 125 C, at ff 4 find none for 2.5 GHz at either end, and the codes run 0 to 20 cold and 9 to 31 hot. A part calibrated at one temperature end and run at the other (`make drift`) leaves the 8 to 15 MHz bandwidth rows at every corner, because the ring gain at lock is 1.60 to 1.73 times higher at -40 C. `signoff/pending` holds these as seed_band_calibration, seed_pump_range and temperature_drift_cases (doc/design_notes.rst, "Calibration on each seed's own counts" and "Loop gain after a temperature drift").
+Calibration has been run part by part and across a temperature drift, outside CI. On each spacing seed's own counts (`make seed-calibration`, each band read from a run that settled there, at -40 C and 125 C), every seed calibrates at tt, but at ss 13 of 32 find no band for 3.5 GHz inside the ladder at -40 C and 12 at 125 C, at ff 4 find none for 2.5 GHz at either end, and the codes run 0 to 20 cold and 9 to 31 hot. A part calibrated at one temperature end and run at the other (`make drift`) leaves the 8 to 15 MHz bandwidth rows at every corner, because the ring gain at lock is 1.60 to 1.73 times higher at -40 C. A bias core whose pump unit and ladder step follow absolute temperature keeps it at 8.52 to 12.36 MHz over every corner, N and code (`make drift` on 6c436f9, branch wip-ptat-bias-3, model), but one of 774 operating points of its decks still fails at -40 C and its matching is worse, so it is not in the design. `signoff/pending` holds these as seed_band_calibration, seed_pump_range and temperature_drift_cases (doc/design_notes.rst, "Calibration on each seed's own counts" and "Loop gain after a temperature drift").
 
-The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/config.mk` and `flow/constraint.sdc`, and timed on its extracted routing at the kit's slow and fast Liberty corners (doc/flow.rst). The pump code computes its multiplies by shift and add and its quotient by restoring division, one step a reference cycle, so the routed logic holds 4,741 cells and 558.3 um² of cells with the coarse search steps and the neighbour hand-over. The flow bench took 9 minutes and 801 CPU-s in the clean-clone run of 5453e07.
+The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/config.mk` and `flow/constraint.sdc`, and timed on its extracted routing at the kit's slow and fast Liberty corners (doc/flow.rst). The pump code computes its multiplies by shift and add and its quotient by restoring division, one step a reference cycle, so the routed logic holds 4,813 cells and 564.2 um² of cells with the coarse search steps, the neighbour hand-over and the refusal of a band whose lock point lies under the ladder. The flow bench took 9 minutes and 793 CPU-s in the clean-clone run of 41e8ecc.
 
 ## Use
 
@@ -97,20 +98,22 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 | Fault | Slip | Row it must fail | Last result |
 |---|---|---|---|
-| `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -49.95% at ss and 125 C, the six corner-temperatures from -49.95% to -32.24% (clean-clone run of 5453e07, schematic) |
-| `band_search_inverted` | The band search's comparisons, coarse and full, are inverted | logic_bench | caught: 100 failures (clean-clone run of 5453e07) |
-| `flow_clock_period` | The flow's reference period is written in ns (4) where the SDC counts in ps | logic_setup_slack | caught: -1.740 ns at the slow corner (clean-clone run of 5453e07) |
+| `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -49.95% at ss and 125 C, the six corner-temperatures from -49.95% to -32.24% (clean-clone run of 41e8ecc, schematic) |
+| `band_search_inverted` | The band search's comparisons, coarse and full, are inverted | logic_bench | caught: 102 failures (clean-clone run of 41e8ecc) |
+| `flow_clock_period` | The flow's reference period is written in ns (4) where the SDC counts in ps | logic_setup_slack | caught: -1.885 ns at the slow corner (clean-clone run of 41e8ecc) |
 | `pump_ratio_halved` | The pump's nmos mirror is drawn with half its fins, so every code gives half the current | bandwidth_low | runs in the release run only, and has not run on the current design; on the ring with keepers at 2.5 times the main width it was caught at 4.70 to 5.75 MHz against at least 8 at every corner (model) |
 
 ### CI time
 
-The last clean-clone run of `.ci/run` (commit 5453e07, on this machine with 8 cores, empty HOME, shared/ beside the clone, nothing else running) took 36 minutes of wall time and 209 CPU-minutes (12,391 s user, 173 s system). It ended SIGNOFF PASS with exit 0: spec 21 of 21 items met in 28 minutes and faults 3 of 3 caught in 8 minutes (the pump-ratio fault runs only in the release run), with 412 unit tests passed. `make test` now runs every bench with one ngspice run at a time (`SAGTIC_JOBS=1`), because signoff already runs the benches side by side. The benches' own CPU figures were model 1,593, 1,466 and 1,675 CPU-s at tt, ss and ff, loop 941, 681 and 895, spacing 546, 544 and 564, spur 116, 135 and 242. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 22 to 24 of 90, loop 13 to 17 of 90, spacing 10 to 11 of 60, spur 2 to 5 of 30, logic under 1 of 10 and flow 9 of 65, so each has well over a third to spare.
+The last clean-clone run, of commit 41e8ecc, which adds the refusal of a band whose lock point lies under the ladder to the logic, the model and the spacing bench, ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 36 minutes, faults 3 of 3 in 10 minutes, 435 unit tests) in 46 minutes of wall time and 265 CPU-minutes (15,704 s user, 211 s system), with nothing else running. Every analog figure equals that of a8d2fd9, and the flow closes with 0.617 ns of setup and 0.022 ns of hold slack on 4,813 cells. Its benches took model 1,989, 1,809 and 2,106 CPU-s at tt, ss and ff, loop 1,245, 831 and 1,222, spacing 659, 754 and 691, spur 170, 148 and 313, and flow 793, each 6 to 9% above the same work in the run of a8d2fd9, so the rise follows the machine. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 27 to 29 of 90, loop 15 to 23 of 90, spacing 12 to 14 of 60, spur 2 to 6 of 30, logic under 1 of 10 and flow 9 of 65. The CPU total is over the 215 CPU-minute bound, and on a two-core machine it would come to about 133 minutes of wall time, past the 120-minute cut, so signoff/pending holds it as ci_cpu_total with the cuts tried (doc/design_notes.rst, "Bench cost after the temperature work").
 
-The last clean-clone run, of commit a8d2fd9, in which seed calibration reads each band from a run that settled there and the spacing bench in CI starts a seed's retune in the neighbouring band from such a run, ended SIGNOFF PASS with exit 0 with the same figures (spec 21 of 21 in 32 minutes, faults 3 of 3 in 10 minutes, 424 unit tests) in 42 minutes of wall time and 247 CPU-minutes (14,601 s user, 207 s system), with nothing else running. Its benches took model 1,867, 1,725 and 1,984 CPU-s at tt, ss and ff, loop 1,144, 791 and 1,044, spacing 631, 723 and 660 and spur 136, 127 and 315. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 26 to 28 of 90, loop 15 to 21 of 90, spacing 12 to 14 of 60, spur 2 to 6 of 30, logic under 1 of 10 and flow 10 of 65. The CPU total is over the 215 CPU-minute bound, and on a two-core machine it would come to about 124 minutes of wall time, past the 120-minute cut, so signoff/pending holds it as ci_cpu_total. The model bench at tt took 1,886 CPU-s on a56c526 and 1,898 on a86f7ac when the two ran side by side on this machine, against 1,486 in the run of 847ca83, so the rise since that run follows the machine rather than the .nodeset lines of a86f7ac.
+An earlier clean-clone run of `.ci/run` (commit 5453e07, on this machine with 8 cores, empty HOME, shared/ beside the clone, nothing else running) took 36 minutes of wall time and 209 CPU-minutes (12,391 s user, 173 s system). It ended SIGNOFF PASS with exit 0: spec 21 of 21 items met in 28 minutes and faults 3 of 3 caught in 8 minutes (the pump-ratio fault runs only in the release run), with 412 unit tests passed. `make test` now runs every bench with one ngspice run at a time (`SAGTIC_JOBS=1`), because signoff already runs the benches side by side. The benches' own CPU figures were model 1,593, 1,466 and 1,675 CPU-s at tt, ss and ff, loop 941, 681 and 895, spacing 546, 544 and 564, spur 116, 135 and 242. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 22 to 24 of 90, loop 13 to 17 of 90, spacing 10 to 11 of 60, spur 2 to 5 of 30, logic under 1 of 10 and flow 9 of 65, so each has well over a third to spare.
+
+A clean-clone run of commit a8d2fd9, in which seed calibration reads each band from a run that settled there and the spacing bench in CI starts a seed's retune in the neighbouring band from such a run, ended SIGNOFF PASS with exit 0 with the same figures (spec 21 of 21 in 32 minutes, faults 3 of 3 in 10 minutes, 424 unit tests) in 42 minutes of wall time and 247 CPU-minutes (14,601 s user, 207 s system), with nothing else running. Its benches took model 1,867, 1,725 and 1,984 CPU-s at tt, ss and ff, loop 1,144, 791 and 1,044, spacing 631, 723 and 660 and spur 136, 127 and 315. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 26 to 28 of 90, loop 15 to 21 of 90, spacing 12 to 14 of 60, spur 2 to 6 of 30, logic under 1 of 10 and flow 10 of 65. The CPU total is over the 215 CPU-minute bound, and on a two-core machine it would come to about 124 minutes of wall time, past the 120-minute cut, so signoff/pending holds it as ci_cpu_total. The model bench at tt took 1,886 CPU-s on a56c526 and 1,898 on a86f7ac when the two ran side by side on this machine, against 1,486 in the run of 847ca83, so the rise since that run follows the machine rather than the .nodeset lines of a86f7ac.
 
 A clean-clone run of commit a86f7ac, which adds the drift study's partial fits and a nodeset at -40 C to the ring path and the pump deck, ended SIGNOFF PASS with exit 0 with the same figures (spec 21 of 21 in 38 minutes, faults 3 of 3 in 11 minutes, 420 unit tests) in 50 minutes of wall time and 270 CPU-minutes (15,988 s user, 228 s system). That machine was not quiet, since three other ngspice runs shared it for the first ten minutes, and every bench's CPU figure came out 33 to 71% above the run of 847ca83 (model 1,980, 1,824 and 2,092 CPU-s, loop 1,222, 861 and 1,169, spacing 671, 709 and 689, spur 164, 148 and 310). A second clean-clone run of a86f7ac with nothing else running ended SIGNOFF PASS with exit 0 and the same figures (spec 21 of 21 in 35 minutes, faults 3 of 3 in 10 minutes) in 45 minutes of wall time and 257 CPU-minutes (15,190 s user, 210 s system), over the 215 CPU-minute bound, and signoff/pending holds that as ci_cpu_total.
 
-The last clean-clone run, of commit fcc0407, in which the spacing bench retunes a seed whose lock point leaves the window in the neighbouring band (seeds 14 and 15 at ss move to band 1), ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 26 minutes, faults 3 of 3 in 9 minutes, 416 unit tests) in 35 minutes of wall time and 197 CPU-minutes (11,671 s user, 173 s system), with the same figures except the spacing spread at ss, 0.98 against 0.99 ps rms; its spacing bench took 480, 510 and 492 CPU-s. A clean-clone run of commit 847ca83, which differs from 5453e07 in documents only, ended SIGNOFF PASS with exit 0 with the same figures (spec 21 of 21 in 26 minutes, faults 3 of 3 in 8 minutes, 412 unit tests) in 35 minutes of wall time and 198 CPU-minutes (11,712 s user, 174 s system), its benches taking model 1,486, 1,362 and 1,576 CPU-s, loop 883, 641 and 875, spacing 489, 483 and 504 and spur 96, 112 and 230. Earlier clean-clone runs of nearly the same work took 208 CPU-minutes (23800bf, quiet), 229 (7316d8d) and 280 (fae673d), with the same figures and every bench's CPU figure 14 to 46% higher in the two slower runs, so the machine's load moves the total by more than the margin to the 215 CPU-minute bound. No two-core run has been made. `signoff run signoff/sagtic.toml --release` has not run on the current design.
+A clean-clone run of commit fcc0407, in which the spacing bench retunes a seed whose lock point leaves the window in the neighbouring band (seeds 14 and 15 at ss move to band 1), ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 26 minutes, faults 3 of 3 in 9 minutes, 416 unit tests) in 35 minutes of wall time and 197 CPU-minutes (11,671 s user, 173 s system), with the same figures except the spacing spread at ss, 0.98 against 0.99 ps rms; its spacing bench took 480, 510 and 492 CPU-s. A clean-clone run of commit 847ca83, which differs from 5453e07 in documents only, ended SIGNOFF PASS with exit 0 with the same figures (spec 21 of 21 in 26 minutes, faults 3 of 3 in 8 minutes, 412 unit tests) in 35 minutes of wall time and 198 CPU-minutes (11,712 s user, 174 s system), its benches taking model 1,486, 1,362 and 1,576 CPU-s, loop 883, 641 and 875, spacing 489, 483 and 504 and spur 96, 112 and 230. Earlier clean-clone runs of nearly the same work took 208 CPU-minutes (23800bf, quiet), 229 (7316d8d) and 280 (fae673d), with the same figures and every bench's CPU figure 14 to 46% higher in the two slower runs, so the machine's load moves the total by more than the margin to the 215 CPU-minute bound. No two-core run has been made. `signoff run signoff/sagtic.toml --release` has not run on the current design.
 
 ## Files
 
