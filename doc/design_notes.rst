@@ -905,7 +905,7 @@ A second pass made the bias solve on its own but not in the decks that hold it. 
 
 A third pass looked for the cause (branch wip-ptat-bias-3, schematic). ``make op-matrix`` on that branch counts failed operating points at tt, ss and ff and at -40, 25 and 125 C, 86 cold points each: the bias alone at three select codes, the model regulator deck at nine values of vctrl 0.3 mV apart, the ring deck of every band through 1 ns of transient, and the model pump deck at every code. A failed point ends with every node at NaN, en included. Newton's direct iteration from the zero start fails at every point of these decks, and at a failing point it leaves a state that gmin stepping, source stepping and the transient all inherit. The same deck solves with that iteration skipped, so the operating point exists. With ideal sources in place of the core no point failed, so the core sets the odds: its devices ran at 1 to 20 nA a fin, where 50 mV of gate voltage moves the current by a decade at -40 C. A core without the source resistors, with l = 200 nm mirror lines at four times the current (Rptat 119 kOhm), failed 0 of 774 points with quarter-branch ladder copies (8c36932) and 1 of 774 with whole-branch copies through 113 kOhm (6c436f9, the ring deck of band 6 at tt and -40 C). Its unit is 1.961, 2.488 and 3.276 uA at tt at -40, 25 and 125 C, but without degeneration the unit's spread under one-device 10 mV offsets doubles to 19.7%, and that of the unit to the ladder step rises from 4.4 to 6.2% to 13.9 to 21.2%. Degeneration kept at the new current lost the bias's own operating point at 8 of 27 points.
 
-On the 6c436f9 core the loop model holds through a drift. ``make drift`` there gives 9.88 to 11.06 MHz at tt, 8.52 to 12.36 MHz at ss and 9.92 to 11.22 MHz at ff over every N and code calibrated at one end and run at the other, with at most 1.08, 0.93 and 1.51 dB of peaking, against 5.60 to 22.17 MHz with the present bias. The part without offsets keeps its code within one step over temperature in the same band (7, 8 and 8 against 7, 8 and 7 at tt, N = 10, 12, 14), except at ss and N = 10, where it takes band 0 with code 3 at -40 C and band 1 with code 8 at 125 C. The model bench with drift cases at tt (``signoff sim`` on that commit) kept its own figures (bandwidth 9.88 to 11.06 MHz with the drift cases, random jitter 2.48 ps) but took 2,933 CPU-s against 1,764: 573 for the drift fits at both ends, and the larger bias adds its 97 devices to every ring-path run (random jitter 1,054 against 703 CPU-s). The cell stays out of the design, since one point of 774 still fails and matching has to come back from device area, and its CPU has to fit CI before the drift cases can go in.
+On the 6c436f9 core the loop model holds through a drift. ``make drift`` there gives 9.88 to 11.06 MHz at tt, 8.52 to 12.36 MHz at ss and 9.92 to 11.22 MHz at ff over every N and code calibrated at one end and run at the other, with at most 1.08, 0.93 and 1.51 dB of peaking, against 5.60 to 22.17 MHz with the present bias. The part without offsets keeps its band and code over temperature within one step at tt (7, 8 and 8 at -40 C against 7, 8 and 7 at 125 C, N = 10, 12, 14) and ff (10, 9 and 10 against 9, 9 and 10) and within two at ss (7 and 10 against 8 and 12, N = 12 and 14), except at ss and N = 10, where it takes band 0 with code 3 at -40 C and band 1 with code 8 at 125 C. The model bench with drift cases at tt (``signoff sim`` on that commit) kept its own figures (bandwidth 9.88 to 11.06 MHz with the drift cases, random jitter 2.48 ps) but took 2,933 CPU-s against 1,764: 573 for the drift fits at both ends, and the larger bias adds its 97 devices to every ring-path run (random jitter 1,054 against 703 CPU-s). The cell stays out of the design, since one point of 774 still fails and matching has to come back from device area, and its CPU has to fit CI before the drift cases can go in.
 
 Model fit
 ---------
