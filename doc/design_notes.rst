@@ -1586,4 +1586,4 @@ Five ways to cut it were tried and none was kept.
 
 What remains is simulated time at the steps that the figures need. The ISF twin is the largest part that another method might remove (about 1,100 CPU-s over three corners). A fit of the kicked run's own clean edges, with a polynomial of degree 2 to 8 in time for the slow drift and an intercept between kicks, was tried on the tt run's lock point at N = 12 (band 2). It gave steps 183 to 359 fs rms off the twin's, against 312 fs rms of step, and an ISF of 0.42 to 0.81 times the twin's rms with its mean lost, because kicks of one sign at every phase add a steady ramp to the edges that a drifting period also makes. The twin is therefore kept. A ring path that converges at 4 ps at ff would remove about 500 CPU-s, which does not reach 215 CPU-minutes alone.
 
-The bias is the lever left. The ring deck of band 2 at tt and vpre mid, with the bias replaced by sources at the ibn, ibp and vpre that its own operating point gives, read the same 3.01623 GHz and 0.381379 V of vreg to the printed digit in 9.6 against 14.2 CPU-s. The bias holds only DC levels in the ring points, the ISF pair and the snapshot, so sources set from an operating point of the same deck would take about a third off those runs, and more with the larger bias that follows absolute temperature. The ripple pair and the noise runs must keep the transistor bias, whose supply rejection and noise they measure. This has not been built.
+The bias costs the short runs most. The ring deck of band 2 at tt and vpre mid, with the bias replaced by sources at the ibn, ibp and vpre that its own operating point gives, read the same 3.01623 GHz and 0.381379 V of vreg to the printed digit in 8.3 to 9.6 against 14.2 CPU-s. The ISF pair and the snapshot were run the same way on branch bias-standin (each lock point's levels from a 2 ps run of the whole path, model bench at tt): every random-jitter figure was unchanged in its fourth decimal (2.4592, 2.3799 and 2.4374 ps) and the ISF rms within 0.005%, but the ISF runs took 104 to 149 CPU-s against 101 to 134, so over 51 ns the bias's share is lost in the run, and the snapshot took 13.5 against 16 CPU-s. The saving is therefore about 5 CPU-s on each short ring-path run, which over the model's 24 ring points and the tuning bench's 32 runs a corner, with the band-weight fault's second pass, comes to about 15 CPU-minutes of CI. The ripple pair and the noise runs must keep the transistor bias, whose supply rejection and noise they measure. It is not in the benches.
