@@ -120,15 +120,11 @@ module sagtic_sequencer #(
   wire [9:0] upper_away = upper_count > 10'd64 ? upper_count - 10'd64 : 10'd64 - upper_count;
   wire       take_upper = upper_valid && upper_away < lower_away;
 
-  // a band that is no faster than the target at vpre + 0.07 V locks at or above the top of the ladder, next to the
-  // regulator's ceiling
-  wire below_top = count > 10'(GAIN_GATE);
-
-  // a band still faster than the target at vpre - 0.07 V locks under the bottom of the ladder, where its gain is an
-  // extrapolation. It goes straight to REFUSED: a band below 7 is only kept over its slower neighbour when its mid
-  // count lies nearer 64, so a ladder too short to bring it down to the target also leaves that neighbour short of the
-  // target at vpre high, and another 128-cycle gate (about 0.5 us of cold start) would buy nothing
-  wire under_bottom = count > 10'(GAIN_GATE);
+  // a gain count over the gate means the band runs faster than the target at that level. it must be at vpre + 0.07 V,
+  // or the lock point lies at or above the top of the ladder, next to the regulator's ceiling, and must not be at
+  // vpre - 0.07 V, or it lies under the bottom, where the gain is an extrapolation. a band refused at the bottom goes
+  // straight to REFUSED, since its slower neighbour would fall short of the target at vpre + 0.07 V
+  wire over_gate = count > 10'(GAIN_GATE);
 
   // the loop is released from the preset level whose count of the kept band lay nearest its target, 64 at mid and
   // the gain gate at low and high, so that it starts nearer its lock point. at ss and N = 14 the band kept counts 55
@@ -290,13 +286,13 @@ module sagtic_sequencer #(
             if (count_ready) begin
               count_high <= count;
               tick       <= '0;
-              if (below_top && !mid_known) begin
+              if (over_gate && !mid_known) begin
                 current <= GAIN_MID;
                 vsel    <= VSEL_MID;
-              end else if (below_top && gain_enable && !icode_override) begin
+              end else if (over_gate && gain_enable && !icode_override) begin
                 current <= GAIN_LOW;
                 vsel    <= VSEL_LOW;
-              end else if (below_top) begin
+              end else if (over_gate) begin
                 current <= CODE;
                 vsel    <= VSEL_MID;
               end else if (!neighbour_tried && band != 3'd0) begin
@@ -327,7 +323,7 @@ module sagtic_sequencer #(
             if (count_ready) begin
               count_low <= count;
               tick      <= '0;
-              if (under_bottom) begin
+              if (over_gate) begin
                 current <= REFUSED;
                 vsel    <= VSEL_MID;
               end else begin
