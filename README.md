@@ -19,7 +19,7 @@ The technique that sets the design apart is a spread-free loop gain. The bias bl
 
 ## Results
 
-Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of commit 41e8ecc unless the row names another run. "Schematic" means ngspice on the transistors with 0.15 fF of estimated wire load on each local net and no layout. "Model" means the loop model fitted at that corner to schematic block runs made by the same bench. Random jitter is an estimate.
+Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of commit a4d3a91 unless the row names another run. "Schematic" means ngspice on the transistors with 0.15 fF of estimated wire load on each local net and no layout. "Model" means the loop model fitted at that corner to schematic block runs made by the same bench. Random jitter is an estimate.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of
 | Bandwidth after a drift in either direction with the third bias core, which is not in the design (MHz) | 9.88 to 11.06 | 8.52 to 12.36 | 9.92 to 11.22 | 8 to 15 | `make drift` on 6c436f9 (branch wip-ptat-bias-3), model, not in CI |
 | Ring gain at lock, N = 12 (GHz/V) | 15.75 | 12.15 | 16.46 | | loop bench, schematic |
 | Logic bench failures, Icarus and Verilator; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench |
-| Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.617, 0.022 | | | at least 0 | flow bench, OpenROAD flow, extracted routing of the logic |
+| Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.620, 0.025 | | | at least 0 | flow bench, OpenROAD flow, extracted routing of the logic |
 | Logic routing violations after detailed route | 0 | | | 0 | flow bench |
 | Coarse-bin DNL of the TDC, narrowest and widest bin (LSB of 83.3 ps) | -0.039, +0.037 | -0.035, +0.031 | -0.039, +0.038 | | from the spacing bench, schematic (datasheet, TDC error) |
 | Single-shot range error from random jitter (mm rms) | 0.37 | 0.42 | 0.31 | | from the model bench, estimate (datasheet, TDC error) |
@@ -66,7 +66,7 @@ Quadrature spacing is met at every corner. The spacing bench runs the bias, regu
 
 Calibration has been run part by part and across a temperature drift, outside CI. On each spacing seed's own counts (`make seed-calibration`, each band read from a run that settled there, at -40 C and 125 C), every seed calibrates at tt, but at ss 13 of 32 find no band for 3.5 GHz inside the ladder at -40 C and 12 at 125 C, at ff 4 find none for 2.5 GHz at either end, and the codes run 0 to 20 cold and 9 to 31 hot. A part calibrated at one temperature end and run at the other (`make drift`) leaves the 8 to 15 MHz bandwidth rows at every corner, because the ring gain at lock is 1.60 to 1.73 times higher at -40 C. A bias core whose pump unit and ladder step follow absolute temperature keeps it at 8.52 to 12.36 MHz over every corner, N and code (`make drift` on 6c436f9, branch wip-ptat-bias-3, model), but one of 774 operating points of its decks still fails at -40 C and its matching is worse, so it is not in the design. `signoff/pending` holds these as seed_band_calibration, seed_pump_range and temperature_drift_cases (doc/design_notes.rst, "Calibration on each seed's own counts" and "Loop gain after a temperature drift").
 
-The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/config.mk` and `flow/constraint.sdc`, and timed on its extracted routing at the kit's slow and fast Liberty corners (doc/flow.rst). The pump code computes its multiplies by shift and add and its quotient by restoring division, one step a reference cycle, so the routed logic holds 4,813 cells and 564.2 um² of cells with the coarse search steps, the neighbour hand-over and the refusal of a band whose lock point lies under the ladder. The flow bench took 9 minutes and 793 CPU-s in the clean-clone run of 41e8ecc.
+The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/config.mk` and `flow/constraint.sdc`, and timed on its extracted routing at the kit's slow and fast Liberty corners (doc/flow.rst). The pump code computes its multiplies by shift and add and its quotient by restoring division, one step a reference cycle, so the routed logic holds 4,799 cells and 560.7 um² of cells with the coarse search steps, the neighbour hand-over and the refusal of a band whose lock point lies under the ladder. The flow bench took 10 minutes and 954 CPU-s in the clean-clone run of a4d3a91.
 
 ## Use
 
@@ -98,14 +98,16 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 | Fault | Slip | Row it must fail | Last result |
 |---|---|---|---|
-| `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -49.95% at ss and 125 C, the six corner-temperatures from -49.95% to -32.24% (clean-clone run of 41e8ecc, schematic) |
-| `band_search_inverted` | The band search's comparisons, coarse and full, are inverted | logic_bench | caught: 102 failures (clean-clone run of 41e8ecc) |
-| `flow_clock_period` | The flow's reference period is written in ns (4) where the SDC counts in ps | logic_setup_slack | caught: -1.885 ns at the slow corner (clean-clone run of 41e8ecc) |
+| `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -49.95% at ss and 125 C, the six corner-temperatures from -49.95% to -32.24% (clean-clone run of a4d3a91, schematic) |
+| `band_search_inverted` | The band search's comparisons, coarse and full, are inverted | logic_bench | caught: 102 failures (clean-clone run of a4d3a91) |
+| `flow_clock_period` | The flow's reference period is written in ns (4) where the SDC counts in ps | logic_setup_slack | caught: -1.686 ns at the slow corner (clean-clone run of a4d3a91) |
 | `pump_ratio_halved` | The pump's nmos mirror is drawn with half its fins, so every code gives half the current | bandwidth_low | runs in the release run only, and has not run on the current design; on the ring with keepers at 2.5 times the main width it was caught at 4.70 to 5.75 MHz against at least 8 at every corner (model) |
 
 ### CI time
 
-The last clean-clone run, of commit 41e8ecc, which adds the refusal of a band whose lock point lies under the ladder to the logic, the model and the spacing bench, ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 36 minutes, faults 3 of 3 in 10 minutes, 435 unit tests) in 46 minutes of wall time and 265 CPU-minutes (15,704 s user, 211 s system), with nothing else running. Every analog figure equals that of a8d2fd9, and the flow closes with 0.617 ns of setup and 0.022 ns of hold slack on 4,813 cells. Its benches took model 1,989, 1,809 and 2,106 CPU-s at tt, ss and ff, loop 1,245, 831 and 1,222, spacing 659, 754 and 691, spur 170, 148 and 313, and flow 793, each 6 to 9% above the same work in the run of a8d2fd9, so the rise follows the machine. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 27 to 29 of 90, loop 15 to 23 of 90, spacing 12 to 14 of 60, spur 2 to 6 of 30, logic under 1 of 10 and flow 9 of 65. The CPU total is over the 215 CPU-minute bound, and on a two-core machine it would come to about 133 minutes of wall time, past the 120-minute cut, so signoff/pending holds it as ci_cpu_total with the cuts tried (doc/design_notes.rst, "Bench cost after the temperature work").
+The last clean-clone run, of commit a4d3a91, was made as CI makes it (a fresh clone with a copy of shared/ beside it, empty HOME, CI=true, nothing else running). It ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 36 minutes, faults 3 of 3 in 11 minutes, 435 unit tests) in 47 minutes of wall time and 270 CPU-minutes (15,990 s user, 220 s system). Every analog figure equals that of 41e8ecc, and the sequencer's one over-gate signal in place of two equal wires left the flow at 0.620 ns of setup and 0.025 ns of hold slack on 4,799 cells. Its benches took model 2,000, 1,837 and 2,102 CPU-s at tt, ss and ff, loop 1,187, 835 and 1,176, spacing 686, 769 and 726, spur 164, 160 and 314, and flow 954. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 27 to 29 of 90, loop 15 to 22 of 90, spacing 13 to 14 of 60, spur 2 to 5 of 30, logic under 1 of 10 and flow 10 of 65. On a two-core machine 270 CPU-minutes come to about 135 minutes, past the 120-minute cut, so signoff/pending holds it as ci_cpu_total.
+
+A clean-clone run of commit 41e8ecc, made with shared/ as a link, which adds the refusal of a band whose lock point lies under the ladder to the logic, the model and the spacing bench, ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 36 minutes, faults 3 of 3 in 10 minutes, 435 unit tests) in 46 minutes of wall time and 265 CPU-minutes (15,704 s user, 211 s system), with nothing else running. Every analog figure equals that of a8d2fd9, and the flow closes with 0.617 ns of setup and 0.022 ns of hold slack on 4,813 cells. Its benches took model 1,989, 1,809 and 2,106 CPU-s at tt, ss and ff, loop 1,245, 831 and 1,222, spacing 659, 754 and 691, spur 170, 148 and 313, and flow 793, each 6 to 9% above the same work in the run of a8d2fd9, so the rise follows the machine. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 27 to 29 of 90, loop 15 to 23 of 90, spacing 12 to 14 of 60, spur 2 to 6 of 30, logic under 1 of 10 and flow 9 of 65. The CPU total is over the 215 CPU-minute bound, and on a two-core machine it would come to about 133 minutes of wall time, past the 120-minute cut, so signoff/pending holds it as ci_cpu_total with the cuts tried (doc/design_notes.rst, "Bench cost after the temperature work").
 
 An earlier clean-clone run of `.ci/run` (commit 5453e07, on this machine with 8 cores, empty HOME, shared/ beside the clone, nothing else running) took 36 minutes of wall time and 209 CPU-minutes (12,391 s user, 173 s system). It ended SIGNOFF PASS with exit 0: spec 21 of 21 items met in 28 minutes and faults 3 of 3 caught in 8 minutes (the pump-ratio fault runs only in the release run), with 412 unit tests passed. `make test` now runs every bench with one ngspice run at a time (`SAGTIC_JOBS=1`), because signoff already runs the benches side by side. The benches' own CPU figures were model 1,593, 1,466 and 1,675 CPU-s at tt, ss and ff, loop 941, 681 and 895, spacing 546, 544 and 564, spur 116, 135 and 242. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 22 to 24 of 90, loop 13 to 17 of 90, spacing 10 to 11 of 60, spur 2 to 5 of 30, logic under 1 of 10 and flow 9 of 65, so each has well over a third to spare.
 
