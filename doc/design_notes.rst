@@ -1587,3 +1587,46 @@ Five ways to cut it were tried and none was kept.
 What remains is simulated time at the steps that the figures need. The ISF twin is the largest part that another method might remove (about 1,100 CPU-s over three corners). A fit of the kicked run's own clean edges, with a polynomial of degree 2 to 8 in time for the slow drift and an intercept between kicks, was tried on the tt run's lock point at N = 12 (band 2). It gave steps 183 to 359 fs rms off the twin's, against 312 fs rms of step, and an ISF of 0.42 to 0.81 times the twin's rms with its mean lost, because kicks of one sign at every phase add a steady ramp to the edges that a drifting period also makes. The twin is therefore kept. A ring path that converges at 4 ps at ff would remove about 500 CPU-s, which does not reach 215 CPU-minutes alone.
 
 The bias costs the short runs most. The ring deck of band 2 at tt and vpre mid, with the bias replaced by sources at the ibn, ibp and vpre that its own operating point gives, read the same 3.01623 GHz and 0.381379 V of vreg to the printed digit in 8.3 to 9.6 against 14.2 CPU-s. The ISF pair and the snapshot were run the same way on branch bias-standin (each lock point's levels from a 2 ps run of the whole path, model bench at tt): every random-jitter figure was unchanged in its fourth decimal (2.4592, 2.3799 and 2.4374 ps) and the ISF rms within 0.005%, but the ISF runs took 104 to 149 CPU-s against 101 to 134, so over 51 ns the bias's share is lost in the run, and the snapshot took 13.5 against 16 CPU-s. The saving is therefore about 5 CPU-s on each short ring-path run, which over the model's 24 ring points and the tuning bench's 32 runs a corner, with the band-weight fault's second pass, comes to about 15 CPU-minutes of CI. The ripple pair and the noise runs must keep the transistor bias, whose supply rejection and noise they measure. It is not in the benches.
+
+CPU table before the cuts
+-------------------------
+
+The table holds each bench and fault of CI with its CPU in the quiet clean-clone run of a4d3a91 (270 CPU-minutes, 16,210 CPU-s) and the figure expected after the three cuts that the plan allows. The expected figures are estimates scaled from measured single runs, not runs of a changed bench: a ring point at tt took 9.04 s of analysis as built, 6.58 s with each set of parallel devices on the same nodes merged into one device of the summed fins, and 4.64 s with the bias's outputs as sources as well, and random jitter measured in full only at a corner's worst lock point removes two of the three ISF pairs that the model bench runs at tt. None of these cuts is in the benches yet.
+
+.. list-table:: CI CPU by bench, a4d3a91, and the estimate after the cuts
+   :header-rows: 1
+
+   * - Bench or fault
+     - CPU-s now (tt, ss, ff)
+     - Expected CPU-s
+     - Cut
+   * - model
+     - 2,000, 1,837, 2,102
+     - about 1,250 a corner
+     - ring points merged with bias sources (436 to about 225 at tt), ISF pair at the worst lock point only (703 to about 250), ripple pair merged (552 to about 400)
+   * - loop
+     - 1,187, 835, 1,176
+     - about 1,000 a corner
+     - ten transistor cycles and ring points merged
+   * - spacing
+     - 686, 769, 726
+     - unchanged
+     - keeps the split netlist, since every device carries its own offset
+   * - spur
+     - 164, 160, 314
+     - about 140 to 280
+     - ring point merged with bias sources
+   * - tuning, and the band-weight fault's rerun
+     - about 1,000 each over three corners and two temperatures (read as the remainder of the total)
+     - about 650 each
+     - a command bench on the merged netlist
+   * - flow, and the clock-period fault's rerun
+     - 954 each
+     - unchanged
+     -
+   * - logic, its fault and the unit tests
+     - under 150 together (435 unit tests, 12 CPU-s)
+     - unchanged
+     -
+
+Summed, the estimate comes to about 12,300 CPU-s (205 CPU-minutes) without drift cases, against the 215 CPU-minute bound. The drift fits at the other temperature end (573 CPU-s at tt with the third bias core) must then come in under the remaining margin, which is why they are to run on the merged netlist with bias sources.
