@@ -1629,4 +1629,4 @@ The table holds each bench and fault of CI with its CPU in the quiet clean-clone
      - unchanged
      -
 
-Summed, the estimate comes to about 12,300 CPU-s (205 CPU-minutes) without drift cases, against the 215 CPU-minute bound. The drift fits at the other temperature end (573 CPU-s at tt with the third bias core) must then come in under the remaining margin, which is why they are to run on the merged netlist with bias sources.
+Summed, the estimate comes to about 12,850 CPU-s (214 CPU-minutes) without drift cases, which only just meets the 215 CPU-minute bound. The drift fits at the other temperature end (573 CPU-s at tt with the third bias core) leave no room on top of that, so a further cut is needed before they go in, and the ISF pair at a corner's worst lock point alone is the largest one left.
