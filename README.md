@@ -105,17 +105,7 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 ### CI time
 
-The last clean-clone run, of commit a4d3a91, was made as CI makes it (a fresh clone with a copy of shared/ beside it, empty HOME, CI=true, nothing else running). It ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 36 minutes, faults 3 of 3 in 11 minutes, 435 unit tests) in 47 minutes of wall time and 270 CPU-minutes (15,990 s user, 220 s system). Every analog figure equals that of 41e8ecc, and the sequencer's one over-gate signal in place of two equal wires left the flow at 0.620 ns of setup and 0.025 ns of hold slack on 4,799 cells. Its benches took model 2,000, 1,837 and 2,102 CPU-s at tt, ss and ff, loop 1,187, 835 and 1,176, spacing 686, 769 and 726, spur 164, 160 and 314, and flow 954. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 27 to 29 of 90, loop 15 to 22 of 90, spacing 13 to 14 of 60, spur 2 to 5 of 30, logic under 1 of 10 and flow 10 of 65. On a two-core machine 270 CPU-minutes come to about 135 minutes, past the 120-minute cut, so signoff/pending holds it as ci_cpu_total.
-
-A clean-clone run of commit 41e8ecc, made with shared/ as a link, which adds the refusal of a band whose lock point lies under the ladder to the logic, the model and the spacing bench, ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 36 minutes, faults 3 of 3 in 10 minutes, 435 unit tests) in 46 minutes of wall time and 265 CPU-minutes (15,704 s user, 211 s system), with nothing else running. Every analog figure equals that of a8d2fd9, and the flow closes with 0.617 ns of setup and 0.022 ns of hold slack on 4,813 cells. Its benches took model 1,989, 1,809 and 2,106 CPU-s at tt, ss and ff, loop 1,245, 831 and 1,222, spacing 659, 754 and 691, spur 170, 148 and 313, and flow 793, each 6 to 9% above the same work in the run of a8d2fd9, so the rise follows the machine. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 27 to 29 of 90, loop 15 to 23 of 90, spacing 12 to 14 of 60, spur 2 to 6 of 30, logic under 1 of 10 and flow 9 of 65. The CPU total is over the 215 CPU-minute bound, and on a two-core machine it would come to about 133 minutes of wall time, past the 120-minute cut, so signoff/pending holds it as ci_cpu_total with the cuts tried (doc/design_notes.rst, "Bench cost after the temperature work").
-
-An earlier clean-clone run of `.ci/run` (commit 5453e07, on this machine with 8 cores, empty HOME, shared/ beside the clone, nothing else running) took 36 minutes of wall time and 209 CPU-minutes (12,391 s user, 173 s system). It ended SIGNOFF PASS with exit 0: spec 21 of 21 items met in 28 minutes and faults 3 of 3 caught in 8 minutes (the pump-ratio fault runs only in the release run), with 412 unit tests passed. `make test` now runs every bench with one ngspice run at a time (`SAGTIC_JOBS=1`), because signoff already runs the benches side by side. The benches' own CPU figures were model 1,593, 1,466 and 1,675 CPU-s at tt, ss and ff, loop 941, 681 and 895, spacing 546, 544 and 564, spur 116, 135 and 242. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 22 to 24 of 90, loop 13 to 17 of 90, spacing 10 to 11 of 60, spur 2 to 5 of 30, logic under 1 of 10 and flow 9 of 65, so each has well over a third to spare.
-
-A clean-clone run of commit a8d2fd9, in which seed calibration reads each band from a run that settled there and the spacing bench in CI starts a seed's retune in the neighbouring band from such a run, ended SIGNOFF PASS with exit 0 with the same figures (spec 21 of 21 in 32 minutes, faults 3 of 3 in 10 minutes, 424 unit tests) in 42 minutes of wall time and 247 CPU-minutes (14,601 s user, 207 s system), with nothing else running. Its benches took model 1,867, 1,725 and 1,984 CPU-s at tt, ss and ff, loop 1,144, 791 and 1,044, spacing 631, 723 and 660 and spur 136, 127 and 315. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 26 to 28 of 90, loop 15 to 21 of 90, spacing 12 to 14 of 60, spur 2 to 6 of 30, logic under 1 of 10 and flow 10 of 65. The CPU total is over the 215 CPU-minute bound, and on a two-core machine it would come to about 124 minutes of wall time, past the 120-minute cut, so signoff/pending holds it as ci_cpu_total. The model bench at tt took 1,886 CPU-s on a56c526 and 1,898 on a86f7ac when the two ran side by side on this machine, against 1,486 in the run of 847ca83, so the rise since that run follows the machine rather than the .nodeset lines of a86f7ac.
-
-A clean-clone run of commit a86f7ac, which adds the drift study's partial fits and a nodeset at -40 C to the ring path and the pump deck, ended SIGNOFF PASS with exit 0 with the same figures (spec 21 of 21 in 38 minutes, faults 3 of 3 in 11 minutes, 420 unit tests) in 50 minutes of wall time and 270 CPU-minutes (15,988 s user, 228 s system). That machine was not quiet, since three other ngspice runs shared it for the first ten minutes, and every bench's CPU figure came out 33 to 71% above the run of 847ca83 (model 1,980, 1,824 and 2,092 CPU-s, loop 1,222, 861 and 1,169, spacing 671, 709 and 689, spur 164, 148 and 310). A second clean-clone run of a86f7ac with nothing else running ended SIGNOFF PASS with exit 0 and the same figures (spec 21 of 21 in 35 minutes, faults 3 of 3 in 10 minutes) in 45 minutes of wall time and 257 CPU-minutes (15,190 s user, 210 s system), over the 215 CPU-minute bound, and signoff/pending holds that as ci_cpu_total.
-
-A clean-clone run of commit fcc0407, in which the spacing bench retunes a seed whose lock point leaves the window in the neighbouring band (seeds 14 and 15 at ss move to band 1), ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 26 minutes, faults 3 of 3 in 9 minutes, 416 unit tests) in 35 minutes of wall time and 197 CPU-minutes (11,671 s user, 173 s system), with the same figures except the spacing spread at ss, 0.98 against 0.99 ps rms; its spacing bench took 480, 510 and 492 CPU-s. A clean-clone run of commit 847ca83, which differs from 5453e07 in documents only, ended SIGNOFF PASS with exit 0 with the same figures (spec 21 of 21 in 26 minutes, faults 3 of 3 in 8 minutes, 412 unit tests) in 35 minutes of wall time and 198 CPU-minutes (11,712 s user, 174 s system), its benches taking model 1,486, 1,362 and 1,576 CPU-s, loop 883, 641 and 875, spacing 489, 483 and 504 and spur 96, 112 and 230. Earlier clean-clone runs of nearly the same work took 208 CPU-minutes (23800bf, quiet), 229 (7316d8d) and 280 (fae673d), with the same figures and every bench's CPU figure 14 to 46% higher in the two slower runs, so the machine's load moves the total by more than the margin to the 215 CPU-minute bound. No two-core run has been made. `signoff run signoff/sagtic.toml --release` has not run on the current design.
+The last clean-clone run, of commit 2111ac8 (the design of a4d3a91 with design notes added), was made as CI makes it: a fresh clone with a copy of shared/ beside it, empty HOME, CI=true, and no other simulation running. It ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 31 minutes, faults 3 of 3 in 11 minutes, 435 unit tests) in 42 minutes of wall time and 238 CPU-minutes (14,041 s user, 216 s system), with every analog figure equal to that of a4d3a91 and the flow at 0.620 ns of setup and 0.025 ns of hold slack. Its benches took model 1,713, 1,563 and 1,831 CPU-s at tt, ss and ff, loop 1,050, 742 and 1,046, spacing 597, 663 and 627, and spur 139, 151 and 291. The same work took 270 CPU-minutes in the run of a4d3a91 on this machine, so the machine's load moves the total by about 12%. The total is over the 215 CPU-minute bound. Scaled by the two-core run of 3e97dd4 (261 CPU-minutes on 8 cores, 107.1 minutes on two), it would take about 98 minutes on two cores, 22 minutes inside the 120-minute cut, and the drift cases and a larger bias would use that up, so signoff/pending holds it as ci_cpu_total. The table of CPU by bench and fault, with the estimate after the planned cuts, is in doc/design_notes.rst ("CPU table before the cuts"). `signoff run signoff/sagtic.toml --release` has not run on the current design.
 
 ## Files
 
