@@ -105,7 +105,7 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 ### CI time
 
-The last clean-clone run, of commit 2111ac8 (the design of a4d3a91 with design notes added), was made as CI makes it: a fresh clone with a copy of shared/ beside it, empty HOME, CI=true, and no other simulation running. It ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 31 minutes, faults 3 of 3 in 11 minutes, 435 unit tests) in 42 minutes of wall time and 238 CPU-minutes (14,041 s user, 216 s system), with every analog figure equal to that of a4d3a91 and the flow at 0.620 ns of setup and 0.025 ns of hold slack. Its benches took model 1,713, 1,563 and 1,831 CPU-s at tt, ss and ff, loop 1,050, 742 and 1,046, spacing 597, 663 and 627, and spur 139, 151 and 291. The same work took 270 CPU-minutes in the run of a4d3a91 on this machine, so the machine's load moves the total by about 12%. The total is over the 215 CPU-minute bound. Scaled by the two-core run of 3e97dd4 (261 CPU-minutes on 8 cores, 107.1 minutes on two), it would take about 98 minutes on two cores, 22 minutes inside the 120-minute cut, and the drift cases and a larger bias would use that up, so signoff/pending holds it as ci_cpu_total. The table of CPU by bench and fault, with the estimate after the planned cuts, is in doc/design_notes.rst ("CPU table before the cuts"). `signoff run signoff/sagtic.toml --release` has not run on the current design.
+The last clean-clone run, of commit 2111ac8 (the design of a4d3a91 with design notes added), was made as CI makes it: a fresh clone with a copy of shared/ beside it, empty HOME, CI=true, and no other simulation running. It ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 31 minutes, faults 3 of 3 in 11 minutes, 435 unit tests) in 42 minutes of wall time and 238 CPU-minutes (14,041 s user, 216 s system), with every analog figure equal to that of a4d3a91 and the flow at 0.620 ns of setup and 0.025 ns of hold slack. Its benches took model 1,713, 1,563 and 1,831 CPU-s at tt, ss and ff, loop 1,050, 742 and 1,046, spacing 597, 663 and 627, and spur 139, 151 and 291. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 24 to 27 of 90, loop 14 to 20 of 90, spacing 11 to 13 of 60, spur 2 to 6 of 30, logic under 1 of 10 and flow 10 of 65, so each kept more than a third of its minutes. The same work took 270 CPU-minutes in the run of a4d3a91 on this machine, so the machine's load moves the total by about 12%. The total is over the 215 CPU-minute bound. Scaled by the two-core run of 3e97dd4 (261 CPU-minutes on 8 cores, 107.1 minutes on two), it would take about 98 minutes on two cores, 22 minutes inside the 120-minute cut, and the drift cases and a larger bias would use that up, so signoff/pending holds it as ci_cpu_total. The table of CPU by bench and fault, with the estimate after the planned cuts, is in doc/design_notes.rst ("CPU table before the cuts"). `signoff run signoff/sagtic.toml --release` has not run on the current design.
 
 ## Files
 
