@@ -3,7 +3,7 @@ LEAVES := $(wildcard xschem/*/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/leaf/%.spice,$(LEAVES))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all netlists test unit loop tuning-plot plots clean behavioural logic model fit-tt seed-calibration drift repeats blocks crossings wireload
+.PHONY: all netlists test unit loop tuning-plot plots clean behavioural logic model fit-tt seed-calibration drift repeats blocks crossings wireload op-matrix
 
 all: netlists
 
@@ -67,6 +67,12 @@ seed-calibration: netlists
 drift: netlists
 	@mkdir -p build/drift
 	$(PYTHON) -m sagtic.drift > build/drift/table.txt
+
+# cold operating points of the bias, regulator, ring and pump decks at every corner at -40, 25 and 125 C and at the
+# fast-and-hot crossing, two runs at a time. every point runs, the table goes to build/op_matrix/table.txt, and the
+# target fails after the last run if any point failed
+op-matrix: netlists
+	$(PYTHON) -m sagtic.opmatrix --jobs 2
 
 repeats: netlists
 	$(PYTHON) -m sagtic.repeats --corner ss --held --repeats 2 --band 2 --start 0.3221 --gain 10.7e9 --out sweep_r2
