@@ -1639,3 +1639,72 @@ The model bench measures the noise sources in full at every lock point whose est
 Across these lock points the pump current is the same (29 uA at tt) and the ring's phase noise rises almost exactly as f0 squared: from N = 10 band 3 it rises by 1.39 dB at N = 12 band 2 and by 2.78 dB at N = 14 band 1, against 1.59 and 2.92 dB for f0 squared. The sources of N = 10 band 3 with the ring term scaled by (f0 / 2.4964 GHz) squared to each lock point's frequency were put through the loop model over the codes that calibration can return there, as a calculation on that run's noise.json and fit.json. They give 2.3706 ps at N = 12 band 2 (-0.39% against its full run) and 2.4438 ps at N = 14 band 1 (+0.26%), against -1.40% and -1.31% with the sources unscaled. This is the case that the cut needs at tt, inside 5%. The cut itself, a full measurement at the worst lock point alone with the others scaled and any scaled one that comes out worse measured in turn, is not in the bench yet, and ss and ff have no such case.
 
 The ring path's bias outputs are not bare gate lines. ibn also passes through the regulator's enable switch to its node nb and on through 500 kOhm to the driver sink's gate, and within the bias it carries the 2 MOhm tilt resistor and the buffer's gates, while vpre drives the filter's preset switches in the model ring deck and only 1 pF in the noise ring path. Sources that stand in for the bias must therefore be solved with the same loads, from the ring path's own operating point at each preset level.
+
+Operating points of the decks that hold the bias
+------------------------------------------------
+
+``make op-matrix`` (sagtic/opmatrix.py) solves the cold operating points of every deck that holds the bias as transistors. It runs tt, ss and ff at -40, 25 and 125 C, each corner with its own supply and passive spread, and the fast-and-hot crossing of bench/crossings.toml (ff transistors at 125 C, vdd 0.665 V, rspread and cspread 0.8). Each corner and temperature has 85 points in 21 runs, every run in its own folder under build/op_matrix with one ngspice thread.
+
+.. list-table:: Points of one corner and temperature
+   :header-rows: 1
+
+   * - Deck
+     - Setting
+     - Runs
+     - Points
+   * - bias alone (bench/op_matrix/bias.sp)
+     - vsel1 vsel0 at 00, 01 and 10
+     - 3
+     - 3
+   * - model regulator deck
+     - vctrl 0.3688 to 0.3712 V in 0.3 mV steps
+     - 9
+     - 9
+   * - model ring deck
+     - bands 0 to 7 at vpre mid, the transient cut to 1 ns
+     - 8
+     - 8
+   * - model pump deck
+     - its first operating point and the up and down operating points of every code
+     - 1
+     - 65
+
+The model decks are built as the model bench builds them. The command echoes a mark before each operating point and prints every node after it, so that each point is read from its own part of the log. A regulator point covers the four solves of its run (at its own vctrl, at vpre, and at the start of the ac and dc analyses). In the ring run the transient's operating point is read through vctrl, vpre, vreg, ibn, ibp, p1, n1, i and q at the first and last time points and the ring current, not through every node. A point fails when ngspice reports "DC solution failed" in it, when a node reads NaN, when an expected value is missing, or when the log holds an error or abort that no failed point explains, whatever the exit code.
+
+The table is from ``make op-matrix`` at commit c891e2d (schematic, the design as on main at aa65251), which took 569 CPU-s and 293 s of wall time two runs at a time.
+
+.. list-table:: Failed operating points (make op-matrix, c891e2d, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - vdd (V)
+     - Points
+     - Failed
+     - CPU-s
+   * - tt
+     - -40, 25, 125
+     - 0.700
+     - 85 each
+     - 0, 0, 0
+     - 66.5, 48.5, 49.7
+   * - ss
+     - -40, 25, 125
+     - 0.665
+     - 85 each
+     - 0, 0, 0
+     - 73.8, 62.8, 51.4
+   * - ff
+     - -40, 25, 125
+     - 0.735
+     - 85 each
+     - 0, 0, 0
+     - 66.6, 53.7, 51.9
+   * - fast and hot at low supply (ff)
+     - 125
+     - 0.665
+     - 85
+     - 0
+     - 44.5
+
+No point of the 850 failed. Every one of the 1,120 cold solves (112 at each corner and temperature) failed in Newton's method from ngspice's own start and was then found by dynamic gmin stepping, with no source stepping. The points exist, and the bias, regulator, ring and pump decks alike reach them only through that stepping. The pump deck keeps its 1 TOhm shunt and its nodeset on ibn, and the ring deck its nodeset on vctrl and vpre, as before.
