@@ -1669,7 +1669,7 @@ Operating points of the decks that hold the bias
      - 1
      - 65
 
-The model decks are built as the model bench builds them. The command echoes a mark before each operating point and prints every node after it, so that each point is read from its own part of the log. A regulator point covers the four solves of its run (at its own vctrl, at vpre, and at the start of the ac and dc analyses). In the ring run the transient's operating point is read through vctrl, vpre, vreg, ibn, ibp, p1, n1, i and q at the first and last time points and the ring current, not through every node. A point fails when ngspice reports "DC solution failed" in it, when a node reads NaN, when an expected value is missing, or when the log holds an error or abort that no failed point explains, whatever the exit code.
+The model decks are built as the model bench builds them. The command echoes a mark before each operating point and prints every node after it, so that each point is read from its own part of the log. A regulator point covers the four solves of its run (at its own vctrl, at vpre, and at the start of the ac and dc analyses). In the ring run every node of the transient's operating point is read from ngspice's initial transient solution, and vctrl, vpre, vreg, ibn, ibp, p1, n1, i and q at the first and last time points. A point fails when ngspice reports "DC solution failed" in it, when a node reads NaN, when an expected value is missing, or when the log holds an error or abort that no failed point explains, whatever the exit code.
 
 The table is from ``make op-matrix`` at commit c891e2d (schematic, the design as on main at aa65251), which took 569 CPU-s and 293 s of wall time two runs at a time.
 

@@ -34,7 +34,8 @@ RING_VALUES = tuple(f"ring_{when}_{node}_v" for when in ("start", "end") for nod
 BEGIN = "op_begin"
 END = "op_end"
 NOT_FOUND = re.compile(r"(?m)^\s*DC solution failed")
-NAN = re.compile(r"(?mi)^\s*(\S+)\s*=\s*[-+]?(nan|inf)\b")
+# a node printed by print all, or a row of the initial transient solution
+NAN = re.compile(r"(?mi)^\s*(\S+?)(?:\s*=\s*|\s+)[-+]?(nan|inf)\b")
 ABORTED = re.compile(r"simulation\(s\) aborted")
 STEPPING = re.compile(r"(?m)^.*(Starting dynamic gmin stepping|Starting true gmin stepping|Starting source stepping|"
                       r"stepping failed|Transient op started).*$")

@@ -41,6 +41,14 @@ def test_a_nan_node_fails_although_every_value_is_printed():
     assert "xbias.xbuffer.tail" in found["bias_vsel00"]
 
 
+def test_a_nan_row_of_the_initial_transient_solution_fails():
+    log = read("opmatrix_abort.log")
+    log = log[:log.index("doAnalyses")]
+    assert opmatrix.judge(log, RING) == {"ring_band3": None}
+    log = log.replace("vreg                                  0.296655", "vreg                                  nan")
+    assert opmatrix.judge(log, RING) == {"ring_band3": "vreg is NaN"}
+
+
 def test_an_aborted_transient_fails_although_every_value_is_printed():
     found = opmatrix.judge(read("opmatrix_abort.log"), RING)
     assert found["ring_band3"].startswith("the run aborted")
