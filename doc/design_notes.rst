@@ -1671,9 +1671,9 @@ Operating points of the decks that hold the bias
 
 The model decks are built as the model bench builds them. The command echoes a mark before each operating point and prints every node after it, so that each point is read from its own part of the log. A regulator point covers the four solves of its run (at its own vctrl, at vpre, and at the start of the ac and dc analyses). In the ring run every node of the transient's operating point is read from ngspice's initial transient solution, and vctrl, vpre, vreg, ibn, ibp, p1, n1, i and q at the first and last time points. A point fails when ngspice reports "DC solution failed" in it, when a node reads NaN, when an expected value is missing, or when the log holds an error or abort that no failed point explains, whatever the exit code.
 
-The table is from ``make op-matrix`` at commit c891e2d (schematic, the design as on main at aa65251), which took 569 CPU-s and 293 s of wall time two runs at a time.
+The table is from ``make op-matrix`` at commit 00c3605 (schematic, the design as on main at aa65251), which took 540 CPU-s and 279 s of wall time two runs at a time.
 
-.. list-table:: Failed operating points (make op-matrix, c891e2d, schematic)
+.. list-table:: Failed operating points (make op-matrix, 00c3605, schematic)
    :header-rows: 1
 
    * - Corner
@@ -1687,24 +1687,24 @@ The table is from ``make op-matrix`` at commit c891e2d (schematic, the design as
      - 0.700
      - 85 each
      - 0, 0, 0
-     - 66.5, 48.5, 49.7
+     - 75.1, 48.2, 43.2
    * - ss
      - -40, 25, 125
      - 0.665
      - 85 each
      - 0, 0, 0
-     - 73.8, 62.8, 51.4
+     - 62.7, 47.4, 41.2
    * - ff
      - -40, 25, 125
      - 0.735
      - 85 each
      - 0, 0, 0
-     - 66.6, 53.7, 51.9
+     - 70.9, 53.9, 54.4
    * - fast and hot at low supply (ff)
      - 125
      - 0.665
      - 85
      - 0
-     - 44.5
+     - 42.8
 
 No point of the 850 failed. Every one of the 1,120 cold solves (112 at each corner and temperature) failed in Newton's method from ngspice's own start and was then found by dynamic gmin stepping, with no source stepping. The points exist, and the bias, regulator, ring and pump decks alike reach them only through that stepping. The pump deck keeps its 1 TOhm shunt and its nodeset on ibn, and the ring deck its nodeset on vctrl and vpre, as before.
