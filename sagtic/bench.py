@@ -3,6 +3,7 @@
 import argparse
 import importlib
 import json
+import math
 import resource
 import sys
 import traceback
@@ -123,13 +124,6 @@ def cold_start(fit, folder):
     return times
 
 
-# a lock point gets a noise run of its own unless the sources that stand in for its own leave its estimate more than
-# this fraction under the worst. At tt, with every neighbour band measured, the sources of the other band at the same
-# N moved an estimate by -3.0% to +11%, and those of another N by -7.4% to +24%, as the ring's noise rises with its
-# frequency and falls with vctrl
-SOURCE_SPREAD = 0.10
-
-
 def thermal_sources(noise, fit):
     """R1's thermal noise alone, which needs no simulation, on the noise grid."""
     size = noise.OFFSETS_HZ.size
@@ -137,6 +131,15 @@ def thermal_sources(noise, fit):
     return {"freq_hz": noise.OFFSETS_HZ.tolist(), "ring_dbc_hz": [-400.0] * size, "pump_a2_hz": silent,
             "bias_a2_hz": silent, "r1_v2_hz": [noise.r1_noise(fit)] * size, "regulator_v2_hz": silent,
             "divider_pfd_s2_hz": silent, "qbuffer_s2_hz": silent}
+
+
+def scaled_sources(sources, hertz):
+    """Sources measured at one lock point, moved to a lock point whose ring runs at hertz. The ring's phase noise
+    rises as its frequency squared, and the other sources are kept. At tt this put the other two lock points within
+    0.4% of their own full runs (design notes, Random jitter from scaled sources)."""
+    measured = sources["details"]["ring_hz"]
+    rise = 20 * math.log10(hertz / measured)
+    return sources | {"ring_dbc_hz": [level + rise for level in sources["ring_dbc_hz"]], "scaled_from_hz": measured}
 
 
 def worst_estimate(model, fit, sources, divide, band, codes):
@@ -148,10 +151,10 @@ def random_jitter(model, noise, setting, fit, locks):
     """The estimate at every lock point that the band choice can leave, worst over the icodes that calibration can
     return there, and the worst of those.
 
-    The ring's ISF transient is most of the cost, so the noise sources are measured first at the lock point that R1's
-    noise alone makes worst. A lock point not yet measured takes the sources measured at its own N, or where there
-    are none, the worst of the source sets measured so far, and is measured in turn while its estimate lies within
-    SOURCE_SPREAD of the worst."""
+    The ring's ISF transient is most of the cost, so the noise sources are measured in full only at the worst lock
+    point. The first is the one that R1's noise alone makes worst. Every other lock point takes each measured set
+    scaled to its own frequency (scaled_sources), and one whose estimate then lies above every measured figure is
+    measured in turn, so that the figure always comes from a full run."""
     vctrls = {(divide, band): vctrl for divide, band, vctrl in locks}
     codes = {key: band_codes(model, fit, *key) for key in vctrls}
     thermal = thermal_sources(noise, fit)
@@ -165,19 +168,20 @@ def random_jitter(model, noise, setting, fit, locks):
             if key in measured:
                 sets = [measured[key]]
             else:
-                sets = [sources for other, sources in measured.items() if other[0] == key[0]] or list(measured.values())
+                sets = [scaled_sources(sources, key[0] * fit["fref"]) for sources in measured.values()]
             figures[key] = max((worst_estimate(model, fit, sources, *key, codes[key]) for sources in sets),
                                key=lambda result: result["rj_ps"])
         ceiling = max(figures[key]["rj_ps"] for key in measured)
-        close = [key for key in codes if key not in measured and figures[key]["rj_ps"] > (1 - SOURCE_SPREAD) * ceiling]
-        chosen = max(close, key=lambda key: figures[key]["rj_ps"]) if close else None
+        above = [key for key in codes if key not in measured and figures[key]["rj_ps"] > ceiling]
+        chosen = max(above, key=lambda key: figures[key]["rj_ps"]) if above else None
     (setting.folder / "noise.json").write_text(
         json.dumps({f"n{divide}_b{band}": sources for (divide, band), sources in measured.items()},
                    indent=1, default=float) + "\n")
 
     print("# random jitter is an estimate from the ring's ISF and .noise of the schematic, sources measured at "
           + ", ".join(f"N = {divide} band {band}" for divide, band in measured)
-          + ("" if len(measured) == len(codes) else ", the other lock points taking those of their N or the worst"))
+          + ("" if len(measured) == len(codes) else ", the other lock points taking those sources scaled to their "
+             "own ring frequency"))
     for (divide, band), figure in figures.items():
         report(f"rj_ps_n{divide}_b{band}", float(figure["rj_ps"]))
     worst = max(figures.values(), key=lambda result: result["rj_ps"])
@@ -235,10 +239,13 @@ def model_bench(args):
         print("# " + text, file=sys.stderr, flush=True)
 
     try:
-        fit, cpu = characterise.characterise(setting, log, args.jobs)
-    except (characterise.spice.SimulationError, fitting.FitError, OSError) as error:
+        setting.merge()
+        fit, cpu = characterise.characterise(setting, log, args.jobs, sources=True)
+    except (characterise.spice.SimulationError, characterise.merge.MergeError, fitting.FitError, OSError) as error:
         print(f"characterisation failed: {error}", file=sys.stderr)
         return 1
+    for name, step in setting.checks.items():
+        report(f"check_{name}_ppm", step * 1e6, 2)
     fit_path = setting.folder / "fit.json"
     fitting.write(fit, fit_path)
     for name, seconds in cpu.items():

@@ -9,6 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import fit as fitting
+from . import merge
 from . import spice
 
 ROOT = spice.ROOT
@@ -25,6 +26,12 @@ RING_QUANTITIES = ("ring_hz", "vctrl_v", "ring_a", "vreg_v", "cycles")
 # the other bands read 8, and since it is a lock band at ff, the shorter reading would move that corner's figures
 SLOWEST_STOP_S = 13 / 0.8e9
 SLOWEST_RISE = {"mid": 1.3, "high": 1.15}
+# one ring point a corner is run on the split netlist with the bias, on the merged one with the bias, and on the
+# merged one with the bias's outputs as sources, and the bench fails when a step moves its frequency further than this
+CHECK_POINT = (2, "mid")
+MERGE_TOLERANCE = 1e-4
+SOURCE_TOLERANCE = 1e-3
+BIAS_LINE = "xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias"
 
 
 class Setting:
@@ -49,8 +56,16 @@ class Setting:
             self.vdd = float(table["vdd"])
             self.temp = float(table["temp"])
             self.params = {name: float(table["params"][name]) for name in ("rspread", "cspread")}
-        self.cells = "\n".join(f'.include "{path}"' for path in self.netlists)
+        self.cells = self.split_cells = "\n".join(f'.include "{path}"' for path in self.netlists)
         self.wscale = spice.wire_scale()
+        self.bias = None
+
+    def merge(self):
+        """Run the later decks on the merged netlist (sagtic.merge), written into the run folder. A deck with threshold
+        offsets must keep split_cells."""
+        path = (self.folder / "cells_merged.spice").resolve()
+        merge.write(self.netlists, path)
+        self.cells = f'.include "{path}"'
 
 
 def header_param(header, name):
@@ -172,20 +187,47 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_deck(setting, name, params=None, folder=None):
-    """(log, CPU seconds) of one model deck, run in setting.folder / (folder or name). Each call runs in its own
-    worker process, so the CPU is its own."""
-    text = setting.cells + "\n" + set_params(expand(DECKS / f"{name}.sp"), scaled(setting, params))
+def run_deck(setting, name, params=None, folder=None, cells=None, bias=None):
+    """(log, CPU seconds) of one model deck, run in setting.folder / (folder or name), on cells or the setting's own.
+    bias, where given, holds the sources that take the bias instance's place. Each call runs in its own worker
+    process, so the CPU is its own."""
+    text = set_params(expand(DECKS / f"{name}.sp"), scaled(setting, params))
+    if bias is not None:
+        text = with_sources(text, bias, fitting.LEVELS[params["level"]])
     start = cpu_seconds()
-    log = spice.run(text, setting.folder / (folder or name), name, setting.header)
+    log = spice.run((cells or setting.cells) + "\n" + text, setting.folder / (folder or name), name, setting.header)
     return log, cpu_seconds() - start
 
 
-def ring_point(setting, band, level, stop=0.0):
+def bias_levels(setting):
+    """(ibp, ibn and vpre at each level, CPU seconds) from the bias deck's operating points."""
+    log, cpu = run_deck(setting, "bias")
+    values = fitting.parse_values(log, ["ibp_v", "ibn_v"] + [f"vpre_v_{level}" for level in fitting.LEVELS])
+    return {"ibp": values["ibp_v"], "ibn": values["ibn_v"]} | {
+        level: values[f"vpre_v_{level}"] for level in fitting.LEVELS}, cpu
+
+
+def with_sources(text, bias, level):
+    """Deck text with the bias instance replaced by sources at its outputs' operating point."""
+    if text.count(BIAS_LINE) != 1:
+        raise fitting.FitError("the ring deck holds no single bias instance to replace")
+    sources = (f"Vbiasibp ibp 0 {bias['ibp']:.10g}\nVbiasibn ibn 0 {bias['ibn']:.10g}\n"
+               f"Vbiasvpre vpre 0 {bias[level]:.10g}")
+    return text.replace(BIAS_LINE, sources)
+
+
+def ring_point(setting, band, level, stop=0.0, way=None):
     """(values, value lines, CPU seconds) of the ring deck at one band and preset level, the lines named as in the
-    ring table. A stop of 0 ends the run at its last counted edge."""
-    log, cpu = run_deck(setting, "ring", {"band": band, "level": fitting.LEVELS.index(level), "stop": stop},
-                       folder=f"ring_b{band}_{level}")
+    ring table. A stop of 0 ends the run at its last counted edge. The deck takes the bias's outputs as sources once
+    setting.bias holds them; way "split" runs it on the split netlist with the bias, "bias" on the setting's cells
+    with the bias."""
+    params = {"band": band, "level": fitting.LEVELS.index(level), "stop": stop}
+    folder = f"ring_b{band}_{level}" + (f"_{way}" if way else "")
+    if way is None and setting.bias is None:
+        log, cpu = run_deck(setting, "ring", params, folder=folder)
+    else:
+        cells = setting.split_cells if way == "split" else setting.cells
+        log, cpu = run_deck(setting, "ring", params, folder=folder, cells=cells, bias=None if way else setting.bias)
     values = fitting.parse_values(log, RING_QUANTITIES)
     lines = [f"{quantity}_b{band}_{level} = {values[quantity]:.10g}" for quantity in RING_QUANTITIES]
     return values, "\n".join(lines), cpu
@@ -205,6 +247,36 @@ def slowest_band(setting):
 
 def other_band(setting, band, level):
     return ring_point(setting, band, level)[1:]
+
+
+def check_point(setting, way):
+    values, _, cpu = ring_point(setting, *CHECK_POINT, way=way)
+    return values["ring_hz"], cpu
+
+
+def judge_ways(hertz, log):
+    """Relative steps of the check point from the split netlist to the merged one and on to the bias sources; raises
+    past their tolerances. hertz holds the frequency of each way that ran."""
+    steps = {}
+    if "split" in hertz:
+        steps["merge"] = hertz["bias"] / hertz["split"] - 1
+    if "sources" in hertz:
+        steps["sources"] = hertz["sources"] / hertz["bias"] - 1
+    band, level = CHECK_POINT
+    log(f"check point band {band} at vpre {level}: " + ", ".join(f"{way} {value / 1e9:.6f} GHz" for way, value in hertz.items()))
+    for name, tolerance in (("merge", MERGE_TOLERANCE), ("sources", SOURCE_TOLERANCE)):
+        if name in steps and not abs(steps[name]) <= tolerance:
+            raise fitting.FitError(f"the check point moves by {steps[name]:+.3%} with the {name} step, past {tolerance:.2%}")
+    return steps
+
+
+def merge_check(setting, log=print, workers=WORKERS):
+    """The check point on the split and the merged netlist, both with the bias, for a bench that only merges."""
+    with ProcessPoolExecutor(max_workers=min(2, workers)) as pool:
+        jobs = {way: pool.submit(check_point, setting, way) for way in ("split", "bias")}
+        results = {way: job.result() for way, job in jobs.items()}
+    steps = judge_ways({way: result[0] for way, result in results.items()}, log)
+    return steps, sum(result[1] for result in results.values())
 
 
 # readers, one for each deck
@@ -251,12 +323,19 @@ def ring_fit(points):
     return vpre, ring
 
 
-def characterise(setting, log=print, workers=WORKERS):
-    """The fit dict of the setting's corner and the CPU seconds of each deck."""
+def characterise(setting, log=print, workers=WORKERS, sources=False):
+    """The fit dict of the setting's corner and the CPU seconds of each deck. With sources the ring points take the
+    bias's outputs as sources. Where the cells are merged or sources taken, the check point runs each way and its
+    steps land in setting.checks."""
     setting.folder.mkdir(parents=True, exist_ok=True)
     cpu = {}
+    merged = setting.cells != setting.split_cells
+    if sources:
+        setting.bias, cpu["bias"] = bias_levels(setting)
     pool = ProcessPoolExecutor(max_workers=workers)
     try:
+        ways = (["split"] if merged else []) + (["bias"] if merged or sources else [])
+        check_jobs = {way: pool.submit(check_point, setting, way) for way in ways}
         ring_jobs = [pool.submit(slowest_band, setting)]
         ring_jobs += [pool.submit(other_band, setting, band, level)
                       for band in reversed(range(fitting.BANDS - 1)) for level in fitting.LEVELS]
@@ -267,6 +346,13 @@ def characterise(setting, log=print, workers=WORKERS):
         table = "\n".join(ring_lines) + "\n"
         (setting.folder / "ring.txt").write_text(table)
         points = read_ring(table)
+        if check_jobs:
+            checked = {way: job.result() for way, job in check_jobs.items()}
+            cpu["check"] = sum(result[1] for result in checked.values())
+            hertz = {way: result[0] for way, result in checked.items()}
+            if sources:
+                hertz["sources"] = points[CHECK_POINT]["ring_hz"]
+            setting.checks = judge_ways(hertz, log)
         pump_log, cpu["pump"] = pump_job.result()
         pump = read_pump(pump_log)
         timing_log, cpu["timing"] = timing_job.result()

@@ -293,6 +293,8 @@ def main(argv=None):
     log = notebook(setting, "loop")
 
     try:
+        setting.merge()
+        steps, _ = characterise.merge_check(setting, log)
         fit, band, points = loop_fit(setting, log)
         band, vctrl, icode, counts = presets(fit, DIVIDE, band)
         log(f"band {band}, counts {counts}, lock vctrl {vctrl:.4f} V, ring gain {model.ring_gain(fit, band, vctrl) / 1e9:.3f} "
@@ -304,11 +306,13 @@ def main(argv=None):
         table, reference, divided, errors = settling_run(setting, fit, points, band, vctrl, icode, log)
         settle_error, _ = model_error(fit, DIVIDE, band, icode, vctrl, errors[:CYCLES * 4])
         transistors = ten_cycles(setting, fit, band, icode, vctrl, log)
-    except (spice.SimulationError, measure.MeasureError, fitting.FitError, model.ModelError, LoopError, OSError) as error:
+    except (spice.SimulationError, measure.MeasureError, fitting.FitError, model.ModelError, LoopError, OSError,
+            characterise.merge.MergeError) as error:
         log(f"failed: {type(error).__name__}: {error}")
         return 1
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"check_merge_ppm = {steps['merge'] * 1e6:.2f}")
     print(f"band = {band}")
     print(f"icode = {icode}")
     print(f"vctrl_lock_v = {vctrl:.5f}")

@@ -201,6 +201,8 @@ def main(argv=None):
 
     start = cpu_seconds()
     try:
+        setting.merge()
+        steps, _ = characterise.merge_check(setting, log)
         fit, band, points = ring_fit(setting, log)
         band, vctrl, icode, counts = loop.presets(fit, loop.DIVIDE, band)
         fitted = cpu_seconds()
@@ -210,12 +212,13 @@ def main(argv=None):
         log(f"locked run of {args.cycles} cycles, {ran - fitted:.1f} CPU-s with the start run")
         found = figures(table, params, setting.vdd, log)
     except (spice.SimulationError, measure.MeasureError, fitting.FitError, model.ModelError, loop.LoopError,
-            SpurError, OSError) as error:
+            SpurError, OSError, characterise.merge.MergeError) as error:
         # a simulation error carries a line of the ngspice log, which is left in that log
         text = str(error).split(": ")[0] if isinstance(error, spice.SimulationError) else str(error)
         log(f"failed: {type(error).__name__}: {text}")
         return 1
 
+    print(f"check_merge_ppm = {steps['merge'] * 1e6:.2f}")
     print(f"ref_spur_dbc = {found['ref_spur_dbc']:.3f}")
     print(f"ripple_vreg_uv = {found['ripple_vreg_uv']:.4f}")
     print(f"ripple_vctrl_uv = {found['ripple_vctrl_uv']:.4f}")

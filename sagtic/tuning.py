@@ -58,11 +58,36 @@ def curves(log):
     return {band: tuple(map(list, zip(*sorted(points)))) for band, points in found.items()}
 
 
+def sweep(corner):
+    """(log, merge step) of the band sweep at the corner on the merged netlist, after the check point has run on the
+    split and the merged one."""
+    from . import characterise, spice
+    setting = characterise.Setting(corner)
+    setting.merge()
+    steps, _ = characterise.merge_check(setting, lambda text: print("# " + text, file=sys.stderr))
+    text = setting.cells + "\n" + characterise.expand(characterise.ROOT / "bench" / "tuning.sp")
+    return spice.run(text, setting.folder / "tuning", "tuning", setting.header), steps["merge"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="tuning figures from a band sweep log")
     parser.add_argument("log", nargs="?", help="default: run.log in $SIGNOFF_DIR")
     parser.add_argument("--plot", help="draw the 'curve' lines of the log into this PNG")
+    parser.add_argument("--run", metavar="CORNER", nargs="?", const="tt",
+                        help="run the sweep on the merged netlist first (signoff's corner under signoff)")
     args = parser.parse_args(argv)
+    if args.run:
+        from . import characterise, fit, merge, spice
+        try:
+            log, step = sweep(args.run)
+            values = figures(band_ends(log))
+        except (spice.SimulationError, merge.MergeError, fit.FitError, OSError, TuningError) as error:
+            print(f"tuning: {error}", file=sys.stderr)
+            return 1
+        print(f"check_merge_ppm = {step * 1e6:.2f}")
+        for name, value in values.items():
+            print(f"{name} = {value:.5f}")
+        return 0
     path = Path(args.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log")
     if args.plot:
         from . import plots

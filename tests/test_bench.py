@@ -77,6 +77,7 @@ def white(fit, regulator=0.0):
     size = noise.OFFSETS_HZ.size
     sources = bench.thermal_sources(noise, fit)
     sources["regulator_v2_hz"] = [regulator] * size
+    sources["details"] = {"ring_hz": 3e9}
     return sources
 
 
@@ -113,22 +114,42 @@ def test_random_jitter_of_thermal_noise_alone(tmp_path, monkeypatch):
     assert json.loads((tmp_path / "noise.json").read_text()).keys() <= {"n12_b3", "n12_b4"}
 
 
-@pytest.mark.parametrize("noisy", [3, 4])
-def test_random_jitter_takes_the_noisier_lock_point_in_either_order(tmp_path, monkeypatch, noisy):
+def test_scaled_sources_raise_the_ring_noise_with_frequency_squared():
+    fit = banded(SLOWER)
+    sources = white(fit, regulator=1e-13) | {"ring_dbc_hz": [-100.0] * noise.OFFSETS_HZ.size}
+    moved = bench.scaled_sources(sources, 6e9)
+    assert moved["ring_dbc_hz"] == pytest.approx([-100.0 + 20 * math.log10(2)] * noise.OFFSETS_HZ.size)
+    assert moved["regulator_v2_hz"] == sources["regulator_v2_hz"] and moved["r1_v2_hz"] == sources["r1_v2_hz"]
+    assert sources["ring_dbc_hz"][0] == -100.0
+
+
+def test_random_jitter_takes_the_other_lock_point_from_scaled_sources(tmp_path, monkeypatch):
     fit = banded(SLOWER)
     quiet = white(fit)
-    table = {3: quiet, 4: quiet, noisy: white(fit, regulator=1e-13)}
+    table = {3: quiet, 4: white(fit, regulator=1e-13)}
     result, calls = run_random(fit, table, tmp_path, monkeypatch)
-    assert result["band"] == noisy
+    assert len(calls) == 1
+    first = calls[0]
+    expected = max(max(model.random_jitter(fit, table[first], 12, band, icode)["rj_ps"]
+                       for icode in bench.band_codes(model, fit, 12, band)) for band in (3, 4))
+    assert result["rj_ps"] == pytest.approx(expected, rel=1e-12)
+
+
+def test_random_jitter_measures_a_lock_point_whose_scaled_estimate_comes_out_worse(tmp_path, monkeypatch):
+    # sources measured on a ring at half the lock frequency move up by 6 dB at the other lock point, so it is measured
+    fit = banded(SLOWER)
+    slow = white(fit) | {"ring_dbc_hz": [-95.0] * noise.OFFSETS_HZ.size, "details": {"ring_hz": 1.5e9}}
+    result, calls = run_random(fit, {3: slow, 4: slow}, tmp_path, monkeypatch)
     assert sorted(calls) == [3, 4]
-    alone = max(model.random_jitter(fit, table[noisy], 12, noisy, icode)["rj_ps"]
-                for icode in bench.band_codes(model, fit, 12, noisy))
+    alone = max(max(model.random_jitter(fit, slow, 12, band, icode)["rj_ps"]
+                    for icode in bench.band_codes(model, fit, 12, band)) for band in (3, 4))
     assert result["rj_ps"] == pytest.approx(alone, rel=1e-12)
 
 
 def test_random_jitter_hands_every_lock_point_the_same_shared_runs(tmp_path, monkeypatch):
     fit = banded(SLOWER)
-    sources = Sources({3: white(fit), 4: white(fit, regulator=1e-13)})
+    slow = white(fit) | {"ring_dbc_hz": [-95.0] * noise.OFFSETS_HZ.size, "details": {"ring_hz": 1.5e9}}
+    sources = Sources({3: slow, 4: slow})
     _, calls = run_random(fit, None, tmp_path, monkeypatch, sources)
     assert sorted(calls) == [3, 4]
     assert isinstance(sources.shared[0], dict) and sources.shared[1] is sources.shared[0]

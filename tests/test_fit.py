@@ -1,5 +1,6 @@
 import copy
 import json
+import types
 from pathlib import Path
 
 import numpy as np
@@ -260,12 +261,16 @@ def fake_ring_deck(runs):
     return run_deck, values
 
 
+# a setting whose ring points run the bias as transistors on its own cells
+PLAIN = types.SimpleNamespace(bias=None)
+
+
 def test_ring_points_make_the_table(monkeypatch):
     runs = []
     run_deck, values = fake_ring_deck(runs)
     monkeypatch.setattr(characterise, "run_deck", run_deck)
-    parts = [characterise.slowest_band(None)]
-    parts += [characterise.other_band(None, band, level) for band in range(7) for level in fitting.LEVELS]
+    parts = [characterise.slowest_band(PLAIN)]
+    parts += [characterise.other_band(PLAIN, band, level) for band in range(7) for level in fitting.LEVELS]
     assert len({folder for _, folder, _ in runs}) == 24 and ("ring", "ring_b6_high", 0) in runs
     assert sum(cpu for _, cpu in parts) == 48.0
     points = characterise.read_ring("\n".join(text for text, _ in parts))
@@ -276,14 +281,14 @@ def test_slowest_band_stops_follow_the_level_below(monkeypatch):
     runs = []
     run_deck, values = fake_ring_deck(runs)
     monkeypatch.setattr(characterise, "run_deck", run_deck)
-    characterise.slowest_band(None)
+    characterise.slowest_band(PLAIN)
     found = fitting.parse_values(values, ["ring_hz_b7_low", "ring_hz_b7_mid"])
     assert [folder for _, folder, _ in runs] == ["ring_b7_low", "ring_b7_mid", "ring_b7_high"]
     assert [stop for _, _, stop in runs] == pytest.approx([16.25e-9, 13 / (1.3 * found["ring_hz_b7_low"]),
                                                            13 / (1.15 * found["ring_hz_b7_mid"])])
     other = []
     monkeypatch.setattr(characterise, "run_deck", fake_ring_deck(other)[0])
-    characterise.other_band(None, 6, "low")
+    characterise.other_band(PLAIN, 6, "low")
     assert other == [("ring", "ring_b6_low", 0.0)]
 
 
@@ -291,4 +296,4 @@ def test_ring_point_fails_on_a_failed_measurement(monkeypatch):
     log = "ring_hz = \nvctrl_v = 0.3\nring_a = 0.004\nvreg_v = 0.38\ncycles = 8\n meas tran held avg v(vctrl) failed!\n"
     monkeypatch.setattr(characterise, "run_deck", lambda setting, name, params=None, folder=None: (log, 1.0))
     with pytest.raises(fitting.FitError):
-        characterise.ring_point(None, 3, "mid")
+        characterise.ring_point(PLAIN, 3, "mid")

@@ -1,0 +1,157 @@
+"""Netlists with every set of parallel devices on the same nodes merged into one device of the summed fins.
+
+Parallel fins of one model on the same four nodes carry the sum of their currents, charges and noise, so the merge
+is exact for a deck without threshold offsets. A deck with offsets keeps the split netlist, since there each device
+carries its own. Repeated instances of a subcircuit that holds only devices, resistors and capacitors merge into one
+instance of a copy whose fins, capacitors and conductances are scaled by the count.
+"""
+
+import re
+from pathlib import Path
+
+from . import mismatch
+
+NFIN = re.compile(r"(?i)^nfin=(\d+)$")
+SCALABLE = set("ncr")
+
+
+class MergeError(ValueError):
+    pass
+
+
+def device(line, where):
+    """The tokens of an N line; a device that already carries an offset is refused, since its fins must stay apart."""
+    try:
+        return mismatch.device(line, where)
+    except mismatch.NetlistError as error:
+        raise MergeError(str(error)) from None
+
+
+def device_key(tokens, where):
+    """(fins, key) of an N line; the key holds its nodes, model and every parameter but nfin."""
+    fins = [NFIN.match(token) for token in tokens[6:]]
+    found = [match for match in fins if match]
+    if len(found) != 1:
+        raise MergeError(f"{where}: device '{' '.join(tokens)}' has no single integer nfin")
+    others = tuple(sorted(token.lower() for token, match in zip(tokens[6:], fins) if not match))
+    return int(found[0].group(1)), (tuple(token.lower() for token in tokens[1:6]), others)
+
+
+def merge_devices(body):
+    """Body lines with the N devices of one key joined on the first of them, which takes the summed fins."""
+    groups, order = {}, []
+    for source, number, line in body:
+        if line[0].lower() != "n":
+            order.append(("line", (source, number, line)))
+            continue
+        tokens = device(line, f"{source}:{number}")
+        fins, key = device_key(tokens, f"{source}:{number}")
+        if key in groups:
+            groups[key][1] += fins
+            continue
+        groups[key] = [(source, number, tokens), fins]
+        order.append(("group", key))
+    lines = []
+    for kind, entry in order:
+        if kind == "line":
+            lines.append(entry)
+            continue
+        (source, number, tokens), fins = groups[entry]
+        rest = [f"nfin={fins}" if NFIN.match(token) else token for token in tokens[6:]]
+        lines.append((source, number, " ".join(tokens[:6] + rest)))
+    return lines
+
+
+def scalable(definition):
+    return all(line[0].lower() in SCALABLE for _, _, line in definition.body)
+
+
+def scaled_value(token, count, divide):
+    body = token[1:-1] if token.startswith("{") and token.endswith("}") else token
+    return f"{{({body})/{count}}}" if divide else f"{{({body})*{count}}}"
+
+
+def scaled_body(definition, count):
+    """The body of a copy that stands for count parallel instances."""
+    lines = []
+    for source, number, line in definition.body:
+        where = f"{source}:{number}"
+        tokens = line.split()
+        first = tokens[0][0].lower()
+        if first == "n":
+            fins, _ = device_key(device(line, where), where)
+            tokens = [f"nfin={fins * count}" if NFIN.match(token) else token for token in tokens]
+        elif len(tokens) < 4 or "=" in tokens[3]:
+            raise MergeError(f"{where}: cannot scale '{line}'")
+        else:
+            tokens[3] = scaled_value(tokens[3], count, first == "r")
+        lines.append((source, number, " ".join(tokens)))
+    return lines
+
+
+def merge_instances(body, definitions, added):
+    """Body lines with repeated instances (same nodes, subcircuit and parameters) of a scalable subcircuit joined
+    into one instance of its scaled copy, kept in added."""
+    groups, order = {}, []
+    for source, number, line in body:
+        if line[0].lower() != "x":
+            order.append(("line", (source, number, line)))
+            continue
+        name, nodes, cell, parameters = mismatch.instance(line, definitions, f"{source}:{number}")
+        key = (tuple(node.lower() for node in nodes), cell, tuple(sorted(parameter.lower() for parameter in parameters)))
+        if key in groups and scalable(definitions[cell]):
+            groups[key][1] += 1
+            continue
+        if key in groups:
+            order.append(("line", (source, number, line)))
+            continue
+        groups[key] = [(source, number, name, nodes, cell, parameters), 1]
+        order.append(("group", key))
+    lines = []
+    for kind, entry in order:
+        if kind == "line":
+            lines.append(entry)
+            continue
+        (source, number, name, nodes, cell, parameters), count = groups[entry]
+        if count > 1:
+            copy = f"{cell}_par{count}"
+            if copy in definitions and copy not in added:
+                raise MergeError(f"the netlist already defines {copy}")
+            added[copy] = mismatch.Definition(copy, definitions[cell].ports,
+                                              [definitions[cell].header[0], copy] + definitions[cell].header[2:],
+                                              scaled_body(definitions[cell], count))
+            cell = copy
+        lines.append((source, number, " ".join([name] + nodes + [cell] + parameters)))
+    return lines
+
+
+def merged_text(lines):
+    """(netlist text, devices before, devices after) of logical lines with parallel devices merged."""
+    definitions, top = mismatch.split(lines)
+    before = sum(1 for definition in definitions.values() for _, _, line in definition.body if line[0].lower() == "n")
+    added = {}
+    for definition in list(definitions.values()):
+        definition.body = merge_instances(definition.body, definitions, added)
+    definitions |= added
+    for definition in definitions.values():
+        definition.body = merge_devices(definition.body)
+    after = sum(1 for definition in definitions.values() for _, _, line in definition.body if line[0].lower() == "n")
+    blocks = ["\n".join([" ".join(definition.header)] + [line for _, _, line in definition.body] + [".ends"])
+              for definition in definitions.values()]
+    return "\n".join(blocks + [line for _, _, line in top]) + "\n", before, after
+
+
+def write(netlists, path):
+    """Write the merged form of the netlists (with what they include) to path; returns (before, after), the N lines
+    of every definition."""
+    try:
+        lines = []
+        for netlist in netlists:
+            lines += mismatch.read(netlist)
+        text, before, after = merged_text(lines)
+    except mismatch.NetlistError as error:
+        raise MergeError(str(error)) from None
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("* generated by sagtic.merge from " + ", ".join(str(netlist) for netlist in netlists)
+                          + "\n" + text)
+    return before, after
