@@ -1708,3 +1708,53 @@ The table is from ``make op-matrix`` at commit 00c3605 (schematic, the design as
      - 42.8
 
 No point of the 850 failed. Every one of the 1,120 cold solves (112 at each corner and temperature) failed in Newton's method from ngspice's own start and was then found by dynamic gmin stepping, with no source stepping. The points exist, and the bias, regulator, ring and pump decks alike reach them only through that stepping. The pump deck keeps its 1 TOhm shunt and its nodeset on ibn, and the ring deck its nodeset on vctrl and vpre, as before.
+
+Bench cost after the merge
+--------------------------
+
+Decks without threshold offsets now run on a netlist in which every set of parallel devices on the same nodes is one device of the summed fins (sagtic/merge.py). The split mains of the ring stage, the two repeats of each stage, the PFD's starved delay and the qbuffer's restoring stage are merged this way, and every other device is left as drawn. The model, loop, spur and tuning benches write the merged netlist into their run folder. Each of them first runs the model ring deck at band 2 and vpre mid on the split and on the merged netlist and fails when the frequency moves by more than 0.01%. The model bench's ring points also take the bias's outputs (ibp, ibn and vpre at each preset level) as sources from the operating points of the bias deck (bench/model/bias.sp) at that corner, and the same check point run with the bias as transistors must agree within 0.1%. The pump, timing, regulator and settle decks, the ISF pair, the .noise runs and the ripple pair keep the bias as transistors. Random jitter is measured in full only at the worst lock point, and the others take those sources with the ring term scaled by the square of their ring frequency (section Random jitter from scaled sources). A lock point whose scaled estimate comes out above every measured figure is measured in turn, and it fails the figure when its full run lies more than 5% from that estimate.
+
+The figures below are from ``signoff sim`` of each bench on commit 294561b (schematic). Two other simulation jobs shared the machine, so the CPU reads high against a quiet run.
+
+.. list-table:: Bench cost on the merged netlist, 294561b
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - CPU-s
+     - Before (2111ac8 clean clone)
+     - Check point (merge, sources)
+   * - model
+     - tt
+     - 858
+     - 1,713
+     - -13.3 ppm, +3.3 ppm
+   * - model
+     - ss
+     - 1,049
+     - 1,563
+     - -9.9 ppm, +113.9 ppm
+   * - model
+     - ff
+     - 1,069
+     - 1,831
+     - -20.8 ppm, +2.1 ppm
+   * - loop
+     - tt
+     - 909
+     - 1,050
+     - -13.3 ppm
+   * - spur
+     - tt
+     - 113
+     - 139
+     - -13.3 ppm
+   * - tuning
+     - tt at 25 C, by hand
+     - 88 (19 of them the check point)
+     - 150 for the same sweep on the split netlist
+     - -13.3 ppm
+
+In the model bench at tt the 24 ring points took 150 against 436 CPU-s and random jitter 196 against 703 to 939, with one ISF pair in place of three. Every figure that the rows read is unchanged at tt and ff, and the tuning bench gave the same figures at tt at -40 and 125 C. The loop bench's settling run, which has a fitted ring, is most of its cost, so the merge saves little there.
+
+At ss the worst random jitter moved from 2.80 ps at N = 10 band 1 (measured in full in the 2111ac8 run) to 2.7783 ps at N = 12 band 0, because N = 10 band 1 now reads 2.7603 ps from scaled sources, about 1.4% under its full run, and so ranks second. The scaled figure stays within the 5% that the method allows, and the row's limit is 4 ps.
