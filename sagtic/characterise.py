@@ -31,7 +31,7 @@ SLOWEST_RISE = {"mid": 1.3, "high": 1.15}
 CHECK_POINT = (2, "mid")
 MERGE_TOLERANCE = 1e-4
 SOURCE_TOLERANCE = 1e-3
-BIAS_LINE = "xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias"
+BIAS_INSTANCE = re.compile(r"(?m)^xbias vdd 0 en vsel0 vsel1 ((?:\w+ )+)bias$")
 
 
 class Setting:
@@ -199,21 +199,32 @@ def run_deck(setting, name, params=None, folder=None, cells=None, bias=None):
     return log, cpu_seconds() - start
 
 
+def bias_outputs(text):
+    """The output nets of the one bias instance of a deck."""
+    found = BIAS_INSTANCE.findall(text)
+    if len(found) != 1:
+        raise fitting.FitError(f"the deck holds {len(found)} bias instances, not one")
+    return found[0].split()
+
+
 def bias_levels(setting):
-    """(ibp, ibn and vpre at each level, CPU seconds) from the bias deck's operating points."""
+    """({net: level} of the bias outputs, with vpre at each preset level, CPU seconds) from the bias deck's
+    operating points."""
     log, cpu = run_deck(setting, "bias")
-    values = fitting.parse_values(log, ["ibp_v", "ibn_v"] + [f"vpre_v_{level}" for level in fitting.LEVELS])
-    return {"ibp": values["ibp_v"], "ibn": values["ibn_v"]} | {
+    outputs = [net for net in bias_outputs(expand(DECKS / "bias.sp")) if net != "vpre"]
+    values = fitting.parse_values(log, [f"{net}_v" for net in outputs] + [f"vpre_v_{level}" for level in fitting.LEVELS])
+    return {net: values[f"{net}_v"] for net in outputs} | {
         level: values[f"vpre_v_{level}"] for level in fitting.LEVELS}, cpu
 
 
 def with_sources(text, bias, level):
     """Deck text with the bias instance replaced by sources at its outputs' operating point."""
-    if text.count(BIAS_LINE) != 1:
-        raise fitting.FitError("the ring deck holds no single bias instance to replace")
-    sources = (f"Vbiasibp ibp 0 {bias['ibp']:.10g}\nVbiasibn ibn 0 {bias['ibn']:.10g}\n"
-               f"Vbiasvpre vpre 0 {bias[level]:.10g}")
-    return text.replace(BIAS_LINE, sources)
+    outputs = bias_outputs(text)
+    missing = [net for net in outputs if net != "vpre" and net not in bias]
+    if missing:
+        raise fitting.FitError(f"the bias deck gave no level for {', '.join(missing)}")
+    sources = "\n".join(f"Vbias{net} {net} 0 {bias[level if net == 'vpre' else net]:.10g}" for net in outputs)
+    return BIAS_INSTANCE.sub(lambda match: sources, text)
 
 
 def ring_point(setting, band, level, stop=0.0, way=None):

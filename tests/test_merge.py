@@ -81,7 +81,9 @@ def test_the_ring_deck_takes_sources_for_the_bias():
     bias = {"ibp": 0.391323, "ibn": 0.289265, "low": 0.301257, "mid": 0.371379, "high": 0.441642}
     text = characterise.expand(characterise.DECKS / "ring.sp")
     changed = characterise.with_sources(text, bias, "high")
-    assert characterise.BIAS_LINE not in changed
+    assert not characterise.BIAS_INSTANCE.search(changed)
     assert "Vbiasibn ibn 0 0.289265" in changed and "Vbiasvpre vpre 0 0.441642" in changed
     with pytest.raises(fitting.FitError):
         characterise.with_sources(changed, bias, "high")
+    with pytest.raises(fitting.FitError, match="ibn"):
+        characterise.with_sources(text, {key: value for key, value in bias.items() if key != "ibn"}, "high")
