@@ -105,8 +105,36 @@ def reachable_locks(model, fit):
 
 # figures
 
-def dynamics_figures(model, fit):
+def drift_fits(model, drift, setting, fit, log, workers):
+    """Fits at both temperature ends of the corner and every case calibrated at one end and run at the other, with
+    the bandwidth and peaking of each direction. A case with no lock point at its running end fails."""
+    settings = {}
+    fits = drift.end_fits(setting, fit, log, workers, settings)
+    for temp, other in settings.items():
+        for name, step in getattr(other, "checks", {}).items():
+            report(f"check_{name}_ppm_{'cold' if temp < 0 else 'hot'}", step * 1e6, 2)
+    cases = drift.drift_cases(fits)
+    lost = [case for case in cases if "failure" in case]
+    if lost:
+        raise model.ModelError("no lock point after a drift: " + "; ".join(
+            f"N = {case['divide']} calibrated at {case['calibrated_c']:g} C, run at {case['run_c']:g} C, "
+            f"{case['failure']}" for case in lost))
+    for name, hot in (("hot", True), ("cold", False)):
+        chosen = [case for case in cases if (case["run_c"] > case["calibrated_c"]) == hot]
+        summary = model.summary(chosen)
+        report(f"bw_min_mhz_{name}", float(summary["bw_min_mhz"]))
+        report(f"bw_max_mhz_{name}", float(summary["bw_max_mhz"]))
+        report(f"peaking_db_{name}", float(summary["peaking_db"]))
+    return fits, settings, cases
+
+
+def dynamics_figures(model, fit, drifted):
+    """The corner's own cases with those of both drifts."""
     result = model.dynamics(fit)
+    report("bw_min_mhz_own", float(result["bw_min_mhz"]))
+    report("bw_max_mhz_own", float(result["bw_max_mhz"]))
+    report("peaking_db_own", float(result["peaking_db"]))
+    result = model.summary(result["cases"] + drifted)
     report("bw_min_mhz", float(result["bw_min_mhz"]))
     report("bw_max_mhz", float(result["bw_max_mhz"]))
     report("peaking_db", float(result["peaking_db"]))
@@ -147,43 +175,89 @@ def worst_estimate(model, fit, sources, divide, band, codes):
                key=lambda result: result["rj_ps"])
 
 
-def random_jitter(model, noise, setting, fit, locks):
-    """The estimate at every lock point that the band choice can leave, worst over the icodes that calibration can
-    return there, and the worst of those.
+# a lock point measured in full after its scaled estimate fails the figure when the two lie further apart than this,
+# since the lock points left scaled would then be in doubt
+SCALED_TOLERANCE = 0.05
+
+
+class ScaledError(RuntimeError):
+    pass
+
+
+def own_locks(model, setting, fit, locks):
+    """{("", N, band): lock case} of every lock point that the band choice can leave at the corner's own temperature."""
+    return {("", divide, band): {"setting": setting, "fit": fit, "vctrl": vctrl,
+                                 "codes": band_codes(model, fit, divide, band),
+                                 "icode": nominal_code(model, fit, divide, band)} for divide, band, vctrl in locks}
+
+
+def drift_locks(model, setting, fits, settings, cases):
+    """{(label, N, band): lock case} of every drift case, the band and codes of calibration at one end with the lock
+    point and fit of the other. The label names the running end (hot or cold)."""
+    found = {}
+    for case in cases:
+        start, end = case["calibrated_c"], case["run_c"]
+        key = ("hot" if end > start else "cold", case["divide"], case["band"])
+        if key not in found:
+            found[key] = {"setting": settings.get(end, setting), "fit": fits[end], "vctrl": case["vctrl_v"], "codes": [],
+                          "icode": nominal_code(model, fits[start], case["divide"], case["band"])}
+        found[key]["codes"].append(case["icode"])
+    return found
+
+
+def lock_name(key):
+    label, divide, band = key
+    return f"n{divide}_b{band}" + (f"_{label}" if label else "")
+
+
+def random_jitter(model, noise, setting, fit, locks, drifted=None):
+    """The estimate at every lock point that the band choice can leave, and at every drift case given, worst over
+    the icodes that calibration can return there, and the worst of those.
 
     The ring's ISF transient is most of the cost, so the noise sources are measured in full only at the worst lock
     point. The first is the one that R1's noise alone makes worst. Every other lock point takes each measured set
     scaled to its own frequency (scaled_sources), and one whose estimate then lies above every measured figure is
-    measured in turn, so that the figure always comes from a full run."""
-    vctrls = {(divide, band): vctrl for divide, band, vctrl in locks}
-    codes = {key: band_codes(model, fit, *key) for key in vctrls}
+    measured in turn, so that the figure always comes from a full run. Such a lock point's full figure must lie
+    within SCALED_TOLERANCE of its scaled estimate."""
+    cases = own_locks(model, setting, fit, locks) | (drifted or {})
     thermal = thermal_sources(noise, fit)
-    chosen = max(codes, key=lambda key: worst_estimate(model, fit, thermal, *key, codes[key])["rj_ps"])
-    measured, figures, shared = {}, {}, {}
+
+    def estimate(key, sources):
+        case = cases[key]
+        return worst_estimate(model, case["fit"], sources, key[1], key[2], case["codes"])
+
+    chosen = max(cases, key=lambda key: estimate(key, thermal)["rj_ps"])
+    measured, figures, shared, checks = {}, {}, {}, {}
     while chosen is not None:
-        divide, band = chosen
-        icode = nominal_code(model, fit, divide, band)
-        measured[chosen] = noise.measure_noise(setting, fit, band, vctrls[chosen], icode, shared=shared)
-        for key in codes:
+        case = cases[chosen]
+        measured[chosen] = noise.measure_noise(case["setting"], case["fit"], chosen[2], case["vctrl"], case["icode"],
+                                               shared=shared if case["setting"] is setting else None)
+        if chosen in figures:
+            checks[chosen] = figures[chosen]["rj_ps"]
+        for key in cases:
             if key in measured:
                 sets = [measured[key]]
             else:
-                sets = [scaled_sources(sources, key[0] * fit["fref"]) for sources in measured.values()]
-            figures[key] = max((worst_estimate(model, fit, sources, *key, codes[key]) for sources in sets),
-                               key=lambda result: result["rj_ps"])
+                sets = [scaled_sources(sources, key[1] * fit["fref"]) for sources in measured.values()]
+            figures[key] = max((estimate(key, sources) for sources in sets), key=lambda result: result["rj_ps"])
         ceiling = max(figures[key]["rj_ps"] for key in measured)
-        above = [key for key in codes if key not in measured and figures[key]["rj_ps"] > ceiling]
+        above = [key for key in cases if key not in measured and figures[key]["rj_ps"] > ceiling]
         chosen = max(above, key=lambda key: figures[key]["rj_ps"]) if above else None
     (setting.folder / "noise.json").write_text(
-        json.dumps({f"n{divide}_b{band}": sources for (divide, band), sources in measured.items()},
-                   indent=1, default=float) + "\n")
+        json.dumps({lock_name(key): sources for key, sources in measured.items()}, indent=1, default=float) + "\n")
 
     print("# random jitter is an estimate from the ring's ISF and .noise of the schematic, sources measured at "
-          + ", ".join(f"N = {divide} band {band}" for divide, band in measured)
-          + ("" if len(measured) == len(codes) else ", the other lock points taking those sources scaled to their "
+          + ", ".join(lock_name(key) for key in measured)
+          + ("" if len(measured) == len(cases) else ", the other lock points taking those sources scaled to their "
              "own ring frequency"))
-    for (divide, band), figure in figures.items():
-        report(f"rj_ps_n{divide}_b{band}", float(figure["rj_ps"]))
+    for key, figure in figures.items():
+        report(f"rj_ps_{lock_name(key)}", float(figure["rj_ps"]))
+    for key, scaled in checks.items():
+        step = figures[key]["rj_ps"] / scaled - 1
+        report(f"rj_scaled_error_pct_{lock_name(key)}", 100 * step, 2)
+        if not abs(step) <= SCALED_TOLERANCE:
+            raise ScaledError(f"{lock_name(key)} measured in full gives {figures[key]['rj_ps']:.4f} ps against "
+                                   f"{scaled:.4f} ps from scaled sources, past {SCALED_TOLERANCE:.0%}")
     worst = max(figures.values(), key=lambda result: result["rj_ps"])
     print(f"# random jitter worst at N = {worst['divide']}, band {worst['band']}, vctrl {worst['vctrl_v']:.4f} V, "
           f"icode {worst['icode']}")
@@ -272,17 +346,27 @@ def model_bench(args):
     if highest:
         report("vctrl_lock_highest_v", highest[2])
 
-    if model is None:
+    drift = figures.attempt("drift", lambda: importlib.import_module("sagtic.drift"))
+    ends = None
+    if model is not None and drift is not None:
+        begun = cpu_seconds()
+        ends = figures.attempt("drift_fits", lambda: drift_fits(model, drift, setting, fit, log, args.jobs))
+        report("cpu_s_drift_fits", cpu_seconds() - begun, 1)
+    if model is None or ends is None:
         figures.failed += ["bw_min_mhz", "bw_max_mhz", "peaking_db"]
+        print("bw_min_mhz, bw_max_mhz, peaking_db: no figure, the loop model or the drift cases are missing",
+              file=sys.stderr)
     else:
-        figures.attempt("bw_min_mhz bw_max_mhz peaking_db", lambda: dynamics_figures(model, fit))
+        figures.attempt("bw_min_mhz bw_max_mhz peaking_db", lambda: dynamics_figures(model, fit, ends[2]))
     figures.attempt("lock_time_us", lambda: cold_start(fit, setting.folder))
-    if model is None or noise is None or not points or not locks:
+    if model is None or noise is None or not points or not locks or ends is None:
         figures.failed += ["rj_ps", "dj_pp_ps"]
-        print("rj_ps, dj_pp_ps: no figure, the loop model, the noise module or the lock points are missing", file=sys.stderr)
+        print("rj_ps, dj_pp_ps: no figure, the loop model, the noise module, the lock points or the drift cases are "
+              "missing", file=sys.stderr)
     else:
         begun = cpu_seconds()
-        figures.attempt("rj_ps", lambda: random_jitter(model, noise, setting, fit, locks))
+        drifted = drift_locks(model, setting, *ends)
+        figures.attempt("rj_ps", lambda: random_jitter(model, noise, setting, fit, locks, drifted))
         report("cpu_s_random_jitter", cpu_seconds() - begun, 1)
         begun = cpu_seconds()
         figures.attempt("dj_pp_ps", lambda: supply_jitter(model, noise, setting, fit, points, highest, args.jobs))

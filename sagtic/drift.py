@@ -26,6 +26,8 @@ def at_temperature(setting, temp):
         raise fitting.FitError(f"the corner's header holds {count} .temp lines, not one")
     other.temp = float(temp)
     other.folder = setting.folder / f"temp_{temp:g}"
+    # sources that stand in for the bias hold at their own temperature only
+    other.bias = None
     return other
 
 
@@ -109,17 +111,29 @@ def kept_bands(fit, divides=DIVIDES):
     return kept
 
 
-def end_fits(setting, own, log, workers):
+def end_fits(setting, own, log, workers, settings=None):
     """{temperature: fit} at both ends of the corner. Where the corner's own temperature is an end its own fit
     serves there. At another end the band search runs on vpre mid runs made as it asks, and the band it ends on and
     its faster neighbour at every N, with every band that calibration at the other end keeps, run at all three
-    levels, which is all that calibration and the loop read."""
+    levels, which is all that calibration and the loop read.
+
+    Where the setting's ring points take the bias's outputs as sources, each other end solves its own bias deck and
+    runs the check point with the bias and with the sources, and fails past characterise.SOURCE_TOLERANCE. A dict
+    given as settings receives the setting of each end, with its checks."""
     fits = {temp: own for temp in ENDS if temp == float(own["temp"])}
     others = [temp for temp in ENDS if temp not in fits]
+    settings = {} if settings is None else settings
     pool = ThreadPoolExecutor(workers)
     try:
-        settings = {temp: at_temperature(setting, temp) for temp in others}
+        settings |= {temp: at_temperature(setting, temp) for temp in others}
+        checks = {}
+        for temp in others:
+            if setting.bias is not None:
+                settings[temp].bias = characterise.bias_levels(settings[temp])[0]
+                checks[temp] = pool.submit(characterise.check_point, settings[temp], "bias")
         runs = {temp: RingRuns(settings[temp], pool) for temp in others}
+        for temp in checks:
+            runs[temp].submit(*characterise.CHECK_POINT)
         decks = {temp: {name: pool.submit(characterise.run_deck, settings[temp], name) for name in ("pump", "timing")}
                  for temp in others}
         with ThreadPoolExecutor(max(len(others), 1)) as searches:
@@ -133,6 +147,9 @@ def end_fits(setting, own, log, workers):
             for band in sorted(wanted):
                 for level in fitting.LEVELS:
                     runs[temp].submit(band, level)
+        for temp, job in checks.items():
+            hertz = {"bias": job.result()[0], "sources": runs[temp].get(*characterise.CHECK_POINT)["ring_hz"]}
+            settings[temp].checks = characterise.judge_ways(hertz, lambda text: log(f"at {temp:g} C, {text}"))
         for temp in others:
             points = runs[temp].done()
             extra = {"pump": characterise.read_pump(decks[temp]["pump"].result()[0])}

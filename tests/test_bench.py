@@ -135,21 +135,35 @@ def test_random_jitter_takes_the_other_lock_point_from_scaled_sources(tmp_path, 
     assert result["rj_ps"] == pytest.approx(expected, rel=1e-12)
 
 
-def test_random_jitter_measures_a_lock_point_whose_scaled_estimate_comes_out_worse(tmp_path, monkeypatch):
-    # sources measured on a ring at half the lock frequency move up by 6 dB at the other lock point, so it is measured
-    fit = banded(SLOWER)
+def slow_sources(fit):
+    """Sources measured on a ring at half the lock frequency, which move up by 6 dB at another lock point of N = 12,
+    and those sources so moved as if measured there."""
     slow = white(fit) | {"ring_dbc_hz": [-95.0] * noise.OFFSETS_HZ.size, "details": {"ring_hz": 1.5e9}}
-    result, calls = run_random(fit, {3: slow, 4: slow}, tmp_path, monkeypatch)
-    assert sorted(calls) == [3, 4]
-    alone = max(max(model.random_jitter(fit, slow, 12, band, icode)["rj_ps"]
-                    for icode in bench.band_codes(model, fit, 12, band)) for band in (3, 4))
+    return slow, bench.scaled_sources(slow, 3e9) | {"details": {"ring_hz": 3e9}}
+
+
+def test_random_jitter_measures_a_lock_point_whose_scaled_estimate_comes_out_worse(tmp_path, monkeypatch, capsys):
+    # R1's noise makes band 4 the first, so band 3 comes second
+    fit = banded(SLOWER)
+    slow, moved = slow_sources(fit)
+    result, calls = run_random(fit, {4: slow, 3: moved}, tmp_path, monkeypatch)
+    assert calls == [4, 3]
+    alone = max(model.random_jitter(fit, moved, 12, 3, icode)["rj_ps"] for icode in bench.band_codes(model, fit, 12, 3))
     assert result["rj_ps"] == pytest.approx(alone, rel=1e-12)
+    assert "rj_scaled_error_pct_n12_b3 = 0.00" in capsys.readouterr().out
+
+
+def test_random_jitter_fails_when_a_full_run_leaves_its_scaled_estimate(tmp_path, monkeypatch):
+    fit = banded(SLOWER)
+    slow, _ = slow_sources(fit)
+    with pytest.raises(bench.ScaledError, match="scaled sources"):
+        run_random(fit, {4: slow, 3: slow}, tmp_path, monkeypatch)
 
 
 def test_random_jitter_hands_every_lock_point_the_same_shared_runs(tmp_path, monkeypatch):
     fit = banded(SLOWER)
-    slow = white(fit) | {"ring_dbc_hz": [-95.0] * noise.OFFSETS_HZ.size, "details": {"ring_hz": 1.5e9}}
-    sources = Sources({3: slow, 4: slow})
+    slow, moved = slow_sources(fit)
+    sources = Sources({4: slow, 3: moved})
     _, calls = run_random(fit, None, tmp_path, monkeypatch, sources)
     assert sorted(calls) == [3, 4]
     assert isinstance(sources.shared[0], dict) and sources.shared[1] is sources.shared[0]
