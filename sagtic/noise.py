@@ -16,7 +16,7 @@ from time import monotonic
 
 import numpy as np
 
-from . import measure, model, spice
+from . import characterise, measure, model, spice
 
 ROOT = spice.ROOT
 CELLS = ["bias", "pfd", "chargepump", "loopfilter", "regulator", "ring", "qbuffer", "divider"]
@@ -489,9 +489,12 @@ def isf_decks(setting, fit, band, vctrl):
     probes = "v(p1) v(n1) v(p4) v(n4) v(vreg) v(vctrl) i(vring)"
     control = [f".tran 1p {stop:.6e} 0 {STEP_S:g}", ".control", "set num_threads=1", "set wr_singlescale",
                "set wr_vecnames", "run", f"wrdata waves.txt {probes}", "rusage time", ".endc"]
-    kicked = ring_path(setting, band, vctrl) + [kick_source(kicks, charges)] + control
-    twin = ring_path(setting, band, vctrl) + control
-    return "\n".join(kicked), "\n".join(twin), kicks, charges, pairs
+    kicked = "\n".join(ring_path(setting, band, vctrl) + [kick_source(kicks, charges)] + control)
+    twin = "\n".join(ring_path(setting, band, vctrl) + control)
+    if getattr(setting, "bias", None) is not None:
+        # a bench that holds the bias deck's levels runs the pair with them as sources, as its ring points do
+        kicked, twin = (characterise.with_sources(text, setting.bias, "mid") for text in (kicked, twin))
+    return kicked, twin, kicks, charges, pairs
 
 
 def timed_run(setting, text, name):

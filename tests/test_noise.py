@@ -275,6 +275,18 @@ def test_twin_deck_is_the_kicked_deck_without_the_kick_source():
     assert kicks.size == charges.size == noise.KICKS + noise.DOUBLED and len(pairs) == noise.DOUBLED
 
 
+def test_the_isf_pair_takes_the_bias_levels_as_sources_where_the_bench_holds_them():
+    bias = {"ibp": 0.39, "ibn": 0.29, "low": 0.30, "mid": 0.37, "high": 0.44}
+    setting = types.SimpleNamespace(cells="", wscale=1.0, vdd=0.7, bias=bias)
+    fit = {"ring": {"2": [3e9, 10e9, 0.0]}}
+    kicked, twin, *_ = noise.isf_decks(setting, fit, 2, 0.37)
+    for text in (kicked, twin):
+        assert "Vbiasibn ibn 0 0.29" in text and "Vbiasvpre vpre 0 0.37" in text
+        assert not any(line.startswith("xbias ") for line in text.splitlines())
+    plain = noise.isf_decks(types.SimpleNamespace(cells="", wscale=1.0, vdd=0.7), fit, 2, 0.37)[0]
+    assert any(line.startswith("xbias ") for line in plain.splitlines())
+
+
 def test_isf_run_runs_both_decks_and_times_each(monkeypatch, tmp_path):
     setting = types.SimpleNamespace(cells="", wscale=1.0, vdd=0.7, header="", folder=tmp_path)
 
