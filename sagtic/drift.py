@@ -159,6 +159,9 @@ def end_fits(setting, own, log, workers, settings=None):
             if not isinstance(lock, int):
                 lock = searched[temp][12]
             extra["regulator"] = regulator_fit(settings[temp], points, lock)
+            runs_at_lock = [points[lock, level] for level in fitting.LEVELS]
+            extra["ring_current"] = fitting.line([run["vctrl_v"] for run in runs_at_lock],
+                                                 [run["ring_a"] for run in runs_at_lock])
             fits[temp] = end_fit(settings[temp], runs[temp], points, extra)
             log(f"fit at {temp:g} C: bands {sorted(fits[temp]['ring'], key=int)} at three levels, "
                 f"{sorted(fits[temp]['ring_mid_hz'], key=int)} at vpre mid alone, search bands {searched[temp]}")
