@@ -186,7 +186,7 @@ class ScaledError(RuntimeError):
 
 def own_locks(model, setting, fit, locks):
     """{("", N, band): lock case} of every lock point that the band choice can leave at the corner's own temperature."""
-    return {("", divide, band): {"setting": setting, "fit": fit, "vctrl": vctrl,
+    return {("", divide, band): {"setting": setting, "fit": fit, "vctrl": vctrl, "temp": float(fit["temp"]),
                                  "codes": band_codes(model, fit, divide, band),
                                  "icode": nominal_code(model, fit, divide, band)} for divide, band, vctrl in locks}
 
@@ -199,7 +199,8 @@ def drift_locks(model, setting, fits, settings, cases):
         start, end = case["calibrated_c"], case["run_c"]
         key = ("hot" if end > start else "cold", case["divide"], case["band"])
         if key not in found:
-            found[key] = {"setting": settings.get(end, setting), "fit": fits[end], "vctrl": case["vctrl_v"], "codes": [],
+            found[key] = {"setting": settings.get(end, setting), "fit": fits[end], "vctrl": case["vctrl_v"],
+                          "temp": float(end), "codes": [],
                           "icode": nominal_code(model, fits[start], case["divide"], case["band"])}
         found[key]["codes"].append(case["icode"])
     return found
@@ -214,11 +215,12 @@ def random_jitter(model, noise, setting, fit, locks, drifted=None):
     """The estimate at every lock point that the band choice can leave, and at every drift case given, worst over
     the icodes that calibration can return there, and the worst of those.
 
-    The ring's ISF transient is most of the cost, so the noise sources are measured in full only at the worst lock
-    point. The first is the one that R1's noise alone makes worst. Every other lock point takes each measured set
-    scaled to its own frequency (scaled_sources), and one whose estimate then lies above every measured figure is
-    measured in turn, so that the figure always comes from a full run. Such a lock point's full figure must lie
-    within SCALED_TOLERANCE of its scaled estimate."""
+    The ring's ISF transient is most of the cost, so at each temperature the noise sources are measured in full only
+    at its worst lock point. The first is the one that R1's noise alone makes worst. Every other lock point at that
+    temperature takes each set measured there scaled to its own frequency (scaled_sources), and one whose estimate
+    then lies above every measured figure is measured in turn, so that each figure's worst comes from a full run.
+    Such a lock point's full figure must lie within SCALED_TOLERANCE of its scaled estimate. Sources measured at one
+    temperature do not stand in at another: at tt a drift case at 125 C read 23% above the 25 C sources scaled."""
     cases = own_locks(model, setting, fit, locks) | (drifted or {})
     thermal = thermal_sources(noise, fit)
 
@@ -226,30 +228,33 @@ def random_jitter(model, noise, setting, fit, locks, drifted=None):
         case = cases[key]
         return worst_estimate(model, case["fit"], sources, key[1], key[2], case["codes"])
 
-    chosen = max(cases, key=lambda key: estimate(key, thermal)["rj_ps"])
     measured, figures, shared, checks = {}, {}, {}, {}
-    while chosen is not None:
-        case = cases[chosen]
-        measured[chosen] = noise.measure_noise(case["setting"], case["fit"], chosen[2], case["vctrl"], case["icode"],
-                                               shared=shared if case["setting"] is setting else None)
-        if chosen in figures:
-            checks[chosen] = figures[chosen]["rj_ps"]
-        for key in cases:
-            if key in measured:
-                sets = [measured[key]]
-            else:
-                sets = [scaled_sources(sources, key[1] * fit["fref"]) for sources in measured.values()]
-            figures[key] = max((estimate(key, sources) for sources in sets), key=lambda result: result["rj_ps"])
-        ceiling = max(figures[key]["rj_ps"] for key in measured)
-        above = [key for key in cases if key not in measured and figures[key]["rj_ps"] > ceiling]
-        chosen = max(above, key=lambda key: figures[key]["rj_ps"]) if above else None
+    for temp in sorted({case["temp"] for case in cases.values()}):
+        group = [key for key in cases if cases[key]["temp"] == temp]
+        chosen = max(group, key=lambda key: estimate(key, thermal)["rj_ps"])
+        while chosen is not None:
+            case = cases[chosen]
+            measured[chosen] = noise.measure_noise(case["setting"], case["fit"], chosen[2], case["vctrl"],
+                                                   case["icode"], shared=shared if case["setting"] is setting else None)
+            if chosen in figures:
+                checks[chosen] = figures[chosen]["rj_ps"]
+            done = [key for key in group if key in measured]
+            for key in group:
+                if key in measured:
+                    sets = [measured[key]]
+                else:
+                    sets = [scaled_sources(measured[other], key[1] * fit["fref"]) for other in done]
+                figures[key] = max((estimate(key, sources) for sources in sets), key=lambda result: result["rj_ps"])
+            ceiling = max(figures[key]["rj_ps"] for key in done)
+            above = [key for key in group if key not in measured and figures[key]["rj_ps"] > ceiling]
+            chosen = max(above, key=lambda key: figures[key]["rj_ps"]) if above else None
     (setting.folder / "noise.json").write_text(
         json.dumps({lock_name(key): sources for key, sources in measured.items()}, indent=1, default=float) + "\n")
 
     print("# random jitter is an estimate from the ring's ISF and .noise of the schematic, sources measured at "
-          + ", ".join(lock_name(key) for key in measured)
-          + ("" if len(measured) == len(cases) else ", the other lock points taking those sources scaled to their "
-             "own ring frequency"))
+          + ", ".join(f"{lock_name(key)} ({cases[key]['temp']:g} C)" for key in measured)
+          + ("" if len(measured) == len(cases) else ", the other lock points taking the sources of their own "
+             "temperature scaled to their own ring frequency"))
     for key, figure in figures.items():
         report(f"rj_ps_{lock_name(key)}", float(figure["rj_ps"]))
     for key, scaled in checks.items():
@@ -257,7 +262,7 @@ def random_jitter(model, noise, setting, fit, locks, drifted=None):
         report(f"rj_scaled_error_pct_{lock_name(key)}", 100 * step, 2)
         if not abs(step) <= SCALED_TOLERANCE:
             raise ScaledError(f"{lock_name(key)} measured in full gives {figures[key]['rj_ps']:.4f} ps against "
-                                   f"{scaled:.4f} ps from scaled sources, past {SCALED_TOLERANCE:.0%}")
+                              f"{scaled:.4f} ps from scaled sources, past {SCALED_TOLERANCE:.0%}")
     worst = max(figures.values(), key=lambda result: result["rj_ps"])
     print(f"# random jitter worst at N = {worst['divide']}, band {worst['band']}, vctrl {worst['vctrl_v']:.4f} V, "
           f"icode {worst['icode']}")

@@ -160,6 +160,22 @@ def test_random_jitter_fails_when_a_full_run_leaves_its_scaled_estimate(tmp_path
         run_random(fit, {4: slow, 3: slow}, tmp_path, monkeypatch)
 
 
+def test_random_jitter_measures_each_temperature_on_its_own_sources(tmp_path, monkeypatch):
+    fit = banded(SLOWER)
+    hot = dict(fit, temp=125.0)
+    sources = Sources({3: white(fit), 4: white(fit)})
+    monkeypatch.setattr(bench, "DIVIDES", (12,))
+    setting = types.SimpleNamespace(folder=tmp_path)
+    elsewhere = types.SimpleNamespace(folder=tmp_path / "hot")
+    drifted = {("hot", 12, 3): {"setting": elsewhere, "fit": hot, "vctrl": model.lock_vctrl(hot, 3, 12), "temp": 125.0,
+                                "codes": bench.band_codes(model, hot, 12, 3), "icode": bench.nominal_code(model, hot, 12, 3)}}
+    bench.random_jitter(model, sources, setting, fit, bench.reachable_locks(model, fit), drifted)
+    assert len(sources.calls) == 2 and 3 in sources.calls
+    # the other temperature's measurement keeps its logic stage runs apart
+    assert sorted(shared is None for shared in sources.shared) == [False, True]
+    assert set(json.loads((tmp_path / "noise.json").read_text())) == {"n12_b3_hot", f"n12_b{sources.calls[0]}"}
+
+
 def test_random_jitter_hands_every_lock_point_the_same_shared_runs(tmp_path, monkeypatch):
     fit = banded(SLOWER)
     slow, moved = slow_sources(fit)
