@@ -3,7 +3,7 @@ LEAVES := $(wildcard xschem/*/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/leaf/%.spice,$(LEAVES))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all netlists test unit loop tuning-plot plots clean behavioural logic model fit-tt seed-calibration drift repeats blocks crossings wireload
+.PHONY: all netlists test unit loop tuning-plot plots clean behavioural logic model fit-tt seed-calibration drift repeats blocks crossings wireload bias-match
 
 all: netlists
 
@@ -67,6 +67,11 @@ seed-calibration: netlists
 drift: netlists
 	@mkdir -p build/drift
 	$(PYTHON) -m sagtic.drift > build/drift/table.txt
+
+# spread of the pump unit against each gain step over 32 seeds of 10 mV device offsets in the bias, tt and 25 C
+bias-match: netlists
+	@mkdir -p build/biasmatch
+	$(PYTHON) -m sagtic.biasmatch --out build/biasmatch/result.json | tee build/biasmatch/table.txt
 
 repeats: netlists
 	$(PYTHON) -m sagtic.repeats --corner ss --held --repeats 2 --band 2 --start 0.3221 --gain 10.7e9 --out sweep_r2

@@ -19,7 +19,7 @@ Vband0 band0 0 {vdd*(band-2*floor(band/2))}
 Vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vband2 band2 0 {vdd*floor(band/4)}
 
-xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
+xbias vdd 0 en vsel0 vsel1 ibp ibn ibpump vpre bias
 xregulator vdd 0 en vctrl vreg ibn regulator wscale={wscale}
 xfilter vctrl vpre pre 0 loopfilter
 xring ringsupply 0 band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring wscale={wscale}

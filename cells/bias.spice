@@ -2,18 +2,24 @@
 .include "../build/leaf/bias/bias_core.spice"
 .include "../build/leaf/bias/bias_select.spice"
 .include "../build/leaf/bias/bias_buffer.spice"
+.include "../build/leaf/bias/bias_ptat.spice"
+.include "../build/leaf/bias/bias_pump.spice"
+.include "../build/leaf/bias/bias_step.spice"
 
-.subckt bias vdd vss en vsel0 vsel1 ibp ibn vpre wscale=1
+.subckt bias vdd vss en vsel0 vsel1 ibp ibn ibpump vpre wscale=1
 
 xenable en enb vdd vss bias_inv
 
-* preset ladder, taps at 0.6286, 0.5286 and 0.4286 of vdd
-* eight fins keep the switch drop under 1 mV at the 1 uA of both dividers
-Nladder top enb vdd vdd pmos_lvt l=20n nfin=8
-Rtop top tap44 {520k*rspread}
-Rtap44 tap44 tap37 {140k*rspread}
-Rtap37 tap37 tap30 {140k*rspread}
-Rtap30 tap30 vss {600k*rspread}
+* preset ladder. the divider sets the mid tap at 0.5286 of vdd, and a copy of the ptat unit, sourced into tap44 and
+* sunk from tap30, flows through rhigh and rlow alone, so the steps are the unit times a resistor of the filter's kind
+* and stay free of rspread. 35k keeps the mid tap within about 4 mV rms of the divider under the copies' offsets.
+* 128 fins keep the switch drop under 1 mV at the divider's 20 uA
+Nladder top enb vdd vdd pmos_lvt l=20n nfin=128
+Rupper top tap37 {16.5k*rspread}
+Rlower tap37 vss {18.5k*rspread}
+* four units through 7.05k give 70 mV steps at tt and 25 C
+Rhigh tap44 tap37 {7.05k*rspread}
+Rlow tap37 tap30 {7.05k*rspread}
 
 * reference divider, 0.3 of vdd, kept apart from the ladder so rtilt leaves the preset taps alone
 Rreftop top vref {980k*rspread}
@@ -28,10 +34,16 @@ Rref vref vss {420k*rspread}
 xcore vdd vss en enb vref vrb ibp ibn bias_core
 * 86k rather than 84k because rtilt lifts vref by about 5 mV
 Rb vrb vss {86k*rspread}
-* rtilt raises vref with the unit diode voltage, so the unit current falls slightly
-* as rspread rises. This cancels the output conductance of the uncascoded ibn mirrors
-* in the pump, which would otherwise leave about 0.8% of spread in icp*r1 at ss.
+* rtilt raises vref with the unit diode voltage, so the unit current falls slightly as rspread rises. It was sized
+* against the pump mirrors' output conductance, and stays now that the pump takes ibpump so that the regulator's
+* unit is the one it was characterised with
 Rtilt ibn vref {2Meg*rspread}
+
+* pump unit proportional to absolute temperature (ibpump), which the ring gain's fall with temperature cancels,
+* and its copies for the steps. the regulator and the buffer keep the unit that follows vdd (ibn)
+xptat vdd vss en enb ngate bias_ptat
+xpump vdd vss en enb ngate pgate ibpump bias_pump
+xstep vdd vss ngate pgate tap44 tap30 bias_step
 
 * preset level
 xselect vdd vss vsel0 vsel1 tap30 tap37 tap44 preset bias_select
@@ -48,5 +60,6 @@ Ctap30 tap30 vss {0.15f*wscale}
 Cvref vref vss {0.15f*wscale}
 Cvrb vrb vss {0.15f*wscale}
 Cpreset preset vss {0.15f*wscale}
+Cngate ngate vss {0.15f*wscale}
 
 .ends bias

@@ -2,9 +2,9 @@
 .subckt sagtic_pll vdd vss ref en pfden pre vsel0 vsel1 band0 band1 band2 icode0 icode1 icode2 icode3 icode4
 + nsel0 nsel1 rstb i ib q qb div wide wscale=1
 
-xbias vdd vss en vsel0 vsel1 ibp ibn vpre bias
+xbias vdd vss en vsel0 vsel1 ibp ibn ibpump vpre bias
 xpfd vdd vss ref div pfden up upb dn dnb wide pfd
-xpump vdd vss up upb dn dnb vctrl icode0 icode1 icode2 icode3 icode4 ibn chargepump
+xpump vdd vss up upb dn dnb vctrl icode0 icode1 icode2 icode3 icode4 ibpump chargepump
 xfilter vctrl vpre pre vss loopfilter
 xregulator vdd vss en vctrl vreg ibn regulator wscale={wscale}
 xring vreg vss band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring wscale={wscale}
@@ -15,6 +15,7 @@ xdivider vdd vss divclk nsel0 nsel1 rstb div divider
 * wscale reaches only the nets that the ring, regulator and buffers drive
 cibp ibp vss 0.15f
 cibn ibn vss 0.15f
+cibpump ibpump vss 0.15f
 cvpre vpre vss 0.15f
 cup up vss 0.15f
 cupb upb vss 0.15f

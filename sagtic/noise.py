@@ -438,12 +438,12 @@ def ring_path(setting, band, vctrl, supply=None):
     lines = [setting.cells, wire_param(setting), ".option method=trap", supply or "Vdd vdd 0 {vdd}"]
     lines += levels(setting, band)
     lines += [f"Vhold hold 0 {vctrl:.6f}",
-              "xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias", "xfilter vctrl hold pre 0 loopfilter",
+              "xbias vdd 0 en vsel0 vsel1 ibp ibn ibpump vpre bias", "xfilter vctrl hold pre 0 loopfilter",
               "xregulator vdd 0 en vctrl vreg ibn regulator wscale={wscale}", "Vring vreg ring 0",
               "xring ring 0 band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring wscale={wscale}",
               "xbuffer vdd 0 vreg p1 n1 p2 n2 p3 n3 p4 n4 i ib q qb divclk qbuffer wscale={wscale}", "Cvpre vpre 0 1p"]
     lines += [f"Cload{name} {name} 0 {LOAD_F:g}" for name in ("i", "ib", "q", "qb")]
-    lines += [f"Cwire{net} {net} 0 0.15f" for net in ("ibp", "ibn", "vctrl", "vreg") + TAPS]
+    lines += [f"Cwire{net} {net} 0 0.15f" for net in ("ibp", "ibn", "ibpump", "vctrl", "vreg") + TAPS]
     lines += ["Cdivclk divclk 0 1f"]
     # a running snapshot on the taps makes the operating point unique and starts the ring at once
     high = {"p1": 1, "n2": 1, "n3": 1, "n4": 1}
@@ -595,10 +595,10 @@ def pump_deck(setting, icode, vctrl):
     lines += ["Bhigh high 0 v=v(vdd)", "Vlow low 0 0"]
     for copy, down in (("net", 1), ("up", 0)):
         dn, dnb = ("high", "low") if down else ("low", "high")
-        lines += [f"xbias{copy} vdd 0 en vsel0 vsel1 ibp{copy} ibn{copy} vpre{copy} bias", f"Cvpre{copy} vpre{copy} 0 1p",
-                  f"xpump{copy} vdd 0 high low {dn} {dnb} out{copy} icode0 icode1 icode2 icode3 icode4 ibn{copy} chargepump",
+        lines += [f"xbias{copy} vdd 0 en vsel0 vsel1 ibp{copy} ibn{copy} ibpump{copy} vpre{copy} bias", f"Cvpre{copy} vpre{copy} 0 1p",
+                  f"xpump{copy} vdd 0 high low {dn} {dnb} out{copy} icode0 icode1 icode2 icode3 icode4 ibpump{copy} chargepump",
                   f"Vsense{copy} out{copy} hold 0", f"Hsense{copy} sense{copy} 0 Vsense{copy} 1",
-                  f"Cibn{copy} ibn{copy} 0 0.15f", f"Cibp{copy} ibp{copy} 0 0.15f"]
+                  f"Cibn{copy} ibn{copy} 0 0.15f", f"Cibpump{copy} ibpump{copy} 0 0.15f", f"Cibp{copy} ibp{copy} 0 0.15f"]
     lines += [f"Vhold hold 0 {vctrl:.6f}"]
     lines += noise_control("v(sensenet)", "vdd", [[]], start=1e3, stop=10e9)[:-2]
     lines += [f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}", "let net = mag(i(vsensenet))", "let up = mag(i(vsenseup))",
@@ -640,10 +640,10 @@ def regulator_deck(setting, fit, vctrl, extra=0.0):
     current = ring_current(fit, vctrl) + extra
     lines = [setting.cells, wire_param(setting), "Vdd vdd 0 {vdd} ac 1"]
     lines += control_bits(0)
-    lines += ["xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias", "Cvpre vpre 0 1p", f"Vctrl vctrl 0 {vctrl:.6f}",
+    lines += ["xbias vdd 0 en vsel0 vsel1 ibp ibn ibpump vpre bias", "Cvpre vpre 0 1p", f"Vctrl vctrl 0 {vctrl:.6f}",
               "xregulator vdd 0 en vctrl vreg ibn regulator wscale={wscale}",
               f"Bring vreg 0 i={current:.6e}+{conductance:.6e}*(v(vreg)-{vctrl:.6f})",
-              "Cibn ibn 0 0.15f", "Cibp ibp 0 0.15f", "Cvreg vreg 0 0.15f"]
+              "Cibn ibn 0 0.15f", "Cibpump ibpump 0 0.15f", "Cibp ibp 0 0.15f", "Cvreg vreg 0 0.15f"]
     lines += noise_control("v(vreg)", "vdd", [[]], start=1e3, stop=10e9)[:-2]
     lines += [f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}", "let transfer = mag(v(vreg))", 'echo "vdd_to_vreg = $&transfer"',
               "op", "let level = v(vreg)", 'echo "vreg_v = $&level"', "rusage time", ".endc"]

@@ -74,8 +74,8 @@ def circuit(count, band, level, vdd, regulated=True):
     top += [f"V{name} {name} 0 {vdd * bit}" for name, bit in bits.items()]
     if regulated:
         top += [f"Ven en 0 {vdd}", "Vsel0 vsel0 0 0", "Vsel1 vsel1 0 0", f"Vtune vctrl 0 {level:.6f}",
-                "xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias", "xregulator vdd 0 en vctrl vreg ibn regulator"]
-        top += [f"Cwire{net} {net} 0 0.15f" for net in ("ibp", "ibn", "vpre", "vreg")]
+                "xbias vdd 0 en vsel0 vsel1 ibp ibn ibpump vpre bias", "xregulator vdd 0 en vctrl vreg ibn regulator"]
+        top += [f"Cwire{net} {net} 0 0.15f" for net in ("ibp", "ibn", "ibpump", "vpre", "vreg")]
     else:
         top += [f"Vtune vreg 0 {level:.6f}"]
     top += ["xring vreg 0 band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring",

@@ -21,11 +21,11 @@ xselect02 select0_mid vsel0 drive 0 bias_inv
 xselect11 select1_in select1_mid drive 0 bias_inv
 xselect12 select1_mid vsel1 drive 0 bias_inv
 
-xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
+xbias vdd 0 en vsel0 vsel1 ibp ibn ibpump vpre bias
 
-* ibn load, a stand-in of the pump and regulator mirrors (60 fins of gate)
+* ibpump load, a stand-in of the pump mirrors, and ibn load, of the regulator and buffer mirrors
 * the 18-unit pump mirror sinks through r1 from a node near mid-window vctrl
-Npump pump ibn 0 0 nmos_lvt l=40n nfin=36
+Npump pump ibpump 0 0 nmos_lvt l=40n nfin=36
 R1 r1_top pump {2.5k*rspread}
 Vr1 r1_top 0 0.46
 Nrest rest ibn 0 0 nmos_lvt l=40n nfin=24
@@ -42,6 +42,7 @@ Cvsel0 vsel0 0 0.15f
 Cvsel1 vsel1 0 0.15f
 Cibp ibp 0 0.15f
 Cibn ibn 0 0.15f
+Cibpump ibpump 0 0.15f
 Cvpre vpre 0 0.15f
 
 .tran 1p 1300n 0 1p
@@ -69,6 +70,21 @@ set final00 = "$&level"
 echo "unit_ua = $&unit"
 echo "power_mw = $&power"
 echo "vpre_v00 = $&level"
+
+* ptat unit, the pump diodes' current a unit of two fins, and its copies in the steps
+let pumpdiodes = @n.xbias.xpump.nunit1[ids]+@n.xbias.xpump.nunit2[ids]+@n.xbias.xpump.nunit3[ids]+@n.xbias.xpump.nunit4[ids]+@n.xbias.xpump.nunit5[ids]+@n.xbias.xpump.nunit6[ids]+@n.xbias.xpump.nunit7[ids]+@n.xbias.xpump.nunit8[ids]
+let source = -(@n.xbias.xstep.nsource1[ids]+@n.xbias.xstep.nsource2[ids]+@n.xbias.xstep.nsource3[ids]+@n.xbias.xstep.nsource4[ids]+@n.xbias.xstep.nsource5[ids]+@n.xbias.xstep.nsource6[ids]+@n.xbias.xstep.nsource7[ids]+@n.xbias.xstep.nsource8[ids]+@n.xbias.xstep.nsource9[ids]+@n.xbias.xstep.nsource10[ids]+@n.xbias.xstep.nsource11[ids]+@n.xbias.xstep.nsource12[ids]+@n.xbias.xstep.nsource13[ids]+@n.xbias.xstep.nsource14[ids]+@n.xbias.xstep.nsource15[ids]+@n.xbias.xstep.nsource16[ids])
+let sink = @n.xbias.xstep.nsink1[ids]+@n.xbias.xstep.nsink2[ids]+@n.xbias.xstep.nsink3[ids]+@n.xbias.xstep.nsink4[ids]+@n.xbias.xstep.nsink5[ids]+@n.xbias.xstep.nsink6[ids]+@n.xbias.xstep.nsink7[ids]+@n.xbias.xstep.nsink8[ids]+@n.xbias.xstep.nsink9[ids]+@n.xbias.xstep.nsink10[ids]+@n.xbias.xstep.nsink11[ids]+@n.xbias.xstep.nsink12[ids]+@n.xbias.xstep.nsink13[ids]+@n.xbias.xstep.nsink14[ids]+@n.xbias.xstep.nsink15[ids]+@n.xbias.xstep.nsink16[ids]
+let ptat = pumpdiodes/4*1e6
+let up = (v(xbias.tap44)-v(xbias.tap37))*1e3
+let down = (v(xbias.tap37)-v(xbias.tap30))*1e3
+let ratio_up = pumpdiodes/source
+let ratio_down = pumpdiodes/sink
+echo "ptat_unit_ua = $&ptat"
+echo "step_up_mv = $&up"
+echo "step_down_mv = $&down"
+echo "unit_step_up_ratio = $&ratio_up"
+echo "unit_step_down_ratio = $&ratio_down"
 alterparam select0=1
 reset
 op

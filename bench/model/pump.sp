@@ -12,7 +12,7 @@ Vsel0 vsel0 0 0
 Vsel1 vsel1 0 0
 * the bias mirror starts near its working level, because at -40 C the operating point does not solve otherwise
 .nodeset v(ibn)=0.3
-xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
+xbias vdd 0 en vsel0 vsel1 ibp ibn ibpump vpre bias
 
 * switch and code inputs through 1 kohm, set by alter below
 Vup upsource 0 0
@@ -34,7 +34,7 @@ Rcode2 code2 icode2 1k
 Rcode3 code3 icode3 1k
 Rcode4 code4 icode4 1k
 
-xpump vdd 0 up upb dn dnb vctrl icode0 icode1 icode2 icode3 icode4 ibn chargepump
+xpump vdd 0 up upb dn dnb vctrl icode0 icode1 icode2 icode3 icode4 ibpump chargepump
 
 * vctrl held at vpre, which the first operating point finds
 Vhold vctrl 0 0.37

@@ -10,7 +10,7 @@ Ven ensource 0 {vdd}
 Ren ensource en 1k
 Vsel0 vsel0 0 0
 Vsel1 vsel1 0 0
-xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
+xbias vdd 0 en vsel0 vsel1 ibp ibn ibpump vpre bias
 
 Vctrl vctrl 0 dc 0.37 ac 1
 xregulator vdd 0 en vctrl vreg ibn regulator wscale={wscale}

@@ -18,7 +18,7 @@ xenable2 enablemid en vdd 0 bias_inv
 xpreset1 presetsource presetmid vdd 0 bias_inv
 xpreset2 presetmid pre vdd 0 bias_inv
 
-xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
+xbias vdd 0 en vsel0 vsel1 ibp ibn ibpump vpre bias
 xfilter vctrl vpre pre 0 loopfilter
 xregulator vdd 0 en vctrl vreg ibn regulator wscale={wscale}
 

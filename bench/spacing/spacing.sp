@@ -16,7 +16,7 @@ Vband2 band2 0 {vdd*floor(band/4)}
 * vctrl sits dvctrl above the selected preset level, where calibration counts the ring
 Vtune vctrl vpre {dvctrl}
 
-xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
+xbias vdd 0 en vsel0 vsel1 ibp ibn ibpump vpre bias
 xregulator vdd 0 en vctrl vreg ibn regulator wscale={wscale}
 xring vreg 0 band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring wscale={wscale}
 xbuffer vdd 0 vreg p1 n1 p2 n2 p3 n3 p4 n4 i ib q qb divclk qbuffer wscale={wscale}

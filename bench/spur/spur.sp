@@ -27,9 +27,9 @@ Vcode2 icode2 0 {vdd*code2}
 Vcode3 icode3 0 {vdd*code3}
 Vcode4 icode4 0 {vdd*code4}
 
-xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
+xbias vdd 0 en vsel0 vsel1 ibp ibn ibpump vpre bias
 xpfd vdd 0 ref div pfden up upb dn dnb wide pfd
-xpump vdd 0 up upb dn dnb vctrl icode0 icode1 icode2 icode3 icode4 ibn chargepump
+xpump vdd 0 up upb dn dnb vctrl icode0 icode1 icode2 icode3 icode4 ibpump chargepump
 xfilter vctrl vpre pre 0 loopfilter
 xregulator vdd 0 en vctrl vreg ibn regulator wscale={wscale}
 
