@@ -81,13 +81,34 @@ def summary(nominal, seeds):
     return table
 
 
+TEMPERATURES = (-40, 25, 125)
+
+
+def corner_table(jobs):
+    points = [(corner, temp) for corner in spice.corners() for temp in TEMPERATURES]
+    try:
+        with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+            rows = list(pool.map(lambda point: run(None, point[0], point[1], FOLDER / f"t{point[1]}"), points))
+    except spice.SimulationError as error:
+        print(error, file=sys.stderr)
+        return 1
+    print("corner temp unit_ua step_up_mv step_down_mv mid_v unit_to_step_up unit_to_step_down")
+    for (corner, temp), row in zip(points, rows):
+        print(f"{corner} {temp} {row['diodes'] / 4 * 1e6:.4f} {row['up'] * 1e3:.2f} {row['down'] * 1e3:.2f} "
+              f"{row['mid']:.4f} {row['diodes'] / row['source']:.4f} {row['diodes'] / row['sink']:.4f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="unit-to-step spread of the bias under device offsets")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", default=str(FOLDER / "result.json"))
+    parser.add_argument("--table", action="store_true", help="the figures without offsets at every corner and temperature")
     args = parser.parse_args(argv)
+    if args.table:
+        return corner_table(args.jobs)
     try:
         nominal = run(None, args.corner, args.temp)
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
