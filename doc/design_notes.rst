@@ -907,6 +907,121 @@ A third pass looked for the cause (branch wip-ptat-bias-3, schematic). ``make op
 
 On the 6c436f9 core the loop model holds through a drift. ``make drift`` there gives 9.88 to 11.06 MHz at tt, 8.52 to 12.36 MHz at ss and 9.92 to 11.22 MHz at ff over every N and code calibrated at one end and run at the other, with at most 1.08, 0.93 and 1.51 dB of peaking, against 5.60 to 22.17 MHz with the present bias. The part without offsets keeps its band and code over temperature within one step at tt (7, 8 and 8 at -40 C against 7, 8 and 7 at 125 C, N = 10, 12, 14) and ff (10, 9 and 10 against 9, 9 and 10) and within two at ss (7 and 10 against 8 and 12, N = 12 and 14), except at ss and N = 10, where it takes band 0 with code 3 at -40 C and band 1 with code 8 at 125 C. The model bench with drift cases at tt (``signoff sim`` on that commit) kept its own figures (bandwidth 9.88 to 11.06 MHz with the drift cases, random jitter 2.48 ps) but took 2,933 CPU-s against 1,764: 573 for the drift fits at both ends, and the larger bias adds its 97 devices to every ring-path run (random jitter 1,054 against 703 CPU-s). The cell stays out of the design, since one point of 774 still fails and matching has to come back from device area, and its CPU has to fit CI before the drift cases can go in.
 
+Pump unit proportional to absolute temperature
+----------------------------------------------
+
+The bias now gives the pump its own unit (ibpump), proportional to absolute temperature, while the regulator and the preset buffer keep the unit that follows vdd (ibn). A core of two 8-fin nmos_lvt diodes against eight 16-fin devices (l = 100 nm, ratio 8) forces VT·ln 8 across Rptat (24.5 kOhm), at about 0.16 and 0.02 uA a fin, far above the 1 to 20 nA a fin of the earlier cores. The core's pmos mirror is four 2-fin l = 200 nm devices a branch, with 51 and 40 kOhm in the drains of the load and the copy, so that their drains sit near that of the diode and the ratio holds over corners. A start-up device pulls the pmos gate down while a detector on the core diode sees no current, and a running core holds the detector's node within 15 mV of ground, so the start-up device is off.
+
+Every mirror after the core is a cell of one 1-fin l = 40 nm slvt device with 100 kOhm of source resistor, a quarter unit each. The drop of 62 mV at 25 C halves the offset gain of the bare device and leaves the step source cells saturated at the high tap at ss and 125 C. An nmos reference drives 16 feed cells into a 16-cell pmos reference. From it 16 cells feed eight 1-fin nmos_lvt l = 40 nm diodes (ibpump, four units at the pump mirrors' current a fin) and 16 cells source four units into tap44. Sixteen nmos cells sink four units from tap30. The divider (16.5 and 18.5 kOhm) sets tap37, and the copies flow through 7.05 kOhm above and below it alone, so both steps are four units times a resistor of the filter's kind, and Icp·R1 and the steps are free of rspread. Resistors of 10 and 12 kOhm bring the feed and pump cell drains near those of the references and the source cells.
+
+The table is from ``python3 -m sagtic.biasmatch --table`` on commit 1334863 (schematic, operating points without offsets, select code 00). The unit is the current of the pump diodes per two fins, and the ratios are the pump diodes' current over the source and sink copies.
+
+.. list-table:: PTAT unit and preset steps, schematic
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Unit (uA)
+     - High less mid (mV)
+     - Mid less low (mV)
+     - Mid (V)
+     - Unit to step up
+     - Unit to step down
+   * - tt, -40 C
+     - 1.9545
+     - 54.85
+     - 54.74
+     - 0.3696
+     - 1.0049
+     - 1.0070
+   * - tt, 25 C
+     - 2.4915
+     - 69.87
+     - 69.79
+     - 0.3695
+     - 1.0057
+     - 1.0067
+   * - tt, 125 C
+     - 3.3343
+     - 92.95
+     - 93.36
+     - 0.3688
+     - 1.0116
+     - 1.0072
+   * - ss, -40 C
+     - 1.5851
+     - 53.56
+     - 53.67
+     - 0.3508
+     - 1.0014
+     - 0.9994
+   * - ss, 25 C
+     - 2.0121
+     - 68.01
+     - 68.26
+     - 0.3506
+     - 1.0012
+     - 0.9975
+   * - ss, 125 C
+     - 2.6490
+     - 89.46
+     - 90.56
+     - 0.3494
+     - 1.0020
+     - 0.9899
+   * - ff, -40 C
+     - 2.5069
+     - 56.11
+     - 55.81
+     - 0.3883
+     - 1.0079
+     - 1.0134
+   * - ff, 25 C
+     - 3.1978
+     - 71.53
+     - 71.20
+     - 0.3883
+     - 1.0085
+     - 1.0132
+   * - ff, 125 C
+     - 4.3108
+     - 95.77
+     - 95.64
+     - 0.3880
+     - 1.0155
+     - 1.0168
+
+From -40 to 125 C the unit rises 1.706, 1.671 and 1.720 times at tt, ss and ff, and the unit-to-step ratios move by at most 1.0% over temperature at any corner. At ss and 125 C the low level is 0.259 V, below the window, as with every unit that follows temperature at that corner. Every one of the nine operating points solves from ngspice's own start.
+
+``make bias-match`` (python3 -m sagtic.biasmatch, commit 1334863, schematic) gives every device of the bias its own 10 mV-sigma DELVTRAND for seeds 1 to 32 and solves the operating point at tt and 25 C.
+
+.. list-table:: Spread over 32 seeds, tt and 25 C, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - rms spread
+   * - Unit to step up
+     - 1.0111
+     - 3.43%
+   * - Unit to step down
+     - 0.9995
+     - 4.17%
+   * - Unit to the mean of both steps
+     - 1.0049
+     - 3.21%
+   * - Unit
+     - 2.510 uA
+     - 18.4%
+   * - Mid tap
+     - 1.07 mV below its value without offsets
+     - 3.76 mV
+
+Both steps are within 5% rms but above 2.8%. Offsets of one group at a time show where the spread comes from. The pump cells and the source cells each give about 1.9% to the step up. The step down also takes the feed cells (2.5%), the pmos reference (2.5%) and the sink cells (2.7%), because the sink copies the nmos reference while the pump copies the pmos one. A sink that a feedback on tap37 sets equal to the source copy would give both steps the source copy alone. The ratios above take the unit as the current that the bias drives into the pump diodes. An offset-free pump mirror device on ibpump also sees the offsets of the eight diodes, and its ratio to the mean step spreads by 8.4%, because the pump mirrors run at 1.25 uA a fin (l = 40 nm), where 10 mV moves the current by about 23%. That share is set by the pump mirror's current density and is not reduced by the bias.
+
+``python3 -m sagtic.biasmatch --decks -40`` (commit COMMIT, schematic) runs the model ring deck (bands 2 and 6 at vpre mid), the model pump deck (65 operating points) and the model regulator deck at tt and ss at -40 C, each from ngspice's own start with the corner's header at -40 C. RESULT
+
+The bias cell bench prints the new unit and the steps as ptat_unit_ua, step_up_mv, step_down_mv, unit_step_up_ratio and unit_step_down_ratio, and its Icp·R1 figures now come from a pump stand-in on ibpump.
+
 Model fit
 ---------
 

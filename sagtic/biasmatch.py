@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import mismatch, spice
+from . import characterise, mismatch, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "biasmatch"
@@ -99,6 +99,28 @@ def corner_table(jobs):
     return 0
 
 
+MODEL_DECKS = ("ring2", "ring6", "pump", "regulator")
+
+
+def model_deck(corner, temp, deck):
+    """One model deck that holds the bias, from ngspice's own start at a corner and temperature, or its failure."""
+    setting = characterise.Setting(corner)
+    setting.header = spice.header(corner, temp)
+    setting.folder = FOLDER / f"decks{temp:g}" / corner
+    setting.temp = temp
+    try:
+        if deck.startswith("ring"):
+            values, _, cpu = characterise.ring_point(setting, int(deck[4:]), "mid")
+            return f"{corner} {temp:g} {deck}: solved, {values['ring_hz'] / 1e9:.5f} GHz, {cpu:.1f} CPU-s"
+        log, cpu = characterise.run_deck(setting, deck)
+    except (spice.SimulationError, characterise.fitting.FitError) as error:
+        return f"{corner} {temp:g} {deck}: FAILED {error}"
+    found = spice.values(log)
+    if not found or not all(np.isfinite(list(found.values()))) or "nan" in log.lower().split():
+        return f"{corner} {temp:g} {deck}: FAILED, figures missing or not finite"
+    return f"{corner} {temp:g} {deck}: solved, {len(found)} figures, {cpu:.1f} CPU-s"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="unit-to-step spread of the bias under device offsets")
     parser.add_argument("--corner", default="tt")
@@ -106,9 +128,16 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", default=str(FOLDER / "result.json"))
     parser.add_argument("--table", action="store_true", help="the figures without offsets at every corner and temperature")
+    parser.add_argument("--decks", type=float, metavar="TEMP", help="the model decks that hold the bias at tt and ss")
     args = parser.parse_args(argv)
     if args.table:
         return corner_table(args.jobs)
+    if args.decks is not None:
+        tasks = [(corner, args.decks, deck) for corner in ("tt", "ss") for deck in MODEL_DECKS]
+        with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
+            lines = list(pool.map(model_deck, *zip(*tasks)))
+        print("\n".join(lines))
+        return int(any("FAILED" in line for line in lines))
     try:
         nominal = run(None, args.corner, args.temp)
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
