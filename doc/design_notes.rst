@@ -1018,7 +1018,7 @@ From -40 to 125 C the unit rises 1.706, 1.671 and 1.720 times at tt, ss and ff, 
 
 Both steps are within 5% rms but above 2.8%. Offsets of one group at a time show where the spread comes from. The pump cells and the source cells each give about 1.9% to the step up. The step down also takes the feed cells (2.5%), the pmos reference (2.5%) and the sink cells (2.7%), because the sink copies the nmos reference while the pump copies the pmos one. A sink that a feedback on tap37 sets equal to the source copy would give both steps the source copy alone. The ratios above take the unit as the current that the bias drives into the pump diodes. An offset-free pump mirror device on ibpump also sees the offsets of the eight diodes, and its ratio to the mean step spreads by 8.4%, because the pump mirrors run at 1.25 uA a fin (l = 40 nm), where 10 mV moves the current by about 23%. That share is set by the pump mirror's current density and is not reduced by the bias.
 
-``python3 -m sagtic.biasmatch --decks -40`` (commit COMMIT, schematic) runs the model ring deck (bands 2 and 6 at vpre mid), the model pump deck (65 operating points) and the model regulator deck at tt and ss at -40 C, each from ngspice's own start with the corner's header at -40 C. RESULT
+``python3 -m sagtic.biasmatch --decks -40`` (commit effd89f, schematic) runs the model ring deck (bands 2 and 6 at vpre mid), the model pump deck (65 operating points) and the model regulator deck at tt and ss at -40 C, each from ngspice's own start with the corner's header at -40 C. All eight solved, with the ring at 2.92680 and 1.71503 GHz at tt and 1.74407 and 1.00130 GHz at ss, all 65 pump points and all 13 regulator figures finite.
 
 The bias cell bench prints the new unit and the steps as ptat_unit_ua, step_up_mv, step_down_mv, unit_step_up_ratio and unit_step_down_ratio, and its Icp·R1 figures now come from a pump stand-in on ibpump.
 
