@@ -910,7 +910,7 @@ On the 6c436f9 core the loop model holds through a drift. ``make drift`` there g
 Pump unit proportional to absolute temperature
 ----------------------------------------------
 
-The bias now gives the pump its own unit (ibpump), proportional to absolute temperature, while the regulator and the preset buffer keep the unit that follows vdd (ibn). A core of two 8-fin nmos_lvt diodes against eight 16-fin devices (l = 100 nm, ratio 8) forces VT·ln 8 across Rptat (24.5 kOhm), at about 0.16 and 0.02 uA a fin, far above the 1 to 20 nA a fin of the earlier cores. The core's pmos mirror is four 2-fin l = 200 nm devices a branch, with 51 and 40 kOhm in the drains of the load and the copy, so that their drains sit near that of the diode and the ratio holds over corners. A start-up device pulls the pmos gate down while a detector on the core diode sees no current, and a running core holds the detector's node within 15 mV of ground, so the start-up device is off.
+The bias now gives the pump its own unit (ibpump), proportional to absolute temperature, while the regulator and the preset buffer keep the unit that follows vdd (ibn). A core of two 8-fin nmos_lvt diodes against eight 16-fin devices (l = 100 nm, ratio 8) forces VT·ln 8 across Rptat (24.5 kOhm). The diodes run at about 0.15 uA a fin and the ratio devices at 19 nA a fin, and no device has a source resistor of its own. The core's pmos mirror is four 2-fin l = 200 nm devices a branch, with 51 and 40 kOhm in the drains of the load and the copy, so that their drains sit near that of the diode and the ratio holds over corners. A start-up device pulls the pmos gate down while a detector on the core diode sees no current, and a running core holds the detector's node within 15 mV of ground, so the start-up device is off.
 
 Every mirror after the core is a cell of one 1-fin l = 40 nm slvt device with 100 kOhm of source resistor, a quarter unit each. The drop of 62 mV at 25 C halves the offset gain of the bare device and leaves the step source cells saturated at the high tap at ss and 125 C. An nmos reference drives 16 feed cells into a 16-cell pmos reference. From it 16 cells feed eight 1-fin nmos_lvt l = 40 nm diodes (ibpump, four units at the pump mirrors' current a fin) and 16 cells source four units into tap44. Sixteen nmos cells sink four units from tap30. The divider (16.5 and 18.5 kOhm) sets tap37, and the copies flow through 7.05 kOhm above and below it alone, so both steps are four units times a resistor of the filter's kind, and Icp·R1 and the steps are free of rspread. Resistors of 10 and 12 kOhm bring the feed and pump cell drains near those of the references and the source cells.
 

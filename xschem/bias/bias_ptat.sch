@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {unit VT ln(8)/rptat: ndiode 16 fins against nratio 128 fins at the same current, about 0.16 uA a fin} 0 -250 0 0 0.3 0.3 {}
-T {and 0.02 uA a fin, weak inversion yet far above the 1 to 20 nA a fin where Newton's method failed} 0 -290 0 0 0.3 0.3 {}
+T {unit VT ln(8)/rptat: ndiode 16 fins against nratio 128 fins at the same current, about 0.15 uA a fin} 0 -250 0 0 0.3 0.3 {}
+T {in the diodes and 19 nA a fin in the ratio devices, with no source resistor on any device} 0 -290 0 0 0.3 0.3 {}
 T {l = 100n on the ratio devices keeps DIBL small over the 0.1 V between their drains} 0 -330 0 0 0.3 0.3 {}
 T {nload, nmirror and ncopy are four 2-fin 200n devices each, so that their offsets move the unit less} 0 -370 0 0 0.3 0.3 {}
 T {and their mirror holds over the drains left after rload and rcopy,} 0 -410 0 0 0.3 0.3 {}
