@@ -62,6 +62,48 @@ def merge_devices(body):
     return lines
 
 
+def merge_cells(body, ports):
+    """Body lines with degenerated cells joined: a device whose source is a node of its own, which one resistor alone
+    ties to another node, with every like cell (same drain, gate, bulk, model, fins and resistor) as one device of
+    the summed fins over one resistor of the parallel value."""
+    uses = {}
+    for _, _, line in body:
+        for token in line.split()[1:]:
+            if "=" not in token:
+                uses[token.lower()] = uses.get(token.lower(), 0) + 1
+    resistors = {}
+    for index, (_, _, line) in enumerate(body):
+        tokens = line.split()
+        if tokens[0][0].lower() == "r" and len(tokens) >= 4:
+            for near, far in ((tokens[1], tokens[2]), (tokens[2], tokens[1])):
+                resistors.setdefault(near.lower(), []).append((index, far.lower(), tokens[3]))
+    private = {port.lower() for port in ports}
+    groups, dropped = {}, set()
+    for index, (source, number, line) in enumerate(body):
+        if line[0].lower() != "n":
+            continue
+        tokens = device(line, f"{source}:{number}")
+        node = tokens[3].lower()
+        if node in private or uses.get(node) != 2 or len(resistors.get(node, [])) != 1:
+            continue
+        resistor, far, value = resistors[node][0]
+        fins, key = device_key(tokens, f"{source}:{number}")
+        cell = (tuple(token.lower() for token in (tokens[1], tokens[2], tokens[4], tokens[5])), key[1], fins, far, value)
+        groups.setdefault(cell, []).append((index, resistor))
+    changed = {}
+    for (_, _, fins, _, value), members in groups.items():
+        if len(members) < 2:
+            continue
+        (first, resistor), rest = members[0], members[1:]
+        source, number, line = body[first]
+        changed[first] = " ".join(f"nfin={fins * len(members)}" if NFIN.match(token) else token for token in line.split())
+        tokens = body[resistor][2].split()
+        changed[resistor] = " ".join(tokens[:3] + [scaled_value(value, len(members), True)] + tokens[4:])
+        dropped |= {index for pair in rest for index in pair}
+    return [(source, number, changed.get(index, line)) for index, (source, number, line) in enumerate(body)
+            if index not in dropped]
+
+
 def scalable(definition):
     return all(line[0].lower() in SCALABLE for _, _, line in definition.body)
 
@@ -134,7 +176,7 @@ def merged_text(lines):
         definition.body = merge_instances(definition.body, definitions, added)
     definitions |= added
     for definition in definitions.values():
-        definition.body = merge_devices(definition.body)
+        definition.body = merge_devices(merge_cells(definition.body, definition.ports))
     after = sum(1 for definition in definitions.values() for _, _, line in definition.body if line[0].lower() == "n")
     blocks = ["\n".join([" ".join(definition.header)] + [line for _, _, line in definition.body] + [".ends"])
               for definition in definitions.values()]

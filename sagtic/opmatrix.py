@@ -25,10 +25,10 @@ VCTRL_STEP_V = 0.3e-3
 VCTRL_POINTS = 9
 RING_STOP_S = 1e-9
 
-BIAS_VALUES = ("vpre_v", "ibn_v", "ibp_v", "supply_a")
+BIAS_VALUES = ("vpre_v", "ibn_v", "ibp_v", "ibpump_v", "supply_a")
 REGULATOR_VALUES = ("vctrl_mid_v", "vreg_mid_v", "regulator_gain", "regulator_pole_hz", "vctrl_max_v",
                     "vreg_tangent_5mv_v")
-RING_NODES = ("vctrl", "vpre", "vreg", "ibn", "ibp", "i", "q", "p1", "n1")
+RING_NODES = ("vctrl", "vpre", "vreg", "ibn", "ibp", "ibpump", "i", "q", "p1", "n1")
 RING_VALUES = tuple(f"ring_{when}_{node}_v" for when in ("start", "end") for node in RING_NODES) + ("ring_a",)
 
 BEGIN = "op_begin"

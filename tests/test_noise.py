@@ -276,7 +276,7 @@ def test_twin_deck_is_the_kicked_deck_without_the_kick_source():
 
 
 def test_the_isf_pair_takes_the_bias_levels_as_sources_where_the_bench_holds_them():
-    bias = {"ibp": 0.39, "ibn": 0.29, "low": 0.30, "mid": 0.37, "high": 0.44}
+    bias = {"ibp": 0.39, "ibn": 0.29, "ibpump": 0.30, "low": 0.30, "mid": 0.37, "high": 0.44}
     setting = types.SimpleNamespace(cells="", wscale=1.0, vdd=0.7, bias=bias)
     fit = {"ring": {"2": [3e9, 10e9, 0.0]}}
     kicked, twin, *_ = noise.isf_decks(setting, fit, 2, 0.37)

@@ -9,11 +9,12 @@ Vsel0 vsel0 0 {vdd*select0}
 Vsel1 vsel1 0 {vdd*select1}
 * the bias mirror starts near its working level, as in the pump deck
 .nodeset v(ibn)=0.3
-xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
+xbias vdd 0 en vsel0 vsel1 ibp ibn ibpump vpre bias
 
 * the outputs drive only gates and the filter's open switches in the ring path, so no load draws current here
 Cibp ibp 0 0.15f
 Cibn ibn 0 0.15f
+Cibpump ibpump 0 0.15f
 Cvpre vpre 0 0.15f
 
 .control
@@ -23,6 +24,8 @@ let level = v(ibp)
 echo "ibp_v = $&level"
 let level = v(ibn)
 echo "ibn_v = $&level"
+let level = v(ibpump)
+echo "ibpump_v = $&level"
 let level = v(vpre)
 echo "vpre_v_mid = $&level"
 

@@ -7,10 +7,11 @@ Ven ensource 0 {vdd}
 Ren ensource en 1k
 Vsel0 vsel0 0 {vdd*select0}
 Vsel1 vsel1 0 {vdd*select1}
-xbias vdd 0 en vsel0 vsel1 ibp ibn vpre bias
+xbias vdd 0 en vsel0 vsel1 ibp ibn ibpump vpre bias
 
 Cibp ibp 0 0.15f
 Cibn ibn 0 0.15f
+Cibpump ibpump 0 0.15f
 Cvpre vpre 0 0.15f
 
 .control
@@ -22,6 +23,8 @@ let level = v(ibn)
 echo "ibn_v = $&level"
 let level = v(ibp)
 echo "ibp_v = $&level"
+let level = v(ibpump)
+echo "ibpump_v = $&level"
 let current = -i(vdd)
 echo "supply_a = $&current"
 .endc
