@@ -387,8 +387,10 @@ def model_bench(args):
 def fit_only(args):
     setting = characterise.Setting(args.corner)
     try:
-        fit, cpu = characterise.characterise(setting, lambda text: print("# " + text, file=sys.stderr), args.jobs)
-    except (characterise.spice.SimulationError, fitting.FitError, OSError) as error:
+        setting.merge()
+        fit, cpu = characterise.characterise(setting, lambda text: print("# " + text, file=sys.stderr), args.jobs,
+                                             sources=True)
+    except (characterise.spice.SimulationError, characterise.merge.MergeError, fitting.FitError, OSError) as error:
         print(f"characterisation failed: {error}", file=sys.stderr)
         return 1
     out = Path(args.out) if args.out else setting.folder / "fit.json"

@@ -22,8 +22,9 @@ SIDE_CYCLES = 128
 COARSE_CYCLES = 16
 UNIT_A = 1.25e-6
 CODE_OFFSET = 16
-# 92 uA x 5 GHz/V / 12 / 250 MHz, the planned Icp x Kv / (N fref) on the halved r1
-GAIN_TARGET = 1.53334e-4
+# Icp x Kv / (N fref) that calibration sets. The plan's 92 uA x 5 GHz/V / 12 / 250 MHz on the halved r1 is
+# 1.53334e-4; it is raised 7.6% so that the bandwidth over every corner, N and temperature drift centres on 10.95 MHz
+GAIN_TARGET = 1.65e-4
 BAND_LOW_HZ, BAND_HIGH_HZ = 10e3, 125e6
 PADE_ORDER = 2
 

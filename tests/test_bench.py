@@ -58,11 +58,11 @@ def test_reachable_locks_need_the_kept_band(only_twelve):
 def test_band_codes_follow_the_band_counted():
     fit = banded(SLOWER, slopes=[8e9, 8e9, 8e9, 8e9, 16e9, 8e9, 8e9, 8e9])
     assert bench.band_codes(model, fit, 12, 3) == model.calibration_codes(fit, 12)
-    # 8 GHz/V at 3 GHz asks for 1.53334e-4 / 2.667 V^-1 = 57.5 uA, 46 units less 16, code 30; twice the slope
-    # halves it to 23 units, code 7
-    assert 30 in bench.band_codes(model, fit, 12, 3) and min(bench.band_codes(model, fit, 12, 3)) >= 28
-    assert bench.band_codes(model, fit, 12, 4) == [6, 7, 8]
-    assert bench.nominal_code(model, fit, 12, 4) == 7
+    # 8 GHz/V at 3 GHz asks for 1.65e-4 / 2.667 V^-1 = 61.9 uA, 49.5 units less 16, past the top code; twice the
+    # slope halves it to 24.75 units, code 9
+    assert bench.band_codes(model, fit, 12, 3) == [31]
+    assert bench.band_codes(model, fit, 12, 4) == [8, 9, 10]
+    assert bench.nominal_code(model, fit, 12, 4) == 9
 
 
 def test_band_codes_refuse_a_flat_band():

@@ -79,10 +79,10 @@ def test_unreadable_fit_file(tmp_path):
 # pump code
 
 def test_pump_code_of_a_straight_ring():
-    # slope 3.5 /V asks for 43.81 uA, 35.05 units less 16, code 19; 5 /V asks for 30.67 uA, 24.53 units, code 9;
-    # 2.5 /V asks for 61.33 uA, past the top code
-    assert logic.pump_code(128 * (1 - 3.5 * 0.07), 64, 128 * (1 + 3.5 * 0.07)) == 19
-    assert logic.pump_code(128 * (1 - 5.0 * 0.07), 64, 128 * (1 + 5.0 * 0.07)) == 9
+    # slope 3.5 /V asks for 47.14 uA, 37.71 units less 16, code 22; 5 /V asks for 33.0 uA, 26.4 units, code 10;
+    # 2.5 /V asks for 66.0 uA, past the top code
+    assert logic.pump_code(128 * (1 - 3.5 * 0.07), 64, 128 * (1 + 3.5 * 0.07)) == 22
+    assert logic.pump_code(128 * (1 - 5.0 * 0.07), 64, 128 * (1 + 5.0 * 0.07)) == 10
     assert logic.pump_code(128 * (1 - 2.5 * 0.07), 64, 128 * (1 + 2.5 * 0.07)) == 31
 
 
@@ -133,7 +133,7 @@ def test_sequential_pump_code_matches_the_reference(code_bench):
 
 def test_code_bench_reports_a_wrong_expectation(code_bench, tmp_path):
     path = tmp_path / "vectors.txt"
-    path.write_text("100 60 150 1 23\n100 60 150 1 22\n150 64 105 0 0\n150 64 105 1 0\n")
+    path.write_text("100 60 150 1 26\n100 60 150 1 25\n150 64 105 0 0\n150 64 105 1 0\n")
     assert run_code_bench(code_bench, f"+vectors={path}") == {"vectors": 4, "failures": 2}
 
 
@@ -238,14 +238,14 @@ def test_the_low_count_range_decides_the_refusal(fit, rate, low, kept, refused):
 
 
 def test_settle_errors_follow_the_order_of_the_counts(fit):
-    # tau 100 ns: the high count follows the 70.26 mV step from mid after 64 cycles, the low count the 140.38 mV
+    # tau 100 ns: the high count follows the 70.22 mV step from mid after 64 cycles, the low count the 140.22 mV
     # step from high after 80 cycles, each averaged over 128 cycles
     fit["settle"]["preset_s"] = 100e-9 * math.log(100)
     errors = logic.settle_errors(fit)
-    assert errors["high"] == pytest.approx(-1.0608e-3, rel=1e-3)
-    assert errors["low"] == pytest.approx(1.1177e-3, rel=1e-3)
+    assert errors["high"] == pytest.approx(-1.0602e-3, rel=1e-3)
+    assert errors["low"] == pytest.approx(1.1163e-3, rel=1e-3)
     # a mid count after the high level follows the same step from above over half the gate
-    assert errors["recount"] == pytest.approx(2.1216e-3, rel=1e-3)
+    assert errors["recount"] == pytest.approx(2.1203e-3, rel=1e-3)
 
 
 def test_loop_gain_error_inside_the_ladder(fit):
@@ -256,7 +256,7 @@ def test_loop_gain_error_inside_the_ladder(fit):
 
 @pytest.mark.parametrize("vctrl", [0.45, 0.29])
 def test_loop_gain_error_refuses_an_extrapolation(fit, vctrl):
-    # vpre low and high are 0.3002 and 0.4402 V
+    # vpre low and high are 0.3013 and 0.4416 V
     with pytest.raises(logic.LogicError, match="extrapolation"):
         logic.loop_gain_error(linear_band(fit, vctrl, 12), 4, 12, 12)
 
@@ -269,16 +269,16 @@ def test_lock_point_matches_the_model(fit):
 
 
 def test_highest_kept_lock_point(fit):
-    # vpre high (0.4416 V) under the fitted 0.5815 V ceiling, and 0.4459 V less 20 mV under vpre high
-    assert logic.highest_kept(fit) == pytest.approx(0.441641)
-    fit["regulator"]["vctrl_max_v"] = 0.445882
-    assert logic.highest_kept(fit) == pytest.approx(0.425882)
+    # vpre high (0.4416 V) under the fitted 0.5815 V ceiling, and 0.4458 V less 20 mV under vpre high
+    assert logic.highest_kept(fit) == pytest.approx(0.44155)
+    fit["regulator"]["vctrl_max_v"] = 0.445836
+    assert logic.highest_kept(fit) == pytest.approx(0.425836)
 
 
 def test_ceiling_cases_follow_the_fit(fit):
     found = {case.name: case for case in logic.cases(fit)}
-    assert logic.lock_point(found["ceiling"].fit, 0, 12) == pytest.approx(0.581489, abs=1e-9)
-    assert logic.lock_point(found["margin"].fit, 0, 12) == pytest.approx(0.436641, abs=1e-9)
+    assert logic.lock_point(found["ceiling"].fit, 0, 12) == pytest.approx(0.581483, abs=1e-9)
+    assert logic.lock_point(found["margin"].fit, 0, 12) == pytest.approx(0.43655, abs=1e-9)
     assert logic.expected(found["ceiling"].fit, 12) == {None: {0}}
     kept = logic.expected(found["margin"].fit, 12)
     assert list(kept) == [0] and kept[0][2][0] > 128

@@ -61,14 +61,14 @@ def white_noise(**levels):
 # calibration arithmetic
 
 def test_pump_code_hand_values():
-    # s = 28 / 128 / 0.14 = 1.5625 /V, x = 0, Icp = 153.334 uA / 1.5625 = 98.134 uA, 78.51 units less 16 is
-    # past the top code
-    assert model.pump_current(118, 64, 146) == pytest.approx(98.1338e-6, rel=1e-4)
+    # s = 28 / 128 / 0.14 = 1.5625 /V, x = 0, Icp = 165 uA / 1.5625 = 105.6 uA, 84.48 units less 16 is past the
+    # top code
+    assert model.pump_current(118, 64, 146) == pytest.approx(105.6e-6, rel=1e-4)
     assert model.pump_code(118, 64, 146) == 31
-    # s = 2.79018 /V, k = 15.9439 /V^2, x = 22.4 mV, sL = 3.14732 /V, Icp = 48.719 uA, 38.98 units, code 23
-    # (28 without the curvature term, 31 with its sign swapped)
-    assert model.pump_current(100, 60, 150) == pytest.approx(48.7188e-6, rel=1e-4)
-    assert model.pump_code(100, 60, 150) == 23
+    # s = 2.79018 /V, k = 15.9439 /V^2, x = 22.4 mV, sL = 3.14732 /V, Icp = 52.426 uA, 41.94 units, code 26
+    # (31 without the curvature term or with its sign swapped)
+    assert model.pump_current(100, 60, 150) == pytest.approx(52.4255e-6, rel=1e-4)
+    assert model.pump_code(100, 60, 150) == 26
 
 
 def test_pump_code_clamps_at_both_ends():
@@ -265,9 +265,9 @@ def test_calibration_codes_of_the_made_up_fit(fit):
     assert model.band_choice(fit, 12) == 4
     counts = [model.counts(fit, 4, 12, vsel) for vsel in ("low", "mid", "high")]
     assert counts == [85, 60, 144]
-    # 51.81 uA is 41.45 units of 1.25 uA, less 16
-    assert model.pump_code(*counts) == 25
-    assert model.calibration_codes(fit, 12) == [23, 24, 25, 26, 27]
+    # 55.75 uA is 44.60 units of 1.25 uA, less 16
+    assert model.pump_code(*counts) == 29
+    assert model.calibration_codes(fit, 12) == [26, 27, 28, 29, 30, 31]
 
 
 def test_calibration_codes_refuse_a_flat_band():
@@ -304,7 +304,7 @@ def test_dynamics_of_the_made_up_fit(fit):
     result = model.dynamics(fit)
     cases = result["cases"]
     assert {case["divide"] for case in cases} == {10, 12, 14}
-    assert [case["icode"] for case in cases if case["divide"] == 12] == [23, 24, 25, 26, 27]
+    assert [case["icode"] for case in cases if case["divide"] == 12] == [26, 27, 28, 29, 30, 31]
     assert result["bw_min_mhz"] == min(case["bw_mhz"] for case in cases)
     assert result["peaking_db"] == max(case["peaking_db"] for case in cases)
     assert 8 < result["bw_min_mhz"] < result["bw_max_mhz"] < 15

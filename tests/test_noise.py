@@ -471,12 +471,12 @@ def test_fit_curves():
 
 
 def test_lock_code_follows_the_slope():
-    # 9 GHz/V at 3 GHz asks for 1.53334e-4 / 3 V^-1 = 51.1 uA, 40.9 units less 16, code 25; twice the slope halves
-    # the current to code 4
+    # 9 GHz/V at 3 GHz asks for 1.65e-4 / 3 V^-1 = 55.0 uA, 44.0 units less 16, code 28; twice the slope halves
+    # the current to code 6
     fit = {"ring": {"4": [3e9, 9e9, 0.0]}, "fref": 250e6}
-    assert noise.lock_code(fit, 4, 0.37) == 25
+    assert noise.lock_code(fit, 4, 0.37) == 28
     fit["ring"]["4"] = [3e9, 18e9, 0.0]
-    assert noise.lock_code(fit, 4, 0.37) == 4
+    assert noise.lock_code(fit, 4, 0.37) == 6
     fit["ring"]["4"] = [3e9, 40e9, 0.0]
     assert noise.lock_code(fit, 4, 0.37) == 0
     fit["ring"]["4"] = [3e9, 4e9, 0.0]
