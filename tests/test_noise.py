@@ -275,6 +275,18 @@ def test_twin_deck_is_the_kicked_deck_without_the_kick_source():
     assert kicks.size == charges.size == noise.KICKS + noise.DOUBLED and len(pairs) == noise.DOUBLED
 
 
+def test_the_isf_pair_takes_the_bias_levels_as_sources_where_the_bench_holds_them():
+    bias = {"ibp": 0.39, "ibn": 0.29, "ibpump": 0.30, "low": 0.30, "mid": 0.37, "high": 0.44}
+    setting = types.SimpleNamespace(cells="", wscale=1.0, vdd=0.7, bias=bias)
+    fit = {"ring": {"2": [3e9, 10e9, 0.0]}}
+    kicked, twin, *_ = noise.isf_decks(setting, fit, 2, 0.37)
+    for text in (kicked, twin):
+        assert "Vbiasibn ibn 0 0.29" in text and "Vbiasvpre vpre 0 0.37" in text
+        assert not any(line.startswith("xbias ") for line in text.splitlines())
+    plain = noise.isf_decks(types.SimpleNamespace(cells="", wscale=1.0, vdd=0.7), fit, 2, 0.37)[0]
+    assert any(line.startswith("xbias ") for line in plain.splitlines())
+
+
 def test_isf_run_runs_both_decks_and_times_each(monkeypatch, tmp_path):
     setting = types.SimpleNamespace(cells="", wscale=1.0, vdd=0.7, header="", folder=tmp_path)
 
@@ -459,12 +471,12 @@ def test_fit_curves():
 
 
 def test_lock_code_follows_the_slope():
-    # 9 GHz/V at 3 GHz asks for 1.53334e-4 / 3 V^-1 = 51.1 uA, 40.9 units less 16, code 25; twice the slope halves
-    # the current to code 4
+    # 9 GHz/V at 3 GHz asks for 1.65e-4 / 3 V^-1 = 55.0 uA, 44.0 units less 16, code 28; twice the slope halves
+    # the current to code 6
     fit = {"ring": {"4": [3e9, 9e9, 0.0]}, "fref": 250e6}
-    assert noise.lock_code(fit, 4, 0.37) == 25
+    assert noise.lock_code(fit, 4, 0.37) == 28
     fit["ring"]["4"] = [3e9, 18e9, 0.0]
-    assert noise.lock_code(fit, 4, 0.37) == 4
+    assert noise.lock_code(fit, 4, 0.37) == 6
     fit["ring"]["4"] = [3e9, 40e9, 0.0]
     assert noise.lock_code(fit, 4, 0.37) == 0
     fit["ring"]["4"] = [3e9, 4e9, 0.0]
