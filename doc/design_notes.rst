@@ -912,7 +912,7 @@ Pump unit proportional to absolute temperature
 
 The bias now gives the pump its own unit (ibpump), proportional to absolute temperature, while the regulator and the preset buffer keep the unit that follows vdd (ibn). A core of two 8-fin nmos_lvt diodes against eight 16-fin devices (l = 100 nm, ratio 8) forces VT·ln 8 across Rptat (24.5 kOhm). The diodes run at about 0.15 uA a fin and the ratio devices at 19 nA a fin, and no device has a source resistor of its own. The core's pmos mirror is four 2-fin l = 200 nm devices a branch, with 51 and 40 kOhm in the drains of the load and the copy, so that their drains sit near that of the diode and the ratio holds over corners. A start-up device pulls the pmos gate down while a detector on the core diode sees no current, and a running core holds the detector's node within 15 mV of ground, so the start-up device is off.
 
-Every mirror after the core is a cell of one 1-fin l = 40 nm slvt device with 100 kOhm of source resistor, a quarter unit each. The drop of 62 mV at 25 C halves the offset gain of the bare device and leaves the step source cells saturated at the high tap at ss and 125 C. An nmos reference drives 16 feed cells into a 16-cell pmos reference. From it 16 cells feed eight 1-fin nmos_lvt l = 40 nm diodes (ibpump, four units at the pump mirrors' current a fin) and 16 cells source four units into tap44. Sixteen nmos cells sink four units from tap30. The divider (16.5 and 18.5 kOhm) sets tap37, and the copies flow through 7.05 kOhm above and below it alone, so both steps are four units times a resistor of the filter's kind, and Icp·R1 and the steps are free of rspread. Resistors of 10 and 12 kOhm bring the feed and pump cell drains near those of the references and the source cells.
+Every mirror after the core is a cell of one 1-fin l = 40 nm slvt device with 100 kOhm of source resistor, a quarter unit each. The drop of 62 mV at 25 C cuts the offset gain of the bare device to about a third and leaves the step source cells saturated at the high tap at ss and 125 C. An nmos reference drives 16 feed cells into a 16-cell pmos reference. From it 16 cells feed eight 1-fin nmos_lvt l = 40 nm diodes (ibpump, four units at the pump mirrors' current a fin) and 16 cells source four units into tap44. Sixteen nmos cells sink four units from tap30. The divider (16.5 and 18.5 kOhm) sets tap37, and the copies flow through 7.05 kOhm above and below it alone, so both steps are four units times a resistor of the filter's kind, and Icp·R1 and the steps are free of rspread. Resistors of 10 and 12 kOhm bring the feed and pump cell drains near those of the references and the source cells.
 
 The table is from ``python3 -m sagtic.biasmatch --table`` on commit 1334863 (schematic, operating points without offsets, select code 00). The unit is the current of the pump diodes per two fins, and the ratios are the pump diodes' current over the source and sink copies.
 
@@ -990,7 +990,7 @@ The table is from ``python3 -m sagtic.biasmatch --table`` on commit 1334863 (sch
      - 1.0155
      - 1.0168
 
-From -40 to 125 C the unit rises 1.706, 1.671 and 1.720 times at tt, ss and ff, and the unit-to-step ratios move by at most 1.0% over temperature at any corner. At ss and 125 C the low level is 0.259 V, below the window, as with every unit that follows temperature at that corner. Every one of the nine operating points solves from ngspice's own start.
+From -40 to 125 C the unit rises 1.706, 1.671 and 1.720 times at tt, ss and ff, and the unit-to-step ratios move by at most 1.0% over temperature at any corner. At ss and 125 C the low level is 0.259 V, below the window, because the steps grow with the unit. Every one of the nine operating points solves from ngspice's own start.
 
 ``make bias-match`` (python3 -m sagtic.biasmatch, commit 1334863, schematic) gives every device of the bias its own 10 mV-sigma DELVTRAND for seeds 1 to 32 and solves the operating point at tt and 25 C.
 
@@ -1016,9 +1016,11 @@ From -40 to 125 C the unit rises 1.706, 1.671 and 1.720 times at tt, ss and ff, 
      - 1.07 mV below its value without offsets
      - 3.76 mV
 
-Both steps are within 5% rms but above 2.8%. Offsets of one group at a time show where the spread comes from. The pump cells and the source cells each give about 1.9% to the step up. The step down also takes the feed cells (2.5%), the pmos reference (2.5%) and the sink cells (2.7%), because the sink copies the nmos reference while the pump copies the pmos one. A sink that a feedback on tap37 sets equal to the source copy would give both steps the source copy alone. The ratios above take the unit as the current that the bias drives into the pump diodes. An offset-free pump mirror device on ibpump also sees the offsets of the eight diodes, and its ratio to the mean step spreads by 8.4%, because the pump mirrors run at 1.25 uA a fin (l = 40 nm), where 10 mV moves the current by about 23%. That share is set by the pump mirror's current density and is not reduced by the bias.
+Both steps are within 5% rms but above 2.8%. Offsets of one group at a time show where the spread comes from. The pump cells and the source cells each give about 1.9% to the step up. The step down also takes the feed cells (2.5%), the pmos reference (2.5%) and the sink cells (2.7%), because the sink copies the nmos reference while the pump copies the pmos one. A sink that a feedback on tap37 sets equal to the source copy would give both steps the source copy alone. The ratios above take the unit as the current that the bias drives into the pump diodes. An offset-free pump mirror device on ibpump also sees the offsets of the eight diodes, and its ratio to the mean step spreads by 8.4%, because the pump mirrors run at 1.25 uA a fin (l = 40 nm), where 10 mV moves the current by about 23%. Halving that share would take 32 diodes and 40 uA, so it is left to the pump mirror's current density.
 
 ``python3 -m sagtic.biasmatch --decks -40`` (commit effd89f, schematic) runs the model ring deck (bands 2 and 6 at vpre mid), the model pump deck (65 operating points) and the model regulator deck at tt and ss at -40 C, each from ngspice's own start with the corner's header at -40 C. All eight solved, with the ring at 2.92680 and 1.71503 GHz at tt and 1.74407 and 1.00130 GHz at ss, all 65 pump points and all 13 regulator figures finite.
+
+The bias holds 186 devices against 65 before, most of them the 16-cell banks, so every deck that holds it as transistors runs longer, and a mismatch deck that holds the bias draws its offsets for the other blocks from later places in the seed's sequence. The drift cases of the model bench and the per-seed calibration have not yet run on this bias.
 
 The bias cell bench prints the new unit and the steps as ptat_unit_ua, step_up_mv, step_down_mv, unit_step_up_ratio and unit_step_down_ratio, and its Icp·R1 figures now come from a pump stand-in on ibpump.
 

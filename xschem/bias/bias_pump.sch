@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {every mirror here and in bias_step is a cell of one 1-fin 40n slvt device and 100k of source resistor,} 0 -250 0 0 0.3 0.3 {}
-T {a quarter unit each. the resistor drop (62 mV at 25 C) halves the offset gain of the bare device and} 0 -290 0 0 0.3 0.3 {}
+T {a quarter unit each. the resistor drop (62 mV at 25 C) cuts the offset gain of the bare device to a third and} 0 -290 0 0 0.3 0.3 {}
 T {leaves the source cells saturated at vpre high at ss and 125 C. offsets average only over devices,} 0 -330 0 0 0.3 0.3 {}
 T {so every bank is split into 16 cells} 0 -370 0 0 0.3 0.3 {}
 T {the pmos reference is 16 cells because its offset reaches the pump but not the sink copy} 0 -410 0 0 0.3 0.3 {}
