@@ -1020,7 +1020,7 @@ Both steps are within 5% rms but above 2.8%. Offsets of one group at a time show
 
 ``python3 -m sagtic.biasmatch --decks -40`` (commit effd89f, schematic) runs the model ring deck (bands 2 and 6 at vpre mid), the model pump deck (65 operating points) and the model regulator deck at tt and ss at -40 C, each from ngspice's own start with the corner's header at -40 C. All eight solved, with the ring at 2.92680 and 1.71503 GHz at tt and 1.74407 and 1.00130 GHz at ss, all 65 pump points and all 13 regulator figures finite.
 
-The bias holds 186 devices against 65 before, most of them the 16-cell banks, so every deck that holds it as transistors runs longer, and a mismatch deck that holds the bias draws its offsets for the other blocks from later places in the seed's sequence. The drift cases of the model bench and the per-seed calibration have not yet run on this bias.
+The bias holds 186 devices against 65 before, most of them the 16-cell banks, so every deck that holds it as transistors runs longer (the first 60 ns of the bias cell bench's transient took 117 s against 57 s at tt, run side by side), and a mismatch deck that holds the bias draws its offsets for the other blocks from later places in the seed's sequence. The drift cases of the model bench and the per-seed calibration have not yet run on this bias.
 
 The bias cell bench prints the new unit and the steps as ptat_unit_ua, step_up_mv, step_down_mv, unit_step_up_ratio and unit_step_down_ratio, and its Icp·R1 figures now come from a pump stand-in on ibpump.
 
