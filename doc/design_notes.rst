@@ -1022,7 +1022,46 @@ Both steps are within 5% rms but above 2.8%. Offsets of one group at a time show
 
 The bias holds 186 devices against 65 before, most of them the 16-cell banks, so every deck that holds it as transistors runs longer (the first 60 ns of the bias cell bench's transient took 117 s against 57 s at tt, run side by side), and a mismatch deck that holds the bias draws its offsets for the other blocks from later places in the seed's sequence. The drift cases of the model bench and the per-seed calibration have not yet run on this bias.
 
-The bias cell bench prints the new unit and the steps as ptat_unit_ua, step_up_mv, step_down_mv, unit_step_up_ratio and unit_step_down_ratio, and its Icp·R1 figures now come from a pump stand-in on ibpump.
+The bias cell bench prints the new unit and the steps as ptat_unit_ua, step_up_mv, step_down_mv, unit_step_up_ratio and unit_step_down_ratio, and its Icp·R1 figures now come from a pump stand-in on ibpump. The table gives ``python3 -m sagtic.spice bench/cells/bias.sp --corner tt`` on commit 1334863 (schematic) beside the block table's figures for the bias that follows vdd.
+
+.. list-table:: Bias cell bench at tt and 25 C, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Bias that follows vdd
+     - PTAT bias
+   * - unit_ua (ibn)
+     - 2.492
+     - 2.4908
+   * - ptat_unit_ua
+     - none
+     - 2.4915
+   * - step_up_mv, step_down_mv
+     - 70.0, 70.0
+     - 69.87, 69.79
+   * - unit_step_up_ratio, unit_step_down_ratio
+     - none
+     - 1.0057, 1.0067
+   * - vpre_v01, vpre_v00, vpre_v10 (V)
+     - 0.4402, 0.3702, 0.3002
+     - 0.4416, 0.3713, 0.3013
+   * - power_mw
+     - 0.0589
+     - 0.0988
+   * - off_current_na
+     - 19.77
+     - 70.97
+   * - vpre_settle_us, preset_settle_us
+     - 0.0956, 0.3912
+     - 0.0747, 0.3884
+   * - step_up_settle_us, step_down_settle_us
+     - 0.2716, 0.3493
+     - 0.2698, 0.3510
+   * - icp_r1_spread_pct
+     - not in the block table
+     - 0.071
+
+The off current rises with the leakage of the larger banks and the 128-fin ladder switch. The bench took 47 minutes at tt on the shared machine, and its runs at the other corners and temperatures have not finished.
 
 Model fit
 ---------
