@@ -1037,7 +1037,7 @@ The bias cell bench prints the new unit and the steps as ptat_unit_ua, step_up_m
      - none
      - 2.4915
    * - step_up_mv, step_down_mv
-     - 70.0, 70.0
+     - 70.0, 70.0 (from the vpre levels)
      - 69.87, 69.79
    * - unit_step_up_ratio, unit_step_down_ratio
      - none
