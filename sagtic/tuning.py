@@ -59,14 +59,18 @@ def curves(log):
 
 
 def sweep(corner):
-    """(log, merge step) of the band sweep at the corner on the merged netlist, after the check point has run on the
-    split and the merged one."""
+    """(log, steps of the check point) of the band sweep at the corner on the merged netlist with the bias's outputs
+    as sources, after the check point has run on the split netlist, on the merged one and with the sources."""
     from . import characterise, spice
     setting = characterise.Setting(corner)
     setting.merge()
-    steps, _ = characterise.merge_check(setting, lambda text: print("# " + text, file=sys.stderr))
-    text = setting.cells + "\n" + characterise.expand(characterise.ROOT / "bench" / "tuning.sp")
-    return spice.run(text, setting.folder / "tuning", "tuning", setting.header), steps["merge"]
+    setting.bias, _ = characterise.bias_levels(setting)
+    hertz = {way: characterise.check_point(setting, way)[0] for way in ("split", "bias")}
+    hertz["sources"] = characterise.ring_point(setting, *characterise.CHECK_POINT)[0]["ring_hz"]
+    steps = characterise.judge_ways(hertz, lambda text: print("# " + text, file=sys.stderr))
+    # the sweep holds both vsel low, so vpre sits at the mid level
+    text = characterise.with_sources(characterise.expand(characterise.ROOT / "bench" / "tuning.sp"), setting.bias, "mid")
+    return spice.run(setting.cells + "\n" + text, setting.folder / "tuning", "tuning", setting.header), steps
 
 
 def main(argv=None):
@@ -79,12 +83,13 @@ def main(argv=None):
     if args.run:
         from . import characterise, fit, merge, spice
         try:
-            log, step = sweep(args.run)
+            log, steps = sweep(args.run)
             values = figures(band_ends(log))
         except (spice.SimulationError, merge.MergeError, fit.FitError, OSError, TuningError) as error:
             print(f"tuning: {error}", file=sys.stderr)
             return 1
-        print(f"check_merge_ppm = {step * 1e6:.2f}")
+        for name, step in steps.items():
+            print(f"check_{name}_ppm = {step * 1e6:.2f}")
         for name, value in values.items():
             print(f"{name} = {value:.5f}")
         return 0
