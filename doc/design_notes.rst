@@ -899,13 +899,9 @@ The table is from ``make drift`` on commit a56c526's design (build/drift, model 
 
 Every case leaves the 8 to 15 MHz rows, and ff calibrated cold and run hot peaks at 2.09 dB against 2 dB. The ring gain at the lock point of the kept band is 1.60 to 1.73 times higher at -40 C than at 125 C, and the pump current moves by under 1%, so the code of the part without offsets moves by the same factor in the same band: 3 at -40 C against 15 at 125 C at tt, N = 12, 3 against 16 at ss and 5 against 19 at ff.
 
-A pump unit proportional to absolute temperature cancels most of the drift only if calibration learns the unit it sets. The ladder step is therefore to be made from the same unit through a resistor of the filter's kind, so that the counts measure ring gain times unit times resistance and the code sets Icp·R1·Kv whatever the temperature at calibration. With the ring gain falling as T to the power 0.92 the residual is (T/Tc) to the power 0.08, under 5% end to end. A first bias of this kind was drawn (left out of the design). Its pump unit comes from a loop that forces Vgs of eight 1-fin nmos_rvt diodes at about 20 nA a fin to that of eight 16-fin ones plus I·Rp, so the unit is VT·ln 16 / Rp. The core mirrors are eight 1-fin lines each with a 650 kOhm source resistor, a copy of one core branch is sourced into tap44 and sunk from tap30 through 452 kOhm each, and the regulator keeps its own unit that follows vdd. In the bias cell bench it gives 2.495 uA at tt and 25 C (the old unit 2.492 uA), 3.277 uA at 125 C (1.313 times, the step 1.309 times), steps of 70.05 and 70.81 mV at tt and 25 C and of 92 and 93 mV at ss and 125 C, and Icp·R1 within 0.07% over the resistor spread. Summed from one-device 10 mV offsets at tt, the unit spreads by about 9.9% and its ratio to the step, which is what the loop gain sees, by 4.4 to 6.2%. On the model bench at ss the codes fall to 7 to 14, against 15 to 29 with the present bias. Its operating point did not solve at -40 C in the bias cell bench, at tt or ff, from a zero start or with a nodeset on the new loop, and the ring and pump decks at ss and -40 C needed a nodeset on the unit mirrors.
+A pump unit proportional to absolute temperature cancels most of the drift only if calibration learns the unit it sets. The ladder step is therefore to be made from the same unit through a resistor of the filter's kind, so that the counts measure ring gain times unit times resistance and the code sets Icp·R1·Kv whatever the temperature at calibration. With the ring gain falling as T to the power 0.92 the residual is (T/Tc) to the power 0.08, under 5% end to end. A first bias of this kind was drawn (left out of the design). Its pump unit comes from a loop that forces Vgs of eight 1-fin nmos_rvt diodes at about 20 nA a fin to that of eight 16-fin ones plus I·Rp, so the unit is VT·ln 16 / Rp. The core mirrors are eight 1-fin lines each with a 650 kOhm source resistor, a copy of one core branch is sourced into tap44 and sunk from tap30 through 452 kOhm each, and the regulator keeps its own unit that follows vdd. Its operating point did not solve at -40 C in the bias cell bench, at tt or ff, from a zero start or with a nodeset on the new loop, and the ring and pump decks at ss and -40 C needed a nodeset on the unit mirrors.
 
-A second pass made the bias solve on its own but not in the decks that hold it. In an operating-point deck of the bias alone, Newton's method from ngspice's start fails at every corner and temperature, and dynamic gmin stepping then finds the point. At ss and -40 C every method failed, with every node at NaN, until the start-up detector was moved from ibn to the core diode and its pull-up raised from 1 to 5 MOhm. With the detector on ibn it failed at ss and -40 C (1 MOhm) or at tt and -40 C (5 MOhm), and with 1 MOhm on the core diode the kick leaked into the core and raised the unit by 1.8% at ss and 125 C. With 100 GOhm from every node to ground (rshunt, as in the tuning deck) the whole bias then solves at tt, ss and ff at -40, 25 and 125 C, with units of 1.962, 2.497 and 3.278 uA at tt (1.67 times from -40 to 125 C). The decks that hold it still fail by chance. The model regulator deck at tt and -40 C finds its first operating point and loses the second, made cold after vctrl moves by 0.3 mV, with every node at NaN. The ring deck of band 2 at tt and -40 C fails with the nodeset on the unit mirrors and solves without it, and the model pump deck, which makes 65 cold operating points, lost one of them (code 24, down) at ss and -40 C. A pump deck that holds the mirror gates at the bias level after its first operating point (they draw no current) gave the same 64 currents within 0.005% at tt and ff, solved at ss and -40 C, and took 23 to 36 CPU-s against 59 to 66. An operating point that solves or not after a 0.3 mV change cannot be signed off, so this bias stays off the design (branch wip-ptat-bias) and the model bench has no drift case. The NaN points to a device evaluation during gmin and source stepping. The core's l = 100 nm devices in weak inversion behind 650 kOhm source resistors are the first place to look, and a core without those resistors is the next attempt.
-
-A third pass looked for the cause (branch wip-ptat-bias-3, schematic). ``make op-matrix`` on that branch counts failed operating points at tt, ss and ff and at -40, 25 and 125 C, 86 cold points each: the bias alone at three select codes, the model regulator deck at nine values of vctrl 0.3 mV apart, the ring deck of every band through 1 ns of transient, and the model pump deck at every code. A failed point ends with every node at NaN, en included. Newton's direct iteration from the zero start fails at every point of these decks, and at a failing point it leaves a state that gmin stepping, source stepping and the transient all inherit. The same deck solves with that iteration skipped, so the operating point exists. With ideal sources in place of the core no point failed, so the core sets the odds: its devices ran at 1 to 20 nA a fin, where 50 mV of gate voltage moves the current by a decade at -40 C. A core without the source resistors, with l = 200 nm mirror lines at four times the current (Rptat 119 kOhm), failed 0 of 774 points with quarter-branch ladder copies (8c36932) and 1 of 774 with whole-branch copies through 113 kOhm (6c436f9, the ring deck of band 6 at tt and -40 C). Its unit is 1.961, 2.488 and 3.276 uA at tt at -40, 25 and 125 C, but without degeneration the unit's spread under one-device 10 mV offsets doubles to 19.7%, and that of the unit to the ladder step rises from 4.4 to 6.2% to 13.9 to 21.2%. Degeneration kept at the new current lost the bias's own operating point at 8 of 27 points.
-
-On the 6c436f9 core the loop model holds through a drift. ``make drift`` there gives 9.88 to 11.06 MHz at tt, 8.52 to 12.36 MHz at ss and 9.92 to 11.22 MHz at ff over every N and code calibrated at one end and run at the other, with at most 1.08, 0.93 and 1.51 dB of peaking, against 5.60 to 22.17 MHz with the present bias. The part without offsets keeps its band and code over temperature within one step at tt (7, 8 and 8 at -40 C against 7, 8 and 7 at 125 C, N = 10, 12, 14) and ff (10, 9 and 10 against 9, 9 and 10) and within two at ss (7 and 10 against 8 and 12, N = 12 and 14), except at ss and N = 10, where it takes band 0 with code 3 at -40 C and band 1 with code 8 at 125 C. The model bench with drift cases at tt (``signoff sim`` on that commit) kept its own figures (bandwidth 9.88 to 11.06 MHz with the drift cases, random jitter 2.48 ps) but took 2,933 CPU-s against 1,764: 573 for the drift fits at both ends, and the larger bias adds its 97 devices to every ring-path run (random jitter 1,054 against 703 CPU-s). The cell stays out of the design, since one point of 774 still fails and matching has to come back from device area, and its CPU has to fit CI before the drift cases can go in.
+Two more cores were built outside the design, and their runs were not kept. The second solved on its own, after the start-up detector moved from ibn to the core diode, but the decks that hold it lost their operating point by chance at -40 C: the model regulator deck with every node at NaN after vctrl moved by 0.3 mV, and one of the pump deck's 65 cold points at ss. Newton's direct iteration from the zero start failed at every point of those decks, and at a failing point it left a state that gmin stepping, source stepping and the transient all inherited. With ideal sources in place of the core no point failed, so the core set the odds: its devices ran at 1 to 20 nA a fin, where 50 mV of gate voltage moves the current by a decade at -40 C. The third core dropped the source resistors and ran at four times the current, and lost far fewer points, but without degeneration its unit-to-step ratio spread several times more under the specification's offsets than the 5% that the loop can take. The core in the design (next section) therefore runs its ratio devices at 0.16 and 0.02 uA a fin and degenerates every mirror after the core.
 
 Pump unit proportional to absolute temperature
 ----------------------------------------------
@@ -1742,7 +1738,7 @@ Five ways to cut it were tried and none was kept.
 
 What remains is simulated time at the steps that the figures need. The ISF twin is the largest part that another method might remove (about 1,100 CPU-s over three corners). A fit of the kicked run's own clean edges, with a polynomial of degree 2 to 8 in time for the slow drift and an intercept between kicks, was tried on the tt run's lock point at N = 12 (band 2). It gave steps 183 to 359 fs rms off the twin's, against 312 fs rms of step, and an ISF of 0.42 to 0.81 times the twin's rms with its mean lost, because kicks of one sign at every phase add a steady ramp to the edges that a drifting period also makes. The twin is therefore kept. A ring path that converges at 4 ps at ff would remove about 500 CPU-s, which does not reach 215 CPU-minutes alone.
 
-The bias costs the short runs most. The ring deck of band 2 at tt and vpre mid, with the bias replaced by sources at the ibn, ibp and vpre that its own operating point gives, read the same 3.01623 GHz and 0.381379 V of vreg to the printed digit in 8.3 to 9.6 against 14.2 CPU-s. The ISF pair and the snapshot were run the same way on branch bias-standin (each lock point's levels from a 2 ps run of the whole path, model bench at tt): every random-jitter figure was unchanged in its fourth decimal (2.4592, 2.3799 and 2.4374 ps) and the ISF rms within 0.005%, but the ISF runs took 104 to 149 CPU-s against 101 to 134, so over 51 ns the bias's share is lost in the run, and the snapshot took 13.5 against 16 CPU-s. The saving is therefore about 5 CPU-s on each short ring-path run, which over the model's 24 ring points and the tuning bench's 32 runs a corner, with the band-weight fault's second pass, comes to about 15 CPU-minutes of CI. The ripple pair and the noise runs must keep the transistor bias, whose supply rejection and noise they measure. It is not in the benches.
+The bias costs the short runs most. The ring deck of band 2 at tt and vpre mid, with the bias replaced by sources at the ibn, ibp and vpre that its own operating point gives, read the same 3.01623 GHz and 0.381379 V of vreg to the printed digit in 8.3 to 9.6 against 14.2 CPU-s. The saving is therefore about 5 CPU-s on each short ring-path run, which over the model's 24 ring points and the tuning bench's 32 runs a corner, with the band-weight fault's second pass, comes to about 15 CPU-minutes of CI. The ripple pair and the noise runs must keep the transistor bias, whose supply rejection and noise they measure. The ring points and the ISF pair of the model bench now take them (section Bench cost after the merge).
 
 CPU table before the cuts
 -------------------------
@@ -1868,7 +1864,7 @@ No point of the 850 failed. Every one of the 1,120 cold solves (112 at each corn
 Bench cost after the merge
 --------------------------
 
-Decks without threshold offsets now run on a netlist in which every set of parallel devices on the same nodes is one device of the summed fins (sagtic/merge.py). The split mains of the ring stage, the two repeats of each stage, the PFD's starved delay and the qbuffer's restoring stage are merged this way, and every other device is left as drawn. The model, loop, spur and tuning benches write the merged netlist into their run folder. Each of them first runs the model ring deck at band 2 and vpre mid on the split and on the merged netlist and fails when the frequency moves by more than 0.01%. The model bench's ring points also take the bias's outputs (ibp, ibn and vpre at each preset level) as sources from the operating points of the bias deck (bench/model/bias.sp) at that corner, and the same check point run with the bias as transistors must agree within 0.1%. The pump, timing, regulator and settle decks, the ISF pair, the .noise runs and the ripple pair keep the bias as transistors. Random jitter is measured in full only at the worst lock point, and the others take those sources with the ring term scaled by the square of their ring frequency (section Random jitter from scaled sources). A lock point whose scaled estimate comes out above every measured figure is measured in turn, and it fails the figure when its full run lies more than 5% from that estimate.
+Decks without threshold offsets now run on a netlist in which every set of parallel devices on the same nodes is one device of the summed fins (sagtic/merge.py). The split mains of the ring stage, the two repeats of each stage, the PFD's starved delay and the qbuffer's restoring stage are merged this way, and so are the bias's banks of degenerated cells (a device whose source only one resistor reaches, merged with its like into one device over the parallel resistor). Every other device is left as drawn. The model, loop, spur and tuning benches write the merged netlist into their run folder. Each of them first runs the model ring deck at band 2 and vpre mid on the split and on the merged netlist and fails when the frequency moves by more than 0.01%. The model bench's ring points also take the bias's outputs (ibp, ibn and vpre at each preset level) as sources from the operating points of the bias deck (bench/model/bias.sp) at that corner, and the same check point run with the bias as transistors must agree within 0.1%. The ISF pair takes the same sources at vpre mid, while the pump, timing, regulator and settle decks, the .noise runs and the ripple pair keep the bias as transistors. Random jitter is measured in full only at the worst lock point, and the others take those sources with the ring term scaled by the square of their ring frequency (section Random jitter from scaled sources). A lock point whose scaled estimate comes out above every measured figure is measured in turn, and it fails the figure when its full run lies more than 5% from that estimate.
 
 The figures below are from ``signoff sim`` of each bench on commit 294561b (schematic). Two other simulation jobs shared the machine, so the CPU reads high against a quiet run.
 

@@ -4,7 +4,7 @@ SAGTIC is a 3.0 GHz quadrature clock PLL for the time-to-digital converter of an
 
 The oscillator is a four-stage pseudo-differential ring supplied by a replica-biased regulator, so the regulator output both tunes the ring and shields it from the digital supply. The quadrature phases come straight from ring taps 1 and 3 through identical buffers.
 
-The technique that sets the design apart is a spread-free loop gain. The bias block makes the pump unit current as a fraction of VDD across a resistor of the loop-filter kind, so the product Icp·R1 carries none of the ±20% resistor spread. The remaining gain term, the ring gain, is measured around the lock point during calibration and the pump code is set from it. The bias cell bench (bench/cells/bias.sp, schematic) holds Icp·R1 at 114.05 mV within 0.015% for rspread from 0.8 to 1.2 at tt, within 0.011% at ss and within 0.0025% at ff.
+The technique that sets the design apart is a loop gain that holds over resistor spread and temperature. The bias gives the pump a unit current proportional to absolute temperature, VT·ln 8 across a resistor of the loop-filter kind, so the product Icp·R1 carries none of the ±20% resistor spread. Calibration counts the ring at three preset levels whose steps are copies of that same unit through resistors of the same kind, so the pump code it sets from the measured ring gain holds Icp·R1·Kv at the temperature of calibration, and the unit's rise with temperature cancels the ring gain's fall as the part drifts. The bias cell bench (bench/cells/bias.sp, schematic, tt) holds Icp·R1 at 114.04 mV within 0.071% for rspread from 0.8 to 1.2 and gives steps of 69.87 and 69.79 mV at 25 C, and the unit rises 1.67 to 1.72 times from -40 to 125 C at every corner (doc/design_notes.rst, "Pump unit proportional to absolute temperature").
 
 ```
  ref ──►┌─────┐ up/dn ┌────────────┐ vctrl ┌──────┐ vreg ┌──────┐ 8 taps ┌─────────┐──► i q ib qb (10 fF each)
