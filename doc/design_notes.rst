@@ -1861,6 +1861,8 @@ The table is from ``make op-matrix`` at commit 00c3605 (schematic, the design as
 
 No point of the 850 failed. Every one of the 1,120 cold solves (112 at each corner and temperature) failed in Newton's method from ngspice's own start and was then found by dynamic gmin stepping, with no source stepping. The points exist, and the bias, regulator, ring and pump decks alike reach them only through that stepping. The pump deck keeps its 1 TOhm shunt and its nodeset on ibn, and the ring deck its nodeset on vctrl and vpre, as before.
 
+The matrix ran again on the bias with the pump unit proportional to absolute temperature (``make op-matrix`` on commit 1448c40, schematic, which reads ibpump beside ibn and ibp). No point of the 850 failed at any corner and temperature or at the fast-and-hot crossing, every cold solve again reached its point through dynamic gmin stepping, and the matrix took 980 CPU-s in 504 s of wall time two runs at a time. No deck needed `.option noopiter` or a new nodeset for this bias, and tests/test_opmatrix.py keeps the logs of a failed point, a NaN node and an abort.
+
 Bench cost after the merge
 --------------------------
 
@@ -1910,3 +1912,46 @@ The figures below are from ``signoff sim`` of each bench on commit 294561b (sche
 In the model bench at tt the 24 ring points took 150 against 436 CPU-s and random jitter 196 against 703 to 939, with one ISF pair in place of three. Every figure that the rows read is unchanged at tt and ff, and the tuning bench gave the same figures at tt at -40 and 125 C. The loop bench's settling run, which has a fitted ring, is most of its cost, so the merge saves little there.
 
 At ss the worst random jitter moved from 2.80 ps at N = 10 band 1 (measured in full in the 2111ac8 run) to 2.7783 ps at N = 12 band 0, because N = 10 band 1 now reads 2.7603 ps from scaled sources, about 1.4% under its full run, and so ranks second. The scaled figure stays within the 5% that the method allows, and the row's limit is 4 ps.
+
+Drift cases in the model bench
+------------------------------
+
+The model bench now fits the ring at both temperature ends of its corner from its own runs (sagtic/drift.py, the runs that the band search and calibration read, with the pump, timing and regulator decks at that end), calibrates at each end and runs the loop model at the other, at every N and every code that calibration can return. bandwidth_low, bandwidth_high and peaking take the worst of the corner's own cases and both drifts, and the bench prints each direction apart (bw_min_mhz_hot for a part calibrated at -40 C and run at 125 C, bw_min_mhz_cold for the reverse). At each other end the bias deck is solved again and the check point runs with the bias and with the sources. A drift case with no lock point at its running end fails the figures.
+
+Random jitter takes the drift cases as lock points of their running temperature. Sources measured at one temperature stand in only at that temperature, scaled to each lock point's ring frequency, so each temperature that a corner reaches gets one full measurement at its worst lock point: three at tt and two at ss and ff. Sources of 25 C scaled to a drift case at 125 C had read 3.03 against 2.46 ps at tt on the bias that followed vdd (``signoff sim`` of model on commit c058107, schematic), 23% apart, and the bench's own 5% check stopped the figure, which is why temperatures are kept apart.
+
+With the pump unit proportional to absolute temperature, the calibration target was raised 7.6% (GAIN_TARGET 1.65e-4 against the planned 1.53334e-4), computed on the fits of the bench's own runs so that the bandwidth over every corner, N and drift centres on 10.95 MHz. The figures below are from the model bench of the clean-clone CI run of 59cf5fd (model fitted to schematic block runs). The geometric middle of 9.38 and 12.75 MHz is 10.94 MHz.
+
+.. list-table:: Bandwidth and peaking with the drift cases, every N and code (clean-clone run of 59cf5fd, model)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - own temperature (MHz)
+     - 10.92 to 11.63
+     - 10.17 to 12.18
+     - 10.76 to 11.94
+   * - calibrated at -40 C, run at 125 C (MHz)
+     - 11.25 to 12.03
+     - 9.38 to 12.33
+     - 11.02 to 12.38
+   * - calibrated at 125 C, run at -40 C (MHz)
+     - 10.44 to 11.60
+     - 10.65 to 12.75
+     - 10.73 to 11.69
+   * - greatest peaking (dB)
+     - 1.04
+     - 0.88
+     - 1.42
+   * - random jitter, worst lock point with the drift cases (ps rms, estimate)
+     - 2.54 (N = 10, run at -40 C)
+     - 3.05 (N = 10, band 0, run at 125 C)
+     - 2.06 (N = 12, band 5, own temperature)
+   * - drift fits and random jitter (CPU-s)
+     - 302, 528
+     - 176, 317
+     - 149, 321
+
+Every case lies inside 8 to 15 MHz with at most 1.42 dB of peaking, against 5.60 to 22.17 MHz and 2.09 dB on the bias that followed vdd. The worst random jitter at ss now comes from a drift case: a part that calibrates at -40 C keeps band 0 at N = 10 and, run at 125 C, locks at 0.313 V with 3.05 ps, against 2.54 ps for the part calibrated at 125 C, which keeps band 1 there. It stays inside the 4 ps row and leaves the 3 ps stretch goal. Cold start at ss rose from 4.39 to 4.49 us, since the preset steps now grow with temperature and the lock point sits further from the release level at 125 C.

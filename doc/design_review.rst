@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before circuit work, by reading and hand calculation. The first review found R1 to R8; the second found C1 to C3. A review of the landed design at release readiness found E1 to E8, a review after the spacing design found F1 to F5 and G1 to G3, and a review after the ring supply work found H1 to H7, of which H4 to H7 are listed here. Each finding keeps its failing case, its severity, the fix taken and the run or test that covers it. E7, F3, G1, G2, G3 and H5 stand open with their reasons, and each finding names the row or bench that covers it.
+The plan was reviewed twice before circuit work, by reading and hand calculation. The first review found R1 to R8; the second found C1 to C3. A review of the landed design at release readiness found E1 to E8, a review after the spacing design found F1 to F5 and G1 to G3, a review after the ring supply work found H1 to H7, of which H4 to H7 are listed here, and a review after the temperature work found J1 to J5, of which J1 and J3 are listed here. Each finding keeps its failing case, its severity, the fix taken and the run or test that covers it. E7, F3, G2, G3, H5, J1 and J3 stand open with their reasons, and each finding names the row or bench that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -202,8 +202,8 @@ The first transistor loop was then read as a designer reads it at a design revie
    * - G1
      - The ring gain rises 1.64 times from 125 C to -40 C, and nothing recalibrates a loop that stays locked.
      - serious
-     - Measured, not fixed. ``make drift`` characterises every corner at both ends and runs the loop model at one end with the band and codes that calibration returned at the other: 5.60 to 7.12 MHz calibrated cold and run hot, 16.18 to 22.17 MHz calibrated hot and run cold, and 2.09 dB of peaking at ff, so every case leaves the bandwidth rows. A pump unit proportional to temperature alone still leaves about 1.28 times of loop-gain error, because calibration's code assumes a fixed unit, so the ladder step must be made from the same unit. ``make drift`` now fits another end from the runs that calibration reads there and gives the same figures. A bias with such a unit and step was drawn and gives steps of 70 mV at tt and 25 C and 92 to 93 mV at ss and 125 C, but its operating point does not solve at -40 C. A start-up on the core diode and 100 GOhm shunts made the bias solve on its own at every corner and end, but the regulator, ring and pump decks that hold it still lose their operating point by chance at tt and ss at -40 C (every node NaN after a 0.3 mV change of vctrl), so it is not in the design. A core without source resistors (branch wip-ptat-bias-3, 6c436f9) fails 1 of 774 operating points of make op-matrix, and ``make drift`` on it gives 8.52 to 12.36 MHz and at most 1.51 dB at every corner, N and code after a drift, but its matching is worse and the model bench with drift cases took 2,933 against 1,764 CPU-s at tt (design notes, "Loop gain after a temperature drift").
-     - ``make drift`` (build/drift/table.txt); tests/test_drift.py. The model bench has no drift case yet.
+     - Fixed in the design. The bias gives the pump a unit proportional to absolute temperature (ibpump, 1.67 to 1.72 times from -40 to 125 C at every corner), and the calibration steps are copies of the same unit through resistors of the filter's kind, so the code holds Icp·R1·Kv at the temperature of calibration. The model bench calibrates at each temperature end and runs the loop at the other: 9.38 to 12.75 MHz over every corner, N, code and drift, at most 1.42 dB of peaking, random jitter at most 3.05 ps (clean-clone CI run of 59cf5fd, model), against 5.60 to 22.17 MHz before. The calibration target was raised 7.6% to centre that spread on 10.95 MHz.
+     - bandwidth_low, bandwidth_high, peaking and random_jitter at every corner, with the drift cases; ``make op-matrix`` (0 of 850 points failed, 1448c40); tests/test_drift.py and tests/test_bench.py (drift lock points, temperatures kept apart).
    * - G2
      - Under the specification's offsets the free-running ring spreads by -32% to +48% at a fixed vctrl, and some seeds at ss find no lock point for 3.5 GHz.
      - blocking
@@ -234,3 +234,13 @@ The first transistor loop was then read as a designer reads it at a design revie
      - serious
      - Fixed in the bench. Each band and level is read from a 2.5 ns run resumed from a settled run without offsets made there, timed over the last two periods after 1 ns, and a short read across a band or level change is refused. Seeds 1, 9, 17 and 25 have every read compared with a full run resumed from it, and the bench stops past 1%. With 1.5 ns reads from the settled runs the check stopped at tt and -40 C at -1.67% (seed 1, band 3 at vpre low), which the 1 ns settle removed. At ss and 125 C the 12 seeds that fail at N = 14 are the same as before, and seeds 14 and 30 keep band 3 with code 31 and band 2 with code 24 at N = 10 (design notes, "Calibration reads in every band").
      - ``make seed-calibration``; tests/test_spacing.py (short read across a band change refused, sampled reads checked, reads timed after their settle).
+   * - J1
+     - CI was already at 261 CPU-minutes, and the drift fits and random jitter at drifted lock points would add more.
+     - blocking
+     - Cut, not yet within the bound. Decks without offsets run on merged parallel devices (checked at one ring point a bench, at most 0.01%), ring points, the ISF pair and the tuning sweep take the bias's outputs as sources (checked at one point a corner and end, at most 0.1%), and random jitter is measured in full at the worst lock point of each temperature only, the others from sources scaled to their ring frequency (within 0.4% at tt, and a full run more than 5% from its scaled estimate fails the figure). The model bench at tt fell from 1,713 to 858 CPU-s before the drift cases. The PTAT bias then added to every deck that holds it as transistors (spacing 945 to 1,022 CPU-s a corner against 597 to 663), and the clean-clone run of 59cf5fd, with the drift cases in, took 249 CPU-minutes with three other simulations sharing the machine for its first 40 minutes.
+     - ci_cpu_total in signoff/pending; README, CI time; design notes, "Bench cost after the merge"; tests/test_merge.py.
+   * - J3
+     - A 5% rms unit-to-step spread takes the worst seed at ss under 8 MHz after a drift.
+     - serious
+     - Ratio within 5%, per-seed target not built. Every mirror after the PTAT core is a bank of 16 one-fin cells with 100 kOhm source resistors, so the ratio of the pump unit to the step copies spreads by 3.43% (step up) and 4.17% (step down) rms over 32 seeds of 10 mV offsets at tt and 25 C (``make bias-match``, 1334863, schematic). The calibration target was raised so that the part without offsets spans 9.38 to 12.75 MHz over every drift. The make target that runs each seed's own ratio and ring gain through a drift is not built.
+     - ``make bias-match``; seed_drift_bandwidth in signoff/pending.

@@ -19,38 +19,38 @@ The technique that sets the design apart is a loop gain that holds over resistor
 
 ## Results
 
-Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of commit a4d3a91 unless the row names another run. "Schematic" means ngspice on the transistors with 0.15 fF of estimated wire load on each local net and no layout. "Model" means the loop model fitted at that corner to schematic block runs made by the same bench. Random jitter is an estimate.
+Figures come from `signoff run signoff/sagtic.toml` in the clean-clone CI run of commit 59cf5fd unless the row names another run. "Schematic" means ngspice on the transistors with 0.15 fF of estimated wire load on each local net and no layout. "Model" means the loop model fitted at that corner to schematic block runs made by the same bench. Random jitter is an estimate.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Lowest frequency of the slowest band, -40 / 125 C (GHz) | 0.61 / 1.07 | 0.40 / 0.71 | 0.93 / 1.61 | at most 2.5 | tuning bench, schematic |
-| Highest frequency of the fastest band, -40 / 125 C (GHz) | 6.69 / 6.01 | 4.73 / 4.24 | 9.41 / 8.49 | at least 3.5 | tuning bench, schematic |
-| Least overlap of adjacent bands, -40 / 125 C | 75.5% / 64.5% | 74.6% / 63.7% | 77.0% / 66.1% | at least 20% | tuning bench, schematic |
-| Closed-loop bandwidth over N = 10, 12, 14 and every icode calibration returns (MHz) | 9.98 to 10.92 | 9.49 to 12.50 | 10.26 to 10.98 | 8 to 15 | model bench, model |
-| Jitter-transfer peaking (dB) | 1.08 | 0.87 | 1.47 | at most 2 | model bench, model |
-| Cold start to within 5 ps, worst N (us) | 3.96 | 4.39 | 3.74 | at most 5 (4.5 planned) | model bench, SystemVerilog model with the logic |
-| Random jitter, 10 kHz to 125 MHz, worst lock point (ps rms) | 2.46 | 2.80 | 2.09 | at most 4 (stretch 3) | model bench, model estimate on a twin-run impulse sensitivity |
-| Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | 2.73 | 5.08 | 1.45 | at most 12 (stretch 8) | model bench, model fed by schematic runs |
-| Phase wander over the last 16 of 75 reference cycles after a 200 ps step (ps) | 2.43 | 1.46 | 1.91 | at most 5 | loop bench settling run, schematic with a fitted ring stand-in |
-| Model against transistors over ten cycles after the step | 2.83% | 10.57% | 1.48% | at most 20% | loop bench, schematic and model |
-| Power at 3.0 GHz, 10 fF on each phase (mW) | 4.79 | 3.52 | 7.55 | at most 20 at tt | loop bench ten transistor cycles, schematic |
-| Reference spur at 250 MHz offset, N = 12 (dBc) | -90.4 | -90.2 | -85.9 | at most -35 | spur bench, schematic pump, filter and regulator with a fitted ring stand-in |
-| Narrowest and widest quadrature spacing, worst of 32 mismatch seeds (ps) | 80.07, 86.40 | 80.45, 85.90 | 80.08, 86.47 | 78.3 to 88.3 | spacing bench, schematic |
-| Spacing spread per spacing over the 32 seeds (ps rms) | 1.11 | 0.98 | 1.06 | 1.3 planned | spacing bench, schematic |
-| Free-running ring over the 32 seeds at the nominal vctrl, before retuning (GHz) | 2.06 to 4.47 | 2.31 to 4.08 | 1.95 to 4.53 | about 2.6 to 3.4 planned | spacing bench, schematic |
+| Highest frequency of the fastest band, -40 / 125 C (GHz) | 6.68 / 6.01 | 4.73 / 4.24 | 9.40 / 8.48 | at least 3.5 | tuning bench, schematic |
+| Least overlap of adjacent bands, -40 / 125 C | 75.5% / 64.5% | 74.6% / 63.7% | 77.0% / 66.0% | at least 20% | tuning bench, schematic |
+| Closed-loop bandwidth over N = 10, 12, 14, every icode calibration returns, and calibration at either temperature end run at the other (MHz) | 10.44 to 12.03 | 9.38 to 12.75 | 10.73 to 12.38 | 8 to 15 | model bench, model |
+| Jitter-transfer peaking, the same cases (dB) | 1.04 | 0.88 | 1.42 | at most 2 | model bench, model |
+| Cold start to within 5 ps, worst N (us) | 3.96 | 4.49 | 3.75 | at most 5 (4.5 planned) | model bench, SystemVerilog model with the logic |
+| Random jitter, 10 kHz to 125 MHz, worst lock point with the drift cases (ps rms) | 2.54 | 3.05 | 2.06 | at most 4 (stretch 3) | model bench, model estimate on a twin-run impulse sensitivity |
+| Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | 2.69 | 5.09 | 1.44 | at most 12 (stretch 8) | model bench, model fed by schematic runs |
+| Phase wander over the last 16 of 75 reference cycles after a 200 ps step (ps) | 2.17 | 1.81 | 1.81 | at most 5 | loop bench settling run, schematic with a fitted ring stand-in |
+| Model against transistors over ten cycles after the step | 2.97% | 11.12% | 0.66% | at most 20% | loop bench, schematic and model |
+| Power at 3.0 GHz, 10 fF on each phase (mW) | 4.83 | 3.58 | 7.57 | at most 20 at tt | loop bench ten transistor cycles, schematic |
+| Reference spur at 250 MHz offset, N = 12 (dBc) | -90.4 | -93.9 | -86.9 | at most -35 | spur bench, schematic pump, filter and regulator with a fitted ring stand-in |
+| Narrowest and widest quadrature spacing, worst of 32 mismatch seeds (ps) | 80.30, 86.45 | 80.81, 85.65 | 80.45, 86.79 | 78.3 to 88.3 | spacing bench, schematic |
+| Spacing spread per spacing over the 32 seeds (ps rms) | 1.10 | 1.01 | 1.12 | 1.3 planned | spacing bench, schematic |
+| Free-running ring over the 32 seeds at the nominal vctrl, before retuning (GHz) | 2.10 to 3.95 | 2.31 to 3.69 | 1.98 to 4.02 | about 2.6 to 3.4 planned | spacing bench, schematic |
 | Regulator tracking limit, vctrl_max_v: vrep 5 mV under vctrl or vreg's gain halved (V) | 0.582 | 0.552 | 0.612 | 10 mV above the top preset level (0.442, 0.422, 0.463) planned | model bench regulator deck, schematic with the fitted ring load |
-| Band, icode and lock vctrl at N = 12 | 2, 7, 0.370 V | 0, 15, 0.353 V | 6, 5, 0.395 V | | loop bench, schematic |
-| Pump codes that calibration can return, N = 10, 12, 14 | 6 to 8 | 15 to 29 | 3 to 6 | two or more from 0 and 31 planned | model bench, model |
+| Band, icode and lock vctrl at N = 12 | 2, 9, 0.370 V | 0, 9, 0.353 V | 6, 14, 0.395 V | | loop bench, schematic |
+| Pump codes that calibration can return, N = 10, 12, 14, own temperature | 8 to 10 | 9 to 17 | 10 to 15 | two or more from 0 and 31 planned | model bench, model |
 | Seeds of 32 that cannot calibrate at some N, on their own counts, at -40 C / 125 C | 0 / 0 | 13 (N = 12, 14) / 12 (N = 14) | 4 (N = 10) / 4 (N = 10) | 0 planned | `make seed-calibration` on f5ff026, schematic, not in CI |
 | Pump codes over the 32 seeds and every N, on their own counts, at -40 C / 125 C | 0 to 20 / 9 to 31 | 0 to 15 / 10 to 31 | 0 to 14 / 9 to 31 | two or more from 0 and 31 planned | `make seed-calibration` on f5ff026, schematic, not in CI |
-| Bandwidth calibrated at one temperature end and run at the other, -40 to 125 C / 125 to -40 C (MHz) | 6.28 to 6.70 / 16.18 to 19.37 | 5.60 to 6.49 / 17.25 to 22.17 | 6.69 to 7.12 / 16.37 to 18.26 | 8 to 15 | `make drift` on a56c526, model, not in CI |
-| Bandwidth after a drift in either direction with the third bias core, which is not in the design (MHz) | 9.88 to 11.06 | 8.52 to 12.36 | 9.92 to 11.22 | 8 to 15 | `make drift` on 6c436f9 (branch wip-ptat-bias-3), model, not in CI |
-| Ring gain at lock, N = 12 (GHz/V) | 15.75 | 12.15 | 16.46 | | loop bench, schematic |
+| Bandwidth calibrated at one temperature end and run at the other, -40 to 125 C / 125 to -40 C (MHz) | 11.25 to 12.03 / 10.44 to 11.60 | 9.38 to 12.33 / 10.65 to 12.75 | 11.02 to 12.38 / 10.73 to 11.69 | 8 to 15 | model bench, model |
+| Pump unit to calibration step ratio over 32 mismatch seeds, step up / step down (rms) | 3.43% / 4.17% | | | 5% planned | `make bias-match` on 1334863, tt and 25 C, schematic, not in CI |
+| Ring gain at lock, N = 12 (GHz/V) | 15.75 | 12.05 | 16.65 | | loop bench, schematic |
 | Logic bench failures, Icarus and Verilator; unknown outputs after reset | 0; 0 | | | 0; 0 | logic bench |
-| Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.620, 0.025 | | | at least 0 | flow bench, OpenROAD flow, extracted routing of the logic |
+| Logic setup and hold slack, routed, slow and fast Liberty with a 5% derate (ns) | 0.618, 0.021 | | | at least 0 | flow bench, OpenROAD flow, extracted routing of the logic |
 | Logic routing violations after detailed route | 0 | | | 0 | flow bench |
-| Coarse-bin DNL of the TDC, narrowest and widest bin (LSB of 83.3 ps) | -0.039, +0.037 | -0.035, +0.031 | -0.039, +0.038 | | from the spacing bench, schematic (datasheet, TDC error) |
-| Single-shot range error from random jitter (mm rms) | 0.37 | 0.42 | 0.31 | | from the model bench, estimate (datasheet, TDC error) |
+| Coarse-bin DNL of the TDC, narrowest and widest bin (LSB of 83.3 ps) | -0.036, +0.037 | -0.030, +0.028 | -0.035, +0.041 | | from the spacing bench, schematic; the datasheet's TDC error section holds an earlier run |
+| Single-shot range error from random jitter (mm rms) | 0.38 | 0.46 | 0.31 | | from the model bench, estimate; the datasheet's TDC error section holds an earlier run |
 
 Lock at every corner is judged by the specification's two runs, because the whole transistor loop takes over 30 minutes a corner. The settling run keeps the bias, PFD, pump, filter and regulator as transistors around a ring and divider stand-in fitted at that corner, and starts with the reference 200 ps ahead at its source. The second run is ten reference cycles of the whole transistor loop started at the lock vctrl with the same step, in which every divider interval holds exactly N ring cycles and vctrl rises to pull the divider in. `make loop` runs the whole transistor loop to settling at tt. It has not run on the current ring and regulator. Its last run, on the ring with keepers at 2.5 times the main width, started 173.1 ps from lock at the PFD input and gave 2.40 ps of wander over the last 16 of 75 cycles, a final error of -4.5 ps and 5.66 mW over those cycles (band 4, icode 10, schematic), in 5,692 CPU-s. The lock transient plot below is from the design before the spacing changes. The tuning curves are from `make tuning-plot` at tt on the current ring (schematic), and the phase noise (model estimate) and cold start (SystemVerilog model with the logic) plots are from `python3 -m sagtic.plots` on the model bench's tt folder of the clean-clone run of 5453e07.
 
@@ -64,7 +64,7 @@ Lock at every corner is judged by the specification's two runs, because the whol
 
 Quadrature spacing is met at every corner. The spacing bench runs the bias, regulator, ring and buffers over 32 fixed seeds, every device with its own 10 mV threshold offset, and retunes each seed to 3.0 GHz as the loop would. The ring and buffers were chosen from the spacing change that a 10 mV offset on one device at a time gives (`python3 -m sagtic.sensitivity --corner tt`, doc/design_notes.rst, "Spacing by sensitivity"): keepers of half the main width, a fixed 200 fF on each tap, band switches of one fin per fF and a restore stage of four parallel inverters in each buffer. The light keepers leave the ring's gain at lock at 10 to 21 GHz/V, about twice the plan, so the noise that reaches vctrl and vreg was cut instead: the regulator's replica is a quarter of the pass, the driver's sink takes its bias through a 500 kOhm, 2 pF filter that keeps the bias block's noise off vreg, and R1 is 1.25 kOhm with C1 = 100 pF, C2 = 3 pF and the pump at 1.25 uA x (16 + icode), so that every code that calibration returns lies two codes or more from either end of the range (doc/design_notes.rst, "Pump range"). The ring's impulse sensitivity is taken against a twin run without kicks, and the noise run stops when its own linearity and scatter check fails (doc/design_notes.rst, "Noise estimate" and "Noise by lever"). Under the specification's offsets the free-running ring still spreads by -32% to +48% at a fixed vctrl before the loop retunes it, mostly from the regulator's pass, replica and amplifier (`python3 -m sagtic.frequency --corner tt`); `signoff/pending` holds that as regulator_offset_hold.
 
-Calibration has been run part by part and across a temperature drift, outside CI. On each spacing seed's own counts (`make seed-calibration`, each band read from a run that settled there, at -40 C and 125 C), every seed calibrates at tt, but at ss 13 of 32 find no band for 3.5 GHz inside the ladder at -40 C and 12 at 125 C, at ff 4 find none for 2.5 GHz at either end, and the codes run 0 to 20 cold and 9 to 31 hot. A part calibrated at one temperature end and run at the other (`make drift`) leaves the 8 to 15 MHz bandwidth rows at every corner, because the ring gain at lock is 1.60 to 1.73 times higher at -40 C. A bias core whose pump unit and ladder step follow absolute temperature keeps it at 8.52 to 12.36 MHz over every corner, N and code (`make drift` on 6c436f9, branch wip-ptat-bias-3, model), but one of 774 operating points of its decks still fails at -40 C and its matching is worse, so it is not in the design. `signoff/pending` holds these as seed_band_calibration, seed_pump_range and temperature_drift_cases (doc/design_notes.rst, "Calibration on each seed's own counts" and "Loop gain after a temperature drift").
+Calibration holds through a temperature drift, judged in CI. The model bench fits the ring at both temperature ends of each corner from its own runs, calibrates at each end and runs the loop at the other, and the bandwidth, peaking and random-jitter rows take the worst of those cases: 9.38 to 12.75 MHz over every corner, N, code and drift, centred on 10.95 MHz, with at most 1.42 dB of peaking (doc/design_notes.rst, "Drift cases in the model bench"). Calibration part by part runs outside CI. On each spacing seed's own counts (`make seed-calibration` on f5ff026, before the PTAT bias, each band read from a run that settled there, at -40 C and 125 C), every seed calibrated at tt, but at ss 13 of 32 found no band for 3.5 GHz inside the ladder at -40 C and 12 at 125 C, and at ff 4 found none for 2.5 GHz at either end. It has not run on the present bias. `signoff/pending` holds these as seed_band_calibration and seed_pump_range, and the per-seed drift target as seed_drift_bandwidth (doc/design_notes.rst, "Calibration on each seed's own counts").
 
 The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/config.mk` and `flow/constraint.sdc`, and timed on its extracted routing at the kit's slow and fast Liberty corners (doc/flow.rst). The pump code computes its multiplies by shift and add and its quotient by restoring division, one step a reference cycle, so the routed logic holds 4,799 cells and 560.7 um² of cells with the coarse search steps, the neighbour hand-over and the refusal of a band whose lock point lies under the ladder. The flow bench took 10 minutes and 954 CPU-s in the clean-clone run of a4d3a91.
 
@@ -82,6 +82,8 @@ The project needs these tools on the path: ngspice 45 with OSDI, xschem, Icarus 
 | `make blocks` | Runs every cell bench at tt, ss and ff into `doc/blocks.rst` (last run 22,952 CPU-s, 2.3 hours of wall time three runs at a time) |
 | `make repeats` | Sweeps the quadrature spacing spread against ring stage repeats at ss |
 | `make seed-calibration` | Runs calibration on each spacing seed's own counts at N = 10, 12 and 14 and retunes the seed in the band it keeps, at tt, ss and ff at -40 C and 125 C into `build/seed_calibration` (4,100 to 5,500 CPU-s a corner and end, three runs at a time) |
+| `make op-matrix` | Solves the cold operating points of every deck that holds the bias at tt, ss and ff at -40, 25 and 125 C and at the fast-and-hot crossing, and fails if any point fails (last run on 1448c40: 0 of 850, 980 CPU-s) |
+| `make bias-match` | Gives the spread of the pump unit against each calibration step over 32 seeds of device offsets in the bias, at tt and 25 C |
 | `make drift` | Gives the bandwidth and peaking of a part calibrated at one temperature end and run at the other, at every corner, into `build/drift/table.txt`, from the corner's own fit at its own end and the runs that calibration reads at the other (about 14 minutes a corner, two ngspice runs at a time) |
 | `python3 -m sagtic.sensitivity --corner tt` | Gives one device of each role a 10 mV offset on the spacing deck and tabulates each role's share of the spacing spread |
 | `python3 -m sagtic.frequency --corner tt` | Gives each bias, regulator and shifter device and one device of each ring and buffer role a 10 mV offset at a fixed vctrl and tabulates the ring frequency change against the spacing bench's untuned spread |
@@ -98,9 +100,9 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 | Fault | Slip | Row it must fail | Last result |
 |---|---|---|---|
-| `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -49.95% at ss and 125 C, the six corner-temperatures from -49.95% to -32.24% (clean-clone run of a4d3a91, schematic) |
-| `band_search_inverted` | The band search's comparisons, coarse and full, are inverted | logic_bench | caught: 102 failures (clean-clone run of a4d3a91) |
-| `flow_clock_period` | The flow's reference period is written in ns (4) where the SDC counts in ps | logic_setup_slack | caught: -1.686 ns at the slow corner (clean-clone run of a4d3a91) |
+| `band_weights_swapped` | The bit 1 and bit 2 band capacitors of the ring are swapped | band_overlap | caught: -49.96% at ss and 125 C, the six corner-temperatures from -49.96% to -32.24% (clean-clone run of 59cf5fd, schematic) |
+| `band_search_inverted` | The band search's comparisons, coarse and full, are inverted | logic_bench | caught: 102 failures (clean-clone run of 59cf5fd) |
+| `flow_clock_period` | The flow's reference period is written in ns (4) where the SDC counts in ps | logic_setup_slack | caught: -1.898 ns (clean-clone run of 59cf5fd) |
 | `pump_ratio_halved` | The pump's nmos mirror is drawn with half its fins, so every code gives half the current | bandwidth_low | runs in the release run only, and has not run on the current design; on the ring with keepers at 2.5 times the main width it was caught at 4.70 to 5.75 MHz against at least 8 at every corner (model) |
 
 ### CI time
