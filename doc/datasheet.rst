@@ -185,7 +185,7 @@ The ring and buffers were sized for matching by levers that lower each device's 
 Model figures
 -------------
 
-The model bench characterises the blocks at its corner (bench/model), fits the model, and judges every N and every icode that calibration can return (each count off by -1, 0 or +1). Random jitter is an estimate from the ring's impulse sensitivity and ``.noise`` of its devices, pump, regulator and bias, and the reference is taken as noiseless. The figures below come from the model bench of the clean-clone CI run of 5453e07, which repeats those of 23800bf except cold start and the regulator's tracking limit, now taken where its loop lets go (model fitted to schematic block runs).
+The model bench characterises the blocks at its corner (bench/model), fits the model, and judges every N and every icode that calibration can return (each count off by -1, 0 or +1). Random jitter is an estimate from the ring's impulse sensitivity and ``.noise`` of its devices, pump, regulator and bias, and the reference is taken as noiseless. The figures below come from the model bench of the clean-clone CI run of 59cf5fd (model fitted to schematic block runs). Bandwidth, peaking and random jitter take the drift cases of the next section as well as the corner's own.
 
 .. list-table::
    :header-rows: 1
@@ -200,42 +200,42 @@ The model bench characterises the blocks at its corner (bench/model), fits the m
      - 7 / 6 / 4
    * - ring gain at lock, N = 10 / 12 / 14 (GHz/V)
      - 13.5 / 15.7 / 18.7
-     - 9.9 / 12.1 / 11.6
-     - 15.2 / 16.4 / 20.9
-   * - closed-loop bandwidth (MHz)
-     - 9.98 to 10.92
-     - 9.49 to 12.50
-     - 10.26 to 10.98
-   * - peaking (dB)
-     - 1.08
-     - 0.87
-     - 1.47
+     - 9.9 / 12.0 / 11.5
+     - 15.4 / 16.6 / 21.1
+   * - closed-loop bandwidth with the drift cases (MHz)
+     - 10.44 to 12.03
+     - 9.38 to 12.75
+     - 10.73 to 12.38
+   * - peaking with the drift cases (dB)
+     - 1.04
+     - 0.88
+     - 1.42
    * - cold start to within 5 ps, worst N (us)
      - 3.96
-     - 4.39
-     - 3.74
-   * - pump codes that calibration can return, N = 10 / 12 / 14
-     - 6-7 / 7-8 / 6-8
-     - 15-17 / 15-17 / 19-29
-     - 3-4 / 5-6 / 3-4
-   * - random jitter, 10 kHz to 125 MHz, worst lock point (ps rms, estimate)
-     - 2.46
-     - 2.80
-     - 2.09
+     - 4.49
+     - 3.75
+   * - pump codes that calibration can return at the corner's own temperature, N = 10 / 12 / 14
+     - 8-9 / 9-10 / 8-9
+     - 9-10 / 9-10 / 12-17
+     - 10-12 / 12-15 / 10-12
+   * - random jitter, 10 kHz to 125 MHz, worst lock point with the drift cases (ps rms, estimate)
+     - 2.54
+     - 3.05
+     - 2.06
    * - supply-induced jitter, 10 mVpp at 10 MHz (ps pp), .ac and ripple transient
-     - 2.73, 2.69
-     - 5.08, 4.28
-     - 1.45, 1.44
+     - 2.69, 2.65
+     - 5.09, 4.28
+     - 1.44, 1.42
    * - regulator tracking limit vctrl_max_v, vrep 5 mV under vctrl or vreg's gain halved (V)
      - 0.582
      - 0.552
      - 0.612
    * - vreg's gain from vctrl between the mid and top preset levels, running ring
      - 1.005
-     - 0.961
-     - 1.064
+     - 0.957
+     - 1.069
 
-Random jitter is judged at every lock point that the band choice can leave, each over its own calibration codes. The ring's share comes from kick steps taken against a twin run without kicks, and the noise run stops when its doubled kicks or its edge scatter fail their check (design notes, "Noise estimate"). The sources at the worst lock point of each corner are given below (``python3 -m sagtic.levers`` on each corner's run folder, ps rms, estimate).
+Random jitter is judged at every lock point that the band choice can leave, each over its own calibration codes. The ring's share comes from kick steps taken against a twin run without kicks, and the noise run stops when its doubled kicks or its edge scatter fail their check (design notes, "Noise estimate"). The sources at the worst lock point of each corner are given below from the earlier run of 5453e07 (``python3 -m sagtic.levers`` on each corner's run folder, ps rms, estimate), which has not been made again on the PTAT bias.
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +269,7 @@ Random jitter is judged at every lock point that the band choice can leave, each
      - 2.80
      - 2.09
 
-The stretch goal of 3 ps is met at every corner, with 30% margin on the 4 ps row at ss (clean-clone CI runs of 23800bf and 5453e07). The regulator's share fell when the bias block's noise was filtered out of its driver, and R1's when R1 was halved with C1, C2 and the pump current doubled. Supply jitter is the larger of the .ac figure and a ripple transient of the regulator and running ring at the worst .ac case of the corner. It rose from 1.37, 4.03 and 1.30 ps with that filter, which also took part of a supply feedforward out of the regulator, and it stays inside the 8 ps stretch row. Every code that calibration returns lies two codes or more from either end of the pump's range (design notes, "Pump range").
+The stretch goal of 3 ps is met at every corner at the corner's own temperature, and missed at ss by the drift case calibrated at -40 C and run at 125 C (3.05 ps), with 24% margin on the 4 ps row (clean-clone CI run of 59cf5fd). The regulator's share fell when the bias block's noise was filtered out of its driver, and R1's when R1 was halved with C1, C2 and the pump current doubled. Supply jitter is the larger of the .ac figure and a ripple transient of the regulator and running ring at the worst .ac case of the corner. It rose from 1.37, 4.03 and 1.30 ps with that filter, which also took part of a supply feedforward out of the regulator, and it stays inside the 8 ps stretch row. Every code that calibration returns lies two codes or more from either end of the pump's range (design notes, "Pump range").
 
 .. image:: plots/phase_noise.png
 
@@ -308,27 +308,34 @@ The spacing bench's ``--calibrate`` runs calibration on each of its 32 mismatch 
      - 80.29, 86.58 / 80.64, 85.90
      - 80.31, 86.82 / 80.99, 85.66
 
-``make drift`` characterises each corner at -40 C and 125 C and runs the loop model at one end with the band and codes that calibration returned at the other (model fitted to schematic block runs).
+The model bench in CI fits the ring at both temperature ends of each corner from its own runs, calibrates at each end and runs the loop model at the other, at every N and every code that calibration returns (clean-clone CI run of 59cf5fd, model fitted to schematic block runs). The pump unit follows absolute temperature and the calibration steps are made from it, so the code set at one end holds the loop gain at the other.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (make drift, model)
+   * - Figure (model bench, model)
      - tt
      - ss
      - ff
    * - bandwidth, calibrated at -40 C and run at 125 C (MHz)
-     - 6.28 to 6.70
-     - 5.60 to 6.49
-     - 6.69 to 7.12
+     - 11.25 to 12.03
+     - 9.38 to 12.33
+     - 11.02 to 12.38
    * - bandwidth, calibrated at 125 C and run at -40 C (MHz)
-     - 16.18 to 19.37
-     - 17.25 to 22.17
-     - 16.37 to 18.26
-   * - greatest peaking after a drift (dB)
-     - 1.53
-     - 1.26
-     - 2.09
+     - 10.44 to 11.60
+     - 10.65 to 12.75
+     - 10.73 to 11.69
+   * - greatest peaking with the drift cases (dB)
+     - 1.04
+     - 0.88
+     - 1.42
+   * - random jitter with the drift cases (ps rms, estimate)
+     - 2.54
+     - 3.05
+     - 2.06
+
+Under the specification's offsets in the bias alone, the ratio of the pump unit to the calibration step spreads by 3.43% rms for the step up and 4.17% for the step down over 32 seeds at tt and 25 C (``make bias-match`` on 1334863, schematic). Each seed's own bandwidth after a drift has no figure yet.
+
 
 TDC error
 ---------
