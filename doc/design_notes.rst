@@ -1913,6 +1913,37 @@ In the model bench at tt the 24 ring points took 150 against 436 CPU-s and rando
 
 At ss the worst random jitter moved from 2.80 ps at N = 10 band 1 (measured in full in the 2111ac8 run) to 2.7783 ps at N = 12 band 0, because N = 10 band 1 now reads 2.7603 ps from scaled sources, about 1.4% under its full run, and so ranks second. The scaled figure stays within the 5% that the method allows, and the row's limit is 4 ps.
 
+With the drift cases and the PTAT bias in, the quiet clean-clone run of f22135e took 243 CPU-minutes, against 238 for 2111ac8 and the estimate of 214 in section CPU table before the cuts. The cuts did what the table expected of them, and the new work took it back.
+
+.. list-table:: CI CPU by bench, 2111ac8 and f22135e (quiet clean clones)
+   :header-rows: 1
+
+   * - Bench
+     - 2111ac8, tt, ss, ff (CPU-s)
+     - f22135e, tt, ss, ff (CPU-s)
+     - What moved it
+   * - model
+     - 1,713, 1,563, 1,831
+     - 1,603, 1,401, 1,365
+     - merge, bias sources and scaled random jitter less about 850 a corner; drift fits 149 to 302 and one more ISF measurement a temperature end add 300 to 450
+   * - loop
+     - 1,050, 742, 1,046
+     - 1,151, 852, 1,097
+     - the PTAT bias in the settling and ten-cycle runs, less the merge
+   * - spacing
+     - 597, 663, 627
+     - 971, 952, 1,025
+     - the PTAT bias's 186 devices with their offsets, which the bench keeps split
+   * - spur
+     - 139, 151, 291
+     - 166, 197, 331
+     - the PTAT bias, less the merge
+   * - tuning, logic, flow, unit tests and faults
+     - 2,907 together
+     - 3,442 together
+     - two flow runs of about 950 each; the tuning sweeps on the merged netlist with bias sources, and their check point
+
+
 Drift cases in the model bench
 ------------------------------
 

@@ -107,7 +107,9 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 ### CI time
 
-The last clean-clone run, of commit 2111ac8 (the design of a4d3a91 with design notes added), was made as CI makes it: a fresh clone with a copy of shared/ beside it, empty HOME, CI=true, and no other simulation running. It ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 31 minutes, faults 3 of 3 in 11 minutes, 435 unit tests) in 42 minutes of wall time and 238 CPU-minutes (14,041 s user, 216 s system), with every analog figure equal to that of a4d3a91 and the flow at 0.620 ns of setup and 0.025 ns of hold slack. Its benches took model 1,713, 1,563 and 1,831 CPU-s at tt, ss and ff, loop 1,050, 742 and 1,046, spacing 597, 663 and 627, and spur 139, 151 and 291. Read from the run folder's file times, the benches took tuning 1 to 4 of their 30 minutes, model 24 to 27 of 90, loop 14 to 20 of 90, spacing 11 to 13 of 60, spur 2 to 6 of 30, logic under 1 of 10 and flow 10 of 65, so each kept more than a third of its minutes. The same work took 270 CPU-minutes in the run of a4d3a91 on this machine, so the machine's load moves the total by about 12%. The total is over the 215 CPU-minute bound. Scaled by the two-core run of 3e97dd4 (261 CPU-minutes on 8 cores, 107.1 minutes on two), it would take about 98 minutes on two cores, 22 minutes inside the 120-minute cut, and the drift cases and a larger bias would use that up, so signoff/pending holds it as ci_cpu_total. The table of CPU by bench and fault, with the estimate after the planned cuts, is in doc/design_notes.rst ("CPU table before the cuts"). `signoff run signoff/sagtic.toml --release` has not run on the current design.
+The last clean-clone run, of commit f22135e, was made as CI makes it: a fresh clone with a copy of shared/ beside it, empty HOME, CI=true, and no other simulation running. It ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 37 minutes, faults 3 of 3 in 9 minutes, 466 unit tests) in 47 minutes of wall time and 243 CPU-minutes (14,335 s user, 217 s system). Its figures equal those of the run of 59cf5fd that the tables cite, except the tuning bench, whose sweep now takes the bias outputs as sources and moves its figures by under 0.01%. Its benches took model 1,603, 1,401 and 1,365 CPU-s at tt, ss and ff, loop 1,151, 852 and 1,097, spacing 971, 952 and 1,025, and spur 166, 197 and 331, and the tuning runs, logic, flow, unit tests and faults took the remaining 3,442 CPU-s. Every bench ended within 37 minutes of the spec group's start, so each kept more than a third of its minutes (tuning within 3 of 30, spur within 11 of 30, flow within 30 of 65, logic about 1 of 10).
+
+The total is over the 215 CPU-minute bound, so signoff/pending holds it as ci_cpu_total. The merged netlist, the bias sources and one ISF measurement a temperature cut the model bench at tt from 1,713 to 858 CPU-s before the drift cases (doc/design_notes.rst, "Bench cost after the merge"), but the drift cases and the PTAT bias, whose 186 devices every deck with offsets must keep, took most of it back: spacing rose from 597 to 663 to 952 to 1,025 CPU-s a corner, and the loop from 742 to 1,050 to 852 to 1,151. Scaled by the two-core run of 3e97dd4 (261 CPU-minutes on 8 cores, 107.1 minutes on two), this run would take about 100 minutes on two cores, 20 minutes inside the 120-minute cut. `signoff run signoff/sagtic.toml --release` has not run on the current design.
 
 ## Files
 
