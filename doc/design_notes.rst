@@ -1939,9 +1939,9 @@ With the drift cases and the PTAT bias in, the quiet clean-clone run of f22135e 
      - 166, 197, 331
      - the PTAT bias, less the merge
    * - tuning, logic, flow, unit tests and faults
-     - 2,907 together
+     - 3,844 together
      - 3,442 together
-     - two flow runs of about 950 each; the tuning sweeps on the merged netlist with bias sources, and their check point
+     - two flow runs of about 950 each; the tuning sweeps and the band-weight fault's reruns on the merged netlist with bias sources, about 400 less with their check points
 
 
 Drift cases in the model bench
