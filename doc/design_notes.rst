@@ -1743,7 +1743,7 @@ The bias costs the short runs most. The ring deck of band 2 at tt and vpre mid, 
 CPU table before the cuts
 -------------------------
 
-The table holds each bench and fault of CI with its CPU in the quiet clean-clone run of a4d3a91 (270 CPU-minutes, 16,210 CPU-s) and the figure expected after the three cuts that the plan allows. The expected figures are estimates scaled from measured single runs, not runs of a changed bench: a ring point at tt took 9.04 s of analysis as built, 6.58 s with each set of parallel devices on the same nodes merged into one device of the summed fins, and 4.64 s with the bias's outputs as sources as well, and random jitter measured in full only at a corner's worst lock point removes two of the three ISF pairs that the model bench runs at tt. None of these cuts is in the benches yet.
+The table holds each bench and fault of CI with its CPU in the quiet clean-clone run of a4d3a91 (270 CPU-minutes, 16,210 CPU-s) and the figure expected after the three cuts that the plan allows. The expected figures are estimates scaled from measured single runs, not runs of a changed bench: a ring point at tt took 9.04 s of analysis as built, 6.58 s with each set of parallel devices on the same nodes merged into one device of the summed fins, and 4.64 s with the bias's outputs as sources as well, and random jitter measured in full only at a corner's worst lock point removes two of the three ISF pairs that the model bench runs at tt. The benches have since taken these cuts (section Bench cost after the merge).
 
 .. list-table:: CI CPU by bench, a4d3a91, and the estimate after the cuts
    :header-rows: 1
@@ -1788,7 +1788,7 @@ Random jitter from scaled sources
 
 The model bench measures the noise sources in full at every lock point whose estimate lies within 10% of the worst, which at tt is all three (N = 10 band 3, N = 12 band 2 and N = 14 band 1), and each full measurement costs an ISF pair of 285 to 362 CPU-s. A model bench run at tt on the code of 3e97dd4 (``signoff sim``, schematic, with other runs sharing the machine, so its CPU reads high) gave 2.4592, 2.3799 and 2.4374 ps at those lock points and took 939 CPU-s of random jitter out of 2,007.
 
-Across these lock points the pump current is the same (29 uA at tt) and the ring's phase noise rises almost exactly as f0 squared: from N = 10 band 3 it rises by 1.39 dB at N = 12 band 2 and by 2.78 dB at N = 14 band 1, against 1.59 and 2.92 dB for f0 squared. The sources of N = 10 band 3 with the ring term scaled by (f0 / 2.4964 GHz) squared to each lock point's frequency were put through the loop model over the codes that calibration can return there, as a calculation on that run's noise.json and fit.json. They give 2.3706 ps at N = 12 band 2 (-0.39% against its full run) and 2.4438 ps at N = 14 band 1 (+0.26%), against -1.40% and -1.31% with the sources unscaled. This is the case that the cut needs at tt, inside 5%. The cut itself, a full measurement at the worst lock point alone with the others scaled and any scaled one that comes out worse measured in turn, is not in the bench yet, and ss and ff have no such case.
+Across these lock points the pump current is the same (29 uA at tt) and the ring's phase noise rises almost exactly as f0 squared: from N = 10 band 3 it rises by 1.39 dB at N = 12 band 2 and by 2.78 dB at N = 14 band 1, against 1.59 and 2.92 dB for f0 squared. The sources of N = 10 band 3 with the ring term scaled by (f0 / 2.4964 GHz) squared to each lock point's frequency were put through the loop model over the codes that calibration can return there, as a calculation on that run's noise.json and fit.json. They give 2.3706 ps at N = 12 band 2 (-0.39% against its full run) and 2.4438 ps at N = 14 band 1 (+0.26%), against -1.40% and -1.31% with the sources unscaled. This is the case that the cut needs at tt, inside 5%. The model bench now measures in full at the worst lock point of each temperature alone, with the others scaled and any scaled one that comes out worse measured in turn (section Bench cost after the merge). ss and ff have no such case of their own.
 
 The ring path's bias outputs are not bare gate lines. ibn also passes through the regulator's enable switch to its node nb and on through 500 kOhm to the driver sink's gate, and within the bias it carries the 2 MOhm tilt resistor and the buffer's gates, while vpre drives the filter's preset switches in the model ring deck and only 1 pF in the noise ring path. Sources that stand in for the bias must therefore be solved with the same loads, from the ring path's own operating point at each preset level.
 
