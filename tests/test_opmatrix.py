@@ -17,32 +17,32 @@ def read(name):
 # log reader
 
 def test_a_good_log_passes():
-    assert opmatrix.judge(read("opmatrix_good.log"), BIAS) == {"bias_vsel00": None}
+    assert opmatrix.judge(read("opmatrix_good.txt"), BIAS) == {"bias_vsel00": None}
 
 
 def test_a_good_log_counts_its_stepped_solve():
-    assert opmatrix.stepped(read("opmatrix_good.log")) == 1
+    assert opmatrix.stepped(read("opmatrix_good.txt")) == 1
 
 
 def test_a_failed_operating_point_fails_its_own_point_alone():
-    found = opmatrix.judge(read("opmatrix_failed_op.log"), PUMP)
+    found = opmatrix.judge(read("opmatrix_failed_op.txt"), PUMP)
     assert found["pump_up_code0"] == "no operating point"
     assert found["pump_vpre"] is None
     assert found["pump_down_code0"] is None
 
 
 def test_a_failed_operating_point_counts_one_stepped_solve_a_point():
-    assert opmatrix.stepped(read("opmatrix_failed_op.log")) == 3
+    assert opmatrix.stepped(read("opmatrix_failed_op.txt")) == 3
 
 
 def test_a_nan_node_fails_although_every_value_is_printed():
-    found = opmatrix.judge(read("opmatrix_nan.log"), BIAS)
+    found = opmatrix.judge(read("opmatrix_nan.txt"), BIAS)
     assert "NaN" in found["bias_vsel00"]
     assert "xbias.xbuffer.tail" in found["bias_vsel00"]
 
 
 def test_a_nan_row_of_the_initial_transient_solution_fails():
-    log = read("opmatrix_abort.log")
+    log = read("opmatrix_abort.txt")
     log = log[:log.index("doAnalyses")]
     assert opmatrix.judge(log, RING) == {"ring_band3": None}
     log = log.replace("vreg                                  0.296655", "vreg                                  nan")
@@ -50,13 +50,13 @@ def test_a_nan_row_of_the_initial_transient_solution_fails():
 
 
 def test_an_aborted_transient_fails_although_every_value_is_printed():
-    found = opmatrix.judge(read("opmatrix_abort.log"), RING)
+    found = opmatrix.judge(read("opmatrix_abort.txt"), RING)
     assert found["ring_band3"].startswith("the run aborted")
     assert "Timestep too small" in found["ring_band3"]
 
 
 def test_an_abort_that_no_failed_point_explains_fails_every_point():
-    log = read("opmatrix_failed_op.log").replace("Note: Simulation executed", "dc simulation(s) aborted\nNote: Simulation executed")
+    log = read("opmatrix_failed_op.txt").replace("Note: Simulation executed", "dc simulation(s) aborted\nNote: Simulation executed")
     found = opmatrix.judge(log, PUMP)
     assert found["pump_up_code0"] == "no operating point"
     assert found["pump_vpre"].startswith("the run aborted")
@@ -64,12 +64,12 @@ def test_an_abort_that_no_failed_point_explains_fails_every_point():
 
 
 def test_a_missing_value_fails():
-    log = read("opmatrix_good.log").replace("supply_a = 3.152e-05\n", "")
+    log = read("opmatrix_good.txt").replace("supply_a = 3.152e-05\n", "")
     assert opmatrix.judge(log, BIAS) == {"bias_vsel00": "no supply_a"}
 
 
 def test_a_run_that_stops_fails_its_last_point_and_every_later_one():
-    log = read("opmatrix_failed_op.log")
+    log = read("opmatrix_failed_op.txt")
     log = log[:log.index("pump_down_a_0")]
     found = opmatrix.judge(log, PUMP)
     assert found["pump_vpre"] is None
