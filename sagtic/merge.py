@@ -37,29 +37,42 @@ def device_key(tokens, where):
     return int(found[0].group(1)), (tuple(token.lower() for token in tokens[1:6]), others)
 
 
-def merge_devices(body):
-    """Body lines with the N devices of one key joined on the first of them, which takes the summed fins."""
+def joined(body, classify, join):
+    """Body lines with every set that classify gives one key written as one line by join. classify(index, line) is
+    None for a line kept as it stands, or (key, first, amount); join(first, total, count) gets the first member,
+    the summed amounts and the count of its set."""
     groups, order = {}, []
-    for source, number, line in body:
-        if line[0].lower() != "n":
+    for index, (source, number, line) in enumerate(body):
+        found = classify(index, source, number, line)
+        if found is None:
             order.append(("line", (source, number, line)))
             continue
+        key, first, amount = found
+        if key in groups:
+            groups[key][1] += amount
+            groups[key][2] += 1
+            continue
+        groups[key] = [first, amount, 1]
+        order.append(("group", key))
+    return [entry if kind == "line" else join(*groups[entry]) for kind, entry in order]
+
+
+def merge_devices(body):
+    """Body lines with the N devices of one key joined on the first of them, which takes the summed fins."""
+
+    def classify(index, source, number, line):
+        if line[0].lower() != "n":
+            return None
         tokens = device(line, f"{source}:{number}")
         fins, key = device_key(tokens, f"{source}:{number}")
-        if key in groups:
-            groups[key][1] += fins
-            continue
-        groups[key] = [(source, number, tokens), fins]
-        order.append(("group", key))
-    lines = []
-    for kind, entry in order:
-        if kind == "line":
-            lines.append(entry)
-            continue
-        (source, number, tokens), fins = groups[entry]
+        return key, (source, number, tokens), fins
+
+    def join(first, fins, count):
+        source, number, tokens = first
         rest = [f"nfin={fins}" if NFIN.match(token) else token for token in tokens[6:]]
-        lines.append((source, number, " ".join(tokens[:6] + rest)))
-    return lines
+        return source, number, " ".join(tokens[:6] + rest)
+
+    return joined(body, classify, join)
 
 
 def merge_cells(body, ports):
@@ -134,27 +147,18 @@ def scaled_body(definition, count):
 def merge_instances(body, definitions, added):
     """Body lines with repeated instances (same nodes, subcircuit and parameters) of a scalable subcircuit joined
     into one instance of its scaled copy, kept in added."""
-    groups, order = {}, []
-    for source, number, line in body:
+
+    def classify(index, source, number, line):
         if line[0].lower() != "x":
-            order.append(("line", (source, number, line)))
-            continue
+            return None
         name, nodes, cell, parameters = mismatch.instance(line, definitions, f"{source}:{number}")
         key = (tuple(node.lower() for node in nodes), cell, tuple(sorted(parameter.lower() for parameter in parameters)))
-        if key in groups and scalable(definitions[cell]):
-            groups[key][1] += 1
-            continue
-        if key in groups:
-            order.append(("line", (source, number, line)))
-            continue
-        groups[key] = [(source, number, name, nodes, cell, parameters), 1]
-        order.append(("group", key))
-    lines = []
-    for kind, entry in order:
-        if kind == "line":
-            lines.append(entry)
-            continue
-        (source, number, name, nodes, cell, parameters), count = groups[entry]
+        if not scalable(definitions[cell]):
+            key += (index,)
+        return key, (source, number, name, nodes, cell, parameters), 1
+
+    def join(first, total, count):
+        source, number, name, nodes, cell, parameters = first
         if count > 1:
             copy = f"{cell}_par{count}"
             if copy in definitions and copy not in added:
@@ -163,8 +167,9 @@ def merge_instances(body, definitions, added):
                                               [definitions[cell].header[0], copy] + definitions[cell].header[2:],
                                               scaled_body(definitions[cell], count))
             cell = copy
-        lines.append((source, number, " ".join([name] + nodes + [cell] + parameters)))
-    return lines
+        return source, number, " ".join([name] + nodes + [cell] + parameters)
+
+    return joined(body, classify, join)
 
 
 def merged_text(lines):
