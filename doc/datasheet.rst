@@ -531,7 +531,7 @@ The window is wider than the 2.5 to 3.5 GHz that the rows ask for, because 3.5 G
 Blocks
 ------
 
-The cell benches are plain decks under ``bench/cells``, run with ``python3 -m sagtic.spice bench/cells/CELL.sp --corner C``. Each feeds its clocks through a source resistance and inverters and loads its block with its next stage or a stated stand-in of it. ``make blocks`` runs every cell bench at tt, ss and ff and writes the whole block table to doc/blocks.rst, included at the end of this section. Its last run made all 24 runs with every figure present in 8,433 s of wall time and 22,952 CPU-s, three runs at a time, most of it in the regulator bench's 120 ns ripple runs at a 1 ps step. That run was made on the ring with keepers at 2.5 times the main width and the regulator with a 1/16 replica, so its ring, qbuffer, regulator and charge-pump figures are not those of the current cells (the pump has since become 1.25 uA x (16 + icode)), and ``make blocks`` has not run on them. The table below picks the regulator and pump figures from that run.
+The cell benches are plain decks under ``bench/cells``, run with ``python3 -m sagtic.spice bench/cells/CELL.sp --corner C``. Each feeds its clocks through a source resistance and inverters and loads its block with its next stage or a stated stand-in of it. ``make blocks`` runs every cell bench at tt, ss and ff and writes the whole block table to doc/blocks.rst, included at the end of this section. Its last run made all 24 runs with every figure present in 8,433 s of wall time and 22,952 CPU-s, three runs at a time, most of it in the regulator bench's 120 ns ripple runs at a 1 ps step. That run was made on the ring with keepers at 2.5 times the main width and the regulator with a 1/16 replica, so its bias, ring, qbuffer, regulator and charge-pump figures are not those of the current cells (the pump has since become 1.25 uA x (16 + icode), and the bias's unit followed vdd where it now follows absolute temperature), and ``make blocks`` has not run on them. The table below picks the regulator and pump figures from that run.
 
 .. list-table::
    :header-rows: 1
@@ -589,7 +589,7 @@ The cell benches are plain decks under ``bench/cells``, run with ``python3 -m sa
 
 The regulator and pump figures are from their cell benches on the schematic, with an ideal 2.5 uA unit feeding the pump bench, so its currents stand for Icp·R1 rather than for the absolute current at ss and ff. The mismatch is also met at ss, -40 C (0.39%) and ff, 125 C (1.14%).
 
-The bias block makes its 2.5 uA unit as 0.3 VDD across a resistor of the loop-filter kind, so the pump current scales as 1/rspread while R1 scales as rspread. The bias cell bench at tt gives a unit current of 2.49 uA and an Icp·R1 product of 114.05 mV that moves by 0.015% for rspread from 0.8 to 1.2 (0.0025% at ff). vpre is 0.370 V and 0.440 V for vsel 00 and 01 at tt, and the buffer settles 62 pF from 0 V to 1 mV in 0.39 us, against the 0.2 us planned for the preset. The block draws 0.059 mW.
+The bias block gives the pump its own unit, proportional to absolute temperature: VT·ln 8 across a 24.5 kOhm resistor of the loop-filter kind, so the pump current scales as 1/rspread while R1 scales as rspread. The regulator and the preset buffer keep a unit that follows vdd (ibn), and the preset steps are copies of four pump units through 7.05 kOhm of the same kind, so Icp·R1 and the steps carry no resistor spread (doc/design_notes.rst, "Pump unit proportional to absolute temperature"). The bias cell bench at tt and 25 C (``python3 -m sagtic.spice bench/cells/bias.sp --corner tt`` on commit 1334863, schematic, with a pump stand-in on ibpump) gives a pump unit of 2.4915 uA and an ibn unit of 2.4908 uA, steps of 69.87 and 69.79 mV, and an Icp·R1 product of 114.04 mV that moves by 0.071% for rspread from 0.8 to 1.2. vpre is 0.4416, 0.3713 and 0.3013 V for vsel 01, 00 and 10, and the buffer settles 62 pF from 0 V to 1 mV in 0.39 us, against the 0.2 us planned for the preset. The block draws 0.099 mW, and 71 nA when off. The bench has not run at ss or ff, nor at -40 or 125 C, on this bias. At the operating points alone (``python3 -m sagtic.biasmatch --table`` on 1334863, schematic) the pump unit rises 1.706, 1.671 and 1.720 times from -40 to 125 C at tt, ss and ff, and at ss and 125 C the low preset level is 0.259 V, below the window.
 
 .. include:: blocks.rst
 
@@ -629,4 +629,4 @@ Doubling the wire loads moves no row across its limit. The tuning ends move by l
 Known limits
 ------------
 
-Calibration does not yet hold every part. Calibrated on each mismatch seed's own counts, 13 of 32 seeds at ss find no band for 3.5 GHz (N = 14) inside the ladder at -40 C and 12 at 125 C, and 4 at ff find none for 2.5 GHz (N = 10) at either end, because the specification's 10 mV offsets spread the free-running ring by -31% to +49% at a fixed vctrl at tt, mostly through the regulator's pass, replica and amplifier (see "Calibration per part"). The pump's 20 to 58.75 uA does not give every seed its loop gain either: over the seeds the codes run 0 to 20 at -40 C and 9 to 31 at 125 C. A part calibrated at one temperature end and run at the other leaves the 8 to 15 MHz bandwidth rows at every corner, since the ring gain at lock is 1.60 to 1.73 times higher at -40 C than at 125 C and nothing recalibrates a locked loop. The ring's gain at lock is 10 to 21 GHz/V over the corners, about twice the planned 5 to 7 GHz/V, because keepers light enough for the spacing rows no longer flatten the tuning slope, so the regulator and R1 set most of the random jitter. The regulator's cell bench reads -35.7 dB of supply rejection at 10 MHz at ss and vctrl 0.46 V against the -38 dB block target. The PFD reset pulse leaves its 40 to 60 ps window at two crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V), and the other misses at the crossings are listed under Crossings. Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.
+Calibration does not yet hold every part. Calibrated on each mismatch seed's own counts (``make seed-calibration`` on f5ff026, schematic, before the bias unit that follows absolute temperature; it has not run on the present bias), 13 of 32 seeds at ss found no band for 3.5 GHz (N = 14) inside the ladder at -40 C and 12 at 125 C, and 4 at ff found none for 2.5 GHz (N = 10) at either end, because the specification's 10 mV offsets spread the free-running ring by -32% to +48% at a fixed vctrl at tt, mostly through the regulator's pass, replica and amplifier (see "Calibration per part"). The pump's 20 to 58.75 uA did not give every seed its loop gain either: over the seeds the codes ran 0 to 20 at -40 C and 9 to 31 at 125 C. Bandwidth after a temperature drift has a figure for the part without offsets only: calibrated at either temperature end and run at the other, it keeps 9.38 to 12.75 MHz and at most 1.42 dB of peaking at every corner and N (model bench of the clean-clone CI run of 59cf5fd, model). No mismatch seed's bandwidth after a drift has been computed, although the seeds' unit-to-step ratio spreads by up to 4.17% rms (``make bias-match`` on 1334863, schematic). The ring's gain at lock is 10 to 21 GHz/V over the corners, about twice the planned 5 to 7 GHz/V, because keepers light enough for the spacing rows no longer flatten the tuning slope, so the regulator and R1 set most of the random jitter. The regulator's cell bench reads -35.7 dB of supply rejection at 10 MHz at ss and vctrl 0.46 V against the -38 dB block target. The PFD reset pulse leaves its 40 to 60 ps window at two crossings (108.7 ps at ss and -40 C, 33.5 ps at ff, 125 C and 0.665 V), and the other misses at the crossings are listed under Crossings. Random jitter is an estimate, and the jitter of a noiseless transient is never random jitter.
