@@ -107,9 +107,9 @@ Each fault is a patch in `tests/faults` that `signoff run` applies to a copy of 
 
 ### CI time
 
-The last clean-clone run, of commit f22135e, was made as CI makes it: a fresh clone with a copy of shared/ beside it, empty HOME, CI=true, and no other simulation running. It ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 37 minutes, faults 3 of 3 in 9 minutes, 466 unit tests) in 47 minutes of wall time and 243 CPU-minutes (14,335 s user, 217 s system). Its figures equal those of the run of 59cf5fd that the tables cite, except the tuning bench, whose sweep now takes the bias outputs as sources and moves its figures by under 0.01%. Its benches took model 1,603, 1,401 and 1,365 CPU-s at tt, ss and ff, loop 1,151, 852 and 1,097, spacing 971, 952 and 1,025, and spur 166, 197 and 331, and the tuning runs, logic, flow, unit tests and faults took the remaining 3,442 CPU-s. Every bench ended within 37 minutes of the spec group's start, so each kept more than a third of its minutes (tuning within 3 of 30, spur within 11 of 30, flow within 30 of 65, logic about 1 of 10).
+The last clean-clone run, of commit a4d891f, was made as CI makes it: a fresh clone with a copy of shared/ beside it, empty HOME, CI=true, and no other simulation running. It ended SIGNOFF PASS with exit 0 (spec 21 of 21 in 27 minutes, faults 3 of 3 in 7 minutes, 466 unit tests) in 34 minutes of wall time and 178 CPU-minutes (10,495 s user, 167 s system). Its figures equal those of the run of 59cf5fd that the tables cite, except the tuning bench's, which moved by under 0.01% when its sweep took the bias outputs as sources. Its benches took model 1,178, 1,035 and 997 CPU-s at tt, ss and ff, loop 806, 579 and 788, spacing 687, 683 and 727, and spur 137, 155 and 258, and the tuning runs, logic, flow, unit tests and faults took the remaining 2,632 CPU-s. Every bench ended within 27 minutes of the spec group's start, so each kept more than a third of its minutes (tuning within 3 of 30, spur within 9 of 30, flow 8 of 65, logic under 1 of 10).
 
-The total is over the 215 CPU-minute bound, so signoff/pending holds it as ci_cpu_total. The merged netlist, the bias sources and one ISF measurement a temperature cut the model bench at tt from 1,713 to 858 CPU-s before the drift cases (doc/design_notes.rst, "Bench cost after the merge"), but the drift cases and the PTAT bias, whose 186 devices every deck with offsets must keep, took most of it back: spacing rose from 597 to 663 to 952 to 1,025 CPU-s a corner, and the loop from 742 to 1,050 to 852 to 1,151. Scaled by the two-core run of 3e97dd4 (261 CPU-minutes on 8 cores, 107.1 minutes on two), this run would take about 100 minutes on two cores, 20 minutes inside the 120-minute cut. `signoff run signoff/sagtic.toml --release` has not run on the current design.
+The fall below the 215 CPU-minute bound is the machine's, not the design's. The quiet clean-clone run of f22135e, whose design is that of a4d891f and whose benches differ from it only by a regrouping in sagtic/merge.py that leaves the merged netlist the same byte for byte, took 243 CPU-minutes in 47 minutes on the machine of the earlier runs, and every bench here took 0.68 to 0.83 of its CPU there. So signoff/pending keeps ci_cpu_total open. The merged netlist, the bias sources and one ISF measurement a temperature cut the model bench at tt from 1,713 to 858 CPU-s on that machine before the drift cases (doc/design_notes.rst, "Bench cost after the merge"), but the drift cases and the PTAT bias, whose 186 devices every deck with offsets must keep, took most of it back. Scaled by the two-core run of 3e97dd4 (261 CPU-minutes on 8 cores, 107.1 minutes on two), a4d891f would take about 73 minutes on two cores of this machine's speed and about 100 minutes on two of the earlier machine's, inside the 120-minute cut. `signoff run signoff/sagtic.toml --release` has not run on the current design.
 
 ## Files
 
